@@ -1,0 +1,88 @@
+"""Magic extraction of kit cells (C only) and the netlist clean-up: kit port order, '#' -> '_'."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .kit import Kit, UsherError, kit_ports
+
+TCL = Path(__file__).with_name("extract.tcl")
+
+
+def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
+    """Put the ports in the kit order, replace '#' in net names, and check every port is there."""
+    lines = raw.splitlines()
+    # join continuation lines
+    joined: list[str] = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out = [f"* {cell}: extracted by usher-wave (Magic, C only: ext2spice lvs, cthresh 0)"]
+    found = False
+    for line in joined:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.lower().startswith(".subckt"):
+            parts = stripped.split()
+            if parts[1] != cell:
+                raise UsherError(f"extraction of {cell} gave subcircuit {parts[1]}")
+            have = parts[2:]
+            if sorted(have) != sorted(ports):
+                raise UsherError(f"extraction of {cell} gave ports {' '.join(have)}; the kit has {' '.join(ports)}")
+            out.append(f".subckt {cell} {' '.join(ports)}")
+            found = True
+            continue
+        out.append(stripped.replace("#", "_"))
+    if not found:
+        raise UsherError(f"extraction of {cell} gave no .subckt")
+    if not out[-1].lower().startswith(".ends"):
+        raise UsherError(f"extraction of {cell} is cut short (no .ends)")
+    text = "\n".join(out) + "\n"
+    if not re.search(r"^X\S*\s", text, re.M):
+        raise UsherError(f"extraction of {cell} holds no transistor")
+    return text
+
+
+def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
+    """Run one Magic session for all cells; write out_dir/CELL.spice for each (via a temporary name)."""
+    magic = shutil.which("magic")
+    if magic is None:
+        raise UsherError("magic is not on PATH")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ports = {cell: kit_ports(kit, cell) for cell in cells}
+    with tempfile.TemporaryDirectory(prefix="extract-", dir=out_dir) as work:
+        work = str(Path(work).resolve())
+        env = dict(os.environ, USHER_GDS=str(kit.gds), USHER_CELLS=" ".join(cells), USHER_OUT=work)
+        proc = subprocess.run(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(TCL)],
+            cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+        )
+        log = proc.stdout + proc.stderr
+        (Path(work) / "magic.log").write_text(log)
+        for line in log.splitlines():
+            if line.startswith("USHER-ERROR"):
+                raise UsherError(f"extraction: {line[len('USHER-ERROR '):]}")
+        written = {}
+        texts = {}
+        for cell in cells:
+            raw = Path(work) / f"{cell}.raw.spice"
+            if f"USHER-DONE {cell}" not in log or not raw.is_file():
+                tail = " | ".join(log.strip().splitlines()[-3:])
+                raise UsherError(f"extraction of {cell} failed (Magic exit {proc.returncode}): {tail}")
+            texts[cell] = clean_netlist(raw.read_text(), cell, ports[cell])
+        # write only when every cell of the call is clean
+        for cell, text in texts.items():
+            target = out_dir / f"{cell}.spice"
+            tmp = target.with_suffix(".spice.tmp")
+            tmp.write_text(text)
+            tmp.replace(target)
+            written[cell] = target
+    return written
