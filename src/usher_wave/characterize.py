@@ -390,8 +390,9 @@ def characterize_arc(ctx: Context, arc: Arc, log=print) -> dict:
     every cell's midpoint run as a check; an axis gains points (up to MAX_POINTS) while a midpoint is off
     by more than half the arc bound."""
     h = ctx.header
-    mc = max_capacitance(ctx, arc, [MIN_SLEW_PS, h.max_transition_s * 1e12])
-    slews_dense = geometric_index(MIN_SLEW_PS, h.max_transition_s * 1e12, SCAN_POINTS)
+    max_slew_ps = float(f"{h.max_transition_s * 1e12:.6g}")  # default_max_transition, in ps
+    mc = max_capacitance(ctx, arc, [MIN_SLEW_PS, max_slew_ps])
+    slews_dense = geometric_index(MIN_SLEW_PS, max_slew_ps, SCAN_POINTS)
     loads_dense = geometric_index(MIN_LOAD_FF, mc["max_capacitance_ff"], SCAN_POINTS)
     lines = [round(k * (SCAN_POINTS - 1) / (SCAN_LINES - 1)) for k in range(SCAN_LINES)]
     data: dict = {}
@@ -513,8 +514,9 @@ def _worker_init(counter, build_dir: str):
     _session.session(Path(build_dir) / "runs" / f"w{n}")
 
 
-def run_cell(kit_name: str, corner_name: str, cell: str, netlist: str, build_dir: str) -> dict:
-    """All arcs, pin capacitances and leakage states of one cell: the unit of work of a worker."""
+def run_arc(kit_name: str, corner_name: str, cell: str, arc_index: int, netlist: str, build_dir: str) -> dict:
+    """One arc of a cell, both its edges (one pulse per point gives both): the unit of work of a worker.
+    The job of a cell's first arc also measures the cell's leakage states."""
     from .kit import corner_header, get_corner, get_kit
 
     t_start = time.perf_counter()
@@ -524,43 +526,63 @@ def run_cell(kit_name: str, corner_name: str, cell: str, netlist: str, build_dir
     celldef = CELL_DEFS[cell]
     ctx = Context(kit, corner, header, cell, celldef, Path(netlist), _cache.Cache(Path(build_dir) / "cache"))
     open_context(ctx)
-    inp = celldef.inputs[0]
-    leakage = {f"{inp}": leakage_state(ctx, {inp: 1}), f"!{inp}": leakage_state(ctx, {inp: 0})}
-    arcs = [characterize_arc(ctx, arc, log=lambda m: None) for arc in celldef.arcs]
-    sess = ctx.sess
+    out = {}
+    if arc_index == 0:
+        inp = celldef.inputs[0]
+        out["leakage_w"] = {f"{inp}": leakage_state(ctx, {inp: 1}), f"!{inp}": leakage_state(ctx, {inp: 0})}
+    out["arc"] = characterize_arc(ctx, celldef.arcs[arc_index], log=lambda m: None)
+    out["runs"] = [dict(r, arc=celldef.arcs[arc_index].name) for r in ctx.runs]
+    out["wall_s"] = time.perf_counter() - t_start
+    out["worker"] = os.environ.get("USHER_WORKER", "main")
+    out["ngspice"] = ctx.sess.version if ctx.sess else None
+    return out
+
+
+def cell_result(kit: Kit, corner: Corner, cell: str, netlist: Path, arc_jobs: list[dict]) -> dict:
+    """A cell's record (what liberty.cell_lines reads) from the results of its arcs, in arc order."""
+    celldef = CELL_DEFS[cell]
+    runs = [r for job in arc_jobs for r in job["runs"]]
     return {
-        "cell": cell, "corner": corner_name, "kit": kit_name,
+        "cell": cell, "corner": corner.name, "kit": kit.name,
         "netlist_sha256": _session.file_digest(Path(netlist)),
         "area_um2": kit_area_um2(kit, cell),
         "function": celldef.function, "inputs": list(celldef.inputs), "output": celldef.output,
-        "leakage_w": leakage, "arcs": arcs, "runs": ctx.runs,
-        "model_loads": sum(1 for r in ctx.runs if r["kind"] == "model_load"),
-        "wall_s": time.perf_counter() - t_start,
-        "worker": os.environ.get("USHER_WORKER", "main"),
-        "ngspice": sess.version if sess else None,
+        "leakage_w": arc_jobs[0]["leakage_w"], "arcs": [job["arc"] for job in arc_jobs], "runs": runs,
+        "model_loads": sum(1 for r in runs if r["kind"] == "model_load"),
+        "wall_s": sum(job["wall_s"] for job in arc_jobs),
+        "workers": sorted({job["worker"] for job in arc_jobs}),
+        "ngspice": arc_jobs[0]["ngspice"],
     }
 
 
 def characterize(kit: Kit, corner: Corner, cells: list[str], netlists: dict, build_dir: Path, jobs: int,
                  progress=None) -> dict:
-    """Characterise cells on `jobs` workers, one cell a unit of work; returns {cell: result or error}."""
+    """Characterise cells on `jobs` workers, work handed out by (cell, arc); returns {cell: result or error}."""
     build_dir = Path(build_dir)
     out_dir = build_dir / "characterization" / corner.name
     out_dir.mkdir(parents=True, exist_ok=True)
+    units = [(c, i) for c in cells for i in range(len(CELL_DEFS[c].arcs))]
+    done: dict = {c: {} for c in cells}
     results: dict = {}
     ctx = mp.get_context("spawn")
     counter = ctx.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells))), mp_context=ctx,
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(units))), mp_context=ctx,
                              initializer=_worker_init, initargs=(counter, str(build_dir))) as pool:
-        futures = {pool.submit(run_cell, kit.name, corner.name, c, str(netlists[c]), str(build_dir)): c
-                   for c in cells}
+        futures = {pool.submit(run_arc, kit.name, corner.name, c, i, str(netlists[c]), str(build_dir)): (c, i)
+                   for c, i in units}
         for fut in as_completed(futures):
-            cell = futures[fut]
+            cell, i = futures[fut]
             try:
-                res = fut.result()
+                done[cell][i] = fut.result()
             except UsherError as exc:
-                results[cell] = exc
+                done[cell][i] = exc
+            if len(done[cell]) < len(CELL_DEFS[cell].arcs):
+                continue
+            errors = [r for r in done[cell].values() if isinstance(r, Exception)]
+            if errors:
+                results[cell] = errors[0]
             else:
+                res = cell_result(kit, corner, cell, netlists[cell], [done[cell][k] for k in sorted(done[cell])])
                 path = out_dir / f"{cell}.json"
                 tmp = path.with_suffix(".json.tmp")
                 tmp.write_text(json.dumps(res, indent=1))

@@ -24,11 +24,23 @@ def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
         else:
             joined.append(line)
     out = [f"* {cell}: extracted by usher-wave (Magic, C only: ext2spice lvs, cthresh 0)"]
+    caps: list[str] = []
     found = False
     for line in joined:
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
+        if found and stripped[0] in "Cc":
+            # Magic writes the coupling capacitors in a different order on every run: sort and renumber
+            # them, so that one layout gives one netlist (and one cache key).
+            name_rest = stripped.split(None, 1)
+            if len(name_rest) < 2:
+                raise UsherError(f"extraction of {cell} holds a capacitor with no nodes: {stripped}")
+            caps.append(name_rest[1].replace("#", "_"))
+            continue
+        if stripped.lower().startswith(".ends"):
+            out += [f"C{k} {rest}" for k, rest in enumerate(sorted(caps))]
+            caps = []
         if stripped.lower().startswith(".subckt"):
             parts = stripped.split()
             if parts[1] != cell:
@@ -61,10 +73,13 @@ def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
     with tempfile.TemporaryDirectory(prefix="extract-", dir=out_dir) as work:
         work = str(Path(work).resolve())
         env = dict(os.environ, USHER_GDS=str(kit.gds), USHER_CELLS=" ".join(cells), USHER_OUT=work)
-        proc = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(TCL)],
-            cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
-        )
+        try:
+            proc = subprocess.run(
+                [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(TCL)],
+                cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+            )
+        except subprocess.TimeoutExpired:
+            raise UsherError(f"extraction of {' '.join(cells)} timed out after 600 s") from None
         log = proc.stdout + proc.stderr
         (Path(work) / "magic.log").write_text(log)
         for line in log.splitlines():

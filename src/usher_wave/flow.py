@@ -108,7 +108,7 @@ def benchmark(kit_name: str, cells_file: Path, corner_name: str, out_dir: Path, 
     fresh = [r for r in runs if not r.get("cached")]
     sim = sum(r["sim_s"] for r in fresh)
     load_s = sum(r["sim_s"] for r in loads)
-    workers = max(1, min(jobs, len(cells)))
+    workers = max(1, min(jobs, sum(len(CELL_DEFS[c].arcs) for c in cells)))
     echo(f"cells: {', '.join(cells)} at {corner.name}; workers: {workers}")
     echo(f"runs: {len(fresh)} (cached: {len(runs) - len(fresh)}); model loads: {len(loads)} ({load_s:.1f} s)")
     echo(f"wall time: {wall:.1f} s; runs' own simulation time: {sim:.1f} s")

@@ -13,6 +13,8 @@ def bilinear(index_1, index_2, values, x1: float, x2: float) -> float:
     v = np.asarray(values, dtype=float)
     if a.ndim != 1 or b.ndim != 1 or v.shape != (a.size, b.size) or a.size < 2 or b.size < 2:
         raise UsherError(f"table of shape {v.shape} does not fit indices of {a.size} and {b.size}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b)) and np.all(np.isfinite(v))):
+        raise UsherError("table holds a non-finite index or value")
     if np.any(np.diff(a) <= 0) or np.any(np.diff(b) <= 0):
         raise UsherError("table indices must increase")
     if not (a[0] <= x1 <= a[-1] and b[0] <= x2 <= b[-1]):

@@ -148,7 +148,7 @@ PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "n
 
 
 def cell_lines(res: dict, header: Header) -> list[str]:
-    """One characterised cell (the JSON of characterize.run_cell) as a Liberty cell group."""
+    """One characterised cell (the JSON of characterize.cell_result) as a Liberty cell group."""
     t_unit = header.time_unit_s
     c_unit = header.cap_unit_f
     e_unit = header.cap_unit_f  # capacitive_load_unit x voltage_unit^2, with voltage_unit 1V

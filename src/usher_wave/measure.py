@@ -67,9 +67,13 @@ def delay(t, v_in, v_out, vdd: float, in_edge: str, out_edge: str, in_pct: float
 
 def transition(t, v, vdd: float, edge: str, lower_pct: float, upper_pct: float, derate: float = 1.0,
                after: float = -np.inf, before: float = np.inf) -> float:
-    """Time between the slew thresholds on one edge, times slew_derate_from_library."""
+    """The library's transition of one edge: the time between the slew thresholds over
+    slew_derate_from_library (Liberty: the library's transition times the derate is the time between the
+    thresholds; kit.Header.ramp_s applies the same relation to the input ramp)."""
     if not (0.0 < lower_pct < upper_pct < 100.0):
         raise MeasureError(f"slew thresholds {lower_pct} % and {upper_pct} % are not ordered within 0-100 %")
+    if not derate > 0.0:
+        raise MeasureError(f"slew_derate_from_library {derate} is not positive")
     lo, hi = vdd * lower_pct / 100.0, vdd * upper_pct / 100.0
     if edge == "rise":
         t_start = crossing_time(t, v, lo, "rise", after, before)
@@ -79,7 +83,7 @@ def transition(t, v, vdd: float, edge: str, lower_pct: float, upper_pct: float, 
         t_end = crossing_time(t, v, lo, "fall", t_start, before)
     else:
         raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    return (t_end - t_start) * derate
+    return (t_end - t_start) / derate
 
 
 def settle_time(t, v, target: float, tol: float, after: float = -np.inf, before: float = np.inf) -> float:

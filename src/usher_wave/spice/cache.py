@@ -2,7 +2,8 @@
 
 Key: SHA-256 of the rendered deck text, the content of the netlist and of every model file reached
 through .lib and .include (recursively), the measurement definition (the header's thresholds and driver
-waveform, the window rules, the hash of measure.py), the version that the loaded libngspice reports, and
+waveform, the window rules, the hash of measure.py and of characterize.py, whose measure functions pick
+the vectors and windows), the version that the loaded libngspice reports, and
 the point (its .param values and the analysis). Value: the measured figures and their checksum, never
 waveforms. A value whose checksum fails is discarded and the point is run again.
 """
@@ -11,6 +12,7 @@ from __future__ import annotations
 import hashlib
 import json
 import logging
+import os
 from pathlib import Path
 
 from . import session as _session
@@ -18,6 +20,8 @@ from . import session as _session
 log = logging.getLogger(__name__)
 
 MEASURE_PY = Path(__file__).resolve().parent.parent / "measure.py"
+# pulse_point's and leakage_state's measure functions, which pick the vectors and windows for measure.py
+CHARACTERIZE_PY = Path(__file__).resolve().parent.parent / "characterize.py"
 
 
 def _canon(obj) -> str:
@@ -36,6 +40,7 @@ def deck_digest(deck_text: str, base: Path) -> str:
 def measurement_digest(definition: dict) -> str:
     h = hashlib.sha256(_canon(definition).encode())
     h.update(_session.file_digest(MEASURE_PY).encode())
+    h.update(_session.file_digest(CHARACTERIZE_PY).encode())
     return h.hexdigest()
 
 
@@ -74,6 +79,6 @@ class Cache:
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         entry = {"figures": figures, "checksum": hashlib.sha256(_canon(figures).encode()).hexdigest()}
-        tmp = path.with_suffix(".tmp")
+        tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")  # one writer per name
         tmp.write_text(_canon(entry))
         tmp.replace(path)

@@ -111,6 +111,7 @@ class Session:
         self.model_loads = 0
         self.runs = 0
         self.sim_seconds = 0.0
+        self._failed = False
         self.command("set num_threads=1")
         self._version = None
 
@@ -171,6 +172,7 @@ class Session:
             raise SimulationError(f"ngspice could not load the circuit ({why}); deck {self.deck_path}")
         self.load_seconds = time.perf_counter() - t0
         self.loaded_key = key
+        self._failed = False
         self.model_loads += 1
         return True
 
@@ -183,8 +185,17 @@ class Session:
     def analysis(self, cmd: str) -> float:
         """Run an analysis (tran, op, dc); returns its own wall time in seconds."""
         self.command("destroy all")
+        if self._failed:
+            # ngspice keeps the state of a failed analysis, and the next one can start from it and
+            # pass: a failed run is followed by a reset
+            self.command("reset")
+            self._failed = False
         t0 = time.perf_counter()
-        self.command(cmd)
+        try:
+            self.command(cmd)
+        except SimulationError:
+            self._failed = True
+            raise
         dt = time.perf_counter() - t0
         self.runs += 1
         self.sim_seconds += dt

@@ -1,0 +1,99 @@
+"""Shared fixtures of the core tests: the kit, the tt corner and its shipped header (read once), the one
+libngspice session of the test process, a Magic extraction of inv_2, and Contexts on it.
+
+The ngspice-backed fixtures share one loaded inv_2 circuit: every Context made here renders the same deck,
+so the session loads the models once for the whole run."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from usher_wave import characterize, kit
+from usher_wave.extract import extract_cells
+from usher_wave.spice import cache as _cache
+from usher_wave.spice import session as _session
+
+CASES = Path(__file__).parent / "cases" / "core"
+INV2 = "sky130_fd_sc_hd__inv_2"
+
+
+@pytest.fixture(scope="session")
+def the_kit() -> kit.Kit:
+    return kit.get_kit(kit.DEFAULT_KIT)
+
+
+@pytest.fixture(scope="session")
+def tt() -> kit.Corner:
+    return kit.get_corner("tt")
+
+
+@pytest.fixture(scope="session")
+def tt_header(the_kit, tt) -> kit.Header:
+    """The kit's shipped tt Liberty header, read once for the run (the file is 12 MB)."""
+    return kit.corner_header(the_kit, tt)
+
+
+@pytest.fixture(scope="session")
+def ngspice(tmp_path_factory) -> _session.Session:
+    """The process's libngspice session, its run folder in a temporary place."""
+    return _session.session(tmp_path_factory.mktemp("runs"))
+
+
+@pytest.fixture(scope="session")
+def inv2_extracted(the_kit, tmp_path_factory) -> Path:
+    """A fresh Magic extraction (C only) of inv_2, as `usher-wave extract` writes it."""
+    out = tmp_path_factory.mktemp("extracted")
+    return extract_cells(the_kit, [INV2], out)[INV2]
+
+
+@pytest.fixture(scope="session")
+def make_inv2_context(the_kit, tt, tt_header, inv2_extracted, ngspice):
+    """Contexts on inv_2 at tt, each with its own cache folder, all on one loaded circuit."""
+
+    def make(cache_dir: Path) -> characterize.Context:
+        ctx = characterize.Context(the_kit, tt, tt_header, INV2, characterize.CELL_DEFS[INV2],
+                                   inv2_extracted, _cache.Cache(cache_dir))
+        characterize.open_context(ctx)
+        ctx.sess = ngspice
+        return ctx
+
+    return make
+
+
+def render_case(name: str, **values) -> str:
+    """A deck template of tests/cases/core filled as the product fills its own (session.render)."""
+    return _session.render(str((CASES / name).resolve()), **values)
+
+
+def inv2_deck_values(the_kit, tt, tt_header, netlist: Path) -> dict:
+    """The values that cell_1in.sp takes for inv_2 at tt, for the second-simulation decks."""
+    return dict(corner=tt.name, models=the_kit.models, section=tt.model_section,
+                options=_session.OPTIONS_FILE, netlist=Path(netlist).resolve(),
+                temp_c=f"{tt_header.temp_c:g}", vdd_v=f"{tt_header.vdd_v:g}",
+                ports=" ".join(kit.kit_ports(the_kit, INV2)), ramp_over_slew=repr(tt_header.ramp_s(1.0)))
+
+
+def start_ngspice_batch(deck_text: str, folder: Path, name: str) -> subprocess.Popen:
+    """Write a deck and start `ngspice -b` on it; the caller collects it with finish_ngspice_batch."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / name
+    deck.write_text(deck_text)
+    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def finish_ngspice_batch(proc: subprocess.Popen, timeout_s: float = 120.0) -> str:
+    """The stdout of a batch run; a run that fails, prints an error or times out fails the test."""
+    try:
+        out, err = proc.communicate(timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
+        pytest.fail(f"ngspice -b {proc.args[-1]} timed out after {timeout_s} s")
+    bad = [l for l in (out + err).splitlines() if re.search(r"\berror\b|aborted|failed", l, re.I)]
+    if proc.returncode != 0 or bad:
+        pytest.fail(f"ngspice -b {proc.args[-1]} failed (exit {proc.returncode}): {bad[:3]}")
+    return out

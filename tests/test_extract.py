@@ -1,0 +1,132 @@
+"""Magic extraction (C only) and the netlist clean-up (extract.py)."""
+from __future__ import annotations
+
+import re
+import subprocess
+
+import pytest
+
+from conftest import CASES
+from usher_wave import extract
+from usher_wave.extract import clean_netlist
+from usher_wave.kit import UsherError
+
+BUF8 = "sky130_fd_sc_hd__buf_8"
+KIT_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+
+@pytest.fixture(scope="module")
+def raw() -> str:
+    return (CASES / "raw_two_stage.spice").read_text()
+
+
+def test_ports_in_kit_order_and_hash_replaced(raw):
+    text = clean_netlist(raw, BUF8, KIT_PORTS)
+    lines = text.splitlines()
+    assert lines[0].startswith(f"* {BUF8}: extracted by usher-wave")
+    assert lines[1] == f".subckt {BUF8} A VGND VNB VPB VPWR X"
+    assert "#" not in text
+    # the continuation line is joined to its transistor, which keeps every parameter
+    assert ("X1 VPWR a_27_47_ X VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15"
+            in lines)
+    assert len([l for l in lines if l.startswith("X")]) == 4
+    assert sorted(l.split()[-1] for l in lines if l.startswith("C")) == sorted(
+        ["0.49192f", "0.27037f", "0.37115f", "0.09948f"])
+    assert lines[-1] == ".ends"
+
+
+def test_capacitor_order_does_not_change_the_netlist(raw):
+    lines = raw.splitlines()
+    caps = [i for i, l in enumerate(lines) if l.startswith("C")]
+    shuffled = list(lines)
+    for k, (i, j) in enumerate(zip(caps, reversed(caps))):  # reversed, named C0, C1, ... again
+        shuffled[i] = f"C{k} " + lines[j].split(None, 1)[1]
+    assert "\n".join(shuffled) != raw
+    assert clean_netlist("\n".join(shuffled), BUF8, KIT_PORTS) == clean_netlist(raw, BUF8, KIT_PORTS)
+
+
+def test_missing_port_raises(raw):
+    with pytest.raises(UsherError, match="gave ports"):
+        clean_netlist(raw.replace("+ VPWR A X", "+ VPWR A"), BUF8, KIT_PORTS)
+    with pytest.raises(UsherError, match="gave ports"):
+        clean_netlist(raw, BUF8, KIT_PORTS + ["TE_B"])
+
+
+def test_cut_off_netlist_raises(raw):
+    with pytest.raises(UsherError, match="no .ends"):
+        clean_netlist(raw.replace(".ends\n", ""), BUF8, KIT_PORTS)
+    with pytest.raises(UsherError, match="no .ends"):
+        clean_netlist(raw[: raw.index("C1 ")], BUF8, KIT_PORTS)
+    with pytest.raises(UsherError, match="no .subckt"):
+        clean_netlist(raw[: raw.index(".subckt")], BUF8, KIT_PORTS)
+    with pytest.raises(UsherError, match="no .subckt"):
+        clean_netlist("", BUF8, KIT_PORTS)
+
+
+def test_no_transistor_raises(raw):
+    no_x = "\n".join(l for l in raw.splitlines() if not l.startswith(("X", "+ as")))
+    with pytest.raises(UsherError, match="no transistor"):
+        clean_netlist(no_x, BUF8, KIT_PORTS)
+
+
+def test_other_subcircuit_or_garbled_capacitor_raises(raw):
+    with pytest.raises(UsherError, match="gave subcircuit sky130_fd_sc_hd__buf_4"):
+        clean_netlist(raw.replace(f".subckt {BUF8}", ".subckt sky130_fd_sc_hd__buf_4"), BUF8, KIT_PORTS)
+    with pytest.raises(UsherError, match="capacitor with no nodes"):
+        clean_netlist(raw.replace("C3 A VPB 0.09948f", "C3"), BUF8, KIT_PORTS)
+
+
+def test_magic_extraction_of_inv2(inv2_extracted):
+    """The real extraction (fixture inv2_extracted: one Magic session, into a temporary folder)."""
+    text = inv2_extracted.read_text()
+    subckt = [l for l in text.splitlines() if l.startswith(".subckt")]
+    assert subckt == [".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y"]
+    devices = [l.split() for l in text.splitlines() if l.startswith("X")]
+    assert len(devices) == 4
+    models = sorted(d[5] for d in devices)
+    assert models == ["sky130_fd_pr__nfet_01v8"] * 2 + ["sky130_fd_pr__pfet_01v8_hvt"] * 2
+    assert all(re.search(r"\bad=\S+ pd=\S+ as=\S+ ps=\S+", " ".join(d)) for d in devices)
+    assert len([l for l in text.splitlines() if l.startswith("C")]) > 0
+    assert text.rstrip().endswith(".ends")
+    assert not list(inv2_extracted.parent.glob("*.tmp")) and not list(inv2_extracted.parent.glob("extract-*"))
+
+
+def _previous_netlist(tmp_path):
+    out = tmp_path / "extracted"
+    out.mkdir()
+    (out / "sky130_fd_sc_hd__inv_2.spice").write_text("* the last good netlist\n")
+    return out
+
+
+def _untouched(out):
+    assert sorted(p.name for p in out.iterdir()) == ["sky130_fd_sc_hd__inv_2.spice"]
+    assert (out / "sky130_fd_sc_hd__inv_2.spice").read_text() == "* the last good netlist\n"
+
+
+def test_magic_missing_raises(the_kit, tmp_path, monkeypatch):
+    out = _previous_netlist(tmp_path)
+    monkeypatch.setattr(extract.shutil, "which", lambda name: None)
+    with pytest.raises(UsherError, match="magic is not on PATH"):
+        extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], out)
+    _untouched(out)
+
+
+def test_magic_time_out_raises(the_kit, tmp_path, monkeypatch):
+    out = _previous_netlist(tmp_path)
+
+    def hang(cmd, **kw):
+        raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
+
+    monkeypatch.setattr(extract.subprocess, "run", hang)
+    with pytest.raises(UsherError, match="timed out"):
+        extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], out)
+    _untouched(out)
+
+
+def test_magic_that_writes_nothing_raises(the_kit, tmp_path, monkeypatch):
+    out = _previous_netlist(tmp_path)
+    monkeypatch.setattr(extract.subprocess, "run",
+                        lambda cmd, **kw: subprocess.CompletedProcess(cmd, 1, "Magic crashed\n", ""))
+    with pytest.raises(UsherError, match="extraction of sky130_fd_sc_hd__inv_2 failed .*Magic crashed"):
+        extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], out)
+    _untouched(out)
