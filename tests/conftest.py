@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from usher_wave import characterize, kit
+from usher_wave import kit, points
+from usher_wave.cells import CELL_DEFS
+from usher_wave.header import Header, corner_header
 from usher_wave.extract import extract_cells
 from usher_wave.spice import cache as _cache
 from usher_wave.spice import session as _session
@@ -31,9 +33,9 @@ def tt() -> kit.Corner:
 
 
 @pytest.fixture(scope="session")
-def tt_header(the_kit, tt) -> kit.Header:
+def tt_header(the_kit, tt) -> Header:
     """The kit's shipped tt Liberty header, read once for the run (the file is 12 MB)."""
-    return kit.corner_header(the_kit, tt)
+    return corner_header(the_kit, tt)
 
 
 @pytest.fixture(scope="session")
@@ -53,12 +55,12 @@ def inv2_extracted(the_kit, tmp_path_factory) -> Path:
 def make_inv2_context(the_kit, tt, tt_header, inv2_extracted, ngspice):
     """Contexts on inv_2 at tt, each with its own cache folder, all on one loaded circuit."""
 
-    def make(cache_dir: Path) -> characterize.Context:
-        ctx = characterize.Context(the_kit, tt, tt_header, INV2, characterize.CELL_DEFS[INV2],
-                                   inv2_extracted, _cache.Cache(cache_dir))
-        characterize.open_context(ctx)
-        ctx.sess = ngspice
-        return ctx
+    def make(cache_dir: Path) -> points.Context:
+        context = points.Context(the_kit, tt, tt_header, INV2, CELL_DEFS[INV2], inv2_extracted,
+                                 _cache.Cache(cache_dir))
+        points.open_context(context)
+        context.session = ngspice
+        return context
 
     return make
 

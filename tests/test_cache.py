@@ -66,15 +66,15 @@ def test_key_follows_measure_py(deck, tmp_path, monkeypatch):
     assert key_of(text, base) != before
 
 
-def test_key_follows_the_measure_functions_of_characterize_py(deck, tmp_path, monkeypatch):
+def test_key_follows_the_measure_functions_of_points_py(deck, tmp_path, monkeypatch):
     text, base = deck
-    copy = tmp_path / "characterize.py"
-    shutil.copy(cache.CHARACTERIZE_PY, copy)
-    monkeypatch.setattr(cache, "CHARACTERIZE_PY", copy)
+    copy = tmp_path / "points.py"
+    shutil.copy(cache.POINTS_PY, copy)
+    monkeypatch.setattr(cache, "POINTS_PY", copy)
     before = key_of(text, base)
     source = copy.read_text()
-    assert source.count('vec["i(vin)"]') >= 1
-    copy.write_text(source.replace('vec["i(vin)"]', 'vec["i(vgnd)"]'))
+    assert source.count('vectors["i(vin)"]') >= 1
+    copy.write_text(source.replace('vectors["i(vin)"]', 'vectors["i(vgnd)"]'))
     assert key_of(text, base) != before
 
 
@@ -119,7 +119,7 @@ def test_corrupt_entry_is_discarded_and_counted(tmp_path, garble):
     c = cache.Cache(tmp_path / "cache")
     key = "cd" * 32
     c.put(key, FIGURES)
-    path = c._path(key)
+    path = c.path(key)
     path.write_text(garble(path.read_text()))
     assert c.get(key) is None
     assert (c.discarded, c.hits) == (1, 0)
@@ -134,6 +134,6 @@ def test_binary_garbage_entry_is_discarded(tmp_path):
     c = cache.Cache(tmp_path / "cache")
     key = "ef" * 32
     c.put(key, FIGURES)
-    c._path(key).write_bytes(b"\xff\xfe\x00garbage")
+    c.path(key).write_bytes(b"\xff\xfe\x00garbage")
     assert c.get(key) is None
     assert c.discarded == 1

@@ -1,5 +1,5 @@
 """The characterisation's figures at single points of inv_2 at tt, each against a second simulation or a hand
-calculation (characterize.pulse_point, leakage_state; liberty.internal_energy_tables).
+calculation (points.pulse_point, leakage_state; liberty.internal_energy_tables).
 
 One loaded inv_2 circuit serves the module (conftest's Contexts share it); the second simulations are batch
 ngspice runs of the deck templates in tests/cases/core, started first so that they load their models while
@@ -12,7 +12,8 @@ import numpy as np
 import pytest
 
 from conftest import (finish_ngspice_batch, inv2_deck_values, render_case, start_ngspice_batch)
-from usher_wave import characterize, liberty, measure
+from usher_wave import grid, liberty, measure, points
+from usher_wave.kit import UsherError
 from usher_wave.spice import session as _session
 
 SLEW_PS = 100.0
@@ -50,12 +51,12 @@ def arc(ctx):
 @pytest.fixture(scope="module")
 def leakage_w(ctx):
     """As run_arc names the states: 'A' for A = 1, '!A' for A = 0."""
-    return {"A": characterize.leakage_state(ctx, {"A": 1}), "!A": characterize.leakage_state(ctx, {"A": 0})}
+    return {"A": points.leakage_state(ctx, {"A": 1}), "!A": points.leakage_state(ctx, {"A": 0})}
 
 
 @pytest.fixture(scope="module")
 def at_load(ctx, arc):
-    return {load: characterize.pulse_point(ctx, arc, SLEW_PS, load, *GUESS) for load in (LOAD_FF, LOAD_2_FF)}
+    return {load: points.pulse_point(ctx, arc, SLEW_PS, load, *GUESS) for load in (LOAD_FF, LOAD_2_FF)}
 
 
 def meas_results(stdout: str) -> dict:
@@ -152,12 +153,12 @@ def test_internal_energy_at_max_capacitance_against_a_run_held_twice_as_long(
     output is within 1e-4 VDD of its rail gives the internal energy of a run held twice as long, over its
     whole hold, within 1 fJ."""
     vdd = tt_header.vdd_v
-    sess = ctx.sess
+    sess = ctx.session
     seen = {}
     real_alter, real_analysis = sess.alter, sess.analysis
     monkeypatch.setattr(sess, "alter", lambda params: (seen.update(point=dict(params)), real_alter(params))[1])
     monkeypatch.setattr(sess, "analysis", lambda cmd: (seen.update(analysis=cmd), real_analysis(cmd))[1])
-    f = characterize.pulse_point(ctx, arc, MAX_SLEW_PS, MAX_CAP_FF, 1.0e-9, 1.5e-9)
+    f = points.pulse_point(ctx, arc, MAX_SLEW_PS, MAX_CAP_FF, 1.0e-9, 1.5e-9)
     monkeypatch.undo()
     # this is inv_2's max_capacitance: the slower output edge takes default_max_transition here
     slower = max(f["rise"]["transition_s"], f["fall"]["transition_s"])
@@ -189,10 +190,10 @@ def test_internal_energy_at_max_capacitance_against_a_run_held_twice_as_long(
 
 def test_arc_bound_just_either_side_of_40_ps():
     # 5 % of 40 ps is 2 ps: below, the 2 ps floor; above, 5 %
-    assert characterize.arc_bound_s(39e-12) == pytest.approx(2e-12, rel=1e-12)
-    assert characterize.arc_bound_s(40e-12) == pytest.approx(2e-12, rel=1e-12)
-    assert characterize.arc_bound_s(41e-12) == pytest.approx(2.05e-12, rel=1e-12)
-    assert characterize.arc_bound_s(-41e-12, 0.5) == pytest.approx(1.025e-12, rel=1e-12)
+    assert grid.arc_bound_s(39e-12) == pytest.approx(2e-12, rel=1e-12)
+    assert grid.arc_bound_s(40e-12) == pytest.approx(2e-12, rel=1e-12)
+    assert grid.arc_bound_s(41e-12) == pytest.approx(2.05e-12, rel=1e-12)
+    assert grid.arc_bound_s(-41e-12, 0.5) == pytest.approx(1.025e-12, rel=1e-12)
 
 
 def fake_pulse_point(lines: dict):
@@ -214,30 +215,30 @@ def test_max_capacitance_takes_the_least_over_slews_in_either_order(monkeypatch,
     at_284_ff = (80e-12, (1.5e-9 - 80e-12) / 284.0)
     at_281_52_ff = (270e-12, (1.5e-9 - 270e-12) / 281.52)
     for lines in ({5.0: at_284_ff, 1500.0: at_281_52_ff}, {5.0: at_281_52_ff, 1500.0: at_284_ff}):
-        monkeypatch.setattr(characterize, "pulse_point", fake_pulse_point(lines))
-        mc = characterize.max_capacitance(ctx, None, list(order))
+        monkeypatch.setattr(grid, "pulse_point", fake_pulse_point(lines))
+        mc = grid.max_capacitance(ctx, None, list(order))
         assert mc["max_capacitance_ff"] == 281.5  # the least, to four digits, rounded down
         assert [s["slew_ps"] for s in mc["searches"]] == list(order)
     # a transition that does not move with load fails
-    monkeypatch.setattr(characterize, "pulse_point", fake_pulse_point({5.0: (1e-10, 0.0), 1500.0: (1e-10, 0.0)}))
-    with pytest.raises(characterize.UsherError, match="does not move with load"):
-        characterize.max_capacitance(ctx, None, list(order))
+    monkeypatch.setattr(grid, "pulse_point", fake_pulse_point({5.0: (1e-10, 0.0), 1500.0: (1e-10, 0.0)}))
+    with pytest.raises(UsherError, match="does not move with load"):
+        grid.max_capacitance(ctx, None, list(order))
 
 
 @pytest.mark.parametrize("kink", [3.0, 7.0])
 def test_place_index_puts_a_point_on_the_kink(kink):
     x = [float(v) for v in range(11)]
     curve = [100e-12 + 50e-12 * max(0.0, v - kink) for v in x]
-    knots, worst = characterize.place_index(x, [curve], 3)
+    knots, worst = grid.place_index(x, [curve], 3)
     assert knots == [0.0, kink, 10.0] and worst < 1e-9
     # with a second curve whose kink is elsewhere, three points cannot fit both: the error is reported
     other = [100e-12 + 50e-12 * max(0.0, v - (10.0 - kink)) for v in x]
-    knots, worst = characterize.place_index(x, [curve, other], 3)
+    knots, worst = grid.place_index(x, [curve, other], 3)
     assert worst > 0.1
-    knots, worst = characterize.place_index(x, [curve, other], 4)
+    knots, worst = grid.place_index(x, [curve, other], 4)
     assert knots == [0.0, min(kink, 10 - kink), max(kink, 10 - kink), 10.0] and worst < 1e-9
-    with pytest.raises(characterize.UsherError):
-        characterize.place_index(x, [curve], 12)
+    with pytest.raises(UsherError):
+        grid.place_index(x, [curve], 12)
 
 
 def test_model_misses_reports_the_worst_check_in_either_order():

@@ -11,6 +11,8 @@ from click.testing import CliRunner
 
 from usher_wave.cli import main
 from usher_wave.driver import alpha_power as ap
+from usher_wave.driver import dc_sweep
+from usher_wave.driver.fit_driver import fit_driver_command
 from usher_wave.driver import stages as st
 from usher_wave.kit import UsherError, get_kit
 
@@ -194,7 +196,7 @@ def inv_2_fit(out_dir):
 
     loads_before = _session._INSTANCE.model_loads if _session._INSTANCE is not None else 0
     lines = []
-    result = ap.fit_driver_command("sky130A", INV, "tt", 50.0, out_dir, lines.append)
+    result = fit_driver_command("sky130A", INV, "tt", 50.0, out_dir, lines.append)
     return result, lines, _session.session(), loads_before
 
 
@@ -212,7 +214,7 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
     j1 = int(np.argmin(np.abs(data["out_v"] - VDD)))
     # rise: the pull-up at gate 0 V, out 0 V (current from VPWR); fall: the pull-down at gate VDD, out VDD
     swept = {"rise": data["i_vpwr_a"][0, j0], "fall": data["i_vgnd_a"][-1, j1]}
-    ops = {"rise": ap.stage_op(sess, 0.0, 0.0)["i_vpwr_a"], "fall": ap.stage_op(sess, VDD, VDD)["i_vgnd_a"]}
+    ops = {"rise": dc_sweep.stage_op(sess, 0.0, 0.0)["i_vpwr_a"], "fall": dc_sweep.stage_op(sess, VDD, VDD)["i_vgnd_a"]}
     for edge in ("rise", "fall"):
         e = result["edges"][edge]
         assert ops[edge] == pytest.approx(swept[edge], rel=1e-3)  # two simulations of one bias
@@ -238,7 +240,7 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
 # ---------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("args, why", [
-    (["fit-driver", "nosuchcell"], "unknown cell 'nosuchcell'; known cells: sky130_fd_sc_hd__inv_2"),
+    (["fit-driver", "nosuchcell"], "unknown cell 'nosuchcell': not a cell of sky130_fd_sc_hd"),
     (["--kit", "nokit", "fit-driver", INV], "unknown kit 'nokit'"),
     (["fit-driver", INV, "--z0", "0"], "--z0 must be a positive"),
     (["fit-driver", INV, "--z0", "-50"], "--z0 must be a positive"),

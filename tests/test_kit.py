@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from usher_wave import header as liberty_header
 from usher_wave import kit
-from usher_wave.kit import Corner, DriverWaveform, UsherError
+from usher_wave.header import DriverWaveform
+from usher_wave.kit import Corner, UsherError
 
 INV2 = "sky130_fd_sc_hd__inv_2"
 
@@ -50,7 +52,7 @@ def test_shipped_tt_header(tt_header):
 
 
 def test_clean_copy_reads_like_the_shipped_file(tmp_path, shipped_head, tt_header):
-    copy = kit.read_header(write_copy(tmp_path, shipped_head))
+    copy = liberty_header.read_header(write_copy(tmp_path, shipped_head))
     assert copy.measurement_definition() == tt_header.measurement_definition()
 
 
@@ -67,7 +69,7 @@ def test_clean_copy_reads_like_the_shipped_file(tmp_path, shipped_head, tt_heade
         "waveform-row"])
 def test_garbled_copy_raises(tmp_path, shipped_head, old, new):
     with pytest.raises(UsherError, match="garbled") as err:
-        kit.read_header(write_copy(tmp_path, shipped_head, old, new))
+        liberty_header.read_header(write_copy(tmp_path, shipped_head, old, new))
     assert "\n" not in str(err.value)
 
 
@@ -75,27 +77,27 @@ def test_header_cut_short_or_empty_raises(tmp_path, shipped_head):
     cut = tmp_path / "cut.lib"
     cut.write_text(shipped_head[: len(shipped_head) // 2])
     with pytest.raises(UsherError, match="garbled"):
-        kit.read_header(cut)
+        liberty_header.read_header(cut)
     empty = tmp_path / "empty.lib"
     empty.write_text("")
     with pytest.raises(UsherError, match="garbled"):
-        kit.read_header(empty)
+        liberty_header.read_header(empty)
     with pytest.raises(UsherError, match="not found"):
-        kit.read_header(tmp_path / "absent.lib")
+        liberty_header.read_header(tmp_path / "absent.lib")
 
 
 def test_driver_waveform_not_a_ramp_raises(tmp_path, shipped_head):
     path = write_copy(tmp_path, shipped_head, 'index_2("0.0000000000, 0.5000000000, 1.0000000000");',
                       'index_2("0.0000000000, 0.4000000000, 1.0000000000");')
     with pytest.raises(UsherError, match="not a linear ramp"):
-        kit.read_header(path)
+        liberty_header.read_header(path)
 
 
 def test_derate_that_disagrees_with_the_waveform_raises(tmp_path, shipped_head):
     path = write_copy(tmp_path, shipped_head, "slew_derate_from_library : 1.0000000000",
                       "slew_derate_from_library : 0.5000000000")
     with pytest.raises(UsherError, match="full ramp"):
-        kit.read_header(path)
+        liberty_header.read_header(path)
 
 
 def test_full_over_slew_rows_just_inside_and_just_past_the_limit():
@@ -142,14 +144,14 @@ def test_unknown_corner_raises():
 
 
 def test_corner_table_that_disagrees_with_the_header_raises(monkeypatch, the_kit, tt, tt_header):
-    monkeypatch.setattr(kit, "read_header", lambda path: tt_header)
+    monkeypatch.setattr(liberty_header, "read_header", lambda path: tt_header)
     ok = Corner("tt", "tt", tt.header_file, 1.8 + 0.5e-9, 25.0 - 0.5e-9)
-    assert kit.corner_header(the_kit, ok) is tt_header
+    assert liberty_header.corner_header(the_kit, ok) is tt_header
     for bad in (Corner("tt", "tt", tt.header_file, 1.8 + 2e-9, 25.0),
                 Corner("tt", "tt", tt.header_file, 1.8 - 2e-9, 25.0),
                 Corner("tt", "tt", tt.header_file, 1.8, 25.0 + 2e-9)):
         with pytest.raises(UsherError, match="corner tt: the header gives 1.8 V, 25.0 C"):
-            kit.corner_header(the_kit, bad)
+            liberty_header.corner_header(the_kit, bad)
 
 
 def test_read_cells_file(tmp_path):

@@ -5,7 +5,8 @@ from __future__ import annotations
 import pytest
 
 from conftest import CASES, INV2
-from usher_wave import characterize
+from usher_wave import points
+from usher_wave.cells import CELL_DEFS
 from usher_wave.kit import UsherError
 from usher_wave.spice import session as _session
 from usher_wave.spice.session import SimulationError
@@ -106,7 +107,7 @@ def test_included_file_missing_raises(tmp_path):
 
 
 def test_included_files_of_the_inv2_deck(the_kit, tt, tt_header, inv2_extracted):
-    deck = characterize.deck_for(the_kit, tt, tt_header, INV2, characterize.CELL_DEFS[INV2], inv2_extracted)
+    deck = points.deck_for(the_kit, tt, tt_header, INV2, CELL_DEFS[INV2], inv2_extracted)
     found = _session.included_files(deck, _session.HERE)
     assert found[0] == the_kit.models.resolve()
     assert _session.OPTIONS_FILE.resolve() in found and inv2_extracted.resolve() in found

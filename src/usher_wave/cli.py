@@ -1,4 +1,4 @@
-"""The usher-wave commands (click). Nothing else lives here: each command calls its module."""
+"""The usher-wave commands."""
 from __future__ import annotations
 
 import os
@@ -10,59 +10,70 @@ import click
 from .kit import UsherError
 
 
-def _fail(exc: Exception):
-    click.echo(f"usher-wave: {exc}", err=True)
-    sys.exit(1)
+def fail(message: str, status: int = 1):
+    click.echo(f"usher-wave: {message}", err=True)
+    sys.exit(status)
 
 
-class _Group(click.Group):
-    def invoke(self, ctx):
+class Commands(click.Group):
+    def invoke(self, context):
+        from .characterize import Interrupted
+
         try:
-            return super().invoke(ctx)
+            return super().invoke(context)
+        except Interrupted as exc:
+            fail(str(exc), 130)
         except UsherError as exc:
-            _fail(exc)
+            fail(str(exc))
+        except KeyboardInterrupt:
+            fail("interrupted", 130)
 
 
-@click.group(cls=_Group)
+def jobs_option(function):
+    def check(context, parameter, value):
+        if value is None:
+            return os.cpu_count() or 1
+        if value < 1:
+            raise UsherError(f"--jobs must be a count of workers of at least 1, not {value}")
+        return value
+
+    return click.option("--jobs", type=int, default=None, callback=check,
+                        help="ngspice workers  [default: the machine's cores]")(function)
+
+
+@click.group(cls=Commands)
 @click.option("--kit", "kit_name", default="sky130A", show_default=True, help="process kit under $PDK_ROOT")
 @click.pass_context
-def main(ctx, kit_name):
-    """sky130_fd_sc_hd drivers on long, wide nets: characterisation to Liberty, after the paper
-    "Dynamic and Short-Circuit Power of CMOS Gates Driving Lossless Transmission Lines"."""
-    ctx.obj = {"kit": kit_name}
+def main(context, kit_name):
+    """sky130_fd_sc_hd drivers on long, wide nets: ngspice characterisation to Liberty."""
+    context.obj = {"kit": kit_name}
 
 
 @main.command()
 @click.argument("cells", nargs=-1, required=True)
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
 @click.pass_context
-def extract(ctx, cells, out_dir):
-    """Magic extraction (C only) of kit cells -> OUT/extracted/CELL.spice."""
+def extract(context, cells, out_dir):
+    """Magic extraction (C only) of kit cells to OUT/extracted/CELL.spice."""
     from .extract import extract_cells
-    from .kit import check_cells, get_kit
+    from .kit import check_kit_cells, get_kit
 
-    kit = get_kit(ctx.obj["kit"])
-    names = check_cells(cells)
-    for cell, path in extract_cells(kit, names, out_dir / "extracted").items():
+    kit = get_kit(context.obj["kit"])
+    for cell, path in extract_cells(kit, check_kit_cells(kit, cells), out_dir / "extracted").items():
         click.echo(f"{cell}: {path}")
-
-
-def _jobs_default() -> int:
-    return os.cpu_count() or 1
 
 
 @main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
-@click.option("--jobs", type=int, default=None, help="workers (default: cores)")
+@jobs_option
 @click.pass_context
-def lib(ctx, cells_file, corner, out_dir, jobs):
-    """Characterise the cells of CELLS_FILE and write OUT/lib/CORNER/*.lib and usher_wave__CORNER.lib."""
+def lib(context, cells_file, corner, out_dir, jobs):
+    """Characterise the cells of CELLS_FILE; write OUT/lib/CORNER/CELL.lib and usher_wave__CORNER.lib."""
     from .flow import build_library
 
-    code = build_library(ctx.obj["kit"], cells_file, corner, out_dir, jobs or _jobs_default(), click.echo)
-    sys.exit(code)
+    sys.exit(build_library(context.obj["kit"], cells_file, corner, out_dir, jobs, click.echo))
 
 
 @main.command("fit-driver")
@@ -71,11 +82,11 @@ def lib(ctx, cells_file, corner, out_dir, jobs):
 @click.option("--z0", type=float, default=None, help="line impedance in ohm, for lambda and matched widths")
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
 @click.pass_context
-def fit_driver(ctx, cell, corner, z0, out_dir):
-    """Alpha-power fit of the output stage per edge -> OUT/drivers/CORNER/CELL.json."""
-    from .driver.alpha_power import fit_driver_command
+def fit_driver(context, cell, corner, z0, out_dir):
+    """Alpha-power fit of the output stage per edge to OUT/drivers/CORNER/CELL.json."""
+    from .driver.fit_driver import fit_driver_command
 
-    fit_driver_command(ctx.obj["kit"], cell, corner, z0, out_dir, click.echo)
+    fit_driver_command(context.obj["kit"], cell, corner, z0, out_dir, click.echo)
 
 
 @main.command()
@@ -83,14 +94,13 @@ def fit_driver(ctx, cell, corner, z0, out_dir):
 @click.option("--corner", default="tt", show_default=True)
 @click.option("-o", "--out", "out_dir", default="build/bench", show_default=True,
               type=click.Path(path_type=Path))
-@click.option("--jobs", type=int, default=None, help="workers (default: cores)")
+@jobs_option
 @click.pass_context
-def bench(ctx, cells_file, corner, out_dir, jobs):
-    """Benchmark: characterise from an empty cache and print runs, model loads, wall time, the slowest
-    runs and wall time x workers over the runs' own simulation time."""
+def bench(context, cells_file, corner, out_dir, jobs):
+    """Characterise from an empty cache under OUT; print runs, model loads, wall time and the slowest runs."""
     from .flow import benchmark
 
-    sys.exit(benchmark(ctx.obj["kit"], cells_file, corner, out_dir, jobs or _jobs_default(), click.echo))
+    sys.exit(benchmark(context.obj["kit"], cells_file, corner, out_dir, jobs, click.echo))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .files import write_atomic
 from .kit import Kit, UsherError, kit_ports
 
 TCL = Path(__file__).with_name("extract.tcl")
@@ -95,9 +96,5 @@ def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
             texts[cell] = clean_netlist(raw.read_text(), cell, ports[cell])
         # write only when every cell of the call is clean
         for cell, text in texts.items():
-            target = out_dir / f"{cell}.spice"
-            tmp = target.with_suffix(".spice.tmp")
-            tmp.write_text(text)
-            tmp.replace(target)
-            written[cell] = target
+            written[cell] = write_atomic(out_dir / f"{cell}.spice", text)
     return written

@@ -1,4 +1,4 @@
-"""The `lib` and `bench` commands: extraction, characterisation on workers, and the Liberty files."""
+"""The `lib` and `bench` commands."""
 from __future__ import annotations
 
 import shutil
@@ -6,17 +6,19 @@ import sys
 import time
 from pathlib import Path
 
-from .characterize import CELL_DEFS, NOT_BUILT, characterize
+from .cells import CELL_DEFS, NOT_BUILT
+from .characterize import characterize
 from .extract import extract_cells
-from .kit import UsherError, corner_header, get_corner, get_kit, read_cells_file
+from .header import corner_header
+from .kit import UsherError, get_corner, get_kit, read_cells_file
 from .liberty import write_libraries
 
 
 def model_misses(result: dict) -> list[str]:
-    """Arcs whose midpoint checks lie outside the arc bound: such a cell is left out of the library."""
+    """Arcs whose worst midpoint check lies outside the arc bound."""
     out = []
     for arc in result["arcs"]:
-        worst = max(arc["midpoint_checks"], key=lambda c: c["over_bound"])
+        worst = max(arc["midpoint_checks"], key=lambda check: check["over_bound"])
         if worst["over_bound"] > 1.0:
             out.append(f"{arc['arc']['related_pin']}-{arc['arc']['pin']} {worst['table']} at "
                        f"{worst['slew_ps']:.4g} ps, {worst['load_ff']:.4g} fF: table "
@@ -25,26 +27,63 @@ def model_misses(result: dict) -> list[str]:
     return out
 
 
-def _progress(total: int, echo):
-    if sys.stderr.isatty():
-        from tqdm import tqdm
+def point_counts(result: dict) -> tuple[int, int]:
+    """(points, points from the cache) of a cell's record."""
+    points = [run for run in result["runs"] if run["kind"] != "model_load"]
+    return len(points), sum(1 for run in points if run.get("cached"))
 
-        bar = tqdm(total=total, unit="cell", file=sys.stderr)
 
-        def step(cell, res):
-            bar.update(1)
-            bar.set_postfix_str(cell.split("__")[-1])
-            if bar.n == total:
-                bar.close()
-        return step
+class Progress:
+    """A bar counted in ngspice runs on a terminal, otherwise one line per finished cell."""
 
-    def line(cell, res):
-        if isinstance(res, Exception):
-            echo(f"{cell}: failed: {res}")
+    def __init__(self, echo, terminal: bool | None = None):
+        self.echo = echo
+        self.bar = None
+        if sys.stderr.isatty() if terminal is None else terminal:
+            from tqdm import tqdm
+
+            self.bar = tqdm(unit=" runs", desc="ngspice", file=sys.stderr, dynamic_ncols=True)
+        self.cached = 0
+
+    def run(self, cell: str, cached: bool):
+        self.cached += cached
+        if self.bar is not None:
+            self.bar.update(1)
+            self.bar.set_postfix_str(f"{cell.split('__')[-1]}, {self.cached} from the cache", refresh=False)
+
+    def cell_done(self, cell: str, result):
+        if isinstance(result, Exception):
+            line = f"{cell}: failed: {result}"
         else:
-            runs = sum(1 for r in res["runs"] if r["kind"] != "model_load")
-            echo(f"{cell}: characterised ({runs} points, {res['wall_s']:.0f} s)")
-    return line
+            points, cached = point_counts(result)
+            line = f"{cell}: characterised, {points} points ({cached} from the cache), {result['wall_s']:.0f} s"
+        if self.bar is not None:
+            self.bar.write(line, file=sys.stderr)
+        else:
+            self.echo(line)
+
+    def close(self):
+        if self.bar is not None:
+            self.bar.close()
+
+
+def built_cells(cells: list[str], cells_file: Path) -> list[str]:
+    built = [cell for cell in cells if cell in CELL_DEFS]
+    if not built:
+        raise UsherError(f"no cell of {cells_file} has its characterisation built; built: {', '.join(CELL_DEFS)}")
+    return built
+
+
+def run_characterization(kit, corner, cells: list[str], out_dir: Path, jobs: int, echo) -> tuple[dict, float]:
+    """Records of the cells, and the characterisation's wall time after extraction."""
+    netlists = extract_cells(kit, cells, out_dir / "extracted")
+    progress = Progress(echo)
+    start_s = time.perf_counter()
+    try:
+        results = characterize(kit, corner, cells, netlists, out_dir, jobs, progress)
+    finally:
+        progress.close()
+    return results, time.perf_counter() - start_s
 
 
 def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Path, jobs: int, echo) -> int:
@@ -52,14 +91,12 @@ def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Pa
     corner = get_corner(corner_name)
     header = corner_header(kit, corner)
     cells = read_cells_file(cells_file)
-    built = [c for c in cells if c in CELL_DEFS]
-    left_out = {c: NOT_BUILT[c] for c in cells if c not in CELL_DEFS}
-    if not built:
-        raise UsherError(f"no cell of {cells_file} has its characterisation built; built: {', '.join(CELL_DEFS)}")
+    built = built_cells(cells, cells_file)
+    left_out = {cell: NOT_BUILT[cell] for cell in cells if cell not in CELL_DEFS}
     out_dir = Path(out_dir)
-    netlists = extract_cells(kit, built, out_dir / "extracted")
-    results = characterize(kit, corner, built, netlists, out_dir, jobs, _progress(len(built), echo))
-    failed = {c: r for c, r in results.items() if isinstance(r, Exception)}
+    results, _ = run_characterization(kit, corner, built, out_dir, jobs, echo)
+
+    failed = {cell: result for cell, result in results.items() if isinstance(result, Exception)}
     good = []
     for cell in built:
         if cell in failed:
@@ -70,11 +107,12 @@ def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Pa
             left_out[cell] = "model misses the arc bound: " + "; ".join(misses)
             continue
         good.append(results[cell])
+
     lib_dir = out_dir / "lib" / corner.name
     for cell in left_out:
         (lib_dir / f"{cell}.lib").unlink(missing_ok=True)
     if good:
-        for name, path in write_libraries(good, header, corner.name, lib_dir).items():
+        for path in write_libraries(good, header, corner.name, lib_dir).values():
             echo(f"wrote {path}")
     else:
         (lib_dir / f"usher_wave__{corner.name}.lib").unlink(missing_ok=True)
@@ -84,39 +122,34 @@ def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Pa
 
 
 def benchmark(kit_name: str, cells_file: Path, corner_name: str, out_dir: Path, jobs: int, echo) -> int:
-    """Characterise the built cells of cells_file from an empty cache and print the figures."""
+    """Characterise the built cells from an empty cache and print runs, model loads and times."""
     kit = get_kit(kit_name)
     corner = get_corner(corner_name)
     corner_header(kit, corner)
-    cells = [c for c in read_cells_file(cells_file) if c in CELL_DEFS]
+    cells = built_cells(read_cells_file(cells_file), cells_file)
     out_dir = Path(out_dir)
+    workers = max(1, min(jobs, sum(len(CELL_DEFS[cell].arcs) for cell in cells)))
+    echo(f"cells: {', '.join(cells)} at {corner.name}; workers: {workers}")
     shutil.rmtree(out_dir / "cache", ignore_errors=True)
     shutil.rmtree(out_dir / "runs", ignore_errors=True)
-    netlists = extract_cells(kit, cells, out_dir / "extracted")
-    t0 = time.perf_counter()
-    results = characterize(kit, corner, cells, netlists, out_dir, jobs, None)
-    wall = time.perf_counter() - t0
-    failed = {c: r for c, r in results.items() if isinstance(r, Exception)}
-    for cell, exc in failed.items():
-        echo(f"{cell}: failed: {exc}")
+    results, wall_s = run_characterization(kit, corner, cells, out_dir, jobs, echo)
+
     runs, loads = [], []
-    for cell, res in results.items():
-        if isinstance(res, Exception):
+    for cell, result in results.items():
+        if isinstance(result, Exception):
             continue
-        for r in res["runs"]:
-            (loads if r["kind"] == "model_load" else runs).append(dict(r, cell=cell))
-    fresh = [r for r in runs if not r.get("cached")]
-    sim = sum(r["sim_s"] for r in fresh)
-    load_s = sum(r["sim_s"] for r in loads)
-    workers = max(1, min(jobs, sum(len(CELL_DEFS[c].arcs) for c in cells)))
-    echo(f"cells: {', '.join(cells)} at {corner.name}; workers: {workers}")
+        for run in result["runs"]:
+            (loads if run["kind"] == "model_load" else runs).append(dict(run, cell=cell))
+    fresh = [run for run in runs if not run.get("cached")]
+    sim_s = sum(run["sim_s"] for run in fresh)
+    load_s = sum(run["sim_s"] for run in loads)
     echo(f"runs: {len(fresh)} (cached: {len(runs) - len(fresh)}); model loads: {len(loads)} ({load_s:.1f} s)")
-    echo(f"wall time: {wall:.1f} s; runs' own simulation time: {sim:.1f} s")
-    if sim > 0:
-        echo(f"wall time x workers / runs' simulation time: {wall * workers / sim:.2f}")
+    echo(f"wall time: {wall_s:.1f} s; runs' own simulation time: {sim_s:.1f} s")
+    if sim_s > 0:
+        echo(f"wall time x workers / runs' simulation time: {wall_s * workers / sim_s:.2f}")
     echo("slowest runs:")
-    for r in sorted(fresh, key=lambda r: -r["sim_s"])[:5]:
-        p = r.get("point", {})
-        echo(f"  {r['sim_s']:.2f} s  {r['cell']}  {r['kind']}  slew {p.get('slew_ps', '-')} ps  "
-             f"load {p.get('load_ff', '-')} fF")
-    return 1 if failed else 0
+    for run in sorted(fresh, key=lambda run: -run["sim_s"])[:5]:
+        point = run.get("point", {})
+        echo(f"  {run['sim_s']:.2f} s  {run['cell']}  {run['kind']}  slew {point.get('slew_ps', '-')} ps  "
+             f"load {point.get('load_ff', '-')} fF")
+    return 1 if any(isinstance(result, Exception) for result in results.values()) else 0

@@ -13,7 +13,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .kit import Header, UsherError
+from .files import write_atomic
+from .header import Header
+from .kit import UsherError
 
 GENERATOR = "usher-wave lib cells.txt --corner {corner} -o build/"
 
@@ -227,13 +229,6 @@ def library_text(results: list[dict], header: Header, library_name: str, corner:
         lines += cell_lines(res, header)
     lines.append("}")
     return "\n".join(lines) + "\n"
-
-
-def write_atomic(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
 
 
 def write_libraries(results: list[dict], header: Header, corner: str, lib_dir: Path) -> dict:

@@ -1,51 +1,47 @@
-"""Cache of measured figures by deck hash (design-review R6).
-
-Key: SHA-256 of the rendered deck text, the content of the netlist and of every model file reached
-through .lib and .include (recursively), the measurement definition (the header's thresholds and driver
-waveform, the window rules, the hash of measure.py and of characterize.py, whose measure functions pick
-the vectors and windows), the version that the loaded libngspice reports, and
-the point (its .param values and the analysis). Value: the measured figures and their checksum, never
-waveforms. A value whose checksum fails is discarded and the point is run again.
-"""
+"""Measured figures by the hash of everything that decides them; never waveforms."""
 from __future__ import annotations
 
 import hashlib
 import json
 import logging
-import os
 from pathlib import Path
 
+from ..files import write_atomic
 from . import session as _session
 
 log = logging.getLogger(__name__)
 
 MEASURE_PY = Path(__file__).resolve().parent.parent / "measure.py"
-# pulse_point's and leakage_state's measure functions, which pick the vectors and windows for measure.py
-CHARACTERIZE_PY = Path(__file__).resolve().parent.parent / "characterize.py"
+# the measure functions of points.py pick the vectors and windows that measure.py works on
+POINTS_PY = Path(__file__).resolve().parent.parent / "points.py"
 
 
-def _canon(obj) -> str:
-    return json.dumps(obj, sort_keys=True, separators=(",", ":"), default=str)
+def canonical(value) -> str:
+    return json.dumps(value, sort_keys=True, separators=(",", ":"), default=str)
+
+
+def checksum(figures) -> str:
+    return hashlib.sha256(canonical(figures).encode()).hexdigest()
 
 
 def deck_digest(deck_text: str, base: Path) -> str:
-    """Hash of the deck and of everything it reaches (the netlist and the model files)."""
-    h = hashlib.sha256(deck_text.encode())
+    """The deck and every file it reaches through .lib and .include."""
+    digest = hashlib.sha256(deck_text.encode())
     for path in _session.included_files(deck_text, base):
-        h.update(str(path.name).encode())
-        h.update(_session.file_digest(path).encode())
-    return h.hexdigest()
+        digest.update(str(path.name).encode())
+        digest.update(_session.file_digest(path).encode())
+    return digest.hexdigest()
 
 
 def measurement_digest(definition: dict) -> str:
-    h = hashlib.sha256(_canon(definition).encode())
-    h.update(_session.file_digest(MEASURE_PY).encode())
-    h.update(_session.file_digest(CHARACTERIZE_PY).encode())
-    return h.hexdigest()
+    digest = hashlib.sha256(canonical(definition).encode())
+    digest.update(_session.file_digest(MEASURE_PY).encode())
+    digest.update(_session.file_digest(POINTS_PY).encode())
+    return digest.hexdigest()
 
 
-def point_key(deck_hash: str, measure_hash: str, ngspice_version: str, point: dict) -> str:
-    return hashlib.sha256(_canon([deck_hash, measure_hash, ngspice_version, point]).encode()).hexdigest()
+def point_key(deck_hash: str, measure_hash: str, ngspice_version: str, point) -> str:
+    return hashlib.sha256(canonical([deck_hash, measure_hash, ngspice_version, point]).encode()).hexdigest()
 
 
 class Cache:
@@ -54,20 +50,20 @@ class Cache:
         self.hits = 0
         self.discarded = 0
 
-    def _path(self, key: str) -> Path:
+    def path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
 
     def get(self, key: str):
-        path = self._path(key)
+        path = self.path(key)
         if not path.is_file():
             return None
         try:
             entry = json.loads(path.read_text())
             figures = entry["figures"]
-            ok = entry["checksum"] == hashlib.sha256(_canon(figures).encode()).hexdigest()
+            intact = entry["checksum"] == checksum(figures)
         except (ValueError, KeyError, TypeError):
-            ok = False
-        if not ok:
+            intact = False
+        if not intact:
             log.warning("cache entry %s is corrupt; discarded, the point runs again", path)
             path.unlink(missing_ok=True)
             self.discarded += 1
@@ -76,9 +72,4 @@ class Cache:
         return figures
 
     def put(self, key: str, figures: dict):
-        path = self._path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        entry = {"figures": figures, "checksum": hashlib.sha256(_canon(figures).encode()).hexdigest()}
-        tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")  # one writer per name
-        tmp.write_text(_canon(entry))
-        tmp.replace(path)
+        write_atomic(self.path(key), canonical({"figures": figures, "checksum": checksum(figures)}))

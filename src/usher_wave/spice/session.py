@@ -1,9 +1,4 @@
-"""One libngspice per worker process, through ctypes.
-
-A session loads one circuit (the models, an extracted netlist and a testbench whose stimuli and loads are
-.params) and then runs points by `alterparam ...`, `reset` and an analysis, reading the vectors into NumPy.
-The model library is parsed once per circuit. One thread per run (`set num_threads=1`).
-"""
+"""One libngspice a process, through ctypes: a circuit loaded once, points run by alterparam."""
 from __future__ import annotations
 
 import ctypes
@@ -11,8 +6,11 @@ import ctypes.util
 import hashlib
 import os
 import re
+import signal
 import string
+import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -28,20 +26,21 @@ class SimulationError(UsherError):
 
 
 def options_line() -> str:
-    """The simulator options, the one line of options.sp (signoff's [spice] options repeats it)."""
-    lines = [l.strip() for l in OPTIONS_FILE.read_text().splitlines() if l.strip() and not l.startswith("*")]
+    """The one line of options.sp, which signoff's [spice] options repeats."""
+    lines = [line.strip() for line in OPTIONS_FILE.read_text().splitlines()
+             if line.strip() and not line.startswith("*")]
     if len(lines) != 1 or not lines[0].lower().startswith(".option"):
         raise UsherError(f"{OPTIONS_FILE} must hold exactly one .option line")
     return lines[0]
 
 
 def options_values() -> str:
-    """The options line without its '.option' keyword, as signoff's [spice] options writes it."""
+    """The options line without its keyword, as signoff's [spice] options writes it."""
     return options_line().split(None, 1)[1]
 
 
 def render(template: str, **values) -> str:
-    """Fill a deck template (*.sp in this folder); placeholders are ${name}, and every one must be given."""
+    """A deck template of this folder with every ${name} filled."""
     path = HERE / template
     if not path.is_file():
         raise UsherError(f"no deck template {path}")
@@ -67,16 +66,35 @@ _SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes
 _ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
                                    ctypes.c_void_p)
 
-# Lines of ngspice's output that void a run.
-_FAILURES = re.compile(
+FAILURES = re.compile(
     r"(error|timestep too small|singular matrix|simulation\(s\) aborted|doanalyses|no convergence|"
     r"could not find|unknown subckt|unknown model|iteration limit reached)",
     re.I,
 )
-# Lines that contain such words but are not failures.
-_BENIGN = re.compile(r"(reltol|^stdout\s*$|warning: .*gmin)", re.I)
+BENIGN = re.compile(r"(reltol|^stdout\s*$|warning: .*gmin)", re.I)
 
 _INSTANCE = None
+
+
+def first_failure(lines: list[str]) -> str | None:
+    """The first line of ngspice's error output that voids a run."""
+    for line in lines:
+        if line.startswith("stderr") and FAILURES.search(line) and not BENIGN.search(line):
+            return line[len("stderr"):].strip()
+    return None
+
+
+@contextmanager
+def interrupts_held():
+    """Hold SIGINT until ngspice returns: raised inside its callbacks, the interrupt would be lost."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
 
 
 def _find_library() -> str:
@@ -91,15 +109,13 @@ def _find_library() -> str:
 
 
 class Session:
-    """The one libngspice instance of this process."""
-
     def __init__(self, run_dir: Path):
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self._lib = ctypes.CDLL(_find_library())
         self._out: list[str] = []
         self._exited = None
-        # keep the callbacks referenced for the life of the library
+        # callbacks must stay referenced for the life of the library
         self._cb_char = _SendChar(self._on_char)
         self._cb_stat = _SendStat(lambda s, i, p: 0)
         self._cb_exit = _ControlledExit(self._on_exit)
@@ -115,7 +131,6 @@ class Session:
         self.command("set num_threads=1")
         self._version = None
 
-    # -- callbacks
     def _on_char(self, text, _id, _user):
         self._out.append(text.decode(errors="replace"))
         return 0
@@ -124,30 +139,29 @@ class Session:
         self._exited = status
         return 0
 
-    # -- commands
-    def command(self, cmd: str) -> list[str]:
-        """Run one ngspice command; its output lines are returned, and a failure raises."""
+    def command(self, command: str) -> list[str]:
+        """The output lines of one ngspice command; a failure raises."""
         start = len(self._out)
-        rc = self._lib.ngSpice_Command(cmd.encode())
+        with interrupts_held():
+            code = self._lib.ngSpice_Command(command.encode())
         lines = self._out[start:]
         if self._exited is not None:
-            raise SimulationError(f"ngspice exited ({self._exited}) on '{cmd}' for deck {self.deck_path}")
-        bad = [l for l in lines if l.startswith("stderr") and _FAILURES.search(l) and not _BENIGN.search(l)]
-        if rc != 0 or bad:
-            why = bad[0][len("stderr"):].strip() if bad else f"return code {rc}"
-            raise SimulationError(f"ngspice failed on '{cmd}' ({why}); deck {self.deck_path}")
+            raise SimulationError(f"ngspice exited ({self._exited}) on '{command}' for deck {self.deck_path}")
+        failure = first_failure(lines)
+        if code != 0 or failure:
+            why = failure or f"return code {code}"
+            raise SimulationError(f"ngspice failed on '{command}' ({why}); deck {self.deck_path}")
         return lines
 
     @property
     def version(self) -> str:
         """The version that the loaded libngspice reports of itself."""
         if self._version is None:
-            lines = self.command("version -s")
-            text = " ".join(l.replace("stdout", "").strip() for l in lines)
-            m = re.search(r"ngspice-\S+", text)
-            if not m:
+            text = " ".join(line.replace("stdout", "").strip() for line in self.command("version -s"))
+            match = re.search(r"ngspice-\S+", text)
+            if not match:
                 raise UsherError(f"libngspice did not report its version: {text!r}")
-            self._version = m.group(0)
+            self._version = match.group(0)
         return self._version
 
     def load(self, key, deck_text: str, name: str) -> bool:
@@ -158,19 +172,19 @@ class Session:
             self.command("remcirc")
         self.deck_path = self.run_dir / name
         self.deck_path.write_text(deck_text)
-        lines = [l for l in deck_text.splitlines()]
-        arr = (ctypes.c_char_p * (len(lines) + 1))(*[l.encode() for l in lines], None)
+        lines = deck_text.splitlines()
+        circuit = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         start = len(self._out)
         self._exited = None
-        t0 = time.perf_counter()
-        rc = self._lib.ngSpice_Circ(arr)
-        out = self._out[start:]
-        bad = [l for l in out if l.startswith("stderr") and _FAILURES.search(l) and not _BENIGN.search(l)]
-        if rc != 0 or bad or self._exited is not None:
+        start_s = time.perf_counter()
+        with interrupts_held():
+            code = self._lib.ngSpice_Circ(circuit)
+        failure = first_failure(self._out[start:])
+        if code != 0 or failure or self._exited is not None:
             self.loaded_key = None
-            why = bad[0][len("stderr"):].strip() if bad else f"return code {rc}"
+            why = failure or f"return code {code}"
             raise SimulationError(f"ngspice could not load the circuit ({why}); deck {self.deck_path}")
-        self.load_seconds = time.perf_counter() - t0
+        self.load_seconds = time.perf_counter() - start_s
         self.loaded_key = key
         self._failed = False
         self.model_loads += 1
@@ -182,43 +196,42 @@ class Session:
                          f"alterparam {name}={value}")
         self.command("reset")
 
-    def analysis(self, cmd: str) -> float:
-        """Run an analysis (tran, op, dc); returns its own wall time in seconds."""
+    def analysis(self, command: str) -> float:
+        """The wall time in seconds of one analysis (tran, op, dc)."""
         self.command("destroy all")
         if self._failed:
-            # ngspice keeps the state of a failed analysis, and the next one can start from it and
-            # pass: a failed run is followed by a reset
+            # ngspice keeps a failed analysis's state, from which the next one can pass: reset first
             self.command("reset")
             self._failed = False
-        t0 = time.perf_counter()
+        start_s = time.perf_counter()
         try:
-            self.command(cmd)
+            self.command(command)
         except SimulationError:
             self._failed = True
             raise
-        dt = time.perf_counter() - t0
+        elapsed_s = time.perf_counter() - start_s
         self.runs += 1
-        self.sim_seconds += dt
-        return dt
+        self.sim_seconds += elapsed_s
+        return elapsed_s
 
     def vector(self, name: str) -> np.ndarray:
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info:
             raise SimulationError(f"ngspice has no vector '{name}'; deck {self.deck_path}")
-        vi = info.contents
-        if not vi.v_realdata or vi.v_length <= 0:
+        vector = info.contents
+        if not vector.v_realdata or vector.v_length <= 0:
             raise SimulationError(f"vector '{name}' is empty; deck {self.deck_path}")
-        data = np.ctypeslib.as_array(vi.v_realdata, shape=(vi.v_length,)).copy()
+        data = np.ctypeslib.as_array(vector.v_realdata, shape=(vector.v_length,)).copy()
         if not np.all(np.isfinite(data)):
             raise SimulationError(f"vector '{name}' holds a non-finite value; deck {self.deck_path}")
         return data
 
     def vectors(self, names) -> dict[str, np.ndarray]:
-        return {n: self.vector(n) for n in names}
+        return {name: self.vector(name) for name in names}
 
 
 def session(run_dir: Path | None = None) -> Session:
-    """The process's session (libngspice can be loaded once a process)."""
+    """The process's session; libngspice loads once a process."""
     global _INSTANCE
     if _INSTANCE is None:
         _INSTANCE = Session(run_dir or Path("build/runs") / f"p{os.getpid()}")
@@ -233,17 +246,18 @@ _INCLUDE = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)(?:\s+(\S+))?", re.I)
 
 
 def included_files(deck_text: str, base: Path) -> list[Path]:
-    """Every file reached from a deck through .lib and .include, followed recursively."""
+    """Every file that a deck reaches through .lib and .include, followed recursively."""
     seen: list[Path] = []
 
     def walk(text: str, here: Path):
         for line in text.splitlines():
-            m = _INCLUDE.match(line)
-            if not m:
+            match = _INCLUDE.match(line)
+            if not match:
                 continue
-            kind, target, _section = m.groups()
-            if kind.lower() == "lib" and m.group(3) is None:
-                continue  # a '.lib NAME' section header inside a library file
+            kind, target, section = match.groups()
+            # '.lib NAME' alone opens a section inside a library file
+            if kind.lower() == "lib" and section is None:
+                continue
             path = Path(target.strip('"\''))
             if not path.is_absolute():
                 path = here / path

@@ -1,0 +1,162 @@
+"""`usher-wave fit-driver`: the output stage's DC sweep, the alpha-power fit per edge, and its record."""
+from __future__ import annotations
+
+import hashlib
+import io
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from ..files import write_atomic
+from ..header import corner_header
+from ..kit import UsherError, check_kit_cells, get_corner, get_kit
+from ..spice import cache as _cache
+from ..spice import session as _session
+from . import stages as _stages
+from .alpha_power import (FIT_FLOOR_FRACTION, RESIDUAL_DEFINITION, AlphaPowerFit, check_z0, fit_edge,
+                          i_final_eq3, matched_z0_ohm, matching, s_per_width)
+from .dc_sweep import EDGES, DcSweep, dc_deck, edge_saturation_current, run_dc_sweep
+
+
+def edge_figures(fit: AlphaPowerFit, vdd_v: float, w_um: float, i_device_full_a: float) -> dict:
+    """I_final (eq. 3), S, the matched Z0 of the cell as drawn, and the law's error at full drive."""
+    i_final_a = i_final_eq3(vdd_v, fit.pc_w_over_l_a, fit.vt_v, fit.alpha)
+    return {
+        "i_final_a": i_final_a,
+        "i_device_full_drive_a": float(i_device_full_a),
+        "i_final_error_rel": (i_final_a - i_device_full_a) / i_device_full_a,
+        "w_um": w_um,
+        "s_a_per_um": s_per_width(i_final_a, w_um),
+        "matched_z0_ohm": matched_z0_ohm(vdd_v, i_final_a),
+    }
+
+
+def netlist_path(kit, cell: str, out_dir: Path) -> Path:
+    path = Path(out_dir) / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        from ..extract import extract_cells
+
+        path = extract_cells(kit, [cell], Path(out_dir) / "extracted")[cell]
+    return path
+
+
+def sweep_bytes(sweep: DcSweep, sweep_sha: str) -> bytes:
+    buffer = io.BytesIO()
+    np.savez(buffer, sweep_sha256=sweep_sha, **asdict(sweep))
+    return buffer.getvalue()
+
+
+def fit_edges(sweep: DcSweep, stage: _stages.Stage, vdd_v: float, cell: str, deck_path: Path) -> dict:
+    edges = {}
+    for edge, info in EDGES.items():
+        drive_v, current_a, out_at_v = edge_saturation_current(sweep, edge, vdd_v)
+        try:
+            fit = fit_edge(drive_v, current_a)
+        except UsherError as exc:
+            raise UsherError(f"{cell} {edge} ({info['device']}): {exc}; deck {deck_path}") from None
+        full = int(np.argmax(drive_v))
+        edges[edge] = {
+            "device": f"{info['device']} {info['kind']}fets",
+            "fitted_current": f"{info['current']} at out = {out_at_v:.6g} V (|V_ds| = VDD), "
+                              f"against |V_gs| = {'VDD - V_gate' if edge == 'rise' else 'V_gate'}",
+            "pc_w_over_l_a_per_v_alpha": fit.pc_w_over_l_a,
+            "vt_v": fit.vt_v,
+            "alpha": fit.alpha,
+            "residual": {"definition": RESIDUAL_DEFINITION, "rms_rel": fit.residual_rms_rel,
+                         "max_rel": fit.residual_max_rel, "n_points": fit.n_points},
+            "fitted_drive_range_v": [fit.drive_lo_v, fit.drive_hi_v],
+            "fit_floor_fraction_of_full_drive": FIT_FLOOR_FRACTION,
+            **edge_figures(fit, vdd_v, stage.width_um(info["kind"]), float(current_a[full])),
+        }
+    return edges
+
+
+def fit_driver_command(kit_name: str, cell: str, corner_name: str, z0, out_dir: Path, echo) -> dict:
+    """OUT/drivers/CORNER/CELL.json and a short summary; every input is checked before anything runs."""
+    kit = get_kit(kit_name)
+    check_kit_cells(kit, [cell])
+    corner = get_corner(corner_name)
+    if z0 is not None:
+        z0 = check_z0(z0)
+    header = corner_header(kit, corner)
+    vdd = header.vdd_v
+    out_dir = Path(out_dir)
+
+    netlist_file = netlist_path(kit, cell, out_dir)
+    all_stages = _stages.find_stages(_stages.read_netlist(netlist_file, cell))
+    stage = _stages.output_stage(all_stages)
+    deck = dc_deck(kit, corner, header, cell, stage)
+
+    netlist_sha = _session.file_digest(netlist_file)
+    deck_sha = _cache.deck_digest(deck, _session.HERE)
+    sweep_sha = hashlib.sha256(f"{deck_sha}\n{netlist_sha}".encode()).hexdigest()
+    session = _session.session(out_dir / "runs" / "fit-driver")
+    sweep = run_dc_sweep(session, deck, deck_sha, f"{cell}.{corner.name}.dc_stage{stage.index}.sp", vdd)
+    edges = fit_edges(sweep, stage, vdd, cell, session.deck_path)
+
+    target = out_dir / "drivers" / corner.name / f"{cell}.json"
+    sweep_file = write_atomic(target.with_name(f"{cell}.dc_sweep.npz"), sweep_bytes(sweep, sweep_sha))
+    result = {
+        "cell": cell,
+        "kit": kit.name,
+        "corner": corner.name,
+        "vdd_v": vdd,
+        "temp_c": header.temp_c,
+        "models": str(kit.models),
+        "model_section": corner.model_section,
+        "netlist": str(netlist_file),
+        "netlist_sha256": netlist_sha,
+        "deck": str(session.deck_path),
+        "sweep_sha256": sweep_sha,
+        "sweep_hash_of": "deck text (with the stage netlist) and every file it includes, and the "
+                         "extracted netlist",
+        "ngspice_version": session.version,
+        "sweep": {
+            "gate_v": [float(sweep.gate_v[0]), float(sweep.gate_v[-1]), int(sweep.gate_v.size)],
+            "out_v": [float(sweep.out_v[0]), float(sweep.out_v[-1]), int(sweep.out_v.size)],
+            "data": str(sweep_file),
+        },
+        "stages": [s.as_dict() for s in all_stages],
+        "output_stage": stage.index,
+        "edges": edges,
+        "z0_ohm": z0,
+        "matching": None,
+    }
+    if z0 is not None:
+        result["matching"] = matching(
+            i_final_p_a=edges["rise"]["i_final_a"], w_p_um=edges["rise"]["w_um"],
+            i_final_n_a=edges["fall"]["i_final_a"], w_n_um=edges["fall"]["w_um"], z0_ohm=z0, vdd_v=vdd)
+    write_atomic(target, json.dumps(result, indent=1) + "\n")
+    for line in summary_lines(result):
+        echo(line)
+    echo(f"  -> {target}")
+    return result
+
+
+def summary_lines(result: dict) -> list[str]:
+    stage = next(s for s in result["stages"] if s["index"] == result["output_stage"])
+    sweep = result["sweep"]
+    lines = [f"{result['cell']} {result['corner']} ({result['vdd_v']:g} V, {result['temp_c']:g} C): output stage "
+             f"{stage['index']} of {len(result['stages'])}, gate {stage['gate_nets'][0]} -> {stage['output_net']}; "
+             f"DC sweep {sweep['gate_v'][2]} x {sweep['out_v'][2]}, "
+             f"out {sweep['out_v'][0]:g}..{sweep['out_v'][1]:g} V"]
+    for edge, figures in result["edges"].items():
+        residual = figures["residual"]
+        low_v, high_v = figures["fitted_drive_range_v"]
+        lines.append(
+            f"  {edge} ({figures['device']}, W {figures['w_um']:.3f} um): alpha {figures['alpha']:.3f}  "
+            f"Vt {figures['vt_v']:.3f} V  Pc*W/L {figures['pc_w_over_l_a_per_v_alpha'] * 1e3:.4f} mA/V^alpha  "
+            f"residual {residual['rms_rel'] * 100:.2f} % rms, {residual['max_rel'] * 100:.2f} % max "
+            f"({residual['n_points']} points, |Vgs| {low_v:.3f}..{high_v:.3f} V)")
+        lines.append(
+            f"    I_final {figures['i_final_a'] * 1e3:.4f} mA (device {figures['i_device_full_drive_a'] * 1e3:.4f} mA, "
+            f"{figures['i_final_error_rel'] * 100:+.2f} %)  S {figures['s_a_per_um'] * 1e3:.4f} mA/um  "
+            f"matched Z0 {figures['matched_z0_ohm']:.1f} ohm")
+    matched = result.get("matching")
+    if matched:
+        lines.append(f"  Z0 {matched['z0_ohm']:g} ohm: lambda-p {matched['lambda_p']:.4f}  "
+                     f"lambda-n {matched['lambda_n']:.4f}  matched width p {matched['matched_width_p_um']:.2f} um, "
+                     f"n {matched['matched_width_n_um']:.2f} um")
+    return lines
