@@ -1,258 +1,194 @@
-Second review of the plan: the three cases in ngspice
-=====================================================
+Design review
+=============
 
-The second review of the plan ("usher-wave: architecture") raised three cases from reading alone. Each
-was run here as the shortest ngspice simulation that shows it: one block, one corner (tt), at the
-shipped tt header's conditions (25 C, VDD = 1.8 V), with the combined model library's ``tt`` section,
-the project's one options line, and the project's own Magic C-only extractions of the kit layout
-(sky130_fd_sc_hd__buf_8, and sky130_fd_sc_hd__ebufn_2 extracted for this review with
-``usher-wave extract sky130_fd_sc_hd__ebufn_2 -o build/design_review``; its ports,
-A TE_B VGND VNB VPB VPWR Z, are those of the kit SPICE, and the runner checks that).
+Every finding of "Design review of the architecture" is listed here with the case that fails, its
+severity, the fix or the reason for none, and what covers it today. R1 to R12 are the findings of the
+first round. S1 to S3 are the three cases of its section "Second review", each of which was run in
+ngspice. Tests are named as file::function under ``tests/``. A part that is not built yet is covered
+by its row of ``signoff/pending``, which states the rule that the part must follow.
 
-All three cases hold for the plan. None of the parts they concern is built yet, so each becomes a rule
-in that part's description below and a row of the pending list.
+Severity is high when the case would write a wrong figure into the library or a report, or leave a
+gate or fault check that could never pass or never fail. It is medium when the case costs run time
+against the budget, or leaves a reported figure wrong that no gate reads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 20 30
+   :widths: 14 30 7 27 22
 
    * - case
-     - what the simulation shows
-     - verdict
-     - part (section of the plan)
-   * - 1
-     - far end 33 ps, lumped T0/Z0 328 ps (20-80 %)
-     - holds; the gap is larger than claimed
-     - STA, SPEF and SDF (12)
-   * - 2
-     - line charge 1.111 C VDD\ :sup:`2` at the first 0.99 VDD, 1.000 once settled
-     - holds; the error is smaller than claimed
-     - dynamic energy row (8), solver (10), gates (13)
-   * - 3
-     - rerun with 20 kohm moves the correct result by 40 to 70 %; the plan's threshold finds no crossing
-       on 3 of 4 points
-     - holds, and the measurement as worded fails outright
-     - three-state arcs (9)
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1, internal power split unlike the kit's
+     - The kit splits ∓½·C·VDD² per edge, so at inv_2, 10 ps, 331 fF a split with all of C·VDD² on
+       the rise gives 11 fJ where the kit gives 548 fJ (median error near 79 % against a 30 % gate).
+     - high
+     - internal_power follows the header's ``switching_power_split_model : "true"``, with the
+       load's share from the delivered charge (``liberty.internal_energy_tables``). The kit median is
+       taken on rise_power + fall_power, which does not depend on the split.
+     - - ``test_characterize.py::test_internal_power_convention``
+       - the kit median: ``usher_wave:compare:internal-power-kit``
+   * - R2, rise energy at a large load is a small difference of large numbers
+     - clkinv_8 at 1.38 pF has C·VDD² = 4.48 pJ against about 36 fJ internal, and a window that
+       ends at 99 % of VDD writes -9 fJ.
+     - high
+     - The load hangs behind VQ, a 0 V source, and its share is VDD times the charge through it.
+       Each window ends when the output is within 1e-4·VDD of its rail, and the point is run again
+       with a longer hold when it is not (``points.pulse_point``).
+     - - ``test_characterize.py::test_internal_energy_at_max_capacitance_against_a_run_held_twice_as_long``
+       - ``test_measure.py::test_settles_just_inside_the_band_at_the_end``
+       - ``test_measure.py::test_just_outside_the_band_at_the_end_raises``
+   * - R3, solver faults crash instead of failing on a value
+     - With an absorbing far end, buf_8 at 50 ohm settles near 5 % of VDD and never crosses 50 %. With
+       Z0 = sqrt(C/L) = 0.02 ohm the crossing is microseconds away. The bench raises and signoff counts
+       no catch.
+     - high
+     - Not built yet. The benches will print figures that always exist (staircase voltages, energies
+       over a fixed window, worst error over bound, a 0/1 ``far_end_crossed``), with the delay under
+       may_fail.
+     - - ``usher_wave:solver:transient``
+       - ``usher_wave:fault:open-end-no-reflection``
+       - ``usher_wave:fault:z0-sqrt-c-over-l``
+   * - R4, three-state arcs cannot be measured as planned
+     - ebufn_2, TE_B 0 to 1 with A = 1 at 0.5 fF: Z stays at 1.8 V, no crossing is found and the cell
+       is dropped.
+     - high
+     - Not built yet. ebufn_2 gets deck templates of its own, with enable starting Z at the opposite
+       rail and disable through a pull resistor (see S3).
+     - - ``usher_wave:cell:sky130_fd_sc_hd__ebufn_2``
+   * - R5, overdriven lines leave the driver's I-V tables
+     - buf_8 rising at lambda-p near 1.6 takes the near end above 1.8 V, the table clamps, and the
+       line parks near 2.6 V with the energy 44 to 60 % high.
+     - high
+     - ``usher-wave fit-driver`` sweeps the output from -0.5·VDD to 1.5·VDD (``driver/dc_sweep.py``).
+       The solver's I-V surfaces, which must raise when a Newton iterate leaves that range, are not
+       built yet.
+     - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op``
+       - ``usher_wave:driver:iv-tables``
+       - ``usher_wave:solver:transient``
+   * - R6, the cache key misses what decides a cached value
+     - A same-size change in an included model file and a fix in ``measure.py`` kept the old key,
+       and the version was read from the ngspice binary, not from the loaded libngspice.
+     - high
+     - The key holds the rendered deck, every file reached through ``.lib`` and ``.include``, the
+       measurement definition with the hashes of ``measure.py`` and ``points.py``, libngspice's own
+       version and the point (``spice/cache.py``). CI runs from a clean clone, so with no cache.
+     - - ``test_cache.py::test_key_follows_an_included_file_of_the_same_size``
+       - ``test_cache.py::test_key_follows_measure_py``
+       - ``test_cache.py::test_key_follows_the_measure_functions_of_points_py``
+       - ``test_cache.py::test_key_follows_the_definition_the_version_and_the_point``
+       - ``test_session.py::test_included_files_follow_lib_and_include_recursively``
+       - ``test_cli.py::test_corrupt_cache_entry_reruns_to_the_clean_figures``
+   * - R7, the STA design has no line driver or three-state cell, and no LC load
+     - ``synth`` folds ``en ? a : 1'bz`` to ``a`` and inserts no buffer. buf_8 on 50 ohm / 40 ps is
+       811 ps in ngspice against roughly 100 to 150 ps from NLDM at the pin load.
+     - high
+     - Not built yet. The design will hold structural line drivers with keep and a tribuf mapped to
+       ebufn_2, the SPEF will give an LC net T0/Z0, and the SDF INTERCONNECT will come from the
+       solver.
+     - - ``usher_wave:sta:report-power``
+       - ``usher_wave:sta:spef-writer``
+       - ``usher_wave:sta:sdf-writer``
+       - ``usher_wave:sta:timed-paths``
+   * - R8, Edyn was a formula in both columns
+     - buf_8 at 50 ohm / 40 ps has C·VDD² = 2.59 pJ, so the 5 % energy bound (130 fJ) exceeds Esc and
+       a driver with no short-circuit current passes. The ratio printed was half the paper's.
+     - high
+     - Not built yet. Edyn per cycle will be measured in ngspice and in the solver, the ratio taken as
+       (Esc_rise + Esc_fall) / Edyn, and Esc and Edyn gated apart.
+     - - ``usher_wave:paper:closed-forms``
+       - ``usher_wave:command:line``
+       - ``usher_wave:solver:transient``
+   * - R9, the far-end delay is ill-conditioned on staircase plateaus
+     - At lambda-p 0.5 and TD 40 ps the far end sits near 0.9 V from T0 to 3·T0, so a 2 % current
+       error moves the 50 % crossing by 80 ps against about 5 ps allowed.
+     - high
+     - Not built yet. Held-out cases will keep every plateau at least 10 % of VDD from 50 %, the
+       staircase will be judged by its voltages, and ``line`` will flag an ill-conditioned crossing.
+     - - ``usher_wave:command:line``
+       - ``usher_wave:solver:transient``
+   * - R10, the run count was a third of the real one
+     - 18 arc-edges x (144 + 121) runs come to 4,770, and one run at max_capacitance takes about 3 s
+       (buf_8, 1.3 pF, 10 ns window).
+     - medium
+     - One input pulse gives both edges of a point (``points.pulse_point``). The indices take 7 to 10
+       points per axis, placed on dense scans and grown only where a midpoint is off
+       (``grid.place_index``, ``grid.characterize_arc``). The step follows the ramp and the output
+       transition (``points.max_step``), and work is handed out by (cell, arc)
+       (``characterize.run_arc``). No test yet holds each run's time in the characterisation record.
+     - - ``test_characterize.py::test_delay_and_transition_against_ngspice_meas``
+       - ``test_characterize.py::test_place_index_puts_a_point_on_the_kink``
+       - ``usher-wave bench``: 621 runs, 145.7 s on 2 cores ("Results", section Benchmark)
+       - the ``usher_wave:cell`` rows of the other four cells
+   * - R11, the line bench ran four times with a model load per deck
+     - 4 x 40 decks x 8.7 s of model parsing come to 23 core-minutes, and a fixed 0.25 ps solver step
+       over 3 ns is 12,000 Newton steps.
+     - medium
+     - The characterisation loads one circuit per cell and corner on each worker and runs its points
+       by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). The line benches, their
+       sessions and the solver's step h = T0 / ceil(T0 / h_max) are not built yet.
+     - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op`` (one model load)
+       - ``usher_wave:command:line``
+       - ``usher_wave:solver:transient``
+   * - R12, the project's simulator options and signoff's were not tied
+     - clkinv_8 leakage is 26.36 pW at signoff's configured gmin against 0.464 pW at 1e-15 (57x).
+     - high
+     - One ``.option`` line with gmin = 1e-15 (``spice/options.sp``) is included by every deck and
+       repeated as ``[spice] options`` of the signoff configuration.
+     - - ``test_options.py::test_options_equal_signoff_spice_options``
+       - ``test_options.py::test_gmin_is_1e_15``
+       - ``test_options.py::test_every_deck_template_includes_the_options_file``
+       - ``test_characterize.py::test_leakage_against_operating_points``
+   * - S1, STA hands an LC receiver the lumped-load transition
+     - buf_8 at lambda-p 1, T0 200 ps, 20 ps input: far end 33.1 ps (20-80 %) against 328.0 ps on the
+       lumped T0/Z0.
+     - high
+     - Not built yet. Each LC receiver pin will get the solver's far-end 20-80 % transition per edge
+       (``set_assigned_transition``), flagged when a far-end step lies within 10 % of VDD of either
+       threshold, and one timed path will have tr well below 2·T0.
+     - - ``run_cases.py``, case 1
+       - ``usher_wave:sta:lc-receiver-transition``
+   * - S2, Edyn's window can close before an overdriven line returns its charge
+     - buf_8 at lambda-p 1.6, T0 50 ps: 1.111 C·VDD² when the near end first reaches 0.99·VDD, 1.000
+       C·VDD² once both ends have settled.
+     - medium
+     - Not built yet. Every energy will be integrated until both line ends stay within 1 % of VDD of
+       their final values, in ngspice, the solver, ``line`` and the benches alike, and one lambda > 1
+       point will be held to C·VDD².
+     - - ``run_cases.py``, case 2
+       - ``usher_wave:line:edyn-window``
+   * - S3, the three-state disable check cannot catch a factor of 2 or swapped edges
+     - ebufn_2 at 100 fF: the rail threshold finds no crossing on 3 of 4 points, and a 20 kohm rerun
+       moves correct delays by 1.40x and 1.70x.
+     - high
+     - Not built yet. The delay will be measured from the level Z held before TE_B moved, and both
+       edges checked at one point and one r_pull_ohm in a separately written deck, within 10 %, where
+       the edges differ by well over 10 % (29 % at 10 kohm).
+     - - ``run_cases.py``, case 3
+       - ``usher_wave:lib:three-state-disable``
 
-The decks and the runner
-------------------------
+Rerunning the second review's cases
+-----------------------------------
 
-``tests/cases/design_review/`` holds one deck per case (a plain ngspice deck, filled in as a
-``string.Template`` with paths and the case's named ``.param`` values; its title line names the case)
-and ``run_cases.py``, which renders them, runs ``ngspice -b``, and measures the ``wrdata`` output with
-NumPy. Rendered decks, logs and waveforms go to ``build/design_review/`` (not committed). All figures
-below were printed by::
+The three cases are rerun from the project's root with::
 
     .venv/bin/python tests/cases/design_review/run_cases.py
 
-(29 s wall time on this 8-core machine: four ngspice runs in series, one each for cases 1 and 2 and
-two for case 3). Step check:
-the same command with ``--max-step-ps 0.25`` (the default is 1 ps) moves no transition or delay by more
-than 0.1 ps and no energy by more than 0.1 fJ; only the instant at which case 2's line is called
-settled moves (666.4 ps to 760.6 ps), with the same energy over it.
+The script fills in the three deck templates beside it and runs ``ngspice -b`` four times, once each
+for cases 1 and 2 and twice for case 3 (r_pull_ohm 10 and 20 kohm). The decks use the tt model
+section at 25 C and 1.8 V, the project's options line, and the project's own Magic extractions of
+buf_8 and ebufn_2. The first run extracts ebufn_2 if no extraction is found. Rendered decks, logs
+and waveforms go to ``build/design_review/``.
 
-I_final, buf_8's pull-up saturation current at full gate drive and V_sd = VDD, comes from an ``op`` run
-inside the decks of cases 1 and 2 (A = VDD, so the inner node is at 0 V; X held at 0 V by a source):
-I_final = 1.0699 mA. Z0 is then set from it in the same run (``alterparam``), as
-Z0 = lambda-p VDD / (2 I_final), which is eq. (31) of "Dynamic and Short-Circuit Power of CMOS Gates
-Driving Lossless Transmission Lines" (the paper, below) with S W = I_final.
+For each case it prints the figures of the table above and those they come from. Cases 1 and 2 print
+I_final of buf_8's pull-up, measured by an operating point inside the deck (1.0699 mA), and the Z0
+set from it as lambda-p·VDD / (2·I_final) by eq. 31 of "Dynamic and Short-Circuit Power of CMOS
+Gates Driving Lossless Transmission Lines" with S·W = I_final. They also print the near-end and
+far-end plateaus, the arrival and 20-80 % transition of each node, and the two energy windows. Case 3
+prints Z's level before TE_B moves, the delay from the rail and from that level, and the ratios
+between resistors and between edges.
 
-Case 1: the receiver of an LC net gets the lumped-load transition
-------------------------------------------------------------------
-
-**Case.** Section 12 gives an LC net the lumped load T0/Z0 in the SPEF and corrects only the 50 %
-arrival by the SDF's INTERCONNECT. OpenSTA then hands the receiver the transition of the driver pin
-into T0/Z0, not the far end's, and looks up the receiver's delay, transition and internal power at it.
-The review's estimate: about 240 ps against tens of ps at lambda = 1, T0 = 200 ps.
-
-**Simulation** (``case1_lc_receiver_transition.sp``). buf_8 rising, input slew 20 ps (a linear ramp over
-33.3 ps), driving (a) an ideal lossless T line, Z0 = VDD / (2 I_final) = 841.2 ohm, TD = T0 = 200 ps,
-far end open but for a 3 fF receiver, and (b) the same driver into C = T0/Z0 = 237.8 fF plus the same
-3 fF. Times from the input's 50 % crossing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - node
-     - transition_20_80_ps
-     - arrival_50_ps
-   * - far end of the line
-     - 33.1
-     - 261.1
-   * - near end of the line (the driver pin)
-     - 416.0
-     - 455.0
-   * - lumped T0/Z0 (what STA sees)
-     - 328.0
-     - 287.3
-
-The far end makes one step, to 1.535 V (0.853 VDD), at launch + T0; the near end sits at 0.767 V
-(0.426 VDD) until the reflection returns. INTERCONNECT would be 261.1 - 287.3 = -26.2 ps, which puts the
-receiver's 50 % time right, but the receiver would be timed at a 328 ps input transition where the line
-delivers 33 ps, ten times less. The review's 240 ps is the constant-current figure (0.6 x 2 T0); the
-real pull-up leaves saturation as the output rises, so the lumped node is slower still.
-
-Two details bear on the rule. The far end is not monotone: the near end's launch undershoot (-0.085 V:
-the falling inner node couples into X before the pull-up conducts) returns reflected, and the far end
-dips below 80 % again at 712 ps (to 1.355 V). And its first step lies only 5.3 % of VDD above the 80 %
-threshold, so a slightly weaker driver moves its 80 % crossing to the next step, 2 T0 later: the far-end
-transition is ill-conditioned in the same way as the 50 % crossing on a plateau ("Design review of the
-architecture", finding R9).
-
-The paper (section II) says as much: the line's response meets the capacitor's at t = (2n + 1) T0
-(eq. 5 and 7), and the two coincide only once tr > 2 T0; here tr = 33 ps against 2 T0 = 400 ps.
-
-**Rule for the part** (STA, SPEF and SDF writers, section 12). Each LC receiver pin is annotated with
-the own solver's far-end 20-80 % transition, per edge, beside the INTERCONNECT 50 % time (OpenSTA's
-``set_assigned_transition`` on the receiver pin). The transition runs from the first 20 % crossing to the
-first 80 % crossing after it; a far-end step that lies within 10 % of VDD of the 20 % or 80 % threshold
-is flagged as ill-conditioned, as the 50 % crossing is. The timed-path gate (10 %) holds at least one
-path whose line has tr well below 2 T0, with its T0 and tr recorded beside the path.
-
-**Pending row** (proposed)::
-
-    usher_wave:sta:lc-receiver-transition  each LC receiver pin gets the own solver's far-end 20-80 % transition per edge (set_assigned_transition) beside the INTERCONNECT 50 % time, from the first 20 % to the first 80 % crossing, flagged when a far-end step lies within 10 % of VDD of either threshold, and the timed-path gate holds one path whose line has tr well below 2 T0; not built (SPEF and SDF writers, own solver): buf_8 at lambda-p 1, T0 200 ps, 20 ps input gives 33.1 ps at the far end against 328.0 ps on the lumped T0/Z0 (tests/cases/design_review, case 1)
-
-Case 2: Edyn's window closes before an overdriven line returns its charge
--------------------------------------------------------------------------
-
-**Case.** Section 8 measures Edyn until the near end is first within 1 % of VDD. On an overdriven line
-the near end passes 0.99 VDD on its way up, and the charge that the line then returns is left out. The
-solver and ngspice use the same window, so they agree; section 10 integrates until the line has settled
-and section 13 over a fixed window, so the gated figure need not be the printed one. The review's
-estimate: 1.5 C VDD\ :sup:`2` against C VDD\ :sup:`2` at lambda = 1.6.
-
-**Simulation** (``case2_edyn_window.sp``). buf_8 rising (20 ps input) into an ideal T line,
-lambda-p = 1.6, so Z0 = 1346.0 ohm; TD = T0 = 50 ps, far end open; C = T0/Z0 = 37.15 fF,
-C VDD\ :sup:`2` = 120.36 fJ. A 0 V source measures the charge into the line's near end; the cell's
-VPWR has a source of its own (its current is the whole cell's, both stages; VPB is separate and not
-counted). Beside it, the same driver into the lumped C = T0/Z0. Run to 10 ns; integrals from the start of
-the input ramp. Window (i) ends when the near end first reaches 0.99 VDD (243.8 ps); window (ii) when
-both line ends stay within 1 % of VDD of their final values for the rest of the run (666.4 ps).
-
-.. list-table::
-   :header-rows: 1
-
-   * - window
-     - VDD x charge into the line
-     - cell's VPWR energy
-   * - window (i): near end first within 1 % of VDD
-     - 133.72 fJ = 1.111 C VDD\ :sup:`2`
-     - 177.44 fJ
-   * - window (ii): both ends settled within 1 %
-     - 120.34 fJ = 1.000 C VDD\ :sup:`2`
-     - 165.88 fJ
-   * - whole run (10 ns)
-     - 120.36 fJ = 1.000 C VDD\ :sup:`2`
-     - 165.83 fJ
-   * - lumped C = T0/Z0, whole run
-     - 120.37 fJ = 1.000 C VDD\ :sup:`2`
-     - 168.69 fJ
-
-Window (i) overstates the line's energy by 11.1 % of C VDD\ :sup:`2` (13.4 fJ) and the cell's by 11.6 fJ
-(7.0 %); the per-transition energy gate of section 13 is 5 % or 0.5 fJ. Window (ii) gives
-C VDD\ :sup:`2` to 0.02 %, and the cell's VPWR energy on the line is within 1.7 % of the same cell's on
-the lumped T0/Z0, as the paper's eq. (10) has it (Edyn/Cycle = Ct VDD\ :sup:`2`; eq. (8),
-V1 + V2 + ... + Vn = VDD, is readable; eq. (9) is garbled in the copy and is not quoted here).
-
-The error is smaller than the review's because its first plateau (0.75 VDD) assumed the driver keeps
-I_final: the near end's first plateau measures 1.068 V = 0.593 VDD, since the pull-up leaves saturation as
-V_sd falls. 2 T0 x 0.593 VDD / Z0 is 1.19 C VDD, which the measured 1.111 follows (the launch is not a
-step). The near end then peaks at 1.905 V and the far end at 2.185 V, and the line returns the excess.
-
-**Rule for the part** (``line``, the own solver and its gated bench, sections 8, 10, 13). Edyn per cycle,
-and every per-transition energy, integrate from the input edge until both line ends stay within 1 % of
-VDD of their final values for the rest of the run; ngspice, the solver, ``line`` and the gated bench
-use this one window (a fixed window is allowed only when it ends after that settling time, and the run
-fails if it does not). One lambda > 1 point is held to C VDD\ :sup:`2`: the charge into the line times
-VDD, buf_8 at lambda-p 1.6, T0 50 ps.
-
-**Pending row** (proposed)::
-
-    usher_wave:line:edyn-window  Edyn per cycle and every per-transition energy integrate from the input edge until both line ends stay within 1 % of VDD of their final values for the rest of the run, the same window in ngspice, the own solver, `line` and the gated bench (a fixed window must end after it), and one lambda > 1 point is checked against C VDD^2; not built (`line`, own solver, benches): buf_8 at lambda-p 1.6, T0 50 ps reads 1.111 C VDD^2 when the near end first reaches 0.99 VDD and 1.000 C VDD^2 settled (tests/cases/design_review, case 2)
-
-Case 3: the one check of three_state_disable cannot catch a factor of 2 or swapped edges
------------------------------------------------------------------------------------------
-
-**Case.** Section 9 measures three_state_disable from TE_B at 50 % to Z moving 10 % of VDD from its
-driven rail, Z loaded by the table load plus r_pull_ohm to the opposite rail, and checks one point by
-rerunning with another r_pull_ohm. Signoff does not simulate this arc. The measured delay contains the
-time Z takes to move through R C, so two correct runs differ by nearly 2, and the same template swaps
-the same edges in both.
-
-**Simulation** (``case3_three_state_disable.sp``). ebufn_2, TE_B 0 -> 1 (20 ps input), Z at 100 fF:
-A = 1 (Z driven high, pulled to VGND through r_pull_ohm: the 1 -> Z edge, which OpenSTA reads from
-cell_fall of a three_state_disable arc) and A = 0 (Z low, pulled to VPWR: 0 -> Z, cell_rise), each with
-r_pull_ohm 10 kohm and 20 kohm. The runner measures the delay as the plan words it (10 % of VDD from the
-rail) and from the level Z held just before TE_B moved.
-
-.. list-table::
-   :header-rows: 1
-
-   * - r_pull_ohm, edge
-     - Z before TE_B (off its rail)
-     - from the rail
-     - from Z's level
-     - ln(1/0.9) R C
-     - ln(d / (d - 0.1 VDD)) R C
-   * - 10 k, 1 -> Z
-     - 1.027 V (42.9 %)
-     - no crossing
-     - 218.9 ps
-     - 105.4 ps
-     - 192.6 ps
-   * - 10 k, 0 -> Z
-     - 0.250 V (13.9 %)
-     - no crossing
-     - 169.3 ps
-     - 105.4 ps
-     - 123.4 ps
-   * - 20 k, 1 -> Z
-     - 1.417 V (21.3 %)
-     - no crossing
-     - 305.2 ps
-     - 210.7 ps
-     - 271.8 ps
-   * - 20 k, 0 -> Z
-     - 0.125 V (7.0 %)
-     - 116.9 ps
-     - 287.8 ps
-     - 210.7 ps
-     - 227.4 ps
-
-(d is Z's distance from the rail it is pulled to; C is the 100 fF load alone, without Z's own
-capacitance.)
-
-ebufn_2's pull-up is weak: from the divider, about 7.5 kohm at 10 kohm and 5.4 kohm at 20 kohm (two
-series hvt PMOS pairs), the pull-down 1.5 to 1.6 kohm. Through the resistor Z therefore sits 7 to 43 % of
-VDD off its rail before TE_B moves, and the plan's threshold, 10 % of VDD from the rail, is already
-passed on three of the four points: the measurement finds no crossing, and under section 5 the cell
-would be dropped. On the fourth it measures 55 mV of motion (116.9 ps). The review's 0.105 R C assumes Z
-starts at the rail; it does not here.
-
-Measured from Z's own level, the case holds: the 20 kohm rerun moves the correct result by a factor of
-1.395 (1 -> Z) and 1.700 (0 -> Z), so a tolerance that passes the rerun on correct tables passes a table
-that is 1.7 times off. The rerun uses the same deck and measurement, so an edge swapped in one is
-swapped in the other. And the two edges differ by 29 % at 10 kohm (218.9 against 169.3 ps) but only 6 %
-at 20 kohm (305.2 against 287.8 ps): a two-edge check within 10 % catches a swap at the first point and
-not at the second.
-
-**Rule for the part** (three-state arcs of ebufn_2, section 9). three_state_disable is measured from
-TE_B at 50 % to Z moving 10 % of VDD from the level Z held just before TE_B moved (not from the rail),
-with r_pull_ohm and that level recorded beside the table. Its one check runs both edges (0 -> Z into
-cell_rise, 1 -> Z into cell_fall) at one point with the same r_pull_ohm, in a separately written deck and
-measurement, within 10 %, at a point where the two edges differ by well over 10 % (at 100 fF, 10 kohm:
-218.9 against 169.3 ps). A rerun with another r_pull_ohm is not a check.
-
-**Pending row** (proposed)::
-
-    usher_wave:lib:three-state-disable  three_state_disable is measured from TE_B at 50 % to Z moving 10 % of VDD from the level Z held before TE_B moved, with r_pull_ohm recorded, and its one check runs both edges (0->Z cell_rise, 1->Z cell_fall) at one point and one r_pull_ohm in a separately written deck and measurement, within 10 %, where the edges differ by well over 10 %; not built (ebufn_2's three-state decks): at 100 fF the plan's rail threshold finds no crossing on 3 of 4 points (10 and 20 kohm), the 20 kohm rerun moves correct delays by 1.40x and 1.70x, and the edges differ by 29 % at 10 kohm, 6 % at 20 kohm (tests/cases/design_review, case 3)
-
-Seen on the way
----------------
-
-- With lambda-p taken from I_final measured at V_sd = VDD, as here (section 7 fits I_final to the
-  saturation current), lambda-p = 1 gives a near-end first step of 0.426 VDD and lambda-p = 1.6 one of
-  0.593 VDD, not 0.5 and 0.8 VDD: buf_8's pull-up leaves saturation as the output rises. Section 8's
-  check of V_initial against VDD/2 at lambda = 1 will see a gap of this size (0.074 VDD, 15 %) unless
-  lambda is defined at the plateau's own V_sd.
+The whole run took 29 s of wall time on an 8-core machine. With ``--max-step-ps 0.25`` in place of
+the default 1 ps, no transition or delay moved by more than 0.1 ps and no energy by more than 0.1 fJ.
+Only the instant at which case 2's line counts as settled moved, from 666.4 ps to 760.6 ps.

@@ -1,5 +1,4 @@
-"""The cache of measured figures (spice/cache.py). Design review of the architecture, finding R6: the key
-holds everything that decides a cached value, and a corrupt entry is rerun, never used."""
+"""The cache of measured figures: its key, and corrupt entries."""
 from __future__ import annotations
 
 import json
@@ -98,9 +97,9 @@ def test_missing_include_raises(deck):
 
 
 def test_good_entry_round_trips_exactly(tmp_path):
-    c = cache.Cache(tmp_path / "cache")
-    assert c.get("ab" * 32) is None
-    c.put("ab" * 32, FIGURES)
+    store = cache.Cache(tmp_path / "cache")
+    assert store.get("ab" * 32) is None
+    store.put("ab" * 32, FIGURES)
     again = cache.Cache(tmp_path / "cache").get("ab" * 32)
     assert again == FIGURES
     assert json.dumps(again, sort_keys=True) == json.dumps(FIGURES, sort_keys=True)
@@ -116,24 +115,24 @@ def test_good_entry_round_trips_exactly(tmp_path):
     lambda text: json.dumps({"figures": FIGURES}),                                # no checksum
 ], ids=["figure", "checksum", "cut", "empty", "list", "no-checksum"])
 def test_corrupt_entry_is_discarded_and_counted(tmp_path, garble):
-    c = cache.Cache(tmp_path / "cache")
+    store = cache.Cache(tmp_path / "cache")
     key = "cd" * 32
-    c.put(key, FIGURES)
-    path = c.path(key)
+    store.put(key, FIGURES)
+    path = store.path(key)
     path.write_text(garble(path.read_text()))
-    assert c.get(key) is None
-    assert (c.discarded, c.hits) == (1, 0)
+    assert store.get(key) is None
+    assert (store.discarded, store.hits) == (1, 0)
     assert not path.exists()
     # the point is run again and put back; then it is a hit
-    c.put(key, FIGURES)
-    assert c.get(key) == FIGURES
-    assert (c.discarded, c.hits) == (1, 1)
+    store.put(key, FIGURES)
+    assert store.get(key) == FIGURES
+    assert (store.discarded, store.hits) == (1, 1)
 
 
 def test_binary_garbage_entry_is_discarded(tmp_path):
-    c = cache.Cache(tmp_path / "cache")
+    store = cache.Cache(tmp_path / "cache")
     key = "ef" * 32
-    c.put(key, FIGURES)
-    c.path(key).write_bytes(b"\xff\xfe\x00garbage")
-    assert c.get(key) is None
-    assert c.discarded == 1
+    store.put(key, FIGURES)
+    store.path(key).write_bytes(b"\xff\xfe\x00garbage")
+    assert store.get(key) is None
+    assert store.discarded == 1

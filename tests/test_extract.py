@@ -29,17 +29,17 @@ def test_ports_in_kit_order_and_hash_replaced(raw):
     # the continuation line is joined to its transistor, which keeps every parameter
     assert ("X1 VPWR a_27_47_ X VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15"
             in lines)
-    assert len([l for l in lines if l.startswith("X")]) == 4
-    assert sorted(l.split()[-1] for l in lines if l.startswith("C")) == sorted(
+    assert len([line for line in lines if line.startswith("X")]) == 4
+    assert sorted(line.split()[-1] for line in lines if line.startswith("C")) == sorted(
         ["0.49192f", "0.27037f", "0.37115f", "0.09948f"])
     assert lines[-1] == ".ends"
 
 
 def test_capacitor_order_does_not_change_the_netlist(raw):
     lines = raw.splitlines()
-    caps = [i for i, l in enumerate(lines) if l.startswith("C")]
+    capacitors = [i for i, line in enumerate(lines) if line.startswith("C")]
     shuffled = list(lines)
-    for k, (i, j) in enumerate(zip(caps, reversed(caps))):  # reversed, named C0, C1, ... again
+    for k, (i, j) in enumerate(zip(capacitors, reversed(capacitors))):  # reversed, named C0, C1, ... again
         shuffled[i] = f"C{k} " + lines[j].split(None, 1)[1]
     assert "\n".join(shuffled) != raw
     assert clean_netlist("\n".join(shuffled), BUF8, KIT_PORTS) == clean_netlist(raw, BUF8, KIT_PORTS)
@@ -64,7 +64,7 @@ def test_cut_off_netlist_raises(raw):
 
 
 def test_no_transistor_raises(raw):
-    no_x = "\n".join(l for l in raw.splitlines() if not l.startswith(("X", "+ as")))
+    no_x = "\n".join(line for line in raw.splitlines() if not line.startswith(("X", "+ as")))
     with pytest.raises(UsherError, match="no transistor"):
         clean_netlist(no_x, BUF8, KIT_PORTS)
 
@@ -79,14 +79,14 @@ def test_other_subcircuit_or_garbled_capacitor_raises(raw):
 def test_magic_extraction_of_inv2(inv2_extracted):
     """The real extraction (fixture inv2_extracted: one Magic session, into a temporary folder)."""
     text = inv2_extracted.read_text()
-    subckt = [l for l in text.splitlines() if l.startswith(".subckt")]
+    subckt = [line for line in text.splitlines() if line.startswith(".subckt")]
     assert subckt == [".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y"]
-    devices = [l.split() for l in text.splitlines() if l.startswith("X")]
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 4
     models = sorted(d[5] for d in devices)
     assert models == ["sky130_fd_pr__nfet_01v8"] * 2 + ["sky130_fd_pr__pfet_01v8_hvt"] * 2
     assert all(re.search(r"\bad=\S+ pd=\S+ as=\S+ ps=\S+", " ".join(d)) for d in devices)
-    assert len([l for l in text.splitlines() if l.startswith("C")]) > 0
+    assert len([line for line in text.splitlines() if line.startswith("C")]) > 0
     assert text.rstrip().endswith(".ends")
     assert not list(inv2_extracted.parent.glob("*.tmp")) and not list(inv2_extracted.parent.glob("extract-*"))
 
@@ -114,8 +114,8 @@ def test_magic_missing_raises(the_kit, tmp_path, monkeypatch):
 def test_magic_time_out_raises(the_kit, tmp_path, monkeypatch):
     out = _previous_netlist(tmp_path)
 
-    def hang(cmd, **kw):
-        raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
+    def hang(command, **options):
+        raise subprocess.TimeoutExpired(command, options.get("timeout"))
 
     monkeypatch.setattr(extract.subprocess, "run", hang)
     with pytest.raises(UsherError, match="timed out"):
@@ -126,7 +126,7 @@ def test_magic_time_out_raises(the_kit, tmp_path, monkeypatch):
 def test_magic_that_writes_nothing_raises(the_kit, tmp_path, monkeypatch):
     out = _previous_netlist(tmp_path)
     monkeypatch.setattr(extract.subprocess, "run",
-                        lambda cmd, **kw: subprocess.CompletedProcess(cmd, 1, "Magic crashed\n", ""))
+                        lambda command, **options: subprocess.CompletedProcess(command, 1, "Magic crashed\n", ""))
     with pytest.raises(UsherError, match="extraction of sky130_fd_sc_hd__inv_2 failed .*Magic crashed"):
         extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], out)
     _untouched(out)

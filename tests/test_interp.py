@@ -1,7 +1,4 @@
-"""Bilinear interpolation on an NLDM table (interp.py), as OpenSTA reads one.
-
-The table is 3 x 4 on non-uniform indices, its values from no bilinear function and its four corners all
-different; each expected value below is worked by hand from the four entries around the point."""
+"""Bilinear interpolation on an NLDM table, with expected values worked by hand."""
 from __future__ import annotations
 
 import numpy as np
@@ -10,6 +7,7 @@ import pytest
 from usher_wave.interp import bilinear
 from usher_wave.kit import UsherError
 
+# 3 x 4, non-uniform indices, values from no bilinear function
 INDEX_1 = [1.0, 2.0, 5.0]                # e.g. input_net_transition
 INDEX_2 = [10.0, 20.0, 40.0, 100.0]      # e.g. total_output_net_capacitance
 VALUES = [[1.0, 2.5, 7.0, 11.0],
@@ -46,9 +44,9 @@ def test_in_the_last_interval_of_each_axis():
 
 def test_axes_are_not_swapped():
     # the transposed table on swapped indices gives the same value; a swap of u and w inside would not
-    t = np.array(VALUES).T
-    assert bilinear(INDEX_2, INDEX_1, t, 70.0, 4.0) == pytest.approx(106 / 3, rel=1e-14)
-    assert bilinear(INDEX_2, INDEX_1, t, 30.0, 3.0) == pytest.approx(10.25, rel=1e-14)
+    transposed = np.array(VALUES).T
+    assert bilinear(INDEX_2, INDEX_1, transposed, 70.0, 4.0) == pytest.approx(106 / 3, rel=1e-14)
+    assert bilinear(INDEX_2, INDEX_1, transposed, 30.0, 3.0) == pytest.approx(10.25, rel=1e-14)
 
 
 @pytest.mark.parametrize("x1,x2", [(5.0 + 1e-9, 30.0), (1.0 - 1e-9, 30.0), (3.0, 100.0 + 1e-9),

@@ -1,6 +1,4 @@
-"""Measurements from vectors (measure.py), on piecewise-linear waveforms whose figures are worked by hand.
-
-Times in seconds, volts, amperes, as ngspice gives them; a supply that delivers current reads negative."""
+"""Measurements from vectors, on piecewise-linear waveforms worked by hand."""
 from __future__ import annotations
 
 import dataclasses
@@ -15,7 +13,7 @@ from usher_wave.measure import MeasureError
 VDD = 1.8
 PS = 1e-12
 
-# A triangle: 0 V at 0, 1 V at 2 ps, 0 V at 4 ps.
+# triangle: 0 V at 0, 1 V at 2 ps, 0 V at 4 ps
 T_TRI = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * PS
 V_TRI = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
 
@@ -24,10 +22,6 @@ def ramp(t, t0, t1, v0, v1):
     """A linear ramp from v0 at t0 to v1 at t1, flat outside."""
     return np.interp(t, [t0, t1], [v0, v1])
 
-
-# ---------------------------------------------------------------------------------------------------
-# crossings and crossing_time
-# ---------------------------------------------------------------------------------------------------
 
 def test_crossings_of_a_triangle():
     assert measure.crossings(T_TRI, V_TRI, 0.25, "rise") == pytest.approx([0.5 * PS], rel=1e-12)
@@ -72,21 +66,17 @@ def test_unknown_edge_raises():
         measure.transition(T_TRI, V_TRI, 1.0, "up", 20, 80)
 
 
-# ---------------------------------------------------------------------------------------------------
-# delay
-# ---------------------------------------------------------------------------------------------------
-
 T_EDGE = np.linspace(0.0, 200.0, 2001) * PS
 
 
 def test_delay_input_rise_output_fall():
     v_in = ramp(T_EDGE, 10 * PS, 20 * PS, 0.0, VDD)      # 50 % at 15 ps
     v_out = ramp(T_EDGE, 25 * PS, 45 * PS, VDD, 0.0)     # 50 % at 35 ps
-    d = measure.delay(T_EDGE, v_in, v_out, VDD, "rise", "fall", 50, 50)
-    assert d == pytest.approx(20 * PS, rel=1e-9)
+    delay_s = measure.delay(T_EDGE, v_in, v_out, VDD, "rise", "fall", 50, 50)
+    assert delay_s == pytest.approx(20 * PS, rel=1e-9)
     # other thresholds: input 30 % at 13 ps, output 70 % (falling) at 31 ps
-    d = measure.delay(T_EDGE, v_in, v_out, VDD, "rise", "fall", 30, 70)
-    assert d == pytest.approx(18 * PS, rel=1e-9)
+    delay_s = measure.delay(T_EDGE, v_in, v_out, VDD, "rise", "fall", 30, 70)
+    assert delay_s == pytest.approx(18 * PS, rel=1e-9)
     # the swapped output edge does not exist here
     with pytest.raises(MeasureError, match="no rise crossing"):
         measure.delay(T_EDGE, v_in, v_out, VDD, "rise", "rise", 50, 50)
@@ -113,10 +103,6 @@ def test_delay_window_picks_the_edge_of_its_window():
     assert (first, second) == (pytest.approx(20 * PS, rel=1e-9), pytest.approx(35 * PS, rel=1e-9))
 
 
-# ---------------------------------------------------------------------------------------------------
-# transition
-# ---------------------------------------------------------------------------------------------------
-
 def test_transition_fall_and_rise():
     v_fall = ramp(T_EDGE, 25 * PS, 45 * PS, VDD, 0.0)    # 0-100 % in 20 ps
     v_rise = ramp(T_EDGE, 50 * PS, 150 * PS, 0.0, VDD)   # 0-100 % in 100 ps
@@ -134,17 +120,15 @@ def test_transition_fall_and_rise():
 
 
 def test_transition_gives_back_the_slew_of_the_header_ramp(tt_header):
-    """Header.ramp_s turns a library slew into the deck's full ramp; transition must give the slew back,
-    with the shipped thresholds and with 30/70 % and a derate of 0.5 (table 80 ps: 40 ps between 30 and
-    70 %, a 100 ps ramp)."""
+    # 80 ps at 30/70 % with a derate of 0.5: 40 ps between the thresholds, a 100 ps ramp
     header_30_70 = dataclasses.replace(tt_header, slew_lower_threshold_pct_rise=30.0,
                                        slew_upper_threshold_pct_rise=70.0, slew_derate_from_library=0.5)
     assert header_30_70.ramp_s(80 * PS) == pytest.approx(100 * PS, rel=1e-12)
-    for h in (tt_header, header_30_70):
-        full_s = h.ramp_s(80 * PS)
+    for header in (tt_header, header_30_70):
+        full_s = header.ramp_s(80 * PS)
         v = ramp(T_EDGE, 10 * PS, 10 * PS + full_s, 0.0, VDD)
-        slew = measure.transition(T_EDGE, v, VDD, "rise", h.slew_lower_threshold_pct_rise,
-                                  h.slew_upper_threshold_pct_rise, h.slew_derate_from_library)
+        slew = measure.transition(T_EDGE, v, VDD, "rise", header.slew_lower_threshold_pct_rise,
+                                  header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)
         assert slew == pytest.approx(80 * PS, rel=1e-9)
 
 
@@ -161,10 +145,6 @@ def test_transition_thresholds_just_inside_the_range():
     v = np.concatenate(([-0.01], v))  # starts below 0 V so that a 0.001 % threshold is crossed
     assert measure.transition(t, v, VDD, "rise", 1e-3, 50) == pytest.approx(49.999 * PS, rel=1e-6)
 
-
-# ---------------------------------------------------------------------------------------------------
-# settle_time
-# ---------------------------------------------------------------------------------------------------
 
 T_SET = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * PS
 
@@ -208,11 +188,7 @@ def test_settle_time_never_outside_and_bad_bands():
         measure.settle_time(T_SET, v, VDD, 1e-3, after=3.5 * PS)
 
 
-# ---------------------------------------------------------------------------------------------------
-# integral, charge, supply energy, charge over swing
-# ---------------------------------------------------------------------------------------------------
-
-# A supply current that ramps to 1 mA delivered (reads -1 mA) over 1 ns and stays there to 2 ns.
+# supply current ramping to 1 mA delivered (reads -1 mA) over 1 ns, held to 2 ns
 T_I = np.array([0.0, 1.0, 2.0]) * 1e-9
 I_SUPPLY = np.array([0.0, -1e-3, -1e-3])
 
@@ -221,9 +197,9 @@ def test_charge_and_supply_energy_sign_and_value():
     # from 0.5 to 1.5 ns: -(1 mA x (1 - 0.25) / 2 x 1 ns) - 1 mA x 0.5 ns = -0.875 pC
     q = measure.charge(T_I, I_SUPPLY, 0.5e-9, 1.5e-9)
     assert q == pytest.approx(-0.875e-12, rel=1e-12)
-    e = measure.supply_energy(T_I, I_SUPPLY, VDD, 0.5e-9, 1.5e-9)
-    assert e == pytest.approx(1.8 * 0.875e-12, rel=1e-12)
-    assert e > 0
+    energy = measure.supply_energy(T_I, I_SUPPLY, VDD, 0.5e-9, 1.5e-9)
+    assert energy == pytest.approx(1.8 * 0.875e-12, rel=1e-12)
+    assert energy > 0
     # a supply that takes current back reads positive and gives negative energy
     assert measure.supply_energy(T_I, -I_SUPPLY, VDD, 0.0, 2e-9) == pytest.approx(-1.8 * 1.5e-12, rel=1e-12)
     assert measure.integral(T_I, I_SUPPLY, 1e-9, 1e-9) == 0.0
@@ -252,10 +228,6 @@ def test_charge_over_swing():
     with pytest.raises(MeasureError, match="non-zero swing"):
         measure.charge_over_swing(t, i, 0.0, 0.0, 30 * PS)
 
-
-# ---------------------------------------------------------------------------------------------------
-# garbled vectors
-# ---------------------------------------------------------------------------------------------------
 
 def _calls(t, v):
     """Each measurement on (t, v), with a window and levels that would fit a good waveform."""

@@ -1,6 +1,4 @@
-"""The simulator options (Design review of the architecture, finding R12): the one line of the project's
-options file, which every deck includes, equals signoff's `[spice] options`, and it holds gmin = 1e-15,
-which decides leakage."""
+"""The simulator options line, which every deck includes."""
 from __future__ import annotations
 
 import tomllib
@@ -17,6 +15,7 @@ def test_options_equal_signoff_spice_options():
 
 
 def test_gmin_is_1e_15():
+    # gmin decides leakage
     values = dict(item.split("=", 1) for item in _session.options_values().split())
     assert float(values["gmin"]) == 1e-15
 

@@ -1,5 +1,4 @@
-"""The libngspice session (spice/session.py): failed runs raise with the deck's path, the options line,
-deck templates and the files a deck reaches."""
+"""The libngspice session, the options line, deck templates and the files a deck reaches."""
 from __future__ import annotations
 
 import pytest
@@ -12,8 +11,8 @@ from usher_wave.spice import session as _session
 from usher_wave.spice.session import SimulationError
 
 
-def load_case(sess, name: str):
-    return sess.load(("core-case", name), (CASES / name).read_text(), name)
+def load_case(session, name: str):
+    return session.load(("core-case", name), (CASES / name).read_text(), name)
 
 
 @pytest.mark.parametrize("name,why", [("unknown_subckt.sp", "unknown subckt"),
@@ -57,7 +56,7 @@ def test_options_line_is_one_option_line_with_gmin():
     line = _session.options_line()
     assert line.lower().startswith(".option ")
     assert "gmin=1e-15" in line.split()
-    text = [l for l in _session.OPTIONS_FILE.read_text().splitlines() if l.strip() and not l.startswith("*")]
+    text = [row for row in _session.OPTIONS_FILE.read_text().splitlines() if row.strip() and not row.startswith("*")]
     assert text == [line]
     assert _session.options_values() == line.split(None, 1)[1]
 

@@ -1,4 +1,4 @@
-"""Magic extraction of kit cells (C only) and the netlist clean-up: kit port order, '#' -> '_'."""
+"""Magic extraction of kit cells, C only, and the clean-up of its netlists."""
 from __future__ import annotations
 
 import os
@@ -15,33 +15,31 @@ TCL = Path(__file__).with_name("extract.tcl")
 
 
 def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
-    """Put the ports in the kit order, replace '#' in net names, and check every port is there."""
-    lines = raw.splitlines()
+    """The netlist with its ports in the kit order and '#' in net names replaced by '_'."""
     # join continuation lines
     joined: list[str] = []
-    for line in lines:
+    for line in raw.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
     out = [f"* {cell}: extracted by usher-wave (Magic, C only: ext2spice lvs, cthresh 0)"]
-    caps: list[str] = []
+    capacitors: list[str] = []
     found = False
     for line in joined:
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if found and stripped[0] in "Cc":
-            # Magic writes the coupling capacitors in a different order on every run: sort and renumber
-            # them, so that one layout gives one netlist (and one cache key).
+            # sort and renumber the capacitors, because Magic writes them in a new order on every run
             name_rest = stripped.split(None, 1)
             if len(name_rest) < 2:
                 raise UsherError(f"extraction of {cell} holds a capacitor with no nodes: {stripped}")
-            caps.append(name_rest[1].replace("#", "_"))
+            capacitors.append(name_rest[1].replace("#", "_"))
             continue
         if stripped.lower().startswith(".ends"):
-            out += [f"C{k} {rest}" for k, rest in enumerate(sorted(caps))]
-            caps = []
+            out += [f"C{k} {rest}" for k, rest in enumerate(sorted(capacitors))]
+            capacitors = []
         if stripped.lower().startswith(".subckt"):
             parts = stripped.split()
             if parts[1] != cell:
@@ -64,7 +62,7 @@ def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
 
 
 def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
-    """Run one Magic session for all cells; write out_dir/CELL.spice for each (via a temporary name)."""
+    """One Magic session for every cell; writes out_dir/CELL.spice for each."""
     magic = shutil.which("magic")
     if magic is None:
         raise UsherError("magic is not on PATH")
@@ -75,13 +73,13 @@ def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
         work = str(Path(work).resolve())
         env = dict(os.environ, USHER_GDS=str(kit.gds), USHER_CELLS=" ".join(cells), USHER_OUT=work)
         try:
-            proc = subprocess.run(
+            process = subprocess.run(
                 [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(TCL)],
                 cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
             )
         except subprocess.TimeoutExpired:
             raise UsherError(f"extraction of {' '.join(cells)} timed out after 600 s") from None
-        log = proc.stdout + proc.stderr
+        log = process.stdout + process.stderr
         (Path(work) / "magic.log").write_text(log)
         for line in log.splitlines():
             if line.startswith("USHER-ERROR"):
@@ -92,7 +90,7 @@ def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
             raw = Path(work) / f"{cell}.raw.spice"
             if f"USHER-DONE {cell}" not in log or not raw.is_file():
                 tail = " | ".join(log.strip().splitlines()[-3:])
-                raise UsherError(f"extraction of {cell} failed (Magic exit {proc.returncode}): {tail}")
+                raise UsherError(f"extraction of {cell} failed (Magic exit {process.returncode}): {tail}")
             texts[cell] = clean_netlist(raw.read_text(), cell, ports[cell])
         # write only when every cell of the call is clean
         for cell, text in texts.items():

@@ -1,8 +1,3 @@
-# Magic extraction of kit cells, C only: transistors with ad/pd/as/ps and every coupling capacitor.
-# One session for all cells of a call. Read from the environment:
-#   USHER_GDS    the kit GDS
-#   USHER_CELLS  the cell names, separated by spaces
-#   USHER_OUT    the folder for the .ext and raw .spice files
 crashbackups stop
 drc off
 gds readonly true

@@ -1,4 +1,4 @@
-"""Bilinear interpolation on an NLDM table, as OpenSTA reads one: linear in index_1 and in index_2."""
+"""Bilinear interpolation on an NLDM table, as OpenSTA reads one."""
 from __future__ import annotations
 
 import numpy as np

@@ -1,15 +1,4 @@
-"""Channel-connected stages of an extracted netlist, and a netlist of one stage alone.
-
-A stage is a set of transistors joined through their sources and drains, with the rails VPWR and VGND
-breaking the joins (the body terminals VPB and VNB never join). The stage whose source/drain nets hold
-the cell's output pin is the output stage: sky130_fd_sc_hd__inv_2 has one stage, sky130_fd_sc_hd__buf_8
-two (the output stage's gate is the inner net a_27_47_).
-
-The stage netlist is a .subckt of the stage's transistors with the capacitors that touch its nets. Its
-gate nets are ports, so a deck can drive an inner node (buf_8's a_27_47_) directly. A capacitor from a
-stage net to a net outside the stage (buf_8: X to A) keeps that outside net as a further port, which the
-deck ties to a fixed level (see instance_nodes).
-"""
+"""Channel-connected stages of an extracted netlist, and a netlist of one stage alone."""
 from __future__ import annotations
 
 import re
@@ -18,13 +7,14 @@ from pathlib import Path
 
 from ..kit import UsherError
 
-# The rails that break channel connection, and the body nets.
+# rails and body nets
 SUPPLY_NETS = ("VPWR", "VGND")
 BODY_NETS = ("VPB", "VNB")
 RAIL_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
-# Transistor models of the kit, by polarity. An X instance whose model is not one of these is an error.
+# kit transistor models
 _FET_MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$")
+
 _SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
                  "t": 1e12}
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
@@ -32,15 +22,15 @@ _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg
 
 def spice_number(text: str) -> float:
     """A SPICE number with its scale suffix (0.05434f, 1e-15, 2meg)."""
-    m = _NUMBER.match(text.strip())
-    if not m:
+    match = _NUMBER.match(text.strip())
+    if not match:
         raise ValueError(f"'{text}' is not a SPICE number")
-    return float(m.group(1)) * _SPICE_SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    return float(match.group(1)) * _SPICE_SUFFIX.get((match.group(2) or "").lower(), 1.0)
 
 
 @dataclass(frozen=True)
 class Device:
-    """One transistor of the extracted netlist (sky130 subcircuit models: drain gate source body)."""
+    """One transistor, with the sky130 node order drain gate source body."""
 
     name: str
     kind: str  # "p" or "n"
@@ -51,7 +41,7 @@ class Device:
     model: str
     w_um: float
     l_um: float
-    params: str  # the instance's parameters as written (ad pd as ps w l ...)
+    params: str  # as written
 
     @property
     def channel_nets(self) -> tuple[str, str]:
@@ -97,10 +87,10 @@ class Stage:
     devices: tuple[Device, ...]
     gate_nets: tuple[str, ...]
     output_net: str
-    inner_nets: tuple[str, ...]  # source/drain nets of the stage seen nowhere else (stack nodes)
+    inner_nets: tuple[str, ...]  # stack nodes
     is_output: bool
     capacitors: tuple[Capacitor, ...] = field(default=())
-    outer_nets: tuple[str, ...] = field(default=())  # nets outside the stage that its capacitors reach
+    outer_nets: tuple[str, ...] = field(default=())  # reached only through capacitors
 
     @property
     def subckt(self) -> str:
@@ -119,7 +109,7 @@ class Stage:
         return tuple(d for d in self.devices if d.kind == "n")
 
     def width_um(self, kind: str) -> float:
-        """Drawn total width of the stage's devices of one polarity: the sum of w over its fingers."""
+        """Drawn width of one polarity, summed over its fingers."""
         if kind not in ("p", "n"):
             raise UsherError(f"device kind must be 'p' or 'n', not {kind!r}")
         return float(sum(d.w_um for d in self.devices if d.kind == kind))
@@ -162,14 +152,12 @@ def _logical_lines(text: str) -> list[tuple[int, str]]:
 
 
 def parse_netlist(text: str, cell: str, source: str = "netlist") -> Netlist:
-    """Read an extracted netlist (usher_wave.extract's output): one .subckt of transistors and capacitors.
-
-    Anything else, a transistor without w or l, or a netlist cut short is an error naming the line."""
+    """One .subckt of transistors and capacitors, as extract.py writes it; errors name the line."""
     lines = _logical_lines(text)
     ports: tuple[str, ...] | None = None
     ended = False
     devices: list[Device] = []
-    caps: list[Capacitor] = []
+    capacitors: list[Capacitor] = []
 
     def bad(number, why):
         return UsherError(f"garbled extracted netlist {source}, line {number}: {why}")
@@ -198,15 +186,15 @@ def parse_netlist(text: str, cell: str, source: str = "netlist") -> Netlist:
             if len(nodes) != 5:
                 raise bad(number, f"{words[0]}: a transistor needs drain gate source body model, "
                                   f"got {' '.join(nodes)}")
-            m = _FET_MODEL.match(nodes[4])
-            if not m:
+            match = _FET_MODEL.match(nodes[4])
+            if not match:
                 raise bad(number, f"{words[0]}: model '{nodes[4]}' is not a sky130 nfet or pfet")
-            kv = {}
-            for p in params:
-                key, _, value = p.partition("=")
-                kv[key.lower()] = value
+            settings = {}
+            for param in params:
+                key, _, value = param.partition("=")
+                settings[key.lower()] = value
             try:
-                w_um, l_um = spice_number(kv["w"]), spice_number(kv["l"])
+                w_um, l_um = spice_number(settings["w"]), spice_number(settings["l"])
             except KeyError as exc:
                 raise bad(number, f"{words[0]}: no {exc.args[0]}=") from None
             except ValueError as exc:
@@ -214,7 +202,7 @@ def parse_netlist(text: str, cell: str, source: str = "netlist") -> Netlist:
             if not (w_um > 0 and l_um > 0):
                 raise bad(number, f"{words[0]}: w and l must be positive")
             d, g, s, b = nodes[:4]
-            devices.append(Device(words[0], m.group("kind"), d, g, s, b, nodes[4], w_um, l_um,
+            devices.append(Device(words[0], match.group("kind"), d, g, s, b, nodes[4], w_um, l_um,
                                   " ".join(params)))
             continue
         if head[0] == "c":
@@ -224,7 +212,7 @@ def parse_netlist(text: str, cell: str, source: str = "netlist") -> Netlist:
                 farads = spice_number(words[3])
             except ValueError as exc:
                 raise bad(number, f"{words[0]}: {exc}") from None
-            caps.append(Capacitor(words[0], words[1], words[2], words[3], farads))
+            capacitors.append(Capacitor(words[0], words[1], words[2], words[3], farads))
             continue
         raise bad(number, f"'{words[0]}' is neither a transistor (X) nor a capacitor (C)")
     if ports is None:
@@ -236,7 +224,7 @@ def parse_netlist(text: str, cell: str, source: str = "netlist") -> Netlist:
     missing = [p for p in RAIL_PORTS if p not in ports]
     if missing:
         raise UsherError(f"garbled extracted netlist {source}: no port {', '.join(missing)}")
-    return Netlist(cell, ports, tuple(devices), tuple(caps), source)
+    return Netlist(cell, ports, tuple(devices), tuple(capacitors), source)
 
 
 def read_netlist(path: Path, cell: str) -> Netlist:
@@ -247,7 +235,7 @@ def read_netlist(path: Path, cell: str) -> Netlist:
 
 
 def find_stages(netlist: Netlist) -> list[Stage]:
-    """Split the netlist into channel-connected stages, ordered from the inputs to the output stage."""
+    """The channel-connected stages, ordered from the inputs to the output stage."""
     n = len(netlist.devices)
     parent = list(range(n))
 
@@ -258,19 +246,19 @@ def find_stages(netlist: Netlist) -> list[Stage]:
         return i
 
     by_net: dict[str, int] = {}
-    for i, dev in enumerate(netlist.devices):
-        for net in dev.channel_nets:
+    for i, device in enumerate(netlist.devices):
+        for net in device.channel_nets:
             if net in SUPPLY_NETS:
                 continue
             if net in BODY_NETS:
-                raise UsherError(f"{netlist.path}: {dev.name} has its source or drain on the body net {net}")
+                raise UsherError(f"{netlist.path}: {device.name} has its source or drain on the body net {net}")
             if net in by_net:
                 parent[root(i)] = root(by_net[net])
             else:
                 by_net[net] = i
     groups: dict[int, list[Device]] = {}
-    for i, dev in enumerate(netlist.devices):
-        groups.setdefault(root(i), []).append(dev)
+    for i, device in enumerate(netlist.devices):
+        groups.setdefault(root(i), []).append(device)
 
     gate_nets_all = {d.gate for d in netlist.devices}
     ports = set(netlist.ports)
@@ -280,23 +268,23 @@ def find_stages(netlist: Netlist) -> list[Stage]:
     if len(outputs) != 1:
         raise UsherError(f"{netlist.path}: expected one output pin on a transistor's source or drain, "
                          f"found {', '.join(outputs) or 'none'}")
-    out_pin = outputs[0]
+    output_pin = outputs[0]
 
     raw = []
-    for devs in groups.values():
-        gates = tuple(dict.fromkeys(d.gate for d in devs))
-        chan = list(dict.fromkeys(net for d in devs for net in d.channel_nets if net not in SUPPLY_NETS))
-        driven = [net for net in chan if net in ports or net in gate_nets_all]
-        names = " ".join(d.name for d in devs)
+    for group in groups.values():
+        gates = tuple(dict.fromkeys(d.gate for d in group))
+        channel = list(dict.fromkeys(net for d in group for net in d.channel_nets if net not in SUPPLY_NETS))
+        driven = [net for net in channel if net in ports or net in gate_nets_all]
+        names = " ".join(d.name for d in group)
         if len(driven) != 1:
             raise UsherError(f"{netlist.path}: the stage of {names} drives {len(driven)} nets "
                              f"({', '.join(driven) or 'none'}); a static CMOS stage drives one")
-        if not any(d.kind == "p" for d in devs) or not any(d.kind == "n" for d in devs):
+        if not any(d.kind == "p" for d in group) or not any(d.kind == "n" for d in group):
             raise UsherError(f"{netlist.path}: the stage of {names} lacks a pull-up or a pull-down")
-        inner = tuple(net for net in chan if net != driven[0])
-        raw.append((devs, gates, driven[0], inner))
+        inner = tuple(net for net in channel if net != driven[0])
+        raw.append((group, gates, driven[0], inner))
 
-    # Order from the inputs: a stage comes after every stage that drives one of its gates.
+    # order from the inputs
     drivers = {r[2]: k for k, r in enumerate(raw)}
     order: list[int] = []
     placed: set[int] = set()
@@ -314,15 +302,15 @@ def find_stages(netlist: Netlist) -> list[Stage]:
 
     stages = []
     for index, k in enumerate(order, 1):
-        devs, gates, out_net, inner = raw[k]
-        own = set(gates) | {out_net} | set(inner)
-        caps = tuple(c for c in netlist.capacitors if c.a in own or c.b in own)
-        outer = tuple(dict.fromkeys(net for c in caps for net in (c.a, c.b)
+        group, gates, output_net, inner = raw[k]
+        own = set(gates) | {output_net} | set(inner)
+        capacitors = tuple(c for c in netlist.capacitors if c.a in own or c.b in own)
+        outer = tuple(dict.fromkeys(net for c in capacitors for net in (c.a, c.b)
                                     if net not in own and net not in rails))
-        stages.append(Stage(netlist.cell, index, tuple(devs), gates, out_net, inner, out_net == out_pin,
-                            caps, outer))
+        stages.append(Stage(netlist.cell, index, tuple(group), gates, output_net, inner,
+                            output_net == output_pin, capacitors, outer))
     if sum(s.is_output for s in stages) != 1:
-        raise UsherError(f"{netlist.path}: no single stage drives the output pin {out_pin}")
+        raise UsherError(f"{netlist.path}: no single stage drives the output pin {output_pin}")
     return stages
 
 
@@ -334,8 +322,7 @@ def output_stage(stages: list[Stage]) -> Stage:
 
 
 def stage_netlist(stage: Stage) -> str:
-    """The stage alone as a .subckt: its transistors and the capacitors that touch its nets. Its ports
-    are the gate nets, the output net, VPWR VGND VPB VNB, and any outer net its capacitors reach."""
+    """The stage alone as a .subckt of its transistors and the capacitors that touch its nets."""
     lines = [
         f"* {stage.cell}, stage {stage.index} of its channel-connected stages"
         f"{' (output stage)' if stage.is_output else ''}: {len(stage.devices)} transistors, "
@@ -349,9 +336,9 @@ def stage_netlist(stage: Stage) -> str:
 
 
 def instance_nodes(stage: Stage, gate_node: str, out_node: str, outer_node: str = "VGND") -> str:
-    """The node list of an instance of the stage netlist in a deck: one gate node, the output node,
-    the rails by their own names, and the outer nets on outer_node (a fixed level; at DC they carry no
-    current)."""
+    """The node list of an instance of the stage netlist in a deck.
+
+    The outer nets are tied to outer_node, a fixed level, because at DC they carry no current."""
     if len(stage.gate_nets) != 1:
         raise UsherError(f"{stage.cell} stage {stage.index} has gate nets {', '.join(stage.gate_nets)}; "
                          "driving a multi-input stage needs its other inputs' sensitising levels, "

@@ -1,6 +1,4 @@
 * ${cell} at ${corner}: one input pin ${in_pin} switching, output ${out_pin} into a load capacitance.
-* The input is the library's ramp (full swing over ramp_over_slew x slew); one pulse gives both edges.
-* The load hangs behind VQ, a 0 V source, so the charge delivered to the load is measured directly.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}
@@ -14,6 +12,7 @@ VPB VPB 0 {vdd}
 VGND VGND 0 0
 VNB VNB 0 0
 VIN ${in_pin} 0 PULSE({v_start} {v_end} {t_first_ps*1e-12} {ramp_s} {ramp_s} {t_hold_ps*1e-12} 1)
+* VQ, a 0 V source, measures the charge delivered to the load
 VQ ${out_pin} QL 0
 CL QL 0 {load_ff*1e-15}
 .save v(${in_pin}) v(${out_pin}) i(VPWR) i(VPB) i(VQ) i(VIN) i(VGND) i(VNB)

@@ -1,11 +1,4 @@
-* ${cell} at ${corner}: DC sweep of stage ${stage_index} (the output stage) alone, gate net ${gate_net}
-* driven from node g, output net ${output_net} held at node out.
-* One dc with two sources: VO (inner) from ${vout_start_v} to ${vout_stop_v} V, VG (outer) from
-* ${vgate_start_v} to ${vgate_stop_v} V, ${points} points each. The output runs past both rails, where an
-* overdriven line's reflections take the near end (design-review R5).
-* Recorded: the output current (i(VO), positive out of the stage), the current from VPWR (-i(VPWR)), the
-* current into VGND (i(VGND)) and the body currents. Nets outside the stage that its capacitors reach sit
-* on VGND. vg_v and vo_v set the two sources for a plain op at one bias.
+* ${cell} at ${corner}: DC sweep of output stage ${stage_index} alone, gate net ${gate_net} on g, output net ${output_net} on out.
 .lib ${models} ${section}
 .include ${options}
 .temp ${temp_c}
@@ -19,6 +12,7 @@ VPWR VPWR 0 {vdd}
 VPB VPB 0 {vdd}
 VGND VGND 0 0
 VNB VNB 0 0
+* VO runs past both rails, because an overdriven line's reflections take the near end there
 .dc VO ${vout_start_v} ${vout_stop_v} ${vout_step_v} VG ${vgate_start_v} ${vgate_stop_v} ${vgate_step_v}
 .save v(g) v(out) i(VO) i(VG) i(VPWR) i(VGND) i(VPB) i(VNB)
 .end

@@ -1,5 +1,4 @@
-* A ramp source driving a plain capacitor of ${c_ff} fF: the charge the source delivers over its swing is
-* the capacitance, the second figure behind charge_over_swing. The vectors are written to ${out_file}.
+* A ramp source driving a plain ${c_ff} fF capacitor, a second check of charge_over_swing.
 .include ${options}
 VRAMP A 0 PWL(0 0 ${t_start_ps}p 0 ${t_end_ps}p ${swing_v})
 C1 A 0 ${c_ff}f

@@ -1,7 +1,4 @@
-* sky130_fd_sc_hd__inv_2 at ${corner}: delay and transition by ngspice's own .meas at one point, the second
-* simulation behind the delay and transition of measure.py. The stimulus is cell_1in.sp's: the library's
-* ramp (full swing over ramp_over_slew x slew), one pulse for both edges, the load behind a 0 V source.
-* Thresholds: input and output at 50 % of VDD, slew at 20 % and 80 %.
+* sky130_fd_sc_hd__inv_2 at ${corner}: delay and transition by ngspice's own .meas at one point.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}
@@ -18,7 +15,7 @@ VIN A 0 PULSE(0 {vdd} ${t_first_ps}p {ramp_s} {ramp_s} ${t_hold_ps}p 1)
 VQ Y QL 0
 CL QL 0 ${load_ff}f
 .tran ${tmax_ps}p ${t_stop_ps}p 0 ${tmax_ps}p
-* A rises first: Y falls, then rises on A's fall.
+* A rises first, so Y falls first
 .meas tran cell_fall TRIG v(A) VAL=v50 RISE=1 TARG v(Y) VAL=v50 FALL=1
 .meas tran fall_transition TRIG v(Y) VAL=v80 FALL=1 TARG v(Y) VAL=v20 FALL=1
 .meas tran cell_rise TRIG v(A) VAL=v50 FALL=1 TARG v(Y) VAL=v50 RISE=1

@@ -1,6 +1,4 @@
-* sky130_fd_sc_hd__inv_2 at ${corner}: static power at A = 0 and A = 1 by a DC sweep of the input source
-* over its two levels (two operating points), the second simulation behind leakage_state. The power is
-* that delivered by every source: -(VDD x i(VPWR) + VDD x i(VPB) + v(A) x i(VIN)); VGND and VNB sit at 0 V.
+* sky130_fd_sc_hd__inv_2 at ${corner}: static power at A = 0 and A = 1 from a DC sweep of VIN.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}

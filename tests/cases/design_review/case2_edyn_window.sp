@@ -1,13 +1,4 @@
-* Second review of the plan, case 2: Edyn's window can close before an overdriven line returns its excess charge
-*
-* sky130_fd_sc_hd__buf_8 (Magic C-only extraction) rising into an ideal lossless T line (Z0 = z0_ohm,
-* TD = td_ps) whose far end is open, overdriven: Z0 = lambda_p * VDD / (2 I_final), lambda_p = 1.6 (eq. 31
-* with S*W = I_final). Beside it, as a reference for the cell's own energy, the same driver into the lumped
-* C = T0/Z0. Each instance has its own VPWR source; VQLINE measures the charge into the line's near end.
-* XHOLD measures I_final (A = VDD, X held at 0 V, so V_sd = VDD at full gate drive) by an op run, and the
-* .control block sets Z0 from it before the (long) transient.
-* Template (Python string.Template; a doubled dollar sign stands for one): ${models}, ${options}, ${netlist},
-* ${out} are paths; the named .params take the case's values.
+* buf_8 at tt rising into an overdriven lossless T line with its far end open, and into the lumped T0/Z0 beside it.
 .lib ${models} tt
 .include ${options}
 .include ${netlist}
@@ -15,7 +6,6 @@
 .param vdd_v=1.8
 .param td_ps=${td_ps} slew_ps=${slew_ps} lambda_p=${lambda_p}
 .param t_first_ps=${t_first_ps} t_stop_ps=${t_stop_ps} t_max_step_ps=${t_max_step_ps}
-* placeholder; set from I_final in .control before the transient
 .param z0_ohm=100
 .param ramp_s={slew_ps*1e-12/0.6}
 .param c_line_f={td_ps*1e-12/z0_ohm}
@@ -27,19 +17,17 @@ VNB VNB 0 0
 VGND VGND 0 0
 VIN A 0 PWL(0 0 {t_first_ps*1e-12} 0 {t_first_ps*1e-12+ramp_s} {vdd_v})
 
-* line, far end open
 VPWR_LINE VPWR_LINE 0 {vdd_v}
 XLINE A VGND VNB VPB VPWR_LINE NEAR sky130_fd_sc_hd__buf_8
 VQLINE NEAR NEARQ 0
 TLINE NEARQ 0 FAR 0 Z0={z0_ohm} TD={td_ps*1e-12}
 
-* the lumped C = T0/Z0, same driver
 VPWR_LUMP VPWR_LUMP 0 {vdd_v}
 XLUMP A VGND VNB VPB VPWR_LUMP LUMP sky130_fd_sc_hd__buf_8
 VQLUMP LUMP LUMPQ 0
 CLUMP LUMPQ 0 {c_line_f}
 
-* I_final: A = VDD, X held at 0 V; i(VXHOLD) is the current the cell pushes out of X
+* XHOLD gives I_final into X held at 0 V with A at VDD, and .control sets z0_ohm from it before the transient
 VPWR_HOLD VPWR_HOLD 0 {vdd_v}
 VAHOLD AHOLD 0 {vdd_v}
 XHOLD AHOLD VGND VNB VPB VPWR_HOLD XHOLD sky130_fd_sc_hd__buf_8
