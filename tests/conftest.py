@@ -1,8 +1,7 @@
-"""Shared fixtures of the core tests: the kit, the tt corner and its shipped header (read once), the one
-libngspice session of the test process, a Magic extraction of inv_2, and Contexts on it.
+"""Fixtures shared by the tests.
 
-The ngspice-backed fixtures share one loaded inv_2 circuit: every Context made here renders the same deck,
-so the session loads the models once for the whole run."""
+Every Context made here renders the same inv_2 deck, so the one libngspice session loads the models once for
+the whole run."""
 from __future__ import annotations
 
 import re
@@ -83,6 +82,8 @@ def start_ngspice_batch(deck_text: str, folder: Path, name: str) -> subprocess.P
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / name
     deck.write_text(deck_text)
+    # one thread a run: ngspice's OpenMP threads spin against concurrent runs, 10 times slower on 2 cores
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
@@ -95,7 +96,21 @@ def finish_ngspice_batch(proc: subprocess.Popen, timeout_s: float = 120.0) -> st
         proc.kill()
         proc.communicate()
         pytest.fail(f"ngspice -b {proc.args[-1]} timed out after {timeout_s} s")
-    bad = [l for l in (out + err).splitlines() if re.search(r"\berror\b|aborted|failed", l, re.I)]
+    bad = [line for line in (out + err).splitlines() if re.search(r"\berror\b|aborted|failed", line, re.I)]
     if proc.returncode != 0 or bad:
         pytest.fail(f"ngspice -b {proc.args[-1]} failed (exit {proc.returncode}): {bad[:3]}")
     return out
+
+
+def liberty_cell(text: str, cell: str):
+    """The one cell group of that name in a Liberty text, read by liberty-parser."""
+    from liberty.parser import parse_liberty
+
+    (found,) = [group for group in parse_liberty(text).get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    return found
+
+
+def liberty_pin(text: str, cell: str, pin: str):
+    pins = liberty_cell(text, cell).get_groups("pin")
+    (found,) = [group for group in pins if str(group.args[0]).strip('"') == pin]
+    return found

@@ -1,5 +1,4 @@
-"""Bad input to the commands: each exits non-zero with one line on stderr and writes nothing, and the last
-good library stays as it was. A corrupt cache entry is rerun and gives the clean figures."""
+"""Bad input to the commands, and a corrupt cache entry."""
 from __future__ import annotations
 
 import re
@@ -85,7 +84,51 @@ def test_unknown_corner(cells, out):
 
 
 def test_unknown_cell_to_extract(out):
-    run_fails(["extract", "sky130_fd_sc_hd__inv_3", "-o", out], out, "unknown cell")
+    run_fails(["extract", "sky130_fd_sc_hd__inv_3", "-o", out], out,
+              "unknown cell 'sky130_fd_sc_hd__inv_3': not a cell of sky130_fd_sc_hd")
+
+
+def test_cells_file_that_is_not_text(tmp_path, out):
+    binary = tmp_path / "cells.bin"
+    binary.write_bytes(b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\xff\xfe")
+    for command in ("lib", "bench"):
+        run_fails([command, binary, "-o", out], out, "cell list .*cells.bin is not text")
+    with_nul = tmp_path / "cells.nul"
+    with_nul.write_bytes(f"{INV2}\n\x00\n".encode())
+    run_fails(["lib", with_nul, "-o", out], out, "is not text")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+@pytest.mark.parametrize("command", ["lib", "bench"])
+def test_jobs_below_one(cells, out, command, jobs):
+    run_fails([command, cells, "-o", out, "--jobs", jobs], out, f"--jobs must be .* at least 1, not {jobs}$")
+
+
+def test_only_cells_without_arcs(tmp_path, out):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sky130_fd_sc_hd__clkinv_8\nsky130_fd_sc_hd__ebufn_2\n")
+    run_fails(["lib", cells, "-o", out], out, "no cell of .*cells.txt has its characterisation built")
+
+
+def test_extract_takes_a_kit_cell_outside_the_specification(tmp_path):
+    result = CliRunner().invoke(main, ["extract", "sky130_fd_sc_hd__inv_4", "-o", str(tmp_path)])
+    assert result.exit_code == 0, result.output
+    netlist = (tmp_path / "extracted" / "sky130_fd_sc_hd__inv_4.spice").read_text()
+    assert netlist.splitlines()[1] == ".subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y"
+    assert len(re.findall(r"^X\S+ .*pfet", netlist, re.M)) == 4
+
+
+@pytest.mark.parametrize("cell, why", [
+    ("sky130_fd_sc_hd__nand2_1", "stage 1 has gate nets A, B; driving a multi-input stage needs"),
+    ("sky130_fd_sc_hd__dfxtp_1", "drives 2 nets .*; a static CMOS stage drives one"),
+    ("sky130_fd_sc_hd__tapvpwrvgnd_1", "holds no transistor"),
+])
+def test_fit_driver_on_a_kit_cell_whose_output_stage_it_cannot_drive(tmp_path, cell, why):
+    result = CliRunner().invoke(main, ["fit-driver", cell, "-o", str(tmp_path)])
+    assert result.exit_code == 1 and isinstance(result.exception, SystemExit)
+    assert result.stderr.count("\n") == 1 and re.search(why, result.stderr), result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "drivers").exists()
 
 
 def test_garbled_liberty_header(monkeypatch, the_kit, tt, tmp_path, cells, out):
@@ -95,7 +138,12 @@ def test_garbled_liberty_header(monkeypatch, the_kit, tt, tmp_path, cells, out):
     garbled.write_text(head.replace("nom_voltage : 1.8000000000;", "nom_voltage : ;") + "}\n")
     # the corner table points at the garbled copy (an absolute path wins over the kit's lib folder)
     monkeypatch.setitem(kit.CORNERS, "tt", Corner("tt", tt.model_section, str(garbled), tt.vdd_v, tt.temp_c))
-    run_fails(["lib", cells, "-o", out], out, "garbled Liberty header .*garbled_tt.lib")
+    run_fails(["lib", cells, "-o", out], out, "garbled Liberty header .*garbled_tt.lib: nom_voltage = ';' is not")
+    lines = head.splitlines()
+    line = 1 + next(k for k, text_line in enumerate(lines) if "nom_voltage" in text_line)
+    lines[line - 1] = "    nom_voltage 1.8;"
+    garbled.write_text("\n".join(lines) + "\n}\n")
+    run_fails(["lib", cells, "-o", out], out, f"garbled Liberty header .*garbled_tt.lib, line {line}: unexpected")
 
 
 def test_corrupt_cache_entry_reruns_to_the_clean_figures(make_inv2_context, tmp_path):

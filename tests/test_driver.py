@@ -1,8 +1,8 @@
-"""fit-driver: channel-connected stages, the alpha-power fit (eq. 2, 3), lambda and matched widths
-(eq. 17, 26 to 28, 31, 32), the output stage's DC sweep in ngspice, and the command's bad inputs."""
+"""fit-driver: stages, the alpha-power fit, lambda and matched widths, and the output stage's DC sweep."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -32,19 +32,15 @@ def out_dir(tmp_path_factory):
     return root
 
 
-# ---------------------------------------------------------------------------------------------------
-# The fit on synthetic data
-# ---------------------------------------------------------------------------------------------------
-
-def _synthetic(k=0.6e-3, vt=0.45, alpha=1.3):
+def synthetic_sweep(scale=0.6e-3, vt=0.45, alpha=1.3):
     gate = np.linspace(0.0, VDD, 41)
-    current = ap.i_sat_eq2(gate, k, vt, alpha)
+    current = ap.i_sat_eq2(gate, scale, vt, alpha)
     current = np.where(gate > vt, current, 1e-12)  # a leakage floor below threshold
     return gate, current
 
 
 def test_fit_recovers_known_parameters_on_either_drive_order():
-    gate, current = _synthetic(0.6e-3, 0.45, 1.3)
+    gate, current = synthetic_sweep(0.6e-3, 0.45, 1.3)
     for drive, i in ((gate, current), (gate[::-1], current[::-1])):
         fit = ap.fit_edge(drive, i)
         assert fit.pc_w_over_l_a == pytest.approx(0.6e-3, rel=1e-6)
@@ -52,23 +48,25 @@ def test_fit_recovers_known_parameters_on_either_drive_order():
         assert fit.alpha == pytest.approx(1.3, rel=1e-6)
         assert fit.residual_rms_rel < 1e-8
         assert fit.drive_hi_v == pytest.approx(VDD)
-        # the floor: the lowest fitted drive is the first whose current reaches 10 % of full drive
-        i_full = 0.6e-3 * (VDD - 0.45) ** 1.3
-        assert ap.i_sat_eq2(fit.drive_lo_v, 0.6e-3, 0.45, 1.3) >= ap.FIT_FLOOR_FRACTION * i_full
-        assert ap.i_sat_eq2(fit.drive_lo_v - VDD / 40, 0.6e-3, 0.45, 1.3) < ap.FIT_FLOOR_FRACTION * i_full
-    assert ap.i_final_eq3(VDD, 0.6e-3, 0.45, 1.3) == pytest.approx(0.6e-3 * 1.35 ** 1.3)
+        # 10 % of full drive is reached at 0.45 + 1.35 x 0.1^(1 / 1.3) = 0.6797 V, so on the 45 mV steps the
+        # lowest fitted drive is 0.72 V, and 0.72 to 1.8 V is 25 points
+        assert fit.drive_lo_v == pytest.approx(0.72) and fit.n_points == 25
+    # 0.6 mA x 1.35^1.3 = 0.6 mA x 1.47718
+    assert ap.i_final_eq3(VDD, 0.6e-3, 0.45, 1.3) == pytest.approx(0.88631e-3, rel=1e-5)
 
 
 def test_fit_reports_its_residual():
-    gate, current = _synthetic(0.6e-3, 0.45, 1.3)
+    gate, current = synthetic_sweep(0.6e-3, 0.45, 1.3)
     bumped = current * (1.0 + 0.02 * np.where(np.arange(gate.size) % 2, 1.0, -1.0))
     fit = ap.fit_edge(gate, bumped)
-    x, i = ap.saturation_points(gate, bumped)
-    err = (ap.i_sat_eq2(x, fit.pc_w_over_l_a, fit.vt_v, fit.alpha) - i) / i
-    assert fit.n_points == x.size
-    assert fit.residual_rms_rel == pytest.approx(np.sqrt(np.mean(err ** 2)), rel=1e-9)
-    assert fit.residual_max_rel == pytest.approx(np.max(np.abs(err)), rel=1e-9)
-    assert 0.01 < fit.residual_rms_rel < 0.03
+    # The full-drive point (1.8 V, even, -2 %) sets the floor at 0.098 of the unbumped full current. 0.675 V
+    # (odd, +2 %) carries (0.225 / 1.35)^1.3 x 1.02 = 0.0993 of it and is kept, 0.63 V carries 0.0714 and is
+    # not, so 0.675 to 1.8 V is 26 points.
+    assert fit.n_points == 26 and fit.drive_lo_v == pytest.approx(0.675)
+    # The law itself misses the bumped points by 1 / 1.02 - 1 = -1.961 % and 1 / 0.98 - 1 = +2.041 %, an rms
+    # of 2.0012 %. The fit can only do better, and three parameters cannot follow the alternation far.
+    assert 0.0195 < fit.residual_rms_rel <= 0.020012
+    assert fit.residual_rms_rel <= fit.residual_max_rel < 0.03
 
 
 def test_fit_needs_its_minimum_of_points():
@@ -88,30 +86,28 @@ def test_fit_needs_its_minimum_of_points():
     (np.linspace(0.9, 1.8, 8), np.linspace(5e-4, 1e-4, 8), "ends on its bound"),
 ])
 def test_garbled_fit_input_fails_with_one_clear_error(drive, current, why):
-    with pytest.raises(UsherError, match=why) as exc:
+    with pytest.raises(UsherError, match=why) as caught:
         ap.fit_alpha_power(drive, current)
-    assert "\n" not in str(exc.value)
+    assert "\n" not in str(caught.value)
 
-
-# ---------------------------------------------------------------------------------------------------
-# lambda, matched widths and matched Z0 by hand
-# ---------------------------------------------------------------------------------------------------
 
 def test_lambda_matched_width_and_matched_z0_by_hand():
     # I_final 10 mA over W 20 um: S = 0.5 mA/um; at 50 ohm, lambda = 2 * 0.010 * 50 / 1.8 = 0.5556
-    s = ap.s_per_width(10e-3, 20.0)
-    assert s == pytest.approx(0.5e-3)
-    assert ap.matching_factor_eq17(s, 20.0, 50.0, VDD) == pytest.approx(0.55556, abs=1e-5)
-    assert ap.matched_width_eq27_28(VDD, 50.0, s) == pytest.approx(36.0)  # 1.8 / (2 * 50 * 0.5e-3)
+    s_a_per_um = ap.s_per_width(10e-3, 20.0)
+    assert s_a_per_um == pytest.approx(0.5e-3)
+    assert ap.matching_factor_eq17(s_a_per_um, 20.0, 50.0, VDD) == pytest.approx(0.55556, abs=1e-5)
+    assert ap.matched_width_eq27_28(VDD, 50.0, s_a_per_um) == pytest.approx(36.0)  # 1.8 / (2 * 50 * 0.5e-3)
     assert ap.matched_z0_ohm(VDD, 10e-3) == pytest.approx(90.0)  # 1.8 / (2 * 10 mA)
 
 
 def test_lambda_p_and_lambda_n_are_kept_apart_in_both_orders():
-    p = dict(i_final_p_a=10e-3, w_p_um=20.0)  # S_p 0.5 mA/um -> lambda 0.5556, matched 36 um
-    n = dict(i_final_n_a=5e-3, w_n_um=8.0)  # S_n 0.625 mA/um -> lambda 0.2778, matched 28.8 um
-    m = ap.matching(**p, **n, z0_ohm=50.0, vdd_v=VDD)
-    assert (m["lambda_p"], m["lambda_n"]) == (pytest.approx(0.55556, abs=1e-5), pytest.approx(0.27778, abs=1e-5))
-    assert (m["matched_width_p_um"], m["matched_width_n_um"]) == (pytest.approx(36.0), pytest.approx(28.8))
+    pull_up = dict(i_final_p_a=10e-3, w_p_um=20.0)  # S_p 0.5 mA/um -> lambda 0.5556, matched 36 um
+    pull_down = dict(i_final_n_a=5e-3, w_n_um=8.0)  # S_n 0.625 mA/um -> lambda 0.2778, matched 28.8 um
+    matched = ap.matching(**pull_up, **pull_down, z0_ohm=50.0, vdd_v=VDD)
+    assert (matched["lambda_p"], matched["lambda_n"]) == (pytest.approx(0.55556, abs=1e-5),
+                                                         pytest.approx(0.27778, abs=1e-5))
+    assert (matched["matched_width_p_um"], matched["matched_width_n_um"]) == (pytest.approx(36.0),
+                                                                             pytest.approx(28.8))
     swapped = ap.matching(i_final_p_a=5e-3, w_p_um=8.0, i_final_n_a=10e-3, w_n_um=20.0, z0_ohm=50.0, vdd_v=VDD)
     assert (swapped["lambda_p"], swapped["lambda_n"]) == (pytest.approx(0.27778, abs=1e-5),
                                                          pytest.approx(0.55556, abs=1e-5))
@@ -125,18 +121,13 @@ def test_non_positive_z0_is_refused(z0):
         ap.matching(i_final_p_a=1e-3, w_p_um=1.0, i_final_n_a=1e-3, w_n_um=1.0, z0_ohm=z0, vdd_v=VDD)
 
 
-# ---------------------------------------------------------------------------------------------------
-# Channel-connected stages
-# ---------------------------------------------------------------------------------------------------
-
 def test_inv_2_is_one_stage(out_dir):
-    net = st.read_netlist(out_dir / "extracted" / f"{INV}.spice", INV)
-    stages = st.find_stages(net)
+    stages = st.find_stages(st.read_netlist(out_dir / "extracted" / f"{INV}.spice", INV))
     assert len(stages) == 1
-    (s,) = stages
-    assert s.is_output and s.gate_nets == ("A",) and s.output_net == "Y" and s.inner_nets == ()
-    assert (len(s.pull_up), len(s.pull_down)) == (2, 2)
-    assert (s.width_um("p"), s.width_um("n")) == (pytest.approx(2.0), pytest.approx(1.3))
+    (stage,) = stages
+    assert stage.is_output and stage.gate_nets == ("A",) and stage.output_net == "Y" and stage.inner_nets == ()
+    assert (len(stage.pull_up), len(stage.pull_down)) == (2, 2)
+    assert (stage.width_um("p"), stage.width_um("n")) == (pytest.approx(2.0), pytest.approx(1.3))
 
 
 def test_buf_8_is_two_stages_and_the_output_stage_is_gated_by_the_inner_net(out_dir):
@@ -159,11 +150,10 @@ def test_buf_8_is_two_stages_and_the_output_stage_is_gated_by_the_inner_net(out_
 
 
 def test_a_two_input_stage_has_its_stack_node_inside_and_cannot_be_driven_from_one_gate():
-    net = st.read_netlist(CASES / "nand2_stack.spice", "nand2_stack")
-    (s,) = st.find_stages(net)
-    assert s.gate_nets == ("A", "B") and s.output_net == "Y" and s.inner_nets == ("n1",)
+    (stage,) = st.find_stages(st.read_netlist(CASES / "nand2_stack.spice", "nand2_stack"))
+    assert stage.gate_nets == ("A", "B") and stage.output_net == "Y" and stage.inner_nets == ("n1",)
     with pytest.raises(UsherError, match="sensitising levels"):
-        st.instance_nodes(s, "g", "out")
+        st.instance_nodes(stage, "g", "out")
 
 
 @pytest.mark.parametrize("edit, why", [
@@ -186,10 +176,6 @@ def test_missing_netlist_fails(tmp_path):
         st.read_netlist(tmp_path / "none.spice", INV)
 
 
-# ---------------------------------------------------------------------------------------------------
-# The DC sweep in ngspice (one model load) and a second simulation at full drive
-# ---------------------------------------------------------------------------------------------------
-
 @pytest.fixture(scope="module")
 def inv_2_fit(out_dir):
     from usher_wave.spice import session as _session
@@ -201,43 +187,128 @@ def inv_2_fit(out_dir):
 
 
 def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
-    result, lines, sess, loads_before = inv_2_fit
+    result, lines, session, loads_before = inv_2_fit
     target = out_dir / "drivers" / "tt" / f"{INV}.json"
     assert json.loads(target.read_text()) == json.loads(json.dumps(result))
     data = np.load(result["sweep"]["data"])
     assert str(data["sweep_sha256"]) == result["sweep_sha256"]
     # the output runs past both rails: -0.5 VDD .. 1.5 VDD
-    assert (data["out_v"][0], data["out_v"][-1], data["out_v"].size) == (pytest.approx(-0.9), pytest.approx(2.7), 41)
-    assert (data["gate_v"][0], data["gate_v"][-1], data["gate_v"].size) == (pytest.approx(0.0), pytest.approx(VDD), 41)
+    assert (data["out_v"][0], data["out_v"][-1], data["out_v"].size) == (pytest.approx(-0.9), pytest.approx(2.7),
+                                                                         41)
+    assert (data["gate_v"][0], data["gate_v"][-1], data["gate_v"].size) == (pytest.approx(0.0),
+                                                                           pytest.approx(VDD), 41)
 
     j0 = int(np.argmin(np.abs(data["out_v"])))
     j1 = int(np.argmin(np.abs(data["out_v"] - VDD)))
     # rise: the pull-up at gate 0 V, out 0 V (current from VPWR); fall: the pull-down at gate VDD, out VDD
     swept = {"rise": data["i_vpwr_a"][0, j0], "fall": data["i_vgnd_a"][-1, j1]}
-    ops = {"rise": dc_sweep.stage_op(sess, 0.0, 0.0)["i_vpwr_a"], "fall": dc_sweep.stage_op(sess, VDD, VDD)["i_vgnd_a"]}
+    ops = {"rise": dc_sweep.stage_op(session, 0.0, 0.0)["i_vpwr_a"],
+           "fall": dc_sweep.stage_op(session, VDD, VDD)["i_vgnd_a"]}
     for edge in ("rise", "fall"):
-        e = result["edges"][edge]
+        figures = result["edges"][edge]
         assert ops[edge] == pytest.approx(swept[edge], rel=1e-3)  # two simulations of one bias
-        assert e["i_final_a"] == pytest.approx(ops[edge], rel=0.03)
-        assert e["i_final_a"] == pytest.approx(swept[edge], rel=0.03)
-        assert e["i_device_full_drive_a"] == pytest.approx(swept[edge], rel=1e-12)
-    assert sess.model_loads == loads_before + 1
-
-    rise, fall = result["edges"]["rise"], result["edges"]["fall"]
-    assert (rise["w_um"], fall["w_um"]) == (pytest.approx(2.0), pytest.approx(1.3))  # pfets, nfets
-    assert rise["s_a_per_um"] == pytest.approx(rise["i_final_a"] / 2.0, rel=1e-12)
-    m = result["matching"]
-    assert m["matched_width_p_um"] == pytest.approx(VDD / (2 * 50.0 * rise["i_final_a"] / 2.0), rel=1e-12)
-    assert m["matched_width_n_um"] == pytest.approx(VDD / (2 * 50.0 * fall["i_final_a"] / 1.3), rel=1e-12)
-    assert rise["matched_z0_ohm"] == pytest.approx(VDD / (2 * rise["i_final_a"]), rel=1e-12)
-    assert m["lambda_p"] == pytest.approx(2 * result["edges"]["rise"]["i_final_a"] * 50.0 / VDD, rel=1e-12)
-    assert m["lambda_n"] == pytest.approx(2 * result["edges"]["fall"]["i_final_a"] * 50.0 / VDD, rel=1e-12)
+        assert figures["i_final_a"] == pytest.approx(ops[edge], rel=0.03)
+        assert figures["i_final_a"] == pytest.approx(swept[edge], rel=0.03)
+        assert figures["i_device_full_drive_a"] == pytest.approx(swept[edge], rel=1e-12)
+    assert session.model_loads == loads_before + 1
     assert any("lambda-p" in line and "lambda-n" in line for line in lines)
 
 
-# ---------------------------------------------------------------------------------------------------
-# Bad input on the command line
-# ---------------------------------------------------------------------------------------------------
+def drawn_widths_um(netlist: Path) -> dict:
+    """Total w= of the pfets and of the nfets, read straight from the extracted netlist."""
+    widths = {"pfet": 0.0, "nfet": 0.0}
+    for kind, width in re.findall(r"^X\S+(?:\s+\S+){4}\s+sky130_fd_pr__(pfet|nfet)\S*\s.*?\bw=([0-9.]+)",
+                                  netlist.read_text(), re.M):
+        widths[kind] += float(width)
+    return widths
+
+
+def test_inv_2_lambda_and_matched_widths_by_hand_from_a_plain_op(out_dir, inv_2_fit):
+    result, _, session, _ = inv_2_fit
+    # two fingers of w=1 pfet and two of w=0.65 nfet in the extracted netlist
+    assert drawn_widths_um(out_dir / "extracted" / f"{INV}.spice") == {"pfet": pytest.approx(2.0),
+                                                                       "nfet": pytest.approx(1.3)}
+    # the full-drive currents by plain ops: 0.26747 mA from VPWR at gate 0 V, out 0 V, and 0.59228 mA into VGND
+    # at gate 1.8 V, out 1.8 V
+    assert dc_sweep.stage_op(session, 0.0, 0.0)["i_vpwr_a"] == pytest.approx(0.26747e-3, rel=0.01)
+    assert dc_sweep.stage_op(session, VDD, VDD)["i_vgnd_a"] == pytest.approx(0.59228e-3, rel=0.01)
+
+    # The fit's I_final is within 3 % of the device's current (test above), so each figure is held to 3 %.
+    rise, fall = result["edges"]["rise"], result["edges"]["fall"]
+    assert (rise["w_um"], fall["w_um"]) == (pytest.approx(2.0), pytest.approx(1.3))
+    # S = I / W: 0.26747 mA / 2.0 um = 0.13374 mA/um, 0.59228 mA / 1.3 um = 0.45560 mA/um
+    assert rise["s_a_per_um"] == pytest.approx(0.13374e-3, rel=0.03)
+    assert fall["s_a_per_um"] == pytest.approx(0.45560e-3, rel=0.03)
+    # matched Z0 = VDD / (2 I): 1.8 / (2 x 0.26747 mA) = 3364.9 ohm, 1.8 / (2 x 0.59228 mA) = 1519.6 ohm
+    assert rise["matched_z0_ohm"] == pytest.approx(3364.9, rel=0.03)
+    assert fall["matched_z0_ohm"] == pytest.approx(1519.6, rel=0.03)
+    matched = result["matching"]
+    # lambda = 2 I Z0 / VDD at 50 ohm: 2 x 0.26747 mA x 50 / 1.8 = 0.014859, 2 x 0.59228 mA x 50 / 1.8 = 0.032904
+    assert matched["lambda_p"] == pytest.approx(0.014859, rel=0.03)
+    assert matched["lambda_n"] == pytest.approx(0.032904, rel=0.03)
+    # matched width = VDD W / (2 Z0 I): 1.8 x 2.0 / (2 x 50 x 0.26747 mA) = 134.59 um,
+    # 1.8 x 1.3 / (2 x 50 x 0.59228 mA) = 39.508 um
+    assert matched["matched_width_p_um"] == pytest.approx(134.59, rel=0.03)
+    assert matched["matched_width_n_um"] == pytest.approx(39.508, rel=0.03)
+
+
+SWEEP_GATE_V = np.linspace(0.0, VDD, 3)
+SWEEP_OUT_V = np.linspace(-0.9, 2.7, 4)
+
+
+def sweep_vectors() -> dict:
+    """A 3 x 4 sweep as ngspice lays it out: the output source fastest, then the gate; current k at point k."""
+    count = SWEEP_GATE_V.size * SWEEP_OUT_V.size
+    vectors = {name: np.arange(count) * 1e-4 for name in dc_sweep.SWEEP_VECTORS}
+    vectors["v(g)"] = np.repeat(SWEEP_GATE_V, SWEEP_OUT_V.size)
+    vectors["v(out)"] = np.tile(SWEEP_OUT_V, SWEEP_GATE_V.size)
+    return vectors
+
+
+def test_sweep_from_vectors_lays_the_points_out_gate_by_output():
+    sweep = dc_sweep.sweep_from_vectors(sweep_vectors(), SWEEP_GATE_V, SWEEP_OUT_V)
+    # gate row 1, output column 2 is point 1 x 4 + 2 = 6; VPWR delivers, so its current is negated
+    assert sweep.i_vpwr_a[1, 2] == pytest.approx(-6e-4) and sweep.i_vgnd_a[1, 2] == pytest.approx(6e-4)
+    assert sweep.i_out_a.shape == (3, 4)
+
+
+def edited(edit) -> dict:
+    vectors = sweep_vectors()
+    edit(vectors)
+    return vectors
+
+
+# a gate step of 0.9 V and an output step of 1.2 V, of which the grid tolerance is 1e-3
+@pytest.mark.parametrize("edit, why", [
+    (lambda v: v.pop("i(vgnd)"), "lacks vector i\\(vgnd\\)"),
+    (lambda v: v.update({"i(vpwr)": v["i(vpwr)"][:-1]}), "i\\(vpwr\\) has 11 points, not 3 x 4"),
+    (lambda v: v["i(vo)"].__setitem__(5, np.nan), "non-finite"),
+    (lambda v: v["v(out)"].__setitem__(3, np.inf), "non-finite"),
+    (lambda v: v.update({"v(g)": np.tile(SWEEP_GATE_V, 4), "v(out)": np.repeat(SWEEP_OUT_V, 3)}),
+     "gate voltages are not the grid asked for"),
+    (lambda v: v["v(g)"].__setitem__(4, VDD / 2 + 1.1e-3 * 0.9), "gate voltages are not the grid asked for"),
+    (lambda v: v["v(out)"].__setitem__(1, 0.3 - 1.1e-3 * 1.2), "output voltages are not the grid asked for"),
+    (lambda v: v.update({"i(vnb)": ["1e-9"] * 11 + ["none"]}), "i\\(vnb\\) is not numbers"),
+])
+def test_garbled_sweep_vectors_fail_with_one_clear_error(edit, why):
+    with pytest.raises(UsherError, match=why) as caught:
+        dc_sweep.sweep_from_vectors(edited(edit), SWEEP_GATE_V, SWEEP_OUT_V)
+    assert "\n" not in str(caught.value)
+
+
+def test_a_sweep_grid_of_one_point_on_an_axis_fails():
+    with pytest.raises(UsherError, match="grid of 1 x 4 needs two points on each axis"):
+        dc_sweep.sweep_from_vectors(sweep_vectors(), SWEEP_GATE_V[:1], SWEEP_OUT_V)
+
+
+def test_sweep_vectors_just_inside_the_grid_tolerance_pass():
+    def nudge(vectors):
+        vectors["v(g)"][4] = VDD / 2 + 0.9e-3 * 0.9
+        vectors["v(out)"][1] = 0.3 - 0.9e-3 * 1.2
+
+    sweep = dc_sweep.sweep_from_vectors(edited(nudge), SWEEP_GATE_V, SWEEP_OUT_V)
+    assert sweep.gate_v[1] == pytest.approx(VDD / 2)
+
 
 @pytest.mark.parametrize("args, why", [
     (["fit-driver", "nosuchcell"], "unknown cell 'nosuchcell': not a cell of sky130_fd_sc_hd"),

@@ -17,10 +17,11 @@ EXIT_WITHIN_S = 5.0
 
 
 def worker_pids(pid: int) -> list[int]:
+    """The pool's workers among a process's children (multiprocessing's resource tracker is not one)."""
     children = []
     for task in Path(f"/proc/{pid}/task").iterdir():
         children += [int(child) for child in (task / "children").read_text().split()]
-    return children
+    return [child for child in children if b"spawn_main" in Path(f"/proc/{child}/cmdline").read_bytes()]
 
 
 def alive(pid: int) -> bool:

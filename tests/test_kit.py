@@ -73,6 +73,23 @@ def test_garbled_copy_raises(tmp_path, shipped_head, old, new):
     assert "\n" not in str(err.value)
 
 
+@pytest.mark.parametrize("line", [2, 30, 45])
+def test_garbage_is_reported_on_its_own_line(tmp_path, shipped_head, line):
+    lines = shipped_head.splitlines()
+    lines[line - 1] = "    garbage here"
+    path = tmp_path / "header.lib"
+    path.write_text("\n".join(lines) + "\n}\n")
+    with pytest.raises(UsherError, match=rf"header.lib, line {line}: unexpected 'here'$"):
+        liberty_header.read_header(path)
+
+
+def test_header_that_is_not_text_raises(tmp_path, shipped_head):
+    path = tmp_path / "header.lib"
+    path.write_bytes(shipped_head.encode()[:200] + b"\xff\xfe\x00" + shipped_head.encode()[200:] + b"}\n")
+    with pytest.raises(UsherError, match="header.lib: not text"):
+        liberty_header.read_header(path)
+
+
 def test_header_cut_short_or_empty_raises(tmp_path, shipped_head):
     cut = tmp_path / "cut.lib"
     cut.write_text(shipped_head[: len(shipped_head) // 2])

@@ -130,12 +130,10 @@ def characterize(kit: Kit, corner: Corner, cells: list[str], netlists: dict, bui
                 if progress:
                     progress.cell_done(cell, results[cell])
     except KeyboardInterrupt:
-        previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
-        try:
-            stop_workers(build_dir)
-            pool.shutdown(wait=True, cancel_futures=True)
-        finally:
-            signal.signal(signal.SIGINT, previous)
+        # SIGINT stays ignored, so that a second Ctrl-C cannot cut the clean-up or the exit short
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        stop_workers(build_dir)
+        pool.shutdown(wait=True, cancel_futures=True)
         finished_arcs = sum(len(arcs) for arcs in done.values())
         raise Interrupted(f"interrupted: stopped {len(units) - finished_arcs} of {len(units)} arcs on "
                           f"{len(cells)} cells; the cache keeps every point that finished") from None

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import signal
 import sys
 from pathlib import Path
 
@@ -26,6 +27,7 @@ class Commands(click.Group):
         except UsherError as exc:
             fail(str(exc))
         except KeyboardInterrupt:
+            signal.signal(signal.SIGINT, signal.SIG_IGN)
             fail("interrupted", 130)
 
 

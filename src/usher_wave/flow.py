@@ -42,7 +42,9 @@ class Progress:
         if sys.stderr.isatty() if terminal is None else terminal:
             from tqdm import tqdm
 
-            self.bar = tqdm(unit=" runs", desc="ngspice", file=sys.stderr, dynamic_ncols=True)
+            # tqdm hides its bar on a terminal that reports 0 rows, as a bare pty does
+            columns, rows = shutil.get_terminal_size()
+            self.bar = tqdm(unit=" runs", desc="ngspice", file=sys.stderr, ncols=columns, nrows=rows)
         self.cached = 0
 
     def run(self, cell: str, cached: bool):

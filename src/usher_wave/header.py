@@ -136,20 +136,33 @@ def numbers(text) -> tuple:
     return tuple(float(part) for part in re.split(r"[,\s\"\\]+", str(text)) if part)
 
 
+def error_line(text: str, line: int, column: int, token: str | None) -> int:
+    """The line of the token that liberty-parser stopped on.
+
+    liberty-parser reports where its tokenizer stands after the token, counting lines from 0, which is
+    the next line when the token ends one, so the token is looked for backwards from there."""
+    lines = text.splitlines(keepends=True)
+    offset = sum(len(text_line) for text_line in lines[:line]) + column
+    if token:
+        found = text.rfind(token, 0, offset)
+        if found >= 0:
+            offset = found
+    return text.count("\n", 0, offset) + 1
+
+
 def parse_header(path: Path):
     from liberty.parser import parse_liberty
 
+    text = header_text(path)
     try:
-        return parse_liberty(header_text(path))
-    except UsherError:
-        raise
+        return parse_liberty(text)
     except Exception as exc:
-        line = getattr(exc, "line_num", None)
+        line, column = getattr(exc, "line_num", None), getattr(exc, "char_num", 0)
         if isinstance(line, int):
-            token = getattr(getattr(exc, "e", None), "token", None)
+            token = getattr(getattr(exc, "e", None), "actual", None)
             why = f"unexpected '{token}'" if token else "unexpected end of text"
-            # liberty-parser counts lines from 0
-            raise UsherError(f"garbled Liberty header {path}, line {line + 1}: {why}") from None
+            raise UsherError(f"garbled Liberty header {path}, line {error_line(text, line, column or 0, token)}: "
+                             f"{why}") from None
         first = (str(exc).strip().splitlines() or [type(exc).__name__])[0]
         raise UsherError(f"garbled Liberty header {path}: {first}") from None
 

@@ -1,245 +1,313 @@
-"""Liberty writer: one file per cell, each with the full header, and the merged library of a corner.
-
-Group and attribute names are Liberty's own. Units are the shipped header's: time in its time_unit,
-capacitance in its capacitive_load_unit, leakage in its leakage_power_unit and internal energy in
-capacitive_load_unit x voltage_unit^2 (pJ for the sky130 headers).
-
-internal_power follows the header's split convention (switching_power_split_model : "true"): each edge's
-entry is its energy from the supplies less leakage over the window less half the load's share, that
-share being VDD times the charge actually delivered to the load; so rise_power + fall_power is the
-internal energy of a cycle, and fall_power is negative at large loads.
-"""
+"""Liberty files of the characterised cells, in the units of the corner's shipped header."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
+
+import numpy as np
 
 from .files import write_atomic
 from .header import Header
 from .kit import UsherError
 
 GENERATOR = "usher-wave lib cells.txt --corner {corner} -o build/"
+EDGES = ("rise", "fall")
+ENERGY_FIGURES = ("supply_energy_j", "load_charge_c", "window_s")
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+           ("VPWR", "primary_power", "VPB"))
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def _q(text: str) -> str:
+def quoted(text: str) -> str:
     return f'"{text}"'
 
 
-def _num(x: float) -> str:
-    return f"{x:.7g}"
+def number(value: float) -> str:
+    return f"{value:.7g}"
 
 
-def _row(values) -> str:
-    return ", ".join(_num(v) for v in values)
+def row_text(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def table_shape(arc: dict, where: str) -> tuple[int, int]:
+    slews, loads = arc.get("index_1_slew_ps"), arc.get("index_2_load_ff")
+    if not slews or not loads:
+        raise UsherError(f"{where}: the arc has no index_1_slew_ps or no index_2_load_ff")
+    return len(slews), len(loads)
+
+
+def figure_table(arc: dict, figure: str, edge: str, shape: tuple[int, int], where: str) -> np.ndarray:
+    """One edge's table of a measured figure, checked to be slews x loads of finite numbers."""
+    table = arc.get(figure)
+    if not isinstance(table, dict) or edge not in table:
+        raise UsherError(f"{where}: the arc has no {figure} table for the {edge} edge")
+    try:
+        lengths = sorted({len(row) for row in table[edge]})
+    except TypeError:
+        raise UsherError(f"{where}: {figure} is not a table of rows") from None
+    if len(lengths) > 1:
+        raise UsherError(f"{where}: {figure} has ragged rows of {' and '.join(map(str, lengths))} values")
+    try:
+        values = np.array(table[edge], dtype=float)
+    except (TypeError, ValueError):
+        raise UsherError(f"{where}: {figure} is not a table of numbers") from None
+    if values.shape != shape:
+        rows, columns = (values.shape + (0, 0))[:2]
+        raise UsherError(f"{where}: {figure} is {rows} x {columns}, not {shape[0]} x {shape[1]} (slews x loads)")
+    if not np.all(np.isfinite(values)):
+        raise UsherError(f"{where}: {figure} holds a value that is not finite")
+    return values
+
+
+def leakage_after(arc: dict, leakage_w: dict, input_pin: str, edge: str, where: str) -> float:
+    """Leakage power of the input state that an output edge leaves behind."""
+    input_edges = arc.get("input_edge_of_output_edge")
+    input_edge = input_edges.get(edge) if isinstance(input_edges, dict) else None
+    if input_edge not in EDGES:
+        raise UsherError(f"{where}: the input edge of the output {edge} is {input_edge!r}, not rise or fall")
+    state = input_pin if input_edge == "rise" else f"!{input_pin}"
+    if state not in leakage_w:
+        raise UsherError(f"{where}: no leakage power for state {state!r} (states given: "
+                         f"{', '.join(sorted(leakage_w)) or 'none'})")
+    leakage = leakage_w[state]
+    if not isinstance(leakage, (int, float)) or not math.isfinite(leakage):
+        raise UsherError(f"{where}: the leakage power of state {state!r} is {leakage!r}, not a finite number")
+    return leakage
 
 
 def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: str, energy_unit_j: float):
-    """rise_power and fall_power (in energy_unit_j) per grid point, from one arc's measured figures."""
-    out = {}
-    for edge in ("rise", "fall"):
-        in_edge = arc["input_edge_of_output_edge"][edge]
-        state = input_pin if in_edge == "rise" else f"!{input_pin}"
-        p_leak = leakage_w[state]
-        e = arc["supply_energy_j"][edge]
-        q = arc["load_charge_c"][edge]
-        w = arc["window_s"][edge]
-        out[f"{edge}_power"] = [
-            [(e[i][j] - p_leak * w[i][j] - 0.5 * vdd * abs(q[i][j])) / energy_unit_j for j in range(len(e[i]))]
-            for i in range(len(e))
-        ]
-    return out
+    """rise_power and fall_power in energy_unit_j per grid point.
+
+    With switching_power_split_model "true", each edge's entry is its supply energy less leakage over its
+    window less half of VDD times the charge delivered to the load, so fall_power goes negative at large
+    loads and rise_power + fall_power is the internal energy of one cycle."""
+    if not (energy_unit_j > 0 and math.isfinite(energy_unit_j)):
+        raise UsherError(f"the energy unit {energy_unit_j!r} J is not a positive number")
+    tables = {}
+    for edge in EDGES:
+        where = f"internal_power of related_pin {input_pin}, {edge}_power"
+        shape = table_shape(arc, where)
+        leakage = leakage_after(arc, leakage_w, input_pin, edge, where)
+        energy, charge, window = (figure_table(arc, figure, edge, shape, where) for figure in ENERGY_FIGURES)
+        internal = (energy - leakage * window - 0.5 * vdd * np.abs(charge)) / energy_unit_j
+        tables[f"{edge}_power"] = internal.tolist()
+    return tables
 
 
 def pin_capacitance_f(arc: dict) -> dict:
-    """Input pin capacitance as charge over swing, rise and fall apart, at the grid's middle slew and its
-    least load."""
+    """Input charge over swing at the grid's middle slew and least load, rise and fall apart."""
     slews = arc["index_1_slew_ps"]
-    i = len(slews) // 2
-    cin = arc["input_charge_over_swing_f"]
-    return {"rise": cin["rise"][i][0], "fall": cin["fall"][i][0], "slew_ps": slews[i],
-            "load_ff": arc["index_2_load_ff"][0]}
+    middle = len(slews) // 2
+    capacitance = arc["input_charge_over_swing_f"]
+    return {"rise": capacitance["rise"][middle][0], "fall": capacitance["fall"][middle][0],
+            "slew_ps": slews[middle], "load_ff": arc["index_2_load_ff"][0]}
 
 
-def header_lines(header: Header, library_name: str, corner: str, templates: list[tuple[int, int]]) -> list[str]:
-    h = header
-    op = h.operating_conditions
-    wf = h.driver_waveform
-    cap_value, cap_unit = h.capacitive_load_unit
-    out = [
-        f"/* Generated by usher-wave ({GENERATOR.format(corner=corner)}); do not edit.",
-        "   Every table comes from the project's own ngspice runs on Magic extractions of the kit layout,",
-        f"   at the conditions of the kit's shipped {corner} Liberty header, whose header this repeats. */",
-        f"library ({_q(library_name)}) {{",
-        "  define(switching_power_split_model,library,string);",
-        "  technology (cmos);",
-        "  delay_model : table_lookup;",
-        f"  time_unit : {_q(h.time_unit)};",
-        f"  voltage_unit : {_q(h.voltage_unit)};",
-        f"  current_unit : {_q(h.current_unit)};",
-        f"  leakage_power_unit : {_q(h.leakage_power_unit)};",
-        f"  pulling_resistance_unit : {_q(h.pulling_resistance_unit)};",
-        f"  capacitive_load_unit ({_num(cap_value)}, {cap_unit});",
-        f"  nom_process : {_num(h.nom_process)};",
-        f"  nom_temperature : {_num(h.nom_temperature)};",
-        f"  nom_voltage : {_num(h.nom_voltage)};",
-        f"  default_max_transition : {_num(h.default_max_transition)};",
-        f"  default_operating_conditions : {_q(op['name'])};",
-        f"  operating_conditions ({_q(op['name'])}) {{",
-        f"    process : {_num(op['process'])};",
-        f"    temperature : {_num(op['temperature'])};",
-        f"    voltage : {_num(op['voltage'])};",
-        f"    tree_type : {_q(op['tree_type'])};",
+def unit_lines(header: Header) -> list[str]:
+    conditions = header.operating_conditions
+    cap_value, cap_unit = header.capacitive_load_unit
+    lines = [
+        f"  time_unit : {quoted(header.time_unit)};",
+        f"  voltage_unit : {quoted(header.voltage_unit)};",
+        f"  current_unit : {quoted(header.current_unit)};",
+        f"  leakage_power_unit : {quoted(header.leakage_power_unit)};",
+        f"  pulling_resistance_unit : {quoted(header.pulling_resistance_unit)};",
+        f"  capacitive_load_unit ({number(cap_value)}, {cap_unit});",
+        f"  nom_process : {number(header.nom_process)};",
+        f"  nom_temperature : {number(header.nom_temperature)};",
+        f"  nom_voltage : {number(header.nom_voltage)};",
+        f"  default_max_transition : {number(header.default_max_transition)};",
+        f"  default_operating_conditions : {quoted(conditions['name'])};",
+        f"  operating_conditions ({quoted(conditions['name'])}) {{",
+        f"    process : {number(conditions['process'])};",
+        f"    temperature : {number(conditions['temperature'])};",
+        f"    voltage : {number(conditions['voltage'])};",
+        f"    tree_type : {quoted(conditions['tree_type'])};",
         "  }",
-        f"  input_threshold_pct_rise : {_num(h.input_threshold_pct_rise)};",
-        f"  input_threshold_pct_fall : {_num(h.input_threshold_pct_fall)};",
-        f"  output_threshold_pct_rise : {_num(h.output_threshold_pct_rise)};",
-        f"  output_threshold_pct_fall : {_num(h.output_threshold_pct_fall)};",
-        f"  slew_lower_threshold_pct_rise : {_num(h.slew_lower_threshold_pct_rise)};",
-        f"  slew_lower_threshold_pct_fall : {_num(h.slew_lower_threshold_pct_fall)};",
-        f"  slew_upper_threshold_pct_rise : {_num(h.slew_upper_threshold_pct_rise)};",
-        f"  slew_upper_threshold_pct_fall : {_num(h.slew_upper_threshold_pct_fall)};",
-        f"  slew_derate_from_library : {_num(h.slew_derate_from_library)};",
-        f"  switching_power_split_model : {_q(h.switching_power_split_model)};",
     ]
-    for name, volts in h.voltage_map:
-        out.append(f"  voltage_map ({name}, {_num(volts)});")
-    n_v = len(wf.voltages)
-    out += [
+    lines += [f"  {name} : {number(getattr(header, name))};" for name in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")]
+    lines.append(f"  switching_power_split_model : {quoted(header.switching_power_split_model)};")
+    lines += [f"  voltage_map ({name}, {number(volts)});" for name, volts in header.voltage_map]
+    return lines
+
+
+def driver_waveform_lines(header: Header) -> list[str]:
+    waveform = header.driver_waveform
+    rows = ", \\\n".join(f'      "{", ".join(f"{value:.10g}" for value in row)}"' for row in waveform.times)
+    return [
         '  lu_table_template ("driver_waveform_template") {',
         "    variable_1 : input_net_transition;",
         "    variable_2 : normalized_voltage;",
-        f'    index_1 ("{_row(range(1, len(wf.slews) + 1))}");',
-        f'    index_2 ("{_row(range(1, n_v + 1))}");',
+        f'    index_1 ("{row_text(range(1, len(waveform.slews) + 1))}");',
+        f'    index_2 ("{row_text(range(1, len(waveform.voltages) + 1))}");',
         "  }",
         '  normalized_driver_waveform ("driver_waveform_template") {',
-        f"    driver_waveform_name : {_q(wf.name)};",
-        f'    index_1 ("{_row(wf.slews)}");',
-        f'    index_2 ("{_row(wf.voltages)}");',
+        f"    driver_waveform_name : {quoted(waveform.name)};",
+        f'    index_1 ("{row_text(waveform.slews)}");',
+        f'    index_2 ("{row_text(waveform.voltages)}");',
         "    values ( \\",
-        ", \\\n".join(f'      "{", ".join(f"{v:.10g}" for v in r)}"' for r in wf.times) + ");",
+        rows + ");",
         "  }",
     ]
-    for n, m in sorted(set(templates)):
-        for group, name in (("lu_table_template", f"usher_delay_{n}x{m}"),
-                            ("power_lut_template", f"usher_power_{n}x{m}")):
-            out += [
-                f"  {group} ({_q(name)}) {{",
-                "    variable_1 : input_transition_time;" if group == "power_lut_template"
-                else "    variable_1 : input_net_transition;",
+
+
+def template_lines(templates: list[tuple[int, int]]) -> list[str]:
+    lines = []
+    for slews, loads in sorted(set(templates)):
+        for group, name, variable in (
+                ("lu_table_template", f"usher_delay_{slews}x{loads}", "input_net_transition"),
+                ("power_lut_template", f"usher_power_{slews}x{loads}", "input_transition_time")):
+            lines += [
+                f"  {group} ({quoted(name)}) {{",
+                f"    variable_1 : {variable};",
                 "    variable_2 : total_output_net_capacitance;",
-                f'    index_1 ("{_row(range(1, n + 1))}");',
-                f'    index_2 ("{_row(range(1, m + 1))}");',
+                f'    index_1 ("{row_text(range(1, slews + 1))}");',
+                f'    index_2 ("{row_text(range(1, loads + 1))}");',
                 "  }",
             ]
-    return out
+    return lines
 
 
-def _table(kind: str, template: str, idx1, idx2, values, indent: str) -> list[str]:
-    rows = ", \\\n".join(f'{indent}    "{_row(r)}"' for r in values)
+def header_lines(header: Header, library_name: str, corner: str, templates: list[tuple[int, int]]) -> list[str]:
+    lines = [
+        f"/* Generated by usher-wave ({GENERATOR.format(corner=corner)}); do not edit.",
+        "   Every table comes from the project's own ngspice runs on Magic extractions of the kit layout,",
+        f"   at the conditions of the kit's shipped {corner} Liberty header, whose header this repeats. */",
+        f"library ({quoted(library_name)}) {{",
+        "  define(switching_power_split_model,library,string);",
+        "  technology (cmos);",
+        "  delay_model : table_lookup;",
+    ]
+    return lines + unit_lines(header) + driver_waveform_lines(header) + template_lines(templates)
+
+
+def table_lines(kind: str, template: str, index_1, index_2, values, indent: str) -> list[str]:
+    rows = ", \\\n".join(f'{indent}    "{row_text(row)}"' for row in values)
     return [
-        f"{indent}{kind} ({_q(template)}) {{",
-        f'{indent}  index_1 ("{_row(idx1)}");',
-        f'{indent}  index_2 ("{_row(idx2)}");',
+        f"{indent}{kind} ({quoted(template)}) {{",
+        f'{indent}  index_1 ("{row_text(index_1)}");',
+        f'{indent}  index_2 ("{row_text(index_2)}");',
         f"{indent}  values ( \\",
         rows + ");",
         f"{indent}}}",
     ]
 
 
-PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
-           ("VPWR", "primary_power", "VPB"))
+def leakage_lines(leakage_w: dict, leakage_unit_w: float) -> list[str]:
+    lines = [f"    cell_leakage_power : {number(sum(leakage_w.values()) / len(leakage_w) / leakage_unit_w)};"]
+    for state in sorted(leakage_w):
+        lines += ["    leakage_power () {",
+                  f"      value : {number(leakage_w[state] / leakage_unit_w)};",
+                  f"      when : {quoted(state)};",
+                  "    }"]
+    return lines
 
 
-def cell_lines(res: dict, header: Header) -> list[str]:
-    """One characterised cell (the JSON of characterize.cell_result) as a Liberty cell group."""
-    t_unit = header.time_unit_s
-    c_unit = header.cap_unit_f
-    e_unit = header.cap_unit_f  # capacitive_load_unit x voltage_unit^2, with voltage_unit 1V
+def pg_pin_lines() -> list[str]:
+    lines = []
+    for name, kind, bias in PG_PINS:
+        lines += [f"    pg_pin ({quoted(name)}) {{", f"      pg_type : {kind};",
+                  f"      voltage_name : {quoted(name)};"]
+        if bias:
+            lines.append(f"      related_bias_pin : {quoted(bias)};")
+        if kind in ("pwell", "nwell"):
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    return lines
+
+
+def input_pin_lines(pin: str, arcs: list[dict], header: Header) -> list[str]:
+    arc = next((arc for arc in arcs if arc["arc"]["related_pin"] == pin), None)
+    if arc is None:
+        raise UsherError(f"input pin {pin} has no timing arc to take its capacitance from")
+    capacitance = pin_capacitance_f(arc)
+    cap_unit_f = header.cap_unit_f
+    return [f"    pin ({quoted(pin)}) {{",
+            "      direction : input;",
+            f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / cap_unit_f)};",
+            f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
+            f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};",
+            f"      max_transition : {number(header.default_max_transition)};",
+            '      related_power_pin : "VPWR";',
+            '      related_ground_pin : "VGND";',
+            "    }"]
+
+
+def arc_lines(arc: dict, leakage_w: dict, header: Header) -> list[str]:
+    """The timing and internal_power groups of one arc."""
+    related_pin = arc["arc"]["related_pin"]
+    index_1 = [slew_ps * 1e-12 / header.time_unit_s for slew_ps in arc["index_1_slew_ps"]]
+    index_2 = [load_ff * 1e-15 / header.cap_unit_f for load_ff in arc["index_2_load_ff"]]
+    size = f"{len(index_1)}x{len(index_2)}"
+    lines = ["      timing () {",
+             f"        related_pin : {quoted(related_pin)};",
+             f"        timing_sense : {arc['arc']['timing_sense']};",
+             "        timing_type : combinational;"]
+    for name in DELAY_TABLES:
+        values = [[value / header.time_unit_s for value in row] for row in arc["tables_s"][name]]
+        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2, values, "        ")
+    lines.append("      }")
+
+    # capacitive_load_unit x voltage_unit^2, voltage_unit being 1V
+    energy = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f)
+    lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};"]
+    for name in ("rise_power", "fall_power"):
+        lines += table_lines(name, f"usher_power_{size}", index_1, index_2, energy[name], "        ")
+    lines.append("      }")
+    return lines
+
+
+def cell_lines(result: dict, header: Header) -> list[str]:
+    """One characterised cell (the record of characterize.cell_result) as a Liberty cell group."""
     if header.voltage_unit.strip('"') != "1V":
         raise UsherError(f"voltage_unit {header.voltage_unit} is not 1V, which the energy unit assumes")
-    l_unit = header.leakage_unit_w
-    leak = res["leakage_w"]
-    inp = res["inputs"][0]
-    cell = res["cell"]
-    out = [f"  cell ({_q(cell)}) {{",
-           f"    area : {_num(res['area_um2'])};",
-           f"    cell_leakage_power : {_num(sum(leak.values()) / len(leak) / l_unit)};"]
-    for state in sorted(leak):
-        out += ["    leakage_power () {",
-                f"      value : {_num(leak[state] / l_unit)};",
-                f"      when : {_q(state)};",
-                "    }"]
-    out += ['    driver_waveform_rise : "ramp";', '    driver_waveform_fall : "ramp";']
-    for name, kind, bias in PG_PINS:
-        out += [f"    pg_pin ({_q(name)}) {{", f"      pg_type : {kind};", f"      voltage_name : {_q(name)};"]
-        if bias:
-            out.append(f"      related_bias_pin : {_q(bias)};")
-        if kind in ("pwell", "nwell"):
-            out.append("      physical_connection : device_layer;")
-        out.append("    }")
-    arcs = res["arcs"]
-    for pin in res["inputs"]:
-        arc = next(a for a in arcs if a["arc"]["related_pin"] == pin)
-        cap = pin_capacitance_f(arc)
-        out += [f"    pin ({_q(pin)}) {{",
-                "      direction : input;",
-                f"      capacitance : {_num((cap['rise'] + cap['fall']) / 2 / c_unit)};",
-                f"      rise_capacitance : {_num(cap['rise'] / c_unit)};",
-                f"      fall_capacitance : {_num(cap['fall'] / c_unit)};",
-                f"      max_transition : {_num(header.default_max_transition)};",
-                '      related_power_pin : "VPWR";',
-                '      related_ground_pin : "VGND";',
-                "    }"]
-    outp = res["output"]
-    max_cap = min(a["max_capacitance"]["max_capacitance_ff"] for a in arcs) * 1e-15
-    out += [f"    pin ({_q(outp)}) {{",
-            "      direction : output;",
-            f"      function : {_q(res['function'])};",
-            f"      max_capacitance : {_num(max_cap / c_unit)};",
-            '      related_power_pin : "VPWR";',
-            '      related_ground_pin : "VGND";']
+    arcs = result["arcs"]
+    lines = [f"  cell ({quoted(result['cell'])}) {{",
+             f"    area : {number(result['area_um2'])};"]
+    lines += leakage_lines(result["leakage_w"], header.leakage_unit_w)
+    lines += ['    driver_waveform_rise : "ramp";', '    driver_waveform_fall : "ramp";']
+    lines += pg_pin_lines()
+    for pin in result["inputs"]:
+        lines += input_pin_lines(pin, arcs, header)
+
+    max_capacitance_f = min(arc["max_capacitance"]["max_capacitance_ff"] for arc in arcs) * 1e-15
+    lines += [f"    pin ({quoted(result['output'])}) {{",
+              "      direction : output;",
+              f"      function : {quoted(result['function'])};",
+              f"      max_capacitance : {number(max_capacitance_f / header.cap_unit_f)};",
+              '      related_power_pin : "VPWR";',
+              '      related_ground_pin : "VGND";']
     for arc in arcs:
-        a = arc["arc"]
-        idx1 = [s * 1e-12 / t_unit for s in arc["index_1_slew_ps"]]
-        idx2 = [c * 1e-15 / c_unit for c in arc["index_2_load_ff"]]
-        n, m = len(idx1), len(idx2)
-        out += ["      timing () {",
-                f"        related_pin : {_q(a['related_pin'])};",
-                f"        timing_sense : {a['timing_sense']};",
-                "        timing_type : combinational;"]
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            vals = [[v / t_unit for v in row] for row in arc["tables_s"][name]]
-            out += _table(name, f"usher_delay_{n}x{m}", idx1, idx2, vals, "        ")
-        out.append("      }")
-        energy = internal_energy_tables(arc, leak, header.vdd_v, a["related_pin"], e_unit)
-        out += ["      internal_power () {", f"        related_pin : {_q(a['related_pin'])};"]
-        for name in ("rise_power", "fall_power"):
-            out += _table(name, f"usher_power_{n}x{m}", idx1, idx2, energy[name], "        ")
-        out.append("      }")
-    out += ["    }", "  }"]
-    return out
+        lines += arc_lines(arc, result["leakage_w"], header)
+    lines += ["    }", "  }"]
+    return lines
 
 
 def templates_of(results: list[dict]) -> list[tuple[int, int]]:
-    return [(len(a["index_1_slew_ps"]), len(a["index_2_load_ff"])) for r in results for a in r["arcs"]]
+    return [(len(arc["index_1_slew_ps"]), len(arc["index_2_load_ff"])) for result in results
+            for arc in result["arcs"]]
 
 
 def library_text(results: list[dict], header: Header, library_name: str, corner: str) -> str:
     lines = header_lines(header, library_name, corner, templates_of(results))
-    for res in results:
-        lines += cell_lines(res, header)
+    for result in results:
+        lines += cell_lines(result, header)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
 def write_libraries(results: list[dict], header: Header, corner: str, lib_dir: Path) -> dict:
-    """build/lib/CORNER/CELL.lib for each cell and the merged usher_wave__CORNER.lib."""
-    written = {}
+    """LIB_DIR/CELL.lib for each cell and the merged usher_wave__CORNER.lib."""
     texts = {}
-    for res in results:
-        texts[lib_dir / f"{res['cell']}.lib"] = library_text([res], header, f"usher_wave__{corner}__{res['cell']}",
-                                                            corner)
-    merged = lib_dir / f"usher_wave__{corner}.lib"
-    texts[merged] = library_text(results, header, f"usher_wave__{corner}", corner)
+    for result in results:
+        texts[lib_dir / f"{result['cell']}.lib"] = library_text(
+            [result], header, f"usher_wave__{corner}__{result['cell']}", corner)
+    texts[lib_dir / f"usher_wave__{corner}.lib"] = library_text(results, header, f"usher_wave__{corner}", corner)
+    written = {}
     for path, text in texts.items():
         write_atomic(path, text)
         written[path.name] = path

@@ -50,11 +50,16 @@ class DcSweep:
 def sweep_from_vectors(vectors: dict, gate_v: np.ndarray, out_v: np.ndarray) -> DcSweep:
     """ngspice's flat vectors on the [gate, out] grid, each node voltage checked against the grid."""
     gate_count, out_count = len(gate_v), len(out_v)
+    if gate_count < 2 or out_count < 2:
+        raise UsherError(f"the DC sweep's grid of {gate_count} x {out_count} needs two points on each axis")
     shaped = {}
     for name in SWEEP_VECTORS:
         if name not in vectors:
             raise UsherError(f"the DC sweep lacks vector {name}")
-        values = np.asarray(vectors[name], dtype=float)
+        try:
+            values = np.asarray(vectors[name], dtype=float)
+        except (TypeError, ValueError):
+            raise UsherError(f"the DC sweep's {name} is not numbers") from None
         if values.shape != (gate_count * out_count,):
             raise UsherError(f"the DC sweep's {name} has {values.size} points, not {gate_count} x {out_count}")
         if not np.all(np.isfinite(values)):

@@ -13,7 +13,7 @@ BODY_NETS = ("VPB", "VNB")
 RAIL_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 # kit transistor models
-_FET_MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$")
+_FET_MODEL = re.compile(r"^sky130_fd_pr__(special_)?(?P<kind>[np])fet_\w+$")
 
 _SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
                  "t": 1e12}
@@ -234,6 +234,26 @@ def read_netlist(path: Path, cell: str) -> Netlist:
     return parse_netlist(path.read_text(errors="replace"), cell, str(path))
 
 
+def order_from_inputs(raw: list, inputs: list[str], source: str) -> list[int]:
+    """Stages in order, each after every stage that drives one of its gates."""
+    drivers = {stage[2]: k for k, stage in enumerate(raw)}
+    order: list[int] = []
+    placed: set[int] = set()
+    while len(order) < len(raw):
+        ready = [k for k, stage in enumerate(raw) if k not in placed
+                 and all(g in inputs or (g in drivers and drivers[g] in placed) for g in stage[1])]
+        rest = [k for k in range(len(raw)) if k not in placed]
+        undriven = sorted({g for k in rest for g in raw[k][1] if g not in inputs and g not in drivers})
+        if undriven:
+            raise UsherError(f"{source}: the stages cannot be ordered from the inputs (gate nets driven "
+                             f"by nothing: {', '.join(undriven)})")
+        # a storage loop is broken at its first stage in netlist order
+        k = ready[0] if ready else rest[0]
+        order.append(k)
+        placed.add(k)
+    return order
+
+
 def find_stages(netlist: Netlist) -> list[Stage]:
     """The channel-connected stages, ordered from the inputs to the output stage."""
     n = len(netlist.devices)
@@ -284,21 +304,7 @@ def find_stages(netlist: Netlist) -> list[Stage]:
         inner = tuple(net for net in channel if net != driven[0])
         raw.append((group, gates, driven[0], inner))
 
-    # order from the inputs
-    drivers = {r[2]: k for k, r in enumerate(raw)}
-    order: list[int] = []
-    placed: set[int] = set()
-    while len(order) < len(raw):
-        ready = [k for k, r in enumerate(raw) if k not in placed
-                 and all(g in inputs or (g in drivers and drivers[g] in placed) for g in r[1])]
-        if not ready:
-            rest = [k for k in range(len(raw)) if k not in placed]
-            undriven = sorted({g for k in rest for g in raw[k][1] if g not in inputs and g not in drivers})
-            why = f"gate nets driven by nothing: {', '.join(undriven)}" if undriven else "a feedback loop"
-            raise UsherError(f"{netlist.path}: the stages cannot be ordered from the inputs ({why})")
-        k = ready[0]
-        order.append(k)
-        placed.add(k)
+    order = order_from_inputs(raw, inputs, netlist.path)
 
     stages = []
     for index, k in enumerate(order, 1):

@@ -113,13 +113,13 @@ class Session:
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self._lib = ctypes.CDLL(_find_library())
-        self._out: list[str] = []
+        self._output: list[str] = []
         self._exited = None
         # callbacks must stay referenced for the life of the library
-        self._cb_char = _SendChar(self._on_char)
-        self._cb_stat = _SendStat(lambda s, i, p: 0)
-        self._cb_exit = _ControlledExit(self._on_exit)
-        self._lib.ngSpice_Init(self._cb_char, self._cb_stat, self._cb_exit, None, None, None, None)
+        self._char_callback = _SendChar(self._on_char)
+        self._status_callback = _SendStat(lambda text, number, user: 0)
+        self._exit_callback = _ControlledExit(self._on_exit)
+        self._lib.ngSpice_Init(self._char_callback, self._status_callback, self._exit_callback, None, None, None, None)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.loaded_key = None
@@ -132,7 +132,7 @@ class Session:
         self._version = None
 
     def _on_char(self, text, _id, _user):
-        self._out.append(text.decode(errors="replace"))
+        self._output.append(text.decode(errors="replace"))
         return 0
 
     def _on_exit(self, status, unload, quit_, _id, _user):
@@ -141,10 +141,10 @@ class Session:
 
     def command(self, command: str) -> list[str]:
         """The output lines of one ngspice command; a failure raises."""
-        start = len(self._out)
+        start = len(self._output)
         with interrupts_held():
             code = self._lib.ngSpice_Command(command.encode())
-        lines = self._out[start:]
+        lines = self._output[start:]
         if self._exited is not None:
             raise SimulationError(f"ngspice exited ({self._exited}) on '{command}' for deck {self.deck_path}")
         failure = first_failure(lines)
@@ -174,12 +174,12 @@ class Session:
         self.deck_path.write_text(deck_text)
         lines = deck_text.splitlines()
         circuit = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
-        start = len(self._out)
+        start = len(self._output)
         self._exited = None
         start_s = time.perf_counter()
         with interrupts_held():
             code = self._lib.ngSpice_Circ(circuit)
-        failure = first_failure(self._out[start:])
+        failure = first_failure(self._output[start:])
         if code != 0 or failure or self._exited is not None:
             self.loaded_key = None
             why = failure or f"return code {code}"

@@ -70,6 +70,8 @@ def run_deck(name: str, out: Path, **values) -> tuple[np.ndarray, str]:
     deck.write_text(text)
     if data.exists():
         data.unlink()
+    # one thread a run, as the project's own session sets
+    (out / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=out)
     log.write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]

@@ -7,77 +7,86 @@ comes from its own ngspice runs on netlists that it extracts itself, with Magic,
 at the conditions of the kit's shipped Liberty header of the corner (thresholds, units, operating
 conditions, driver waveform, `switching_power_split_model`). No table of the shipped Liberty is copied.
 
-What it does today, at the tt corner, for `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__buf_8`:
+Today it characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__buf_8` at the tt corner. Each
+cell gets NLDM `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables on indices of
+its own (7 to 10 points per axis), `max_capacitance` measured at the header's `default_max_transition`,
+`internal_power` in the header's split convention, pin capacitance as charge over swing, and
+`leakage_power` per input state. The method is described in doc/method.rst and the figures of the
+latest runs are in doc/results.rst.
 
-- C-only Magic extraction of the kit layout (`ext2spice lvs`, `ext2spice cthresh 0`), ports in the kit's
-  SPICE order;
-- NLDM `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the project's own
-  `input_net_transition` and `total_output_net_capacitance` indices (7 to 10 points per axis, placed
-  on dense ngspice scans and grown while an extra run at a cell's midpoint disagrees with the bilinear
-  interpolation by more than half the arc bound), `max_capacitance` measured at the header's
-  `default_max_transition`;
-- `internal_power` in the header's split convention, with the load's share taken from the charge
-  delivered to the load; pin `capacitance` as charge over swing, rise and fall apart; `leakage_power`
-  per input state and `cell_leakage_power`;
-- per-cell Liberty files and a merged library with the full header.
+The other four cells, the paper's closed forms, the `line` and `report` commands, the own solver, STA
+on a mapped design and the ss and ff corners are not built yet. Each stands as a row of
+`signoff/pending`, the one list of unmet figures.
 
-The rest of the plan (the other four cells, the paper's closed forms, the `line` and `report`
-commands, the own solver, STA on a mapped design, the ss and ff corners) is not built yet; each part
-stands as a row of `signoff/pending`.
+## Requirements
 
-## What it needs
+The tools come with the machine and are found on PATH or through `$PDK_ROOT`.
 
-Tools that come with the machine, found on PATH or through `$PDK_ROOT`:
-
-- ngspice 45 with its shared library, libngspice. The binding is ctypes on libngspice
-  (`src/usher_wave/spice/session.py`), not InSpice. The library is found through the linker's search
-  (`libngspice.so`), or named by the environment variable `USHER_LIBNGSPICE`.
-- Magic, for the extraction.
-- OpenSTA (`sta`) and Yosys, which read the Liberty.
-- The sky130A kit in `$PDK_ROOT` (`$PDK_ROOT/sky130A`): the cells' GDS, SPICE and shipped Liberty,
-  the combined model library and Magic's tech set-up.
-- Python 3.11 or newer with venv; pip installs the Python packages from PyPI: numpy, scipy,
-  matplotlib, liberty-parser, click and tqdm, and pytest for the tests.
-
-The sign-off tool the project needs is `signoff`, which comes with the machine:
-`signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
-of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`, and is not signed off.
+| tool | use |
+|---|---|
+| ngspice 45 and libngspice | every simulation, through ctypes on `libngspice.so` (or the library named by `USHER_LIBNGSPICE`) |
+| Magic | the C-only extraction of the kit layout |
+| OpenSTA (`sta`) and Yosys | read the written Liberty, inside signoff |
+| sky130A in `$PDK_ROOT` | GDS, SPICE, LEF and shipped Liberty of sky130_fd_sc_hd, the combined models, Magic's set-up |
+| `signoff` | the project's sign-off (below) |
+| Python 3.11 or newer | numpy, scipy, matplotlib, liberty-parser, click and tqdm from PyPI, and pytest for the tests |
 
 ## Set-up
 
-Install and run the main job on the default cells, from the project's root:
+From the project's root:
 
-    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/usher-wave lib cells.txt --corner tt -o build/
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+    source .venv/bin/activate
 
-Run the tests:
+Without activating the venv, every command below is `.venv/bin/usher-wave`.
+
+The main job characterises the cells of `cells.txt` and writes the library:
+
+    usher-wave lib cells.txt --corner tt -o build/
+
+On 2 cores it takes about 2.5 minutes from an empty cache (the benchmark in doc/results.rst). A rerun
+takes the points that are already in `build/cache` from the cache and says how many it took.
+
+Run the tests with:
 
     .venv/bin/pytest
 
 ## Commands
 
-    usher-wave extract CELL...                           # Magic -> build/extracted/CELL.spice
-    usher-wave fit-driver CELL --corner tt [--z0 OHM]    # alpha-power fit -> build/drivers/tt/CELL.json
-    usher-wave lib cells.txt --corner tt -o build/       # build/lib/tt/CELL.lib and build/lib/tt/usher_wave__tt.lib
-    usher-wave bench                                     # characterises from an empty cache; runs, model loads, wall time
+| command | writes |
+|---|---|
+| `usher-wave extract CELL...` | `build/extracted/CELL.spice`, the Magic C-only netlist of any cell of the kit's library, ports in the kit's order |
+| `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths) and `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) |
+| `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
+| `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
-`--jobs N` sets the number of ngspice workers (default: the machine's cores).
+Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
+process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
+workers of `lib` and `bench` and defaults to the machine's cores. `fit-driver` takes any cell whose
+output stage it can drive from one gate, and `lib` takes the cells of the specification that have
+their arcs built. A cell of `cells.txt` whose arcs are not built, whose ngspice run failed, or whose
+table its own midpoint runs find off is left out of the library, and `lib` prints the reason.
 
-`cells.txt` lists the six cells of the specification. `usher-wave lib` writes those whose
-characterisation exists, and prints each cell that it left out with the reason: a cell whose arcs are
-not built yet, a failed ngspice point, or a table that its own midpoint runs find off.
+On a terminal, `lib` and `bench` show a bar counted in ngspice runs. Otherwise they print one line
+per finished cell. One Ctrl-C stops the whole run within a few seconds with exit status 130. The
+workers are stopped, no file is left half written, and the cache keeps every point that finished.
+Bad input gives one line on stderr and exit status 1.
 
 The merged library is committed as `lib/tt/usher_wave__tt.lib`. It is generated by
-`usher-wave lib cells.txt --corner tt -o build/`; signoff's `[[rebuilt]]` holds it equal to the library
-that CI builds.
+`usher-wave lib cells.txt --corner tt -o build/`, and signoff holds it equal to the library that CI
+builds.
 
-## Checks
+## Sign-off
 
-- `.ci/run` is CI: it checks the tools, makes the venv, runs the tests, extracts, fits the drivers,
-  builds the library on 2 workers, runs `signoff run signoff/usher-wave.toml` whole, and prints
-  `signoff/pending`. It fails unless signoff's last line is `SIGNOFF PASS`, or `SIGNOFF OPEN` with every
-  failure on the pending list, and it fails if a pending row names an accuracy gate.
-- `signoff/pending` is the one list of unmet figures: a row, with its reason, for each part of the
-  specification that is not built yet.
-- `docs/review.md` names, for each finding of the design review, the test or run that answers it.
+The project needs the machine's `signoff` command for its sign-off.
+`signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
+of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
+committed library equal to a fresh build. Only a last line `SIGNOFF PASS` is signed off. A last line
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
+
+`.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts, fits the drivers,
+builds the library on 2 workers, runs signoff whole and prints `signoff/pending`. It fails unless
+signoff's last line is `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure on the pending list, and
+it fails if a pending row names an accuracy gate.
+
+doc/design_review.rst lists each finding of the design review with the test or run that covers it.
