@@ -116,8 +116,10 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        points per axis, placed on dense scans and grown only where a midpoint is off
        (``grid.place_index``, ``grid.characterize_arc``). The step follows the ramp and the output
        transition (``points.max_step``), and work is handed out by (cell, arc)
-       (``characterize.run_arc``). No test yet holds each run's time in the characterisation record.
+       (``characterize.run_arc``). Each run's own time and each model load stand in the
+       characterisation record.
      - - ``test_characterize.py::test_delay_and_transition_against_ngspice_meas``
+       - ``test_characterize.py::test_each_run_records_its_own_time``
        - ``test_characterize.py::test_place_index_puts_a_point_on_the_kink``
        - ``usher-wave bench``: 621 runs, 145.7 s on 2 cores ("Results", section Benchmark)
        - the ``usher_wave:cell`` rows of the other four cells
@@ -127,8 +129,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - medium
      - The characterisation loads one circuit per cell and corner on each worker and runs its points
        by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). The line benches, their
-       sessions and the solver's step h = T0 / ceil(T0 / h_max) are not built yet.
+       sessions and the solver's step h = T0 / ceil(T0 / h_max) are not built yet. A second
+       circuit loaded into one libngspice takes 2.5 times as long as the first ("Results", section
+       Model loads), so a worker is best kept to one cell.
      - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op`` (one model load)
+       - ``usher_wave:budget:model-load``
        - ``usher_wave:command:line``
        - ``usher_wave:solver:transient``
    * - R12, the project's simulator options and signoff's were not tied
