@@ -160,6 +160,58 @@ cache. It printed::
 The ratio of 2.10 is mostly idle time. Work is handed out by (cell, arc), inv_2's arc finishes in about
 a third of buf_8's time, and the second worker then waits.
 
+The same command was run again on 2 cores after the characterisation was split into cells, points, grid
+and the worker pool. It printed::
+
+    cells: sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_8 at tt; workers: 2
+    sky130_fd_sc_hd__inv_2: characterised, 334 points (0 from the cache), 105 s
+    sky130_fd_sc_hd__buf_8: characterised, 287 points (0 from the cache), 326 s
+    runs: 621 (cached: 0); model loads: 2 (26.3 s)
+    wall time: 326.7 s; runs' own simulation time: 315.7 s
+    wall time x workers / runs' simulation time: 2.07
+    slowest runs:
+      7.12 s  sky130_fd_sc_hd__buf_8  tran  slew 1500.0 ps  load 10.0 fF
+      4.70 s  sky130_fd_sc_hd__buf_8  tran  slew 1500.0 ps  load 1132.68 fF
+      4.12 s  sky130_fd_sc_hd__buf_8  tran  slew 5.0 ps  load 1134.71 fF
+      2.62 s  sky130_fd_sc_hd__buf_8  tran  slew 1500.0 ps  load 0.5 fF
+      2.55 s  sky130_fd_sc_hd__buf_8  tran  slew 1500.0 ps  load 6.5693 fF
+
+The run count and the points are those of the first run, and the library it builds is the committed
+one. The simulations themselves ran about twice as long on the machine that day. Three buf_8 points
+were run through ``points.pulse_point`` and through the first landing's ``characterize.pulse_point``
+at the same time, each on a core of its own, and took 6.41 s against 5.75 s (1.5 ns, 10 fF),
+11.49 s against 13.5 s (5 ps, 1134.71 fF) and 1.50 s against 1.64 s (100 ps, 50 fF) of ngspice time.
+
+Run: ``taskset -c 0,1 usher-wave lib cells.txt --corner tt -o build/ --jobs 2`` from an empty cache,
+on the same day, took 320 s of wall time and wrote a merged library equal to the committed one
+(``diff`` found no difference).
+
+Model loads
+-----------
+
+Run: inv_2's characterisation deck loaded three times into one libngspice session, on 2 cores, with
+``remcirc`` between the loads. The loads took 12.1 s, 32.7 s and 58.8 s. The same deck sourced three
+times in one batch ngspice took 87 s in all, against 10 s for one load, so the growth is ngspice's
+own. A worker that moves on to a second cell therefore pays about 30 s for its model load, and a third
+about 55 s. Today each of the two workers loads one cell. The row ``usher_wave:budget:model-load`` of
+``signoff/pending`` keeps this open for the work order of six cells.
+
+Batch ngspice runs of the tests must set ``num_threads=1`` (a ``.spiceinit`` beside the deck). Without
+it, two batch decks started together on 2 cores took 139 s where each took 10 s alone.
+
+Interruption
+------------
+
+Run: ``usher-wave lib cells.txt -o OUT --jobs 2`` on 2 cores from an empty cache, with SIGINT sent to
+its process group once 20 points were in the cache and again 0.3 s later, as two Ctrl-C on a
+terminal would. The command exited 0.32 s after the first signal with status 130 and printed one line,
+``usher-wave: interrupted: stopped 2 of 2 arcs on 2 cells; the cache keeps every point that finished``.
+No temporary file and no library were left, and both workers had ended.
+``tests/test_interrupt.py`` makes the same run in CI and holds the exit to 5 s.
+
+A rerun of ``usher-wave lib`` on inv_2 alone, with every point in the cache, printed
+``sky130_fd_sc_hd__inv_2: characterised, 334 points (334 from the cache), 16 s`` (8 cores).
+
 Alpha-power fit
 ---------------
 

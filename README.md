@@ -44,8 +44,9 @@ The main job characterises the cells of `cells.txt` and writes the library:
 
     usher-wave lib cells.txt --corner tt -o build/
 
-On 2 cores it takes about 2.5 minutes from an empty cache (the benchmark in doc/results.rst). A rerun
-takes the points that are already in `build/cache` from the cache and says how many it took.
+On 2 cores it took between 2.5 and 5.5 minutes from an empty cache in the runs of doc/results.rst
+(section Benchmark), depending on the machine's speed that day. A rerun takes the points that are
+already in `build/cache` from the cache and says how many it took.
 
 Run the tests with:
 
