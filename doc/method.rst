@@ -18,7 +18,9 @@ Channel-connected stages
 ``driver/stages.py`` splits the extracted netlist into channel-connected stages. A stage is a set of
 transistors joined through their sources and drains. The rails VPWR and VGND break the joins, and
 the body nets VPB and VNB never join. The stages are ordered from the inputs, and the stage whose
-source and drain nets hold the cell's output pin is the output stage. sky130_fd_sc_hd__inv_2 has one
+source and drain nets hold the cell's output pin is the output stage. A storage loop, as in a latch, is
+broken at its first stage in netlist order. A stage that drives more than one net, such as the
+transmission gates of sky130_fd_sc_hd__dfxtp_1, is refused. sky130_fd_sc_hd__inv_2 has one
 stage. sky130_fd_sc_hd__buf_8 has two, and the gate of its output stage is the inner net
 ``a_27_47_``.
 

@@ -147,19 +147,19 @@ def test_garbled_liberty_header(monkeypatch, the_kit, tt, tmp_path, cells, out):
 
 
 def test_corrupt_cache_entry_reruns_to_the_clean_figures(make_inv2_context, tmp_path):
-    ctx = make_inv2_context(tmp_path / "cache")
-    arc = ctx.celldef.arcs[0]
-    clean = points.pulse_point(ctx, arc, 100.0, 10.0, 20e-12, 200e-12)
+    context = make_inv2_context(tmp_path / "cache")
+    arc = context.celldef.arcs[0]
+    clean = points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12)
     entries = sorted((tmp_path / "cache").rglob("*.json"))
     assert entries
     for path in entries:
         path.write_text(path.read_text()[:-7] + "garbled")
-    fresh_runs = sum(1 for r in ctx.runs if r["kind"] == "tran" and not r["cached"])
-    again = points.pulse_point(ctx, arc, 100.0, 10.0, 20e-12, 200e-12)
+    fresh_runs = sum(1 for run in context.runs if run["kind"] == "tran" and not run["cached"])
+    again = points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12)
     assert again == clean
-    assert ctx.cache.discarded >= 1
-    assert sum(1 for r in ctx.runs if r["kind"] == "tran" and not r["cached"]) > fresh_runs
+    assert context.cache.discarded >= 1
+    assert sum(1 for run in context.runs if run["kind"] == "tran" and not run["cached"]) > fresh_runs
     # the rerun's figures were put back: now they come from the cache
-    hits = ctx.cache.hits
-    assert points.pulse_point(ctx, arc, 100.0, 10.0, 20e-12, 200e-12) == clean
-    assert ctx.cache.hits == hits + 1
+    hits = context.cache.hits
+    assert points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12) == clean
+    assert context.cache.hits == hits + 1

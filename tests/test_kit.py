@@ -118,15 +118,15 @@ def test_derate_that_disagrees_with_the_waveform_raises(tmp_path, shipped_head):
 
 
 def test_full_over_slew_rows_just_inside_and_just_past_the_limit():
-    def wf(scale):
+    def waveform(scale):
         return DriverWaveform("ramp", (1.0, 2.0), (0.0, 0.5, 1.0),
                               ((0.0, 0.5 / 0.6, 1 / 0.6), (0.0, 1 / 0.6 * scale, 2 / 0.6 * scale)))
 
-    assert wf(1 + 0.5e-5).full_over_slew() == pytest.approx(1 / 0.6, rel=1e-5)
+    assert waveform(1 + 0.5e-5).full_over_slew() == pytest.approx(1 / 0.6, rel=1e-5)
     with pytest.raises(UsherError, match="differs between rows"):
-        wf(1 + 2e-5).full_over_slew()
+        waveform(1 + 2e-5).full_over_slew()
     with pytest.raises(UsherError, match="differs between rows"):
-        wf(1 - 2e-5).full_over_slew()
+        waveform(1 - 2e-5).full_over_slew()
 
 
 def test_unknown_kit_names_the_kits_here():
