@@ -1,6 +1,7 @@
 """Bad input to the commands, and a corrupt cache entry."""
 from __future__ import annotations
 
+import json
 import re
 import subprocess
 import sys
@@ -163,3 +164,15 @@ def test_corrupt_cache_entry_reruns_to_the_clean_figures(make_inv2_context, tmp_
     hits = context.cache.hits
     assert points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12) == clean
     assert context.cache.hits == hits + 1
+
+
+def test_fit_driver_takes_a_kit_cell_outside_the_specification(tmp_path):
+    # a process of its own, so that this test's model load does not slow the shared session's next one
+    process = subprocess.run([sys.executable, "-m", "usher_wave.cli", "fit-driver", "sky130_fd_sc_hd__inv_4",
+                              "--z0", "50", "-o", str(tmp_path)], capture_output=True, text=True, timeout=300)
+    assert process.returncode == 0, process.stderr
+    record = json.loads((tmp_path / "drivers" / "tt" / "sky130_fd_sc_hd__inv_4.json").read_text())
+    assert record["cell"] == "sky130_fd_sc_hd__inv_4" and record["output_stage"] == 1
+    assert (record["edges"]["rise"]["w_um"], record["edges"]["fall"]["w_um"]) == (pytest.approx(4.0),
+                                                                                  pytest.approx(2.6))
+    assert "lambda-p" in process.stdout and process.stderr == ""
