@@ -95,18 +95,23 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - buf_8 at 50 ohm / 40 ps has C·VDD² = 2.59 pJ, so the 5 % energy bound (130 fJ) exceeds Esc and
        a driver with no short-circuit current passes. The ratio printed was half the paper's.
      - high
-     - Not built yet. Edyn per cycle will be measured in ngspice and in the solver, the ratio taken as
-       (Esc_rise + Esc_fall) / Edyn, and Esc and Edyn gated apart.
-     - - ``usher_wave:paper:closed-forms``
-       - ``usher_wave:command:line``
+     - Edyn per cycle is measured in ngspice as VDD·∫I through the pull-up's channel over the rising
+       window, less that edge's Esc (``line/figures.py``), and the ratio is (Esc_rise + Esc_fall) /
+       Edyn in ``line`` and ``report``. The solver's column and the gates that hold Esc and Edyn apart
+       come with the own solver.
+     - - ``test_line_figures.py::test_edge_figures_by_hand``
+       - ``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``
+       - ``test_paper.py::test_energy_ratio_takes_both_edges_in_either_order``
        - ``usher_wave:solver:transient``
    * - R9, the far-end delay is ill-conditioned on staircase plateaus
      - At lambda-p 0.5 and TD 40 ps the far end sits near 0.9 V from T0 to 3·T0, so a 2 % current
        error moves the 50 % crossing by 80 ps against about 5 ps allowed.
      - high
-     - Not built yet. Held-out cases will keep every plateau at least 10 % of VDD from 50 %, the
-       staircase will be judged by its voltages, and ``line`` will flag an ill-conditioned crossing.
-     - - ``usher_wave:command:line``
+     - ``line`` samples the staircase at the middles of its plateaus, prints them in mV, and flags a
+       delay whose far-end plateau lies within 10 % of VDD of 50 %. The held-out cases come with the own
+       solver.
+     - - ``test_line_figures.py::test_plateau_margin_stops_after_the_first_plateau_past_half_vdd``
+       - ``test_paper.py::test_staircase_of_an_ideal_source_against_ngspice``
        - ``usher_wave:solver:transient``
    * - R10, the run count was a third of the real one
      - 18 arc-edges x (144 + 121) runs come to 4,770, and one run at max_capacitance takes about 3 s
@@ -128,13 +133,15 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        over 3 ns is 12,000 Newton steps.
      - medium
      - The characterisation loads one circuit per cell and corner on each worker and runs its points
-       by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). The line benches, their
-       sessions and the solver's step h = T0 / ceil(T0 / h_max) are not built yet. A second
+       by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). ``line`` and ``report`` run
+       one session per cell and line topology, with Z0, TD, slew and loads as ``.param``, each in a
+       worker process of its own (``line/runs.py``). The line benches and the solver's step
+       h = T0 / ceil(T0 / h_max) are not built yet. A second
        circuit loaded into one libngspice takes 2.5 times as long as the first ("Results", section
        Model loads), so a worker is best kept to one cell.
      - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op`` (one model load)
        - ``usher_wave:budget:model-load``
-       - ``usher_wave:command:line``
+       - ``test_line_decks.py::test_ltra_line_against_the_t_line`` (one session per topology)
        - ``usher_wave:solver:transient``
    * - R12, the project's simulator options and signoff's were not tied
      - clkinv_8 leakage is 26.36 pW at signoff's configured gmin against 0.464 pW at 1e-15 (57x).

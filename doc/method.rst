@@ -6,11 +6,12 @@ Magic (C only) from the kit layout, at the conditions of the kit's shipped Liber
 corner. Its method is that of "Dynamic and Short-Circuit Power of CMOS Gates Driving Lossless
 Transmission Lines" (IEEE Transactions on Circuits and Systems I, August 1999), called the paper below.
 
-Two parts are built today. ``usher-wave fit-driver`` splits a cell into channel-connected stages and
+Three parts are built today. ``usher-wave fit-driver`` splits a cell into channel-connected stages and
 fits the paper's alpha-power law to its output stage, per edge, with the matching figures that follow.
 ``usher-wave lib`` runs the NLDM grid of each arc and writes Liberty with internal_power, pin
-capacitance and leakage. The paper's closed forms (``paper.py``), the ``line`` command and the own
-solver are not built yet.
+capacitance and leakage. ``usher-wave line`` and ``usher-wave report`` run the cells on lossless lines
+in ngspice and set the paper's closed forms (``paper.py``) beside them. The own solver is not built
+yet.
 
 Channel-connected stages
 ------------------------
@@ -111,40 +112,266 @@ of the cell as drawn is the Z0 at which lambda = 1, Z0 = VDD / (2·I_final).
 ``--z0`` adds lambda-p, lambda-n and both matched widths at that Z0 to the record. A Z0 that is not
 positive and finite is refused.
 
+Linear region
+-------------
+
+Eq. 15 and 16 need the short-circuiting device in its linear region. The paper names the constant Pv
+in its saturation condition, V_ds > Pv·(V_gs - Vt)^(alpha/2). The project takes the simplified linear
+region of the alpha-power law: below V_dsat = Pv·(\|V_gs\| - \|Vt\|)^(alpha/2) the current is
+I_sat·V_ds / V_dsat, a conductance::
+
+    G = (Pc·W/L / Pv)·(|V_gs| - |Vt|)^(alpha/2)
+
+Pv is fitted per edge to the device's chord conductance at \|V_ds\| = one step of the DC sweep
+(0.09 V at tt), over the drives of the saturation fit, as the mean of log(G_law·Pv / G_device). Its
+residual is reported like the saturation fit's. The law follows the device poorly here: 14 % RMS and
+38 % at worst for the pull-up, 24 % RMS and 74 % at worst for the pull-down of inv_2 and buf_8 at tt
+(``usher-wave fit-driver``, build/drivers/tt). Eq. 15 and 16 carry errors of that size.
+
+Line decks
+----------
+
+Three deck templates put a cell's output on a line with its far end open (``spice/line_t.sp``,
+``spice/line_ltra.sp``, ``spice/line_lumped.sp``). Each renders to one circuit, and every point is set
+by ``alterparam``.
+
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 30 40
+
+   * - template
+     - load of the output pin
+     - parameters
+   * - ``line_t.sp``
+     - ngspice's lossless T element, receiver capacitance at its far end
+     - z0_ohm, td_ps, slew_ps, c_rx_ff, t_first_ps, t_hold_ps
+   * - ``line_ltra.sp``
+     - the same line as LTRA with R = G = 0, given by its inductance and capacitance per length and its
+       length, never by a Z0 that the project computed
+     - l_nh_per_mm, c_ff_per_mm, length_mm, slew_ps, c_rx_ff, t_first_ps, t_hold_ps
+   * - ``line_lumped.sp``
+     - the line's total capacitance T0/Z0 and the receiver capacitance on the output pin
+     - z0_ohm, td_ps, slew_ps, c_rx_ff, t_first_ps, t_hold_ps
+
+The input is one pulse of the library's ramp (full swing over slew / 0.6), so a run gives both output
+edges. The T element runs with REL = ABS = 10. At the default of 1 its slope breakpoints drove the
+step to 1e-24 s once the line settled (buf_8 at 827 ohm and 100 ps, maximum steps of 0.25 and 0.5 ps).
+At 10 the same deck ran at eight maximum steps from 0.1 to 1.5 ps and at 300, 827 and 1500 ohm, and at
+1 ps and 827 ohm, where the default also finished, the two runs differ by at most 0.8 mV. The maximum step is 1/20 of the lesser of the input ramp and T0,
+with a floor of 0.2 ps.
+
+The deck includes a copy of the extracted netlist (``line/decks.split_supply_netlist``) in which the
+output stage's pull-up reaches VPWR through a 0 V source VPU and its pull-down reaches VGND through VPD.
+Each cell and topology runs in a worker process of its own, because a second circuit in one libngspice
+loads slower.
+
+Measuring a line run
+--------------------
+
+The figures of one output edge come from ``line/figures.py``. The window of an edge starts at its
+input edge and ends when both line ends have stayed within 1 % of VDD of their final values for the
+rest of the run. A run whose line has not settled before the next edge is run again with the hold
+doubled, up to three holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - tr
+     - the full 0-100 % ramp at the output stage's gate, the 20-80 % time over 0.6, from the same run
+       (pin A for inv_2, the inner net ``a_27_47_`` for buf_8)
+   * - origin
+     - the gate's 50 % time; the ramp starts tr/2 before it (t = 0 of eq. 13)
+   * - staircase samples
+     - the near end at origin + (2n+1)·T0 and the far end at origin + 2n·T0, n >= 1, the middles of their
+       plateaus. The far end steps at the odd multiples of T0, so a sample there would sit on a step
+   * - delay
+     - the far end's 50 % time less the input pin's 50 % time
+   * - far-end transition
+     - from the first 20 % crossing to the first 80 % crossing
+   * - overshoot
+     - how far the node goes past its final rail
+   * - plateau margin
+     - the least distance from 50 % of the far-end plateaus up to the first one past 50 %; under 10 % of
+       VDD the delay is flagged as ill-conditioned, because a small current error then moves the
+       crossing by up to 2·T0
+   * - I_sc, I_peak
+     - the channel current that passes through both the pull-up and the pull-down, min(I_p, I_n) with
+       each clipped at 0, and its largest value
+   * - E_sc
+     - VDD·∫I_sc over the window
+   * - E_dyn per cycle
+     - VDD·∫I_p over the rising output's window, less that edge's E_sc
+
+The channel currents are the devices' drain currents (``@m...[id]`` of every finger of the output
+stage). BSIM4 reports them without their direction, so each is signed by the output against its rail:
+the pull-up conducts from VPWR while the output is below VDD, and backwards above it. The 0 V sources'
+currents are the terminal currents, which also carry the gate's coupling into the sources. At tt the
+coupling outweighs the rail-to-rail current by far: inv_2 at lambda-n 1 with a 20 ps input takes
+-3.4 fJ from VPWR through VPU over its falling edge, and 6e-5 fJ passes through both devices. The
+terminal energies are printed beside E_sc, and E_sc is taken from the channel currents.
+
+Closed forms at a measured gate ramp
+------------------------------------
+
+``line/closed_forms.py`` evaluates the paper at the run's own tr and origin, with the edge's driver
+(pull-up on a rising output) and short-circuiting device (the other) from ``build/drivers``.
+
+* The launched wave is eq. 1, P(t) = Z0·I_sat(k·t) with k = VDD/tr (eq. 13), while it leaves the
+  driver V_dsat of headroom. Beyond that it is eq. 24 solved in the linear region,
+  V = VDD·Z0·I_sat / (V_dsat + Z0·I_sat). At full drive this is V_initial.
+* The near end is eq. 4, and the far end is twice each launched wave one T0 later, passed through the
+  receiver capacitance as a first-order lag of Z0·C_rx (eq. 25). Past the first 2·T0 they hold only
+  while the near end leaves the driver V_dsat of headroom, so later samples are left empty.
+* The staircase at (2n+1)·T0 is eq. 5, and eq. 6 sampled at those times (eq. 7) gives the same values.
+* The regime is 'line' while tr < 2·T0 and 'capacitance' otherwise (section II).
+* The short-circuit current is eq. 16 until it meets eq. 14, and eq. 14 after. The copy of the paper
+  is partly unreadable at eq. 15 and 16; they are read here as the driver's saturation current shared
+  between Z0 and the short-circuiting device's linear conductance, which is what eq. 12 gives with C0
+  left out. I_peak is where eq. 14 and 16 meet.
+* E_sc is the triangle of eq. 19 on I_peak, with Kc calibrated per cell and edge by an ngspice run at
+  lambda = 1 with the same slew and T0.
+* K(lambda) = I_peak / W (eq. 20), W the drawn width of the short-circuiting device. The cells are drawn
+  at fixed widths, so lambda is swept through Z0, where the paper swept Wp at a fixed Z0.
+* E_dyn per cycle is eq. 10 with C = T0/Z0 plus the receiver capacitance. The measured value also
+  holds the cell's own output capacitance, which eq. 10 leaves out.
+* The ratio is (E_sc,rise + E_sc,fall) / E_dyn per cycle, eq. 21 over eq. 22 for a gate whose edges
+  differ. Eq. 21 in the copy lacks tr and Kc; eq. 23 puts them back. ``paper.ratio_eq23`` is the
+  paper's symmetric form.
+
+``usher-wave line`` prints both columns side by side, with the lumped T0/Z0 from ngspice as a third,
+and writes the waveforms with ``--csv`` and a plot with ``--plot`` under ``OUT/line``. The own solver's
+column is not built.
+
+The report
+----------
+
+``usher-wave report --corner tt`` runs every built cell at an input slew of 60 ps (tr = 100 ps at
+inv_2's gate, as in the paper's figure 8), T0 = 100 ps and a 2 fF receiver. Each edge is swept over
+lambda = 0.4 to 1.8 in steps of 0.2 through Z0 = lambda·VDD / (2·I_final), and the T line and the lumped
+T0/Z0 are compared at lambda = 1 over T0 = 10 to 200 ps. It writes ``OUT/report/CORNER/report.txt``,
+``report.json`` and four PNG plots. Table I of the paper comes from ``paper_table1.csv``, which
+``tools/paper_table1.py`` copies from the recovered text of the paper. Where that copy's printed error
+differs from the one recomputed from its two columns, both are printed.
+
+Equations, functions and tests
+------------------------------
+
+Every closed form of the paper is one function of ``paper.py``, named by its equation number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 30 38
 
    * - paper
      - figure
      - function
      - test
+   * - eq. 1
+     - launched wave P(t)
+     - ``paper.initial_pulse_eq1``, ``paper.launched_wave``
+     - ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``,
+       ``test_paper.py::test_near_and_far_end_of_a_step_pulse``
    * - eq. 2
      - I_sat, the fit
-     - ``alpha_power.i_sat_eq2``, ``alpha_power.fit_edge``
-     - ``test_driver.py::test_fit_recovers_known_parameters_on_either_drive_order``,
-       ``test_driver.py::test_fit_reports_its_residual``
+     - ``paper.i_sat_eq2``, ``alpha_power.fit_edge``
+     - ``test_paper.py::test_saturation_current_and_final_current_by_hand``,
+       ``test_driver.py::test_fit_recovers_known_parameters_on_either_drive_order``
    * - eq. 3
      - I_final
-     - ``alpha_power.i_final_eq3``
-     - ``test_driver.py::test_fit_recovers_known_parameters_on_either_drive_order``,
+     - ``paper.i_final_eq3``
+     - ``test_paper.py::test_saturation_current_and_final_current_by_hand``,
        ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op``
+   * - eq. 4
+     - near-end staircase
+     - ``paper.near_end_eq4``, ``paper.far_end_open``
+     - ``test_paper.py::test_near_and_far_end_of_a_step_pulse``
+   * - eq. 5
+     - plateau (2n+1)·Z0·I_final
+     - ``paper.plateau_eq5``, ``paper.saturated_plateaus``
+     - ``test_paper.py::test_staircase_of_an_ideal_source_against_ngspice`` (an ideal current source on
+       ngspice's T line, within 0.2 %), ``test_paper.py::test_saturated_plateaus_stop_at_the_drivers_headroom``
+   * - eq. 6, 7
+     - lumped T0/Z0 and its samples
+     - ``paper.lumped_eq6``, ``paper.lumped_sample_eq7``
+     - ``test_paper.py::test_plateaus_and_the_lumped_samples_by_hand``, ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``
+   * - section II
+     - regime
+     - ``paper.regime``
+     - ``test_paper.py::test_regime_changes_at_twice_the_line_delay``
+   * - eq. 8 to 10
+     - E_dyn per cycle
+     - ``paper.energy_dynamic_eq10``
+     - ``test_paper.py::test_dynamic_energy_by_hand``,
+       ``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``
+   * - eq. 11, 22
+     - P_dyn
+     - ``paper.power_dynamic_eq11``, ``paper.power_dynamic_eq22``
+     - ``test_paper.py::test_power_ratio_by_hand_and_from_the_two_powers``, ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``
+   * - eq. 13
+     - input ramp k
+     - ``paper.ramp_slope_eq13``
+     - ``test_paper.py::test_peak_short_circuit_where_eq_14_meets_eq_16``
+   * - eq. 14
+     - I_sc, saturated
+     - ``paper.short_circuit_saturated_eq14``
+     - ``test_paper.py::test_peak_short_circuit_where_eq_14_meets_eq_16``
+   * - eq. 15, 16
+     - output and I_sc, linear
+     - ``paper.output_eq15``, ``paper.short_circuit_linear_eq16``, ``paper.linear_conductance``
+     - ``test_paper.py::test_peak_short_circuit_where_eq_14_meets_eq_16``,
+       ``test_paper.py::test_peak_short_circuit_is_the_peak_at_a_small_lambda``, ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``
+   * - eq. 14 = 16
+     - I_peak
+     - ``paper.peak_short_circuit``, ``paper.short_circuit_window``
+     - the two above, ``test_paper.py::test_short_circuit_window_needs_the_thresholds_below_vdd``
+   * - eq. 17, 31, 32
+     - lambda-p, lambda-n
+     - ``paper.matching_factor_eq17``, ``line.closed_forms.matching``
+     - ``test_paper.py::test_lambda_p_and_lambda_n_swap_with_the_devices``,
+       ``test_driver.py::test_lambda_p_and_lambda_n_are_kept_apart_in_both_orders``
+   * - eq. 18, 19
+     - E_sc triangle, Kc
+     - ``paper.energy_from_area_eq18``, ``paper.energy_triangle_eq19``, ``paper.correction_factor_eq19``
+     - ``test_paper.py::test_short_circuit_triangle_and_its_correction_factor_by_hand``,
+       ``test_paper.py::test_triangle_needs_a_swing_above_both_thresholds``, ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``
+   * - eq. 20
+     - K(lambda)
+     - ``paper.k_factor_eq20``
+     - ``test_paper.py::test_short_circuit_triangle_and_its_correction_factor_by_hand``
+   * - eq. 21 to 23
+     - P_sc / P_dyn
+     - ``paper.power_short_circuit_eq21``, ``paper.ratio_eq23``, ``paper.ratio_energies``
+     - ``test_paper.py::test_power_ratio_by_hand_and_from_the_two_powers``,
+       ``test_paper.py::test_energy_ratio_takes_both_edges_in_either_order``
+   * - eq. 24
+     - V_initial
+     - ``paper.initial_step_eq24``
+     - ``test_paper.py::test_initial_step_in_and_past_saturation``
+   * - eq. 25
+     - receiver charge
+     - ``paper.receiver_eq25``, ``paper.receiver_filter``
+     - ``test_paper.py::test_receiver_charge_and_its_filter``
+   * - eq. 26
+     - matching condition, matched Z0
+     - ``paper.matching_eq26``, ``paper.matched_z0_ohm``, ``paper.z0_for_lambda``
+     - ``test_paper.py::test_launched_wave_eq1_and_the_matching_condition_by_hand``, ``test_paper.py::test_matching_factor_and_matched_width_are_inverses``
+   * - eq. 27, 28
+     - matched width
+     - ``paper.matched_width_eq27_28``
+     - ``test_paper.py::test_matching_factor_and_matched_width_are_inverses``
    * - eq. 26 to 28
      - S
      - ``alpha_power.s_per_width``
      - ``test_driver.py::test_lambda_matched_width_and_matched_z0_by_hand``
-   * - eq. 17, 31, 32
-     - lambda-p, lambda-n
-     - ``alpha_power.matching_factor_eq17``, ``alpha_power.matching``
-     - ``test_driver.py::test_lambda_p_and_lambda_n_are_kept_apart_in_both_orders``
-   * - eq. 27, 28
-     - matched width
-     - ``alpha_power.matched_width_eq27_28``
-     - ``test_driver.py::test_lambda_matched_width_and_matched_z0_by_hand``
-   * - eq. 26
-     - matched Z0
-     - ``alpha_power.matched_z0_ohm``
-     - ``test_driver.py::test_lambda_matched_width_and_matched_z0_by_hand``
+
+Eq. 12 is the output node's current law, which eq. 15 solves with C0 left out. Eq. 29 and 30 are not
+readable in the copy of the paper.
+
+The measurement of a line run is tested on waveforms worked by hand (``test_line_figures.py``), the
+T line against the same line as LTRA in ngspice (``test_line_decks.py::test_ltra_line_against_the_t_line``),
+and the ``line`` command on inv_2 against lambda and C·VDD² by hand
+(``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``).
 
 NLDM points
 -----------
@@ -234,23 +461,16 @@ gmin = 1e-15.
 Parts not built yet
 -------------------
 
-The rest of the paper's method is not built. Each part stands as a row of ``signoff/pending``:
+The rest of the method is not built. Each part stands as a row of ``signoff/pending``:
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - row
-   * - the paper's closed forms, one function per equation (staircase eq. 1 and 4 to 7, Edyn eq. 8 to
-       11, short-circuit current, energy and peak eq. 12 to 20, ratio eq. 21 to 23)
-     - ``usher_wave:paper:closed-forms``
-   * - ``usher-wave line`` and its deck templates
-     - ``usher_wave:command:line``
-   * - the own solver
-     - ``usher_wave:solver:transient``
+   * - the own solver, and its column of ``line``
+     - ``usher_wave:solver:transient``, ``usher_wave:line:solver-column``
    * - the solver's I-V surfaces per stage
      - ``usher_wave:driver:iv-tables``
    * - the fitted driver played back in ngspice
      - ``usher_wave:driver:playback``
-
-This document gains each equation, its function and its test as ``paper.py`` is written.

@@ -10,9 +10,10 @@ import pytest
 from click.testing import CliRunner
 
 from usher_wave.cli import main
+from usher_wave import paper
 from usher_wave.driver import alpha_power as ap
 from usher_wave.driver import dc_sweep
-from usher_wave.driver.fit_driver import fit_driver_command
+from usher_wave.driver.fit_driver import edge_chord_conductance, fit_driver_command
 from usher_wave.driver import stages as st
 from usher_wave.kit import UsherError, get_kit
 
@@ -34,7 +35,7 @@ def out_dir(tmp_path_factory):
 
 def synthetic_sweep(scale=0.6e-3, vt=0.45, alpha=1.3):
     gate = np.linspace(0.0, VDD, 41)
-    current = ap.i_sat_eq2(gate, scale, vt, alpha)
+    current = paper.i_sat_eq2(gate, scale, vt, alpha)
     current = np.where(gate > vt, current, 1e-12)  # a leakage floor below threshold
     return gate, current
 
@@ -52,7 +53,7 @@ def test_fit_recovers_known_parameters_on_either_drive_order():
         # lowest fitted drive is 0.72 V, and 0.72 to 1.8 V is 25 points
         assert fit.drive_lo_v == pytest.approx(0.72) and fit.n_points == 25
     # 0.6 mA x 1.35^1.3 = 0.6 mA x 1.47718
-    assert ap.i_final_eq3(VDD, 0.6e-3, 0.45, 1.3) == pytest.approx(0.88631e-3, rel=1e-5)
+    assert paper.i_final_eq3(VDD, 0.6e-3, 0.45, 1.3) == pytest.approx(0.88631e-3, rel=1e-5)
 
 
 def test_fit_reports_its_residual():
@@ -71,7 +72,7 @@ def test_fit_reports_its_residual():
 
 def test_fit_needs_its_minimum_of_points():
     x = np.linspace(0.9, VDD, ap.MIN_FIT_POINTS)
-    i = ap.i_sat_eq2(x, 0.5e-3, 0.5, 1.2)
+    i = paper.i_sat_eq2(x, 0.5e-3, 0.5, 1.2)
     fit = ap.fit_alpha_power(x, i)
     assert fit.alpha == pytest.approx(1.2, rel=1e-6)
     with pytest.raises(UsherError, match=f"{ap.MIN_FIT_POINTS - 1} points; at least {ap.MIN_FIT_POINTS}"):
@@ -91,13 +92,96 @@ def test_garbled_fit_input_fails_with_one_clear_error(drive, current, why):
     assert "\n" not in str(caught.value)
 
 
+def test_linear_fit_recovers_a_known_pv_on_either_drive_order():
+    gate, current = synthetic_sweep(0.6e-3, 0.45, 1.3)
+    fit = ap.fit_edge(gate, current)
+    conductance = ap.linear_conductance(gate, 0.6e-3, 0.45, 1.3, 0.8)
+    for drive, g in ((gate, conductance), (gate[::-1], conductance[::-1])):
+        linear = ap.fit_linear_region(drive, g, fit)
+        assert linear.pv == pytest.approx(0.8, rel=1e-5)
+        assert linear.residual_max_rel < 1e-5
+        assert (linear.n_points, linear.drive_lo_v, linear.drive_hi_v) == (25, pytest.approx(0.72),
+                                                                           pytest.approx(VDD))
+    # at full drive: 0.8 x 1.35^0.65 = 0.8 x 1.21539 = 0.97231 V, and G = 0.6 mA x 1.21539 / 0.8 = 0.91154 mS
+    assert ap.saturation_voltage(VDD, 0.45, 1.3, 0.8) == pytest.approx(0.97231, rel=1e-5)
+    assert ap.linear_conductance(VDD, 0.6e-3, 0.45, 1.3, 0.8) == pytest.approx(0.91154e-3, rel=1e-5)
+    assert ap.linear_conductance(0.45, 0.6e-3, 0.45, 1.3, 0.8) == 0.0
+    assert ap.saturation_voltage(0.3, 0.45, 1.3, 0.8) == 0.0
+
+
+def test_linear_fit_reports_its_residual():
+    gate, current = synthetic_sweep(0.6e-3, 0.45, 1.3)
+    fit = ap.fit_edge(gate, current)
+    conductance = ap.linear_conductance(gate, 0.6e-3, 0.45, 1.3, 0.8)
+    bumped = conductance * np.where(np.arange(gate.size) % 2, 1.05, 1.0)
+    linear = ap.fit_linear_region(gate, bumped, fit)
+    # 12 of the 25 fitted drives (0.72 to 1.8 V) are odd and 5 % up, so Pv = 0.8 / 1.05^(12 / 25) = 0.78155;
+    # the law then misses the odd points by 1.05^(-13 / 25) - 1 = -2.505 % and the even ones by
+    # 1.05^(12 / 25) - 1 = +2.369 %
+    assert linear.pv == pytest.approx(0.78155, rel=1e-4)
+    assert linear.residual_max_rel == pytest.approx(0.02505, rel=1e-3)
+    assert linear.residual_rms_rel == pytest.approx(np.sqrt((12 * 0.02505 ** 2 + 13 * 0.02369 ** 2) / 25), rel=1e-3)
+
+
+def linear_case(low_v=0.9):
+    """A hand saturation fit over 0.9 to 1.8 V, and the drives and conductances of four points from low_v up."""
+    fit = ap.AlphaPowerFit(0.5e-3, 0.5, 1.2, 0.0, 0.0, 4, 0.9, VDD)
+    drive = np.linspace(low_v, VDD, 4)
+    return drive, ap.linear_conductance(drive, 0.5e-3, 0.5, 1.2, 0.7), fit
+
+
+def test_linear_fit_needs_its_minimum_of_points():
+    drive, conductance, fit = linear_case()
+    # 1.2, 1.5 and 1.8 V are the last three points
+    assert ap.fit_linear_region(drive[1:], conductance[1:], fit).pv == pytest.approx(0.7, rel=1e-12)
+    with pytest.raises(UsherError, match="2 points within the saturation fit's drives 0.9..1.8 V; at least 3"):
+        ap.fit_linear_region(drive[2:], conductance[2:], fit)
+    # a drive below the saturation fit's range is left out, even with a conductance of zero
+    drive, conductance, _ = linear_case(low_v=0.6)
+    conductance[0] = 0.0
+    assert ap.fit_linear_region(drive, conductance, fit).n_points == 3
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda d, g: (d, np.r_[g[:3], np.nan]), "a drive or conductance is not finite"),
+    (lambda d, g: (np.r_[d[:3], np.inf], g), "a drive or conductance is not finite"),
+    (lambda d, g: (d, g[:3]), "4 drives against 3 conductances"),
+    (lambda d, g: (d, np.r_[g[:3], 0.0]), "a fitted conductance is not positive"),
+    (lambda d, g: (d, np.r_[-g[0], g[1:]]), "a fitted conductance is not positive"),
+    (lambda d, g: (d[:2], g[:2]), "2 points within"),
+    (lambda d, g: ([], []), "no points"),
+    (lambda d, g: (d, ["1e-3"] * 3 + ["none"]), "not numbers"),
+    (lambda d, g: (np.r_[d[:3], d[2]], g), "a drive appears twice"),
+])
+def test_garbled_linear_fit_input_fails_with_one_clear_error(edit, why):
+    drive, conductance, fit = linear_case()
+    with pytest.raises(UsherError, match=why) as caught:
+        ap.fit_linear_region(*edit(drive, conductance), fit)
+    assert "\n" not in str(caught.value)
+
+
+def test_linear_fit_below_threshold_is_refused():
+    drive, conductance, _ = linear_case()
+    fit = ap.AlphaPowerFit(0.5e-3, 0.95, 1.2, 0.0, 0.0, 4, 0.9, VDD)
+    with pytest.raises(UsherError, match="a fitted drive is not above Vt = 0.95 V"):
+        ap.fit_linear_region(drive, conductance, fit)
+
+
+@pytest.mark.parametrize("pv", [0.0, -0.7, float("nan"), float("inf")])
+def test_non_positive_pv_is_refused(pv):
+    with pytest.raises(UsherError, match="Pv must be a positive"):
+        ap.linear_conductance(1.2, 0.5e-3, 0.5, 1.2, pv)
+    with pytest.raises(UsherError, match="Pv must be a positive"):
+        ap.saturation_voltage(1.2, 0.5, 1.2, pv)
+
+
 def test_lambda_matched_width_and_matched_z0_by_hand():
     # I_final 10 mA over W 20 um: S = 0.5 mA/um; at 50 ohm, lambda = 2 * 0.010 * 50 / 1.8 = 0.5556
     s_a_per_um = ap.s_per_width(10e-3, 20.0)
     assert s_a_per_um == pytest.approx(0.5e-3)
-    assert ap.matching_factor_eq17(s_a_per_um, 20.0, 50.0, VDD) == pytest.approx(0.55556, abs=1e-5)
-    assert ap.matched_width_eq27_28(VDD, 50.0, s_a_per_um) == pytest.approx(36.0)  # 1.8 / (2 * 50 * 0.5e-3)
-    assert ap.matched_z0_ohm(VDD, 10e-3) == pytest.approx(90.0)  # 1.8 / (2 * 10 mA)
+    assert paper.matching_factor_eq17(s_a_per_um, 20.0, 50.0, VDD) == pytest.approx(0.55556, abs=1e-5)
+    assert paper.matched_width_eq27_28(VDD, 50.0, s_a_per_um) == pytest.approx(36.0)  # 1.8 / (2 * 50 * 0.5e-3)
+    assert paper.matched_z0_ohm(VDD, 10e-3) == pytest.approx(90.0)  # 1.8 / (2 * 10 mA)
 
 
 def test_lambda_p_and_lambda_n_are_kept_apart_in_both_orders():
@@ -214,6 +298,27 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
     assert any("lambda-p" in line and "lambda-n" in line for line in lines)
 
 
+def test_inv_2_linear_region_against_its_own_sweep(inv_2_fit):
+    result, lines, _, _ = inv_2_fit
+    data = np.load(result["sweep"]["data"])
+    step = 3.6 / 40
+    # full drive: gate 0 V with out at VDD - step for the pull-up, gate VDD with out at step for the pull-down
+    j_rise = int(np.argmin(np.abs(data["out_v"] - (VDD - step))))
+    j_fall = int(np.argmin(np.abs(data["out_v"] - step)))
+    device = {"rise": data["i_vpwr_a"][0, j_rise] / step, "fall": data["i_vgnd_a"][-1, j_fall] / step}
+    for edge in ("rise", "fall"):
+        figures = result["edges"][edge]
+        linear = figures["linear_region"]
+        assert figures["pv"] > 0 and figures["pv_unit"] == "V^(1-alpha/2)"
+        assert 0.05 < figures["v_dsat_full_drive_v"] < VDD
+        assert linear["chord_vds_v"] == pytest.approx(step)
+        law = ap.linear_conductance(VDD, figures["pc_w_over_l_a_per_v_alpha"], figures["vt_v"], figures["alpha"],
+                                    figures["pv"])
+        assert abs(law / device[edge] - 1.0) <= linear["residual"]["max_rel"] * (1 + 1e-9)
+        assert linear["residual"]["n_points"] == figures["residual"]["n_points"]
+    assert sum("Pv " in line and "Vdsat " in line for line in lines) == 2
+
+
 def drawn_widths_um(netlist: Path) -> dict:
     """Total w= of the pfets and of the nfets, read straight from the extracted netlist."""
     widths = {"pfet": 0.0, "nfet": 0.0}
@@ -308,6 +413,28 @@ def test_sweep_vectors_just_inside_the_grid_tolerance_pass():
 
     sweep = dc_sweep.sweep_from_vectors(edited(nudge), SWEEP_GATE_V, SWEEP_OUT_V)
     assert sweep.gate_v[1] == pytest.approx(VDD / 2)
+
+
+def test_chord_conductance_reads_one_step_inside_each_rail():
+    gate = np.linspace(0.0, VDD, 3)
+    out = np.linspace(-0.9, 2.7, 41)
+    rows, columns = np.meshgrid(np.arange(3), np.arange(41), indexing="ij")
+    # every point has its own current, and the two supplies differ
+    pull_up = 1e-6 * (100 * rows + columns)
+    pull_down = 2e-6 * (100 * rows + columns) + 1e-7
+    zero = np.zeros_like(pull_up)
+    sweep = dc_sweep.DcSweep(gate, out, zero, pull_up, pull_down, zero, zero)
+
+    # the step is 3.6 V / 40 = 0.09 V; VDD - 0.09 = 1.71 V is column 29 and 0.09 V is column 11
+    drive, conductance, step = edge_chord_conductance(sweep, "rise", VDD)
+    assert step == pytest.approx(0.09)
+    assert drive == pytest.approx([1.8, 0.9, 0.0])
+    assert conductance == pytest.approx(np.array([29e-6, 129e-6, 229e-6]) / 0.09)
+    drive, conductance, step = edge_chord_conductance(sweep, "fall", VDD)
+    assert drive == pytest.approx([0.0, 0.9, 1.8])
+    assert conductance == pytest.approx(np.array([22.1e-6, 222.1e-6, 422.1e-6]) / 0.09)
+    with pytest.raises(UsherError, match="edge must be 'rise' or 'fall'"):
+        edge_chord_conductance(sweep, "up", VDD)
 
 
 @pytest.mark.parametrize("args, why", [

@@ -92,6 +92,41 @@ def fit_driver(context, cell, corner, z0, out_dir):
 
 
 @main.command()
+@click.argument("cell")
+@click.option("--z0", type=float, required=True, help="line impedance in ohm")
+@click.option("--td", required=True, help="the line's delay T0, a time such as 100p")
+@click.option("--slew", required=True, help="input slew (20-80 %), a time such as 20p")
+@click.option("--edge", type=click.Choice(["rise", "fall"]), default=None, help="output edge to print  [default: both]")
+@click.option("--c-rx", "receiver_ff", type=float, default=2.0, show_default=True,
+              help="receiver capacitance at the far end in fF")
+@click.option("--corner", default="tt", show_default=True)
+@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@click.option("--csv", is_flag=True, help="write the waveforms to OUT/line/*.csv")
+@click.option("--plot", is_flag=True, help="plot the waveforms to OUT/line/*.png")
+@jobs_option
+@click.pass_context
+def line(context, cell, z0, td, slew, edge, receiver_ff, corner, out_dir, csv, plot, jobs):
+    """CELL on a lossless line with an open far end: ngspice beside the paper's closed forms."""
+    from .line.command import line_command
+
+    line_command(context.obj["kit"], cell, corner, z0, td, slew, edge, receiver_ff, out_dir, jobs, csv, plot,
+                 click.echo)
+
+
+@main.command()
+@click.option("--corner", default="tt", show_default=True)
+@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@jobs_option
+@click.pass_context
+def report(context, corner, out_dir, jobs):
+    """The paper's figures for the built cells: E_sc, K and the power ratio over lambda, and the line against
+    its lumped T0/Z0; text and PNG under OUT/report/CORNER."""
+    from .report import report_command
+
+    report_command(context.obj["kit"], corner, out_dir, jobs, click.echo)
+
+
+@main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path), default="cells.txt")
 @click.option("--corner", default="tt", show_default=True)
 @click.option("-o", "--out", "out_dir", default="build/bench", show_default=True,

@@ -1,4 +1,4 @@
-"""The alpha-power law of the paper (eq. 2, 3) fitted per edge, and the matching it gives (eq. 17, 26 to 32)."""
+"""The alpha-power law of the paper (eq. 2, 3) and Pv fitted per edge, and the matching (eq. 17, 26 to 32)."""
 from __future__ import annotations
 
 import math
@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from .. import paper
 from ..kit import UsherError
 
 # strong inversion, where the law holds
@@ -18,15 +19,19 @@ ALPHA_BOUNDS = (0.5, 3.0)
 RESIDUAL_DEFINITION = ("relative error of the law at each fitted point, (I_law - I_device) / I_device; "
                        "rms and largest magnitude over the fitted points")
 
+# one parameter and two more points
+MIN_LINEAR_POINTS = 3
+# a fitted drive matches the saturation fit's range to within this
+DRIVE_MATCH_V = 1e-9
 
-def i_sat_eq2(drive_v, pc_w_over_l_a, vt_v: float, alpha: float):
-    """Pc*(W/L)*(|V_gs| - |Vt|)^alpha, zero at and below threshold; drive_v is |V_gs|."""
-    overdrive_v = np.clip(np.asarray(drive_v, dtype=float) - vt_v, 0.0, None)
-    return pc_w_over_l_a * overdrive_v ** alpha
-
-
-def i_final_eq3(vdd_v: float, pc_w_over_l_a: float, vt_v: float, alpha: float) -> float:
-    return float(i_sat_eq2(vdd_v, pc_w_over_l_a, vt_v, alpha))
+PV_UNIT = "V^(1-alpha/2)"
+LINEAR_REGION_DEFINITION = (
+    "Below saturation the current is I_sat * V_ds / V_dsat with V_dsat = Pv * (|V_gs| - Vt)^(alpha/2), "
+    "which is a conductance G = (Pc*W/L / Pv) * (|V_gs| - Vt)^(alpha/2). Pc*W/L, Vt and alpha are those of "
+    "the saturation fit. Pv is fitted to the device's chord conductance at |V_ds| = chord_vds_v over the "
+    "saturation fit's drives, as the mean of log(Pc*W/L * (|V_gs| - Vt)^(alpha/2) / G_device).")
+LINEAR_RESIDUAL_DEFINITION = ("relative error of the law's conductance at each fitted drive, "
+                              "(G_law - G_device) / G_device; rms and largest magnitude over the fitted drives")
 
 
 def s_per_width(i_final_a: float, w_um: float) -> float:
@@ -34,20 +39,6 @@ def s_per_width(i_final_a: float, w_um: float) -> float:
     if not (w_um > 0):
         raise UsherError(f"drawn width must be positive, not {w_um}")
     return i_final_a / w_um
-
-
-def matching_factor_eq17(s_a_per_um: float, w_um: float, z0_ohm: float, vdd_v: float) -> float:
-    """lambda = 2 S W Z0 / VDD; eq. 31 for the pull-up, eq. 32 for the pull-down."""
-    return 2.0 * s_a_per_um * w_um * z0_ohm / vdd_v
-
-
-def matched_width_eq27_28(vdd_v: float, z0_ohm: float, s_a_per_um: float) -> float:
-    return vdd_v / (2.0 * z0_ohm * s_a_per_um)
-
-
-def matched_z0_ohm(vdd_v: float, i_final_a: float) -> float:
-    """The Z0 at which the cell as drawn has lambda = 1."""
-    return vdd_v / (2.0 * i_final_a)
 
 
 def check_z0(z0_ohm) -> float:
@@ -63,10 +54,10 @@ def matching(*, i_final_p_a: float, w_p_um: float, i_final_n_a: float, w_n_um: f
     s_p, s_n = s_per_width(i_final_p_a, w_p_um), s_per_width(i_final_n_a, w_n_um)
     return {
         "z0_ohm": z0,
-        "lambda_p": matching_factor_eq17(s_p, w_p_um, z0, vdd_v),
-        "lambda_n": matching_factor_eq17(s_n, w_n_um, z0, vdd_v),
-        "matched_width_p_um": matched_width_eq27_28(vdd_v, z0, s_p),
-        "matched_width_n_um": matched_width_eq27_28(vdd_v, z0, s_n),
+        "lambda_p": paper.matching_factor_eq17(s_p, w_p_um, z0, vdd_v),
+        "lambda_n": paper.matching_factor_eq17(s_n, w_n_um, z0, vdd_v),
+        "matched_width_p_um": paper.matched_width_eq27_28(vdd_v, z0, s_p),
+        "matched_width_n_um": paper.matched_width_eq27_28(vdd_v, z0, s_n),
     }
 
 
@@ -82,21 +73,22 @@ class AlphaPowerFit:
     drive_hi_v: float
 
 
-def clean_points(drive_v, current_a) -> tuple[np.ndarray, np.ndarray]:
+def clean_points(drive_v, values, fit_name: str = "alpha-power fit",
+                 noun: str = "current") -> tuple[np.ndarray, np.ndarray]:
     try:
         drive = np.asarray(drive_v, dtype=float)
-        current = np.asarray(current_a, dtype=float)
+        value = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise UsherError("alpha-power fit: the drives and currents are not numbers") from None
-    if drive.ndim != 1 or current.ndim != 1:
-        raise UsherError("alpha-power fit: drives and currents must be 1-D")
-    if drive.size != current.size:
-        raise UsherError(f"alpha-power fit: {drive.size} drives against {current.size} currents")
+        raise UsherError(f"{fit_name}: the drives and {noun}s are not numbers") from None
+    if drive.ndim != 1 or value.ndim != 1:
+        raise UsherError(f"{fit_name}: drives and {noun}s must be 1-D")
+    if drive.size != value.size:
+        raise UsherError(f"{fit_name}: {drive.size} drives against {value.size} {noun}s")
     if drive.size == 0:
-        raise UsherError("alpha-power fit: no points")
-    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(current))):
-        raise UsherError("alpha-power fit: a drive or current is not finite")
-    return drive, current
+        raise UsherError(f"{fit_name}: no points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(value))):
+        raise UsherError(f"{fit_name}: a drive or {noun} is not finite")
+    return drive, value
 
 
 def starting_point(drive: np.ndarray, current: np.ndarray) -> tuple[float, float, float]:
@@ -170,3 +162,50 @@ def saturation_points(drive_v, current_a, floor_fraction: float = FIT_FLOOR_FRAC
 
 def fit_edge(drive_v, current_a, floor_fraction: float = FIT_FLOOR_FRACTION) -> AlphaPowerFit:
     return fit_alpha_power(*saturation_points(drive_v, current_a, floor_fraction))
+
+
+@dataclass(frozen=True)
+class LinearRegionFit:
+    pv: float
+    residual_rms_rel: float
+    residual_max_rel: float
+    n_points: int
+    drive_lo_v: float
+    drive_hi_v: float
+
+
+def check_pv(pv) -> float:
+    if not isinstance(pv, (int, float, np.floating)) or not math.isfinite(pv) or not pv > 0:
+        raise UsherError(f"Pv must be a positive, finite number, not {pv!r}")
+    return float(pv)
+
+
+def saturation_voltage(drive_v, vt_v: float, alpha: float, pv: float):
+    return paper.saturation_voltage(drive_v, vt_v, alpha, check_pv(pv))
+
+
+def linear_conductance(drive_v, pc_w_over_l_a: float, vt_v: float, alpha: float, pv: float):
+    return paper.linear_conductance(drive_v, pc_w_over_l_a, vt_v, alpha, check_pv(pv))
+
+
+def fit_linear_region(drive_v, conductance_s, fit: AlphaPowerFit) -> LinearRegionFit:
+    """Pv of the linear region over the drives of the saturation fit, by least squares of log(G_law / G)."""
+    name = "linear-region fit"
+    drive, conductance = clean_points(drive_v, conductance_s, name, "conductance")
+    keep = (drive >= fit.drive_lo_v - DRIVE_MATCH_V) & (drive <= fit.drive_hi_v + DRIVE_MATCH_V)
+    drive, conductance = drive[keep], conductance[keep]
+    if drive.size < MIN_LINEAR_POINTS:
+        raise UsherError(f"{name}: {drive.size} points within the saturation fit's drives "
+                         f"{fit.drive_lo_v:.4g}..{fit.drive_hi_v:.4g} V; at least {MIN_LINEAR_POINTS} are needed")
+    if np.unique(drive).size != drive.size:
+        raise UsherError(f"{name}: a drive appears twice")
+    if np.any(conductance <= 0):
+        raise UsherError(f"{name}: a fitted conductance is not positive")
+    if np.any(drive <= fit.vt_v):
+        raise UsherError(f"{name}: a fitted drive is not above Vt = {fit.vt_v:.4g} V")
+
+    law_times_pv = fit.pc_w_over_l_a * (drive - fit.vt_v) ** (fit.alpha / 2.0)
+    pv = float(np.exp(np.mean(np.log(law_times_pv / conductance))))
+    error = (law_times_pv / pv - conductance) / conductance
+    return LinearRegionFit(pv, float(np.sqrt(np.mean(error ** 2))), float(np.max(np.abs(error))),
+                           int(drive.size), float(drive.min()), float(drive.max()))

@@ -1,4 +1,4 @@
-"""`usher-wave fit-driver`: the output stage's DC sweep, the alpha-power fit per edge, and its record."""
+"""`usher-wave fit-driver`: the output stage's DC sweep, each edge's alpha-power fit and Pv, and the record."""
 from __future__ import annotations
 
 import hashlib
@@ -13,10 +13,12 @@ from ..files import write_atomic
 from ..header import corner_header
 from ..kit import UsherError, check_kit_cells, get_corner, get_kit
 from ..spice import cache as _cache
+from ..paper import i_final_eq3, matched_z0_ohm
 from ..spice import session as _session
 from . import stages as _stages
-from .alpha_power import (FIT_FLOOR_FRACTION, RESIDUAL_DEFINITION, AlphaPowerFit, check_z0, fit_edge,
-                          i_final_eq3, matched_z0_ohm, matching, s_per_width)
+from .alpha_power import (FIT_FLOOR_FRACTION, LINEAR_REGION_DEFINITION, LINEAR_RESIDUAL_DEFINITION, PV_UNIT,
+                          RESIDUAL_DEFINITION, AlphaPowerFit, LinearRegionFit, check_z0, fit_edge,
+                          fit_linear_region, matching, s_per_width, saturation_voltage)
 from .dc_sweep import EDGES, DcSweep, dc_deck, edge_saturation_current, run_dc_sweep
 
 
@@ -30,6 +32,33 @@ def edge_figures(fit: AlphaPowerFit, vdd_v: float, w_um: float, i_device_full_a:
         "w_um": w_um,
         "s_a_per_um": s_per_width(i_final_a, w_um),
         "matched_z0_ohm": matched_z0_ohm(vdd_v, i_final_a),
+    }
+
+
+def edge_chord_conductance(sweep: DcSweep, edge: str, vdd_v: float):
+    """(drive_v, conductance_s, chord_vds_v) of one edge's device at |V_ds| = one output step: the pull-up's
+    current from VPWR at out = VDD - step, or the pull-down's current into VGND at out = step, over the step."""
+    if edge not in EDGES:
+        raise UsherError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    step_v = float(sweep.out_v[-1] - sweep.out_v[0]) / (sweep.out_v.size - 1)
+    if edge == "rise":
+        j = sweep.out_index(vdd_v - step_v)
+        return vdd_v - sweep.gate_v, sweep.i_vpwr_a[:, j] / step_v, step_v
+    j = sweep.out_index(step_v)
+    return sweep.gate_v.copy(), sweep.i_vgnd_a[:, j] / step_v, step_v
+
+
+def linear_region_figures(linear: LinearRegionFit, fit: AlphaPowerFit, vdd_v: float, chord_vds_v: float) -> dict:
+    return {
+        "pv": linear.pv,
+        "pv_unit": PV_UNIT,
+        "linear_region": {
+            "definition": LINEAR_REGION_DEFINITION,
+            "chord_vds_v": chord_vds_v,
+            "residual": {"definition": LINEAR_RESIDUAL_DEFINITION, "rms_rel": linear.residual_rms_rel,
+                         "max_rel": linear.residual_max_rel, "n_points": linear.n_points},
+        },
+        "v_dsat_full_drive_v": float(saturation_voltage(vdd_v, fit.vt_v, fit.alpha, linear.pv)),
     }
 
 
@@ -52,8 +81,10 @@ def fit_edges(sweep: DcSweep, stage: _stages.Stage, vdd_v: float, cell: str, dec
     edges = {}
     for edge, info in EDGES.items():
         drive_v, current_a, out_at_v = edge_saturation_current(sweep, edge, vdd_v)
+        chord_drive_v, conductance_s, chord_vds_v = edge_chord_conductance(sweep, edge, vdd_v)
         try:
             fit = fit_edge(drive_v, current_a)
+            linear = fit_linear_region(chord_drive_v, conductance_s, fit)
         except UsherError as exc:
             raise UsherError(f"{cell} {edge} ({info['device']}): {exc}; deck {deck_path}") from None
         full = int(np.argmax(drive_v))
@@ -69,6 +100,7 @@ def fit_edges(sweep: DcSweep, stage: _stages.Stage, vdd_v: float, cell: str, dec
             "fitted_drive_range_v": [fit.drive_lo_v, fit.drive_hi_v],
             "fit_floor_fraction_of_full_drive": FIT_FLOOR_FRACTION,
             **edge_figures(fit, vdd_v, stage.width_um(info["kind"]), float(current_a[full])),
+            **linear_region_figures(linear, fit, vdd_v, chord_vds_v),
         }
     return edges
 
@@ -144,6 +176,7 @@ def summary_lines(result: dict) -> list[str]:
              f"out {sweep['out_v'][0]:g}..{sweep['out_v'][1]:g} V"]
     for edge, figures in result["edges"].items():
         residual = figures["residual"]
+        linear = figures["linear_region"]["residual"]
         low_v, high_v = figures["fitted_drive_range_v"]
         lines.append(
             f"  {edge} ({figures['device']}, W {figures['w_um']:.3f} um): alpha {figures['alpha']:.3f}  "
@@ -153,7 +186,9 @@ def summary_lines(result: dict) -> list[str]:
         lines.append(
             f"    I_final {figures['i_final_a'] * 1e3:.4f} mA (device {figures['i_device_full_drive_a'] * 1e3:.4f} mA, "
             f"{figures['i_final_error_rel'] * 100:+.2f} %)  S {figures['s_a_per_um'] * 1e3:.4f} mA/um  "
-            f"matched Z0 {figures['matched_z0_ohm']:.1f} ohm")
+            f"matched Z0 {figures['matched_z0_ohm']:.1f} ohm  Pv {figures['pv']:.4f} {figures['pv_unit']}  "
+            f"Vdsat {figures['v_dsat_full_drive_v']:.3f} V at full drive, linear residual "
+            f"{linear['rms_rel'] * 100:.2f} % rms, {linear['max_rel'] * 100:.2f} % max ({linear['n_points']} points)")
     matched = result.get("matching")
     if matched:
         lines.append(f"  Z0 {matched['z0_ohm']:g} ohm: lambda-p {matched['lambda_p']:.4f}  "

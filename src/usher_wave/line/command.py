@@ -1,0 +1,265 @@
+"""`usher-wave line`: one cell on one lossless line, ngspice beside the paper's closed forms."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .. import paper
+from ..cells import CELL_DEFS
+from ..driver import stages as _stages
+from ..driver.fit_driver import netlist_path
+from ..driver.record import DriverFit, read_driver
+from ..files import write_atomic
+from ..kit import UsherError, check_kit_cells, get_corner, get_kit
+from . import closed_forms, decks, figures, runs
+
+# the hold after each input edge, before the line settles: a staircase of this many T0 ...
+HOLD_STAIRCASE_T0 = 12
+# ... and this many time constants T0/lambda of the final approach
+HOLD_APPROACH_TAU = 6
+HOLD_EXTRA_PS = 100.0
+SOLVER_NOTE = "solver column: not built; the own solver comes with the next issue"
+
+
+def check_positive(name: str, value) -> float:
+    if value is None or isinstance(value, bool) or not math.isfinite(value) or not value > 0:
+        raise UsherError(f"{name} must be positive and finite, not {value}")
+    return float(value)
+
+
+def time_value(name: str, text: str) -> float:
+    """A time such as 40p or 4e-11 in seconds; bad or non-positive values fail."""
+    try:
+        value = _stages.spice_number(str(text))
+    except ValueError:
+        raise UsherError(f"{name} must be a time such as 40p, not {text!r}") from None
+    return check_positive(name, value)
+
+
+def hold_ps(fit: DriverFit, z0_ohm: float, t0_s: float, slew_ps: float) -> float:
+    lambda_least = min(z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_p),
+                       z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_n))
+    hold_s = (2 * HOLD_STAIRCASE_T0 * t0_s + HOLD_APPROACH_TAU * t0_s / lambda_least) + 2 * slew_ps * 1e-12
+    return hold_s * 1e12 + HOLD_EXTRA_PS
+
+
+def line_point(fit: DriverFit, z0_ohm: float, td_s: float, slew_ps: float, receiver_ff: float, **extra) -> dict:
+    return {"z0_ohm": z0_ohm, "td_ps": td_s * 1e12, "slew_ps": slew_ps, "c_rx_ff": receiver_ff, "t0_s": td_s,
+            "t_hold_ps": hold_ps(fit, z0_ohm, td_s, slew_ps), **extra}
+
+
+def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path):
+    """Kit, corner, driver fit, line cell and the split netlist of one cell; every input checked first."""
+    kit = get_kit(kit_name)
+    check_kit_cells(kit, [cell])
+    corner = get_corner(corner_name)
+    if cell not in CELL_DEFS:
+        raise UsherError(f"{cell} has no arc in cells.py, so `line` cannot drive it; built: "
+                         f"{', '.join(sorted(CELL_DEFS))}")
+    fit = read_driver(out_dir, corner.name, cell)
+    netlist_file = netlist_path(kit, cell, out_dir)
+    line = decks.line_cell(cell, _stages.read_netlist(netlist_file, cell))
+    split = decks.write_split_netlist(netlist_file, cell, Path(out_dir) / "line" / "netlists")
+    return kit, corner, fit, line, split
+
+
+def calibration_z0(fit: DriverFit, out_edge: str) -> float:
+    """The Z0 at which the edge's driver has lambda = 1, where Kc is calibrated."""
+    return paper.matched_z0_ohm(fit.vdd_v, fit.i_final_p if out_edge == "rise" else fit.i_final_n)
+
+
+def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, slew_text, edge, receiver_ff,
+                 out_dir: Path, jobs: int, csv: bool, plot: bool, echo) -> dict:
+    z0 = check_positive("--z0", z0_ohm)
+    td_s = time_value("--td", td_text)
+    slew_ps = time_value("--slew", slew_text) * 1e12
+    if receiver_ff is None or not math.isfinite(receiver_ff) or receiver_ff < 0:
+        raise UsherError(f"--c-rx must be a capacitance of at least 0 fF, not {receiver_ff}")
+    if edge not in (None, "rise", "fall"):
+        raise UsherError(f"--edge must be rise or fall, not {edge!r}")
+    out_dir = Path(out_dir)
+    kit, corner, fit, line, split = prepare(kit_name, corner_name, cell, out_dir)
+
+    keep = csv or plot
+    main = line_point(fit, z0, td_s, slew_ps, receiver_ff, keep_waveforms=keep)
+    calibration = [line_point(fit, calibration_z0(fit, e), td_s, slew_ps, receiver_ff) for e in ("rise", "fall")]
+    run_dir = out_dir / "runs" / "line"
+    tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration]),
+             runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main)])]
+    echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0, {len(tasks)} sessions")
+    t_session, lumped_session = runs.run_tasks(tasks, jobs, out_dir, echo)
+
+    measured = t_session["results"][0]
+    kc = {e: closed_forms.calibrate_kc(fit, e, calibration_z0(fit, e), t_session["results"][1 + i]["edges"][e])
+          for i, e in enumerate(("rise", "fall"))}
+    columns = {e: closed_forms.edge_column(fit, e, z0, td_s, receiver_ff * 1e-15, measured["edges"][e], kc[e])
+               for e in ("rise", "fall")}
+    lumped = lumped_session["results"][0]
+    result = {"cell": cell, "corner": corner.name, "z0_ohm": z0, "td_s": td_s, "slew_ps": slew_ps,
+              "c_rx_ff": receiver_ff, **closed_forms.matching(fit, z0), "kc": kc,
+              "ngspice": measured["edges"], "closed_forms": columns, "lumped": lumped["edges"],
+              "decks": {"t": t_session["deck"], "lumped": lumped_session["deck"]}, "driver_fit": fit.path}
+    for text in report_lines(result, line, fit, [edge] if edge else list(measured["edges"])):
+        echo(text)
+    stem = f"{cell}.{corner.name}.z{z0:g}.td{td_s * 1e12:g}p.slew{slew_ps:g}p"
+    if csv:
+        path = write_waveform_csv(out_dir / "line" / f"{stem}.csv", result, measured, lumped, fit)
+        echo(f"  -> {path}")
+    if plot:
+        path = write_plot(out_dir / "line" / f"{stem}.png", result, measured, lumped, fit)
+        echo(f"  -> {path}")
+    return result
+
+
+def number(value, scale: float, digits: int) -> str:
+    if value is None:
+        return "-"
+    if digits < 0:
+        return f"{value * scale:.{-digits}g}"
+    return f"{value * scale:.{digits}f}"
+
+
+def error(ngspice, closed, scale: float, unit: str) -> str:
+    if ngspice is None or closed is None:
+        return "-"
+    if unit == "mV":
+        return f"{(closed - ngspice) * scale:+.1f} mV"
+    if ngspice == 0:
+        return "-"
+    return f"{(closed - ngspice) / abs(ngspice) * 100:+.1f} %"
+
+
+def row(label: str, unit: str, scale: float, digits: int, ngspice, closed, lumped=None) -> str:
+    return (f"  {label + ' (' + unit + ')':<44}{number(ngspice, scale, digits):>12}{number(closed, scale, digits):>12}"
+            f"{error(ngspice, closed, scale, unit):>12}{number(lumped, scale, digits):>12}")
+
+
+def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list[str]) -> list[str]:
+    vdd = fit.vdd_v
+    z0, td_s = result["z0_ohm"], result["td_s"]
+    lines = [f"{result['cell']} at {result['corner']}: T line Z0 {z0:g} ohm, TD {td_s * 1e12:g} ps "
+             f"(T0/Z0 {paper.capacitance_line(td_s, z0) * 1e15:.2f} fF), receiver {result['c_rx_ff']:g} fF, "
+             f"input slew {result['slew_ps']:g} ps",
+             f"  lambda-p {result['lambda_p']:.3f}  lambda-n {result['lambda_n']:.3f} (eq. 31, 32); matched widths "
+             f"at this Z0 (eq. 27, 28): p {result['matched_width_p_um']:.2f} um, n {result['matched_width_n_um']:.2f} "
+             f"um against {line.w_p_um:g} and {line.w_n_um:g} um drawn",
+             f"  decks {result['decks']['t']} and {result['decks']['lumped']}; driver fit {result['driver_fit']}"]
+    for out_edge in edges:
+        ngspice, closed, lumped = (result["ngspice"][out_edge], result["closed_forms"][out_edge],
+                                   result["lumped"][out_edge])
+        driver = "pull-up" if out_edge == "rise" else "pull-down"
+        factor = result["lambda_p"] if out_edge == "rise" else result["lambda_n"]
+        lines += ["", f"{out_edge} at the output (input {line.in_pin} {ngspice['in_edge']}, the {driver} drives the "
+                      f"line at lambda {factor:.3f})",
+                  f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
+                  f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
+                  f"tr > 2 T0)",
+                  f"  {'':<44}{'ngspice T':>12}{'closed':>12}{'closed-ng':>12}{'ng T0/Z0':>12}"]
+        for n, (measured_v, closed_v) in enumerate(zip(ngspice["near_samples_v"], closed["near_samples_v"])):
+            lumped_v = lumped["near_samples_v"][n] if n < len(lumped["near_samples_v"]) else None
+            lines.append(row(f"near end at {2 * n + 1} T0", "mV", 1e3, 1, measured_v, closed_v, lumped_v))
+        for n, (measured_v, closed_v) in enumerate(zip(ngspice["far_samples_v"], closed["far_samples_v"]), 1):
+            lines.append(row(f"far end at {2 * n} T0", "mV", 1e3, 1, measured_v, closed_v))
+        lines += [
+            row("V_initial at T0 (eq. 24)", "mV", 1e3, 1, ngspice["near_samples_v"][0] if ngspice["near_samples_v"]
+                else None, closed["v_initial_v"]),
+            row(f"far-end 50 % delay from {line.in_pin}", "ps", 1e12, 1, ngspice["delay_s"], closed["delay_s"],
+                lumped["delay_s"]),
+            row("far-end 20-80 % transition", "ps", 1e12, 1, ngspice["far_transition_s"], closed["far_transition_s"],
+                lumped["far_transition_s"]),
+            row("far-end overshoot", "mV", 1e3, 1, ngspice["far_overshoot_v"], closed["far_overshoot_v"],
+                lumped["far_overshoot_v"]),
+            row("I_peak (eq. 14 = 16)", "uA", 1e6, -4, ngspice["i_peak_a"], closed["i_peak_a"], lumped["i_peak_a"]),
+            row(f"K = I_peak / W{'n' if out_edge == 'rise' else 'p'} (eq. 20)", "uA/um", 1e6,
+                -4, ngspice["i_peak_a"] / (line.w_n_um if out_edge == "rise" else line.w_p_um), closed["k_a_per_um"]),
+            row(f"E_sc (eq. 19, Kc {closed['kc']:.4g} at lambda 1)", "fJ", 1e15, -4, ngspice["esc_j"],
+                closed["esc_j"], lumped["esc_j"]),
+            row(f"{'pull-up' if out_edge == 'fall' else 'pull-down'} supply energy (0 V source)", "fJ", 1e15, -4,
+                ngspice["esc_terminal_j"], None, lumped["esc_terminal_j"]),
+        ]
+        if out_edge == "rise":
+            lines.append(row("E_dyn per cycle (eq. 10)", "fJ", 1e15, 2, ngspice["edyn_per_cycle_j"],
+                             closed["edyn_per_cycle_j"], lumped["edyn_per_cycle_j"]))
+        margin = ngspice["plateau_margin_v"]
+        if margin is not None and margin < figures.PLATEAU_MARGIN_SHARE_OF_VDD * vdd:
+            lines.append(f"  delay ill-conditioned: a far-end plateau lies {margin * 1e3:.0f} mV from 50 %, within "
+                         f"10 % of VDD, so a small current error moves the crossing by up to 2 T0")
+        if closed["delay_s"] is None:
+            lines.append("  closed-form delay: none, the driver leaves saturation before the far end crosses 50 %")
+    ratio = {}
+    for name, source in (("ngspice", result["ngspice"]), ("closed", result["closed_forms"]),
+                         ("lumped", result["lumped"])):
+        rise, fall = source["rise"], source["fall"]
+        if rise.get("esc_j") is not None and fall.get("esc_j") is not None:
+            ratio[name] = paper.ratio_energies(rise["esc_j"], fall["esc_j"], rise["edyn_per_cycle_j"])
+    lines += ["", row("(E_sc,rise + E_sc,fall) / E_dyn per cycle", "%", 100, -4, ratio.get("ngspice"),
+                      ratio.get("closed"), ratio.get("lumped")),
+              SOLVER_NOTE]
+    return lines
+
+
+def write_waveform_csv(path: Path, result: dict, measured: dict, lumped: dict, fit: DriverFit) -> Path:
+    """The T line's waveforms, the lumped load's near end and the closed forms' near and far ends on one
+    time base."""
+    waves = measured["waveforms"]
+    time_s = waves["time"]
+    columns = {"time_ps": time_s * 1e12}
+    for role in ("in", "gate", "near", "far"):
+        columns[f"{role}_v"] = waves[role]
+    columns["pull_up_channel_ua"] = waves["pull_up"] * 1e6
+    columns["pull_down_channel_ua"] = waves["pull_down"] * 1e6
+    columns["lumped_near_v"] = np.interp(time_s, lumped["waveforms"]["time"], lumped["waveforms"]["near"])
+    for out_edge, near_v, far_v in closed_waveforms(result, measured, fit, time_s):
+        columns[f"closed_near_{out_edge}_v"] = near_v
+        columns[f"closed_far_{out_edge}_v"] = far_v
+    header = ",".join(columns)
+    body = "\n".join(",".join(f"{value:.6g}" for value in values) for values in zip(*columns.values()))
+    return write_atomic(path, header + "\n" + body + "\n")
+
+
+def closed_waveforms(result: dict, measured: dict, fit: DriverFit, time_s):
+    """Each edge's closed-form near and far voltages on the run's time base, NaN where they do not hold."""
+    for out_edge, edge in measured["edges"].items():
+        wave = closed_forms.waveforms(fit, out_edge, result["z0_ohm"], result["td_s"], edge["tr_s"],
+                                      result["c_rx_ff"] * 1e-15)
+        local_s = time_s - edge["ramp_start_s"]
+        near = closed_forms.level(np.interp(local_s, wave["time_s"], wave["near_v"]), fit.vdd_v, out_edge)
+        far = closed_forms.level(np.interp(local_s, wave["time_s"], wave["far_v"]), fit.vdd_v, out_edge)
+        window = (local_s >= 0) & (time_s < edge["window_s"][1])
+        yield (out_edge, np.where(window & (local_s < wave["near_until_s"]), near, np.nan),
+               np.where(window & (local_s < wave["far_until_s"]), far, np.nan))
+
+
+def write_plot(path: Path, result: dict, measured: dict, lumped: dict, fit: DriverFit) -> Path:
+    import io
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    waves = measured["waveforms"]
+    time_ps = waves["time"] * 1e12
+    figure, axes = plt.subplots(2, 1, figsize=(9, 7), sharex=True)
+    axes[0].plot(time_ps, waves["in"], color="0.6", label="input")
+    axes[0].plot(time_ps, waves["near"], label="near end, ngspice T")
+    axes[0].plot(time_ps, waves["far"], label="far end, ngspice T")
+    axes[0].plot(lumped["waveforms"]["time"] * 1e12, lumped["waveforms"]["near"], "--", label="lumped T0/Z0")
+    for out_edge, near_v, far_v in closed_waveforms(result, measured, fit, waves["time"]):
+        axes[0].plot(time_ps, near_v, ":", color="k", label="closed forms" if out_edge == "rise" else None)
+        axes[0].plot(time_ps, far_v, ":", color="k")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="best", fontsize=8)
+    axes[1].plot(time_ps, waves["pull_up"] * 1e6, label="pull-up channel")
+    axes[1].plot(time_ps, waves["pull_down"] * 1e6, label="pull-down channel")
+    axes[1].set_ylabel("uA")
+    axes[1].set_xlabel("ps")
+    axes[1].legend(loc="best", fontsize=8)
+    figure.suptitle(f"{result['cell']} {result['corner']}: Z0 {result['z0_ohm']:g} ohm, TD {result['td_s'] * 1e12:g} ps,"
+                    f" slew {result['slew_ps']:g} ps")
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    return write_atomic(path, buffer.getvalue())

@@ -1,0 +1,143 @@
+"""Line decks run in ngspice: one worker process a cell and topology, every point by alterparam."""
+from __future__ import annotations
+
+import dataclasses
+import multiprocessing
+import signal
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure
+from ..cells import CELL_DEFS
+from ..characterize import Interrupted, stop_workers
+from ..header import corner_header
+from ..kit import UsherError, get_corner, get_kit
+from ..spice import cache as _cache
+from ..spice import session as _session
+from ..spice.session import interrupts_held
+from . import decks, figures
+
+FIRST_EDGE_PS = 20.0
+MAX_HOLD_TRIES = 3
+# transient step: a share of the input ramp and of T0, with a floor
+STEP_SHARE = 1 / 20
+STEP_FLOOR_S = 0.2e-12
+# deck parameters that a point may set, by topology
+DECK_PARAMETERS = {
+    "t": ("z0_ohm", "td_ps", "slew_ps", "c_rx_ff"),
+    "lumped": ("z0_ohm", "td_ps", "slew_ps", "c_rx_ff"),
+    "ltra": ("l_nh_per_mm", "c_ff_per_mm", "length_mm", "slew_ps", "c_rx_ff"),
+}
+
+
+def max_step_s(ramp_s: float, t0_s: float) -> float:
+    return max(min(ramp_s, t0_s) * STEP_SHARE, STEP_FLOOR_S)
+
+
+def point_deck_values(topology: str, point: dict) -> dict:
+    names = DECK_PARAMETERS[topology]
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise UsherError(f"a {topology} line point lacks {', '.join(missing)}")
+    return {name: float(point[name]) for name in names}
+
+
+def run_point(session, line: decks.LineCell, topology: str, header, point: dict) -> dict:
+    """Both output edges of one input pulse; the hold doubles while the line has not settled."""
+    vdd = header.vdd_v
+    ramp_s = header.ramp_s(point["slew_ps"] * 1e-12)
+    t0_s = float(point["t0_s"])
+    hold_s = float(point["t_hold_ps"]) * 1e-12
+    edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
+    names = line.vectors(topology)
+    last_error = None
+    for _ in range(MAX_HOLD_TRIES):
+        first_s = FIRST_EDGE_PS * 1e-12
+        second_s = first_s + ramp_s + hold_s
+        stop_s = second_s + ramp_s + hold_s
+        step_s = max_step_s(ramp_s, t0_s)
+        values = dict(point_deck_values(topology, point), t_first_ps=FIRST_EDGE_PS, t_hold_ps=hold_s * 1e12)
+        session.alter(values)
+        sim_s = session.analysis(f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}")
+        vectors = {"time": session.vector("time")}
+        vectors.update({role: session.vector(name) for role, name in names.items()})
+        # the model reports a finger's current without its direction: the output against the rail gives it
+        direction = {"pull_up": np.sign(vdd - vectors["near"]), "pull_down": np.sign(vectors["near"])}
+        for side in ("pull_up", "pull_down"):
+            vectors[side] = direction[side] * sum(session.vector(name) for name in line.channel_vectors(side))
+        try:
+            edge_results = [figures.edge_figures(vectors, vdd, in_edge, out_edge, start_s, end_s, t0_s)
+                            for (in_edge, out_edge), (start_s, end_s)
+                            in zip(edges, [(first_s, second_s), (second_s, stop_s)])]
+        except measure.MeasureError as exc:
+            if "not settled" not in str(exc):
+                raise measure.MeasureError(f"{line.cell} {topology} line at {values}: {exc}; "
+                                           f"deck {session.deck_path}") from None
+            last_error = exc
+            hold_s *= 2.0
+            continue
+        result = {"point": dict(point), "deck_values": values, "sim_s": sim_s, "step_s": step_s,
+                  "edges": {edge["out_edge"]: edge for edge in edge_results}}
+        if point.get("keep_waveforms"):
+            result["waveforms"] = {role: np.asarray(vector) for role, vector in vectors.items()}
+        return result
+    raise measure.MeasureError(f"{line.cell} {topology} line at {point}: {last_error} after {MAX_HOLD_TRIES} "
+                               f"holds; deck {session.deck_path}")
+
+
+def run_task(task: dict) -> dict:
+    """Every point of one cell on one topology in this worker's own libngspice."""
+    start_s = time.perf_counter()
+    kit = get_kit(task["kit"])
+    corner = get_corner(task["corner"])
+    header = corner_header(kit, corner)
+    line = decks.LineCell(**task["line"])
+    deck_text = decks.line_deck(task["topology"], kit, corner, header, line, Path(task["netlist"]))
+    session = _session.session(Path(task["run_dir"]))
+    session.load(_cache.deck_digest(deck_text, _session.HERE), deck_text,
+                 f"{line.cell}.{corner.name}.line_{task['topology']}.sp")
+    results = [run_point(session, line, task["topology"], header, point) for point in task["points"]]
+    return {"topology": task["topology"], "cell": line.cell, "results": results, "load_s": session.load_seconds,
+            "ngspice": session.version, "deck": str(session.deck_path), "wall_s": time.perf_counter() - start_s}
+
+
+def task(kit_name: str, corner_name: str, line: decks.LineCell, topology: str, netlist: Path, run_dir: Path,
+         points: list[dict]) -> dict:
+    return {"kit": kit_name, "corner": corner_name, "line": dataclasses.asdict(line), "topology": topology,
+            "netlist": str(netlist), "run_dir": str(run_dir), "points": points}
+
+
+def run_tasks(tasks: list[dict], jobs: int, build_dir: Path, echo=None) -> list[dict]:
+    """Each task in a fresh worker process, because a second circuit in one libngspice loads slower."""
+    context = multiprocessing.get_context("spawn")
+    pool = ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=context,
+                               max_tasks_per_child=1)
+    results: dict = {}
+    try:
+        # workers inherit SIGINT blocked, so that Ctrl-C stops the run from here alone
+        with interrupts_held():
+            futures = {pool.submit(run_task, item): index for index, item in enumerate(tasks)}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, timeout=0.2, return_when=FIRST_COMPLETED)
+            for future in finished:
+                index = futures[future]
+                results[index] = future.result()
+                if echo:
+                    done = results[index]
+                    echo(f"  {done['cell']} {done['topology']}: {len(done['results'])} runs, model load "
+                         f"{done['load_s']:.1f} s, {done['wall_s']:.1f} s in all")
+    except KeyboardInterrupt:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        stop_workers(Path(build_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise Interrupted(f"interrupted: stopped {len(tasks) - len(results)} of {len(tasks)} line sessions") from None
+    except BaseException:
+        stop_workers(Path(build_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    return [results[index] for index in range(len(tasks))]

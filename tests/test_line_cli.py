@@ -1,0 +1,123 @@
+"""`usher-wave line` and `report`: bad input, and one run of `line` on inv_2 checked by hand."""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from usher_wave.cli import main
+
+INV = "sky130_fd_sc_hd__inv_2"
+BUF = "sky130_fd_sc_hd__buf_8"
+VDD = 1.8
+USHER_WAVE = [sys.executable, "-m", "usher_wave.cli"]
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory) -> Path:
+    """An -o folder holding inv_2's extraction and driver fit, made in a process of its own so that this
+    process's libngspice keeps one circuit."""
+    out = tmp_path_factory.mktemp("line")
+    result = subprocess.run([*USHER_WAVE, "fit-driver", INV, "--corner", "tt", "-o", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def run_line(*args) -> tuple[int, str, str]:
+    result = CliRunner().invoke(main, ["line", *args])
+    return result.exit_code, result.stdout, result.stderr
+
+
+@pytest.mark.parametrize("args, why", [
+    (["--z0", "0", "--td", "100p", "--slew", "20p"], "--z0 must be positive"),
+    (["--z0", "-50", "--td", "100p", "--slew", "20p"], "--z0 must be positive"),
+    (["--z0", "nan", "--td", "100p", "--slew", "20p"], "--z0 must be positive"),
+    (["--z0", "1500", "--td", "-1p", "--slew", "20p"], "--td must be positive"),
+    (["--z0", "1500", "--td", "0", "--slew", "20p"], "--td must be positive"),
+    (["--z0", "1500", "--td", "abc", "--slew", "20p"], "--td must be a time"),
+    (["--z0", "1500", "--td", "100p", "--slew", "0p"], "--slew must be positive"),
+    (["--z0", "1500", "--td", "100p", "--slew", "20p", "--c-rx", "-1"], "--c-rx must be a capacitance"),
+])
+def test_bad_line_values_exit_with_one_line_and_write_nothing(tmp_path, args, why):
+    code, _, stderr = run_line(INV, *args, "-o", str(tmp_path))
+    assert code == 1
+    assert stderr.count("\n") == 1 and why in stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_cell_with_no_fit_names_fit_driver(fitted, tmp_path):
+    shutil.copytree(fitted / "extracted", tmp_path / "extracted")
+    code, _, stderr = run_line(BUF, "--z0", "400", "--td", "100p", "--slew", "20p", "-o", str(tmp_path))
+    assert code == 1 and stderr.count("\n") == 1
+    assert "no driver fit for sky130_fd_sc_hd__buf_8" in stderr and "usher-wave fit-driver" in stderr
+    assert not (tmp_path / "line").exists()
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda record: record["edges"]["fall"].update(pv=-0.5), "'pv' is -0.5"),
+    (lambda record: record["edges"]["rise"].pop("vt_v"), "'vt_v' is None"),
+    (lambda record: record.update(cell="sky130_fd_sc_hd__inv_4"), "is for 'sky130_fd_sc_hd__inv_4'"),
+])
+def test_a_garbled_fit_fails_with_one_line(fitted, tmp_path, edit, why):
+    shutil.copytree(fitted / "extracted", tmp_path / "extracted")
+    source = fitted / "drivers" / "tt" / f"{INV}.json"
+    record = json.loads(source.read_text())
+    edit(record)
+    (tmp_path / "drivers" / "tt").mkdir(parents=True)
+    (tmp_path / "drivers" / "tt" / f"{INV}.json").write_text(json.dumps(record))
+    code, _, stderr = run_line(INV, "--z0", "1500", "--td", "100p", "--slew", "20p", "-o", str(tmp_path))
+    assert code == 1 and stderr.count("\n") == 1 and why in stderr
+
+
+@pytest.mark.parametrize("cell, why", [
+    ("sky130_fd_sc_hd__nand2_1", "has no arc"),
+    ("sky130_fd_sc_hd__nocell", "sky130_fd_sc_hd__nocell"),
+])
+def test_a_cell_that_line_cannot_drive_fails_with_one_line(tmp_path, cell, why):
+    code, _, stderr = run_line(cell, "--z0", "1500", "--td", "100p", "--slew", "20p", "-o", str(tmp_path))
+    assert code == 1 and stderr.count("\n") == 1 and why in stderr
+
+
+def test_the_kit_nokit_is_refused(tmp_path):
+    result = CliRunner().invoke(main, ["--kit", "nokit", "line", INV, "--z0", "1500", "--td", "100p", "--slew",
+                                       "20p", "-o", str(tmp_path)])
+    assert result.exit_code == 1 and result.stderr.count("\n") == 1 and "nokit" in result.stderr
+
+
+def test_report_without_fits_names_fit_driver(tmp_path):
+    result = CliRunner().invoke(main, ["report", "--corner", "tt", "-o", str(tmp_path)])
+    assert result.exit_code == 1 and result.stderr.count("\n") == 1
+    assert "usher-wave fit-driver" in result.stderr
+
+
+def test_line_on_inv_2_at_lambda_n_1_by_hand(fitted):
+    fit = json.loads((fitted / "drivers" / "tt" / f"{INV}.json").read_text())
+    i_final_p, i_final_n = fit["edges"]["rise"]["i_final_a"], fit["edges"]["fall"]["i_final_a"]
+    # lambda-n = 1 where Z0 = VDD / (2 I_final,n)
+    z0 = round(VDD / (2 * i_final_n), 1)
+    result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "100p", "--slew", "20p",
+                             "--csv", "--plot", "--jobs", "2", "-o", str(fitted)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+
+    # lambda-p = 2 I_final,p Z0 / VDD (eq. 31), lambda-n 1.000 (eq. 32)
+    assert f"lambda-p {2 * i_final_p * z0 / VDD:.3f}  lambda-n 1.000" in text
+    assert "regime 'line'" in text and "solver column: not built" in text
+
+    # E_dyn per cycle against (T0/Z0 + C_rx) VDD^2, which leaves out the cell's own output capacitance
+    row = next(line for line in text.splitlines() if "E_dyn per cycle" in line)
+    measured_fj, closed_fj = (float(word) for word in row.split(")")[-1].split()[:2])
+    assert closed_fj == pytest.approx((100e-12 / z0 + 2e-15) * VDD ** 2 * 1e15, rel=1e-3)
+    assert 1.0 < measured_fj / closed_fj < 1.15
+
+    stem = f"{INV}.tt.z{z0:g}.td100p.slew20p"
+    csv = (fitted / "line" / f"{stem}.csv").read_text().splitlines()
+    assert csv[0].startswith("time_ps,in_v,gate_v,near_v,far_v,pull_up_channel_ua")
+    assert "closed_near_rise_v" in csv[0] and len(csv) > 1000
+    assert (fitted / "line" / f"{stem}.png").stat().st_size > 10_000

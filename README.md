@@ -14,9 +14,14 @@ its own (7 to 10 points per axis), `max_capacitance` measured at the header's `d
 `leakage_power` per input state. The method is described in doc/method.rst and the figures of the
 latest runs are in doc/results.rst.
 
-The other four cells, the paper's closed forms, the `line` and `report` commands, the own solver, STA
-on a mapped design and the ss and ff corners are not built yet. Each stands as a row of
-`signoff/pending`, the one list of unmet figures.
+For the same two cells, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
+with LTRA and the lumped T0/Z0 beside it) and prints the paper's closed forms next to it, and
+`usher-wave report` recomputes the paper's figures (Table I, the short-circuit to dynamic power ratio,
+K(lambda), the line against its total capacitance) with ngspice beside each.
+
+The other four cells, the own solver and its column of `line`, the comparison of `report` with the
+shipped Liberty, STA on a mapped design and the ss and ff corners are not built yet. Each stands as a
+row of `signoff/pending`, the one list of unmet figures.
 
 ## Requirements
 
@@ -59,11 +64,17 @@ Run the tests with:
 | `usher-wave extract CELL...` | `build/extracted/CELL.spice`, the Magic C-only netlist of any cell of the kit's library, ports in the kit's order |
 | `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths) and `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
+| `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the closed forms and from ngspice on the lumped T0/Z0; `--csv` and `--plot` write the waveforms to `build/line/` |
+| `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
+
+`line` and `report` need the cell's driver fit from `fit-driver` and say so when it is missing. Times
+take SPICE suffixes (`100p`, `1n`). `line` on inv_2 or buf_8 takes about 15 s, most of it two model
+loads in parallel, and `report` about 2 minutes on 2 cores.
 
 Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
 process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
-workers of `lib` and `bench` and defaults to the machine's cores. `fit-driver` takes any cell whose
+workers of `lib`, `bench`, `line` and `report` and defaults to the machine's cores. `fit-driver` takes any cell whose
 output stage it can drive from one gate, and `lib` takes the cells of the specification that have
 their arcs built. A cell of `cells.txt` whose arcs are not built, whose ngspice run failed, or whose
 table its own midpoint runs find off is left out of the library, and `lib` prints the reason.
@@ -86,7 +97,7 @@ committed library equal to a fresh build. Only a last line `SIGNOFF PASS` is sig
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
 
 `.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts, fits the drivers,
-builds the library on 2 workers, runs signoff whole and prints `signoff/pending`. It fails unless
+runs `report` and one `line`, builds the library on 2 workers, runs signoff whole and prints `signoff/pending`. It fails unless
 signoff's last line is `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure on the pending list, and
 it fails if a pending row names an accuracy gate.
 
