@@ -347,7 +347,8 @@ Every closed form of the paper is one function of ``paper.py``, named by its equ
    * - eq. 24
      - V_initial
      - ``paper.initial_step_eq24``
-     - ``test_paper.py::test_initial_step_in_and_past_saturation``
+     - ``test_paper.py::test_initial_step_in_and_past_saturation``,
+       ``test_paper.py::test_the_far_end_overshoots_only_past_lambda_1``
    * - eq. 25
      - receiver charge
      - ``paper.receiver_eq25``, ``paper.receiver_filter``

@@ -287,3 +287,15 @@ def test_launched_wave_eq1_and_the_matching_condition_by_hand():
     assert float(paper.output_eq15(100e-12, device, paper.Device(1e-3, 1.8, 1.0, 0.5, 10.0), 50.0, VDD,
                                    100e-12)) == approx(0.065)
     assert float(paper.lumped_eq6(100e-12, 1e-3, 100e-12, 50.0)) == approx(0.05)
+
+
+def test_the_far_end_overshoots_only_past_lambda_1():
+    device = paper.Device(1e-3, 0.5, 1.3, 0.1, 10.0)
+    i_final = paper.i_final_eq3(VDD, device.pc_w_over_l_a, device.vt_v, device.alpha)
+    for lambda_, sense in ((0.999, -1.0), (1.001, 1.0)):
+        z0_ohm = paper.z0_for_lambda(lambda_, VDD, i_final)
+        assert paper.matching_factor_eq17(i_final / device.w_um, device.w_um, z0_ohm, VDD) == approx(lambda_)
+        # in saturation V_initial = lambda VDD / 2, and the open far end doubles it
+        initial_v = paper.initial_step_eq24(z0_ohm, device, VDD)
+        assert initial_v == approx(lambda_ * VDD / 2)
+        assert (2 * initial_v - VDD) * sense == approx(0.001 * VDD)

@@ -242,7 +242,8 @@ def peak_short_circuit(driver: Device, short: Device, z0_ohm: float, vdd_v: floa
                                 short_circuit_linear_eq16(t, driver, short, z0_ohm, vdd_v, tr_s)))
 
     grid = np.linspace(start_s, end_s, 2001)
-    values = np.array([lesser(t) for t in grid])
+    values = np.minimum(short_circuit_saturated_eq14(grid, short, vdd_v, tr_s),
+                        short_circuit_linear_eq16(grid, driver, short, z0_ohm, vdd_v, tr_s))
     best = int(np.argmax(values))
     if values[best] <= 0:
         raise UsherError("eq. 14 and eq. 16 give no short-circuit current inside the window")

@@ -118,7 +118,7 @@ def table_lines(cell: str, figures: dict, fit, paper_rows: dict) -> list[str]:
     for edge in EDGES:
         short = "pull-up" if edge == "fall" else "pull-down"
         lines += ["", f"{cell} {edge} at the output: E_sc per transition, ngspice against the triangle of eq. 19 "
-                      f"(Kc {figures['kc'][edge]:.3f} calibrated at lambda 1), I_peak of the {short} and K(lambda) "
+                      f"(Kc {figures['kc'][edge]:.4g} calibrated at lambda 1), I_peak of the {short} and K(lambda) "
                       "(eq. 20); lambda swept through Z0",
                   f"  {'lambda':>6} {'Z0 ohm':>8} {'tr ps':>6} {'Esc ng fJ':>10} {'eq.19 fJ':>10} {'err %':>7} "
                   f"{'paper %':>14} {'Ipk ng uA':>10} {'eq.14=16':>9} {'K ng uA/um':>11} {'K eq. uA/um':>11}"]
@@ -133,8 +133,8 @@ def table_lines(cell: str, figures: dict, fit, paper_rows: dict) -> list[str]:
             lines.append(
                 f"  {row['lambda']:6.1f} {row['z0_ohm']:8.0f} {row['tr_s'] * 1e12:6.1f} {row['esc_ngspice_j'] * 1e15:10.4g} "
                 f"{row['esc_triangle_j'] * 1e15:10.4g} {percent(row['esc_triangle_j'], row['esc_ngspice_j']):>7} "
-                f"{paper_text:>14} {row['i_peak_ngspice_a'] * 1e6:10.2f} {row['i_peak_closed_a'] * 1e6:9.2f} "
-                f"{row['k_ngspice_a_per_um'] * 1e6:11.2f} {row['k_closed_a_per_um'] * 1e6:11.2f}")
+                f"{paper_text:>14} {row['i_peak_ngspice_a'] * 1e6:10.4g} {row['i_peak_closed_a'] * 1e6:9.4g} "
+                f"{row['k_ngspice_a_per_um'] * 1e6:11.4g} {row['k_closed_a_per_um'] * 1e6:11.4g}")
         for row in figures["table"][edge]:
             if row["lambda"] == CALIBRATION_LAMBDA:
                 measured_v = row["near_samples_v"][0]
