@@ -223,6 +223,9 @@ Closed forms at a measured gate ramp
 * The near end is eq. 4, and the far end is twice each launched wave one T0 later, passed through the
   receiver capacitance as a first-order lag of Z0·C_rx (eq. 25). Past the first 2·T0 they hold only
   while the near end leaves the driver V_dsat of headroom, so later samples are left empty.
+* The far end's overshoot is that of its first plateau, 2·V_initial - VDD where it is positive (the
+  appendix: the far end settles at twice V_initial). A later plateau past the rail needs the driver in
+  its linear region, which the closed forms leave out.
 * The staircase at (2n+1)·T0 is eq. 5, and eq. 6 sampled at those times (eq. 7) gives the same values.
 * The regime is 'line' while tr < 2·T0 and 'capacitance' otherwise (section II).
 * The short-circuit current is eq. 16 until it meets eq. 14, and eq. 14 after. The copy of the paper

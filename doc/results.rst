@@ -3,7 +3,7 @@ Results
 
 Every figure below was made by the run named in its section heading. All runs are at the tt corner
 (1.8 V, 25 C, from the shipped tt header), with ngspice 45 through libngspice, the sky130A combined
-models and the project's Magic C-only extractions of the kit layout. They were made on 2026-12-19 on
+models and the project's Magic C-only extractions of the kit layout. They were made between 2026-12-19 and 2026-12-20 on
 one machine of the project's kind with 8 cores. Runs marked "2 cores" were held to two cores with
 ``taskset -c 0,1``.
 
@@ -278,3 +278,380 @@ the relative error of the law at each fitted point. "Method" gives the definitio
 
 buf_8's output stage is inv_2's fingers four times over, so alpha, Vt and S are the same. The matched
 widths at 50 ohm (eq. 27 and 28) are 132.29 um for the pull-up and 39.06 um for the pull-down.
+
+The linear region's Pv (eq. 15 and 16, "Method", section Linear region) is fitted in the same run to
+the chord conductance at \|V_ds\| = 0.09 V over the same drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge (inv_2 and buf_8)
+     - Pv
+     - V_dsat at \|V_gs\| = VDD
+     - residual (rms, max)
+     - points
+   * - rise (pull-up)
+     - 0.7070 V^(1-alpha/2)
+     - 0.669 V
+     - 14.29 %, 37.61 %
+     - 17
+   * - fall (pull-down)
+     - 0.5121 V^(1-alpha/2)
+     - 0.525 V
+     - 23.64 %, 74.24 %
+     - 21
+
+The simplified linear region, a conductance growing as (\|V_gs\| - Vt)^(alpha/2), follows the device
+poorly. The pull-up is off most at full drive and the pull-down at its lowest fitted drive (0.9 V).
+
+The paper's figures
+-------------------
+
+Run: ``usher-wave report --corner tt --jobs 2`` at commit 64679c8, 2 cores, 52 s (88 ngspice runs in
+four sessions, each with one model load).
+
+The report drives each cell with an input slew of 60 ps, which is a full ramp tr of 100 ps at inv_2's
+gate as in the paper's figure 8. buf_8's output stage sees its inner net instead, with tr = 55 ps on a
+rising output and 117 to 127 ps on a falling one. Every line has T0 = 100 ps and a 2 fF receiver, so
+tr < 2·T0 throughout. lambda is swept through Z0 = lambda·VDD / (2·I_final) of the edge's driver,
+because the cells are drawn at fixed widths, where the paper swept Wp at a fixed Z0. The closed forms
+are "Method", section Closed forms at a measured gate ramp. The paper's own figures are printed beside
+ours and are not pass marks.
+
+Short-circuit energy
+~~~~~~~~~~~~~~~~~~~~
+
+The rail-to-rail current of both cells is tiny. At lambda = 1 it carries 0.0078 fJ on inv_2's falling
+output against 231 fJ of E_dyn per cycle. The fitted thresholds (Vtn 0.756 V, \|Vtp\| 0.875 V) add up to
+1.63 V of the 1.8 V supply, so both devices conduct together over a tenth of the ramp, and at the start
+of the edge the input's coupling lifts the output past its rail, so the short-circuiting device
+first conducts backwards. The terminal current through the 0 V source in the pull-up nets -13.8 fJ
+over buf_8's falling edge at lambda-n 1 (``usher-wave line``, below), which is the gate's coupling
+returned to VPWR.
+
+The triangle of eq. 19, with Kc calibrated at lambda = 1 per cell and edge, misses by far more than the
+paper's 11 %. Eq. 14 = 16 puts I_peak 3.2 to 25 700 times above ngspice's, and Kc (0.0001 to 0.35)
+absorbs that at the calibration point only.
+
+.. list-table:: inv_2: E_sc per transition in fJ, ngspice against eq. 19 (Kc: fall 0.2654, rise 0.01646)
+   :header-rows: 1
+
+   * - lambda
+     - fall, ngspice
+     - fall, eq. 19
+     - error
+     - rise, ngspice
+     - rise, eq. 19
+     - error
+     - the paper's error
+   * - 0.4
+     - 0.006179
+     - 0.003278
+     - -47.0 %
+     - 0.001643
+     - 0.0004331
+     - -73.6 %
+     - 11.00 % printed, 11.59 % recomputed
+   * - 0.6
+     - 0.006901
+     - 0.004832
+     - -30.0 %
+     - 0.001398
+     - 0.0005946
+     - -57.5 %
+     - 5.50 %
+   * - 0.8
+     - 0.00747
+     - 0.006334
+     - -15.2 %
+     - 0.001047
+     - 0.0007323
+     - -30.0 %
+     - 2.09 %
+   * - 1.0
+     - 0.007788
+     - 0.007788
+     - +0.0 %
+     - 0.0008518
+     - 0.0008518
+     - +0.0 %
+     - 0.00 %
+   * - 1.2
+     - 0.007948
+     - 0.009196
+     - +15.7 %
+     - 0.001301
+     - 0.0009569
+     - -26.4 %
+     - 0.12 %
+   * - 1.4
+     - 0.008002
+     - 0.01056
+     - +32.0 %
+     - 0.0008863
+     - 0.00105
+     - +18.5 %
+     - 0.60 % printed, 57.45 % recomputed
+   * - 1.6
+     - 0.007985
+     - 0.01188
+     - +48.8 %
+     - 0.000878
+     - 0.001134
+     - +29.2 %
+     - 0.40 % printed, 0.24 % recomputed
+   * - 1.8
+     - 0.007916
+     - 0.01315
+     - +66.2 %
+     - 0.0009005
+     - 0.00121
+     - +34.4 %
+     - 0.62 %
+
+The paper's column is Table I of its recovered text (``src/usher_wave/paper_table1.csv``). Its printed
+error and the one recomputed from its two energy columns differ at lambda 0.4, 1.4 (the AS/X value
+reads 524.55, a digit the copy lost) and 1.6, and both are shown there.
+
+.. list-table:: buf_8: E_sc per transition in fJ, ngspice against eq. 19 (Kc: fall 0.3512, rise 0.0001164)
+   :header-rows: 1
+
+   * - lambda
+     - fall, ngspice
+     - fall, eq. 19
+     - error
+     - rise, ngspice
+     - rise, eq. 19
+     - error
+     - the paper's error
+   * - 0.4
+     - 0.03623
+     - 0.02029
+     - -44.0 %
+     - 0.0001531
+     - 6.711e-06
+     - -95.6 %
+     - 11.00 % printed, 11.59 % recomputed
+   * - 0.6
+     - 0.0421
+     - 0.03035
+     - -27.9 %
+     - 8.382e-05
+     - 9.243e-06
+     - -89.0 %
+     - 5.50 %
+   * - 0.8
+     - 0.04801
+     - 0.04031
+     - -16.0 %
+     - 1.265e-05
+     - 1.141e-05
+     - -9.8 %
+     - 2.09 %
+   * - 1.0
+     - 0.05016
+     - 0.05016
+     - +0.0 %
+     - 1.328e-05
+     - 1.328e-05
+     - +0.0 %
+     - 0.00 %
+   * - 1.2
+     - 0.05318
+     - 0.05989
+     - +12.6 %
+     - 1.374e-05
+     - 1.493e-05
+     - +8.7 %
+     - 0.12 %
+   * - 1.4
+     - 0.05553
+     - 0.0695
+     - +25.2 %
+     - 1.388e-05
+     - 1.64e-05
+     - +18.2 %
+     - 0.60 % printed, 57.45 % recomputed
+   * - 1.6
+     - 0.05738
+     - 0.07904
+     - +37.7 %
+     - 1.428e-05
+     - 1.772e-05
+     - +24.0 %
+     - 0.40 % printed, 0.24 % recomputed
+   * - 1.8
+     - 0.05887
+     - 0.08835
+     - +50.1 %
+     - 1.455e-05
+     - 1.891e-05
+     - +29.9 %
+     - 0.62 %
+
+Power ratio and E_dyn
+~~~~~~~~~~~~~~~~~~~~~
+
+The short-circuit to dynamic energy ratio stays under 0.011 % for inv_2 and 0.025 % for buf_8 over
+every swept Z0, against the paper's "under 7 % for lambda <= 1". E_dyn per cycle is measured in ngspice
+and exceeds C·VDD² (C = T0/Z0 plus the receiver) by 1 % to 18 %, because eq. 10 leaves out the charge
+of the cell's own output node, whose share grows as the line's capacitance shrinks. At the overdriven
+point lambda-p 1.6 it is 1.139 C·VDD² for inv_2 and 1.159 C·VDD² for buf_8. The rows below are the
+runs whose Z0 sets lambda-n. The runs that set lambda-p are in ``build/report/tt/report.txt``.
+
+.. list-table:: inv_2: I_peak in uA and K(lambda) = I_peak / W in uA/um, ngspice against eq. 14 = 16
+   :header-rows: 1
+
+   * - lambda
+     - fall: I_peak ngspice
+     - eq. 14 = 16
+     - K ngspice
+     - K closed
+     - rise: I_peak ngspice
+     - eq. 14 = 16
+     - K ngspice
+     - K closed
+   * - 0.4
+     - 0.3835
+     - 1.454
+     - 0.1917
+     - 0.7268
+     - 0.1011
+     - 3.097
+     - 0.07776
+     - 2.383
+   * - 0.6
+     - 0.4632
+     - 2.143
+     - 0.2316
+     - 1.071
+     - 0.07705
+     - 4.252
+     - 0.05927
+     - 3.271
+   * - 0.8
+     - 0.5075
+     - 2.809
+     - 0.2538
+     - 1.405
+     - 0.08066
+     - 5.238
+     - 0.06205
+     - 4.029
+   * - 1.0
+     - 0.5296
+     - 3.454
+     - 0.2648
+     - 1.727
+     - 0.08044
+     - 6.092
+     - 0.06188
+     - 4.686
+   * - 1.2
+     - 0.5371
+     - 4.078
+     - 0.2686
+     - 2.039
+     - 0.08806
+     - 6.843
+     - 0.06774
+     - 5.264
+   * - 1.4
+     - 0.5349
+     - 4.683
+     - 0.2675
+     - 2.342
+     - 0.08348
+     - 7.512
+     - 0.06422
+     - 5.778
+   * - 1.6
+     - 0.5261
+     - 5.27
+     - 0.2631
+     - 2.635
+     - 0.08239
+     - 8.111
+     - 0.06337
+     - 6.24
+   * - 1.8
+     - 0.5128
+     - 5.834
+     - 0.2564
+     - 2.917
+     - 0.08457
+     - 8.654
+     - 0.06505
+     - 6.657
+
+Staircase and V_initial
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At lambda = 1 the near end's first plateau sits at 756 mV on a rising output of both cells and at
+997 mV (inv_2) and 1047 mV (buf_8) on a falling one, against VDD/2 = 900 mV. The fit takes I_final at
+\|V_ds\| = VDD, and at VDD/2 inv_2's DC sweep gives 0.888 of it for the pull-down and 0.817 for the
+pull-up, which eq. 2 leaves out. The steps fall short of VDD/2 by about those shares (803 and 756 mV). At lambda = 0.4 on a falling output the near end reads 1457.7 and
+805.1 mV at T0 and 3·T0 against eq. 5's 1440.0 and 720.0 mV (inv_2). The next plateaus leave the
+driver less than V_dsat, where eq. 5 no longer holds.
+
+The line against its total capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Section II of the paper replaces the line by T0/Z0 once tr > 2·T0. The table gives the largest
+near-end difference over the edge's window and, in parentheses, tr/T0.
+
+.. list-table:: buf_8: I_peak in uA and K(lambda) = I_peak / W in uA/um, ngspice against eq. 14 = 16
+   :header-rows: 1
+
+At tr = 2·T0 the two still differ by 22 to 24 % of VDD on inv_2, and the gap falls under 5 % of VDD
+only near tr = 10·T0. At lambda = 1 the driver's own time constant with the line's capacitance is
+about T0 itself, so the output edge is never slow against the line however slow the input is.
+
+``usher-wave line``
+-------------------
+
+Run: ``usher-wave line sky130_fd_sc_hd__buf_8 --z0 376 --td 100p --slew 60p --jobs 2`` (lambda-n 1.001,
+lambda-p 0.455), 2 cores, 13 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rise, ngspice
+     - rise, closed forms
+     - fall, ngspice
+     - fall, closed forms
+   * - near end at T0
+     - 376.4 mV
+     - 409.3 mV
+     - 1046.2 mV
+     - 899.0 mV
+   * - far end at 2·T0
+     - 752.7 mV
+     - 818.5 mV
+     - 296.7 mV
+     - -2.0 mV
+   * - far-end delay from A
+     - 370.6 ps
+     - 351.6 ps
+     - 224.8 ps
+     - 215.9 ps
+   * - far-end 20-80 % transition
+     - 409.0 ps
+     - 207.4 ps
+     - 69.9 ps
+     - 40.4 ps
+   * - E_sc
+     - 0.0001377 fJ
+     - 7.447e-06 fJ
+     - 0.05018 fJ
+     - 0.05021 fJ
+   * - E_dyn per cycle
+     - 903.78 fJ
+     - 868.18 fJ
+     -
+     -
+
+The rising far end's first plateau lies 147 mV from 50 %, within 10 % of VDD, so ``line`` flags its
+delay as ill-conditioned. The lumped T0/Z0 gives 327.3 ps and 237.3 ps for the same delays.
+

@@ -84,7 +84,6 @@ def edge_column(fit: DriverFit, out_edge: str, z0_ohm: float, t0_s: float, recei
     far_t50 = first_crossing(time_s, wave["far_v"], 0.5, vdd, wave["far_until_s"])
     far_t20 = first_crossing(time_s, wave["far_v"], 0.2, vdd, wave["far_until_s"])
     far_t80 = first_crossing(time_s, wave["far_v"], 0.8, vdd, wave["far_until_s"])
-    valid_far = time_s < wave["far_until_s"]
     i_final = paper.i_final_eq3(vdd, driver.pc_w_over_l_a, driver.vt_v, driver.alpha)
     i_peak, t_peak = paper.peak_short_circuit(driver, short, z0_ohm, vdd, tr_s)
     column = {
@@ -96,7 +95,7 @@ def edge_column(fit: DriverFit, out_edge: str, z0_ohm: float, t0_s: float, recei
         "far_samples_v": sampled(measured["far_sample_times_s"], "far_v", "far_until_s"),
         "delay_s": None if far_t50 is None else origin_s + far_t50 - measured["in_t50_s"],
         "far_transition_s": None if far_t20 is None or far_t80 is None else far_t80 - far_t20,
-        "far_overshoot_v": max(float(np.max(wave["far_v"][valid_far])) - vdd, 0.0),
+        "far_overshoot_v": max(2.0 * paper.initial_step_eq24(z0_ohm, driver, vdd) - vdd, 0.0),
         "i_peak_a": i_peak,
         "t_peak_s": origin_s + t_peak,
         "k_a_per_um": paper.k_factor_eq20(i_peak, short.w_um),

@@ -23,19 +23,13 @@ HOLD_EXTRA_PS = 100.0
 SOLVER_NOTE = "solver column: not built; the own solver comes with the next issue"
 
 
-def check_positive(name: str, value) -> float:
-    if value is None or isinstance(value, bool) or not math.isfinite(value) or not value > 0:
-        raise UsherError(f"{name} must be positive and finite, not {value}")
-    return float(value)
-
-
 def time_value(name: str, text: str) -> float:
     """A time such as 40p or 4e-11 in seconds; bad or non-positive values fail."""
     try:
         value = _stages.spice_number(str(text))
     except ValueError:
         raise UsherError(f"{name} must be a time such as 40p, not {text!r}") from None
-    return check_positive(name, value)
+    return paper.positive(name, value)
 
 
 def hold_ps(fit: DriverFit, z0_ohm: float, t0_s: float, slew_ps: float) -> float:
@@ -72,7 +66,7 @@ def calibration_z0(fit: DriverFit, out_edge: str) -> float:
 
 def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, slew_text, edge, receiver_ff,
                  out_dir: Path, jobs: int, csv: bool, plot: bool, echo) -> dict:
-    z0 = check_positive("--z0", z0_ohm)
+    z0 = paper.positive("--z0", z0_ohm)
     td_s = time_value("--td", td_text)
     slew_ps = time_value("--slew", slew_text) * 1e12
     if receiver_ff is None or not math.isfinite(receiver_ff) or receiver_ff < 0:
@@ -151,7 +145,8 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
                                    result["lumped"][out_edge])
         driver = "pull-up" if out_edge == "rise" else "pull-down"
         factor = result["lambda_p"] if out_edge == "rise" else result["lambda_n"]
-        lines += ["", f"{out_edge} at the output (input {line.in_pin} {ngspice['in_edge']}, the {driver} drives the "
+        moving = "rising" if ngspice["in_edge"] == "rise" else "falling"
+        lines += ["", f"{out_edge} at the output (input {line.in_pin} {moving}, the {driver} drives the "
                       f"line at lambda {factor:.3f})",
                   f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
                   f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
