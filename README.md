@@ -70,7 +70,7 @@ Run the tests with:
 
 `line` and `report` need the cell's driver fit from `fit-driver` and say so when it is missing. Times
 take SPICE suffixes (`100p`, `1n`). `line` on inv_2 or buf_8 takes about 15 s, most of it two model
-loads in parallel, and `report` about 2 minutes on 2 cores.
+loads in parallel, and `report` about a minute on 2 cores (doc/results.rst).
 
 Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
 process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
