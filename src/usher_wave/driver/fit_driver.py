@@ -20,6 +20,7 @@ from .alpha_power import (FIT_FLOOR_FRACTION, LINEAR_REGION_DEFINITION, LINEAR_R
                           RESIDUAL_DEFINITION, AlphaPowerFit, LinearRegionFit, check_z0, fit_edge,
                           fit_linear_region, matching, s_per_width, saturation_voltage)
 from .dc_sweep import EDGES, DcSweep, dc_deck, edge_saturation_current, run_dc_sweep
+from .tables import build_tables_apart, summary_line
 
 
 def edge_figures(fit: AlphaPowerFit, vdd_v: float, w_um: float, i_device_full_a: float) -> dict:
@@ -160,10 +161,14 @@ def fit_driver_command(kit_name: str, cell: str, corner_name: str, z0, out_dir: 
         result["matching"] = matching(
             i_final_p_a=edges["rise"]["i_final_a"], w_p_um=edges["rise"]["w_um"],
             i_final_n_a=edges["fall"]["i_final_a"], w_n_um=edges["fall"]["w_um"], z0_ohm=z0, vdd_v=vdd)
+    tables = build_tables_apart(kit.name, corner.name, cell, netlist_file, out_dir)
+    result["tables"] = {"path": tables.path, "key": tables.key}
     write_atomic(target, json.dumps(result, indent=1) + "\n")
     for line in summary_lines(result):
         echo(line)
+    echo(summary_line(tables))
     echo(f"  -> {target}")
+    echo(f"  -> {tables.path}")
     return result
 
 

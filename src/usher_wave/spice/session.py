@@ -226,6 +226,20 @@ class Session:
             raise SimulationError(f"vector '{name}' holds a non-finite value; deck {self.deck_path}")
         return data
 
+    def complex_vector(self, name: str) -> np.ndarray:
+        """An AC vector as complex numbers."""
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimulationError(f"ngspice has no vector '{name}'; deck {self.deck_path}")
+        vector = info.contents
+        if not vector.v_compdata or vector.v_length <= 0:
+            raise SimulationError(f"vector '{name}' holds no complex data; deck {self.deck_path}")
+        pairs = ctypes.cast(vector.v_compdata, ctypes.POINTER(ctypes.c_double))
+        data = np.ctypeslib.as_array(pairs, shape=(vector.v_length, 2)).copy()
+        if not np.all(np.isfinite(data)):
+            raise SimulationError(f"vector '{name}' holds a non-finite value; deck {self.deck_path}")
+        return data[:, 0] + 1j * data[:, 1]
+
     def vectors(self, names) -> dict[str, np.ndarray]:
         return {name: self.vector(name) for name in names}
 

@@ -1,0 +1,386 @@
+"""I-V surfaces and charges of every stage of a cell: the fitted driver that the own solver runs."""
+from __future__ import annotations
+
+import dataclasses
+import hashlib
+import io
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+from scipy.interpolate import RectBivariateSpline
+
+from ..files import write_atomic
+from ..kit import UsherError
+from ..solver.elements import SolverError
+from ..spice import cache as _cache
+from ..spice import session as _session
+from . import stages as _stages
+from .dc_sweep import sweep_from_vectors, volts
+
+# the output runs past both rails, where an overdriven line takes the near end; the gate a quarter of
+# VDD past them, because the output's swing couples back into an inner gate
+IV_GATE_GRID = (-0.25, 1.25, 61)
+IV_OUT_GRID = (-0.5, 1.5, 81)
+CHARGE_GATE_GRID = (-0.25, 1.25, 31)
+CHARGE_OUT_GRID = (-0.5, 1.5, 41)
+AC_FREQUENCY_HZ = 1e6
+
+# conduction tables: the current out of the stage into its output, and from or into each rail
+CURRENTS = ("i_out_a", "i_vpwr_a", "i_vgnd_a", "i_vpb_a", "i_vnb_a")
+# the terminals whose charge is tabulated, with the AC source that reads it
+TERMINALS = {"gate": "vg", "out": "vo", "VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def grid(share: tuple, vdd_v: float) -> np.ndarray:
+    start, stop, count = share
+    return np.linspace(start * vdd_v, stop * vdd_v, count)
+
+
+@dataclass(frozen=True)
+class StageTables:
+    """One stage's tables: currents on (iv_gate_v, iv_out_v), terminal charges on (charge_gate_v,
+    charge_out_v), and how far the two integration paths of the charges disagree."""
+
+    index: int
+    gate_net: str
+    output_net: str
+    iv_gate_v: np.ndarray
+    iv_out_v: np.ndarray
+    currents: dict
+    charge_gate_v: np.ndarray
+    charge_out_v: np.ndarray
+    charges: dict
+    charge_path_error_c: float
+
+
+@dataclass(frozen=True)
+class DriverTables:
+    cell: str
+    corner: str
+    vdd_v: float
+    temp_c: float
+    output_stage: int
+    stages: tuple
+    key: str
+    path: str = ""
+
+
+def stage_alone(stage: _stages.Stage) -> _stages.Stage:
+    """The stage's transistors without the extracted capacitors, which the solver adds as they are."""
+    return dataclasses.replace(stage, capacitors=(), outer_nets=())
+
+
+def stage_block(stage: _stages.Stage) -> str:
+    alone = stage_alone(stage)
+    k = stage.index
+    nodes = [f"g{k}", f"out{k}"] + [f"{rail.lower()}{k}" for rail in RAILS]
+    lines = [_stages.stage_netlist(alone).rstrip("\n"), f"XS{k} {' '.join(nodes)} {alone.subckt}",
+             f"VG{k} g{k} 0 DC 0 AC 0", f"VO{k} out{k} 0 DC 0 AC 0"]
+    lines += [f"{rail}{k} {rail.lower()}{k} 0 {'{vdd}' if rail in ('VPWR', 'VPB') else 0}" for rail in RAILS]
+    return "\n".join(lines)
+
+
+def stage_vectors(k: int) -> dict:
+    """The deck's vectors of stage k by the names of the one-stage sweep."""
+    names = {"v(g)": f"v(g{k})", "v(out)": f"v(out{k})", "i(vo)": f"i(vo{k})"}
+    names.update({f"i({rail.lower()})": f"i({rail.lower()}{k})" for rail in RAILS})
+    return names
+
+
+def tables_deck(kit, corner, header, cell: str, stages: list) -> str:
+    vectors = [name for stage in stages for name in stage_vectors(stage.index).values()]
+    vectors += [f"i(vg{stage.index})" for stage in stages]
+    return _session.render(
+        "tables_stages.sp", cell=cell, corner=corner.name, models=kit.models, section=corner.model_section,
+        options=_session.OPTIONS_FILE, temp_c=f"{header.temp_c:g}", vdd_v=f"{header.vdd_v:g}",
+        stage_blocks="\n".join(stage_block(stage) for stage in stages), vectors=" ".join(vectors))
+
+
+def iv_sweep(session, k: int, gate_v: np.ndarray, out_v: np.ndarray):
+    """One dc of stage k over its output (inner) and gate (outer)."""
+    session.analysis(f"dc vo{k} {volts(out_v[0])} {volts(out_v[-1])} {volts((out_v[-1] - out_v[0]) / (out_v.size - 1))} "
+                     f"vg{k} {volts(gate_v[0])} {volts(gate_v[-1])} {volts((gate_v[-1] - gate_v[0]) / (gate_v.size - 1))}")
+    names = stage_vectors(k)
+    return sweep_from_vectors({ours: session.vector(theirs) for ours, theirs in names.items()}, gate_v, out_v)
+
+
+def small_signal_capacitances(session, k: int, gate_v: np.ndarray, out_v: np.ndarray) -> dict:
+    """C[terminal][driven] of stage k on the grid: the charge that each terminal takes per volt on the gate
+    or the output, from the imaginary part of its source's AC current."""
+    omega = 2.0 * math.pi * AC_FREQUENCY_HZ
+    shape = (gate_v.size, out_v.size)
+    sources = {"gate": f"vg{k}", "out": f"vo{k}", **{rail: f"{rail.lower()}{k}" for rail in RAILS}}
+    found = {terminal: {"gate": np.zeros(shape), "out": np.zeros(shape)} for terminal in sources}
+    for i, gate in enumerate(gate_v):
+        session.command(f"alter vg{k} dc = {volts(gate)}")
+        for j, out in enumerate(out_v):
+            session.command(f"alter vo{k} dc = {volts(out)}")
+            for driven, source, other in (("gate", f"vg{k}", f"vo{k}"), ("out", f"vo{k}", f"vg{k}")):
+                session.command(f"alter {source} acmag = 1")
+                session.command(f"alter {other} acmag = 0")
+                session.analysis(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}")
+                for terminal, name in sources.items():
+                    # ngspice's source current flows from plus through the source, so the current into
+                    # the stage's terminal is its negative
+                    current = session.complex_vector(f"i({name})")[0]
+                    found[terminal][driven][i, j] = -current.imag / omega
+    return found
+
+
+def integrate_charges(gate_v: np.ndarray, out_v: np.ndarray, capacitance: dict) -> tuple[dict, float]:
+    """Each terminal's charge from its capacitances, as the mean of two paths from (gate_v[0], out_v[0]):
+    gate first then output, and output first then gate. Returns the charges and the largest difference
+    between the two paths."""
+    charges = {}
+    worst = 0.0
+    for terminal, pair in capacitance.items():
+        along_gate = cumulative_trapezoid(pair["gate"], gate_v, axis=0, initial=0.0)
+        along_out = cumulative_trapezoid(pair["out"], out_v, axis=1, initial=0.0)
+        gate_first = along_gate[:, :1] + (along_out - along_out[:, :1])
+        out_first = along_out[:1, :] + (along_gate - along_gate[:1, :])
+        charges[terminal] = 0.5 * (gate_first + out_first)
+        worst = max(worst, float(np.max(np.abs(gate_first - out_first))))
+    return charges, worst
+
+
+def stage_tables(session, stage: _stages.Stage, vdd_v: float) -> StageTables:
+    k = stage.index
+    iv_gate, iv_out = grid(IV_GATE_GRID, vdd_v), grid(IV_OUT_GRID, vdd_v)
+    sweep = iv_sweep(session, k, iv_gate, iv_out)
+    charge_gate, charge_out = grid(CHARGE_GATE_GRID, vdd_v), grid(CHARGE_OUT_GRID, vdd_v)
+    capacitance = small_signal_capacitances(session, k, charge_gate, charge_out)
+    charges, path_error = integrate_charges(charge_gate, charge_out, capacitance)
+    return StageTables(k, stage.gate_nets[0], stage.output_net, iv_gate, iv_out,
+                       {name: getattr(sweep, name) for name in CURRENTS}, charge_gate, charge_out, charges,
+                       path_error)
+
+
+def tables_key(deck_text: str, netlist_file: Path) -> str:
+    digest = hashlib.sha256(_cache.deck_digest(deck_text, _session.HERE).encode())
+    digest.update(_session.file_digest(netlist_file).encode())
+    digest.update(_cache.canonical([IV_GATE_GRID, IV_OUT_GRID, CHARGE_GATE_GRID, CHARGE_OUT_GRID,
+                                    AC_FREQUENCY_HZ]).encode())
+    digest.update(_session.file_digest(Path(__file__)).encode())
+    return digest.hexdigest()
+
+
+def tables_path(out_dir: Path, corner: str, cell: str) -> Path:
+    return Path(out_dir) / "drivers" / corner / f"{cell}.tables.npz"
+
+
+def to_bytes(tables: DriverTables) -> bytes:
+    arrays = {"cell": tables.cell, "corner": tables.corner, "vdd_v": tables.vdd_v, "temp_c": tables.temp_c,
+              "output_stage": tables.output_stage, "key": tables.key, "stage_count": len(tables.stages)}
+    for stage in tables.stages:
+        prefix = f"stage{stage.index}_"
+        arrays.update({prefix + "gate_net": stage.gate_net, prefix + "output_net": stage.output_net,
+                       prefix + "iv_gate_v": stage.iv_gate_v, prefix + "iv_out_v": stage.iv_out_v,
+                       prefix + "charge_gate_v": stage.charge_gate_v, prefix + "charge_out_v": stage.charge_out_v,
+                       prefix + "charge_path_error_c": stage.charge_path_error_c})
+        arrays.update({prefix + name: values for name, values in stage.currents.items()})
+        arrays.update({prefix + "q_" + terminal: values for terminal, values in stage.charges.items()})
+    buffer = io.BytesIO()
+    np.savez(buffer, **arrays)
+    return buffer.getvalue()
+
+
+def build_tables(session, kit, corner, header, cell: str, netlist_file: Path, out_dir: Path) -> DriverTables:
+    """The tables of every stage, written to OUT/drivers/CORNER/CELL.tables.npz; a file whose key matches
+    the deck, the netlist and this module is used as it is."""
+    all_stages = _stages.find_stages(_stages.read_netlist(netlist_file, cell))
+    deck = tables_deck(kit, corner, header, cell, all_stages)
+    key = tables_key(deck, netlist_file)
+    path = tables_path(out_dir, corner.name, cell)
+    if path.is_file():
+        try:
+            found = read_tables(path)
+        except UsherError:
+            found = None
+        if found is not None and found.key == key:
+            return found
+    session.load(_cache.deck_digest(deck, _session.HERE), deck, f"{cell}.{corner.name}.tables_stages.sp")
+    built = tuple(stage_tables(session, stage, header.vdd_v) for stage in all_stages)
+    output = _stages.output_stage(all_stages).index
+    tables = DriverTables(cell, corner.name, header.vdd_v, header.temp_c, output, built, key, str(path))
+    write_atomic(path, to_bytes(tables))
+    return tables
+
+
+def read_tables(path: Path) -> DriverTables:
+    """Tables written by build_tables; a missing or garbled file fails with one line."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsherError(f"no driver tables at {path}; run `usher-wave fit-driver` for the cell first")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            arrays = {name: data[name] for name in data.files}
+        stages = []
+        for index in range(1, int(arrays["stage_count"]) + 1):
+            prefix = f"stage{index}_"
+            stages.append(StageTables(
+                index, str(arrays[prefix + "gate_net"]), str(arrays[prefix + "output_net"]),
+                arrays[prefix + "iv_gate_v"], arrays[prefix + "iv_out_v"],
+                {name: arrays[prefix + name] for name in CURRENTS},
+                arrays[prefix + "charge_gate_v"], arrays[prefix + "charge_out_v"],
+                {terminal: arrays[prefix + "q_" + terminal] for terminal in TERMINALS},
+                float(arrays[prefix + "charge_path_error_c"])))
+        tables = DriverTables(str(arrays["cell"]), str(arrays["corner"]), float(arrays["vdd_v"]),
+                              float(arrays["temp_c"]), int(arrays["output_stage"]), tuple(stages),
+                              str(arrays["key"]), str(path))
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise UsherError(f"driver tables {path} are garbled ({exc}); rerun fit-driver") from None
+    for stage in tables.stages:
+        check_stage(stage, path)
+    return tables
+
+
+def check_stage(stage: StageTables, path) -> None:
+    iv_shape = (stage.iv_gate_v.size, stage.iv_out_v.size)
+    charge_shape = (stage.charge_gate_v.size, stage.charge_out_v.size)
+    for name, values in stage.currents.items():
+        if values.shape != iv_shape or not np.all(np.isfinite(values)):
+            raise UsherError(f"driver tables {path}: stage {stage.index} {name} is not a finite {iv_shape} table")
+    for terminal, values in stage.charges.items():
+        if values.shape != charge_shape or not np.all(np.isfinite(values)):
+            raise UsherError(f"driver tables {path}: stage {stage.index} charge at {terminal} is not a finite "
+                             f"{charge_shape} table")
+    for axis in (stage.iv_gate_v, stage.iv_out_v, stage.charge_gate_v, stage.charge_out_v):
+        if axis.size < 4 or not np.all(np.diff(axis) > 0):
+            raise UsherError(f"driver tables {path}: stage {stage.index} has an axis that is not increasing "
+                             "with 4 points or more")
+
+
+# bicubic Hermite basis: a cell's polynomial from the values and derivatives at its corners
+HERMITE = np.array([[1.0, 0.0, 0.0, 0.0], [0.0, 0.0, 1.0, 0.0], [-3.0, 3.0, -2.0, -1.0], [2.0, -2.0, 1.0, 1.0]])
+
+
+class SplineStack:
+    """Bicubic splines of several tables on one uniform grid, evaluated together with their two
+    derivatives. Each SciPy spline is a bicubic polynomial within a grid cell, so it is kept as one
+    polynomial a cell, found from its values and derivatives at the cell's corners."""
+
+    def __init__(self, x: np.ndarray, y: np.ndarray, tables: list[np.ndarray]):
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        for axis in (x, y):
+            step = np.diff(axis)
+            if axis.size < 4 or not np.all(step > 0) or np.ptp(step) > 1e-9 * step.mean():
+                raise UsherError("a spline table needs a uniform, increasing axis of 4 points or more")
+        self.x0, self.y0 = float(x[0]), float(y[0])
+        self.hx, self.hy = float(x[1] - x[0]), float(y[1] - y[0])
+        self.cells = (x.size - 1, y.size - 1)
+        self.x_range = (float(x[0]), float(x[-1]))
+        self.y_range = (float(y[0]), float(y[-1]))
+        stacked = []
+        for table in tables:
+            spline = RectBivariateSpline(x, y, table, kx=3, ky=3, s=0)
+            value = spline(x, y)
+            by_x = spline(x, y, dx=1) * self.hx
+            by_y = spline(x, y, dy=1) * self.hy
+            both = spline(x, y, dx=1, dy=1) * self.hx * self.hy
+            corners = np.empty(self.cells + (4, 4))
+            for a, (rows, columns) in enumerate(((value, by_y), (by_x, both))):
+                corners[..., 2 * a, 0] = rows[:-1, :-1]
+                corners[..., 2 * a, 1] = rows[:-1, 1:]
+                corners[..., 2 * a + 1, 0] = rows[1:, :-1]
+                corners[..., 2 * a + 1, 1] = rows[1:, 1:]
+                corners[..., 2 * a, 2] = columns[:-1, :-1]
+                corners[..., 2 * a, 3] = columns[:-1, 1:]
+                corners[..., 2 * a + 1, 2] = columns[1:, :-1]
+                corners[..., 2 * a + 1, 3] = columns[1:, 1:]
+            stacked.append(HERMITE @ corners @ HERMITE.T)
+        self.coefficients = np.stack(stacked, axis=2)
+
+    def __call__(self, x: float, y: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """Values, d/dx and d/dy of every table at (x, y)."""
+        i, u = self.locate(x, self.x0, self.hx, self.cells[0])
+        j, v = self.locate(y, self.y0, self.hy, self.cells[1])
+        block = self.coefficients[i, j]
+        powers_u = np.array([1.0, u, u * u, u * u * u])
+        slopes_u = np.array([0.0, 1.0, 2.0 * u, 3.0 * u * u]) / self.hx
+        powers_v = np.array([1.0, v, v * v, v * v * v])
+        slopes_v = np.array([0.0, 1.0, 2.0 * v, 3.0 * v * v]) / self.hy
+        along_v = block @ powers_v
+        return along_v @ powers_u, along_v @ slopes_u, (block @ slopes_v) @ powers_u
+
+    @staticmethod
+    def locate(value: float, start: float, step: float, cells: int) -> tuple[int, float]:
+        index = min(max(int((value - start) // step), 0), cells - 1)
+        return index, (value - start) / step - index
+
+
+class StageModel:
+    """One stage's conduction and charge at its gate and output voltages; outside the tables it raises."""
+
+    def __init__(self, cell: str, tables: StageTables):
+        self.cell = cell
+        self.index = tables.index
+        self.gate_net = tables.gate_net
+        self.output_net = tables.output_net
+        self.currents = SplineStack(tables.iv_gate_v, tables.iv_out_v, [tables.currents[name] for name in CURRENTS])
+        self.charges = SplineStack(tables.charge_gate_v, tables.charge_out_v,
+                                   [tables.charges[terminal] for terminal in TERMINALS])
+
+    def check_range(self, gate_v: float, out_v: float) -> None:
+        for stack in (self.currents, self.charges):
+            (gate_low, gate_high), (out_low, out_high) = stack.x_range, stack.y_range
+            if not (gate_low <= gate_v <= gate_high and out_low <= out_v <= out_high):
+                raise SolverError(
+                    f"{self.cell} stage {self.index} left its tables: gate {self.gate_net} at {gate_v:.4f} V "
+                    f"(swept {gate_low:.3f}..{gate_high:.3f} V), output {self.output_net} at {out_v:.4f} V "
+                    f"(swept {out_low:.3f}..{out_high:.3f} V)")
+
+    def __call__(self, gate_v: float, out_v: float):
+        self.check_range(gate_v, out_v)
+        return self.currents(gate_v, out_v), self.charges(gate_v, out_v)
+
+
+def tables_task(task: dict) -> str:
+    from ..header import corner_header
+    from ..kit import get_corner, get_kit
+
+    kit = get_kit(task["kit"])
+    corner = get_corner(task["corner"])
+    header = corner_header(kit, corner)
+    session = _session.session(Path(task["run_dir"]))
+    tables = build_tables(session, kit, corner, header, task["cell"], Path(task["netlist"]), Path(task["out_dir"]))
+    return tables.path
+
+
+def build_tables_apart(kit_name: str, corner_name: str, cell: str, netlist_file: Path, out_dir: Path) -> DriverTables:
+    """build_tables in a fresh process, because a second circuit loads slower into one libngspice."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    from ..characterize import Interrupted, stop_workers
+    from ..spice.session import interrupts_held
+
+    task = {"kit": kit_name, "corner": corner_name, "cell": cell, "netlist": str(netlist_file),
+            "out_dir": str(out_dir), "run_dir": str(Path(out_dir) / "runs" / "tables")}
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"))
+    try:
+        with interrupts_held():
+            future = pool.submit(tables_task, task)
+        path = future.result()
+    except KeyboardInterrupt:
+        stop_workers(Path(out_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise Interrupted(f"interrupted: the tables of {cell} were not written") from None
+    except BaseException:
+        stop_workers(Path(out_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    return read_tables(path)
+
+
+def summary_line(tables: DriverTables) -> str:
+    parts = []
+    for stage in tables.stages:
+        parts.append(f"stage {stage.index} ({stage.gate_net} -> {stage.output_net}): I-V {stage.iv_gate_v.size} x "
+                     f"{stage.iv_out_v.size}, charges {stage.charge_gate_v.size} x {stage.charge_out_v.size}, "
+                     f"path difference {stage.charge_path_error_c * 1e15:.3f} fC")
+    return f"  solver tables: {'; '.join(parts)}"
