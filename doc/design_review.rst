@@ -44,12 +44,14 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        Z0 = sqrt(C/L) = 0.02 ohm the crossing is microseconds away. The bench raises and signoff counts
        no catch.
      - high
-     - Not built yet. The benches will print figures that always exist (staircase voltages, energies
-       over a fixed window, worst error over bound, a 0/1 ``far_end_crossed``), with the delay under
-       may_fail.
-     - - ``usher_wave:solver:transient``
-       - ``usher_wave:fault:open-end-no-reflection``
-       - ``usher_wave:fault:z0-sqrt-c-over-l``
+     - The benches print figures that always exist: worst error over bound of the staircase and the
+       energies, a 0/1 ``far_end_crossed`` and ngspice's plateau margin, with the delay under may_fail.
+       A run whose line does not settle or whose far end does not cross is measured over its whole half
+       period (``figures.unsettled_figures``).
+     - - signoff faults ``open_end_staircase``, ``open_end_far_end``, ``z0_staircase`` and
+         ``z0_far_end``, each caught on a value of ``line_fault_t`` or ``line_fault_ltra``
+       - ``test_solver_line.py::test_a_far_end_that_never_crosses_still_gives_its_staircase_and_energies``
+       - ``test_line_checks.py::test_a_far_end_that_never_crossed_drops_the_bench_delay``
    * - R4, three-state arcs cannot be measured as planned
      - ebufn_2, TE_B 0 to 1 with A = 1 at 0.5 fF: Z stays at 1.8 V, no crossing is found and the cell
        is dropped.
@@ -61,12 +63,13 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - buf_8 rising at lambda-p near 1.6 takes the near end above 1.8 V, the table clamps, and the
        line parks near 2.6 V with the energy 44 to 60 % high.
      - high
-     - ``usher-wave fit-driver`` sweeps the output from -0.5·VDD to 1.5·VDD (``driver/dc_sweep.py``).
-       The solver's I-V surfaces, which must raise when a Newton iterate leaves that range, are not
-       built yet.
+     - ``usher-wave fit-driver`` sweeps the output from -0.5·VDD to 1.5·VDD (``driver/dc_sweep.py``),
+       and the solver's tables take the same output range with the gate from -0.25·VDD to 1.25·VDD
+       (``driver/tables.py``). A stage raises at any Newton iterate outside them, and nothing clamps.
+       The held-out cases reach lambda 1.6 on both edges.
      - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op``
-       - ``usher_wave:driver:iv-tables``
-       - ``usher_wave:solver:transient``
+       - ``test_driver_tables.py::test_a_point_just_past_the_swept_range_raises``
+       - signoff row ``line_edyn`` over the overdriven cases
    * - R6, the cache key misses what decides a cached value
      - A same-size change in an included model file and a fix in ``measure.py`` kept the old key,
        and the version was read from the ngspice binary, not from the loaded libngspice.
@@ -97,22 +100,26 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - high
      - Edyn per cycle is measured in ngspice as VDD·∫I through the pull-up's channel over the rising
        window, less that edge's Esc (``line/figures.py``), and the ratio is (Esc_rise + Esc_fall) /
-       Edyn in ``line`` and ``report``. The solver's column and the gates that hold Esc and Edyn apart
-       come with the own solver.
+       Edyn in ``line`` and ``report``. The solver measures both the same way from its channel
+       currents, and the signoff rows ``line_esc`` and ``line_edyn`` hold them apart, each to 5 % or
+       0.5 fJ of ngspice.
      - - ``test_line_figures.py::test_edge_figures_by_hand``
        - ``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``
        - ``test_paper.py::test_energy_ratio_takes_both_edges_in_either_order``
-       - ``usher_wave:solver:transient``
+       - signoff rows ``line_esc`` and ``line_edyn``
    * - R9, the far-end delay is ill-conditioned on staircase plateaus
      - At lambda-p 0.5 and TD 40 ps the far end sits near 0.9 V from T0 to 3·T0, so a 2 % current
        error moves the 50 % crossing by 80 ps against about 5 ps allowed.
      - high
      - ``line`` samples the staircase at the middles of its plateaus, prints them in mV, and flags a
-       delay whose far-end plateau lies within 10 % of VDD of 50 %. The held-out cases come with the own
-       solver.
+       delay whose far-end plateau lies within 10 % of VDD of 50 %. Every held-out case keeps its ngspice
+       plateaus at least 10 % of VDD from 50 %, recorded in ``tests/cases/line_checks.csv`` and checked
+       again in each run, and the staircase is judged by its voltages at the sample times. No case
+       below lambda 0.62 keeps that margin.
      - - ``test_line_figures.py::test_plateau_margin_stops_after_the_first_plateau_past_half_vdd``
        - ``test_paper.py::test_staircase_of_an_ideal_source_against_ngspice``
-       - ``usher_wave:solver:transient``
+       - signoff rows ``line_plateau_margin``, ``line_plateau_record`` and ``line_staircase``
+       - ``usher_wave:line:cases-below-lambda-0.6``
    * - R10, the run count was a third of the real one
      - 18 arc-edges x (144 + 121) runs come to 4,770, and one run at max_capacitance takes about 3 s
        (buf_8, 1.3 pF, 10 ns window).
@@ -135,14 +142,15 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - The characterisation loads one circuit per cell and corner on each worker and runs its points
        by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). ``line`` and ``report`` run
        one session per cell and line topology, with Z0, TD, slew and loads as ``.param``, each in a
-       worker process of its own (``line/runs.py``). The line benches and the solver's step
-       h = T0 / ceil(T0 / h_max) are not built yet. A second
-       circuit loaded into one libngspice takes 2.5 times as long as the first ("Results", section
-       Model loads), so a worker is best kept to one cell.
+       worker process of its own (``line/runs.py``), and so does ``line-checks``, which signoff runs
+       once over the 20 held-out cases and once more for each of the small fault benches. The solver
+       steps h = T0 / ceil(T0 / h_max) with h_max a fiftieth of the input ramp. A second circuit
+       loaded into one libngspice takes 2.5 times as long as the first ("Results", section Model
+       loads), so a worker is best kept to one cell.
      - - ``test_driver.py::test_inv_2_dc_sweep_fit_against_a_plain_op`` (one model load)
        - ``usher_wave:budget:model-load``
        - ``test_line_decks.py::test_ltra_line_against_the_t_line`` (one session per topology)
-       - ``usher_wave:solver:transient``
+       - ``test_solver_line.py::test_halving_the_step_moves_no_delay_by_more_than_a_tenth_of_a_picosecond``
    * - R12, the project's simulator options and signoff's were not tied
      - clkinv_8 leakage is 26.36 pW at signoff's configured gmin against 0.464 pW at 1e-15 (57x).
      - high
@@ -165,11 +173,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - buf_8 at lambda-p 1.6, T0 50 ps: 1.111 C·VDD² when the near end first reaches 0.99·VDD, 1.000
        C·VDD² once both ends have settled.
      - medium
-     - Not built yet. Every energy will be integrated until both line ends stay within 1 % of VDD of
-       their final values, in ngspice, the solver, ``line`` and the benches alike, and one lambda > 1
-       point will be held to C·VDD².
+     - Every energy is integrated until both line ends stay within 1 % of VDD of their final values,
+       in ngspice and the solver alike, in ``line``, ``report`` and ``line-checks``. Only a solver run
+       that never settles is measured over its whole half period, which ends after any settling.
      - - ``run_cases.py``, case 2
-       - ``usher_wave:line:edyn-window``
+       - ``test_line_cli.py::test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2``
    * - S3, the three-state disable check cannot catch a factor of 2 or swapped edges
      - ebufn_2 at 100 fF: the rail threshold finds no crossing on 3 of 4 points, and a 20 kohm rerun
        moves correct delays by 1.40x and 1.70x.

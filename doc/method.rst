@@ -242,9 +242,144 @@ Closed forms at a measured gate ramp
   differ. Eq. 21 in the copy lacks tr and Kc; eq. 23 puts them back. ``paper.ratio_eq23`` is the
   paper's symmetric form.
 
-``usher-wave line`` prints both columns side by side, with the lumped T0/Z0 from ngspice as a third,
-and writes the waveforms with ``--csv`` and a plot with ``--plot`` under ``OUT/line``. The own solver's
-column is not built.
+``usher-wave line`` prints both columns side by side, with the own solver's column beside ngspice's and
+the lumped T0/Z0 from ngspice last, and writes the waveforms with ``--csv`` and a plot with ``--plot``
+under ``OUT/line``.
+
+The own solver
+--------------
+
+The solver reads the deck that ngspice ran and simulates it again with each cell replaced by its fitted
+driver. ``line`` runs it on the T line's deck of every point it prints, and ``line-checks`` on every
+held-out case, in the same worker process as the ngspice session of that deck.
+
+Driver tables
+~~~~~~~~~~~~~
+
+``usher-wave fit-driver`` also writes ``OUT/drivers/CORNER/CELL.tables.npz``, from one deck that holds
+every channel-connected stage of the cell without its extracted capacitors
+(``spice/tables_stages.sp``), each stage with its own sources on gate, output and rails. It runs in a
+fresh worker process, because a second circuit in one libngspice loads slower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - grid
+     - from
+   * - output current and the currents of VPWR, VGND, VPB and VNB
+     - gate -0.25·VDD to 1.25·VDD in 61 points, output -0.5·VDD to 1.5·VDD in 81 points
+     - one nested ``dc`` of the stage
+   * - charge at gate, output and each rail
+     - gate 31 points and output 41 points over the same ranges
+     - ``ac`` at 1 MHz at every bias, driven on the gate and then on the output
+
+The output runs past both rails because an overdriven line takes the near end there, and the gate
+because the output's swing couples back into an inner gate. A charge is the integral of its row of the
+capacitance matrix, -Im(I)/ω, taken as the mean of two paths over the grid (gate first, and output
+first). The two paths differ by at most 0.65 fC on inv_2 and 1.2 and 2.7 fC on buf_8's two stages, out of
+swings of 10 to 14 fC at the output, most of it where the output is past a rail by more than 0.5 V. The
+file is used again while its key, the hash of the deck, the netlist, the grids and ``driver/tables.py``,
+matches.
+
+Every table is a SciPy bicubic spline (``RectBivariateSpline``, s = 0), kept as one polynomial per grid
+cell (``tables.SplineStack``) so that the five currents or six charges of a stage and their derivatives
+come from one lookup. A stage raises when its gate or output leaves the swept range, at any Newton
+iterate, and nothing clamps. ``solver/drivers.CellDriver`` puts the stages of an X line together with the
+extracted capacitors of the cell. Its inner nets are named INSTANCE.NET as in ngspice, and its monitors
+are the output stage's channel currents from VPWR and into VGND.
+
+Deck reader
+~~~~~~~~~~~
+
+``solver/deck.py`` reads R, C, L, V (DC, PULSE, PWL), T (Z0, TD), O with an LTRA model of R = G = 0 (L, C
+and LEN), X of a cell with tables, ``.param`` with brace expressions, ``.ic``, and the ``.lib``,
+``.include``, ``.temp``, ``.option`` and ``.save`` lines that ngspice needs. Any other line is an error
+that names its line number, and so is a value it cannot read. Parameters are overridden as
+``alterparam`` does, with the point's values.
+
+Transient
+~~~~~~~~~
+
+``solver/mna.py`` is modified nodal analysis with Newton on the drivers and trapezoidal integration of
+every charge. The step is h = T0 / ceil(T0 / h_max) with h_max one fiftieth of the input ramp, so the
+line's history falls on the time grid. The operating point takes capacitors open, inductors shorted and
+each line as a through connection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - Newton: voltage change and KCL residual
+     - 1e-6 V and 1e-9 A, at most 100 iterations, then an error naming the time and the node
+   * - damping
+     - the whole step is scaled so that no node moves more than 0.2 V
+   * - gmin from every node to ground
+     - 1e-12 S
+   * - ``.ic`` during the operating point
+     - 1 S to the given voltage
+
+The lossless line is Branin's method of characteristics (``solver/line.py``): each port is Z0 behind a
+source taken from the other port one T0 earlier, v_a − Z0·i_a = v_b(t − T0) + Z0·i_b(t − T0). The open
+far end reflects with no special code. An LTRA line gets Z0 = sqrt(L/C) and T0 = sqrt(L·C)·len from
+``line.characteristic``. A second line whose TD is not a whole number of steps takes its history by
+linear interpolation.
+
+The solver's figures are measured by the same ``line/figures.py`` functions as ngspice's, each on its own
+run, over the window of section `Measuring a line run`_. The staircase is sampled at ngspice's sample
+times after the solver's own gate 50 % time. The terminal energies add the displacement current of the
+output stage's charge at each rail to its channel current.
+
+Held-out cases and the accuracy gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/line_checks.csv`` holds 20 cases, written by ``tools/line_cases.py`` from ngspice runs
+alone: both cells, both edges, lambda from 0.62 to 1.6, TD from 20 to 80 ps and slews of 25 to 75 ps, none
+at the slew of 60 ps or the lambda = 1 of the Kc calibration. From a fixed list of candidates it keeps,
+for each cell and edge, up to three under-matched and two overdriven ones whose ngspice plateaus of the
+case's edge all lie at least 10 % of VDD from 50 %. A plateau is a sample at (2n+1)·T0 (near end) or 2n·T0
+(far end) after the gate's 50 % time, each list counted up to its first sample past 50 %. No candidate
+below lambda = 0.62 kept that margin (``usher_wave:line:cases-below-lambda-0.6``).
+
+``usher-wave line-checks CASES`` runs ngspice and the solver on every case, one ngspice session per cell
+and topology, and prints each figure as its worst over the cases, with the case that set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - per case
+     - bound
+   * - ``delay_error_over_bound``
+     - far-end 50 % delay from the input's 50 %
+     - 5 % of ngspice's delay or 2 ps, whichever is larger
+   * - ``esc_error_over_bound``
+     - E_sc of the case's edge
+     - 5 % or 0.5 fJ, whichever is larger
+   * - ``edyn_error_over_bound``
+     - E_dyn per cycle, from the run's rising output
+     - 5 % or 0.5 fJ, whichever is larger
+   * - ``staircase_error_over_bound``
+     - largest near-end or far-end difference at the sample times
+     - 5 % of VDD, half the plateau margin
+   * - ``far_end_crossed``
+     - 1 when the solver's far end crosses 50 %
+     - at least 1
+   * - ``plateau_margin_pct_vdd``
+     - ngspice's least plateau margin
+     - at least 10 % of VDD
+   * - ``plateau_margin_drift_pct_vdd``
+     - ngspice's margin against the one recorded with the case
+     - at most 1 % of VDD
+
+The error figures are ratios, so a row holds at most 1. Where the solver's line does not settle or its
+far end does not cross (a planted fault), ``figures.unsettled_figures`` gives the staircase and the
+energies over the whole half period, and the delay is left out, which fails its row. Each figure is a
+``[[spec]]`` row of ``signoff/usher-wave.toml`` over the ``[[bench]]`` ``line_checks``. Two small benches
+of one case each, ``line_fault_t`` (a T deck) and ``line_fault_ltra`` (an LTRA deck given by L, C and the
+length), carry the rows that the two line faults must fail: ``tests/faults/open-end-no-reflection.patch``
+(the far end absorbs) and ``tests/faults/z0-sqrt-c-over-l.patch`` (Z0 from sqrt(C/L)).
 
 The report
 ----------
@@ -472,9 +607,9 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
 
    * - part
      - row
-   * - the own solver, and its column of ``line``
-     - ``usher_wave:solver:transient``, ``usher_wave:line:solver-column``
-   * - the solver's I-V surfaces per stage
-     - ``usher_wave:driver:iv-tables``
+   * - RC and RLC ladders in the solver
+     - ``usher_wave:solver:ladders``
+   * - held-out line cases below lambda = 0.62
+     - ``usher_wave:line:cases-below-lambda-0.6``
    * - the fitted driver played back in ngspice
      - ``usher_wave:driver:playback``

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -62,6 +63,17 @@ def make_inv2_context(the_kit, tt, tt_header, inv2_extracted, ngspice):
         return context
 
     return make
+
+
+@pytest.fixture(scope="session")
+def inv2_fitted(tmp_path_factory) -> Path:
+    """An -o folder holding inv_2's extraction, driver fit and solver tables, made by `usher-wave fit-driver`
+    in a process of its own so that this process's libngspice keeps one circuit."""
+    out = tmp_path_factory.mktemp("fitted")
+    result = subprocess.run([sys.executable, "-m", "usher_wave.cli", "fit-driver", INV2, "--corner", "tt", "-o",
+                             str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return out
 
 
 def render_case(name: str, **values) -> str:

@@ -18,17 +18,6 @@ VDD = 1.8
 USHER_WAVE = [sys.executable, "-m", "usher_wave.cli"]
 
 
-@pytest.fixture(scope="module")
-def fitted(tmp_path_factory) -> Path:
-    """An -o folder holding inv_2's extraction and driver fit, made in a process of its own so that this
-    process's libngspice keeps one circuit."""
-    out = tmp_path_factory.mktemp("line")
-    result = subprocess.run([*USHER_WAVE, "fit-driver", INV, "--corner", "tt", "-o", str(out)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
-
-
 def run_line(*args) -> tuple[int, str, str]:
     result = CliRunner().invoke(main, ["line", *args])
     return result.exit_code, result.stdout, result.stderr
@@ -51,8 +40,8 @@ def test_bad_line_values_exit_with_one_line_and_write_nothing(tmp_path, args, wh
     assert list(tmp_path.iterdir()) == []
 
 
-def test_a_cell_with_no_fit_names_fit_driver(fitted, tmp_path):
-    shutil.copytree(fitted / "extracted", tmp_path / "extracted")
+def test_a_cell_with_no_fit_names_fit_driver(inv2_fitted, tmp_path):
+    shutil.copytree(inv2_fitted / "extracted", tmp_path / "extracted")
     code, _, stderr = run_line(BUF, "--z0", "400", "--td", "100p", "--slew", "20p", "-o", str(tmp_path))
     assert code == 1 and stderr.count("\n") == 1
     assert "no driver fit for sky130_fd_sc_hd__buf_8" in stderr and "usher-wave fit-driver" in stderr
@@ -64,9 +53,9 @@ def test_a_cell_with_no_fit_names_fit_driver(fitted, tmp_path):
     (lambda record: record["edges"]["rise"].pop("vt_v"), "'vt_v' is None"),
     (lambda record: record.update(cell="sky130_fd_sc_hd__inv_4"), "is for 'sky130_fd_sc_hd__inv_4'"),
 ])
-def test_a_garbled_fit_fails_with_one_line(fitted, tmp_path, edit, why):
-    shutil.copytree(fitted / "extracted", tmp_path / "extracted")
-    source = fitted / "drivers" / "tt" / f"{INV}.json"
+def test_a_garbled_fit_fails_with_one_line(inv2_fitted, tmp_path, edit, why):
+    shutil.copytree(inv2_fitted / "extracted", tmp_path / "extracted")
+    source = inv2_fitted / "drivers" / "tt" / f"{INV}.json"
     record = json.loads(source.read_text())
     edit(record)
     (tmp_path / "drivers" / "tt").mkdir(parents=True)
@@ -96,28 +85,65 @@ def test_report_without_fits_names_fit_driver(tmp_path):
     assert "usher-wave fit-driver" in result.stderr
 
 
-def test_line_on_inv_2_at_lambda_n_1_by_hand(fitted):
-    fit = json.loads((fitted / "drivers" / "tt" / f"{INV}.json").read_text())
+def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted):
+    fit = json.loads((inv2_fitted / "drivers" / "tt" / f"{INV}.json").read_text())
     i_final_p, i_final_n = fit["edges"]["rise"]["i_final_a"], fit["edges"]["fall"]["i_final_a"]
     # lambda-n = 1 where Z0 = VDD / (2 I_final,n)
     z0 = round(VDD / (2 * i_final_n), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "100p", "--slew", "20p",
-                             "--csv", "--plot", "--jobs", "2", "-o", str(fitted)], capture_output=True, text=True)
+                             "--csv", "--plot", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     text = result.stdout
 
     # lambda-p = 2 I_final,p Z0 / VDD (eq. 31), lambda-n 1.000 (eq. 32)
     assert f"lambda-p {2 * i_final_p * z0 / VDD:.3f}  lambda-n 1.000" in text
-    assert "regime 'line'" in text and "solver column: not built" in text
+    assert "regime 'line'" in text and "own solver:" in text
 
     # E_dyn per cycle against (T0/Z0 + C_rx) VDD^2, which leaves out the cell's own output capacitance
-    row = next(line for line in text.splitlines() if "E_dyn per cycle" in line)
-    measured_fj, closed_fj = (float(word) for word in row.split(")")[-1].split()[:2])
+    measured_fj, solver_fj, closed_fj, _ = edyn_row(text)
     assert closed_fj == pytest.approx((100e-12 / z0 + 2e-15) * VDD ** 2 * 1e15, rel=1e-3)
     assert 1.0 < measured_fj / closed_fj < 1.15
+    assert abs(solver_fj - measured_fj) < max(0.05 * measured_fj, 0.5)
 
     stem = f"{INV}.tt.z{z0:g}.td100p.slew20p"
-    csv = (fitted / "line" / f"{stem}.csv").read_text().splitlines()
+    csv = (inv2_fitted / "line" / f"{stem}.csv").read_text().splitlines()
     assert csv[0].startswith("time_ps,in_v,gate_v,near_v,far_v,pull_up_channel_ua")
-    assert "closed_near_rise_v" in csv[0] and len(csv) > 1000
-    assert (fitted / "line" / f"{stem}.png").stat().st_size > 10_000
+    assert "closed_near_rise_v" in csv[0] and "solver_far_v" in csv[0] and len(csv) > 1000
+    assert (inv2_fitted / "line" / f"{stem}.png").stat().st_size > 10_000
+
+
+def edyn_row(text: str) -> tuple[float, float, float, float]:
+    """ngspice's, the solver's, the closed form's and the lumped T0/Z0's E_dyn per cycle in fJ from `line`'s
+    table."""
+    row = next(line for line in text.splitlines() if "E_dyn per cycle" in line)
+    words = row.split("(fJ)")[1].split()
+    # ngspice, solver, the solver's error in fJ and its share of the bound, closed form, its error in %, lumped
+    return float(words[0]), float(words[1]), float(words[5]), float(words[-1])
+
+
+def test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2(inv2_fitted):
+    """lambda-p 1.6: the far end overshoots and rings, and E_dyn per cycle still comes to C VDD^2 once the window
+    runs until both ends have settled, in ngspice and in the own solver. C is all that the output charges, the
+    cell's own capacitance with it, as ngspice finds it on the lumped T0/Z0; T0/Z0 + C_rx alone is 21 % short
+    of it here, where a window that closes at the near end's first 0.99 VDD reads about 11 % high."""
+    fit = json.loads((inv2_fitted / "drivers" / "tt" / f"{INV}.json").read_text())
+    z0 = round(1.6 * VDD / (2 * fit["edges"]["rise"]["i_final_a"]), 1)
+    result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "50p", "--slew", "20p", "--edge",
+                             "rise", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "lambda-p 1.600" in result.stdout
+    measured_fj, solver_fj, closed_fj, lumped_fj = edyn_row(result.stdout)
+    assert closed_fj == pytest.approx((50e-12 / z0 + 2e-15) * VDD ** 2 * 1e15, rel=1e-3)
+    assert measured_fj > closed_fj
+    assert measured_fj == pytest.approx(lumped_fj, rel=0.02, abs=0.0)
+    assert solver_fj == pytest.approx(lumped_fj, rel=0.02, abs=0.0)
+
+
+def test_line_without_solver_tables_names_fit_driver(inv2_fitted, tmp_path):
+    shutil.copytree(inv2_fitted / "extracted", tmp_path / "extracted")
+    (tmp_path / "drivers" / "tt").mkdir(parents=True)
+    shutil.copy(inv2_fitted / "drivers" / "tt" / f"{INV}.json", tmp_path / "drivers" / "tt")
+    code, _, stderr = run_line(INV, "--z0", "1500", "--td", "100p", "--slew", "20p", "-o", str(tmp_path))
+    assert code == 1 and stderr.count("\n") == 1
+    assert "no driver tables" in stderr and "fit-driver" in stderr
+    assert not (tmp_path / "runs").exists()

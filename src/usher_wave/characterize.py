@@ -96,6 +96,38 @@ def stop_workers(build_dir: Path) -> list[int]:
     return pids
 
 
+def run_apart(work, tasks: list, jobs: int, build_dir: Path, on_done=None, what: str = "tasks") -> list:
+    """work(task) for each task in a fresh worker process of a spawn pool, results in the tasks' order.
+    Ctrl-C stops the workers, removes their half-written files and raises Interrupted."""
+    context = multiprocessing.get_context("spawn")
+    pool = ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=context,
+                               max_tasks_per_child=1)
+    results: dict = {}
+    try:
+        # workers inherit SIGINT blocked, so that Ctrl-C stops the run from here alone
+        with interrupts_held():
+            futures = {pool.submit(work, item): index for index, item in enumerate(tasks)}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, timeout=0.2, return_when=FIRST_COMPLETED)
+            for future in finished:
+                index = futures[future]
+                results[index] = future.result()
+                if on_done:
+                    on_done(results[index])
+    except KeyboardInterrupt:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        stop_workers(Path(build_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise Interrupted(f"interrupted: stopped {len(tasks) - len(results)} of {len(tasks)} {what}") from None
+    except BaseException:
+        stop_workers(Path(build_dir))
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+    return [results[index] for index in range(len(tasks))]
+
+
 def characterize(kit: Kit, corner: Corner, cells: list[str], netlists: dict, build_dir: Path, jobs: int,
                  progress=None) -> dict:
     """{cell: record or error} for the cells, on `jobs` workers."""

@@ -126,6 +126,20 @@ def report(context, corner, out_dir, jobs):
     report_command(context.obj["kit"], corner, out_dir, jobs, click.echo)
 
 
+@main.command("line-checks")
+@click.argument("cases_file", type=click.Path(path_type=Path))
+@click.option("--corner", default="tt", show_default=True)
+@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@jobs_option
+@click.pass_context
+def line_checks(context, cases_file, corner, out_dir, jobs):
+    """The own solver against ngspice on the line cases of CASES_FILE: each figure's worst error over its
+    bound as `name = value`, for signoff."""
+    from .line.checks import line_checks_command
+
+    line_checks_command(context.obj["kit"], corner, cases_file, out_dir, jobs, click.echo)
+
+
 @main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path), default="cells.txt")
 @click.option("--corner", default="tt", show_default=True)

@@ -352,28 +352,11 @@ def tables_task(task: dict) -> str:
 
 def build_tables_apart(kit_name: str, corner_name: str, cell: str, netlist_file: Path, out_dir: Path) -> DriverTables:
     """build_tables in a fresh process, because a second circuit loads slower into one libngspice."""
-    import multiprocessing
-    from concurrent.futures import ProcessPoolExecutor
-
-    from ..characterize import Interrupted, stop_workers
-    from ..spice.session import interrupts_held
+    from ..characterize import run_apart
 
     task = {"kit": kit_name, "corner": corner_name, "cell": cell, "netlist": str(netlist_file),
             "out_dir": str(out_dir), "run_dir": str(Path(out_dir) / "runs" / "tables")}
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"))
-    try:
-        with interrupts_held():
-            future = pool.submit(tables_task, task)
-        path = future.result()
-    except KeyboardInterrupt:
-        stop_workers(Path(out_dir))
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise Interrupted(f"interrupted: the tables of {cell} were not written") from None
-    except BaseException:
-        stop_workers(Path(out_dir))
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
+    (path,) = run_apart(tables_task, [task], 1, Path(out_dir), what=f"table builds of {cell}")
     return read_tables(path)
 
 

@@ -11,16 +11,16 @@ from ..cells import CELL_DEFS
 from ..driver import stages as _stages
 from ..driver.fit_driver import netlist_path
 from ..driver.record import DriverFit, read_driver
+from ..driver.tables import read_tables, tables_path
 from ..files import write_atomic
 from ..kit import UsherError, check_kit_cells, get_corner, get_kit
-from . import closed_forms, decks, figures, runs
+from . import checks, closed_forms, decks, figures, runs
 
 # the hold after each input edge, before the line settles: a staircase of this many T0 ...
 HOLD_STAIRCASE_T0 = 12
 # ... and this many time constants T0/lambda of the final approach
 HOLD_APPROACH_TAU = 6
 HOLD_EXTRA_PS = 100.0
-SOLVER_NOTE = "solver column: not built; the own solver comes with the next issue"
 
 
 def time_value(name: str, text: str) -> float:
@@ -78,11 +78,15 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
 
     keep = csv or plot
     main = line_point(fit, z0, td_s, slew_ps, receiver_ff, keep_waveforms=keep)
-    calibration = [line_point(fit, calibration_z0(fit, e), td_s, slew_ps, receiver_ff) for e in ("rise", "fall")]
+    calibration = [line_point(fit, calibration_z0(fit, e), td_s, slew_ps, receiver_ff, solve=False)
+                   for e in ("rise", "fall")]
     run_dir = out_dir / "runs" / "line"
-    tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration]),
-             runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main)])]
-    echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0, {len(tasks)} sessions")
+    solver = {"tables": str(read_tables(tables_path(out_dir, corner.name, cell)).path),
+              "netlist": str(netlist_path(kit, cell, out_dir))}
+    tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration], solver),
+             runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main, solve=False)])]
+    echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0, {len(tasks)} sessions, and the "
+         "own solver on the T line's deck")
     t_session, lumped_session = runs.run_tasks(tasks, jobs, out_dir, echo)
 
     measured = t_session["results"][0]
@@ -93,7 +97,9 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     lumped = lumped_session["results"][0]
     result = {"cell": cell, "corner": corner.name, "z0_ohm": z0, "td_s": td_s, "slew_ps": slew_ps,
               "c_rx_ff": receiver_ff, **closed_forms.matching(fit, z0), "kc": kc,
-              "ngspice": measured["edges"], "closed_forms": columns, "lumped": lumped["edges"],
+              "ngspice": measured["edges"], "solver": measured["solver"]["edges"],
+              "solver_run": {key: measured["solver"][key] for key in ("sim_s", "step_s", "steps", "newton_iterations")},
+              "ngspice_sim_s": measured["sim_s"], "closed_forms": columns, "lumped": lumped["edges"],
               "decks": {"t": t_session["deck"], "lumped": lumped_session["deck"]}, "driver_fit": fit.path}
     for text in report_lines(result, line, fit, [edge] if edge else list(measured["edges"])):
         echo(text)
@@ -115,19 +121,35 @@ def number(value, scale: float, digits: int) -> str:
     return f"{value * scale:.{digits}f}"
 
 
-def error(ngspice, closed, scale: float, unit: str) -> str:
-    if ngspice is None or closed is None:
+def error(ngspice, other, scale: float, unit: str) -> str:
+    if ngspice is None or other is None:
         return "-"
     if unit == "mV":
-        return f"{(closed - ngspice) * scale:+.1f} mV"
+        return f"{(other - ngspice) * scale:+.1f} mV"
     if ngspice == 0:
         return "-"
-    return f"{(closed - ngspice) / abs(ngspice) * 100:+.1f} %"
+    return f"{(other - ngspice) / abs(ngspice) * 100:+.1f} %"
 
 
-def row(label: str, unit: str, scale: float, digits: int, ngspice, closed, lumped=None) -> str:
-    return (f"  {label + ' (' + unit + ')':<44}{number(ngspice, scale, digits):>12}{number(closed, scale, digits):>12}"
-            f"{error(ngspice, closed, scale, unit):>12}{number(lumped, scale, digits):>12}")
+def solver_error(ngspice, solver, scale: float, unit: str, bound_kind, vdd_v: float) -> str:
+    """The solver's error against ngspice, and against its bound where the figure has one."""
+    text = error(ngspice, solver, scale, unit)
+    if text == "-" or bound_kind is None:
+        return text
+    if unit in ("ps", "fJ"):
+        text = f"{(solver - ngspice) * scale:+.3g} {unit}"
+    if bound_kind == "staircase":
+        ratio = abs(solver - ngspice) / (checks.STAIRCASE_SHARE_OF_VDD * vdd_v)
+    else:
+        ratio = checks.over_bound(bound_kind, solver, ngspice)
+    return f"{text} ({ratio:.2f})"
+
+
+def row(label: str, unit: str, scale: float, digits: int, ngspice, solver, closed, lumped=None, bound_kind=None,
+        vdd_v: float = 0.0) -> str:
+    return (f"  {label + ' (' + unit + ')':<40}{number(ngspice, scale, digits):>11}{number(solver, scale, digits):>11}"
+            f"{solver_error(ngspice, solver, scale, unit, bound_kind, vdd_v):>19}{number(closed, scale, digits):>11}"
+            f"{error(ngspice, closed, scale, unit):>11}{number(lumped, scale, digits):>11}")
 
 
 def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list[str]) -> list[str]:
@@ -140,9 +162,13 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
              f"at this Z0 (eq. 27, 28): p {result['matched_width_p_um']:.2f} um, n {result['matched_width_n_um']:.2f} "
              f"um against {line.w_p_um:g} and {line.w_n_um:g} um drawn",
              f"  decks {result['decks']['t']} and {result['decks']['lumped']}; driver fit {result['driver_fit']}"]
+    run = result["solver_run"]
+    lines.append(f"  own solver: {run['steps']} steps of {run['step_s'] * 1e12:.3f} ps, {run['newton_iterations']} Newton "
+                 f"iterations, {run['sim_s']:.2f} s against ngspice's {result['ngspice_sim_s']:.2f} s on the same deck; "
+                 "in brackets each error over its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD)")
     for out_edge in edges:
-        ngspice, closed, lumped = (result["ngspice"][out_edge], result["closed_forms"][out_edge],
-                                   result["lumped"][out_edge])
+        ngspice, solver, closed, lumped = (result["ngspice"][out_edge], result["solver"][out_edge],
+                                           result["closed_forms"][out_edge], result["lumped"][out_edge])
         driver = "pull-up" if out_edge == "rise" else "pull-down"
         factor = result["lambda_p"] if out_edge == "rise" else result["lambda_n"]
         moving = "rising" if ngspice["in_edge"] == "rise" else "falling"
@@ -151,32 +177,42 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
                   f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
                   f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
                   f"tr > 2 T0)",
-                  f"  {'':<44}{'ngspice T':>12}{'closed':>12}{'closed-ng':>12}{'ng T0/Z0':>12}"]
-        for n, (measured_v, closed_v) in enumerate(zip(ngspice["near_samples_v"], closed["near_samples_v"])):
+                  f"  {'':<40}{'ngspice T':>11}{'solver':>11}{'solver-ng':>19}{'closed':>11}{'closed-ng':>11}"
+                  f"{'ng T0/Z0':>11}"]
+
+        def add(label, unit, scale, digits, key, closed_value, lumped_value=None, bound_kind=None):
+            lines.append(row(label, unit, scale, digits, ngspice[key], solver[key], closed_value, lumped_value,
+                             bound_kind, vdd))
+
+        for n, (measured_v, solver_v, closed_v) in enumerate(zip(ngspice["near_samples_v"], solver["near_samples_v"],
+                                                               closed["near_samples_v"])):
             lumped_v = lumped["near_samples_v"][n] if n < len(lumped["near_samples_v"]) else None
-            lines.append(row(f"near end at {2 * n + 1} T0", "mV", 1e3, 1, measured_v, closed_v, lumped_v))
-        for n, (measured_v, closed_v) in enumerate(zip(ngspice["far_samples_v"], closed["far_samples_v"]), 1):
-            lines.append(row(f"far end at {2 * n} T0", "mV", 1e3, 1, measured_v, closed_v))
-        lines += [
-            row("V_initial at T0 (eq. 24)", "mV", 1e3, 1, ngspice["near_samples_v"][0] if ngspice["near_samples_v"]
-                else None, closed["v_initial_v"]),
-            row(f"far-end 50 % delay from {line.in_pin}", "ps", 1e12, 1, ngspice["delay_s"], closed["delay_s"],
-                lumped["delay_s"]),
-            row("far-end 20-80 % transition", "ps", 1e12, 1, ngspice["far_transition_s"], closed["far_transition_s"],
-                lumped["far_transition_s"]),
-            row("far-end overshoot", "mV", 1e3, 1, ngspice["far_overshoot_v"], closed["far_overshoot_v"],
-                lumped["far_overshoot_v"]),
-            row("I_peak (eq. 14 = 16)", "uA", 1e6, -4, ngspice["i_peak_a"], closed["i_peak_a"], lumped["i_peak_a"]),
-            row(f"K = I_peak / W{'n' if out_edge == 'rise' else 'p'} (eq. 20)", "uA/um", 1e6,
-                -4, ngspice["i_peak_a"] / (line.w_n_um if out_edge == "rise" else line.w_p_um), closed["k_a_per_um"]),
-            row(f"E_sc (eq. 19, Kc {closed['kc']:.4g} at lambda 1)", "fJ", 1e15, -4, ngspice["esc_j"],
-                closed["esc_j"], lumped["esc_j"]),
-            row(f"{'pull-up' if out_edge == 'fall' else 'pull-down'} supply energy (0 V source)", "fJ", 1e15, -4,
-                ngspice["esc_terminal_j"], None, lumped["esc_terminal_j"]),
-        ]
+            lines.append(row(f"near end at {2 * n + 1} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v, lumped_v,
+                             "staircase", vdd))
+        for n, (measured_v, solver_v, closed_v) in enumerate(zip(ngspice["far_samples_v"], solver["far_samples_v"],
+                                                               closed["far_samples_v"]), 1):
+            lines.append(row(f"far end at {2 * n} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v, None,
+                             "staircase", vdd))
+        first = (lambda figures_: figures_["near_samples_v"][0] if figures_["near_samples_v"] else None)
+        lines.append(row("V_initial at T0 (eq. 24)", "mV", 1e3, 1, first(ngspice), first(solver), closed["v_initial_v"],
+                         None, "staircase", vdd))
+        add(f"far-end 50 % delay from {line.in_pin}", "ps", 1e12, 1, "delay_s", closed["delay_s"], lumped["delay_s"],
+            "delay")
+        add("far-end 20-80 % transition", "ps", 1e12, 1, "far_transition_s", closed["far_transition_s"],
+            lumped["far_transition_s"], "delay")
+        add("far-end overshoot", "mV", 1e3, 1, "far_overshoot_v", closed["far_overshoot_v"], lumped["far_overshoot_v"],
+            "staircase")
+        add("I_peak (eq. 14 = 16)", "uA", 1e6, -4, "i_peak_a", closed["i_peak_a"], lumped["i_peak_a"])
+        width_um = line.w_n_um if out_edge == "rise" else line.w_p_um
+        lines.append(row(f"K = I_peak / W{'n' if out_edge == 'rise' else 'p'} (eq. 20)", "uA/um", 1e6, -4,
+                         ngspice["i_peak_a"] / width_um, solver["i_peak_a"] / width_um, closed["k_a_per_um"]))
+        add(f"E_sc (eq. 19, Kc {closed['kc']:.4g} at lambda 1)", "fJ", 1e15, -4, "esc_j", closed["esc_j"],
+            lumped["esc_j"], "energy")
+        add(f"{'pull-up' if out_edge == 'fall' else 'pull-down'} supply energy (0 V source)", "fJ", 1e15, -4,
+            "esc_terminal_j", None, lumped["esc_terminal_j"])
         if out_edge == "rise":
-            lines.append(row("E_dyn per cycle (eq. 10)", "fJ", 1e15, 2, ngspice["edyn_per_cycle_j"],
-                             closed["edyn_per_cycle_j"], lumped["edyn_per_cycle_j"]))
+            add("E_dyn per cycle (eq. 10)", "fJ", 1e15, 2, "edyn_per_cycle_j", closed["edyn_per_cycle_j"],
+                lumped["edyn_per_cycle_j"], "energy")
         margin = ngspice["plateau_margin_v"]
         if margin is not None and margin < figures.PLATEAU_MARGIN_SHARE_OF_VDD * vdd:
             lines.append(f"  delay ill-conditioned: a far-end plateau lies {margin * 1e3:.0f} mV from 50 %, within "
@@ -184,20 +220,19 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
         if closed["delay_s"] is None:
             lines.append("  closed-form delay: none, the driver leaves saturation before the far end crosses 50 %")
     ratio = {}
-    for name, source in (("ngspice", result["ngspice"]), ("closed", result["closed_forms"]),
-                         ("lumped", result["lumped"])):
+    for name, source in (("ngspice", result["ngspice"]), ("solver", result["solver"]),
+                         ("closed", result["closed_forms"]), ("lumped", result["lumped"])):
         rise, fall = source["rise"], source["fall"]
         if rise.get("esc_j") is not None and fall.get("esc_j") is not None:
             ratio[name] = paper.ratio_energies(rise["esc_j"], fall["esc_j"], rise["edyn_per_cycle_j"])
     lines += ["", row("(E_sc,rise + E_sc,fall) / E_dyn per cycle", "%", 100, -4, ratio.get("ngspice"),
-                      ratio.get("closed"), ratio.get("lumped")),
-              SOLVER_NOTE]
+                      ratio.get("solver"), ratio.get("closed"), ratio.get("lumped"))]
     return lines
 
 
 def write_waveform_csv(path: Path, result: dict, measured: dict, lumped: dict, fit: DriverFit) -> Path:
-    """The T line's waveforms, the lumped load's near end and the closed forms' near and far ends on one
-    time base."""
+    """The T line's waveforms in ngspice and in the own solver, the lumped load's near end and the closed
+    forms' near and far ends on one time base."""
     waves = measured["waveforms"]
     time_s = waves["time"]
     columns = {"time_ps": time_s * 1e12}
@@ -205,6 +240,9 @@ def write_waveform_csv(path: Path, result: dict, measured: dict, lumped: dict, f
         columns[f"{role}_v"] = waves[role]
     columns["pull_up_channel_ua"] = waves["pull_up"] * 1e6
     columns["pull_down_channel_ua"] = waves["pull_down"] * 1e6
+    solver = measured["solver"]["waveforms"]
+    for role in ("gate", "near", "far"):
+        columns[f"solver_{role}_v"] = np.interp(time_s, solver["time"], solver[role])
     columns["lumped_near_v"] = np.interp(time_s, lumped["waveforms"]["time"], lumped["waveforms"]["near"])
     for out_edge, near_v, far_v in closed_waveforms(result, measured, fit, time_s):
         columns[f"closed_near_{out_edge}_v"] = near_v
@@ -241,6 +279,9 @@ def write_plot(path: Path, result: dict, measured: dict, lumped: dict, fit: Driv
     axes[0].plot(time_ps, waves["in"], color="0.6", label="input")
     axes[0].plot(time_ps, waves["near"], label="near end, ngspice T")
     axes[0].plot(time_ps, waves["far"], label="far end, ngspice T")
+    solver = measured["solver"]["waveforms"]
+    axes[0].plot(solver["time"] * 1e12, solver["near"], "-.", label="near end, own solver")
+    axes[0].plot(solver["time"] * 1e12, solver["far"], "-.", label="far end, own solver")
     axes[0].plot(lumped["waveforms"]["time"] * 1e12, lumped["waveforms"]["near"], "--", label="lumped T0/Z0")
     for out_edge, near_v, far_v in closed_waveforms(result, measured, fit, waves["time"]):
         axes[0].plot(time_ps, near_v, ":", color="k", label="closed forms" if out_edge == "rise" else None)

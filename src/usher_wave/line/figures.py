@@ -111,6 +111,7 @@ def edge_figures(vectors: dict, vdd: float, in_edge: str, out_edge: str, start_s
     terminal = v["pull_up_terminal"] if out_edge == "fall" else v["pull_down_terminal"]
     figures = {
         "in_edge": in_edge, "out_edge": out_edge, **gate, "in_t50_s": in_t50_s, "window_s": [start_s, settle_s],
+        "settled": True, "far_crossed": True,
         "near_t50_s": near_t50_s, "far_t50_s": far_t50_s, "delay_s": far_t50_s - in_t50_s,
         "near_delay_s": near_t50_s - in_t50_s, "far_transition_s": far_transition_s,
         "far_overshoot_v": overshoot(v["far"][window], vdd, out_edge),
@@ -127,3 +128,30 @@ def edge_figures(vectors: dict, vdd: float, in_edge: str, out_edge: str, start_s
     if out_edge == "rise":
         figures["edyn_per_cycle_j"] = pull_up_j - esc_j
     return figures
+
+
+def unsettled_figures(vectors: dict, vdd: float, in_edge: str, out_edge: str, start_s: float, end_s: float,
+                      t0_s: float) -> dict:
+    """The figures that a run has whether or not its line settles and its far end crosses 50 %: the gate's
+    ramp, the staircase samples, far_crossed, and the energies over the whole window up to end_s."""
+    v = check_vectors(vectors)
+    time_s = v["time"]
+    gate = gate_ramp(time_s, v["gate"], vdd, opposite(out_edge), start_s, end_s)
+    in_t50_s = measure.crossing_time(time_s, v["in"], vdd / 2.0, in_edge, start_s, end_s)
+    last_s = min(end_s, float(time_s[-1]))
+    samples = staircase_samples(time_s, v["near"], v["far"], gate["gate_t50_s"], t0_s, last_s)
+    short = short_circuit_current(v["pull_up"], v["pull_down"])
+    esc_j = vdd * measure.integral(time_s, short, start_s, last_s)
+    pull_up_j = vdd * measure.integral(time_s, v["pull_up"], start_s, last_s)
+    found = {"in_edge": in_edge, "out_edge": out_edge, **gate, "in_t50_s": in_t50_s, "window_s": [start_s, last_s],
+             "settled": False, **samples, "esc_j": esc_j, "pull_up_energy_j": pull_up_j, "far_crossed": False,
+             "delay_s": None}
+    try:
+        far_t50_s = measure.crossing_time(time_s, v["far"], vdd / 2.0, out_edge, start_s, end_s)
+    except measure.MeasureError:
+        far_t50_s = None
+    if far_t50_s is not None:
+        found.update(far_crossed=True, far_t50_s=far_t50_s, delay_s=far_t50_s - in_t50_s)
+    if out_edge == "rise":
+        found["edyn_per_cycle_j"] = pull_up_j - esc_j
+    return found

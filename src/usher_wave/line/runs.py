@@ -2,22 +2,18 @@
 from __future__ import annotations
 
 import dataclasses
-import multiprocessing
-import signal
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 from .. import measure
 from ..cells import CELL_DEFS
-from ..characterize import Interrupted, stop_workers
+from ..characterize import run_apart
 from ..header import corner_header
 from ..kit import UsherError, get_corner, get_kit
 from ..spice import cache as _cache
 from ..spice import session as _session
-from ..spice.session import interrupts_held
 from . import decks, figures
 
 FIRST_EDGE_PS = 20.0
@@ -100,44 +96,28 @@ def run_task(task: dict) -> dict:
     session.load(_cache.deck_digest(deck_text, _session.HERE), deck_text,
                  f"{line.cell}.{corner.name}.line_{task['topology']}.sp")
     results = [run_point(session, line, task["topology"], header, point) for point in task["points"]]
+    if task.get("solver"):
+        from . import solved
+
+        solved.solve_session(session, line, task["topology"], header, results, task["solver"])
     return {"topology": task["topology"], "cell": line.cell, "results": results, "load_s": session.load_seconds,
             "ngspice": session.version, "deck": str(session.deck_path), "wall_s": time.perf_counter() - start_s}
 
 
 def task(kit_name: str, corner_name: str, line: decks.LineCell, topology: str, netlist: Path, run_dir: Path,
-         points: list[dict]) -> dict:
+         points: list[dict], solver: dict | None = None) -> dict:
+    """One worker's session. solver, when given, names the driver tables and the extracted netlist with
+    which the own solver runs every point again on the same deck."""
     return {"kit": kit_name, "corner": corner_name, "line": dataclasses.asdict(line), "topology": topology,
-            "netlist": str(netlist), "run_dir": str(run_dir), "points": points}
+            "netlist": str(netlist), "run_dir": str(run_dir), "points": points, "solver": solver}
 
 
 def run_tasks(tasks: list[dict], jobs: int, build_dir: Path, echo=None) -> list[dict]:
     """Each task in a fresh worker process, because a second circuit in one libngspice loads slower."""
-    context = multiprocessing.get_context("spawn")
-    pool = ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=context,
-                               max_tasks_per_child=1)
-    results: dict = {}
-    try:
-        # workers inherit SIGINT blocked, so that Ctrl-C stops the run from here alone
-        with interrupts_held():
-            futures = {pool.submit(run_task, item): index for index, item in enumerate(tasks)}
-        pending = set(futures)
-        while pending:
-            finished, pending = wait(pending, timeout=0.2, return_when=FIRST_COMPLETED)
-            for future in finished:
-                index = futures[future]
-                results[index] = future.result()
-                if echo:
-                    done = results[index]
-                    echo(f"  {done['cell']} {done['topology']}: {len(done['results'])} runs, model load "
-                         f"{done['load_s']:.1f} s, {done['wall_s']:.1f} s in all")
-    except KeyboardInterrupt:
-        signal.signal(signal.SIGINT, signal.SIG_IGN)
-        stop_workers(Path(build_dir))
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise Interrupted(f"interrupted: stopped {len(tasks) - len(results)} of {len(tasks)} line sessions") from None
-    except BaseException:
-        stop_workers(Path(build_dir))
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return [results[index] for index in range(len(tasks))]
+
+    def done(result):
+        if echo:
+            echo(f"  {result['cell']} {result['topology']}: {len(result['results'])} runs, model load "
+                 f"{result['load_s']:.1f} s, {result['wall_s']:.1f} s in all")
+
+    return run_apart(run_task, tasks, jobs, build_dir, done, "line sessions")

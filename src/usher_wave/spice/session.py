@@ -214,11 +214,14 @@ class Session:
         self.sim_seconds += elapsed_s
         return elapsed_s
 
-    def vector(self, name: str) -> np.ndarray:
+    def _vector_info(self, name: str) -> _VectorInfo:
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info:
             raise SimulationError(f"ngspice has no vector '{name}'; deck {self.deck_path}")
-        vector = info.contents
+        return info.contents
+
+    def vector(self, name: str) -> np.ndarray:
+        vector = self._vector_info(name)
         if not vector.v_realdata or vector.v_length <= 0:
             raise SimulationError(f"vector '{name}' is empty; deck {self.deck_path}")
         data = np.ctypeslib.as_array(vector.v_realdata, shape=(vector.v_length,)).copy()
@@ -228,10 +231,7 @@ class Session:
 
     def complex_vector(self, name: str) -> np.ndarray:
         """An AC vector as complex numbers."""
-        info = self._lib.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise SimulationError(f"ngspice has no vector '{name}'; deck {self.deck_path}")
-        vector = info.contents
+        vector = self._vector_info(name)
         if not vector.v_compdata or vector.v_length <= 0:
             raise SimulationError(f"vector '{name}' holds no complex data; deck {self.deck_path}")
         pairs = ctypes.cast(vector.v_compdata, ctypes.POINTER(ctypes.c_double))

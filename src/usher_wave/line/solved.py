@@ -1,0 +1,108 @@
+"""Line points run again by the own solver, on the deck that ngspice ran and over the same window."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure
+from ..cells import CELL_DEFS
+from ..driver import stages as _stages
+from ..driver.tables import DriverTables, read_tables
+from ..solver import deck as _deck
+from ..solver import mna
+from ..solver.drivers import CellDriver
+from ..solver.elements import SolverError
+from . import decks, figures, runs
+
+# the solver's largest step is a share of the input ramp; the step itself divides T0
+SOLVER_STEP_SHARE = 1 / 50
+
+
+def max_step_s(ramp_s: float) -> float:
+    return ramp_s * SOLVER_STEP_SHARE
+
+
+def instances(tables: dict, netlists: dict):
+    """Each X line of a characterised cell becomes its fitted driver."""
+
+    def make(instance):
+        if instance.cell not in tables:
+            raise SolverError(f"{instance.name}: no driver tables for {instance.cell}")
+        return CellDriver(instance, tables[instance.cell], netlists[instance.cell])
+
+    return make
+
+
+def solver_vectors(result: mna.Transient, line: decks.LineCell, topology: str, vdd_v: float) -> dict:
+    """The roles that figures.edge_figures reads, named as in the ngspice run."""
+    names = line.vectors(topology)
+    vectors = {"time": result.time_s}
+    for role in ("in", "gate", "near", "far"):
+        vectors[role] = result.vector(names[role])
+    instance = decks.INSTANCE
+    vectors["pull_up"] = result.vector(f"{instance}:pull_up")
+    vectors["pull_down"] = result.vector(f"{instance}:pull_down")
+    # the terminal currents add the displacement current of the output stage's charge at each rail
+    vectors["pull_up_terminal"] = vectors["pull_up"] + np.gradient(result.vector(f"{instance}:charge_vpwr"),
+                                                                   result.time_s)
+    vectors["pull_down_terminal"] = vectors["pull_down"] - np.gradient(result.vector(f"{instance}:charge_vgnd"),
+                                                                       result.time_s)
+    return vectors
+
+
+def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str, header, measured: dict,
+                tables: DriverTables, netlist: _stages.Netlist, step_share: float = SOLVER_STEP_SHARE,
+                keep_waveforms: bool = False, settled_only: bool = True) -> dict:
+    """The solver on the deck and the parameter values of one ngspice point (its last hold), with the
+    figures of both edges measured as for ngspice. With settled_only False, an edge whose line does not
+    settle or whose far end does not cross gets the figures that exist (figures.unsettled_figures)."""
+    values = measured["deck_values"]
+    deck = _deck.read_deck(deck_text, source, params=values, cells=(line.cell,))
+    ramp_s = header.ramp_s(values["slew_ps"] * 1e-12)
+    hold_s = values["t_hold_ps"] * 1e-12
+    first_s = runs.FIRST_EDGE_PS * 1e-12
+    second_s = first_s + ramp_s + hold_s
+    stop_s = second_s + ramp_s + hold_s
+    t0_s = float(measured["point"]["t0_s"])
+    start_s = time.perf_counter()
+    result = mna.transient(deck, stop_s, ramp_s * step_share, instances({line.cell: tables}, {line.cell: netlist}))
+    wall_s = time.perf_counter() - start_s
+    vectors = solver_vectors(result, line, topology, header.vdd_v)
+    edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
+    found = {}
+    for (in_edge, out_edge), (begin_s, end_s) in zip(edges, [(first_s, second_s), (second_s, stop_s)]):
+        try:
+            found[out_edge] = figures.edge_figures(vectors, header.vdd_v, in_edge, out_edge, begin_s, end_s, t0_s)
+        except measure.MeasureError as exc:
+            if settled_only:
+                raise measure.MeasureError(f"{line.cell} {topology} line, solver at {values}: {exc}") from None
+            found[out_edge] = figures.unsettled_figures(vectors, header.vdd_v, in_edge, out_edge, begin_s, end_s,
+                                                        t0_s)
+    # the staircase at ngspice's sample times, each from its own run's gate 50 % time
+    for out_edge, edge in found.items():
+        reference = measured["edges"][out_edge]
+        for end in ("near", "far"):
+            times_s = np.asarray(reference[f"{end}_sample_times_s"]) + edge["gate_t50_s"]
+            edge[f"{end}_sample_times_s"] = list(reference[f"{end}_sample_times_s"])
+            edge[f"{end}_samples_v"] = figures.samples_at(vectors["time"], vectors[end], times_s)
+    solved = {"point": dict(measured["point"]), "deck_values": values, "sim_s": wall_s, "step_s": result.step_s,
+              "steps": result.steps, "newton_iterations": result.newton_iterations, "edges": found}
+    if keep_waveforms:
+        solved["waveforms"] = {role: np.asarray(vector) for role, vector in vectors.items()}
+    return solved
+
+
+def solve_session(session, line: decks.LineCell, topology: str, header, results: list[dict], solver: dict) -> None:
+    """The solver on every point that the session ran (but those marked solve False), each result given its
+    "solver" figures."""
+    tables = read_tables(solver["tables"])
+    netlist = _stages.read_netlist(Path(solver["netlist"]), line.cell)
+    deck_text = Path(session.deck_path).read_text()
+    for result in results:
+        if not result["point"].get("solve", True):
+            continue
+        result["solver"] = solve_point(deck_text, str(session.deck_path), line, topology, header, result, tables,
+                                       netlist, keep_waveforms=bool(result["point"].get("keep_waveforms")),
+                                       settled_only=solver.get("settled_only", True))

@@ -1,0 +1,240 @@
+"""The solver's accuracy gate against ngspice, on hand-made cases and results."""
+from __future__ import annotations
+
+import re
+from functools import partial
+from pathlib import Path
+
+import pytest
+
+from usher_wave.kit import UsherError
+from usher_wave.line import checks
+
+# pytest.approx also allows 1e-12 absolute, more than a picosecond or femtojoule figure can spare
+approx = partial(pytest.approx, rel=1e-9, abs=0.0)
+
+VDD = 1.8
+PS = 1e-12
+FJ = 1e-15
+INV2 = "sky130_fd_sc_hd__inv_2"
+HEADER = ",".join(checks.COLUMNS)
+GOOD_T = f"t1,{INV2},rise,t,35,2315,50,,,,2,0.7,11.24"
+GOOD_LTRA = "l1,sky130_fd_sc_hd__buf_8,fall,ltra,55,845.2,354.96,10,14,30,2,0.8,12.5"
+
+
+@pytest.mark.parametrize("kind, reference, solver, ratio", [
+    # 5 % of 100 ps is 5 ps
+    ("delay", 100 * PS, 105.01 * PS, 1.002), ("delay", 100 * PS, 104.99 * PS, 0.998),
+    ("delay", 100 * PS, 94.99 * PS, 1.002), ("delay", 100 * PS, 95.01 * PS, 0.998),
+    # 5 % of 20 ps is 1 ps, under the 2 ps floor
+    ("delay", 20 * PS, 22.01 * PS, 1.005), ("delay", 20 * PS, 21.99 * PS, 0.995),
+    ("delay", 20 * PS, 17.99 * PS, 1.005), ("delay", 20 * PS, 18.01 * PS, 0.995),
+    ("energy", 100 * FJ, 105.01 * FJ, 1.002), ("energy", 100 * FJ, 104.99 * FJ, 0.998),
+    ("energy", 100 * FJ, 94.99 * FJ, 1.002), ("energy", 100 * FJ, 95.01 * FJ, 0.998),
+    # 5 % of 4 fJ is 0.2 fJ, under the 0.5 fJ floor
+    ("energy", 4 * FJ, 4.501 * FJ, 1.002), ("energy", 4 * FJ, 4.499 * FJ, 0.998),
+    ("energy", 4 * FJ, 3.499 * FJ, 1.002), ("energy", 4 * FJ, 3.501 * FJ, 0.998),
+])
+def test_over_bound_takes_the_share_or_the_floor_whichever_is_larger(kind, reference, solver, ratio):
+    assert checks.over_bound(kind, solver, reference) == approx(ratio)
+
+
+def test_bound_values():
+    assert checks.bound("delay", 100 * PS) == approx(5 * PS)
+    assert checks.bound("delay", 20 * PS) == approx(2 * PS)
+    assert checks.bound("energy", 100 * FJ) == approx(5 * FJ)
+    assert checks.bound("energy", 4 * FJ) == approx(0.5 * FJ)
+
+
+def test_staircase_over_bound_is_the_largest_difference_over_90_mv():
+    # differences 20, 0 and 45 mV
+    assert checks.staircase_over_bound([0.52, 0.8, 1.245], [0.5, 0.8, 1.2], VDD) == approx(0.5)
+    # a solver sample past ngspice's last is not judged
+    assert checks.staircase_over_bound([0.52, 0.8, 1.245, 0.0], [0.5, 0.8, 1.2], VDD) == approx(0.5)
+
+
+@pytest.mark.parametrize("solver_v", [[0.1, 0.9901], [0.1, 0.8099]])
+def test_staircase_just_past_90_mv_is_over_bound(solver_v):
+    ratio = checks.staircase_over_bound(solver_v, [0.1, 0.9], VDD)
+    assert ratio == approx(0.0901 / 0.09)
+    assert ratio > 1
+
+
+def test_staircase_needs_every_ngspice_sample_in_the_solver():
+    with pytest.raises(UsherError, match="solver has 2 staircase samples against ngspice's 3"):
+        checks.staircase_over_bound([0.5, 0.8], [0.5, 0.8, 1.2], VDD)
+    with pytest.raises(UsherError, match="no staircase sample"):
+        checks.staircase_over_bound([0.5], [], VDD)
+
+
+def test_worst_and_least_pick_in_either_order_and_keep_the_first_of_equals():
+    items = [(1.0, "a"), (2.0, "b")]
+    for ordered in (items, items[::-1]):
+        assert checks.worst(ordered) == (2.0, "b")
+        assert checks.least(ordered) == (1.0, "a")
+    assert checks.worst([(1.0, "a"), (1.0, "b")]) == (1.0, "a")
+    assert checks.least([(1.0, "a"), (1.0, "b")]) == (1.0, "a")
+    for pick in (checks.worst, checks.least):
+        with pytest.raises(UsherError, match="no case to judge"):
+            pick([])
+
+
+def test_plateau_margin_counts_each_list_through_its_first_sample_past_half_vdd():
+    # rise: near 0.07 V (0.89 after 1.2 is left out), far 0.1 V (0.9 after 1.4 is left out)
+    assert checks.plateau_margin_v([0.5, 0.83, 1.2, 0.89], [0.3, 0.8, 1.4, 0.9], VDD, "rise") == approx(0.07)
+    # fall: near 0.08 V, far 0.06 V, the samples after 0.6 and 0.5 left out
+    assert checks.plateau_margin_v([1.3, 0.98, 0.6, 0.91], [1.5, 0.96, 0.5, 0.9], VDD, "fall") == approx(0.06)
+
+
+@pytest.mark.parametrize("near_v, far_v", [([], [0.3, 1.2]), ([0.5, 1.2], [])])
+def test_plateau_margin_needs_both_lists(near_v, far_v):
+    with pytest.raises(UsherError, match="needs near-end and far-end samples"):
+        checks.plateau_margin_v(near_v, far_v, VDD, "rise")
+
+
+def write_cases(folder: Path, *rows: str, header: str = HEADER) -> Path:
+    path = folder / "cases.csv"
+    path.write_text("\n".join(["# two cases", header, *rows]) + "\n")
+    return path
+
+
+def test_read_cases_reads_a_t_and_an_ltra_case(tmp_path):
+    path = write_cases(tmp_path, GOOD_T, "# the LTRA case", GOOD_LTRA)
+    assert checks.read_cases(path) == [
+        checks.Case("t1", INV2, "rise", "t", 35.0, 2315.0, 50.0, None, None, None, 2.0, 0.7, 11.24),
+        checks.Case("l1", "sky130_fd_sc_hd__buf_8", "fall", "ltra", 55.0, 845.2, 354.96, 10.0, 14.0, 30.0, 2.0,
+                    0.8, 12.5),
+    ]
+
+
+def test_the_project_cases_read():
+    cases = checks.read_cases(Path(__file__).parent / "cases" / "line_checks.csv")
+    assert len(cases) == 20
+    assert all(case.plateau_margin_pct_vdd >= 10 for case in cases)
+
+
+@pytest.mark.parametrize("row, message", [
+    (GOOD_T + ",1", "14 fields, not 13"),
+    (GOOD_T.rsplit(",", 1)[0], "12 fields, not 13"),
+    (GOOD_T.replace(",35,", ",fast,"), "slew_ps is 'fast', not a number"),
+    (GOOD_T.replace(",2315,", ",-2315,"), "z0_ohm is -2315, not a positive number"),
+    (GOOD_T.replace(",2315,", ",0,"), "z0_ohm is 0, not a positive number"),
+    (GOOD_T.replace(",rise,", ",up,"), "edge is 'up'"),
+    (GOOD_T.replace(",t,", ",coax,"), "topology is 'coax'"),
+    (GOOD_T.replace(",,,,", ",10,,,"), "a T case gives no l_nh_per_mm"),
+    (GOOD_LTRA.replace(",10,", ",,"), "l_nh_per_mm is '', not a number"),
+    # just past the record's 0.1 %: 846.1 ohm against 845.15 from L and C
+    (GOOD_LTRA.replace(",845.2,", ",846.1,"), "z0_ohm and td_ps are 846.1 and 354.96, but L, C and the length give"),
+    (GOOD_LTRA.replace(",354.96,", ",355.4,"), "z0_ohm and td_ps are 845.2 and 355.4"),
+    (GOOD_T, "case name 't1' is empty or repeated"),
+])
+def test_read_cases_fails_on_a_bad_row_with_its_line(tmp_path, row, message):
+    path = write_cases(tmp_path, GOOD_T, row)
+    with pytest.raises(UsherError, match=f"line 4: {re.escape(message)}"):
+        checks.read_cases(path)
+
+
+def test_read_cases_fails_on_a_wrong_header_with_its_line(tmp_path):
+    path = write_cases(tmp_path, GOOD_T, header=HEADER.replace("z0_ohm", "z0"))
+    with pytest.raises(UsherError, match="line 2: the columns must be"):
+        checks.read_cases(path)
+
+
+def test_read_cases_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(UsherError, match="no line cases at"):
+        checks.read_cases(tmp_path / "none.csv")
+
+
+def test_read_cases_fails_on_a_file_with_only_a_header(tmp_path):
+    with pytest.raises(UsherError, match="holds no case"):
+        checks.read_cases(write_cases(tmp_path))
+
+
+@pytest.mark.parametrize("call", [
+    lambda: checks.staircase_over_bound([0.1, float("nan")], [0.1, 0.9], 1.8),
+    lambda: checks.worst([(1.0, "a"), (float("nan"), "b")]),
+    lambda: checks.least([(float("nan"), "a"), (1.0, "b")]),
+    lambda: checks.over_bound("delay", 1e-10, float("nan")),
+])
+def test_a_figure_that_is_not_a_number_fails_rather_than_pass(call):
+    with pytest.raises(UsherError, match="not a finite number"):
+        call()
+
+
+def case(name: str, edge: str = "rise") -> checks.Case:
+    return checks.Case(name, INV2, edge, "t", 35.0, 2315.0, 50.0, None, None, None, 2.0, 0.7, 7.5)
+
+
+def record(case_: checks.Case, reference: dict, solver: dict) -> dict:
+    """A run_cases record; the rise edge carries Edyn whichever edge the case judges."""
+    edges = {"rise": {"edyn_per_cycle_j": 200 * FJ}, "fall": {}}
+    solved = {"rise": {"edyn_per_cycle_j": 206 * FJ}, "fall": {}}
+    edges[case_.edge] = {**edges[case_.edge], **reference}
+    solved[case_.edge] = {**solved[case_.edge], **solver}
+    return {"case": case_, "result": {"edges": edges, "sim_s": 0.5, "solver": {"edges": solved, "sim_s": 0.1}}}
+
+
+REFERENCE = {"delay_s": 100 * PS, "esc_j": 20 * FJ, "near_samples_v": [0.5, 0.8, 1.2],
+             "far_samples_v": [0.3, 0.81, 1.3]}
+SOLVED = {"delay_s": 104 * PS, "esc_j": 21.5 * FJ, "near_samples_v": [0.52, 0.8, 1.245],
+          "far_samples_v": [0.327, 0.81, 1.3], "far_crossed": True}
+NEVER_CROSSED = {**SOLVED, "delay_s": None, "far_crossed": False}
+
+
+def mirrored(edge: dict) -> dict:
+    """The same edge falling from VDD: each sample v becomes VDD - v."""
+    return {**edge, **{key: [VDD - value for value in edge[key]] for key in ("near_samples_v", "far_samples_v")}}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_case_figures_by_hand(edge):
+    reference, solver = (REFERENCE, SOLVED) if edge == "rise" else (mirrored(REFERENCE), mirrored(SOLVED))
+    found = checks.case_figures(record(case("a", edge), reference, solver), VDD)
+    # delay 4 of 5 ps, Esc 1.5 of 1 fJ, Edyn 6 of 10 fJ, staircase 45 of 90 mV, margin 90 mV of 1.8 V
+    assert found == approx({"delay": 0.8, "esc": 1.5, "edyn": 0.6, "staircase": 0.5, "far_end_crossed": 1,
+                            "plateau_margin_pct_vdd": 5.0, "plateau_margin_drift_pct_vdd": 2.5})
+
+
+def test_a_far_end_that_never_crossed_drops_the_bench_delay():
+    records = [record(case("a"), REFERENCE, SOLVED), record(case("b"), REFERENCE, NEVER_CROSSED)]
+    per_case = [(item["case"], checks.case_figures(item, VDD)) for item in records]
+    assert per_case[1][1]["delay"] is None
+    assert per_case[1][1]["far_end_crossed"] == 0
+    bench = checks.bench_figures(per_case)
+    assert "delay_error_over_bound" not in bench
+    assert bench["far_end_crossed"] == (0, "b")
+
+
+def two_cases() -> list[dict]:
+    """a sets the worst Esc, b the worst delay and drift and the least margin."""
+    b_reference = {**REFERENCE, "far_samples_v": [0.3, 0.846, 1.3]}
+    b_solver = {**SOLVED, "delay_s": 106 * PS, "esc_j": 20.5 * FJ, "far_samples_v": [0.327, 0.846, 1.3]}
+    return [record(case("a"), REFERENCE, SOLVED), record(case("b"), b_reference, b_solver)]
+
+
+def test_bench_figures_name_the_worst_case_in_either_order():
+    for records in (two_cases(), two_cases()[::-1]):
+        bench = checks.bench_figures([(item["case"], checks.case_figures(item, VDD)) for item in records])
+        assert bench["delay_error_over_bound"] == (approx(1.2), "b")
+        assert bench["esc_error_over_bound"] == (approx(1.5), "a")
+        assert bench["plateau_margin_pct_vdd"] == (approx(3.0), "b")
+        assert bench["plateau_margin_drift_pct_vdd"] == (approx(4.5), "b")
+        assert bench["far_end_crossed"] == (1, records[0]["case"].case)
+
+
+@pytest.mark.parametrize("records, names", [
+    (two_cases(), [name for name, _, _ in checks.FIGURES]),
+    (two_cases() + [record(case("c"), REFERENCE, NEVER_CROSSED)],
+     [name for name, _, _ in checks.FIGURES if name != "delay_error_over_bound"]),
+])
+def test_report_lines_hold_one_figure_a_line_and_no_figure_in_comments(records, names):
+    lines = checks.report_lines(records, VDD)
+    comments = [line for line in lines if line.startswith("#")]
+    figures = [re.fullmatch(r"(\w+) = (\S+)", line) for line in lines if not line.startswith("#")]
+    assert all(figures)
+    assert [found[1] for found in figures] == names
+    for found in figures:
+        float(found[2])
+    assert not [line for line in comments if "=" in line]
+    if "delay_error_over_bound" in names:
+        assert "delay_error_over_bound = 1.2" in lines
