@@ -140,6 +140,33 @@ of 616 entries. buf_8 is furthest from the kit, at 8.01 %.
 The rebuilt item found ``lib/tt/usher_wave__tt.lib`` equal to ``build/lib/tt/usher_wave__tt.lib``,
 with 0 entries different.
 
+Since the own solver came in, the configuration also holds 13 spec rows over three ``line-checks``
+benches and four faults. In CI on a clean clone at commit 60536e4 (``.ci/run`` on 2 cores, 899 s in all,
+signoff 139 s) the last line was ``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock, goals``, with
+arcs 26 of 26, kit_median_error_tt_extracted_pct 7.2018, spec 13 of 13 and faults 4 of 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row
+     - value with the fault (bound)
+   * - ``open-end-no-reflection.patch``
+     - ``t_line_staircase``
+     - 13.35 (at most 1)
+   * - ``open-end-no-reflection.patch``
+     - ``t_line_far_end``
+     - 0 (at least 1)
+   * - ``z0-sqrt-c-over-l.patch``
+     - ``ltra_line_staircase``
+     - 16.43 (at most 1)
+   * - ``z0-sqrt-c-over-l.patch``
+     - ``ltra_line_far_end``
+     - 0 (at least 1)
+
+Without a fault the two one-case benches gave 0.145 and 0.048 of the staircase bound and 0.053 and 0.063
+of the delay bound (T and LTRA). The held-out rows are in section `The own solver against ngspice`_.
+
 Benchmark
 ---------
 
@@ -610,48 +637,306 @@ about T0 itself, so the output edge is never slow against the line however slow 
 ``usher-wave line``
 -------------------
 
-Run: ``usher-wave line sky130_fd_sc_hd__buf_8 --z0 376 --td 100p --slew 60p --jobs 2`` (lambda-n 1.001,
-lambda-p 0.455), 2 cores, 13 s.
+Run: ``usher-wave line sky130_fd_sc_hd__buf_8 --z0 376 --td 100p --slew 60p --jobs 2`` at commit 60536e4
+(lambda-n 1.001, lambda-p 0.455), 2 cores, 17 s. The own solver ran the T line's deck in 4050 steps of
+2 ps and 3.64 s, against ngspice's 0.32 s on the same deck (model load apart).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - rise, ngspice
+     - rise, solver
      - rise, closed forms
      - fall, ngspice
+     - fall, solver
      - fall, closed forms
    * - near end at T0
      - 376.4 mV
+     - 376.3 mV
      - 409.3 mV
      - 1046.2 mV
+     - 1045.7 mV
      - 899.0 mV
    * - far end at 2·T0
      - 752.7 mV
+     - 752.6 mV
      - 818.5 mV
      - 296.7 mV
+     - 295.8 mV
      - -2.0 mV
    * - far-end delay from A
      - 370.6 ps
+     - 369.7 ps
      - 351.6 ps
      - 224.8 ps
+     - 224.5 ps
      - 215.9 ps
    * - far-end 20-80 % transition
      - 409.0 ps
+     - 408.3 ps
      - 207.4 ps
      - 69.9 ps
+     - 70.3 ps
      - 40.4 ps
    * - E_sc
      - 0.0001377 fJ
+     - 9.289e-05 fJ
      - 7.447e-06 fJ
      - 0.05018 fJ
+     - 0.05278 fJ
      - 0.05021 fJ
    * - E_dyn per cycle
      - 903.78 fJ
+     - 906.92 fJ
      - 868.18 fJ
+     -
      -
      -
 
 The rising far end's first plateau lies 147 mV from 50 %, within 10 % of VDD, so ``line`` flags its
 delay as ill-conditioned. The lumped T0/Z0 gives 327.3 ps and 237.3 ps for the same delays.
 
+The own solver against ngspice
+------------------------------
+
+Run: ``usher-wave line-checks tests/cases/line_checks.csv --jobs 2`` at commit 60536e4, 2 cores, 54.5 s
+in all. Both cells and both edges, lambda from 0.62 to 1.6, 20 cases on 20 decks. Each error is a share
+of its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD), and the margin is the
+least distance of ngspice's plateaus from 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - lambda
+     - slew, Z0, TD
+     - delay ngspice / solver (ps)
+     - delay
+     - E_sc
+     - E_dyn
+     - staircase
+     - margin (% of VDD)
+   * - inv_2.rise.0.7.td50
+     - 0.70
+     - 35 ps, 2315 ohm, 50 ps
+     - 86.48 / 86.21
+     - 0.063
+     - 0.000
+     - 0.019
+     - 0.124
+     - 11.2
+   * - inv_2.rise.0.74.td50
+     - 0.74
+     - 35 ps, 2447 ohm, 50 ps
+     - 85.81 / 85.56
+     - 0.058
+     - 0.000
+     - 0.022
+     - 0.132
+     - 14.0
+   * - inv_2.rise.0.78.td50
+     - 0.78
+     - 35 ps, 2580 ohm, 50 ps
+     - 85.30 / 85.10
+     - 0.048
+     - 0.000
+     - 0.023
+     - 0.140
+     - 16.0
+   * - inv_2.rise.1.25.td20
+     - 1.25
+     - 25 ps, 4134 ohm, 20 ps
+     - 48.65 / 48.51
+     - 0.058
+     - 0.000
+     - 0.064
+     - 0.105
+     - 11.6
+   * - inv_2.rise.1.6.td80
+     - 1.60
+     - 55 ps, 5292 ohm, 80 ps
+     - 123.24 / 123.04
+     - 0.032
+     - 0.000
+     - 0.189
+     - 0.075
+     - 10.7
+   * - inv_2.fall.0.66.td80
+     - 0.66
+     - 55 ps, 991.5 ohm, 80 ps
+     - 122.16 / 122.11
+     - 0.008
+     - 0.000
+     - 0.007
+     - 0.002
+     - 11.1
+   * - inv_2.fall.0.7.td50
+     - 0.70
+     - 35 ps, 1052 ohm, 50 ps
+     - 77.62 / 77.58
+     - 0.010
+     - 0.001
+     - 0.039
+     - 0.032
+     - 14.6
+   * - inv_2.fall.0.74.td50
+     - 0.74
+     - 35 ps, 1112 ohm, 50 ps
+     - 76.63 / 76.59
+     - 0.009
+     - 0.001
+     - 0.022
+     - 0.027
+     - 16.0
+   * - inv_2.fall.1.45.td50
+     - 1.45
+     - 35 ps, 2178 ohm, 50 ps
+     - 70.12 / 69.98
+     - 0.040
+     - 0.000
+     - 0.018
+     - 0.058
+     - 11.0
+   * - inv_2.fall.1.55.td50
+     - 1.55
+     - 35 ps, 2329 ohm, 50 ps
+     - 69.91 / 69.76
+     - 0.043
+     - 0.000
+     - 0.020
+     - 0.062
+     - 14.1
+   * - buf_8.rise.0.7.td65
+     - 0.70
+     - 75 ps, 578.8 ohm, 65 ps
+     - 152.80 / 152.53
+     - 0.035
+     - 0.000
+     - 0.018
+     - 0.011
+     - 11.1
+   * - buf_8.rise.0.74.td50
+     - 0.74
+     - 35 ps, 611.9 ohm, 50 ps
+     - 120.95 / 120.65
+     - 0.050
+     - 0.000
+     - 0.030
+     - 0.028
+     - 11.6
+   * - buf_8.rise.0.78.td50
+     - 0.78
+     - 35 ps, 644.9 ohm, 50 ps
+     - 119.66 / 119.34
+     - 0.054
+     - 0.000
+     - 0.032
+     - 0.033
+     - 14.3
+   * - buf_8.rise.1.25.td35
+     - 1.25
+     - 45 ps, 1034 ohm, 35 ps
+     - 103.04 / 102.75
+     - 0.056
+     - 0.000
+     - 0.058
+     - 0.091
+     - 12.1
+   * - buf_8.rise.1.35.td35
+     - 1.35
+     - 45 ps, 1116 ohm, 35 ps
+     - 102.73 / 102.44
+     - 0.057
+     - 0.000
+     - 0.088
+     - 0.101
+     - 10.3
+   * - buf_8.fall.0.62.td50
+     - 0.62
+     - 35 ps, 232.9 ohm, 50 ps
+     - 210.78 / 210.27
+     - 0.048
+     - 0.000
+     - 0.013
+     - 0.022
+     - 10.3
+   * - buf_8.fall.0.74.td80
+     - 0.74
+     - 55 ps, 277.9 ohm, 80 ps
+     - 218.33 / 218.06
+     - 0.025
+     - 0.003
+     - 0.010
+     - 0.009
+     - 10.0
+   * - buf_8.fall.0.78.td80
+     - 0.78
+     - 55 ps, 293 ohm, 80 ps
+     - 214.52 / 214.26
+     - 0.024
+     - 0.003
+     - 0.011
+     - 0.010
+     - 12.9
+   * - buf_8.fall.1.25.td50
+     - 1.25
+     - 35 ps, 469.5 ohm, 50 ps
+     - 157.02 / 156.69
+     - 0.042
+     - 0.000
+     - 0.022
+     - 0.030
+     - 14.5
+   * - buf_8.fall.1.35.td50
+     - 1.35
+     - 35 ps, 507 ohm, 50 ps
+     - 155.31 / 154.99
+     - 0.041
+     - 0.000
+     - 0.023
+     - 0.030
+     - 12.2
+
+.. list-table:: The worst of each figure
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - case
+   * - ``delay_error_over_bound``
+     - 0.063
+     - inv_2.rise.0.7.td50 (86.48 ps against 86.21 ps)
+   * - ``esc_error_over_bound``
+     - 0.0031
+     - buf_8.fall.0.78.td80
+   * - ``edyn_error_over_bound``
+     - 0.189
+     - inv_2.rise.1.6.td80
+   * - ``staircase_error_over_bound``
+     - 0.140
+     - inv_2.rise.0.78.td50
+   * - ``far_end_crossed``
+     - 1
+     - every case
+   * - ``plateau_margin_pct_vdd``
+     - 10.05
+     - buf_8.fall.0.74.td80
+   * - ``plateau_margin_drift_pct_vdd``
+     - 0.0044
+     - inv_2.rise.0.78.td50
+
+Every measured E_sc is under 0.06 fJ, so its bound is the 0.5 fJ floor. The solver's delay is the
+shorter on every case, by 0.04 to 0.5 ps. On the same 20 decks ngspice took 4.64 s and the solver
+59.70 s of simulation, 12.9 times as long, with ngspice's two model loads of about 12 s apart. The
+ngspice T element takes the line's delay as its step between the line's breakpoints, where the solver
+steps at a fiftieth of the input ramp through the whole run.
+
+Halving the solver's step moves no delay by more than 0.01 ps on inv_2's T deck (Z0 2000 ohm, TD 40 ps,
+slew 30 ps): 58.7523 and 75.9431 ps at T0/20, 58.7473 and 75.9446 ps at T0/40, 58.7461 and 75.9511 ps
+at T0/80 (``far_delays`` of ``test_solver_line.py`` called at the three steps, commit 60536e4). The
+test holds the first two within 0.1 ps.
+
+signoff runs the same command as the bench ``line_checks``, with the same figures in CI at commit
+60536e4, and the two one-case benches ``line_fault_t`` and ``line_fault_ltra``, on which each line fault
+was caught on a value (section `Sign-off`_).

@@ -147,8 +147,8 @@ def solver_error(ngspice, solver, scale: float, unit: str, bound_kind, vdd_v: fl
 
 def row(label: str, unit: str, scale: float, digits: int, ngspice, solver, closed, lumped=None, bound_kind=None,
         vdd_v: float = 0.0) -> str:
-    return (f"  {label + ' (' + unit + ')':<40}{number(ngspice, scale, digits):>11}{number(solver, scale, digits):>11}"
-            f"{solver_error(ngspice, solver, scale, unit, bound_kind, vdd_v):>19}{number(closed, scale, digits):>11}"
+    return (f"  {label + ' (' + unit + ')':<46}{number(ngspice, scale, digits):>11}{number(solver, scale, digits):>11}"
+            f"{solver_error(ngspice, solver, scale, unit, bound_kind, vdd_v):>21}{number(closed, scale, digits):>11}"
             f"{error(ngspice, closed, scale, unit):>11}{number(lumped, scale, digits):>11}")
 
 
@@ -177,7 +177,7 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
                   f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
                   f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
                   f"tr > 2 T0)",
-                  f"  {'':<40}{'ngspice T':>11}{'solver':>11}{'solver-ng':>19}{'closed':>11}{'closed-ng':>11}"
+                  f"  {'':<46}{'ngspice T':>11}{'solver':>11}{'solver-ng':>21}{'closed':>11}{'closed-ng':>11}"
                   f"{'ng T0/Z0':>11}"]
 
         def add(label, unit, scale, digits, key, closed_value, lumped_value=None, bound_kind=None):

@@ -35,7 +35,7 @@ def instances(tables: dict, netlists: dict):
     return make
 
 
-def solver_vectors(result: mna.Transient, line: decks.LineCell, topology: str, vdd_v: float) -> dict:
+def solver_vectors(result: mna.Transient, line: decks.LineCell, topology: str) -> dict:
     """The roles that figures.edge_figures reads, named as in the ngspice run."""
     names = line.vectors(topology)
     vectors = {"time": result.time_s}
@@ -69,7 +69,7 @@ def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str
     start_s = time.perf_counter()
     result = mna.transient(deck, stop_s, ramp_s * step_share, instances({line.cell: tables}, {line.cell: netlist}))
     wall_s = time.perf_counter() - start_s
-    vectors = solver_vectors(result, line, topology, header.vdd_v)
+    vectors = solver_vectors(result, line, topology)
     edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
     found = {}
     for (in_edge, out_edge), (begin_s, end_s) in zip(edges, [(first_s, second_s), (second_s, stop_s)]):
