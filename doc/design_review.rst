@@ -142,8 +142,9 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - The characterisation loads one circuit per cell and corner on each worker and runs its points
        by ``alterparam``, ``reset`` and ``tran`` (``spice/session.py``). ``line`` and ``report`` run
        one session per cell and line topology, with Z0, TD, slew and loads as ``.param``, each in a
-       worker process of its own (``line/runs.py``), and so does ``line-checks``, which signoff runs
-       once over the 20 held-out cases and once more for each of the small fault benches. The solver
+       worker process of its own (``line/runs.py``), and so does ``line-checks`` (one session per cell,
+       topology and ladder section count, and as many again for the playback), which signoff runs once
+       over the 27 held-out cases and once more for each of the small fault benches. The solver
        steps h = T0 / ceil(T0 / h_max) with h_max a fiftieth of the input ramp. A second circuit
        loaded into one libngspice takes 2.5 times as long as the first ("Results", section Model
        loads), so a worker is best kept to one cell.

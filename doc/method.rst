@@ -10,8 +10,9 @@ Three parts are built today. ``usher-wave fit-driver`` splits a cell into channe
 fits the paper's alpha-power law to its output stage, per edge, with the matching figures that follow.
 ``usher-wave lib`` runs the NLDM grid of each arc and writes Liberty with internal_power, pin
 capacitance and leakage. ``usher-wave line`` and ``usher-wave report`` run the cells on lossless lines
-in ngspice and set the paper's closed forms (``paper.py``) beside them. The own solver is not built
-yet.
+in ngspice and set the paper's closed forms (``paper.py``) beside them. The own solver runs the same
+line and ladder decks with each cell replaced by its fitted driver, and ngspice plays that driver back
+from its tables to tell the driver's error from the solver's.
 
 Channel-connected stages
 ------------------------
@@ -131,9 +132,9 @@ residual is reported like the saturation fit's. The law follows the device poorl
 Line decks
 ----------
 
-Three deck templates put a cell's output on a line with its far end open (``spice/line_t.sp``,
-``spice/line_ltra.sp``, ``spice/line_lumped.sp``). Each renders to one circuit, and every point is set
-by ``alterparam``.
+Five deck templates put a cell's output on a line with its far end open (``spice/line_t.sp``,
+``spice/line_ltra.sp``, ``spice/line_lumped.sp``, ``spice/line_rc.sp``, ``spice/line_rlc.sp``). Each
+renders to one circuit, and every point is set by ``alterparam``.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +152,23 @@ by ``alterparam``.
    * - ``line_lumped.sp``
      - the line's total capacitance T0/Z0 and the receiver capacitance on the output pin
      - z0_ohm, td_ps, slew_ps, c_rx_ff, t_first_ps, t_hold_ps
+   * - ``line_rc.sp``
+     - an RC ladder of N pi sections, receiver capacitance at its far end
+     - r_ohm_per_mm, c_ff_per_mm, length_mm, sections, slew_ps, c_rx_ff, t_first_ps, t_hold_ps
+   * - ``line_rlc.sp``
+     - an RLC ladder of N pi sections, receiver capacitance at its far end
+     - r_ohm_per_mm, l_nh_per_mm, c_ff_per_mm, length_mm, sections, slew_ps, c_rx_ff, t_first_ps,
+       t_hold_ps
 
 The input is one pulse of the library's ramp (full swing over slew / 0.6), so a run gives both output
-edges. The T element runs with REL = ABS = 10. At the default of 1 its slope breakpoints drove the
-step to 1e-24 s once the line settled (buf_8 at 827 ohm and 100 ps, maximum steps of 0.25 and 0.5 ps).
-At 10 the same deck ran at eight maximum steps from 0.1 to 1.5 ps and at 300, 827 and 1500 ohm, and at
-1 ps and 827 ohm, where the default also finished, the two runs differ by at most 0.8 mV. The maximum step is 1/20 of the lesser of the input ramp and T0,
-with a floor of 0.2 ps.
+edges. The T element and the LTRA model run with REL = ABS = 10, which thins their breakpoints. On the T
+element the default of 1 drove the step to 1e-24 s once the line settled (buf_8 at 827 ohm and 100 ps,
+maximum steps of 0.25 and 0.5 ps). At 10 the same deck ran at eight maximum steps from 0.1 to 1.5 ps and
+at 300, 827 and 1500 ohm, and at 1 ps and 827 ohm, where the default also finished, the two runs differ
+by at most 0.8 mV. On LTRA the default stopped buf_8's deck at 661 ohm, 50 ps and 2 mm with a step of
+3e-24 s at the stop time, 74 TD from zero, in the libngspice session. With 10 it finished, and its
+delay moved by 0.01 ps. The maximum step is 1/20 of the lesser of the input ramp and T0 (of the ramp
+alone on an RC ladder), with a floor of 0.2 ps.
 
 The deck includes a copy of the extracted netlist (``line/decks.split_supply_netlist``) in which the
 output stage's pull-up reaches VPWR through a 0 V source VPU and its pull-down reaches VGND through VPD.
@@ -331,19 +342,78 @@ run, over the window of section `Measuring a line run`_. The staircase is sample
 times after the solver's own gate 50 % time. The terminal energies add the displacement current of the
 output stage's charge at each rail to its channel current.
 
+Ladders
+~~~~~~~
+
+An RC or RLC ladder stands for a line of length len with resistance, inductance and capacitance per
+millimetre. It is N pi sections (``line/decks.ladder_lines``): each section a series R (and L) of 1/N of
+the line's, with half of its capacitance at either end, so that the halves of neighbouring sections add
+up to C/N at the inner nodes and C/(2N) at the two ends. The nodes run from the output pin through
+W1 to W(N-1) to FAR, where the receiver sits. N is written into the deck when it is rendered, with
+``.param sections`` beside it, because ``alterparam`` can change a value but not the count of elements,
+so each session holds one N and points of other counts go to sessions of their own. N is a whole number
+from 1 to 200. The per-section values are ``.param`` expressions over the point's values, which the
+solver's deck reader evaluates as ngspice does, so the solver needs no ladder element of its own: the
+ladder is R, L and C in its MNA.
+
+An RLC ladder has the T0 = sqrt(L·C)·len and Z0 = sqrt(L/C) of the lossless line of the same L and C,
+which set its staircase sample times and lambda. An RC ladder has neither, so its runs have no staircase
+and its step follows the input ramp alone. The hold after each edge covers six time constants of the
+driver's matched Z0 plus the ladder's resistance charging the whole capacitance, and on an RLC ladder
+also the hold of the lossless line of the same L and C (section `Measuring a line run`_).
+
+The section count bounds how close an RLC ladder comes to the line. A section's LC has a cut-off of
+N/(π·T0), so a ramp of tr is passed without ringing once N is well above T0/tr. At 100 sections a 50 ohm,
+100 ps ladder driven through 50 ohm steps its near end to the lossless line's VDD/2 within 2 %
+(``tests/test_solver_ladder.py``). The held-out cases use 24 sections, and the RC cases 8 to 16.
+
+The fitted driver played back
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``driver/playback.py`` writes the fitted driver as a subcircuit with the cell's name and ports
+(``OUT/playback/CORNER/CELL.spice``), which ngspice runs in place of the transistor netlist on the same
+line or ladder deck. The solver against the playback then shows the solver's own numerics, and the
+playback against the transistors the fitted driver's error.
+
+Each stage is a subcircuit of XSPICE ``table2d`` elements on its gate and output voltages. A conduction
+current is one element from its terminal to ground, its sign as in the solver. A charge is one element
+whose output is a voltage, the charge in fC, on a node of its own; an E source copies it onto 1 fF
+through a 0 V source, and an F source mirrors that current, dQ/dt, into the terminal, so that ngspice
+integrates the charge by its own method. The cell's subcircuit puts the stages on the cell's nets,
+with the extracted capacitors as they are. The output stage reaches VPWR through VPU (all its current at
+VPWR) and VPUC within it (the channel alone), and VGND through VPD and VPDC, so that a run gives the same
+terminal and channel currents as the transistor deck.
+
+``table2d`` interpolates values bilinearly and takes derivatives by ENO, so every spline is resampled
+at 6 points an interval of its grid (361 by 481 points for the I-V tables). The largest bilinear error
+at the refined cells' centres is written in the file's comment. At 6 it lies below the fit's I-V residual
+for every current of both cells, the residual being the largest spline error against one more ``dc`` of
+each stage on the midpoints of its I-V grid (``tables.iv_residual_a``). At 5 buf_8's first-stage body
+current does not. A point outside a table leaves ``table2d``'s output where it was, so every element runs
+with verbose = 1 and the session fails a run that prints "exceeds table limits". Any XSPICE element sets
+ngspice's trtol to 1 for the whole deck, which the playback runs accept.
+
 Held-out cases and the accuracy gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/cases/line_checks.csv`` holds 20 cases, written by ``tools/line_cases.py`` from ngspice runs
-alone: both cells, both edges, lambda from 0.62 to 1.6, TD from 20 to 80 ps and slews of 25 to 75 ps, none
-at the slew of 60 ps or the lambda = 1 of the Kc calibration. From a fixed list of candidates it keeps,
-for each cell and edge, up to three under-matched and two overdriven ones whose ngspice plateaus of the
-case's edge all lie at least 10 % of VDD from 50 %. A plateau is a sample at (2n+1)·T0 (near end) or 2n·T0
-(far end) after the gate's 50 % time, each list counted up to its first sample past 50 %. No candidate
-below lambda = 0.62 kept that margin (``usher_wave:line:cases-below-lambda-0.6``).
+``tests/cases/line_checks.csv`` holds 27 cases, written by ``tools/line_cases.py`` from ngspice runs
+alone: 19 on the T line and 8 on ladders, both cells and both edges, none at the slew of 60 ps or the
+lambda = 1 of the Kc calibration. The T cases reach lambda 0.62 to 1.6, TD 20 to 80 ps and slews of 25
+to 75 ps. From a fixed list of candidates the tool keeps, for each cell and edge, up to three
+under-matched and two overdriven ones whose ngspice plateaus of the case's edge all lie at least 10 % of
+VDD from 50 %. A plateau is a sample at (2n+1)·T0 (near end) or 2n·T0 (far end) after the gate's 50 %
+time, each list counted up to its first sample past 50 %. No candidate below lambda = 0.62 kept that
+margin (``usher_wave:line:cases-below-lambda-0.6``).
 
-``usher-wave line-checks CASES`` runs ngspice and the solver on every case, one ngspice session per cell
-and topology, and prints each figure as its worst over the cases, with the case that set it.
+The ladders are 2 mm long. Each cell and edge has one RC case, whose resistance is 0.8 to 2.5 times the
+edge's matched Z0 and whose capacitance is that of a 35 to 80 ps line at that Z0, in 8 to 16 sections.
+It has one RLC case of 24 sections, the first of a fixed list (lambda, then TD and slew, then R of 0.3
+or 0.6 times its Z0) whose plateaus keep the same 10 % margin. The RC cases have no plateaus and are kept
+as chosen.
+
+``usher-wave line-checks CASES...`` runs ngspice and the solver on every case, one ngspice session per cell,
+topology and section count, and prints each figure as its worst over the cases, with the case that set
+it. With ``--playback`` it runs every deck a third time, in ngspice on the playback.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +431,7 @@ and topology, and prints each figure as its worst over the cases, with the case 
      - E_dyn per cycle, from the run's rising output
      - 5 % or 0.5 fJ, whichever is larger
    * - ``staircase_error_over_bound``
-     - largest near-end or far-end difference at the sample times
+     - largest near-end or far-end difference at the sample times (T and RLC cases)
      - 5 % of VDD, half the plateau margin
    * - ``far_end_crossed``
      - 1 when the solver's far end crosses 50 %
@@ -372,11 +442,25 @@ and topology, and prints each figure as its worst over the cases, with the case 
    * - ``plateau_margin_drift_pct_vdd``
      - ngspice's margin against the one recorded with the case
      - at most 1 % of VDD
+   * - ``playback_delay_error_over_bound``
+     - far-end delay and 20-80 % transition of the playback against the transistors
+     - 5 % or 2 ps, whichever is larger
+   * - ``playback_energy_error_over_bound``
+     - E_sc and E_dyn per cycle of the playback against the transistors
+     - 5 % or 0.5 fJ, whichever is larger
+   * - ``solver_playback_delay_error_over_bound``
+     - far-end delay and 20-80 % transition of the solver against the playback
+     - 5 % or 2 ps, whichever is larger
+   * - ``solver_playback_energy_error_over_bound``
+     - E_sc and E_dyn per cycle of the solver against the playback
+     - 5 % or 0.5 fJ, whichever is larger
 
 The error figures are ratios, so a row holds at most 1. Where the solver's line does not settle or its
 far end does not cross (a planted fault), ``figures.unsettled_figures`` gives the staircase and the
 energies over the whole half period, and the delay is left out, which fails its row. Each figure is a
-``[[spec]]`` row of ``signoff/usher-wave.toml`` over the ``[[bench]]`` ``line_checks``. Two small benches
+``[[spec]]`` row of ``signoff/usher-wave.toml`` over the ``[[bench]]`` ``line_checks``, which runs with
+``--playback``. The report closes with the wall times of the ngspice and solver runs summed by topology,
+each deck once and the model loads apart, as the solver's benchmark. Two small benches
 of one case each, ``line_fault_t`` (a T deck) and ``line_fault_ltra`` (an LTRA deck given by L, C and the
 length), carry the rows that the two line faults must fail: ``tests/faults/open-end-no-reflection.patch``
 (the far end absorbs) and ``tests/faults/z0-sqrt-c-over-l.patch`` (Z0 from sqrt(C/L)).
@@ -607,9 +691,5 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
 
    * - part
      - row
-   * - RC and RLC ladders in the solver
-     - ``usher_wave:solver:ladders``
    * - held-out line cases below lambda = 0.62
      - ``usher_wave:line:cases-below-lambda-0.6``
-   * - the fitted driver played back in ngspice
-     - ``usher_wave:driver:playback``

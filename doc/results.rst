@@ -700,17 +700,20 @@ delay as ill-conditioned. The lumped T0/Z0 gives 327.3 ps and 237.3 ps for the s
 The own solver against ngspice
 ------------------------------
 
-Run: ``usher-wave line-checks tests/cases/line_checks.csv --jobs 2`` at commit 60536e4, 2 cores, 54.5 s
-in all. Both cells and both edges, lambda from 0.62 to 1.6, 20 cases on 20 decks. Each error is a share
-of its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD), and the margin is the
-least distance of ngspice's plateaus from 50 %.
+Run: ``taskset -c 0,1 usher-wave line-checks tests/cases/line_checks.csv tests/cases/line_fault_t.csv
+tests/cases/line_fault_ltra.csv --playback --jobs 2`` on the working tree of issue 10 (commit 4c29c94
+with the ladders and the playback), 2 cores, 115 s in all, 36 ngspice sessions with their model loads of
+4.9 to 7.5 s. The 27 cases of ``line_checks.csv`` are below; the two fault cases ran only for the
+benchmark and the playback. Each error is a share of its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ,
+staircase 5 % of VDD), and the margin is the least distance of ngspice's plateaus from 50 %. An RC
+ladder has no staircase.
 
 .. list-table::
    :header-rows: 1
 
    * - case
-     - lambda
-     - slew, Z0, TD
+     - load
+     - values
      - delay ngspice / solver (ps)
      - delay
      - E_sc
@@ -718,8 +721,8 @@ least distance of ngspice's plateaus from 50 %.
      - staircase
      - margin (% of VDD)
    * - inv_2.rise.0.7.td50
-     - 0.70
-     - 35 ps, 2315 ohm, 50 ps
+     - T
+     - lambda 0.700 Z0 2315 ohm TD 50 ps, slew 35 ps
      - 86.48 / 86.21
      - 0.063
      - 0.000
@@ -727,8 +730,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.124
      - 11.2
    * - inv_2.rise.0.74.td50
-     - 0.74
-     - 35 ps, 2447 ohm, 50 ps
+     - T
+     - lambda 0.740 Z0 2447 ohm TD 50 ps, slew 35 ps
      - 85.81 / 85.56
      - 0.058
      - 0.000
@@ -736,8 +739,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.132
      - 14.0
    * - inv_2.rise.0.78.td50
-     - 0.78
-     - 35 ps, 2580 ohm, 50 ps
+     - T
+     - lambda 0.780 Z0 2580 ohm TD 50 ps, slew 35 ps
      - 85.30 / 85.10
      - 0.048
      - 0.000
@@ -745,26 +748,17 @@ least distance of ngspice's plateaus from 50 %.
      - 0.140
      - 16.0
    * - inv_2.rise.1.25.td20
-     - 1.25
-     - 25 ps, 4134 ohm, 20 ps
+     - T
+     - lambda 1.250 Z0 4134 ohm TD 20 ps, slew 25 ps
      - 48.65 / 48.51
      - 0.058
      - 0.000
      - 0.064
      - 0.105
      - 11.6
-   * - inv_2.rise.1.6.td80
-     - 1.60
-     - 55 ps, 5292 ohm, 80 ps
-     - 123.24 / 123.04
-     - 0.032
-     - 0.000
-     - 0.189
-     - 0.075
-     - 10.7
    * - inv_2.fall.0.66.td80
-     - 0.66
-     - 55 ps, 991.5 ohm, 80 ps
+     - T
+     - lambda 0.660 Z0 991.5 ohm TD 80 ps, slew 55 ps
      - 122.16 / 122.11
      - 0.008
      - 0.000
@@ -772,8 +766,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.002
      - 11.1
    * - inv_2.fall.0.7.td50
-     - 0.70
-     - 35 ps, 1052 ohm, 50 ps
+     - T
+     - lambda 0.700 Z0 1052 ohm TD 50 ps, slew 35 ps
      - 77.62 / 77.58
      - 0.010
      - 0.001
@@ -781,8 +775,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.032
      - 14.6
    * - inv_2.fall.0.74.td50
-     - 0.74
-     - 35 ps, 1112 ohm, 50 ps
+     - T
+     - lambda 0.740 Z0 1112 ohm TD 50 ps, slew 35 ps
      - 76.63 / 76.59
      - 0.009
      - 0.001
@@ -790,8 +784,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.027
      - 16.0
    * - inv_2.fall.1.45.td50
-     - 1.45
-     - 35 ps, 2178 ohm, 50 ps
+     - T
+     - lambda 1.450 Z0 2178 ohm TD 50 ps, slew 35 ps
      - 70.12 / 69.98
      - 0.040
      - 0.000
@@ -799,8 +793,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.058
      - 11.0
    * - inv_2.fall.1.55.td50
-     - 1.55
-     - 35 ps, 2329 ohm, 50 ps
+     - T
+     - lambda 1.550 Z0 2329 ohm TD 50 ps, slew 35 ps
      - 69.91 / 69.76
      - 0.043
      - 0.000
@@ -808,8 +802,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.062
      - 14.1
    * - buf_8.rise.0.7.td65
-     - 0.70
-     - 75 ps, 578.8 ohm, 65 ps
+     - T
+     - lambda 0.700 Z0 578.8 ohm TD 65 ps, slew 75 ps
      - 152.80 / 152.53
      - 0.035
      - 0.000
@@ -817,8 +811,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.011
      - 11.1
    * - buf_8.rise.0.74.td50
-     - 0.74
-     - 35 ps, 611.9 ohm, 50 ps
+     - T
+     - lambda 0.740 Z0 611.9 ohm TD 50 ps, slew 35 ps
      - 120.95 / 120.65
      - 0.050
      - 0.000
@@ -826,8 +820,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.028
      - 11.6
    * - buf_8.rise.0.78.td50
-     - 0.78
-     - 35 ps, 644.9 ohm, 50 ps
+     - T
+     - lambda 0.780 Z0 644.9 ohm TD 50 ps, slew 35 ps
      - 119.66 / 119.34
      - 0.054
      - 0.000
@@ -835,8 +829,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.033
      - 14.3
    * - buf_8.rise.1.25.td35
-     - 1.25
-     - 45 ps, 1034 ohm, 35 ps
+     - T
+     - lambda 1.250 Z0 1034 ohm TD 35 ps, slew 45 ps
      - 103.04 / 102.75
      - 0.056
      - 0.000
@@ -844,8 +838,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.091
      - 12.1
    * - buf_8.rise.1.35.td35
-     - 1.35
-     - 45 ps, 1116 ohm, 35 ps
+     - T
+     - lambda 1.350 Z0 1116 ohm TD 35 ps, slew 45 ps
      - 102.73 / 102.44
      - 0.057
      - 0.000
@@ -853,8 +847,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.101
      - 10.3
    * - buf_8.fall.0.62.td50
-     - 0.62
-     - 35 ps, 232.9 ohm, 50 ps
+     - T
+     - lambda 0.620 Z0 232.9 ohm TD 50 ps, slew 35 ps
      - 210.78 / 210.27
      - 0.048
      - 0.000
@@ -862,8 +856,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.022
      - 10.3
    * - buf_8.fall.0.74.td80
-     - 0.74
-     - 55 ps, 277.9 ohm, 80 ps
+     - T
+     - lambda 0.740 Z0 277.9 ohm TD 80 ps, slew 55 ps
      - 218.33 / 218.06
      - 0.025
      - 0.003
@@ -871,8 +865,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.009
      - 10.0
    * - buf_8.fall.0.78.td80
-     - 0.78
-     - 55 ps, 293 ohm, 80 ps
+     - T
+     - lambda 0.780 Z0 293 ohm TD 80 ps, slew 55 ps
      - 214.52 / 214.26
      - 0.024
      - 0.003
@@ -880,8 +874,8 @@ least distance of ngspice's plateaus from 50 %.
      - 0.010
      - 12.9
    * - buf_8.fall.1.25.td50
-     - 1.25
-     - 35 ps, 469.5 ohm, 50 ps
+     - T
+     - lambda 1.250 Z0 469.5 ohm TD 50 ps, slew 35 ps
      - 157.02 / 156.69
      - 0.042
      - 0.000
@@ -889,33 +883,105 @@ least distance of ngspice's plateaus from 50 %.
      - 0.030
      - 14.5
    * - buf_8.fall.1.35.td50
-     - 1.35
-     - 35 ps, 507 ohm, 50 ps
+     - T
+     - lambda 1.350 Z0 507 ohm TD 50 ps, slew 35 ps
      - 155.31 / 154.99
      - 0.041
      - 0.000
      - 0.023
      - 0.030
      - 12.2
+   * - inv_2.rise.rc.r1.5
+     - RC
+     - 2 mm of 2481 ohm, 7.559 fF/mm in 10 sections, slew 45 ps
+     - 122.75 / 122.67
+     - 0.012
+     - 0.000
+     - 0.017
+     - -
+     - -
+   * - inv_2.fall.rc.r0.8
+     - RC
+     - 2 mm of 600.9 ohm, 11.65 fF/mm in 8 sections, slew 25 ps
+     - 64.84 / 64.77
+     - 0.023
+     - 0.000
+     - 0.020
+     - -
+     - -
+   * - buf_8.rise.rc.r2.5
+     - RC
+     - 2 mm of 1034 ohm, 39.31 fF/mm in 12 sections, slew 55 ps
+     - 198.66 / 198.21
+     - 0.046
+     - 0.000
+     - 0.045
+     - -
+     - -
+   * - buf_8.fall.rc.r1.2
+     - RC
+     - 2 mm of 225.4 ohm, 106.5 fF/mm in 16 sections, slew 75 ps
+     - 244.92 / 244.63
+     - 0.024
+     - 0.000
+     - 0.020
+     - -
+     - -
+   * - inv_2.rise.rlc.0.84.td20.r0.3
+     - RLC
+     - 2 mm of 416.7 ohm, 27.78 nH, 3.599 fF/mm in 24 sections, lambda 0.840 Z0 2778 ohm TD 20 ps, slew 25 ps
+     - 51.87 / 51.78
+     - 0.036
+     - 0.000
+     - 0.051
+     - 0.090
+     - 12.2
+   * - inv_2.fall.rlc.1.4.td50.r0.3
+     - RLC
+     - 2 mm of 315.5 ohm, 52.58 nH, 11.89 fF/mm in 24 sections, lambda 1.400 Z0 2103 ohm TD 50.01 ps, slew 35 ps
+     - 72.37 / 72.23
+     - 0.037
+     - 0.000
+     - 0.037
+     - 0.256
+     - 12.9
+   * - buf_8.rise.rlc.1.3.td20.r0.6
+     - RLC
+     - 2 mm of 322.5 ohm, 10.75 nH, 9.303 fF/mm in 24 sections, lambda 1.300 Z0 1075 ohm TD 20 ps, slew 25 ps
+     - 85.59 / 85.31
+     - 0.065
+     - 0.000
+     - 0.069
+     - 0.153
+     - 10.6
+   * - buf_8.fall.rlc.0.68.td50.r0.3
+     - RLC
+     - 2 mm of 38.31 ohm, 6.385 nH, 97.89 fF/mm in 24 sections, lambda 0.680 Z0 255.4 ohm TD 50 ps, slew 35 ps
+     - 198.65 / 198.29
+     - 0.037
+     - 0.002
+     - 0.013
+     - 0.025
+     - 10.3
 
-.. list-table:: The worst of each figure
+.. list-table:: The worst of each figure over the 27 cases
    :header-rows: 1
 
    * - figure
      - worst
      - case
    * - ``delay_error_over_bound``
-     - 0.063
-     - inv_2.rise.0.7.td50 (86.48 ps against 86.21 ps)
+     - 0.065
+     - buf_8.rise.rlc.1.3.td20.r0.6 (85.59 ps against 85.31 ps)
    * - ``esc_error_over_bound``
      - 0.0031
      - buf_8.fall.0.78.td80
    * - ``edyn_error_over_bound``
-     - 0.189
-     - inv_2.rise.1.6.td80
+     - 0.088
+     - buf_8.rise.1.35.td35
    * - ``staircase_error_over_bound``
-     - 0.140
-     - inv_2.rise.0.78.td50
+     - 0.256
+     - inv_2.fall.rlc.1.4.td50.r0.3
    * - ``far_end_crossed``
      - 1
      - every case
@@ -923,20 +989,407 @@ least distance of ngspice's plateaus from 50 %.
      - 10.05
      - buf_8.fall.0.74.td80
    * - ``plateau_margin_drift_pct_vdd``
-     - 0.0044
-     - inv_2.rise.0.78.td50
+     - 0.0049
+     - buf_8.rise.rlc.1.3.td20.r0.6
+   * - ``playback_delay_error_over_bound``
+     - 0.119
+     - inv_2.rise.rlc.0.84.td20.r0.3 (transition 57.58 ps against 57.24 ps in the playback)
+   * - ``playback_energy_error_over_bound``
+     - 0.070
+     - inv_2.rise.1.25.td20
+   * - ``solver_playback_delay_error_over_bound``
+     - 0.061
+     - inv_2.rise.0.74.td50
+   * - ``solver_playback_energy_error_over_bound``
+     - 0.053
+     - inv_2.fall.0.7.td50
 
-Every measured E_sc is under 0.06 fJ, so its bound is the 0.5 fJ floor. The solver's delay is the
-shorter on every case, by 0.04 to 0.5 ps. On the same 20 decks ngspice took 4.64 s and the solver
-59.70 s of simulation, 12.9 times as long, with ngspice's two model loads of about 12 s apart. The
-ngspice T element takes the line's delay as its step between the line's breakpoints, where the solver
-steps at a fiftieth of the input ramp through the whole run.
+Every measured E_sc is under 0.06 fJ, so its bound is the 0.5 fJ floor. At the four digits of the
+three-way table, no delay of the solver or the playback is longer than the transistors', the
+playback's is 0.04 to 0.5 ps shorter and the solver's up to 0.5 ps, while the solver and the playback
+differ by at most 0.11 ps. Most of the solver's delay error against the transistors is thus the fitted
+driver's, not the solver's numerics. The case inv_2.rise.1.6.td80 of the earlier set of 20
+is gone: ``tools/line_cases.py``, run again for the ladders, measured its first near-end plateau 9.51 %
+of VDD from 50 %, against the 10.69 % it recorded before, so the 10 % rule left it out. Its margin moves
+by 0.55 % of VDD with the hold alone (9.03 to 9.58 % for holds of 2430 to 3000 ps), because its first
+near-end sample lies where ngspice's step placement matters. The library rebuilt from an empty cache in
+the same session is equal to the committed one, and the cause of the shift from the earlier run was not
+found.
+
+The three-way comparison: each figure in the transistors, the playback and the solver, then the
+playback against the transistors (the driver's error) and the solver against the playback (the
+solver's numerics), each over its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay (ps)
+     - delay, playback
+     - delay, solver
+     - far 20-80 %, playback
+     - far 20-80 %, solver
+     - E_dyn per cycle (fJ)
+     - E_dyn, playback
+     - E_dyn, solver
+   * - inv_2.rise.0.7.td50
+     - 86.48 / 86.3 / 86.21
+     - 0.040
+     - 0.023
+     - 0.000
+     - 0.059
+     - 86.67 / 86.55 / 86.58
+     - 0.027
+     - 0.008
+   * - inv_2.rise.0.74.td50
+     - 85.81 / 85.67 / 85.56
+     - 0.033
+     - 0.025
+     - 0.004
+     - 0.061
+     - 82.91 / 82.79 / 82.82
+     - 0.030
+     - 0.009
+   * - inv_2.rise.0.78.td50
+     - 85.3 / 85.19 / 85.1
+     - 0.026
+     - 0.023
+     - 0.006
+     - 0.058
+     - 79.47 / 79.35 / 79.38
+     - 0.031
+     - 0.008
+   * - inv_2.rise.1.25.td20
+     - 48.65 / 48.52 / 48.51
+     - 0.055
+     - 0.003
+     - 0.021
+     - 0.010
+     - 32.12 / 32.01 / 32.02
+     - 0.070
+     - 0.006
+   * - inv_2.fall.0.66.td80
+     - 122.2 / 122.1 / 122.1
+     - 0.007
+     - 0.001
+     - 0.004
+     - 0.006
+     - 276.6 / 276.5 / 276.5
+     - 0.005
+     - 0.002
+   * - inv_2.fall.0.7.td50
+     - 77.62 / 77.57 / 77.58
+     - 0.013
+     - 0.003
+     - 0.004
+     - 0.022
+     - 169.6 / 169.5 / 170
+     - 0.014
+     - 0.053
+   * - inv_2.fall.0.74.td50
+     - 76.63 / 76.59 / 76.59
+     - 0.010
+     - 0.001
+     - 0.008
+     - 0.034
+     - 161.4 / 161.3 / 161.6
+     - 0.015
+     - 0.037
+   * - inv_2.fall.1.45.td50
+     - 70.12 / 70.02 / 69.98
+     - 0.027
+     - 0.013
+     - 0.071
+     - 0.006
+     - 90.94 / 90.83 / 90.86
+     - 0.025
+     - 0.007
+   * - inv_2.fall.1.55.td50
+     - 69.91 / 69.81 / 69.76
+     - 0.029
+     - 0.014
+     - 0.068
+     - 0.002
+     - 86.25 / 86.13 / 86.17
+     - 0.028
+     - 0.009
+   * - buf_8.rise.0.7.td65
+     - 152.8 / 152.5 / 152.5
+     - 0.038
+     - 0.003
+     - 0.009
+     - 0.025
+     - 411.7 / 411.1 / 411.3
+     - 0.027
+     - 0.009
+   * - buf_8.rise.0.74.td50
+     - 121 / 120.7 / 120.7
+     - 0.044
+     - 0.006
+     - 0.006
+     - 0.030
+     - 312.7 / 312.2 / 312.2
+     - 0.030
+     - 0.000
+   * - buf_8.rise.0.78.td50
+     - 119.7 / 119.4 / 119.3
+     - 0.050
+     - 0.004
+     - 0.004
+     - 0.034
+     - 299 / 298.6 / 298.6
+     - 0.032
+     - 0.000
+   * - buf_8.rise.1.25.td35
+     - 103 / 102.8 / 102.8
+     - 0.044
+     - 0.012
+     - 0.023
+     - 0.022
+     - 156.8 / 156.3 / 156.3
+     - 0.058
+     - 0.000
+   * - buf_8.rise.1.35.td35
+     - 102.7 / 102.5 / 102.4
+     - 0.047
+     - 0.011
+     - 0.016
+     - 0.013
+     - 148.5 / 148.1 / 147.9
+     - 0.060
+     - 0.028
+   * - buf_8.fall.0.62.td50
+     - 210.8 / 210.3 / 210.3
+     - 0.042
+     - 0.006
+     - 0.004
+     - 0.002
+     - 739.4 / 739 / 738.9
+     - 0.012
+     - 0.001
+   * - buf_8.fall.0.74.td80
+     - 218.3 / 218 / 218.1
+     - 0.030
+     - 0.005
+     - 0.005
+     - 0.004
+     - 974 / 973.4 / 973.6
+     - 0.014
+     - 0.004
+   * - buf_8.fall.0.78.td80
+     - 214.5 / 214.2 / 214.3
+     - 0.031
+     - 0.007
+     - 0.013
+     - 0.026
+     - 928.3 / 927.6 / 927.8
+     - 0.015
+     - 0.004
+   * - buf_8.fall.1.25.td50
+     - 157 / 156.7 / 156.7
+     - 0.047
+     - 0.005
+     - 0.020
+     - 0.041
+     - 391.9 / 391.5 / 391.4
+     - 0.020
+     - 0.001
+   * - buf_8.fall.1.35.td50
+     - 155.3 / 154.9 / 155
+     - 0.047
+     - 0.006
+     - 0.074
+     - 0.020
+     - 366 / 365.6 / 365.6
+     - 0.024
+     - 0.000
+   * - inv_2.rise.rc.r1.5
+     - 122.7 / 122.6 / 122.7
+     - 0.028
+     - 0.016
+     - 0.004
+     - 0.005
+     - 65.08 / 64.97 / 65.03
+     - 0.032
+     - 0.016
+   * - inv_2.fall.rc.r0.8
+     - 64.84 / 64.74 / 64.77
+     - 0.030
+     - 0.007
+     - 0.003
+     - 0.004
+     - 91.87 / 91.75 / 91.78
+     - 0.026
+     - 0.006
+   * - buf_8.rise.rc.r2.5
+     - 198.7 / 198.3 / 198.2
+     - 0.041
+     - 0.005
+     - 0.001
+     - 0.008
+     - 300.6 / 300.1 / 300
+     - 0.037
+     - 0.007
+   * - buf_8.fall.rc.r1.2
+     - 244.9 / 244.6 / 244.6
+     - 0.024
+     - 0.000
+     - 0.009
+     - 0.003
+     - 734.1 / 733.4 / 733.3
+     - 0.018
+     - 0.002
+   * - inv_2.rise.rlc.0.84.td20.r0.3
+     - 51.87 / 51.75 / 51.78
+     - 0.046
+     - 0.010
+     - 0.119
+     - 0.029
+     - 39.68 / 39.59 / 39.58
+     - 0.048
+     - 0.002
+   * - inv_2.fall.rlc.1.4.td50.r0.3
+     - 72.37 / 72.24 / 72.23
+     - 0.036
+     - 0.001
+     - 0.074
+     - 0.025
+     - 92.98 / 92.82 / 92.81
+     - 0.035
+     - 0.002
+   * - buf_8.rise.rlc.1.3.td20.r0.6
+     - 85.59 / 85.32 / 85.31
+     - 0.065
+     - 0.000
+     - 0.044
+     - 0.008
+     - 106 / 105.7 / 105.7
+     - 0.068
+     - 0.001
+   * - buf_8.fall.rlc.0.68.td50.r0.3
+     - 198.7 / 198.3 / 198.3
+     - 0.040
+     - 0.004
+     - 0.041
+     - 0.002
+     - 677.1 / 676.6 / 676.6
+     - 0.014
+     - 0.001
+
+
+The solver's benchmark
+~~~~~~~~~~~~~~~~~~~~~~
+
+The same run's simulation times, each deck once, both simulators from loaded models (``line-checks``
+prints them by topology). The solver steps at a fiftieth of the input ramp through the whole run, where
+ngspice's own step control takes long steps once the line has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck kind
+     - decks
+     - ngspice (s)
+     - solver (s)
+     - solver steps
+     - solver over ngspice
+   * - T line
+     - 20
+     - 2.37
+     - 26.97
+     - 63940
+     - 11.4
+   * - LTRA
+     - 1
+     - 0.26
+     - 1.66
+     - 3768
+     - 6.4
+   * - RC ladder (8 to 16 sections)
+     - 4
+     - 0.32
+     - 3.85
+     - 7122
+     - 12.1
+   * - RLC ladder (24 sections)
+     - 4
+     - 0.63
+     - 8.47
+     - 11243
+     - 13.4
+
+The solver does not beat ngspice on any deck kind yet. The batching of cases into one array program
+and the step that grows where nothing moves, which the plan gives for that, are not built.
+
+The line family
+~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 0,1 .venv/bin/python tools/ladder_study.py --jobs 2``, same working tree, 37 s.
+buf_8's rising output (the pull-up) at a total capacitance of 75.60 fF over 2 mm: lossless Z0 661.5 ohm
+and T0 50 ps (lambda 0.8), ladders of 24 sections, a 2 fF receiver and a 45 ps input. From the top, the
+capacitive limit, RC ladders whose resistance falls, RLC ladders of the line's inductance whose
+resistance falls, and the lossless line. Each cell is ngspice / solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - delay (ps)
+     - far end 20-80 % (ps)
+     - E_dyn per cycle (fJ)
+   * - lumped T0/Z0
+     - 145.3 / 144.9
+     - 114.2 / 114.2
+     - 292.6 / 292.1
+   * - RC, R = 8 Z0
+     - 277.1 / 276.7
+     - 294.8 / 294.8
+     - 290.2 / 289.7
+   * - RC, R = 1 Z0
+     - 158.5 / 158.2
+     - 126.4 / 126.4
+     - 291.5 / 291.0
+   * - RC, R = 0.1 Z0
+     - 146.5 / 146.2
+     - 115.2 / 115.2
+     - 292.4 / 291.9
+   * - RLC, R = 8 Z0
+     - 276.3 / 276.0
+     - 286.2 / 286.2
+     - 289.9 / 289.5
+   * - RLC, R = 2 Z0
+     - 168.7 / 168.4
+     - 126.9 / 126.9
+     - 289.9 / 289.4
+   * - RLC, R = 1 Z0
+     - 146.4 / 146.3
+     - 112.3 / 111.1
+     - 289.3 / 289.0
+   * - RLC, R = 0.5 Z0
+     - 132.4 / 132.3
+     - 111.7 / 110.3
+     - 289.8 / 289.2
+   * - RLC, R = 0.1 Z0
+     - 124.0 / 124.0
+     - 112.9 / 111.7
+     - 292.0 / 292.1
+   * - lossless LTRA
+     - 122.9 / 122.5
+     - 111.7 / 111.6
+     - 292.7 / 292.2
+
+At R = 8 Z0 the ladder is R-dominated and its inductance no longer matters: RC and RLC give 277 and 276 ps.
+As R falls, the RC ladder goes to the lumped capacitance (146.5 against 145.3 ps at 0.1 Z0) and the RLC
+ladder to the lossless line (124.0 against 122.9 ps), which reaches the far end 22 ps sooner than the
+lumped load. E_dyn per cycle spans 289.3 to 292.7 fJ in ngspice over the whole family, 1.2 %, about
+40 fJ above (C + C_rx)·VDD² = 251.4 fJ, the rest being the cell's own switched capacitance. E_sc of the pull-up's edge is under 1e-4 fJ on every load, because buf_8's output stage is driven
+by its inner stage, and is left out of the table.
 
 Halving the solver's step moves no delay by more than 0.01 ps on inv_2's T deck (Z0 2000 ohm, TD 40 ps,
 slew 30 ps): 58.7523 and 75.9431 ps at T0/20, 58.7473 and 75.9446 ps at T0/40, 58.7461 and 75.9511 ps
 at T0/80 (``far_delays`` of ``test_solver_line.py`` called at the three steps, commit 60536e4). The
 test holds the first two within 0.1 ps.
 
-signoff runs the same command as the bench ``line_checks``, with the same figures in CI at commit
-60536e4, and the two one-case benches ``line_fault_t`` and ``line_fault_ltra``, on which each line fault
-was caught on a value (section `Sign-off`_).
+signoff runs ``line-checks tests/cases/line_checks.csv --playback`` as the bench ``line_checks``, and
+the two one-case benches ``line_fault_t`` and ``line_fault_ltra``, on which each line fault is caught on
+a value (section `Sign-off`_).

@@ -63,11 +63,14 @@ def test_a_table_on_an_uneven_axis_fails():
         tables.SplineStack(uneven, Y, [np.zeros((uneven.size, Y.size))])
 
 
+RESIDUALS_A = {name: 1e-6 * (k + 1) for k, name in enumerate(tables.CURRENTS)}
+
+
 def stage_tables():
     iv = np.ones((X.size, Y.size))
     charge = bicubic(X[:, None], Y[None, :])
     return tables.StageTables(1, "A", "Y", X, Y, {name: iv for name in tables.CURRENTS}, X, Y,
-                              {terminal: charge for terminal in tables.TERMINALS}, 0.0)
+                              {terminal: charge for terminal in tables.TERMINALS}, 0.0, dict(RESIDUALS_A))
 
 
 @pytest.mark.parametrize("gate_v, out_v", [(X[0] - 1e-9, 0.5), (X[-1] + 1e-9, 0.5), (0.5, Y[0] - 1e-9),
@@ -120,6 +123,80 @@ def test_tables_read_back_as_written(tmp_path):
     assert np.array_equal(found.stages[0].charges["gate"], stage_tables().charges["gate"])
 
 
+def test_the_residuals_read_back_and_are_printed(tmp_path):
+    found = tables.read_tables(write(tmp_path, stage_tables()))
+    assert found.stages[0].iv_residual_a == RESIDUALS_A
+    assert "I-V residual at midpoints out 1 uA vpwr 2 uA vgnd 3 uA vpb 4 uA vnb 5 uA" in tables.summary_line(found)
+
+
+def test_tables_without_the_residuals_are_garbled(tmp_path):
+    path = write(tmp_path, stage_tables())
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files if not name.startswith("stage1_iv_residual_")}
+    np.savez(path, **arrays)
+    with pytest.raises(UsherError, match="garbled"):
+        tables.read_tables(path)
+
+
+@pytest.mark.parametrize("value", [-1e-9, float("nan")])
+def test_a_negative_or_missing_residual_fails(tmp_path, value):
+    stage = stage_tables()
+    path = write(tmp_path, dataclasses.replace(stage, iv_residual_a=dict(stage.iv_residual_a, i_vgnd_a=value)))
+    with pytest.raises(UsherError, match="I-V residual of i_vgnd_a"):
+        tables.read_tables(path)
+
+
+class SweepSession:
+    """Stands in for ngspice in iv_sweep: each dc returns the given currents on the grid it asks for."""
+
+    def __init__(self, currents):
+        self.currents = currents
+        self.found = {}
+
+    def analysis(self, command):
+        words = command.split()
+        out_v = self.axis(*words[2:5])
+        gate_v = self.axis(*words[6:9])
+        g, o = np.meshgrid(gate_v, out_v, indexing="ij")
+        values = {name: function(g, o).ravel() for name, function in self.currents.items()}
+        self.found = {"v(g1)": g.ravel(), "v(out1)": o.ravel(), "i(vo1)": values["i_out_a"],
+                      "i(vpwr1)": -values["i_vpwr_a"], "i(vgnd1)": values["i_vgnd_a"],
+                      "i(vpb1)": -values["i_vpb_a"], "i(vnb1)": values["i_vnb_a"]}
+
+    @staticmethod
+    def axis(start, stop, step):
+        start, stop, step = float(start), float(stop), float(step)
+        return np.linspace(start, stop, int(round((stop - start) / step)) + 1)
+
+    def vector(self, name):
+        return self.found[name]
+
+
+def bump(gate_v, out_v, size_a):
+    """size_a at one midpoint of the grid, nothing at the others."""
+    at = (0.5 * (X[3] + X[4]), 0.5 * (Y[7] + Y[8]))
+    return np.where((np.abs(gate_v - at[0]) < 1e-9) & (np.abs(out_v - at[1]) < 1e-9), size_a, 0.0)
+
+
+def other_bump(gate_v, out_v, size_a):
+    """size_a at the midpoint of the last interval in both axes."""
+    at = (0.5 * (X[-2] + X[-1]), 0.5 * (Y[-2] + Y[-1]))
+    return np.where((np.abs(gate_v - at[0]) < 1e-9) & (np.abs(out_v - at[1]) < 1e-9), size_a, 0.0)
+
+
+@pytest.mark.parametrize("first_a, second_a", [(2e-6, -5e-6), (-5e-6, 2e-6)])
+def test_the_residual_is_the_largest_difference_at_the_midpoints(first_a, second_a):
+    # a bicubic table, which its spline reproduces, plus one bump of each sign off the grid
+    currents = {name: (lambda g, o: 1e-3 * bicubic(g, o)) for name in tables.CURRENTS}
+    currents["i_vgnd_a"] = lambda g, o: 1e-3 * bicubic(g, o) + bump(g, o, first_a) + other_bump(g, o, second_a)
+    grid_values = {name: function(X[:, None], Y[None, :]) for name, function in currents.items()}
+    residual = tables.iv_residual(SweepSession(currents), 1, X, Y, grid_values)
+    assert residual["i_vgnd_a"] == pytest.approx(5e-6, rel=1e-6)
+    for name in tables.CURRENTS:
+        if name != "i_vgnd_a":
+            assert residual[name] < 1e-15
+
+
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(UsherError, match="no driver tables"):
         tables.read_tables(tmp_path / "none.tables.npz")
@@ -128,6 +205,13 @@ def test_missing_tables_fail(tmp_path):
 def test_garbled_tables_fail(tmp_path):
     path = tmp_path / "cell.tables.npz"
     path.write_bytes(b"not a table")
+    with pytest.raises(UsherError, match="garbled"):
+        tables.read_tables(path)
+
+
+def test_tables_cut_short_fail(tmp_path):
+    path = write(tmp_path, stage_tables())
+    path.write_bytes(path.read_bytes()[:1000])
     with pytest.raises(UsherError, match="garbled"):
         tables.read_tables(path)
 

@@ -18,8 +18,10 @@ PS = 1e-12
 FJ = 1e-15
 INV2 = "sky130_fd_sc_hd__inv_2"
 HEADER = ",".join(checks.COLUMNS)
-GOOD_T = f"t1,{INV2},rise,t,35,2315,50,,,,2,0.7,11.24"
-GOOD_LTRA = "l1,sky130_fd_sc_hd__buf_8,fall,ltra,55,845.2,354.96,10,14,30,2,0.8,12.5"
+GOOD_T = f"t1,{INV2},rise,t,35,2315,50,,,,,,2,0.7,11.24"
+GOOD_LTRA = "l1,sky130_fd_sc_hd__buf_8,fall,ltra,55,845.2,354.96,,10,14,30,,2,0.8,12.5"
+GOOD_RC = f"r1,{INV2},rise,rc,45,,,2481,,7.559,2,10,2,,"
+GOOD_RLC = "m1,sky130_fd_sc_hd__buf_8,fall,rlc,35,255.394,50.0011,38.31,6.385,97.89,2,24,2,0.68,10.28"
 
 
 @pytest.mark.parametrize("kind, reference, solver, ratio", [
@@ -98,31 +100,53 @@ def write_cases(folder: Path, *rows: str, header: str = HEADER) -> Path:
     return path
 
 
-def test_read_cases_reads_a_t_and_an_ltra_case(tmp_path):
-    path = write_cases(tmp_path, GOOD_T, "# the LTRA case", GOOD_LTRA)
+def test_read_cases_reads_a_case_of_each_topology(tmp_path):
+    path = write_cases(tmp_path, GOOD_T, "# the LTRA case", GOOD_LTRA, GOOD_RC, GOOD_RLC)
     assert checks.read_cases(path) == [
-        checks.Case("t1", INV2, "rise", "t", 35.0, 2315.0, 50.0, None, None, None, 2.0, 0.7, 11.24),
-        checks.Case("l1", "sky130_fd_sc_hd__buf_8", "fall", "ltra", 55.0, 845.2, 354.96, 10.0, 14.0, 30.0, 2.0,
-                    0.8, 12.5),
+        checks.Case("t1", INV2, "rise", "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 11.24),
+        checks.Case("l1", "sky130_fd_sc_hd__buf_8", "fall", "ltra", 55.0, 845.2, 354.96, None, 10.0, 14.0, 30.0,
+                    None, 2.0, 0.8, 12.5),
+        checks.Case("r1", INV2, "rise", "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None),
+        checks.Case("m1", "sky130_fd_sc_hd__buf_8", "fall", "rlc", 35.0, 255.394, 50.0011, 38.31, 6.385, 97.89, 2.0,
+                    24, 2.0, 0.68, 10.28),
     ]
 
 
 def test_the_project_cases_read():
     cases = checks.read_cases(Path(__file__).parent / "cases" / "line_checks.csv")
-    assert len(cases) == 20
-    assert all(case.plateau_margin_pct_vdd >= 10 for case in cases)
+    assert len(cases) >= 26
+    assert all(case.plateau_margin_pct_vdd >= 10 for case in cases if case.has_staircase)
+    ladders = [case for case in cases if case.topology in ("rc", "rlc")]
+    assert len(ladders) >= 6
+    assert {(case.topology, case.cell, case.edge) for case in ladders if case.topology == "rc"} == {
+        ("rc", cell, edge) for cell in (INV2, "sky130_fd_sc_hd__buf_8") for edge in ("rise", "fall")}
+    assert {case.topology for case in ladders} == {"rc", "rlc"}
 
 
 @pytest.mark.parametrize("row, message", [
-    (GOOD_T + ",1", "14 fields, not 13"),
-    (GOOD_T.rsplit(",", 1)[0], "12 fields, not 13"),
+    (GOOD_T + ",1", "16 fields, not 15"),
+    (GOOD_T.rsplit(",", 1)[0], "14 fields, not 15"),
     (GOOD_T.replace(",35,", ",fast,"), "slew_ps is 'fast', not a number"),
     (GOOD_T.replace(",2315,", ",-2315,"), "z0_ohm is -2315, not a positive number"),
     (GOOD_T.replace(",2315,", ",0,"), "z0_ohm is 0, not a positive number"),
     (GOOD_T.replace(",rise,", ",up,"), "edge is 'up'"),
     (GOOD_T.replace(",t,", ",coax,"), "topology is 'coax'"),
-    (GOOD_T.replace(",,,,", ",10,,,"), "a T case gives no l_nh_per_mm"),
+    (GOOD_T.replace(",,,,,,", ",,10,,,,"), "a t case gives no l_nh_per_mm"),
     (GOOD_LTRA.replace(",10,", ",,"), "l_nh_per_mm is '', not a number"),
+    (GOOD_LTRA.replace(",,2,", ",8,2,"), "a ltra case gives no sections"),
+    # ladders: a missing or garbled resistance or section count, a line's values on an RC case
+    (GOOD_RC.replace(",2481,", ",,"), "r_ohm_per_mm is '', not a number"),
+    (GOOD_RC.replace(",2481,", ",2k4,"), "r_ohm_per_mm is '2k4', not a number"),
+    (GOOD_RC.replace(",10,2,", ",,2,"), "sections is '', not a number"),
+    (GOOD_RC.replace(",10,2,", ",10.5,2,"), "sections is 10.5, not a whole number from 1 to 200"),
+    (GOOD_RC.replace(",10,2,", ",201,2,"), "sections is 201, not a whole number from 1 to 200"),
+    (GOOD_RC.replace(",10,2,", ",0,2,"), "sections is 0, not a positive number"),
+    (GOOD_RC.replace(",rc,45,,,", ",rc,45,2315,50,"), "a rc case gives no z0_ohm, td_ps"),
+    (GOOD_RC.replace(",2,,", ",2,0.7,"), "a rc case gives no lambda"),
+    (GOOD_RLC.replace(",6.385,", ",,"), "l_nh_per_mm is '', not a number"),
+    (GOOD_RLC.replace(",38.31,", ",-38.31,"), "r_ohm_per_mm is -38.31, not a positive number"),
+    # just past the record's 0.1 % on an RLC case: 255.7 ohm against 255.39 from L and C
+    (GOOD_RLC.replace(",255.394,", ",255.7,"), "z0_ohm and td_ps are 255.7 and 50.0011, but L, C and the length"),
     # just past the record's 0.1 %: 846.1 ohm against 845.15 from L and C
     (GOOD_LTRA.replace(",845.2,", ",846.1,"), "z0_ohm and td_ps are 846.1 and 354.96, but L, C and the length give"),
     (GOOD_LTRA.replace(",354.96,", ",355.4,"), "z0_ohm and td_ps are 845.2 and 355.4"),
@@ -161,8 +185,10 @@ def test_a_figure_that_is_not_a_number_fails_rather_than_pass(call):
         call()
 
 
-def case(name: str, edge: str = "rise") -> checks.Case:
-    return checks.Case(name, INV2, edge, "t", 35.0, 2315.0, 50.0, None, None, None, 2.0, 0.7, 7.5)
+def case(name: str, edge: str = "rise", topology: str = "t") -> checks.Case:
+    if topology == "rc":
+        return checks.Case(name, INV2, edge, "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None)
+    return checks.Case(name, INV2, edge, "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 7.5)
 
 
 def record(case_: checks.Case, reference: dict, solver: dict) -> dict:
@@ -171,7 +197,8 @@ def record(case_: checks.Case, reference: dict, solver: dict) -> dict:
     solved = {"rise": {"edyn_per_cycle_j": 206 * FJ}, "fall": {}}
     edges[case_.edge] = {**edges[case_.edge], **reference}
     solved[case_.edge] = {**solved[case_.edge], **solver}
-    return {"case": case_, "result": {"edges": edges, "sim_s": 0.5, "solver": {"edges": solved, "sim_s": 0.1}}}
+    return {"case": case_, "result": {"edges": edges, "sim_s": 0.5,
+                                      "solver": {"edges": solved, "sim_s": 2.0, "steps": 1000}}}
 
 
 REFERENCE = {"delay_s": 100 * PS, "esc_j": 20 * FJ, "near_samples_v": [0.5, 0.8, 1.2],
@@ -193,6 +220,37 @@ def test_case_figures_by_hand(edge):
     # delay 4 of 5 ps, Esc 1.5 of 1 fJ, Edyn 6 of 10 fJ, staircase 45 of 90 mV, margin 90 mV of 1.8 V
     assert found == approx({"delay": 0.8, "esc": 1.5, "edyn": 0.6, "staircase": 0.5, "far_end_crossed": 1,
                             "plateau_margin_pct_vdd": 5.0, "plateau_margin_drift_pct_vdd": 2.5})
+
+
+RC_REFERENCE = {**REFERENCE, "near_samples_v": [], "far_samples_v": []}
+RC_SOLVED = {**SOLVED, "near_samples_v": [], "far_samples_v": []}
+
+
+def test_an_rc_case_has_delay_and_energies_and_no_staircase():
+    found = checks.case_figures(record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED), VDD)
+    assert [found.pop(key) for key in ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd")] \
+        == [None, None, None]
+    assert found == approx({"delay": 0.8, "esc": 1.5, "edyn": 0.6, "far_end_crossed": 1})
+
+
+def test_rc_cases_leave_the_staircase_figures_to_the_cases_that_have_one():
+    for records in ([record(case("a"), REFERENCE, SOLVED), record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED)],
+                    [record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED), record(case("a"), REFERENCE, SOLVED)]):
+        bench = checks.bench_figures([(item["case"], checks.case_figures(item, VDD)) for item in records])
+        assert bench["staircase_error_over_bound"] == (approx(0.5), "a")
+        assert bench["plateau_margin_pct_vdd"] == (approx(5.0), "a")
+    only_rc = [record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED)]
+    bench = checks.bench_figures([(item["case"], checks.case_figures(item, VDD)) for item in only_rc])
+    assert set(bench) == {"delay_error_over_bound", "esc_error_over_bound", "edyn_error_over_bound", "far_end_crossed"}
+
+
+def test_benchmark_lines_count_each_deck_once_by_topology():
+    records = [record(case("a"), REFERENCE, SOLVED), record(case("b", "fall"), mirrored(REFERENCE), mirrored(SOLVED)),
+               record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED)]
+    # a and b differ by edge only, so they share one deck: 0.5 s against 2.0 s, a ratio of 4
+    assert checks.benchmark_lines(records) == [
+        "# benchmark t: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0",
+        "# benchmark rc: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0"]
 
 
 def test_a_far_end_that_never_crossed_drops_the_bench_delay():
@@ -238,3 +296,63 @@ def test_report_lines_hold_one_figure_a_line_and_no_figure_in_comments(records, 
     assert not [line for line in comments if "=" in line]
     if "delay_error_over_bound" in names:
         assert "delay_error_over_bound = 1.2" in lines
+
+
+def played(case_: checks.Case, playback: dict, reference: dict = REFERENCE, solver: dict = SOLVED) -> dict:
+    """A record with the playback's run of the same deck; each run gives its transition too."""
+    found = record(case_, {**reference, "far_transition_s": 50 * PS}, {**solver, "far_transition_s": 51 * PS})
+    edges = {"rise": {"edyn_per_cycle_j": 203 * FJ}, "fall": {}}
+    edges[case_.edge] = {**edges[case_.edge], **playback}
+    found["playback"] = {"edges": edges}
+    return found
+
+
+PLAYED = {"delay_s": 103 * PS, "far_transition_s": 50.5 * PS, "esc_j": 20 * FJ}
+
+
+def test_three_way_by_hand():
+    found = checks.three_way(played(case("a"), PLAYED))
+    # delay: playback 3 of 5 ps from the transistors, solver 1 ps from the playback's 103 ps (bound 5.15 ps)
+    assert found["delay"] == approx({"transistors": 100 * PS, "playback": 103 * PS, "solver": 104 * PS,
+                                     "model": 0.6, "numerics": 1 / 5.15})
+    # transition: 0.5 ps of 5 % of 50 ps, and 0.5 ps of 5 % of 50.5 ps
+    assert found["far 20-80 %"]["model"] == approx(0.2)
+    assert found["far 20-80 %"]["numerics"] == approx(0.5 / 2.525)
+    # E_sc 0 and 1.5 fJ over the 1 fJ bound; E_dyn 3 fJ of 10 fJ and 3 fJ of 10.15 fJ
+    assert (found["E_sc"]["model"], found["E_sc"]["numerics"]) == (approx(0.0), approx(1.5))
+    assert found["E_dyn per cycle"]["model"] == approx(0.3)
+    assert found["E_dyn per cycle"]["numerics"] == approx(3 / 10.15)
+
+
+def test_playback_figures_name_the_worst_case_in_either_order():
+    worse = {**PLAYED, "delay_s": 95.5 * PS}
+    records = [played(case("a"), PLAYED), played(case("b"), worse)]
+    for ordered in (records, records[::-1]):
+        lines = checks.playback_lines(ordered)
+        figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+        # the playback's 95.5 ps is 4.5 of 5 ps from the transistors' 100 ps
+        assert float(figures["playback_delay_error_over_bound"]) == approx(0.9, rel=1e-5)
+        assert "# playback_delay_error_over_bound: set by b" in lines
+        # the solver's 104 ps against the playback's 95.5 ps is 8.5 of 4.775 ps
+        assert float(figures["solver_playback_delay_error_over_bound"]) == approx(8.5 / 4.775, rel=1e-5)
+        assert "# solver_playback_delay_error_over_bound: set by b" in lines
+        assert float(figures["solver_playback_energy_error_over_bound"]) == approx(1.5, rel=1e-5)
+
+
+def test_a_solver_without_a_delay_leaves_out_its_playback_delay_figure():
+    records = [played(case("a"), PLAYED), played(case("b"), PLAYED, solver=NEVER_CROSSED)]
+    lines = checks.playback_lines(records)
+    names = [line.split(" = ")[0] for line in lines if not line.startswith("#")]
+    assert names == ["playback_delay_error_over_bound", "playback_energy_error_over_bound",
+                     "solver_playback_energy_error_over_bound"]
+    assert any("solver_playback_delay_error_over_bound: left out" in line for line in lines)
+
+
+def test_report_lines_carry_the_playback_figures_only_when_every_case_has_a_playback():
+    with_playback = [played(case("a"), PLAYED), played(case("b", "fall"), PLAYED, mirrored(REFERENCE),
+                                                          mirrored(SOLVED))]
+    names = [line.split(" = ")[0] for line in checks.report_lines(with_playback, VDD) if not line.startswith("#")]
+    assert names[:4] == [name for name, _, _ in checks.PLAYBACK_BENCH]
+    mixed = [with_playback[0], record(case("c"), REFERENCE, SOLVED)]
+    names = [line.split(" = ")[0] for line in checks.report_lines(mixed, VDD) if not line.startswith("#")]
+    assert not set(names) & {name for name, _, _ in checks.PLAYBACK_BENCH}

@@ -112,12 +112,15 @@ def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted):
     assert (inv2_fitted / "line" / f"{stem}.png").stat().st_size > 10_000
 
 
-def edyn_row(text: str) -> tuple[float, float, float, float]:
+def edyn_row(text: str, playback: bool = False) -> tuple[float, ...]:
     """ngspice's, the solver's, the closed form's and the lumped T0/Z0's E_dyn per cycle in fJ from `line`'s
-    table."""
+    table, and the playback's last with --playback."""
     row = next(line for line in text.splitlines() if "E_dyn per cycle" in line)
     words = row.split("(fJ)")[1].split()
-    # ngspice, solver, the solver's error in fJ and its share of the bound, closed form, its error in %, lumped
+    # ngspice, solver, the solver's error in fJ and its share of the bound, [playback, the solver's error
+    # against it in fJ and its share], closed form, its error in %, lumped
+    if playback:
+        return float(words[0]), float(words[1]), float(words[9]), float(words[-1]), float(words[5])
     return float(words[0]), float(words[1]), float(words[5]), float(words[-1])
 
 
@@ -129,14 +132,17 @@ def test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2(inv2_fitted):
     fit = json.loads((inv2_fitted / "drivers" / "tt" / f"{INV}.json").read_text())
     z0 = round(1.6 * VDD / (2 * fit["edges"]["rise"]["i_final_a"]), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "50p", "--slew", "20p", "--edge",
-                             "rise", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
+                             "rise", "--playback", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "lambda-p 1.600" in result.stdout
-    measured_fj, solver_fj, closed_fj, lumped_fj = edyn_row(result.stdout)
+    assert "playback: the fitted driver's tables in ngspice" in result.stdout
+    measured_fj, solver_fj, closed_fj, lumped_fj, played_fj = edyn_row(result.stdout, playback=True)
     assert closed_fj == pytest.approx((50e-12 / z0 + 2e-15) * VDD ** 2 * 1e15, rel=1e-3)
     assert measured_fj > closed_fj
     assert measured_fj == pytest.approx(lumped_fj, rel=0.02, abs=0.0)
     assert solver_fj == pytest.approx(lumped_fj, rel=0.02, abs=0.0)
+    # the playback is a second ngspice run of the same deck on the fitted driver
+    assert played_fj == pytest.approx(lumped_fj, rel=0.02, abs=0.0)
 
 
 def test_line_without_solver_tables_names_fit_driver(inv2_fitted, tmp_path):

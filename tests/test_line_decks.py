@@ -86,16 +86,24 @@ def test_line_decks_render_every_topology(extracted, tmp_path, the_kit, tt, tt_h
     line = decks.line_cell(cell, stages.read_netlist(extracted[cell], cell))
     split = decks.write_split_netlist(extracted[cell], cell, tmp_path)
     assert line.gate_vector == gate_vector
-    for topology in ("t", "ltra", "lumped"):
-        text = decks.line_deck(topology, the_kit, tt, tt_header, line, split)
+    for topology in ("t", "ltra", "lumped", "rc", "rlc"):
+        sections = 3 if topology in ("rc", "rlc") else None
+        text = decks.line_deck(topology, the_kit, tt, tt_header, line, split, sections)
         assert "${" not in text and f".include {split.resolve()}" in text
         (saved,) = [row.split()[1:] for row in text.splitlines() if row.startswith(".save")]
         assert ("v(far)" in saved) == (topology != "lumped")
         assert gate_vector in saved and "i(v.x1.vpu)" in saved and "i(v.x1.vpd)" in saved
         # one channel current a finger: 2 + 2 on inv_2, 8 + 8 on buf_8
         assert sum(name.startswith("@m.x1.") for name in saved) == (4 if cell == INV else 16)
+        if sections:
+            assert ".param sections=3" in text
+            assert decks.ladder_lines(topology, line.out_pin, 3) in text
     with pytest.raises(UsherError, match="line topology must be one of"):
-        decks.line_deck("rlc", the_kit, tt, tt_header, line, split)
+        decks.line_deck("rcl", the_kit, tt, tt_header, line, split)
+    with pytest.raises(UsherError, match="whole number from 1 to 200"):
+        decks.line_deck("rc", the_kit, tt, tt_header, line, split)
+    with pytest.raises(UsherError, match="the t line has no sections"):
+        decks.line_deck("t", the_kit, tt, tt_header, line, split, 4)
 
 
 RISE = {"pc_w_over_l_a_per_v_alpha": 3.0e-4, "vt_v": 0.87, "alpha": 1.41, "pv": 0.71, "w_um": 2.0,

@@ -113,3 +113,15 @@ def test_included_files_of_the_inv2_deck(the_kit, tt, tt_header, inv2_extracted)
     # the combined library only includes: the model files themselves are reached through it
     names = {p.name for p in found}
     assert any("nfet_01v8" in n for n in names) and any("pfet_01v8_hvt" in n for n in names)
+
+
+@pytest.mark.parametrize("lines, found", [
+    (["stdout Instance: a_out1   Message: x value 2.4 exceeds table limits,"],
+     "Instance: a_out1   Message: x value 2.4 exceeds table limits,"),
+    (["stderr Error: unknown model tab"], "Error: unknown model tab"),
+    (["stdout Reducing trtol to 1 for xspice 'A' devices", "stderr Warning: singular matrix:  check node x"],
+     "Warning: singular matrix:  check node x"),
+    (["stdout Reducing trtol to 1 for xspice 'A' devices", "stdout error is in the title line"], None),
+])
+def test_first_failure_takes_stderr_failures_and_a_table_left_on_either_stream(lines, found):
+    assert _session.first_failure(lines) == found

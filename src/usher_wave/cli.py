@@ -103,14 +103,15 @@ def fit_driver(context, cell, corner, z0, out_dir):
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
 @click.option("--csv", is_flag=True, help="write the waveforms to OUT/line/*.csv")
 @click.option("--plot", is_flag=True, help="plot the waveforms to OUT/line/*.png")
+@click.option("--playback", is_flag=True, help="run the T line's deck again with the fitted driver played back in ngspice")
 @jobs_option
 @click.pass_context
-def line(context, cell, z0, td, slew, edge, receiver_ff, corner, out_dir, csv, plot, jobs):
+def line(context, cell, z0, td, slew, edge, receiver_ff, corner, out_dir, csv, plot, playback, jobs):
     """CELL on a lossless line with an open far end: ngspice beside the paper's closed forms."""
     from .line.command import line_command
 
     line_command(context.obj["kit"], cell, corner, z0, td, slew, edge, receiver_ff, out_dir, jobs, csv, plot,
-                 click.echo)
+                 click.echo, playback)
 
 
 @main.command()
@@ -127,17 +128,18 @@ def report(context, corner, out_dir, jobs):
 
 
 @main.command("line-checks")
-@click.argument("cases_file", type=click.Path(path_type=Path))
+@click.argument("cases_files", nargs=-1, required=True, type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@click.option("--playback", is_flag=True, help="run each deck again in ngspice on the fitted driver's playback")
 @jobs_option
 @click.pass_context
-def line_checks(context, cases_file, corner, out_dir, jobs):
-    """The own solver against ngspice on the line cases of CASES_FILE: each figure's worst error over its
-    bound as `name = value`, for signoff."""
+def line_checks(context, cases_files, corner, out_dir, playback, jobs):
+    """The own solver against ngspice on the line cases of CASES_FILES: each figure's worst error over its
+    bound as `name = value`, for signoff, and the wall times by topology."""
     from .line.checks import line_checks_command
 
-    line_checks_command(context.obj["kit"], corner, cases_file, out_dir, jobs, click.echo)
+    line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback)
 
 
 @main.command()

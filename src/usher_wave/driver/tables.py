@@ -5,6 +5,7 @@ import dataclasses
 import hashlib
 import io
 import math
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,7 +44,8 @@ def grid(share: tuple, vdd_v: float) -> np.ndarray:
 @dataclass(frozen=True)
 class StageTables:
     """One stage's tables: currents on (iv_gate_v, iv_out_v), terminal charges on (charge_gate_v,
-    charge_out_v), and how far the two integration paths of the charges disagree."""
+    charge_out_v), how far the two integration paths of the charges disagree, and each current's largest
+    difference between its spline and ngspice at the midpoints of the I-V grid."""
 
     index: int
     gate_net: str
@@ -55,6 +57,7 @@ class StageTables:
     charge_out_v: np.ndarray
     charges: dict
     charge_path_error_c: float
+    iv_residual_a: dict
 
 
 @dataclass(frozen=True)
@@ -108,6 +111,22 @@ def iv_sweep(session, k: int, gate_v: np.ndarray, out_v: np.ndarray):
     return sweep_from_vectors({ours: session.vector(theirs) for ours, theirs in names.items()}, gate_v, out_v)
 
 
+def midpoints(axis: np.ndarray) -> np.ndarray:
+    return 0.5 * (axis[1:] + axis[:-1])
+
+
+def iv_residual(session, k: int, gate_v: np.ndarray, out_v: np.ndarray, currents: dict) -> dict:
+    """Each current's largest |spline - ngspice| over the midpoints of the grid in both axes, where the
+    spline is furthest from its data."""
+    mid_gate, mid_out = midpoints(gate_v), midpoints(out_v)
+    sweep = iv_sweep(session, k, mid_gate, mid_out)
+    residual = {}
+    for name in CURRENTS:
+        spline = RectBivariateSpline(gate_v, out_v, currents[name], kx=3, ky=3, s=0)
+        residual[name] = float(np.max(np.abs(spline(mid_gate, mid_out) - getattr(sweep, name))))
+    return residual
+
+
 def small_signal_capacitances(session, k: int, gate_v: np.ndarray, out_v: np.ndarray) -> dict:
     """C[terminal][driven] of stage k on the grid: the charge that each terminal takes per volt on the gate
     or the output, from the imaginary part of its source's AC current."""
@@ -151,12 +170,13 @@ def stage_tables(session, stage: _stages.Stage, vdd_v: float) -> StageTables:
     k = stage.index
     iv_gate, iv_out = grid(IV_GATE_GRID, vdd_v), grid(IV_OUT_GRID, vdd_v)
     sweep = iv_sweep(session, k, iv_gate, iv_out)
+    currents = {name: getattr(sweep, name) for name in CURRENTS}
+    residual = iv_residual(session, k, iv_gate, iv_out, currents)
     charge_gate, charge_out = grid(CHARGE_GATE_GRID, vdd_v), grid(CHARGE_OUT_GRID, vdd_v)
     capacitance = small_signal_capacitances(session, k, charge_gate, charge_out)
     charges, path_error = integrate_charges(charge_gate, charge_out, capacitance)
-    return StageTables(k, stage.gate_nets[0], stage.output_net, iv_gate, iv_out,
-                       {name: getattr(sweep, name) for name in CURRENTS}, charge_gate, charge_out, charges,
-                       path_error)
+    return StageTables(k, stage.gate_nets[0], stage.output_net, iv_gate, iv_out, currents, charge_gate,
+                       charge_out, charges, path_error, residual)
 
 
 def tables_key(deck_text: str, netlist_file: Path) -> str:
@@ -183,6 +203,7 @@ def to_bytes(tables: DriverTables) -> bytes:
                        prefix + "charge_path_error_c": stage.charge_path_error_c})
         arrays.update({prefix + name: values for name, values in stage.currents.items()})
         arrays.update({prefix + "q_" + terminal: values for terminal, values in stage.charges.items()})
+        arrays.update({prefix + "iv_residual_" + name: value for name, value in stage.iv_residual_a.items()})
     buffer = io.BytesIO()
     np.savez(buffer, **arrays)
     return buffer.getvalue()
@@ -227,11 +248,12 @@ def read_tables(path: Path) -> DriverTables:
                 {name: arrays[prefix + name] for name in CURRENTS},
                 arrays[prefix + "charge_gate_v"], arrays[prefix + "charge_out_v"],
                 {terminal: arrays[prefix + "q_" + terminal] for terminal in TERMINALS},
-                float(arrays[prefix + "charge_path_error_c"])))
+                float(arrays[prefix + "charge_path_error_c"]),
+                {name: float(arrays[prefix + "iv_residual_" + name]) for name in CURRENTS}))
         tables = DriverTables(str(arrays["cell"]), str(arrays["corner"]), float(arrays["vdd_v"]),
                               float(arrays["temp_c"]), int(arrays["output_stage"]), tuple(stages),
                               str(arrays["key"]), str(path))
-    except (OSError, ValueError, KeyError, TypeError) as exc:
+    except (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile) as exc:
         raise UsherError(f"driver tables {path} are garbled ({exc}); rerun fit-driver") from None
     for stage in tables.stages:
         check_stage(stage, path)
@@ -248,6 +270,10 @@ def check_stage(stage: StageTables, path) -> None:
         if values.shape != charge_shape or not np.all(np.isfinite(values)):
             raise UsherError(f"driver tables {path}: stage {stage.index} charge at {terminal} is not a finite "
                              f"{charge_shape} table")
+    for name in CURRENTS:
+        residual = stage.iv_residual_a.get(name)
+        if residual is None or not math.isfinite(residual) or residual < 0:
+            raise UsherError(f"driver tables {path}: stage {stage.index} has no finite I-V residual of {name}")
     for axis in (stage.iv_gate_v, stage.iv_out_v, stage.charge_gate_v, stage.charge_out_v):
         if axis.size < 4 or not np.all(np.diff(axis) > 0):
             raise UsherError(f"driver tables {path}: stage {stage.index} has an axis that is not increasing "
@@ -365,5 +391,6 @@ def summary_line(tables: DriverTables) -> str:
     for stage in tables.stages:
         parts.append(f"stage {stage.index} ({stage.gate_net} -> {stage.output_net}): I-V {stage.iv_gate_v.size} x "
                      f"{stage.iv_out_v.size}, charges {stage.charge_gate_v.size} x {stage.charge_out_v.size}, "
-                     f"path difference {stage.charge_path_error_c * 1e15:.3f} fC")
+                     f"path difference {stage.charge_path_error_c * 1e15:.3f} fC, I-V residual at midpoints "
+                     + " ".join(f"{name[2:-2]} {value * 1e6:.3g} uA" for name, value in stage.iv_residual_a.items()))
     return f"  solver tables: {'; '.join(parts)}"

@@ -17,38 +17,56 @@ BOUNDS = {"delay": (0.05, 2e-12), "energy": (0.05, 0.5e-15)}
 # a staircase error under half the plateau margin cannot move the far end's crossing to another plateau
 STAIRCASE_SHARE_OF_VDD = 0.05
 PLATEAU_MARGIN_SHARE_OF_VDD = figures.PLATEAU_MARGIN_SHARE_OF_VDD
-# an LTRA case's recorded Z0 and TD against its L, C and length
+# an LTRA or RLC case's recorded Z0 and TD against its L, C and length
 LTRA_RECORD_SHARE = 1e-3
 
-COLUMNS = ("case", "cell", "edge", "topology", "slew_ps", "z0_ohm", "td_ps", "l_nh_per_mm", "c_ff_per_mm",
-           "length_mm", "c_rx_ff", "lambda", "plateau_margin_pct_vdd")
-NUMBERS = ("slew_ps", "z0_ohm", "td_ps", "c_rx_ff", "lambda", "plateau_margin_pct_vdd")
-LTRA_NUMBERS = ("l_nh_per_mm", "c_ff_per_mm", "length_mm")
+COLUMNS = ("case", "cell", "edge", "topology", "slew_ps", "z0_ohm", "td_ps", "r_ohm_per_mm", "l_nh_per_mm",
+           "c_ff_per_mm", "length_mm", "sections", "c_rx_ff", "lambda", "plateau_margin_pct_vdd")
+TOPOLOGIES = ("t", "ltra", "rc", "rlc")
+# the values each topology gives; every other value column stays empty. An RC ladder has no Z0 or T0, so
+# neither lambda nor a staircase
+STAIRCASE = ("z0_ohm", "td_ps", "lambda", "plateau_margin_pct_vdd")
+GIVEN = {
+    "t": STAIRCASE,
+    "ltra": STAIRCASE + ("l_nh_per_mm", "c_ff_per_mm", "length_mm"),
+    "rc": ("r_ohm_per_mm", "c_ff_per_mm", "length_mm", "sections"),
+    "rlc": STAIRCASE + ("r_ohm_per_mm", "l_nh_per_mm", "c_ff_per_mm", "length_mm", "sections"),
+}
+VALUES = ("z0_ohm", "td_ps", "r_ohm_per_mm", "l_nh_per_mm", "c_ff_per_mm", "length_mm", "sections", "lambda",
+          "plateau_margin_pct_vdd")
+NON_NEGATIVE = ("c_rx_ff", "plateau_margin_pct_vdd")
 
 
 @dataclass(frozen=True)
 class Case:
-    """One held-out line case. z0_ohm and td_ps of an LTRA case are recorded from its L, C and length, for
-    the hold and the sample times; its deck gives ngspice and the solver L, C and the length."""
+    """One held-out line case. z0_ohm and td_ps of an LTRA or RLC case are recorded from its L, C and
+    length, for the hold and the sample times; its deck gives ngspice and the solver L, C and the length.
+    A value that the topology does not give is None."""
 
     case: str
     cell: str
     edge: str
     topology: str
     slew_ps: float
-    z0_ohm: float
-    td_ps: float
+    z0_ohm: float | None
+    td_ps: float | None
+    r_ohm_per_mm: float | None
     l_nh_per_mm: float | None
     c_ff_per_mm: float | None
     length_mm: float | None
+    sections: int | None
     c_rx_ff: float
-    lambda_: float
-    plateau_margin_pct_vdd: float
+    lambda_: float | None
+    plateau_margin_pct_vdd: float | None
+
+    @property
+    def has_staircase(self) -> bool:
+        return self.topology != "rc"
 
     def deck_key(self) -> tuple:
         """Cases that share a deck point: both edges come from one input pulse."""
-        return (self.cell, self.topology, self.slew_ps, self.z0_ohm, self.td_ps, self.l_nh_per_mm,
-                self.c_ff_per_mm, self.length_mm, self.c_rx_ff)
+        return (self.cell, self.topology, self.slew_ps, self.z0_ohm, self.td_ps, self.r_ohm_per_mm, self.l_nh_per_mm,
+                self.c_ff_per_mm, self.length_mm, self.sections, self.c_rx_ff)
 
 
 def bound(kind: str, reference: float) -> float:
@@ -117,11 +135,41 @@ def number(row: dict, name: str, where: str, positive: bool = True) -> float:
     return value
 
 
+def whole_sections(row: dict, where: str) -> int:
+    from .decks import MAX_SECTIONS
+
+    value = number(row, "sections", where)
+    if value != int(value) or value > MAX_SECTIONS:
+        raise UsherError(f"{where}: sections is {row['sections'].strip()}, not a whole number from 1 to {MAX_SECTIONS}")
+    return int(value)
+
+
 def ltra_line(l_nh_per_mm: float, c_ff_per_mm: float, length_mm: float) -> tuple[float, float]:
-    """Z0 in ohm and TD in ps of an LTRA case, for the record beside its L, C and length; the solver has its
-    own, and ngspice is given L and C."""
+    """Z0 in ohm and TD in ps of an LTRA or RLC case, for the record beside its L, C and length; the solver
+    has its own, and ngspice is given L and C."""
     l_h, c_f = l_nh_per_mm * 1e-9, c_ff_per_mm * 1e-15
     return math.sqrt(l_h / c_f), math.sqrt(l_h * c_f) * length_mm * 1e12
+
+
+def read_row(row: dict, where: str) -> dict:
+    """The values of one row by the rules of its topology."""
+    topology = row["topology"]
+    if topology not in TOPOLOGIES:
+        raise UsherError(f"{where}: topology is {topology!r}, not {', '.join(TOPOLOGIES)}")
+    given = GIVEN[topology]
+    extra = [name for name in VALUES if name not in given and row[name].strip()]
+    if extra:
+        raise UsherError(f"{where}: a {topology} case gives no {', '.join(extra)}")
+    found = {name: None for name in VALUES}
+    for name in ("slew_ps", "c_rx_ff") + given:
+        found[name] = whole_sections(row, where) if name == "sections" else \
+            number(row, name, where, positive=name not in NON_NEGATIVE)
+    if topology in ("ltra", "rlc"):
+        recorded_z0, recorded_td = ltra_line(found["l_nh_per_mm"], found["c_ff_per_mm"], found["length_mm"])
+        if abs(found["z0_ohm"] / recorded_z0 - 1) > LTRA_RECORD_SHARE or abs(found["td_ps"] / recorded_td - 1) > LTRA_RECORD_SHARE:
+            raise UsherError(f"{where}: z0_ohm and td_ps are {found['z0_ohm']:g} and {found['td_ps']:g}, but L, C and "
+                             f"the length give {recorded_z0:.6g} ohm and {recorded_td:.6g} ps")
+    return found
 
 
 def read_cases(path: Path) -> list[Case]:
@@ -148,48 +196,45 @@ def read_cases(path: Path) -> list[Case]:
         row = dict(zip(COLUMNS, values))
         if row["edge"] not in ("rise", "fall"):
             raise UsherError(f"{where}: edge is {row['edge']!r}, not rise or fall")
-        if row["topology"] not in ("t", "ltra"):
-            raise UsherError(f"{where}: topology is {row['topology']!r}, not t or ltra")
-        found = {name: number(row, name, where, positive=name not in ("c_rx_ff", "plateau_margin_pct_vdd"))
-                 for name in NUMBERS}
-        ltra = {name: number(row, name, where) if row["topology"] == "ltra" else None for name in LTRA_NUMBERS}
-        if row["topology"] == "t" and any(row[name].strip() for name in LTRA_NUMBERS):
-            raise UsherError(f"{where}: a T case gives no {', '.join(LTRA_NUMBERS)}")
-        if row["topology"] == "ltra":
-            recorded_z0, recorded_td = ltra_line(ltra["l_nh_per_mm"], ltra["c_ff_per_mm"], ltra["length_mm"])
-            if abs(found["z0_ohm"] / recorded_z0 - 1) > LTRA_RECORD_SHARE or abs(found["td_ps"] / recorded_td - 1) > LTRA_RECORD_SHARE:
-                raise UsherError(f"{where}: z0_ohm and td_ps are {found['z0_ohm']:g} and {found['td_ps']:g}, but L, C and "
-                                 f"the length give {recorded_z0:.6g} ohm and {recorded_td:.6g} ps")
+        found = read_row(row, where)
         if not row["case"].strip() or any(case.case == row["case"] for case in cases):
             raise UsherError(f"{where}: case name {row['case']!r} is empty or repeated")
         cases.append(Case(row["case"], row["cell"], row["edge"], row["topology"], found["slew_ps"],
-                          found["z0_ohm"], found["td_ps"], ltra["l_nh_per_mm"], ltra["c_ff_per_mm"],
-                          ltra["length_mm"], found["c_rx_ff"], found["lambda"], found["plateau_margin_pct_vdd"]))
+                          found["z0_ohm"], found["td_ps"], found["r_ohm_per_mm"], found["l_nh_per_mm"],
+                          found["c_ff_per_mm"], found["length_mm"], found["sections"], found["c_rx_ff"],
+                          found["lambda"], found["plateau_margin_pct_vdd"]))
     return cases
 
 
 def case_point(fit, case: Case) -> dict:
-    from .command import line_point
+    from .command import ladder_point, line_point
 
+    if case.topology in ("rc", "rlc"):
+        return ladder_point(fit, case.topology, case.r_ohm_per_mm, case.l_nh_per_mm, case.c_ff_per_mm,
+                            case.length_mm, case.slew_ps, case.c_rx_ff)
     extra = {"l_nh_per_mm": case.l_nh_per_mm, "c_ff_per_mm": case.c_ff_per_mm,
              "length_mm": case.length_mm} if case.topology == "ltra" else {}
     return line_point(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps, case.c_rx_ff, **extra)
 
 
 def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path, jobs: int, echo,
-              with_solver: bool = True) -> list[dict]:
-    """ngspice, and the solver on the same decks, for every case: one ngspice session a cell and topology.
-    Returns one record a case with the point's ngspice and solver results."""
+              with_solver: bool = True, with_playback: bool = False) -> list[dict]:
+    """ngspice, and the solver on the same decks, for every case: one ngspice session a cell and topology
+    (and a ladder's section count). Returns one record a case with the point's ngspice and solver results,
+    and with_playback, the same deck run again in ngspice on the fitted driver's playback."""
+    import dataclasses
+
     from ..driver.fit_driver import netlist_path
+    from ..driver.playback import write_playback_for
     from ..kit import get_kit
     from . import command, runs
 
     out_dir = Path(out_dir)
     groups: dict = {}
     for case in cases:
-        groups.setdefault((case.cell, case.topology), []).append(case)
-    tasks, owners = [], []
-    for (cell, topology), members in groups.items():
+        groups.setdefault((case.cell, case.topology, case.sections), []).append(case)
+    tasks, owners, playbacks = [], [], {}
+    for (cell, topology, sections), members in groups.items():
         kit, corner, fit, line, split = command.prepare(kit_name, corner_name, cell, out_dir)
         keys = list(dict.fromkeys(case.deck_key() for case in members))
         points = [case_point(fit, next(case for case in members if case.deck_key() == key)) for key in keys]
@@ -200,35 +245,49 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
             if not Path(solver["tables"]).is_file():
                 raise UsherError(f"no driver tables for {cell} at {corner.name} ({solver['tables']}); run "
                                  f"`usher-wave fit-driver {cell} --corner {corner.name}` first")
+        folder = f"{cell}.{topology}" + (f"{sections}" if sections else "")
         tasks.append(runs.task(kit.name, corner.name, line, topology, split,
-                               out_dir / "runs" / "line_checks" / f"{cell}.{topology}", points, solver))
-        owners.append((members, keys))
+                               out_dir / "runs" / "line_checks" / folder, points, solver, sections))
+        owners.append((members, keys, "result"))
+        if with_playback:
+            if cell not in playbacks:
+                playbacks[cell] = write_playback_for(out_dir, corner.name, cell, get_kit(kit_name))
+            tasks.append(runs.task(kit.name, corner.name, dataclasses.replace(line, playback=True), topology,
+                                   Path(playbacks[cell].path), out_dir / "runs" / "line_checks" / f"{folder}.playback",
+                                   points, None, sections))
+            owners.append((members, keys, "playback"))
     sessions = runs.run_tasks(tasks, jobs, out_dir, echo)
-    records = []
-    for session, (members, keys) in zip(sessions, owners):
+    found: dict = {}
+    for session, (members, keys, role) in zip(sessions, owners):
         for case in members:
-            result = session["results"][keys.index(case.deck_key())]
-            records.append({"case": case, "result": result, "deck": session["deck"], "load_s": session["load_s"]})
-    return sorted(records, key=lambda record: cases.index(record["case"]))
+            record = found.setdefault(case.case, {"case": case})
+            record[role] = session["results"][keys.index(case.deck_key())]
+            if role == "result":
+                record.update(deck=session["deck"], load_s=session["load_s"])
+    return [found[case.case] for case in cases]
 
 
 def case_figures(record: dict, vdd_v: float) -> dict:
-    """One case's errors over bound, far_end_crossed, and ngspice's plateau margin."""
+    """One case's errors over bound, far_end_crossed, and ngspice's plateau margin; an RC ladder has no
+    staircase, so its staircase and margins are None."""
     case, result = record["case"], record["result"]
     reference, solver = result["edges"][case.edge], result["solver"]["edges"][case.edge]
-    margin_pct = 100.0 * plateau_margin_v(reference["near_samples_v"], reference["far_samples_v"], vdd_v,
-                                          case.edge) / vdd_v
     found = {
         "esc": over_bound("energy", solver["esc_j"], reference["esc_j"]),
         "edyn": over_bound("energy", result["solver"]["edges"]["rise"]["edyn_per_cycle_j"],
                            result["edges"]["rise"]["edyn_per_cycle_j"]),
-        "staircase": max(staircase_over_bound(solver["near_samples_v"], reference["near_samples_v"], vdd_v),
-                         staircase_over_bound(solver["far_samples_v"], reference["far_samples_v"], vdd_v)),
+        "staircase": None, "plateau_margin_pct_vdd": None, "plateau_margin_drift_pct_vdd": None,
         "far_end_crossed": 1 if solver["far_crossed"] else 0,
-        "plateau_margin_pct_vdd": margin_pct,
-        "plateau_margin_drift_pct_vdd": abs(margin_pct - case.plateau_margin_pct_vdd),
         "delay": None,
     }
+    if case.has_staircase:
+        margin_pct = 100.0 * plateau_margin_v(reference["near_samples_v"], reference["far_samples_v"], vdd_v,
+                                              case.edge) / vdd_v
+        found.update(
+            staircase=max(staircase_over_bound(solver["near_samples_v"], reference["near_samples_v"], vdd_v),
+                          staircase_over_bound(solver["far_samples_v"], reference["far_samples_v"], vdd_v)),
+            plateau_margin_pct_vdd=margin_pct,
+            plateau_margin_drift_pct_vdd=abs(margin_pct - case.plateau_margin_pct_vdd))
     if solver["delay_s"] is not None:
         found["delay"] = over_bound("delay", solver["delay_s"], reference["delay_s"])
     return found
@@ -240,6 +299,9 @@ FIGURES = (("delay_error_over_bound", "delay", "worst"), ("esc_error_over_bound"
            ("plateau_margin_drift_pct_vdd", "plateau_margin_drift_pct_vdd", "worst"))
 
 
+STAIRCASE_FIGURES = ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd")
+
+
 def bench_figures(per_case: list[tuple]) -> dict:
     """Each figure's worst over the cases as (value, case name); the delay is left out when a case's far end
     did not cross in the solver, because the bench then has no delay to judge."""
@@ -248,8 +310,106 @@ def bench_figures(per_case: list[tuple]) -> dict:
         items = [(figures_[key], case.case) for case, figures_ in per_case if figures_[key] is not None]
         if key == "delay" and len(items) < len(per_case):
             continue
+        if key in STAIRCASE_FIGURES and not any(case.has_staircase for case, _ in per_case):
+            continue
         found[name] = worst(items) if pick == "worst" else least(items)
     return found
+
+
+def case_text(case: Case) -> str:
+    if case.topology == "t":
+        return f"lambda {case.lambda_:.3f} Z0 {case.z0_ohm:.4g} ohm TD {case.td_ps:.4g} ps"
+    line = f"{case.length_mm:g} mm of"
+    if case.r_ohm_per_mm is not None:
+        line += f" {case.r_ohm_per_mm:g} ohm,"
+    if case.l_nh_per_mm is not None:
+        line += f" {case.l_nh_per_mm:g} nH,"
+    line += f" {case.c_ff_per_mm:g} fF a mm"
+    if case.sections:
+        line += f" in {case.sections} sections"
+    if case.lambda_ is not None:
+        line += f", lambda {case.lambda_:.3f} Z0 {case.z0_ohm:.4g} ohm TD {case.td_ps:.4g} ps"
+    return line
+
+
+def benchmark_lines(records: list[dict]) -> list[str]:
+    """Wall times of the decks' transient runs, each deck once, by topology: ngspice and the solver from
+    loaded models."""
+    decks_by_topology: dict = {}
+    for record in records:
+        decks_by_topology.setdefault(record["case"].topology, {})[record["case"].deck_key()] = record["result"]
+    lines = []
+    for topology in TOPOLOGIES:
+        results = list(decks_by_topology.get(topology, {}).values())
+        if not results:
+            continue
+        ngspice_s = sum(result["sim_s"] for result in results)
+        solver_s = sum(result["solver"]["sim_s"] for result in results)
+        steps = sum(result["solver"]["steps"] for result in results)
+        lines.append(f"# benchmark {topology}: {len(results)} decks, ngspice {ngspice_s:.2f} s, solver {solver_s:.2f} s "
+                     f"({steps} steps), solver over ngspice {solver_s / ngspice_s:.1f}")
+    return lines
+
+
+PLAYBACK_FIGURES = (("delay", "delay_s", "delay"), ("far 20-80 %", "far_transition_s", "delay"),
+                    ("E_sc", "esc_j", "energy"))
+
+
+def three_way(record: dict) -> dict:
+    """A case's figures in the transistors, the playback and the solver, and two errors over bound: the
+    playback against the transistors (the fitted driver's error) and the solver against the playback (the
+    solver's own numerics). An error whose two figures are not both there is None."""
+    case = record["case"]
+    edges = {"transistors": record["result"]["edges"], "playback": record["playback"]["edges"],
+             "solver": record["result"]["solver"]["edges"]}
+    found = {}
+    for label, key, kind in PLAYBACK_FIGURES + (("E_dyn per cycle", "edyn_per_cycle_j", "energy"),):
+        edge = "rise" if key == "edyn_per_cycle_j" else case.edge
+        values = {name: edges[name][edge].get(key) for name in edges}
+
+        def error(figure, reference):
+            if values[figure] is None or values[reference] is None:
+                return None
+            return over_bound(kind, values[figure], values[reference])
+
+        found[label] = {**values, "model": error("playback", "transistors"), "numerics": error("solver", "playback")}
+    return found
+
+
+# the playback's figures for signoff: (name, figures of three_way, side)
+PLAYBACK_BENCH = (("playback_delay_error_over_bound", ("delay", "far 20-80 %"), "model"),
+                  ("playback_energy_error_over_bound", ("E_sc", "E_dyn per cycle"), "model"),
+                  ("solver_playback_delay_error_over_bound", ("delay", "far 20-80 %"), "numerics"),
+                  ("solver_playback_energy_error_over_bound", ("E_sc", "E_dyn per cycle"), "numerics"))
+
+
+def playback_lines(records: list[dict]) -> list[str]:
+    """A comment line a case, then each playback figure's worst over the cases as `name = value`: the
+    playback against the transistors, and the solver against the playback."""
+    lines = ["# playback: each figure in the transistors / the playback / the solver, then the playback against "
+             "the transistors and the solver against the playback, over the bound"]
+    collected: dict = {}
+    for record in records:
+        parts = []
+        for label, item in three_way(record).items():
+            scale, unit = (1e12, "ps") if label in ("delay", "far 20-80 %") else (1e15, "fJ")
+            shown = " / ".join("-" if item[name] is None else f"{item[name] * scale:.4g}"
+                               for name in ("transistors", "playback", "solver"))
+            ratios = ", ".join("-" if item[side] is None else f"{item[side]:.3f}" for side in ("model", "numerics"))
+            parts.append(f"{label} {shown} {unit} ({ratios})")
+            for side in ("model", "numerics"):
+                if item[side] is not None:
+                    collected.setdefault((label, side), []).append((item[side], record["case"].case))
+        lines.append(f"# playback {record['case'].case}: {'; '.join(parts)}")
+    for name, labels, side in PLAYBACK_BENCH:
+        items = [item for label in labels for item in collected.get((label, side), [])]
+        if len(items) < len(records) * len(labels):
+            # the row then fails as missing, as the bench's delay does when a far end never crossed
+            lines.append(f"# {name}: left out, because a case lacks one of its figures in one of the three runs")
+            continue
+        value, case = worst(items)
+        lines += [f"# {name}: set by {case}", f"{name} = {value:.6g}"]
+    return lines
 
 
 def report_lines(records: list[dict], vdd_v: float) -> list[str]:
@@ -262,32 +422,44 @@ def report_lines(records: list[dict], vdd_v: float) -> list[str]:
         delay = (f"delay ngspice {reference['delay_s'] * 1e12:.2f} ps solver "
                  + (f"{solver['delay_s'] * 1e12:.2f} ps ({found['delay']:.3f} of bound)" if found["delay"] is not None
                     else "none (far end never crossed 50 %)"))
-        lines.append(f"# {case.case}: {case.cell} {case.edge} {case.topology} lambda {case.lambda_:.3f} slew "
-                     f"{case.slew_ps:g} ps Z0 {case.z0_ohm:.4g} ohm TD {case.td_ps:.4g} ps: {delay}; Esc {found['esc']:.3f},"
-                     f" Edyn {found['edyn']:.3f}, staircase {found['staircase']:.3f} of bound; margin "
-                     f"{found['plateau_margin_pct_vdd']:.1f} % of VDD")
+        staircase = ("no staircase" if found["staircase"] is None else
+                     f"staircase {found['staircase']:.3f} of bound; margin {found['plateau_margin_pct_vdd']:.1f} % of VDD")
+        lines.append(f"# {case.case}: {case.cell} {case.edge} {case.topology} {case_text(case)}, slew {case.slew_ps:g} "
+                     f"ps: {delay}; Esc {found['esc']:.3f}, Edyn {found['edyn']:.3f} of bound, {staircase}")
+        if found["staircase"] is None:
+            continue
         samples = " ".join(f"{a * 1e3:.0f}/{b * 1e3:.0f}" for a, b in zip(solver["near_samples_v"],
                                                                          reference["near_samples_v"]))
         far = " ".join(f"{a * 1e3:.0f}/{b * 1e3:.0f}" for a, b in zip(solver["far_samples_v"], reference["far_samples_v"]))
         lines.append(f"#   staircase in mV, solver/ngspice: near at (2n+1) T0 {samples}; far at 2n T0 {far}")
-    sim = sum(record["result"]["sim_s"] for record in records)
-    solved = sum(record["result"]["solver"]["sim_s"] for record in records)
-    lines.append(f"# {len(records)} cases; on the same decks ngspice {sim:.2f} s and the solver {solved:.2f} s of "
-                 "simulation, model loads apart")
+    lines.append(f"# {len(records)} cases on {len({record['case'].deck_key() for record in records})} decks; "
+                 "simulation times without the model loads")
+    lines += benchmark_lines(records)
+    if all("playback" in record for record in records):
+        lines += playback_lines(records)
     for name, (value, case) in bench_figures(per_case).items():
         lines.append(f"# {name}: set by {case}")
         lines.append(f"{name} = {value:.6g}")
     return lines
 
 
-def line_checks_command(kit_name: str, corner_name: str, cases_file: Path, out_dir: Path, jobs: int, echo) -> dict:
+def line_checks_command(kit_name: str, corner_name: str, cases_files, out_dir: Path, jobs: int, echo,
+                        playback: bool = False) -> dict:
     from ..header import corner_header
     from ..kit import get_corner, get_kit
 
-    cases = read_cases(cases_file)
+    files = [cases_files] if isinstance(cases_files, (str, Path)) else list(cases_files)
+    cases = []
+    for path in files:
+        for case in read_cases(path):
+            if any(known.case == case.case for known in cases):
+                raise UsherError(f"{path}: case {case.case} is already in an earlier file")
+            cases.append(case)
     header = corner_header(get_kit(kit_name), get_corner(corner_name))
-    echo(f"# {len(cases)} line cases from {cases_file} at {corner_name}: ngspice and the own solver on each deck")
-    records = run_cases(kit_name, corner_name, cases, out_dir, jobs, lambda text: echo(f"# {text.strip()}"))
+    echo(f"# {len(cases)} line cases from {', '.join(str(path) for path in files)} at {corner_name}: ngspice and the "
+         f"own solver on each deck{', and the playback in ngspice' if playback else ''}")
+    records = run_cases(kit_name, corner_name, cases, out_dir, jobs, lambda text: echo(f"# {text.strip()}"),
+                        with_playback=playback)
     for text in report_lines(records, header.vdd_v):
         echo(text)
     return {"cases": [asdict(record["case"]) for record in records]}

@@ -1,6 +1,7 @@
 """`usher-wave line`: one cell on one lossless line, ngspice beside the paper's closed forms."""
 from __future__ import annotations
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from .. import paper
 from ..cells import CELL_DEFS
 from ..driver import stages as _stages
 from ..driver.fit_driver import netlist_path
+from ..driver.playback import write_playback_for
 from ..driver.record import DriverFit, read_driver
 from ..driver.tables import read_tables, tables_path
 from ..files import write_atomic
@@ -44,6 +46,29 @@ def line_point(fit: DriverFit, z0_ohm: float, td_s: float, slew_ps: float, recei
             "t_hold_ps": hold_ps(fit, z0_ohm, td_s, slew_ps), **extra}
 
 
+def ladder_point(fit: DriverFit, topology: str, r_ohm_per_mm: float, l_nh_per_mm: float | None,
+                 c_ff_per_mm: float, length_mm: float, slew_ps: float, receiver_ff: float, **extra) -> dict:
+    """A ladder's point. Its hold covers the driver and the ladder's resistance charging the whole
+    capacitance, and an RLC ladder's staircase as on the lossless line of the same L and C; an RC ladder
+    has no T0."""
+    r_ohm = r_ohm_per_mm * length_mm
+    c_f = c_ff_per_mm * 1e-15 * length_mm
+    driver_ohm = max(calibration_z0(fit, "rise"), calibration_z0(fit, "fall"))
+    hold = (HOLD_APPROACH_TAU * (driver_ohm + r_ohm) * (c_f + receiver_ff * 1e-15) + 2 * slew_ps * 1e-12) * 1e12 \
+        + HOLD_EXTRA_PS
+    point = {"r_ohm_per_mm": r_ohm_per_mm, "c_ff_per_mm": c_ff_per_mm, "length_mm": length_mm, "slew_ps": slew_ps,
+             "c_rx_ff": receiver_ff, "t0_s": None, **extra}
+    if topology == "rlc":
+        l_h = l_nh_per_mm * 1e-9 * length_mm
+        z0_ohm, t0_s = math.sqrt(l_h / c_f), math.sqrt(l_h * c_f)
+        hold = max(hold, hold_ps(fit, z0_ohm, t0_s, slew_ps))
+        point.update(l_nh_per_mm=l_nh_per_mm, z0_ohm=z0_ohm, td_ps=t0_s * 1e12, t0_s=t0_s)
+    elif topology != "rc":
+        raise UsherError(f"a ladder is rc or rlc, not {topology!r}")
+    point["t_hold_ps"] = hold
+    return point
+
+
 def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path):
     """Kit, corner, driver fit, line cell and the split netlist of one cell; every input checked first."""
     kit = get_kit(kit_name)
@@ -65,7 +90,7 @@ def calibration_z0(fit: DriverFit, out_edge: str) -> float:
 
 
 def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, slew_text, edge, receiver_ff,
-                 out_dir: Path, jobs: int, csv: bool, plot: bool, echo) -> dict:
+                 out_dir: Path, jobs: int, csv: bool, plot: bool, echo, playback: bool = False) -> dict:
     z0 = paper.positive("--z0", z0_ohm)
     td_s = time_value("--td", td_text)
     slew_ps = time_value("--slew", slew_text) * 1e12
@@ -85,9 +110,14 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
               "netlist": str(netlist_path(kit, cell, out_dir))}
     tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration], solver),
              runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main, solve=False)])]
-    echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0, {len(tasks)} sessions, and the "
-         "own solver on the T line's deck")
-    t_session, lumped_session = runs.run_tasks(tasks, jobs, out_dir, echo)
+    if playback:
+        written = write_playback_for(out_dir, corner.name, cell, kit)
+        tasks.append(runs.task(kit.name, corner.name, dataclasses.replace(line, playback=True), "t",
+                               Path(written.path), run_dir / "playback", [dict(main, solve=False)]))
+    echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0"
+         f"{', and on the T line with the fitted driver played back' if playback else ''}, {len(tasks)} sessions, and "
+         "the own solver on the T line's deck")
+    t_session, lumped_session, *played = runs.run_tasks(tasks, jobs, out_dir, echo)
 
     measured = t_session["results"][0]
     kc = {e: closed_forms.calibrate_kc(fit, e, calibration_z0(fit, e), t_session["results"][1 + i]["edges"][e])
@@ -101,6 +131,9 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
               "solver_run": {key: measured["solver"][key] for key in ("sim_s", "step_s", "steps", "newton_iterations")},
               "ngspice_sim_s": measured["sim_s"], "closed_forms": columns, "lumped": lumped["edges"],
               "decks": {"t": t_session["deck"], "lumped": lumped_session["deck"]}, "driver_fit": fit.path}
+    if played:
+        result["playback"] = played[0]["results"][0]["edges"]
+        result["decks"]["playback"] = played[0]["deck"]
     for text in report_lines(result, line, fit, [edge] if edge else list(measured["edges"])):
         echo(text)
     stem = f"{cell}.{corner.name}.z{z0:g}.td{td_s * 1e12:g}p.slew{slew_ps:g}p"
@@ -145,11 +178,19 @@ def solver_error(ngspice, solver, scale: float, unit: str, bound_kind, vdd_v: fl
     return f"{text} ({ratio:.2f})"
 
 
+# a row without the playback's columns
+NO_PLAYBACK = object()
+
+
 def row(label: str, unit: str, scale: float, digits: int, ngspice, solver, closed, lumped=None, bound_kind=None,
-        vdd_v: float = 0.0) -> str:
-    return (f"  {label + ' (' + unit + ')':<46}{number(ngspice, scale, digits):>11}{number(solver, scale, digits):>11}"
-            f"{solver_error(ngspice, solver, scale, unit, bound_kind, vdd_v):>21}{number(closed, scale, digits):>11}"
-            f"{error(ngspice, closed, scale, unit):>11}{number(lumped, scale, digits):>11}")
+        vdd_v: float = 0.0, played=NO_PLAYBACK) -> str:
+    """One figure: ngspice, the solver and its error, the playback and the solver's error against it (with
+    --playback), the closed forms and their error, and ngspice on the lumped T0/Z0."""
+    text = (f"  {label + ' (' + unit + ')':<46}{number(ngspice, scale, digits):>11}{number(solver, scale, digits):>11}"
+            f"{solver_error(ngspice, solver, scale, unit, bound_kind, vdd_v):>21}")
+    if played is not NO_PLAYBACK:
+        text += f"{number(played, scale, digits):>11}{solver_error(played, solver, scale, unit, bound_kind, vdd_v):>21}"
+    return text + f"{number(closed, scale, digits):>11}{error(ngspice, closed, scale, unit):>11}{number(lumped, scale, digits):>11}"
 
 
 def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list[str]) -> list[str]:
@@ -166,9 +207,20 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
     lines.append(f"  own solver: {run['steps']} steps of {run['step_s'] * 1e12:.3f} ps, {run['newton_iterations']} Newton "
                  f"iterations, {run['sim_s']:.2f} s against ngspice's {result['ngspice_sim_s']:.2f} s on the same deck; "
                  "in brackets each error over its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD)")
+    with_playback = "playback" in result
+    if with_playback:
+        lines.append(f"  playback: the fitted driver's tables in ngspice (XSPICE table2d), deck {result['decks']['playback']}; "
+                     "solver-pb is the solver against it, the solver's own numerics")
+
+    def emit(label, unit, scale, digits, ngspice_value, solver_value, closed_value, lumped_value=None, bound_kind=None,
+             played_value=None):
+        lines.append(row(label, unit, scale, digits, ngspice_value, solver_value, closed_value, lumped_value, bound_kind,
+                         vdd, played_value if with_playback else NO_PLAYBACK))
+
     for out_edge in edges:
         ngspice, solver, closed, lumped = (result["ngspice"][out_edge], result["solver"][out_edge],
                                            result["closed_forms"][out_edge], result["lumped"][out_edge])
+        played = result["playback"][out_edge] if with_playback else {}
         driver = "pull-up" if out_edge == "rise" else "pull-down"
         factor = result["lambda_p"] if out_edge == "rise" else result["lambda_n"]
         moving = "rising" if ngspice["in_edge"] == "rise" else "falling"
@@ -177,25 +229,28 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
                   f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
                   f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
                   f"tr > 2 T0)",
-                  f"  {'':<46}{'ngspice T':>11}{'solver':>11}{'solver-ng':>21}{'closed':>11}{'closed-ng':>11}"
-                  f"{'ng T0/Z0':>11}"]
+                  f"  {'':<46}{'ngspice T':>11}{'solver':>11}{'solver-ng':>21}"
+                  + (f"{'playback':>11}{'solver-pb':>21}" if with_playback else "")
+                  + f"{'closed':>11}{'closed-ng':>11}{'ng T0/Z0':>11}"]
 
         def add(label, unit, scale, digits, key, closed_value, lumped_value=None, bound_kind=None):
-            lines.append(row(label, unit, scale, digits, ngspice[key], solver[key], closed_value, lumped_value,
-                             bound_kind, vdd))
+            emit(label, unit, scale, digits, ngspice[key], solver[key], closed_value, lumped_value, bound_kind,
+                 played.get(key))
+
+        def sample(samples, n):
+            return samples[n] if n < len(samples) else None
 
         for n, (measured_v, solver_v, closed_v) in enumerate(zip(ngspice["near_samples_v"], solver["near_samples_v"],
                                                                closed["near_samples_v"])):
-            lumped_v = lumped["near_samples_v"][n] if n < len(lumped["near_samples_v"]) else None
-            lines.append(row(f"near end at {2 * n + 1} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v, lumped_v,
-                             "staircase", vdd))
+            emit(f"near end at {2 * n + 1} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v,
+                 sample(lumped["near_samples_v"], n), "staircase", sample(played.get("near_samples_v", []), n))
         for n, (measured_v, solver_v, closed_v) in enumerate(zip(ngspice["far_samples_v"], solver["far_samples_v"],
                                                                closed["far_samples_v"]), 1):
-            lines.append(row(f"far end at {2 * n} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v, None,
-                             "staircase", vdd))
-        first = (lambda figures_: figures_["near_samples_v"][0] if figures_["near_samples_v"] else None)
-        lines.append(row("V_initial at T0 (eq. 24)", "mV", 1e3, 1, first(ngspice), first(solver), closed["v_initial_v"],
-                         None, "staircase", vdd))
+            emit(f"far end at {2 * n} T0", "mV", 1e3, 1, measured_v, solver_v, closed_v, None, "staircase",
+                 sample(played.get("far_samples_v", []), n - 1))
+        emit("V_initial at T0 (eq. 24)", "mV", 1e3, 1, sample(ngspice["near_samples_v"], 0),
+             sample(solver["near_samples_v"], 0), closed["v_initial_v"], None, "staircase",
+             sample(played.get("near_samples_v", []), 0))
         add(f"far-end 50 % delay from {line.in_pin}", "ps", 1e12, 1, "delay_s", closed["delay_s"], lumped["delay_s"],
             "delay")
         add("far-end 20-80 % transition", "ps", 1e12, 1, "far_transition_s", closed["far_transition_s"],
@@ -204,8 +259,9 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
             "staircase")
         add("I_peak (eq. 14 = 16)", "uA", 1e6, -4, "i_peak_a", closed["i_peak_a"], lumped["i_peak_a"])
         width_um = line.w_n_um if out_edge == "rise" else line.w_p_um
-        lines.append(row(f"K = I_peak / W{'n' if out_edge == 'rise' else 'p'} (eq. 20)", "uA/um", 1e6, -4,
-                         ngspice["i_peak_a"] / width_um, solver["i_peak_a"] / width_um, closed["k_a_per_um"]))
+        emit(f"K = I_peak / W{'n' if out_edge == 'rise' else 'p'} (eq. 20)", "uA/um", 1e6, -4,
+             ngspice["i_peak_a"] / width_um, solver["i_peak_a"] / width_um, closed["k_a_per_um"],
+             played_value=played["i_peak_a"] / width_um if with_playback else None)
         add(f"E_sc (eq. 19, Kc {closed['kc']:.4g} at lambda 1)", "fJ", 1e15, -4, "esc_j", closed["esc_j"],
             lumped["esc_j"], "energy")
         add(f"{'pull-up' if out_edge == 'fall' else 'pull-down'} supply energy (0 V source)", "fJ", 1e15, -4,
@@ -221,12 +277,16 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
             lines.append("  closed-form delay: none, the driver leaves saturation before the far end crosses 50 %")
     ratio = {}
     for name, source in (("ngspice", result["ngspice"]), ("solver", result["solver"]),
-                         ("closed", result["closed_forms"]), ("lumped", result["lumped"])):
+                         ("closed", result["closed_forms"]), ("lumped", result["lumped"]),
+                         ("playback", result.get("playback"))):
+        if source is None:
+            continue
         rise, fall = source["rise"], source["fall"]
         if rise.get("esc_j") is not None and fall.get("esc_j") is not None:
             ratio[name] = paper.ratio_energies(rise["esc_j"], fall["esc_j"], rise["edyn_per_cycle_j"])
-    lines += ["", row("(E_sc,rise + E_sc,fall) / E_dyn per cycle", "%", 100, -4, ratio.get("ngspice"),
-                      ratio.get("solver"), ratio.get("closed"), ratio.get("lumped"))]
+    lines.append("")
+    emit("(E_sc,rise + E_sc,fall) / E_dyn per cycle", "%", 100, -4, ratio.get("ngspice"), ratio.get("solver"),
+         ratio.get("closed"), ratio.get("lumped"), None, ratio.get("playback"))
     return lines
 
 

@@ -7,12 +7,18 @@ from pathlib import Path
 
 from ..cells import CELL_DEFS
 from ..driver import stages as _stages
+from ..driver.playback import PULL_DOWN_CHANNEL_SOURCE, PULL_UP_CHANNEL_SOURCE
 from ..files import write_atomic
 from ..header import Header
 from ..kit import Corner, Kit, UsherError, kit_ports
 from ..spice import session as _session
 
-TOPOLOGIES = {"t": "line_t.sp", "ltra": "line_ltra.sp", "lumped": "line_lumped.sp"}
+TOPOLOGIES = {"t": "line_t.sp", "ltra": "line_ltra.sp", "lumped": "line_lumped.sp", "rc": "line_rc.sp",
+              "rlc": "line_rlc.sp"}
+LADDERS = ("rc", "rlc")
+# a ladder's sections are written into its deck, so a session holds one count
+MAX_SECTIONS = 200
+FAR_NODE = "FAR"
 
 # 0 V sources inside the cell: VPU carries the output stage's pull-up current from VPWR, VPD its
 # pull-down current into VGND
@@ -38,6 +44,8 @@ class LineCell:
     # the output stage's fingers as (name, model)
     pull_up: tuple = ()
     pull_down: tuple = ()
+    # the fitted driver played back by ngspice in place of the transistors (driver/playback.py)
+    playback: bool = False
 
     @property
     def gate_vector(self) -> str:
@@ -53,7 +61,10 @@ class LineCell:
 
     def channel_vectors(self, side: str) -> list[str]:
         """The channel current of each finger of the pull-up or pull-down, which the model reports as a
-        magnitude whichever way it flows."""
+        magnitude whichever way it flows; the playback's one channel source, which carries its sign."""
+        if self.playback:
+            source = PULL_UP_CHANNEL_SOURCE if side == "pull_up" else PULL_DOWN_CHANNEL_SOURCE
+            return [f"i(v.{INSTANCE}.{source.lower()})"]
         fingers = self.pull_up if side == "pull_up" else self.pull_down
         return [f"@m.{INSTANCE}.{name.lower()}.m{model.lower()}[id]" for name, model in fingers]
 
@@ -120,12 +131,45 @@ def write_split_netlist(netlist_file: Path, cell: str, folder: Path) -> Path:
     return write_atomic(Path(folder) / f"{cell}.spice", split_supply_netlist(netlist))
 
 
-def line_deck(topology: str, kit: Kit, corner: Corner, header: Header, line: LineCell, netlist: Path) -> str:
+def ladder_sections(topology: str, sections) -> int:
+    """A ladder's section count, a whole number from 1 to MAX_SECTIONS."""
+    if topology not in LADDERS:
+        raise UsherError(f"only the ladders ({', '.join(LADDERS)}) have sections, not the {topology} line")
+    if isinstance(sections, bool) or not isinstance(sections, (int, float)) or sections != int(sections) \
+            or not 1 <= sections <= MAX_SECTIONS:
+        raise UsherError(f"a {topology} ladder's sections must be a whole number from 1 to {MAX_SECTIONS}, "
+                         f"not {sections!r}")
+    return int(sections)
+
+
+def ladder_lines(topology: str, near: str, sections: int) -> str:
+    """The ladder's elements from the near end to FAR: each section a series R (and L) with half its
+    capacitance at either end, so that neighbours' halves add up."""
+    sections = ladder_sections(topology, sections)
+    nodes = [near] + [f"W{k}" for k in range(1, sections)] + [FAR_NODE]
+    lines = [f"CW0 {near} 0 {{c_section/2}}"]
+    for k in range(1, sections + 1):
+        if topology == "rlc":
+            lines += [f"RW{k} {nodes[k - 1]} M{k} {{r_section}}", f"LW{k} M{k} {nodes[k]} {{l_section}}"]
+        else:
+            lines.append(f"RW{k} {nodes[k - 1]} {nodes[k]} {{r_section}}")
+        lines.append(f"CW{k} {nodes[k]} 0 {{c_section{'/2' if k == sections else ''}}}")
+    return "\n".join(lines)
+
+
+def line_deck(topology: str, kit: Kit, corner: Corner, header: Header, line: LineCell, netlist: Path,
+              sections: int | None = None) -> str:
     if topology not in TOPOLOGIES:
         raise UsherError(f"line topology must be one of {', '.join(TOPOLOGIES)}, not {topology!r}")
     vectors = line.saved(topology)
+    ladder = {}
+    if topology in LADDERS:
+        ladder = {"sections": ladder_sections(topology, sections),
+                  "ladder": ladder_lines(topology, line.out_pin, sections)}
+    elif sections is not None:
+        raise UsherError(f"the {topology} line has no sections")
     return _session.render(
-        TOPOLOGIES[topology],
+        TOPOLOGIES[topology], **ladder,
         cell=line.cell, corner=corner.name, in_pin=line.in_pin, out_pin=line.out_pin,
         models=kit.models, section=corner.model_section, options=_session.OPTIONS_FILE,
         netlist=Path(netlist).resolve(), temp_c=f"{header.temp_c:g}", vdd_v=f"{header.vdd_v:g}",

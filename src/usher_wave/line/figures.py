@@ -43,9 +43,11 @@ def samples_at(time_s, voltage_v, times_s) -> list[float]:
     return [float(v) for v in np.interp(times_s, time_s, voltage_v)]
 
 
-def staircase_samples(time_s, near_v, far_v, origin_s: float, t0_s: float, before: float) -> dict:
+def staircase_samples(time_s, near_v, far_v, origin_s: float, t0_s: float | None, before: float) -> dict:
     """The near end at origin + (2n+1)*T0 and the far end at origin + 2n*T0 (n >= 1), the middles of
-    their plateaus, inside the window."""
+    their plateaus, inside the window. An RC ladder (t0_s None) has no staircase."""
+    if t0_s is None:
+        return {"near_sample_times_s": [], "near_samples_v": [], "far_sample_times_s": [], "far_samples_v": []}
     if not t0_s > 0:
         raise measure.MeasureError(f"T0 must be positive, not {t0_s}")
     near_times = origin_s + (2 * np.arange(MAX_SAMPLES) + 1) * t0_s

@@ -26,11 +26,14 @@ DECK_PARAMETERS = {
     "t": ("z0_ohm", "td_ps", "slew_ps", "c_rx_ff"),
     "lumped": ("z0_ohm", "td_ps", "slew_ps", "c_rx_ff"),
     "ltra": ("l_nh_per_mm", "c_ff_per_mm", "length_mm", "slew_ps", "c_rx_ff"),
+    "rc": ("r_ohm_per_mm", "c_ff_per_mm", "length_mm", "slew_ps", "c_rx_ff"),
+    "rlc": ("r_ohm_per_mm", "l_nh_per_mm", "c_ff_per_mm", "length_mm", "slew_ps", "c_rx_ff"),
 }
 
 
-def max_step_s(ramp_s: float, t0_s: float) -> float:
-    return max(min(ramp_s, t0_s) * STEP_SHARE, STEP_FLOOR_S)
+def max_step_s(ramp_s: float, t0_s: float | None) -> float:
+    """An RC ladder has no T0, so its step follows the ramp alone."""
+    return max((ramp_s if t0_s is None else min(ramp_s, t0_s)) * STEP_SHARE, STEP_FLOOR_S)
 
 
 def point_deck_values(topology: str, point: dict) -> dict:
@@ -45,7 +48,7 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
     """Both output edges of one input pulse; the hold doubles while the line has not settled."""
     vdd = header.vdd_v
     ramp_s = header.ramp_s(point["slew_ps"] * 1e-12)
-    t0_s = float(point["t0_s"])
+    t0_s = None if point.get("t0_s") is None else float(point["t0_s"])
     hold_s = float(point["t_hold_ps"]) * 1e-12
     edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
     names = line.vectors(topology)
@@ -63,7 +66,8 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
         # the model reports a finger's current without its direction: the output against the rail gives it
         direction = {"pull_up": np.sign(vdd - vectors["near"]), "pull_down": np.sign(vectors["near"])}
         for side in ("pull_up", "pull_down"):
-            vectors[side] = direction[side] * sum(session.vector(name) for name in line.channel_vectors(side))
+            channel = sum(session.vector(name) for name in line.channel_vectors(side))
+            vectors[side] = channel if line.playback else direction[side] * channel
         try:
             edge_results = [figures.edge_figures(vectors, vdd, in_edge, out_edge, start_s, end_s, t0_s)
                             for (in_edge, out_edge), (start_s, end_s)
@@ -91,7 +95,8 @@ def run_task(task: dict) -> dict:
     corner = get_corner(task["corner"])
     header = corner_header(kit, corner)
     line = decks.LineCell(**task["line"])
-    deck_text = decks.line_deck(task["topology"], kit, corner, header, line, Path(task["netlist"]))
+    deck_text = decks.line_deck(task["topology"], kit, corner, header, line, Path(task["netlist"]),
+                                task.get("sections"))
     session = _session.session(Path(task["run_dir"]))
     session.load(_cache.deck_digest(deck_text, _session.HERE), deck_text,
                  f"{line.cell}.{corner.name}.line_{task['topology']}.sp")
@@ -105,11 +110,12 @@ def run_task(task: dict) -> dict:
 
 
 def task(kit_name: str, corner_name: str, line: decks.LineCell, topology: str, netlist: Path, run_dir: Path,
-         points: list[dict], solver: dict | None = None) -> dict:
+         points: list[dict], solver: dict | None = None, sections: int | None = None) -> dict:
     """One worker's session. solver, when given, names the driver tables and the extracted netlist with
-    which the own solver runs every point again on the same deck."""
+    which the own solver runs every point again on the same deck; sections is a ladder's count."""
     return {"kit": kit_name, "corner": corner_name, "line": dataclasses.asdict(line), "topology": topology,
-            "netlist": str(netlist), "run_dir": str(run_dir), "points": points, "solver": solver}
+            "netlist": str(netlist), "run_dir": str(run_dir), "points": points, "solver": solver,
+            "sections": sections}
 
 
 def run_tasks(tasks: list[dict], jobs: int, build_dir: Path, echo=None) -> list[dict]:

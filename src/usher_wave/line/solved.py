@@ -65,7 +65,7 @@ def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str
     first_s = runs.FIRST_EDGE_PS * 1e-12
     second_s = first_s + ramp_s + hold_s
     stop_s = second_s + ramp_s + hold_s
-    t0_s = float(measured["point"]["t0_s"])
+    t0_s = None if measured["point"].get("t0_s") is None else float(measured["point"]["t0_s"])
     start_s = time.perf_counter()
     result = mna.transient(deck, stop_s, ramp_s * step_share, instances({line.cell: tables}, {line.cell: netlist}))
     wall_s = time.perf_counter() - start_s

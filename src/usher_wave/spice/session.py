@@ -72,6 +72,8 @@ FAILURES = re.compile(
     re.I,
 )
 BENIGN = re.compile(r"(reltol|^stdout\s*$|warning: .*gmin)", re.I)
+# an XSPICE table2d keeps its last output outside its table, and says so on stdout only (with verbose=1)
+OUTSIDE_TABLE = re.compile(r"exceeds table limits", re.I)
 
 _INSTANCE = None
 
@@ -81,6 +83,8 @@ def first_failure(lines: list[str]) -> str | None:
     for line in lines:
         if line.startswith("stderr") and FAILURES.search(line) and not BENIGN.search(line):
             return line[len("stderr"):].strip()
+        if OUTSIDE_TABLE.search(line):
+            return line.split(None, 1)[-1].strip()
     return None
 
 

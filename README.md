@@ -17,13 +17,15 @@ latest runs are in doc/results.rst.
 For the same two cells, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
 with LTRA and the lumped T0/Z0 beside it) and in the project's own solver, which reads the same deck and
 drives the line with the cell's fitted I-V and charge tables, and prints the paper's closed forms next
-to both. `usher-wave report` recomputes the paper's figures (Table I, the short-circuit to dynamic power
-ratio, K(lambda), the line against its total capacitance) with ngspice beside each, and
-`usher-wave line-checks` holds the solver to ngspice on line cases that no calibration used.
+to both. With `--playback`, ngspice also runs the deck on the fitted driver's tables (XSPICE `table2d`),
+which tells the driver's error from the solver's. `usher-wave report` recomputes the paper's figures
+(Table I, the short-circuit to dynamic power ratio, K(lambda), the line against its total capacitance)
+with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on line and RC and
+RLC ladder cases that no calibration used.
 
-The other four cells, RC and RLC ladders in the solver, the comparison of `report` with the shipped
-Liberty, STA on a mapped design and the ss and ff corners are not built yet. Each stands as a row of
-`signoff/pending`, the one list of unmet figures.
+The other four cells, the comparison of `report` with the shipped Liberty, STA on a mapped design and
+the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
+unmet figures.
 
 ## Requirements
 
@@ -66,15 +68,17 @@ Run the tests with:
 | `usher-wave extract CELL...` | `build/extracted/CELL.spice`, the Magic C-only netlist of any cell of the kit's library, ports in the kit's order |
 | `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
-| `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--csv` and `--plot` write the waveforms to `build/line/` |
-| `usher-wave line-checks CASES_FILE --corner tt` | a printout of each line case (ngspice against the own solver) and of each figure's worst error over its bound as `name = value`, which signoff reads |
+| `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
+| `usher-wave line-checks CASES_FILE... --corner tt [--playback]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value`, which signoff reads, and the wall times of ngspice and the solver by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
 `line`, `line-checks` and `report` need the cell's driver fit and tables from `fit-driver` and say so
 when they are missing. Times take SPICE suffixes (`100p`, `1n`). `line` on inv_2 or buf_8 takes 20 to 30 s,
-most of it two model loads in parallel and the solver's run, `report` about a minute and `line-checks`
-on the 20 cases of `tests/cases/line_checks.csv` about a minute on 2 cores (doc/results.rst).
+most of it two model loads in parallel and the solver's run, and `report` about a minute on 2 cores
+(doc/results.rst). `line-checks --playback` on the 27 cases of `tests/cases/line_checks.csv` runs 16
+ngspice sessions, one per cell, topology and section count for the transistors and again for the
+playback.
 
 Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
 process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
@@ -98,7 +102,7 @@ The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
 committed library equal to a fresh build. It also runs `line-checks` as three benches (the held-out
-cases and two one-case benches) whose rows hold the solver to ngspice, and plants the two line faults
+cases with the playback, and two one-case benches) whose rows hold the solver and the playback to ngspice, and plants the two line faults
 of `tests/faults/` in a copy of the project, each of which must fail one of those rows on a value. Only a last line `SIGNOFF PASS` is signed off. A last line
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
 
