@@ -594,7 +594,12 @@ readable in the copy of the paper.
 The measurement of a line run is tested on waveforms worked by hand (``test_line_figures.py``), the
 T line against the same line as LTRA in ngspice (``test_line_decks.py::test_ltra_line_against_the_t_line``),
 and the ``line`` command on inv_2 against lambda and C·VDD² by hand
-(``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``).
+(``test_line_cli.py::test_line_on_inv_2_at_lambda_n_1_by_hand``). The ladders are tested in the solver
+against the closed-form ramp response of one RC section and against the lossless line that 100 RLC
+sections approach (``test_solver_ladder.py``). The playback is tested at one DC point per edge against
+the transistor netlist within the fit's residual, on its charge path against the spline's capacitance,
+and on its signs (``test_playback.py``), and its E_dyn per cycle on an overdriven line against ngspice on
+the lumped T0/Z0 (``test_line_cli.py::test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2``).
 
 NLDM points
 -----------

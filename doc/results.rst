@@ -140,10 +140,11 @@ of 616 entries. buf_8 is furthest from the kit, at 8.01 %.
 The rebuilt item found ``lib/tt/usher_wave__tt.lib`` equal to ``build/lib/tt/usher_wave__tt.lib``,
 with 0 entries different.
 
-Since the own solver came in, the configuration also holds 13 spec rows over three ``line-checks``
-benches and four faults. In CI on a clean clone at commit 60536e4 (``.ci/run`` on 2 cores, 899 s in all,
-signoff 139 s) the last line was ``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock, goals``, with
-arcs 26 of 26, kit_median_error_tt_extracted_pct 7.2018, spec 13 of 13 and faults 4 of 4:
+Since the own solver came in, the configuration also holds spec rows over three ``line-checks`` benches
+and four faults, 17 rows since the ladders and the playback. In CI on a clean clone at commit 1c797d0
+(``.ci/run`` on 2 cores, 574 s in all: tests 162 s, ``lib`` 167 s, signoff 116 s) the last line was
+``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock, goals``, with arcs 26 of 26,
+kit_median_error_tt_extracted_pct 7.2018, spec 17 of 17 and faults 4 of 4:
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,8 @@ arcs 26 of 26, kit_median_error_tt_extracted_pct 7.2018, spec 13 of 13 and fault
      - 0 (at least 1)
 
 Without a fault the two one-case benches gave 0.145 and 0.048 of the staircase bound and 0.053 and 0.063
-of the delay bound (T and LTRA). The held-out rows are in section `The own solver against ngspice`_.
+of the delay bound (T and LTRA). The held-out rows gave the figures of section `The own solver against
+ngspice`_ to the printed digits (line_delay 0.0652, playback_delay 0.119, solver_playback_delay 0.0606).
 
 Benchmark
 ---------
@@ -701,8 +703,9 @@ The own solver against ngspice
 ------------------------------
 
 Run: ``taskset -c 0,1 usher-wave line-checks tests/cases/line_checks.csv tests/cases/line_fault_t.csv
-tests/cases/line_fault_ltra.csv --playback --jobs 2`` on the working tree of issue 10 (commit 4c29c94
-with the ladders and the playback), 2 cores, 115 s in all, 36 ngspice sessions with their model loads of
+tests/cases/line_fault_ltra.csv --playback --jobs 2`` on the working tree that became commit 1c797d0,
+which after the run changed only how a playback figure missing from one run is left out, 2 cores, 115 s
+in all, 36 ngspice sessions with their model loads of
 4.9 to 7.5 s. The 27 cases of ``line_checks.csv`` are below; the two fault cases ran only for the
 benchmark and the playback. Each error is a share of its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ,
 staircase 5 % of VDD), and the margin is the least distance of ngspice's plateaus from 50 %. An RC
@@ -1324,7 +1327,7 @@ and the step that grows where nothing moves, which the plan gives for that, are 
 The line family
 ~~~~~~~~~~~~~~~
 
-Run: ``taskset -c 0,1 .venv/bin/python tools/ladder_study.py --jobs 2``, same working tree, 37 s.
+Run: ``taskset -c 0,1 .venv/bin/python tools/ladder_study.py --jobs 2``, on the same working tree, 37 s.
 buf_8's rising output (the pull-up) at a total capacitance of 75.60 fF over 2 mm: lossless Z0 661.5 ohm
 and T0 50 ps (lambda 0.8), ladders of 24 sections, a 2 fF receiver and a 45 ps input. From the top, the
 capacitive limit, RC ladders whose resistance falls, RLC ladders of the line's inductance whose
