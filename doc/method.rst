@@ -696,5 +696,8 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
 
    * - part
      - row
+   * - the solver's speed: cases batched into one array program, and a step that grows where nothing
+       moves, so that it beats ngspice on the same decks
+     - ``usher_wave:solver:speed``
    * - held-out line cases below lambda = 0.62
      - ``usher_wave:line:cases-below-lambda-0.6``

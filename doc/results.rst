@@ -1322,7 +1322,8 @@ ngspice's own step control takes long steps once the line has settled.
      - 13.4
 
 The solver does not beat ngspice on any deck kind yet. The batching of cases into one array program
-and the step that grows where nothing moves, which the plan gives for that, are not built.
+and the step that grows where nothing moves, which the method gives for that, are not built
+(``usher_wave:solver:speed``).
 
 The line family
 ~~~~~~~~~~~~~~~
