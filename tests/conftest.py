@@ -4,10 +4,15 @@ Every Context made here renders the same inv_2 deck, so the one libngspice sessi
 the whole run."""
 from __future__ import annotations
 
+import multiprocessing
+import os
 import re
+import shutil
+import signal
 import subprocess
-import sys
+import traceback
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -20,6 +25,7 @@ from usher_wave.spice import session as _session
 
 CASES = Path(__file__).parent / "cases" / "core"
 INV2 = "sky130_fd_sc_hd__inv_2"
+BUF8 = "sky130_fd_sc_hd__buf_8"
 
 
 @pytest.fixture(scope="session")
@@ -45,10 +51,15 @@ def ngspice(tmp_path_factory) -> _session.Session:
 
 
 @pytest.fixture(scope="session")
-def inv2_extracted(the_kit, tmp_path_factory) -> Path:
-    """A fresh Magic extraction (C only) of inv_2, as `usher-wave extract` writes it."""
-    out = tmp_path_factory.mktemp("extracted")
-    return extract_cells(the_kit, [INV2], out)[INV2]
+def extracted(the_kit, tmp_path_factory) -> dict[str, Path]:
+    """A fresh Magic extraction (C only) of inv_2 and buf_8 in one session, as `usher-wave extract` writes it.
+    Tests only read these netlists."""
+    return extract_cells(the_kit, [INV2, BUF8], tmp_path_factory.mktemp("extracted"))
+
+
+@pytest.fixture(scope="session")
+def inv2_extracted(extracted) -> Path:
+    return extracted[INV2]
 
 
 @pytest.fixture(scope="session")
@@ -65,15 +76,84 @@ def make_inv2_context(the_kit, tt, tt_header, inv2_extracted, ngspice):
     return make
 
 
+def fit_inv2(task: dict) -> dict:
+    """fit-driver on inv_2 at tt, then plain ops of the DC deck it left loaded, at full drive on either edge."""
+    from usher_wave.driver import dc_sweep
+    from usher_wave.driver.fit_driver import fit_driver_command
+
+    loads_before = _session._INSTANCE.model_loads if _session._INSTANCE is not None else 0
+    lines = []
+    result = fit_driver_command(kit.DEFAULT_KIT, INV2, "tt", task["z0_ohm"], Path(task["out_dir"]), lines.append)
+    session = _session.session()
+    vdd_v = result["vdd_v"]
+    ops = {"rise": dc_sweep.stage_op(session, 0.0, 0.0), "fall": dc_sweep.stage_op(session, vdd_v, vdd_v)}
+    return {"result": result, "lines": lines, "loads_before": loads_before, "model_loads": session.model_loads,
+            "ops": ops}
+
+
+def fit_inv2_worker(task: dict, sender) -> None:
+    """fit_inv2 in a spawned process that leads a process group of its own, so that teardown can stop it
+    together with the table build that it starts."""
+    os.setsid()
+    try:
+        sender.send(("done", fit_inv2(task)))
+    except BaseException:
+        sender.send(("failed", traceback.format_exc()))
+
+
 @pytest.fixture(scope="session")
-def inv2_fitted(tmp_path_factory) -> Path:
-    """An -o folder holding inv_2's extraction, driver fit and solver tables, made by `usher-wave fit-driver`
-    in a process of its own so that this process's libngspice keeps one circuit."""
-    out = tmp_path_factory.mktemp("fitted")
-    result = subprocess.run([sys.executable, "-m", "usher_wave.cli", "fit-driver", INV2, "--corner", "tt", "-o",
-                             str(out)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
+def inv2_fit_started(extracted, tmp_path_factory):
+    """The worker of inv2_fit, started on an -o folder that holds the shared extraction of inv_2."""
+    folder = tmp_path_factory.mktemp("fitted")
+    (folder / "extracted").mkdir()
+    shutil.copy(extracted[INV2], folder / "extracted")
+    # the fit runs in a process of its own because a second circuit loads into one libngspice in 15 s, against
+    # 5.5 s for the first
+    context = multiprocessing.get_context("spawn")
+    receiver, sender = context.Pipe(duplex=False)
+    process = context.Process(target=fit_inv2_worker, args=({"out_dir": str(folder), "z0_ohm": 50.0}, sender))
+    process.start()
+    sender.close()
+    yield SimpleNamespace(folder=folder, process=process, receiver=receiver)
+
+    if process.is_alive():
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            process.kill()
+    process.join()
+
+
+@pytest.fixture(scope="session", autouse=True)
+def products_started_early(request):
+    """Starts the fit of inv_2 with the session's first test when a selected test needs it, so that the fit
+    runs beside the tests that come before its first user."""
+    if any("inv2_fit" in item.fixturenames for item in request.session.items):
+        request.getfixturevalue("inv2_fit_started")
+
+
+@pytest.fixture(scope="session")
+def inv2_fit(inv2_fit_started) -> SimpleNamespace:
+    """`usher-wave fit-driver` on inv_2 at tt and 50 ohm into its -o folder (folder): the command's return value
+    (result) and lines, and the worker's model loads (loads_before, model_loads) and full-drive ops (ops)."""
+    started = inv2_fit_started
+    # blocks until the worker sends or its end of the pipe closes
+    started.receiver.poll(None)
+    try:
+        outcome, found = started.receiver.recv()
+    except EOFError:
+        started.process.join()
+        pytest.fail(f"the fit of inv_2 stopped (exit code {started.process.exitcode}) without a result")
+    if outcome != "done":
+        pytest.fail(f"the fit of inv_2 failed:\n{found}")
+    return SimpleNamespace(folder=started.folder, **found)
+
+
+@pytest.fixture(scope="session")
+def inv2_fitted(inv2_fit) -> Path:
+    """The -o folder of inv2_fit: inv_2's extraction, driver fit and solver tables. A test that writes under an
+    -o folder works on a copy of it."""
+    return inv2_fit.folder
 
 
 def render_case(name: str, **values) -> str:

@@ -13,24 +13,14 @@ from usher_wave.cli import main
 from usher_wave import paper
 from usher_wave.driver import alpha_power as ap
 from usher_wave.driver import dc_sweep
-from usher_wave.driver.fit_driver import edge_chord_conductance, fit_driver_command
+from usher_wave.driver.fit_driver import edge_chord_conductance
 from usher_wave.driver import stages as st
-from usher_wave.kit import UsherError, get_kit
+from usher_wave.kit import UsherError
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
 CASES = Path(__file__).parent / "cases" / "driver"
 VDD = 1.8
-
-
-@pytest.fixture(scope="module")
-def out_dir(tmp_path_factory):
-    """A fresh -o folder holding Magic's extraction of inv_2 and buf_8 from the kit layout."""
-    from usher_wave.extract import extract_cells
-
-    root = tmp_path_factory.mktemp("driverfit")
-    extract_cells(get_kit("sky130A"), [INV, BUF], root / "extracted")
-    return root
 
 
 def synthetic_sweep(scale=0.6e-3, vt=0.45, alpha=1.3):
@@ -205,8 +195,8 @@ def test_non_positive_z0_is_refused(z0):
         ap.matching(i_final_p_a=1e-3, w_p_um=1.0, i_final_n_a=1e-3, w_n_um=1.0, z0_ohm=z0, vdd_v=VDD)
 
 
-def test_inv_2_is_one_stage(out_dir):
-    stages = st.find_stages(st.read_netlist(out_dir / "extracted" / f"{INV}.spice", INV))
+def test_inv_2_is_one_stage(extracted):
+    stages = st.find_stages(st.read_netlist(extracted[INV], INV))
     assert len(stages) == 1
     (stage,) = stages
     assert stage.is_output and stage.gate_nets == ("A",) and stage.output_net == "Y" and stage.inner_nets == ()
@@ -214,8 +204,8 @@ def test_inv_2_is_one_stage(out_dir):
     assert (stage.width_um("p"), stage.width_um("n")) == (pytest.approx(2.0), pytest.approx(1.3))
 
 
-def test_buf_8_is_two_stages_and_the_output_stage_is_gated_by_the_inner_net(out_dir):
-    net = st.read_netlist(out_dir / "extracted" / f"{BUF}.spice", BUF)
+def test_buf_8_is_two_stages_and_the_output_stage_is_gated_by_the_inner_net(extracted):
+    net = st.read_netlist(extracted[BUF], BUF)
     first, out = st.find_stages(net)
     assert st.output_stage([first, out]) is out
     assert first.gate_nets == ("A",) and not first.is_output
@@ -249,8 +239,8 @@ def test_a_two_input_stage_has_its_stack_node_inside_and_cannot_be_driven_from_o
     (lambda t: t.replace(".ends", "R1 Y VGND 1k\n.ends"), "neither a transistor"),
     (lambda t: "", "no '.subckt"),
 ])
-def test_garbled_netlist_fails(out_dir, edit, why):
-    text = (out_dir / "extracted" / f"{INV}.spice").read_text()
+def test_garbled_netlist_fails(extracted, edit, why):
+    text = extracted[INV].read_text()
     with pytest.raises(UsherError, match=why):
         st.parse_netlist(edit(text), INV, "edited")
 
@@ -260,19 +250,9 @@ def test_missing_netlist_fails(tmp_path):
         st.read_netlist(tmp_path / "none.spice", INV)
 
 
-@pytest.fixture(scope="module")
-def inv_2_fit(out_dir):
-    from usher_wave.spice import session as _session
-
-    loads_before = _session._INSTANCE.model_loads if _session._INSTANCE is not None else 0
-    lines = []
-    result = fit_driver_command("sky130A", INV, "tt", 50.0, out_dir, lines.append)
-    return result, lines, _session.session(), loads_before
-
-
-def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
-    result, lines, session, loads_before = inv_2_fit
-    target = out_dir / "drivers" / "tt" / f"{INV}.json"
+def test_inv_2_dc_sweep_fit_against_a_plain_op(inv2_fit):
+    result, lines = inv2_fit.result, inv2_fit.lines
+    target = inv2_fit.folder / "drivers" / "tt" / f"{INV}.json"
     assert json.loads(target.read_text()) == json.loads(json.dumps(result))
     data = np.load(result["sweep"]["data"])
     assert str(data["sweep_sha256"]) == result["sweep_sha256"]
@@ -286,20 +266,20 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(out_dir, inv_2_fit):
     j1 = int(np.argmin(np.abs(data["out_v"] - VDD)))
     # rise: the pull-up at gate 0 V, out 0 V (current from VPWR); fall: the pull-down at gate VDD, out VDD
     swept = {"rise": data["i_vpwr_a"][0, j0], "fall": data["i_vgnd_a"][-1, j1]}
-    ops = {"rise": dc_sweep.stage_op(session, 0.0, 0.0)["i_vpwr_a"],
-           "fall": dc_sweep.stage_op(session, VDD, VDD)["i_vgnd_a"]}
+    assert full_drive_biases(inv2_fit.ops) == {"rise": (0.0, 0.0), "fall": (VDD, VDD)}
+    ops = {"rise": inv2_fit.ops["rise"]["i_vpwr_a"], "fall": inv2_fit.ops["fall"]["i_vgnd_a"]}
     for edge in ("rise", "fall"):
         figures = result["edges"][edge]
         assert ops[edge] == pytest.approx(swept[edge], rel=1e-3)  # two simulations of one bias
         assert figures["i_final_a"] == pytest.approx(ops[edge], rel=0.03)
         assert figures["i_final_a"] == pytest.approx(swept[edge], rel=0.03)
         assert figures["i_device_full_drive_a"] == pytest.approx(swept[edge], rel=1e-12)
-    assert session.model_loads == loads_before + 1
+    assert inv2_fit.model_loads == inv2_fit.loads_before + 1
     assert any("lambda-p" in line and "lambda-n" in line for line in lines)
 
 
-def test_inv_2_linear_region_against_its_own_sweep(inv_2_fit):
-    result, lines, _, _ = inv_2_fit
+def test_inv_2_linear_region_against_its_own_sweep(inv2_fit):
+    result, lines = inv2_fit.result, inv2_fit.lines
     data = np.load(result["sweep"]["data"])
     step = 3.6 / 40
     # full drive: gate 0 V with out at VDD - step for the pull-up, gate VDD with out at step for the pull-down
@@ -319,6 +299,11 @@ def test_inv_2_linear_region_against_its_own_sweep(inv_2_fit):
     assert sum("Pv " in line and "Vdsat " in line for line in lines) == 2
 
 
+def full_drive_biases(ops: dict) -> dict:
+    """The (gate, out) volts at which ngspice ran each op, to 1 uV."""
+    return {edge: (round(op["gate_v"], 6), round(op["out_v"], 6)) for edge, op in ops.items()}
+
+
 def drawn_widths_um(netlist: Path) -> dict:
     """Total w= of the pfets and of the nfets, read straight from the extracted netlist."""
     widths = {"pfet": 0.0, "nfet": 0.0}
@@ -328,15 +313,16 @@ def drawn_widths_um(netlist: Path) -> dict:
     return widths
 
 
-def test_inv_2_lambda_and_matched_widths_by_hand_from_a_plain_op(out_dir, inv_2_fit):
-    result, _, session, _ = inv_2_fit
+def test_inv_2_lambda_and_matched_widths_by_hand_from_a_plain_op(inv2_fit):
+    result = inv2_fit.result
     # two fingers of w=1 pfet and two of w=0.65 nfet in the extracted netlist
-    assert drawn_widths_um(out_dir / "extracted" / f"{INV}.spice") == {"pfet": pytest.approx(2.0),
-                                                                       "nfet": pytest.approx(1.3)}
+    assert drawn_widths_um(inv2_fit.folder / "extracted" / f"{INV}.spice") == {"pfet": pytest.approx(2.0),
+                                                                               "nfet": pytest.approx(1.3)}
     # the full-drive currents by plain ops: 0.26747 mA from VPWR at gate 0 V, out 0 V, and 0.59228 mA into VGND
     # at gate 1.8 V, out 1.8 V
-    assert dc_sweep.stage_op(session, 0.0, 0.0)["i_vpwr_a"] == pytest.approx(0.26747e-3, rel=0.01)
-    assert dc_sweep.stage_op(session, VDD, VDD)["i_vgnd_a"] == pytest.approx(0.59228e-3, rel=0.01)
+    assert full_drive_biases(inv2_fit.ops) == {"rise": (0.0, 0.0), "fall": (VDD, VDD)}
+    assert inv2_fit.ops["rise"]["i_vpwr_a"] == pytest.approx(0.26747e-3, rel=0.01)
+    assert inv2_fit.ops["fall"]["i_vgnd_a"] == pytest.approx(0.59228e-3, rel=0.01)
 
     # The fit's I_final is within 3 % of the device's current (test above), so each figure is held to 3 %.
     rise, fall = result["edges"]["rise"], result["edges"]["fall"]
@@ -452,10 +438,10 @@ def test_fit_driver_bad_input_exits_with_one_line_and_writes_nothing(tmp_path, a
     assert not out.exists()
 
 
-def test_fit_driver_on_a_garbled_netlist_exits_with_one_line_and_writes_nothing(tmp_path, out_dir):
+def test_fit_driver_on_a_garbled_netlist_exits_with_one_line_and_writes_nothing(tmp_path, extracted):
     out = tmp_path / "out"
     (out / "extracted").mkdir(parents=True)
-    text = (out_dir / "extracted" / f"{INV}.spice").read_text()
+    text = extracted[INV].read_text()
     (out / "extracted" / f"{INV}.spice").write_text(text.replace(".ends", ""))
     result = CliRunner().invoke(main, ["fit-driver", INV, "-o", str(out)])
     assert result.exit_code != 0

@@ -217,6 +217,7 @@ def mirrored(edge: dict) -> dict:
 def test_case_figures_by_hand(edge):
     reference, solver = (REFERENCE, SOLVED) if edge == "rise" else (mirrored(REFERENCE), mirrored(SOLVED))
     found = checks.case_figures(record(case("a", edge), reference, solver), VDD)
+    assert found.pop("gate_tr_over_2t0") is None
     # delay 4 of 5 ps, Esc 1.5 of 1 fJ, Edyn 6 of 10 fJ, staircase 45 of 90 mV, margin 90 mV of 1.8 V
     assert found == approx({"delay": 0.8, "esc": 1.5, "edyn": 0.6, "staircase": 0.5, "far_end_crossed": 1,
                             "plateau_margin_pct_vdd": 5.0, "plateau_margin_drift_pct_vdd": 2.5})
@@ -228,8 +229,8 @@ RC_SOLVED = {**SOLVED, "near_samples_v": [], "far_samples_v": []}
 
 def test_an_rc_case_has_delay_and_energies_and_no_staircase():
     found = checks.case_figures(record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED), VDD)
-    assert [found.pop(key) for key in ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd")] \
-        == [None, None, None]
+    assert [found.pop(key) for key in ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd",
+                                       "gate_tr_over_2t0")] == [None, None, None, None]
     assert found == approx({"delay": 0.8, "esc": 1.5, "edyn": 0.6, "far_end_crossed": 1})
 
 
@@ -280,10 +281,13 @@ def test_bench_figures_name_the_worst_case_in_either_order():
         assert bench["far_end_crossed"] == (1, records[0]["case"].case)
 
 
+MAIN_FIGURES = ["esc_relative_error_pct"] + [name for name, _, _ in checks.FIGURES if name != "gate_tr_over_2t0"]
+
+
 @pytest.mark.parametrize("records, names", [
-    (two_cases(), [name for name, _, _ in checks.FIGURES]),
+    (two_cases(), MAIN_FIGURES),
     (two_cases() + [record(case("c"), REFERENCE, NEVER_CROSSED)],
-     [name for name, _, _ in checks.FIGURES if name != "delay_error_over_bound"]),
+     [name for name in MAIN_FIGURES if name != "delay_error_over_bound"]),
 ])
 def test_report_lines_hold_one_figure_a_line_and_no_figure_in_comments(records, names):
     lines = checks.report_lines(records, VDD)
@@ -356,3 +360,159 @@ def test_report_lines_carry_the_playback_figures_only_when_every_case_has_a_play
     mixed = [with_playback[0], record(case("c"), REFERENCE, SOLVED)]
     names = [line.split(" = ")[0] for line in checks.report_lines(mixed, VDD) if not line.startswith("#")]
     assert not set(names) & {name for name, _, _ in checks.PLAYBACK_BENCH}
+
+
+SLOW = checks.RULES["slow"]
+LOW = checks.RULES["low-lambda"]
+GOOD_SLOW = f"s1,{INV2},rise,t,1500,992.2,50,,,,,,2,0.3,"
+GOOD_LOW = f"w1,{INV2},fall,t,35,450.7,50,,,,,,2,0.3,5.75"
+
+
+def test_the_slow_and_low_lambda_project_cases_read():
+    cases_dir = Path(__file__).parent / "cases"
+    slow = checks.read_cases(cases_dir / "line_checks_slow.csv", SLOW)
+    low = checks.read_cases(cases_dir / "line_checks_low_lambda.csv", LOW)
+    assert len(slow) >= 6 and len(low) >= 8
+    for cases in (slow, low):
+        assert {(case.cell, case.edge) for case in cases} == {
+            (cell, edge) for cell in (INV2, "sky130_fd_sc_hd__buf_8") for edge in ("rise", "fall")}
+    assert not any(case.has_staircase for case in slow)
+    assert max(case.slew_ps for case in slow) == 1500
+    assert all(0.3 <= case.lambda_ <= 0.6 and case.plateau_margin_pct_vdd >= 4 for case in low)
+
+
+@pytest.mark.parametrize("rules, row, message", [
+    # a slow case records no margin, and an RC case has no T0 to hold its ramp against
+    (SLOW, GOOD_SLOW + "3.1", "a t case gives no plateau_margin_pct_vdd"),
+    (SLOW, GOOD_RC, "an rc case has no T0"),
+    # just past either end of lambda 0.3 to 0.6
+    (LOW, GOOD_LOW.replace(",0.3,", ",0.2999,"), "lambda is 0.2999, outside the low-lambda bench's 0.3 to 0.6"),
+    (LOW, GOOD_LOW.replace(",0.3,", ",0.6001,"), "lambda is 0.6001, outside the low-lambda bench's 0.3 to 0.6"),
+    (LOW, GOOD_RC, "lambda is not given, outside the low-lambda bench's"),
+    (LOW, GOOD_LOW.replace(",5.75", ",much"), "plateau_margin_pct_vdd is 'much', not a number"),
+    # the main bench's rules on a slow case: the margin is missing
+    (checks.RULES["main"], GOOD_SLOW, "plateau_margin_pct_vdd is '', not a number"),
+])
+def test_read_cases_by_a_bench_s_rules_fails_with_its_line(tmp_path, rules, row, message):
+    good = GOOD_LOW if rules is LOW else GOOD_SLOW if rules is SLOW else GOOD_T
+    path = write_cases(tmp_path, good, row)
+    with pytest.raises(UsherError, match=f"line 4: {re.escape(message)}"):
+        checks.read_cases(path, rules)
+
+
+def test_lambda_at_either_end_of_the_low_lambda_range_reads(tmp_path):
+    path = write_cases(tmp_path, GOOD_LOW, GOOD_LOW.replace("w1,", "w2,").replace(",0.3,", ",0.6,"))
+    assert [case.lambda_ for case in checks.read_cases(path, LOW)] == [0.3, 0.6]
+
+
+@pytest.mark.parametrize("rules", [SLOW, LOW])
+def test_a_missing_case_file_fails_by_every_bench_s_rules(tmp_path, rules):
+    with pytest.raises(UsherError, match="no line cases at"):
+        checks.read_cases(tmp_path / "none.csv", rules)
+
+
+def test_an_unknown_bench_s_rules_fail():
+    with pytest.raises(UsherError, match="the rules are main, low-lambda, slow, not 'fast'"):
+        checks.get_rules("fast")
+
+
+def test_the_low_lambda_staircase_bound_is_2_percent_of_vdd():
+    # 36 mV is 2 % of 1.8 V: 36.1 mV is just past it, 35.9 mV just inside; the main bench's 90 mV bound
+    # takes the same error as 0.4
+    reference = [0.5, 0.8, 1.2]
+    assert checks.staircase_over_bound([0.5361, 0.8, 1.2], reference, VDD, LOW.staircase_share_of_vdd) \
+        == approx(36.1 / 36)
+    assert checks.staircase_over_bound([0.5, 0.7641, 1.2], reference, VDD, LOW.staircase_share_of_vdd) \
+        == approx(35.9 / 36)
+    found = checks.case_figures(record(case("a"), REFERENCE, SOLVED), VDD, LOW)
+    assert found["staircase"] == approx(45 / 36)
+    assert checks.case_figures(record(case("a"), REFERENCE, SOLVED), VDD)["staircase"] == approx(0.5)
+
+
+def slow_case(name: str, edge: str = "rise") -> checks.Case:
+    return checks.Case(name, INV2, edge, "t", 1500.0, 992.2, 50.0, None, None, None, None, None, 2.0, 0.3, None,
+                       staircase=False)
+
+
+SLOW_REFERENCE = {"delay_s": 900 * PS, "esc_j": 1.6 * FJ, "tr_s": 2500 * PS, "near_samples_v": [0.2, 0.5],
+                  "far_samples_v": [0.1, 0.4]}
+SLOW_SOLVED = {"delay_s": 930 * PS, "esc_j": 1.65 * FJ, "near_samples_v": [0.9, 0.9], "far_samples_v": [0.9, 0.9],
+               "far_crossed": True}
+
+
+def test_a_slow_case_has_its_ramp_over_2_t0_and_no_staircase():
+    found = checks.case_figures(record(slow_case("s"), SLOW_REFERENCE, SLOW_SOLVED), VDD, SLOW)
+    # 2500 ps over 2 x 50 ps; delay 30 of 45 ps; Esc 0.05 of the 0.5 fJ floor; the far samples, far off,
+    # are never judged
+    assert [found.pop(key) for key in ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd")] \
+        == [None, None, None]
+    assert found == approx({"delay": 30 / 45, "esc": 0.1, "edyn": 0.6, "far_end_crossed": 1, "gate_tr_over_2t0": 25.0})
+
+
+def test_the_slow_bench_s_esc_just_past_its_floor_fails():
+    # 1.6 fJ: the bound is the 0.5 fJ floor
+    past = checks.case_figures(record(slow_case("s"), SLOW_REFERENCE, {**SLOW_SOLVED, "esc_j": 2.1001 * FJ}), VDD, SLOW)
+    inside = checks.case_figures(record(slow_case("s"), SLOW_REFERENCE, {**SLOW_SOLVED, "esc_j": 1.0999 * FJ}), VDD,
+                                 SLOW)
+    assert past["esc"] == approx(1.0002) and inside["esc"] == approx(1.0002)
+    doubled = checks.case_figures(record(slow_case("s"), SLOW_REFERENCE, {**SLOW_SOLVED, "esc_j": 3.2 * FJ}), VDD, SLOW)
+    assert doubled["esc"] == approx(3.2)
+
+
+def test_the_slow_bench_picks_the_least_ramp_in_either_order():
+    quick = {**SLOW_REFERENCE, "tr_s": 99 * PS}
+    for records in ([record(slow_case("a"), SLOW_REFERENCE, SLOW_SOLVED), record(slow_case("b"), quick, SLOW_SOLVED)],
+                    [record(slow_case("b"), quick, SLOW_SOLVED), record(slow_case("a"), SLOW_REFERENCE, SLOW_SOLVED)]):
+        bench = checks.bench_figures([(item["case"], checks.case_figures(item, VDD, SLOW)) for item in records])
+        # 99 ps is just under 2 T0 = 100 ps
+        assert bench["gate_tr_over_2t0"] == (approx(0.99), "b")
+        assert "staircase_error_over_bound" not in bench and "plateau_margin_pct_vdd" not in bench
+
+
+def test_the_slow_bench_prints_its_figures_and_no_staircase():
+    records = [record(slow_case("a"), SLOW_REFERENCE, SLOW_SOLVED)]
+    figures = [line.split(" = ")[0] for line in checks.report_lines(records, VDD, SLOW) if not line.startswith("#")]
+    assert figures == ["esc_relative_error_pct", "delay_error_over_bound", "esc_error_over_bound",
+                       "edyn_error_over_bound", "far_end_crossed", "gate_tr_over_2t0"]
+
+
+def esc_record(name: str, reference_fj: float, solver_fj: float) -> dict:
+    return record(slow_case(name), {**SLOW_REFERENCE, "esc_j": reference_fj * FJ},
+                  {**SLOW_SOLVED, "esc_j": solver_fj * FJ})
+
+
+def test_the_relative_esc_error_picks_the_worst_in_either_order():
+    # 0.147 fJ against 0.274 fJ is +86.4 %; 1.6 fJ against 1.65 fJ is 3.1 %
+    records = [esc_record("buf", 0.147, 0.274), esc_record("inv", 1.6, 1.65)]
+    for ordered in (records, records[::-1]):
+        assert checks.esc_relative_error(ordered) == (approx(100 * 0.127 / 0.147), "buf")
+
+
+def test_the_relative_esc_error_leaves_out_a_case_just_under_0_1_fj():
+    records = [esc_record("small", 0.0999, 0.3), esc_record("inv", 1.6, 1.65)]
+    assert checks.esc_relative_error(records) == (approx(100 * 0.05 / 1.6), "inv")
+    assert checks.esc_relative_error([esc_record("edge", 0.1, 0.12)]) == (approx(20.0), "edge")
+    assert checks.esc_relative_error([esc_record("small", 0.0999, 0.3)]) is None
+    lines = checks.report_lines([esc_record("small", 0.0999, 0.3)], VDD, SLOW)
+    assert "# esc_relative_error_pct: no case has an ngspice E_sc of at least 0.1 fJ" in lines
+    assert not [line for line in lines if line.startswith("esc_relative_error_pct")]
+
+
+def test_the_relative_esc_error_fails_on_a_missing_figure():
+    with pytest.raises(UsherError, match="not a finite number"):
+        checks.esc_relative_error([esc_record("bad", float("nan"), 0.3)])
+
+
+def test_line_checks_by_the_wrong_rules_fails_with_one_line_before_any_run(tmp_path):
+    from click.testing import CliRunner
+
+    from usher_wave.cli import main
+
+    cases_dir = Path(__file__).parent / "cases"
+    result = CliRunner().invoke(main, ["line-checks", str(cases_dir / "line_checks.csv"), "--rules", "slow",
+                                       "-o", str(tmp_path)])
+    assert result.exit_code == 1 and result.stderr.count("\n") == 1
+    assert "a t case gives no plateau_margin_pct_vdd" in result.stderr
+    result = CliRunner().invoke(main, ["line-checks", str(cases_dir / "line_checks_slow.csv"), "-o", str(tmp_path)])
+    assert result.exit_code == 1 and "plateau_margin_pct_vdd is '', not a number" in result.stderr
+    assert list(tmp_path.iterdir()) == []

@@ -85,13 +85,14 @@ def test_report_without_fits_names_fit_driver(tmp_path):
     assert "usher-wave fit-driver" in result.stderr
 
 
-def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted):
-    fit = json.loads((inv2_fitted / "drivers" / "tt" / f"{INV}.json").read_text())
+def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted, tmp_path):
+    out = shutil.copytree(inv2_fitted, tmp_path / "out")
+    fit = json.loads((out / "drivers" / "tt" / f"{INV}.json").read_text())
     i_final_p, i_final_n = fit["edges"]["rise"]["i_final_a"], fit["edges"]["fall"]["i_final_a"]
     # lambda-n = 1 where Z0 = VDD / (2 I_final,n)
     z0 = round(VDD / (2 * i_final_n), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "100p", "--slew", "20p",
-                             "--csv", "--plot", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
+                             "--csv", "--plot", "--jobs", "2", "-o", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     text = result.stdout
 
@@ -106,10 +107,10 @@ def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted):
     assert abs(solver_fj - measured_fj) < max(0.05 * measured_fj, 0.5)
 
     stem = f"{INV}.tt.z{z0:g}.td100p.slew20p"
-    csv = (inv2_fitted / "line" / f"{stem}.csv").read_text().splitlines()
+    csv = (out / "line" / f"{stem}.csv").read_text().splitlines()
     assert csv[0].startswith("time_ps,in_v,gate_v,near_v,far_v,pull_up_channel_ua")
     assert "closed_near_rise_v" in csv[0] and "solver_far_v" in csv[0] and len(csv) > 1000
-    assert (inv2_fitted / "line" / f"{stem}.png").stat().st_size > 10_000
+    assert (out / "line" / f"{stem}.png").stat().st_size > 10_000
 
 
 def edyn_row(text: str, playback: bool = False) -> tuple[float, ...]:
@@ -124,15 +125,16 @@ def edyn_row(text: str, playback: bool = False) -> tuple[float, ...]:
     return float(words[0]), float(words[1]), float(words[5]), float(words[-1])
 
 
-def test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2(inv2_fitted):
+def test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2(inv2_fitted, tmp_path):
     """lambda-p 1.6: the far end overshoots and rings, and E_dyn per cycle still comes to C VDD^2 once the window
     runs until both ends have settled, in ngspice and in the own solver. C is all that the output charges, the
     cell's own capacitance with it, as ngspice finds it on the lumped T0/Z0; T0/Z0 + C_rx alone is 21 % short
     of it here, where a window that closes at the near end's first 0.99 VDD reads about 11 % high."""
-    fit = json.loads((inv2_fitted / "drivers" / "tt" / f"{INV}.json").read_text())
+    out = shutil.copytree(inv2_fitted, tmp_path / "out")
+    fit = json.loads((out / "drivers" / "tt" / f"{INV}.json").read_text())
     z0 = round(1.6 * VDD / (2 * fit["edges"]["rise"]["i_final_a"]), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "50p", "--slew", "20p", "--edge",
-                             "rise", "--playback", "--jobs", "2", "-o", str(inv2_fitted)], capture_output=True, text=True)
+                             "rise", "--playback", "--jobs", "2", "-o", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "lambda-p 1.600" in result.stdout
     assert "playback: the fitted driver's tables in ngspice" in result.stdout

@@ -10,8 +10,7 @@ import pytest
 
 from usher_wave.driver import stages
 from usher_wave.driver.record import read_driver
-from usher_wave.extract import extract_cells
-from usher_wave.kit import UsherError, get_kit
+from usher_wave.kit import UsherError
 from usher_wave.line import decks, runs
 from usher_wave.paper import Device
 
@@ -21,12 +20,6 @@ approx = partial(pytest.approx, rel=1e-6, abs=0.0)
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
 OUTPUT_PIN = {INV: "Y", BUF: "X"}
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """Magic's extraction of inv_2 and buf_8 from the kit layout."""
-    return extract_cells(get_kit("sky130A"), [INV, BUF], tmp_path_factory.mktemp("line_decks") / "extracted")
 
 
 def device_lines(text: str) -> dict:
@@ -83,8 +76,9 @@ def test_split_netlist_needs_the_output_stage_on_both_rails(extracted, edits, si
 
 @pytest.mark.parametrize("cell, gate_vector", [(INV, "v(a)"), (BUF, "v(x1.a_27_47_)")])
 def test_line_decks_render_every_topology(extracted, tmp_path, the_kit, tt, tt_header, cell, gate_vector):
-    line = decks.line_cell(cell, stages.read_netlist(extracted[cell], cell))
-    split = decks.write_split_netlist(extracted[cell], cell, tmp_path)
+    netlist = stages.read_netlist(extracted[cell], cell)
+    line = decks.line_cell(cell, netlist)
+    split = decks.write_split_netlist(netlist, tmp_path)
     assert line.gate_vector == gate_vector
     for topology in ("t", "ltra", "lumped", "rc", "rlc"):
         sections = 3 if topology in ("rc", "rlc") else None
@@ -166,8 +160,9 @@ def test_a_missing_or_garbled_driver_record_fails_with_one_line(tmp_path, conten
 
 
 def test_ltra_line_against_the_t_line(extracted, tmp_path):
-    line = decks.line_cell(INV, stages.read_netlist(extracted[INV], INV))
-    split = decks.write_split_netlist(extracted[INV], INV, tmp_path / "netlists")
+    netlist = stages.read_netlist(extracted[INV], INV)
+    line = decks.line_cell(INV, netlist)
+    split = decks.write_split_netlist(netlist, tmp_path / "netlists")
     l_nh_per_mm, c_ff_per_mm, length_mm = 160.0, 62.5, 1.0
     # sqrt(160 nH / 62.5 fF) = sqrt(2.56e6) = 1600 ohm, sqrt(160 nH x 62.5 fF) = sqrt(1e-20) s = 100 ps
     z0_ohm = math.sqrt(l_nh_per_mm * 1e-9 / (c_ff_per_mm * 1e-15))

@@ -48,8 +48,9 @@ def off_grid(value: float, axis: np.ndarray) -> bool:
 
 
 @pytest.fixture(scope="module")
-def inv2_playback(inv2_fitted, the_kit) -> playback.Playback:
-    return playback.write_playback_for(inv2_fitted, "tt", INV2, the_kit)
+def inv2_playback(inv2_fitted, the_kit, tmp_path_factory) -> playback.Playback:
+    folder = fitted_copy(inv2_fitted, tmp_path_factory.mktemp("playback"))
+    return playback.write_playback_for(folder, "tt", INV2, the_kit)
 
 
 @pytest.fixture(scope="module")

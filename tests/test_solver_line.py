@@ -23,12 +23,12 @@ VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def inv2(inv2_fitted, the_kit, tt, tt_header):
+def inv2(inv2_fitted, the_kit, tt, tt_header, tmp_path_factory):
     netlist_file = inv2_fitted / "extracted" / f"{INV2}.spice"
     netlist = _stages.read_netlist(netlist_file, INV2)
     tables = _tables.read_tables(_tables.tables_path(inv2_fitted, "tt", INV2))
     line = decks.line_cell(INV2, netlist)
-    split = decks.write_split_netlist(netlist_file, INV2, inv2_fitted / "line" / "netlists")
+    split = decks.write_split_netlist(netlist, tmp_path_factory.mktemp("line_netlists"))
     text = decks.line_deck("t", the_kit, tt, tt_header, line, split)
     return {"netlist": netlist, "tables": tables, "line": line, "text": text, "header": tt_header}
 

@@ -425,3 +425,96 @@ LINEAR = (VoltageSource("vin", "in", "0", Dc(1.0)), Resistor("r1", "in", "out", 
 ])
 def test_bad_input_is_one_clear_error(parts, ic, stop_s, max_step_s, instances, match):
     one_line_error(mna.transient, deck(*parts, ic=ic), stop_s, max_step_s, instances=instances, match=match)
+
+
+class Follower:
+    """An inner node NAME.inner that follows a steep step of the input with a 5 ps time constant, as a buffer's
+    first stage sharpens a slow ramp; its monitor is a pulse while the inner node crosses the middle."""
+
+    conductance_s = 1e-3
+    capacitance_f = 5e-15
+    width_v = 0.02
+
+    def __init__(self, name, input_node):
+        self.nodes = (input_node, f"{name}.inner")
+
+    def evaluate(self, volts):
+        input_v, inner_v = volts
+        target_v = VDD / (1.0 + math.exp(-(input_v - VDD / 2) / self.width_v))
+        slope = target_v * (1.0 - target_v / VDD) / self.width_v
+        current = np.array([0.0, self.conductance_s * (inner_v - target_v)])
+        conductance = np.array([[0.0, 0.0], [-self.conductance_s * slope, self.conductance_s]])
+        charge = np.array([0.0, self.capacitance_f * inner_v])
+        capacitance = np.array([[0.0, 0.0], [0.0, self.capacitance_f]])
+        return current, conductance, charge, capacitance
+
+    def monitors(self, volts):
+        return {"pulse": math.exp(-((volts[1] - VDD / 2) / 0.3) ** 2)}
+
+
+def follower_run(max_step_s):
+    ramp = Pwl((100e-12, 2600e-12), (0.0, VDD))
+    return mna.transient(deck(VoltageSource("vin", "in", "0", ramp), Instance("x1", ("in",), "follower")),
+                         3e-9, max_step_s, instances=models(x1=Follower("x1", "in")))
+
+
+def pulse_integral(result) -> float:
+    return measure.integral(result.time_s, result.vector("x1:pulse"), 0.0, 3e-9)
+
+
+def test_an_inner_node_faster_than_the_grid_is_followed_in_parts(monkeypatch):
+    # a grid of 50 ps, as a 1.5 ns input slew gives, against 0.5 ps where no step moves the inner node 50 mV
+    parts = follower_run(50e-12)
+    fine = follower_run(0.5e-12)
+    assert parts.step_s == approx(50e-12)
+    assert parts.least_step_s < 50e-12
+    assert fine.least_step_s == approx(0.5e-12)
+    assert parts.steps < fine.steps / 10
+    assert np.max(np.abs(np.diff(parts.voltages["x1.inner"]))) <= mna.MAX_DRIVER_CHANGE_V
+    assert pulse_integral(parts) == pytest.approx(pulse_integral(fine), rel=0.01)
+
+    monkeypatch.setattr(mna, "MAX_DRIVER_CHANGE_V", math.inf)
+    grid = follower_run(50e-12)
+    assert grid.steps == 60
+    assert abs(pulse_integral(grid) / pulse_integral(fine) - 1.0) > 0.05
+
+
+def test_parts_count_against_the_step_limit(monkeypatch):
+    # 3 ns on a 50 ps grid is exactly 60 steps, which the limit allows before the parts
+    monkeypatch.setattr(mna, "MAX_STEPS", 60)
+    one_line_error(follower_run, 50e-12, match=r"more than 60 steps, parts and retries included, by t = ")
+    monkeypatch.setattr(mna, "MAX_DRIVER_CHANGE_V", math.inf)
+    assert follower_run(50e-12).steps == 60
+
+
+@pytest.mark.parametrize("volts_per_step, parted", [(0.049, False), (0.051, True)])
+def test_a_driver_node_just_past_the_limit_takes_its_steps_in_parts(volts_per_step, parted):
+    ramp = Pwl((10e-12, 30e-12), (0.0, 20 * volts_per_step))
+    result = mna.transient(deck(VoltageSource("vin", "in", "0", ramp), Resistor("r1", "in", "out", 1.0),
+                                Instance("x1", ("out", "0"), "varactor")),
+                           40e-12, 1e-12, instances=models(x1=Varactor("out", 1e-15, 0.9)))
+    assert (result.steps > 40) == parted
+    assert (result.least_step_s < 1e-12) == parted
+    assert np.max(np.abs(np.diff(result.voltages["out"]))) <= mna.MAX_DRIVER_CHANGE_V
+
+
+def test_a_line_end_taken_in_parts_gives_the_far_end_its_history():
+    def run(stop_s, max_step_s):
+        return mna.transient(deck(*moc_deck().elements, Instance("x1", ("near", "0"), "varactor"),
+                                  Instance("x2", ("far", "0"), "varactor")), stop_s, max_step_s,
+                             instances=models(x1=Varactor("near", 1e-15, 0.9), x2=Varactor("far", 1e-15, 0.9)))
+
+    # the 1 ps step lies inside one 5 ps grid step, so both ends are taken in parts and the far end's history
+    # comes from the near end's parts; at 0.015 ps no step moves a node 50 mV
+    parts = run(500e-12, 5.1e-12)
+    fine = run(120e-12, 0.015e-12)
+    assert parts.step_s == approx(5e-12)
+    assert parts.least_step_s < 1e-12
+    assert fine.least_step_s == approx(fine.step_s)
+    for share in (0.25, 0.5, 0.75):
+        parts_s, fine_s = (measure.crossing_time(result.time_s, result.vector("v(far)"), share * VDD, "rise")
+                           for result in (parts, fine))
+        assert parts_s == pytest.approx(fine_s, abs=0.01e-12)
+    for node, time_s, level_v in (("near", 150e-12, 1.35), ("far", 200e-12, 2.7), ("near", 300e-12, 2.025),
+                                  ("far", 400e-12, 1.35), ("near", 450e-12, 1.6875)):
+        assert np.interp(time_s, parts.time_s, parts.voltages[node]) == pytest.approx(level_v, abs=1e-3 * VDD)

@@ -10,8 +10,6 @@ import argparse
 from pathlib import Path
 
 from usher_wave import kit as _kit
-from usher_wave.driver.fit_driver import netlist_path
-from usher_wave.driver.tables import tables_path
 from usher_wave.line import command, runs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,10 +59,10 @@ def main() -> None:
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     out_dir = ROOT / "build"
-    kit, corner, fit, line, split = command.prepare(_kit.DEFAULT_KIT, "tt", CELL, out_dir)
+    prepared = command.prepare(_kit.DEFAULT_KIT, "tt", CELL, out_dir)
+    kit, corner, fit, line, split = prepared[:5]
     z0_ohm, found = loads(fit)
-    solver = {"tables": str(tables_path(out_dir, corner.name, CELL)),
-              "netlist": str(netlist_path(kit, CELL, out_dir)), "settled_only": False}
+    solver = prepared.solver_inputs(out_dir, settled_only=False)
     topologies = list(dict.fromkeys(topology for _, topology, _ in found))
     tasks = []
     for topology in topologies:

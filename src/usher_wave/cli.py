@@ -132,14 +132,17 @@ def report(context, corner, out_dir, jobs):
 @click.option("--corner", default="tt", show_default=True)
 @click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
 @click.option("--playback", is_flag=True, help="run each deck again in ngspice on the fitted driver's playback")
+@click.option("--rules", "rules_name", default="main", show_default=True,
+              type=click.Choice(["main", "low-lambda", "slow"]),
+              help="the bench's rules: staircase bound and margin, or slow inputs with no staircase")
 @jobs_option
 @click.pass_context
-def line_checks(context, cases_files, corner, out_dir, playback, jobs):
+def line_checks(context, cases_files, corner, out_dir, playback, rules_name, jobs):
     """The own solver against ngspice on the line cases of CASES_FILES: each figure's worst error over its
     bound as `name = value`, for signoff, and the wall times by topology."""
     from .line.checks import line_checks_command
 
-    line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback)
+    line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback, rules_name)
 
 
 @main.command()

@@ -234,7 +234,7 @@ def report_command(kit_name: str, corner_name: str, out_dir: Path, jobs: int, ec
     cells = sorted(CELL_DEFS)
     prepared = {cell: prepare(kit_name, corner_name, cell, out_dir) for cell in cells}
     tasks, roles = [], {}
-    for cell, (kit, corner, fit, line, split) in prepared.items():
+    for cell, (kit, corner, fit, line, split, _) in prepared.items():
         t_points, lumped_points, roles[cell] = plan(fit)
         run_dir = out_dir / "runs" / "report" / cell
         tasks += [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", t_points),

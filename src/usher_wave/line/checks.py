@@ -3,19 +3,19 @@ over its bound."""
 from __future__ import annotations
 
 import csv
+import dataclasses
 import math
 import operator
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..driver.tables import tables_path
-from ..kit import UsherError
-from . import figures
+from ..driver.playback import write_playback_for
+from ..header import corner_header
+from ..kit import UsherError, get_corner, get_kit
+from . import command, figures, runs
+from .bounds import STAIRCASE_SHARE_OF_VDD, bound, finite, over_bound
+from .decks import MAX_SECTIONS
 
-# the line bound of the specification, share of the ngspice figure or floor, whichever is larger
-BOUNDS = {"delay": (0.05, 2e-12), "energy": (0.05, 0.5e-15)}
-# a staircase error under half the plateau margin cannot move the far end's crossing to another plateau
-STAIRCASE_SHARE_OF_VDD = 0.05
 PLATEAU_MARGIN_SHARE_OF_VDD = figures.PLATEAU_MARGIN_SHARE_OF_VDD
 # an LTRA or RLC case's recorded Z0 and TD against its L, C and length
 LTRA_RECORD_SHARE = 1e-3
@@ -35,6 +35,34 @@ GIVEN = {
 VALUES = ("z0_ohm", "td_ps", "r_ohm_per_mm", "l_nh_per_mm", "c_ff_per_mm", "length_mm", "sections", "lambda",
           "plateau_margin_pct_vdd")
 NON_NEGATIVE = ("c_rx_ff", "plateau_margin_pct_vdd")
+
+
+@dataclass(frozen=True)
+class Rules:
+    """What a bench judges besides delay and energy. The main bench's staircase steps by at least 20 % of
+    VDD; at lambda 0.3 to 0.6 it steps by less, so its bound and least margin are tighter. Slow inputs
+    (ramp at the switching gate longer than 2 T0) leave no plateaus, so that bench judges no staircase
+    and instead that every case is slow."""
+
+    name: str
+    staircase_share_of_vdd: float | None
+    lambda_range: tuple | None = None
+    slow: bool = False
+
+
+RULES = {
+    "main": Rules("main", STAIRCASE_SHARE_OF_VDD),
+    "low-lambda": Rules("low-lambda", 0.02, (0.3, 0.6)),
+    "slow": Rules("slow", None, slow=True),
+}
+# cases whose ngspice E_sc is at least this count toward the relative E_sc error
+ESC_RELATIVE_FLOOR_J = 0.1e-15
+
+
+def get_rules(name: str) -> Rules:
+    if name not in RULES:
+        raise UsherError(f"the rules are {', '.join(RULES)}, not {name!r}")
+    return RULES[name]
 
 
 @dataclass(frozen=True)
@@ -58,10 +86,12 @@ class Case:
     c_rx_ff: float
     lambda_: float | None
     plateau_margin_pct_vdd: float | None
+    # false on the slow bench, whose lines act as their total capacitance
+    staircase: bool = True
 
     @property
     def has_staircase(self) -> bool:
-        return self.topology != "rc"
+        return self.staircase and self.topology != "rc"
 
     def deck_key(self) -> tuple:
         """Cases that share a deck point: both edges come from one input pulse."""
@@ -69,30 +99,16 @@ class Case:
                 self.c_ff_per_mm, self.length_mm, self.sections, self.c_rx_ff)
 
 
-def bound(kind: str, reference: float) -> float:
-    share, floor = BOUNDS[kind]
-    return max(share * abs(reference), floor)
-
-
-def finite(*values) -> None:
-    if not all(value is not None and math.isfinite(value) for value in values):
-        raise UsherError(f"a figure to judge is not a finite number: {values}")
-
-
-def over_bound(kind: str, solver: float, reference: float) -> float:
-    finite(solver, reference)
-    return abs(solver - reference) / bound(kind, reference)
-
-
-def staircase_over_bound(solver_v: list, reference_v: list, vdd_v: float) -> float:
-    """The largest difference at the reference's sample times over 5 % of VDD."""
+def staircase_over_bound(solver_v: list, reference_v: list, vdd_v: float,
+                         share_of_vdd: float = STAIRCASE_SHARE_OF_VDD) -> float:
+    """The largest difference at the reference's sample times over its share of VDD."""
     if not reference_v:
         raise UsherError("the ngspice run has no staircase sample to judge")
     if len(solver_v) < len(reference_v):
         raise UsherError(f"the solver has {len(solver_v)} staircase samples against ngspice's {len(reference_v)}")
     finite(*solver_v, *reference_v)
     worst_v = max(abs(a - b) for a, b in zip(solver_v, reference_v))
-    return worst_v / (STAIRCASE_SHARE_OF_VDD * vdd_v)
+    return worst_v / (share_of_vdd * vdd_v)
 
 
 def pick(items: list[tuple], better) -> tuple:
@@ -136,8 +152,6 @@ def number(row: dict, name: str, where: str, positive: bool = True) -> float:
 
 
 def whole_sections(row: dict, where: str) -> int:
-    from .decks import MAX_SECTIONS
-
     value = number(row, "sections", where)
     if value != int(value) or value > MAX_SECTIONS:
         raise UsherError(f"{where}: sections is {row['sections'].strip()}, not a whole number from 1 to {MAX_SECTIONS}")
@@ -151,12 +165,16 @@ def ltra_line(l_nh_per_mm: float, c_ff_per_mm: float, length_mm: float) -> tuple
     return math.sqrt(l_h / c_f), math.sqrt(l_h * c_f) * length_mm * 1e12
 
 
-def read_row(row: dict, where: str) -> dict:
-    """The values of one row by the rules of its topology."""
+def read_row(row: dict, where: str, rules: Rules) -> dict:
+    """The values of one row by the rules of its topology and its bench; a slow case records no margin."""
     topology = row["topology"]
     if topology not in TOPOLOGIES:
         raise UsherError(f"{where}: topology is {topology!r}, not {', '.join(TOPOLOGIES)}")
     given = GIVEN[topology]
+    if rules.slow:
+        if topology == "rc":
+            raise UsherError(f"{where}: an rc case has no T0, so the slow bench cannot hold its ramp against 2 T0")
+        given = tuple(name for name in given if name != "plateau_margin_pct_vdd")
     extra = [name for name in VALUES if name not in given and row[name].strip()]
     if extra:
         raise UsherError(f"{where}: a {topology} case gives no {', '.join(extra)}")
@@ -169,10 +187,15 @@ def read_row(row: dict, where: str) -> dict:
         if abs(found["z0_ohm"] / recorded_z0 - 1) > LTRA_RECORD_SHARE or abs(found["td_ps"] / recorded_td - 1) > LTRA_RECORD_SHARE:
             raise UsherError(f"{where}: z0_ohm and td_ps are {found['z0_ohm']:g} and {found['td_ps']:g}, but L, C and "
                              f"the length give {recorded_z0:.6g} ohm and {recorded_td:.6g} ps")
+    if rules.lambda_range:
+        low, high = rules.lambda_range
+        if found["lambda"] is None or not low <= found["lambda"] <= high:
+            raise UsherError(f"{where}: lambda is {row['lambda'].strip() or 'not given'}, outside the {rules.name} "
+                             f"bench's {low:g} to {high:g}")
     return found
 
 
-def read_cases(path: Path) -> list[Case]:
+def read_cases(path: Path, rules: Rules = RULES["main"]) -> list[Case]:
     """The cases of a CSV file; a missing file, column or value fails with its line."""
     path = Path(path)
     if not path.is_file():
@@ -196,25 +219,23 @@ def read_cases(path: Path) -> list[Case]:
         row = dict(zip(COLUMNS, values))
         if row["edge"] not in ("rise", "fall"):
             raise UsherError(f"{where}: edge is {row['edge']!r}, not rise or fall")
-        found = read_row(row, where)
+        found = read_row(row, where, rules)
         if not row["case"].strip() or any(case.case == row["case"] for case in cases):
             raise UsherError(f"{where}: case name {row['case']!r} is empty or repeated")
         cases.append(Case(row["case"], row["cell"], row["edge"], row["topology"], found["slew_ps"],
                           found["z0_ohm"], found["td_ps"], found["r_ohm_per_mm"], found["l_nh_per_mm"],
                           found["c_ff_per_mm"], found["length_mm"], found["sections"], found["c_rx_ff"],
-                          found["lambda"], found["plateau_margin_pct_vdd"]))
+                          found["lambda"], found["plateau_margin_pct_vdd"], not rules.slow))
     return cases
 
 
 def case_point(fit, case: Case) -> dict:
-    from .command import ladder_point, line_point
-
     if case.topology in ("rc", "rlc"):
-        return ladder_point(fit, case.topology, case.r_ohm_per_mm, case.l_nh_per_mm, case.c_ff_per_mm,
+        return command.ladder_point(fit, case.topology, case.r_ohm_per_mm, case.l_nh_per_mm, case.c_ff_per_mm,
                             case.length_mm, case.slew_ps, case.c_rx_ff)
     extra = {"l_nh_per_mm": case.l_nh_per_mm, "c_ff_per_mm": case.c_ff_per_mm,
              "length_mm": case.length_mm} if case.topology == "ltra" else {}
-    return line_point(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps, case.c_rx_ff, **extra)
+    return command.line_point(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps, case.c_rx_ff, **extra)
 
 
 def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path, jobs: int, echo,
@@ -222,29 +243,22 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
     """ngspice, and the solver on the same decks, for every case: one ngspice session a cell and topology
     (and a ladder's section count). Returns one record a case with the point's ngspice and solver results,
     and with_playback, the same deck run again in ngspice on the fitted driver's playback."""
-    import dataclasses
-
-    from ..driver.fit_driver import netlist_path
-    from ..driver.playback import write_playback_for
-    from ..kit import get_kit
-    from . import command, runs
-
     out_dir = Path(out_dir)
     groups: dict = {}
     for case in cases:
         groups.setdefault((case.cell, case.topology, case.sections), []).append(case)
     tasks, owners, playbacks = [], [], {}
     for (cell, topology, sections), members in groups.items():
-        kit, corner, fit, line, split = command.prepare(kit_name, corner_name, cell, out_dir)
+        prepared = command.prepare(kit_name, corner_name, cell, out_dir)
+        kit, corner, fit, line, split = prepared[:5]
         keys = list(dict.fromkeys(case.deck_key() for case in members))
         points = [case_point(fit, next(case for case in members if case.deck_key() == key)) for key in keys]
-        solver = None
-        if with_solver:
-            solver = {"tables": str(tables_path(out_dir, corner.name, cell)),
-                      "netlist": str(netlist_path(get_kit(kit_name), cell, out_dir)), "settled_only": False}
-            if not Path(solver["tables"]).is_file():
-                raise UsherError(f"no driver tables for {cell} at {corner.name} ({solver['tables']}); run "
-                                 f"`usher-wave fit-driver {cell} --corner {corner.name}` first")
+        header = corner_header(kit, corner)
+        for key, point in zip(keys, points):
+            case = next(case for case in members if case.deck_key() == key)
+            runs.check_step_counts(topology, header, dict(point, solve=with_solver),
+                                   f"case {case.case} ({case_text(case)}, slew {case.slew_ps:g} ps)")
+        solver = prepared.solver_inputs(out_dir, settled_only=False) if with_solver else None
         folder = f"{cell}.{topology}" + (f"{sections}" if sections else "")
         tasks.append(runs.task(kit.name, corner.name, line, topology, split,
                                out_dir / "runs" / "line_checks" / folder, points, solver, sections))
@@ -267,9 +281,10 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
     return [found[case.case] for case in cases]
 
 
-def case_figures(record: dict, vdd_v: float) -> dict:
-    """One case's errors over bound, far_end_crossed, and ngspice's plateau margin; an RC ladder has no
-    staircase, so its staircase and margins are None."""
+def case_figures(record: dict, vdd_v: float, rules: Rules = RULES["main"]) -> dict:
+    """One case's errors over bound, far_end_crossed, and ngspice's plateau margin; a case with no
+    staircase (an RC ladder, a slow case) has None for its staircase and margins. On the slow bench,
+    gate_tr_over_2t0 is ngspice's ramp at the switching gate over 2 T0."""
     case, result = record["case"], record["result"]
     reference, solver = result["edges"][case.edge], result["solver"]["edges"][case.edge]
     found = {
@@ -278,16 +293,20 @@ def case_figures(record: dict, vdd_v: float) -> dict:
                            result["edges"]["rise"]["edyn_per_cycle_j"]),
         "staircase": None, "plateau_margin_pct_vdd": None, "plateau_margin_drift_pct_vdd": None,
         "far_end_crossed": 1 if solver["far_crossed"] else 0,
-        "delay": None,
+        "delay": None, "gate_tr_over_2t0": None,
     }
     if case.has_staircase:
+        share = rules.staircase_share_of_vdd
         margin_pct = 100.0 * plateau_margin_v(reference["near_samples_v"], reference["far_samples_v"], vdd_v,
                                               case.edge) / vdd_v
         found.update(
-            staircase=max(staircase_over_bound(solver["near_samples_v"], reference["near_samples_v"], vdd_v),
-                          staircase_over_bound(solver["far_samples_v"], reference["far_samples_v"], vdd_v)),
+            staircase=max(staircase_over_bound(solver["near_samples_v"], reference["near_samples_v"], vdd_v, share),
+                          staircase_over_bound(solver["far_samples_v"], reference["far_samples_v"], vdd_v, share)),
             plateau_margin_pct_vdd=margin_pct,
             plateau_margin_drift_pct_vdd=abs(margin_pct - case.plateau_margin_pct_vdd))
+    if rules.slow:
+        finite(reference["tr_s"], case.td_ps)
+        found["gate_tr_over_2t0"] = reference["tr_s"] / (2 * case.td_ps * 1e-12)
     if solver["delay_s"] is not None:
         found["delay"] = over_bound("delay", solver["delay_s"], reference["delay_s"])
     return found
@@ -296,10 +315,10 @@ def case_figures(record: dict, vdd_v: float) -> dict:
 FIGURES = (("delay_error_over_bound", "delay", "worst"), ("esc_error_over_bound", "esc", "worst"),
            ("edyn_error_over_bound", "edyn", "worst"), ("staircase_error_over_bound", "staircase", "worst"),
            ("far_end_crossed", "far_end_crossed", "least"), ("plateau_margin_pct_vdd", "plateau_margin_pct_vdd", "least"),
-           ("plateau_margin_drift_pct_vdd", "plateau_margin_drift_pct_vdd", "worst"))
-
-
-STAIRCASE_FIGURES = ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd")
+           ("plateau_margin_drift_pct_vdd", "plateau_margin_drift_pct_vdd", "worst"),
+           ("gate_tr_over_2t0", "gate_tr_over_2t0", "least"))
+# figures that only some benches have: the staircase's where a case has one, the ramp's on the slow bench
+OPTIONAL_FIGURES = ("staircase", "plateau_margin_pct_vdd", "plateau_margin_drift_pct_vdd", "gate_tr_over_2t0")
 
 
 def bench_figures(per_case: list[tuple]) -> dict:
@@ -310,10 +329,24 @@ def bench_figures(per_case: list[tuple]) -> dict:
         items = [(figures_[key], case.case) for case, figures_ in per_case if figures_[key] is not None]
         if key == "delay" and len(items) < len(per_case):
             continue
-        if key in STAIRCASE_FIGURES and not any(case.has_staircase for case, _ in per_case):
+        if key in OPTIONAL_FIGURES and not items:
             continue
         found[name] = worst(items) if pick == "worst" else least(items)
     return found
+
+
+def esc_relative_error(records: list[dict]) -> tuple | None:
+    """The largest relative E_sc error of the solver, in %, with its case, over the cases whose ngspice E_sc
+    is at least ESC_RELATIVE_FLOOR_J; None when no case is."""
+    items = []
+    for record in records:
+        case = record["case"]
+        reference = record["result"]["edges"][case.edge]["esc_j"]
+        solver = record["result"]["solver"]["edges"][case.edge]["esc_j"]
+        finite(reference, solver)
+        if reference >= ESC_RELATIVE_FLOOR_J:
+            items.append((100.0 * abs(solver - reference) / reference, case.case))
+    return worst(items) if items else None
 
 
 def case_text(case: Case) -> str:
@@ -412,9 +445,9 @@ def playback_lines(records: list[dict]) -> list[str]:
     return lines
 
 
-def report_lines(records: list[dict], vdd_v: float) -> list[str]:
+def report_lines(records: list[dict], vdd_v: float, rules: Rules = RULES["main"]) -> list[str]:
     """The bench's output: a line a case, then one `name = value` line a figure, which signoff reads."""
-    per_case = [(record["case"], case_figures(record, vdd_v)) for record in records]
+    per_case = [(record["case"], case_figures(record, vdd_v, rules)) for record in records]
     lines = []
     for (case, found), record in zip(per_case, records):
         reference = record["result"]["edges"][case.edge]
@@ -422,10 +455,17 @@ def report_lines(records: list[dict], vdd_v: float) -> list[str]:
         delay = (f"delay ngspice {reference['delay_s'] * 1e12:.2f} ps solver "
                  + (f"{solver['delay_s'] * 1e12:.2f} ps ({found['delay']:.3f} of bound)" if found["delay"] is not None
                     else "none (far end never crossed 50 %)"))
-        staircase = ("no staircase" if found["staircase"] is None else
-                     f"staircase {found['staircase']:.3f} of bound; margin {found['plateau_margin_pct_vdd']:.1f} % of VDD")
+        esc = (f"Esc ngspice {reference['esc_j'] * 1e15:.4g} fJ solver {solver['esc_j'] * 1e15:.4g} fJ "
+               f"({found['esc']:.3f} of bound)")
+        if found["staircase"] is not None:
+            staircase = (f"staircase {found['staircase']:.3f} of bound; margin {found['plateau_margin_pct_vdd']:.1f} % "
+                         "of VDD")
+        elif found["gate_tr_over_2t0"] is not None:
+            staircase = f"no staircase; ramp at the gate {found['gate_tr_over_2t0']:.2f} times 2 T0"
+        else:
+            staircase = "no staircase"
         lines.append(f"# {case.case}: {case.cell} {case.edge} {case.topology} {case_text(case)}, slew {case.slew_ps:g} "
-                     f"ps: {delay}; Esc {found['esc']:.3f}, Edyn {found['edyn']:.3f} of bound, {staircase}")
+                     f"ps: {delay}; {esc}, Edyn {found['edyn']:.3f} of bound, {staircase}")
         if found["staircase"] is None:
             continue
         samples = " ".join(f"{a * 1e3:.0f}/{b * 1e3:.0f}" for a, b in zip(solver["near_samples_v"],
@@ -437,6 +477,14 @@ def report_lines(records: list[dict], vdd_v: float) -> list[str]:
     lines += benchmark_lines(records)
     if all("playback" in record for record in records):
         lines += playback_lines(records)
+    relative = esc_relative_error(records)
+    if relative is None:
+        lines.append(f"# esc_relative_error_pct: no case has an ngspice E_sc of at least "
+                     f"{ESC_RELATIVE_FLOOR_J * 1e15:g} fJ")
+    else:
+        lines += [f"# esc_relative_error_pct: reported, not judged; the solver's largest relative E_sc error over "
+                  f"the cases of at least {ESC_RELATIVE_FLOOR_J * 1e15:g} fJ in ngspice, set by {relative[1]}",
+                  f"esc_relative_error_pct = {relative[0]:.6g}"]
     for name, (value, case) in bench_figures(per_case).items():
         lines.append(f"# {name}: set by {case}")
         lines.append(f"{name} = {value:.6g}")
@@ -444,22 +492,21 @@ def report_lines(records: list[dict], vdd_v: float) -> list[str]:
 
 
 def line_checks_command(kit_name: str, corner_name: str, cases_files, out_dir: Path, jobs: int, echo,
-                        playback: bool = False) -> dict:
-    from ..header import corner_header
-    from ..kit import get_corner, get_kit
-
+                        playback: bool = False, rules_name: str = "main") -> dict:
+    rules = get_rules(rules_name)
     files = [cases_files] if isinstance(cases_files, (str, Path)) else list(cases_files)
     cases = []
     for path in files:
-        for case in read_cases(path):
+        for case in read_cases(path, rules):
             if any(known.case == case.case for known in cases):
                 raise UsherError(f"{path}: case {case.case} is already in an earlier file")
             cases.append(case)
     header = corner_header(get_kit(kit_name), get_corner(corner_name))
-    echo(f"# {len(cases)} line cases from {', '.join(str(path) for path in files)} at {corner_name}: ngspice and the "
-         f"own solver on each deck{', and the playback in ngspice' if playback else ''}")
+    echo(f"# {len(cases)} line cases from {', '.join(str(path) for path in files)} at {corner_name} by the "
+         f"{rules.name} bench's rules: ngspice and the own solver on each deck"
+         f"{', and the playback in ngspice' if playback else ''}")
     records = run_cases(kit_name, corner_name, cases, out_dir, jobs, lambda text: echo(f"# {text.strip()}"),
                         with_playback=playback)
-    for text in report_lines(records, header.vdd_v):
+    for text in report_lines(records, header.vdd_v, rules):
         echo(text)
     return {"cases": [asdict(record["case"]) for record in records]}

@@ -4,6 +4,7 @@ from __future__ import annotations
 import dataclasses
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,10 +14,12 @@ from ..driver import stages as _stages
 from ..driver.fit_driver import netlist_path
 from ..driver.playback import write_playback_for
 from ..driver.record import DriverFit, read_driver
-from ..driver.tables import read_tables, tables_path
+from ..driver.tables import tables_path
 from ..files import write_atomic
+from ..header import corner_header
 from ..kit import UsherError, check_kit_cells, get_corner, get_kit
-from . import checks, closed_forms, decks, figures, runs
+from . import closed_forms, decks, figures, runs
+from .bounds import STAIRCASE_SHARE_OF_VDD, over_bound
 
 # the hold after each input edge, before the line settles: a staircase of this many T0 ...
 HOLD_STAIRCASE_T0 = 12
@@ -69,7 +72,26 @@ def ladder_point(fit: DriverFit, topology: str, r_ohm_per_mm: float, l_nh_per_mm
     return point
 
 
-def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path):
+class Prepared(NamedTuple):
+    """One cell made ready for line decks: its extracted netlist is read once, here."""
+
+    kit: object
+    corner: object
+    fit: DriverFit
+    line: decks.LineCell
+    split: Path
+    netlist: _stages.Netlist
+
+    def solver_inputs(self, out_dir: Path, settled_only: bool = True) -> dict:
+        """What the own solver needs in a worker: the driver tables' file and the netlist."""
+        path = tables_path(out_dir, self.corner.name, self.line.cell)
+        if not path.is_file():
+            raise UsherError(f"no driver tables for {self.line.cell} at {self.corner.name} ({path}); run "
+                             f"`usher-wave fit-driver {self.line.cell} --corner {self.corner.name}` first")
+        return {"tables": str(path), "netlist": self.netlist, "settled_only": settled_only}
+
+
+def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path) -> Prepared:
     """Kit, corner, driver fit, line cell and the split netlist of one cell; every input checked first."""
     kit = get_kit(kit_name)
     check_kit_cells(kit, [cell])
@@ -78,10 +100,10 @@ def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path):
         raise UsherError(f"{cell} has no arc in cells.py, so `line` cannot drive it; built: "
                          f"{', '.join(sorted(CELL_DEFS))}")
     fit = read_driver(out_dir, corner.name, cell)
-    netlist_file = netlist_path(kit, cell, out_dir)
-    line = decks.line_cell(cell, _stages.read_netlist(netlist_file, cell))
-    split = decks.write_split_netlist(netlist_file, cell, Path(out_dir) / "line" / "netlists")
-    return kit, corner, fit, line, split
+    netlist = _stages.read_netlist(netlist_path(kit, cell, out_dir), cell)
+    line = decks.line_cell(cell, netlist)
+    split = decks.write_split_netlist(netlist, Path(out_dir) / "line" / "netlists")
+    return Prepared(kit, corner, fit, line, split, netlist)
 
 
 def calibration_z0(fit: DriverFit, out_edge: str) -> float:
@@ -99,15 +121,19 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     if edge not in (None, "rise", "fall"):
         raise UsherError(f"--edge must be rise or fall, not {edge!r}")
     out_dir = Path(out_dir)
-    kit, corner, fit, line, split = prepare(kit_name, corner_name, cell, out_dir)
+    prepared = prepare(kit_name, corner_name, cell, out_dir)
+    kit, corner, fit, line, split = prepared[:5]
 
     keep = csv or plot
     main = line_point(fit, z0, td_s, slew_ps, receiver_ff, keep_waveforms=keep)
     calibration = [line_point(fit, calibration_z0(fit, e), td_s, slew_ps, receiver_ff, solve=False)
                    for e in ("rise", "fall")]
+    header = corner_header(kit, corner)
+    for point in [main, *calibration]:
+        runs.check_step_counts("t", header, point, f"--z0 {z0:g} --td {td_text} ({td_s:g} s) --slew {slew_text} "
+                                                   f"({slew_ps * 1e-12:g} s)")
     run_dir = out_dir / "runs" / "line"
-    solver = {"tables": str(read_tables(tables_path(out_dir, corner.name, cell)).path),
-              "netlist": str(netlist_path(kit, cell, out_dir))}
+    solver = prepared.solver_inputs(out_dir)
     tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration], solver),
              runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main, solve=False)])]
     if playback:
@@ -128,7 +154,8 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     result = {"cell": cell, "corner": corner.name, "z0_ohm": z0, "td_s": td_s, "slew_ps": slew_ps,
               "c_rx_ff": receiver_ff, **closed_forms.matching(fit, z0), "kc": kc,
               "ngspice": measured["edges"], "solver": measured["solver"]["edges"],
-              "solver_run": {key: measured["solver"][key] for key in ("sim_s", "step_s", "steps", "newton_iterations")},
+              "solver_run": {key: measured["solver"][key]
+                             for key in ("sim_s", "step_s", "least_step_s", "steps", "newton_iterations")},
               "ngspice_sim_s": measured["sim_s"], "closed_forms": columns, "lumped": lumped["edges"],
               "decks": {"t": t_session["deck"], "lumped": lumped_session["deck"]}, "driver_fit": fit.path}
     if played:
@@ -172,9 +199,9 @@ def solver_error(ngspice, solver, scale: float, unit: str, bound_kind, vdd_v: fl
     if unit in ("ps", "fJ"):
         text = f"{(solver - ngspice) * scale:+.3g} {unit}"
     if bound_kind == "staircase":
-        ratio = abs(solver - ngspice) / (checks.STAIRCASE_SHARE_OF_VDD * vdd_v)
+        ratio = abs(solver - ngspice) / (STAIRCASE_SHARE_OF_VDD * vdd_v)
     else:
-        ratio = checks.over_bound(bound_kind, solver, ngspice)
+        ratio = over_bound(bound_kind, solver, ngspice)
     return f"{text} ({ratio:.2f})"
 
 
@@ -204,7 +231,8 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
              f"um against {line.w_p_um:g} and {line.w_n_um:g} um drawn",
              f"  decks {result['decks']['t']} and {result['decks']['lumped']}; driver fit {result['driver_fit']}"]
     run = result["solver_run"]
-    lines.append(f"  own solver: {run['steps']} steps of {run['step_s'] * 1e12:.3f} ps, {run['newton_iterations']} Newton "
+    lines.append(f"  own solver: {run['steps']} steps on a grid of {run['step_s'] * 1e12:.3f} ps (least "
+                 f"{run['least_step_s'] * 1e12:.3g} ps), {run['newton_iterations']} Newton "
                  f"iterations, {run['sim_s']:.2f} s against ngspice's {result['ngspice_sim_s']:.2f} s on the same deck; "
                  "in brackets each error over its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD)")
     with_playback = "playback" in result

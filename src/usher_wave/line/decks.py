@@ -19,6 +19,8 @@ LADDERS = ("rc", "rlc")
 # a ladder's sections are written into its deck, so a session holds one count
 MAX_SECTIONS = 200
 FAR_NODE = "FAR"
+# the first input edge; the second follows one ramp and one hold later, and the run stops as long after it
+FIRST_EDGE_PS = 20.0
 
 # 0 V sources inside the cell: VPU carries the output stage's pull-up current from VPWR, VPD its
 # pull-down current into VGND
@@ -126,9 +128,15 @@ def split_supply_netlist(netlist: _stages.Netlist) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_split_netlist(netlist_file: Path, cell: str, folder: Path) -> Path:
-    netlist = _stages.read_netlist(netlist_file, cell)
-    return write_atomic(Path(folder) / f"{cell}.spice", split_supply_netlist(netlist))
+def write_split_netlist(netlist: _stages.Netlist, folder: Path) -> Path:
+    return write_atomic(Path(folder) / f"{netlist.cell}.spice", split_supply_netlist(netlist))
+
+
+def edge_times(ramp_s: float, hold_s: float) -> tuple[float, float, float]:
+    """The start of each input edge and the stop of the run."""
+    first_s = FIRST_EDGE_PS * 1e-12
+    second_s = first_s + ramp_s + hold_s
+    return first_s, second_s, second_s + ramp_s + hold_s
 
 
 def ladder_sections(topology: str, sections) -> int:

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 import time
 from pathlib import Path
 
@@ -12,15 +13,17 @@ from ..cells import CELL_DEFS
 from ..characterize import run_apart
 from ..header import corner_header
 from ..kit import UsherError, get_corner, get_kit
+from ..solver import mna
 from ..spice import cache as _cache
 from ..spice import session as _session
-from . import decks, figures
+from . import decks, figures, solved
 
-FIRST_EDGE_PS = 20.0
 MAX_HOLD_TRIES = 3
 # transient step: a share of the input ramp and of T0, with a floor
 STEP_SHARE = 1 / 20
 STEP_FLOOR_S = 0.2e-12
+# ngspice's time points in one run, as many as the solver's steps
+MAX_NGSPICE_STEPS = mna.MAX_STEPS
 # deck parameters that a point may set, by topology
 DECK_PARAMETERS = {
     "t": ("z0_ohm", "td_ps", "slew_ps", "c_rx_ff"),
@@ -34,6 +37,32 @@ DECK_PARAMETERS = {
 def max_step_s(ramp_s: float, t0_s: float | None) -> float:
     """An RC ladder has no T0, so its step follows the ramp alone."""
     return max((ramp_s if t0_s is None else min(ramp_s, t0_s)) * STEP_SHARE, STEP_FLOOR_S)
+
+
+def step_counts(topology: str, header, point: dict, hold_tries: int = 1) -> dict:
+    """The time points of ngspice and the steps of the solver over a point's run with its longest hold,
+    each as (count, step in s, stop in s, limit)."""
+    ramp_s = header.ramp_s(float(point["slew_ps"]) * 1e-12)
+    t0_s = None if point.get("t0_s") is None else float(point["t0_s"])
+    hold_s = float(point["t_hold_ps"]) * 1e-12 * 2.0 ** (hold_tries - 1)
+    stop_s = decks.edge_times(ramp_s, hold_s)[2]
+    step_s = max_step_s(ramp_s, t0_s)
+    found = {"ngspice": (stop_s / step_s, step_s, stop_s, MAX_NGSPICE_STEPS)}
+    if point.get("solve", True):
+        # the solver's step divides the line's delay; a ladder has no line element
+        solver_step_s = solved.max_step_s(ramp_s)
+        if topology in ("t", "ltra") and t0_s is not None:
+            solver_step_s = t0_s / math.ceil(t0_s / solver_step_s)
+        found["solver"] = (stop_s / solver_step_s, solver_step_s, stop_s, mna.MAX_STEPS)
+    return found
+
+
+def check_step_counts(topology: str, header, point: dict, what: str, hold_tries: int = 1) -> None:
+    """Refuses a point whose run would pass ngspice's or the solver's count limit, before any run."""
+    for who, (count, step_s, stop_s, limit) in step_counts(topology, header, point, hold_tries).items():
+        if not count <= limit:
+            raise UsherError(f"{what}: the run would take {count:.3g} steps of {who} ({step_s * 1e12:.3g} ps each "
+                             f"over {stop_s * 1e9:.4g} ns), more than its limit of {limit:,}")
 
 
 def point_deck_values(topology: str, point: dict) -> dict:
@@ -53,12 +82,11 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
     edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
     names = line.vectors(topology)
     last_error = None
-    for _ in range(MAX_HOLD_TRIES):
-        first_s = FIRST_EDGE_PS * 1e-12
-        second_s = first_s + ramp_s + hold_s
-        stop_s = second_s + ramp_s + hold_s
+    for tries in range(1, MAX_HOLD_TRIES + 1):
+        check_step_counts(topology, header, point, f"{line.cell} {topology} line at {point}", tries)
+        first_s, second_s, stop_s = decks.edge_times(ramp_s, hold_s)
         step_s = max_step_s(ramp_s, t0_s)
-        values = dict(point_deck_values(topology, point), t_first_ps=FIRST_EDGE_PS, t_hold_ps=hold_s * 1e12)
+        values = dict(point_deck_values(topology, point), t_first_ps=decks.FIRST_EDGE_PS, t_hold_ps=hold_s * 1e12)
         session.alter(values)
         sim_s = session.analysis(f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}")
         vectors = {"time": session.vector("time")}
@@ -102,8 +130,6 @@ def run_task(task: dict) -> dict:
                  f"{line.cell}.{corner.name}.line_{task['topology']}.sp")
     results = [run_point(session, line, task["topology"], header, point) for point in task["points"]]
     if task.get("solver"):
-        from . import solved
-
         solved.solve_session(session, line, task["topology"], header, results, task["solver"])
     return {"topology": task["topology"], "cell": line.cell, "results": results, "load_s": session.load_seconds,
             "ngspice": session.version, "deck": str(session.deck_path), "wall_s": time.perf_counter() - start_s}

@@ -14,7 +14,7 @@ from ..solver import deck as _deck
 from ..solver import mna
 from ..solver.drivers import CellDriver
 from ..solver.elements import SolverError
-from . import decks, figures, runs
+from . import decks, figures
 
 # the solver's largest step is a share of the input ramp; the step itself divides T0
 SOLVER_STEP_SHARE = 1 / 50
@@ -62,9 +62,7 @@ def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str
     deck = _deck.read_deck(deck_text, source, params=values, cells=(line.cell,))
     ramp_s = header.ramp_s(values["slew_ps"] * 1e-12)
     hold_s = values["t_hold_ps"] * 1e-12
-    first_s = runs.FIRST_EDGE_PS * 1e-12
-    second_s = first_s + ramp_s + hold_s
-    stop_s = second_s + ramp_s + hold_s
+    first_s, second_s, stop_s = decks.edge_times(ramp_s, hold_s)
     t0_s = None if measured["point"].get("t0_s") is None else float(measured["point"]["t0_s"])
     start_s = time.perf_counter()
     result = mna.transient(deck, stop_s, ramp_s * step_share, instances({line.cell: tables}, {line.cell: netlist}))
@@ -88,6 +86,7 @@ def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str
             edge[f"{end}_sample_times_s"] = list(reference[f"{end}_sample_times_s"])
             edge[f"{end}_samples_v"] = figures.samples_at(vectors["time"], vectors[end], times_s)
     solved = {"point": dict(measured["point"]), "deck_values": values, "sim_s": wall_s, "step_s": result.step_s,
+              "least_step_s": result.least_step_s,
               "steps": result.steps, "newton_iterations": result.newton_iterations, "edges": found}
     if keep_waveforms:
         solved["waveforms"] = {role: np.asarray(vector) for role, vector in vectors.items()}
@@ -98,7 +97,7 @@ def solve_session(session, line: decks.LineCell, topology: str, header, results:
     """The solver on every point that the session ran (but those marked solve False), each result given its
     "solver" figures."""
     tables = read_tables(solver["tables"])
-    netlist = _stages.read_netlist(Path(solver["netlist"]), line.cell)
+    netlist = solver["netlist"]
     deck_text = Path(session.deck_path).read_text()
     for result in results:
         if not result["point"].get("solve", True):

@@ -1,6 +1,8 @@
-"""Transient of a line deck by modified nodal analysis: Newton on the drivers, trapezoidal charges, a fixed step."""
+"""Transient of a line deck by modified nodal analysis: Newton on the drivers, trapezoidal charges, a fixed grid
+step taken in parts where a driver moves fast."""
 from __future__ import annotations
 
+import bisect
 import difflib
 import math
 import time
@@ -23,6 +25,12 @@ MAX_NEWTON_ITERATIONS = 100
 # curve from throwing the iterate far outside the driver's tables
 MAX_CHANGE_V = 0.2
 MAX_STEPS = 1_000_000
+# A grid step that moves a driver's node by more than this is taken again in parts, because the grid follows
+# the input ramp and a two-stage cell's inner node switches several times faster. The limit lies above the
+# 36 mV by which the input ramp moves in one grid step, so the ramp alone splits no step.
+MAX_DRIVER_CHANGE_V = 0.05
+# the shortest part as a share of the grid step, kept whatever its change, so that a jump cannot stall the run
+LEAST_PART = 1.0 / 1024
 
 
 @dataclass
@@ -35,6 +43,7 @@ class Transient:
     steps: int
     newton_iterations: int
     wall_s: float
+    least_step_s: float
 
     def names(self) -> list[str]:
         return ([f"v({node})" for node in self.voltages] + [f"i({source})" for source in self.currents]
@@ -184,6 +193,8 @@ class _Circuit:
         self.transient_matrix = (common + transient_rows)[:ground, :ground]
         self.storage = storage[:ground, :ground]
         self.names = list(self.nodes) + branches
+        self.driver_rows = np.array(sorted({int(row) for device in self.devices
+                                            for row in np.flatnonzero(device.scatter.any(axis=1))}), dtype=int)
 
     def _register(self, element, instances):
         """Checks one element and enters its nodes; returns what stamping it needs besides its fields."""
@@ -313,8 +324,9 @@ def _delay_in_steps(td_s: float, step_s: float) -> float:
 
 
 def transient(deck: Deck, stop_s: float, max_step_s: float, instances=None) -> Transient:
-    """The deck from its operating point to the first time point at or after stop_s, at a fixed step no longer
-    than max_step_s; `instances` gives the driver model (an elements.NonlinearElement) of each Instance."""
+    """The deck from its operating point to the first time point at or after stop_s. The grid step is no longer
+    than max_step_s; a grid step that moves a driver's node by more than MAX_DRIVER_CHANGE_V is taken in parts.
+    `instances` gives the driver model (an elements.NonlinearElement) of each Instance."""
     started = time.perf_counter()
     _positive("stop_s", stop_s)
     _positive("max_step_s", max_step_s)
@@ -326,8 +338,8 @@ def transient(deck: Deck, stop_s: float, max_step_s: float, instances=None) -> T
     if not stop_s / step_s <= MAX_STEPS:
         raise SolverError(f"{deck.source}: {stop_s:.4g} s at a step of {step_s:.4g} s is more than {MAX_STEPS} steps")
     steps = math.ceil(stop_s / step_s - 1e-9)
-    time_s = np.arange(steps + 1) * step_s
-    waves = np.array([source.waveform.value(time_s) for source, _ in circuit.sources]).reshape(-1, steps + 1)
+    grid_s = np.arange(steps + 1) * step_s
+    waves = np.array([source.waveform.value(grid_s) for source, _ in circuit.sources]).reshape(-1, steps + 1)
     source_rows = np.array([row for _, row in circuit.sources], dtype=int)
     delays = [_delay_in_steps(item.td_s, step_s) for item in circuit.lines]
 
@@ -336,48 +348,103 @@ def transient(deck: Deck, stop_s: float, max_step_s: float, instances=None) -> T
     rhs[source_rows] = waves[:, 0]
     rhs[circuit.ic_rows] += IC_CONDUCTANCE_S * circuit.ic_volts
     x, device_charge, iterations = circuit.newton(circuit.dc_matrix, rhs, np.zeros(circuit.size), 0.0, None)
-
-    solution = np.zeros((steps + 1, circuit.size + 1))
-    solution[0, :-1] = x
-    ports = [np.zeros((steps + 1, 4)) for _ in circuit.lines]
-    monitors = {}
-    _record(circuit, solution, ports, monitors, 0, time_s)
+    record = _Record(circuit, steps)
+    record.add(None, x, 0, 1.0)
 
     # trapezoidal on every charge, the inductors' flux -L i among them
-    scale = 2.0 / step_s
-    matrix = circuit.transient_matrix + scale * circuit.storage
+    grid_matrix = circuit.transient_matrix + (2.0 / step_s) * circuit.storage
     charge = circuit.storage @ x + device_charge
     flow = np.zeros(circuit.size)
+    part = 1.0
+    taken = 0
+    least_s = step_s
     for point in range(1, steps + 1):
-        rhs = scale * charge + flow
-        rhs[source_rows] = waves[:, point]
-        for item, history, delay in zip(circuit.lines, ports, delays):
-            rhs[item.rows[0]], rhs[item.rows[1]] = line.history(*line.delayed(history, point - delay), item.z0_ohm)
-        x, device_charge, used = circuit.newton(matrix, rhs, x, scale, time_s[point])
-        iterations += used
+        done = 0.0
+        while done < 1.0:
+            size = min(part, 1.0 - done)
+            if 1.0 - done - size < 0.25 * size:
+                size = 1.0 - done
+            end = 1.0 if size == 1.0 - done else done + size
+            at_s = float(grid_s[point]) if end == 1.0 else float(grid_s[point - 1]) + end * step_s
+            scale = 2.0 / (size * step_s)
+            rhs = scale * charge + flow
+            if end == 1.0:
+                rhs[source_rows] = waves[:, point]
+            else:
+                rhs[source_rows] = [float(source.waveform.value(at_s)) for source, _ in circuit.sources]
+            for index, (item, delay) in enumerate(zip(circuit.lines, delays)):
+                rhs[item.rows[0]], rhs[item.rows[1]] = line.history(*record.history(index, point - 1 + end - delay),
+                                                                    item.z0_ohm)
+            matrix = grid_matrix if size == 1.0 else circuit.transient_matrix + scale * circuit.storage
+            new_x, device_charge, used = circuit.newton(matrix, rhs, x, scale, at_s)
+            iterations += used
+            taken += 1
+            if taken > MAX_STEPS:
+                raise SolverError(f"{deck.source}: more than {MAX_STEPS} steps, parts and retries included, by "
+                                  f"t = {at_s * 1e12:.4f} ps")
 
-        new_charge = circuit.storage @ x + device_charge
-        flow = scale * (new_charge - charge) - flow
-        charge = new_charge
-        solution[point, :-1] = x
-        _record(circuit, solution, ports, monitors, point, time_s)
+            change = float(np.max(np.abs(new_x[circuit.driver_rows] - x[circuit.driver_rows]), initial=0.0))
+            if change > MAX_DRIVER_CHANGE_V and size > LEAST_PART:
+                part = max(size * max(0.8 * MAX_DRIVER_CHANGE_V / change, 0.1), LEAST_PART)
+                continue
+            new_charge = circuit.storage @ new_x + device_charge
+            flow = scale * (new_charge - charge) - flow
+            charge = new_charge
+            x = new_x
+            record.add(at_s, x, point, end)
+            least_s = min(least_s, size * step_s)
+            done = end
+            part = min(1.0, size * min(2.0, 0.8 * MAX_DRIVER_CHANGE_V / change if change > 0 else 2.0))
 
-    voltages = {node: solution[:, index].copy() for node, index in circuit.index.items()}
-    currents = {source.name: solution[:, row].copy() for source, row in circuit.sources}
-    return Transient(time_s, voltages, currents, monitors, step_s, steps, iterations, time.perf_counter() - started)
+    rows = np.array(record.rows)
+    voltages = {node: rows[:, index].copy() for node, index in circuit.index.items()}
+    currents = {source.name: rows[:, row].copy() for source, row in circuit.sources}
+    monitors = {name: np.array(values) for name, values in record.monitors.items()}
+    return Transient(np.array(record.times), voltages, currents, monitors, step_s, rows.shape[0] - 1, iterations,
+                     time.perf_counter() - started, least_s)
 
 
-def _record(circuit: _Circuit, solution, ports, monitors: dict, point: int, time_s):
-    """Keeps the line ports' voltages and currents for the history, and the devices' monitors."""
-    row = solution[point]
-    for item, history in zip(circuit.lines, ports):
-        a_plus, a_minus, b_plus, b_minus = item.ports
-        history[point] = (row[a_plus] - row[a_minus], row[item.rows[0]], row[b_plus] - row[b_minus],
-                          row[item.rows[1]])
-    for device in circuit.devices:
-        when = None if point == 0 else time_s[point]
-        for key, value in _call(device, "monitors", row[:-1], when).items():
-            name = f"{device.name}:{key}"
-            if name not in monitors:
-                monitors[name] = np.full(time_s.size, np.nan)
-            monitors[name][point] = value
+class _Record:
+    """The accepted time points: every unknown, the drivers' monitors, and each line's ports for its history, at
+    the grid points and, where a grid step was taken in parts, at the parts by grid interval."""
+
+    def __init__(self, circuit: _Circuit, steps: int):
+        self.circuit = circuit
+        self.times: list = []
+        self.rows: list = []
+        self.monitors: dict = {}
+        self.ports = [np.zeros((steps + 1, 4)) for _ in circuit.lines]
+        self.parts = [{} for _ in circuit.lines]
+
+    def add(self, time_s, x, point: int, end: float):
+        """The point at time_s (None at the operating point), at the share end of the grid step that ends at grid
+        point `point`."""
+        row = np.append(x, 0.0)
+        self.times.append(0.0 if time_s is None else time_s)
+        self.rows.append(row)
+        for item, ports, parts in zip(self.circuit.lines, self.ports, self.parts):
+            a_plus, a_minus, b_plus, b_minus = item.ports
+            values = (row[a_plus] - row[a_minus], row[item.rows[0]], row[b_plus] - row[b_minus], row[item.rows[1]])
+            if end == 1.0:
+                ports[point] = values
+            else:
+                shares, found = parts.setdefault(point - 1, ([], []))
+                shares.append(end)
+                found.append(values)
+        for device in self.circuit.devices:
+            for key, value in _call(device, "monitors", x, time_s).items():
+                self.monitors.setdefault(f"{device.name}:{key}", []).append(value)
+
+    def history(self, index: int, position: float):
+        """Line index's ports at a fractional grid position, linear between the points taken."""
+        ports = self.ports[index]
+        lower = math.floor(position)
+        inside = self.parts[index].get(lower)
+        if position <= 0 or inside is None:
+            return line.delayed(ports, position)
+        shares = [0.0, *inside[0], 1.0]
+        found = [ports[lower], *inside[1], ports[lower + 1]]
+        share = position - lower
+        k = min(bisect.bisect_right(shares, share), len(shares) - 1)
+        weight = (share - shares[k - 1]) / (shares[k] - shares[k - 1])
+        return (1.0 - weight) * np.asarray(found[k - 1]) + weight * np.asarray(found[k])
