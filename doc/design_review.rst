@@ -4,7 +4,7 @@ Design review
 Every finding of "Design review of the architecture" is listed here with the case that fails, its
 severity, the fix or the reason for none, and what covers it today. R1 to R12 are the findings of the
 first round. S1 to S3 are the three cases of its section "Second review", each of which was run in
-ngspice. Tests are named as file::function under ``tests/``. A part that is not built yet is covered
+ngspice. T1 to T4 are the findings of its section "Third review". Tests are named as file::function under ``tests/``. A part that is not built yet is covered
 by its row of ``signoff/pending``, which states the rule that the part must follow.
 
 Severity is high when the case would write a wrong figure into the library or a report, or leave a
@@ -115,11 +115,14 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        delay whose far-end plateau lies within 10 % of VDD of 50 %. Every held-out case keeps its ngspice
        plateaus at least 10 % of VDD from 50 %, recorded in ``tests/cases/line_checks.csv`` and checked
        again in each run, and the staircase is judged by its voltages at the sample times. No case
-       below lambda 0.62 keeps that margin.
+       below lambda 0.62 keeps that margin, so lambda 0.3 to 0.6 has a bench of its own whose plateaus
+       keep 4 % of VDD and whose staircase bound is 2 % of VDD.
      - - ``test_line_figures.py::test_plateau_margin_stops_after_the_first_plateau_past_half_vdd``
        - ``test_paper.py::test_staircase_of_an_ideal_source_against_ngspice``
        - signoff rows ``line_plateau_margin``, ``line_plateau_record`` and ``line_staircase``
-       - ``usher_wave:line:cases-below-lambda-0.6``
+       - signoff rows ``low_lambda_plateau_margin``, ``low_lambda_plateau_record`` and
+         ``low_lambda_staircase``
+       - ``test_line_checks.py::test_the_low_lambda_staircase_bound_is_2_percent_of_vdd``
    * - R10, the run count was a third of the real one
      - 18 arc-edges x (144 + 121) runs come to 4,770, and one run at max_capacitance takes about 3 s
        (buf_8, 1.3 pF, 10 ns window).
@@ -188,6 +191,39 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        the edges differ by well over 10 % (29 % at 10 kohm).
      - - ``run_cases.py``, case 3
        - ``usher_wave:lib:three-state-disable``
+
+   * - T1, slow-slew line cases can never meet the main bench's plateau rule
+     - inv_2 at 800 ohm, TD 50 ps, 1.5 ns input: tr = 2.5 ns, far above 2·T0, and no plateaus (margins of
+       1.1 and 3.2 % of VDD against 10 %). Without such cases every held-out E_sc stays under 0.06 fJ,
+       inside the 0.5 fJ floor.
+     - high
+     - The slow bench ``line_checks_slow`` (``line-checks --rules slow``) judges delay, E_sc and E_dyn
+       by the main bench's bounds and no staircase, and holds every case's ngspice ramp at the gate
+       above 2·T0. inv_2's four cases carry E_sc of 0.8 to 1.6 fJ.
+     - - signoff rows ``slow_delay``, ``slow_esc``, ``slow_edyn``, ``slow_far_end`` and ``slow_regime``
+       - ``test_line_checks.py::test_the_slow_bench_picks_the_least_ramp_in_either_order``
+       - ``test_line_checks.py::test_the_slow_bench_s_esc_just_past_its_floor_fails``
+   * - T2, the STA design cannot be mapped on a library without a two-input cell
+     - inv_2 and buf_8 only: ``abc -liberty`` stops with "only 2 cell classes", and a dropped cell breaks
+       ``hierarchy`` in the structural top.
+     - high
+     - Not built yet. The design will follow the library as written: keep instances of written cells
+       only, abc only when a two-input cell is written, otherwise a techmap of ``$_NOT_`` and ``$_BUF_``.
+     - - ``usher_wave:sta:report-power``
+   * - T3, the E_sc fault as first placed doubles both columns
+     - Doubled in ``line/figures.py``, inv_2 at 1.5 ns reads 2.44 fJ against 2.49 fJ, 0.1 of the bound.
+     - high
+     - ``tests/faults/solver-esc-doubled.patch`` adds the current through both devices once more to the
+       solver's own channel currents in ``line/solved.py`` only, and must fail ``slow_esc``.
+     - - signoff fault ``solver_esc_doubled``
+   * - T4, the budget row for the faults undercounted
+     - The buf_8 fault re-extracts and re-characterises buf_8, about 330 s on one core, and six cells
+       come to 45 to 50 minutes of the 60.
+     - medium
+     - The solver's speed and test fixtures shared over a session keep the margin. The fixtures are
+       built (Results, section Test time); the solver's speed and the buf_8 fault are not.
+     - - ``usher_wave:solver:speed``
+       - ``usher_wave:fault:buf8-double-nmos-length``
 
 Rerunning the second review's cases
 -----------------------------------

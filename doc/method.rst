@@ -307,14 +307,23 @@ Deck reader
 and LEN), X of a cell with tables, ``.param`` with brace expressions, ``.ic``, and the ``.lib``,
 ``.include``, ``.temp``, ``.option`` and ``.save`` lines that ngspice needs. Any other line is an error
 that names its line number, and so is a value it cannot read. Parameters are overridden as
-``alterparam`` does, with the point's values.
+``alterparam`` does, with the point's values. Continuation lines, comments and tokens are read in
+``solver/statements.py``, numbers and brace expressions in ``solver/expressions.py``, and ``.param``
+definitions with their overrides in ``solver/parameters.py``.
 
 Transient
 ~~~~~~~~~
 
 ``solver/mna.py`` is modified nodal analysis with Newton on the drivers and trapezoidal integration of
-every charge. The step is h = T0 / ceil(T0 / h_max) with h_max one fiftieth of the input ramp, so the
-line's history falls on the time grid. The operating point takes capacitors open, inductors shorted and
+every charge. The grid step is h = T0 / ceil(T0 / h_max) with h_max one fiftieth of the input ramp, so
+the line's history falls on the time grid. A grid step that moves any node of a driver by more than 50 mV
+is taken again in parts, down to h/1024, and the parts grow back by at most a factor of 2 a step. The
+input ramp moves 36 mV a grid step, so the ramp alone splits no step. A two-stage cell's inner node
+switches several times faster than its input: at a 1.5 ns input buf_8's output stage conducts through
+both devices for about 75 ps, one or two grid steps of 50 ps, and sampled on that grid its E_sc came out
+86 % high (Results, section Slow inputs and low lambda). A line's history between grid points is
+taken linearly from the points on either side, parts included. Every part and every retried part counts
+against the limit of 1,000,000 steps. The operating point takes capacitors open, inductors shorted and
 each line as a through connection.
 
 .. list-table::
@@ -403,7 +412,8 @@ to 75 ps. From a fixed list of candidates the tool keeps, for each cell and edge
 under-matched and two overdriven ones whose ngspice plateaus of the case's edge all lie at least 10 % of
 VDD from 50 %. A plateau is a sample at (2n+1)·T0 (near end) or 2n·T0 (far end) after the gate's 50 %
 time, each list counted up to its first sample past 50 %. No candidate below lambda = 0.62 kept that
-margin (``usher_wave:line:cases-below-lambda-0.6``).
+margin, so the cases from lambda 0.3 to 0.6 form a bench of their own (section `Low lambda and slow
+inputs`_).
 
 The ladders are 2 mm long. Each cell and edge has one RC case, whose resistance is 0.8 to 2.5 times the
 edge's matched Z0 and whose capacitance is that of a 35 to 80 ps line at that Z0, in 8 to 16 sections.
@@ -464,6 +474,72 @@ each deck once and the model loads apart, as the solver's benchmark. Two small b
 of one case each, ``line_fault_t`` (a T deck) and ``line_fault_ltra`` (an LTRA deck given by L, C and the
 length), carry the rows that the two line faults must fail: ``tests/faults/open-end-no-reflection.patch``
 (the far end absorbs) and ``tests/faults/z0-sqrt-c-over-l.patch`` (Z0 from sqrt(C/L)).
+
+Every report also prints ``esc_relative_error_pct``, the solver's largest relative E_sc error over the
+cases whose ngspice E_sc is at least 0.1 fJ, with its case. No row judges it. Below that energy a
+relative error says little, and above it the E_sc bound is still the 0.5 fJ floor up to 10 fJ.
+
+Low lambda and slow inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``line-checks --rules`` names the bench whose rules apply to the case file. The main bench's rules
+(``main``) are those of the table above. Two more benches judge delay, E_sc and E_dyn by the same bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rules
+     - cases
+     - staircase bound
+     - least plateau margin
+     - further figure
+   * - ``main``
+     - ``tests/cases/line_checks.csv``
+     - 5 % of VDD
+     - 10 % of VDD
+     -
+   * - ``low-lambda``
+     - ``tests/cases/line_checks_low_lambda.csv``, lambda 0.3 to 0.6
+     - 2 % of VDD
+     - 4 % of VDD
+     -
+   * - ``slow``
+     - ``tests/cases/line_checks_slow.csv``, no margin recorded
+     - none
+     - none
+     - ``gate_tr_over_2t0``, at least 1
+
+Below lambda 0.6 the staircase steps by less than 20 % of VDD, so a plateau 10 % of VDD from 50 % is
+rare. The low-lambda bench asks for 4 % and holds the staircase to half of that, 2 % of VDD, so that a
+staircase error within the bound cannot move the far end's crossing to another plateau. A case whose
+lambda lies outside 0.3 to 0.6 is refused when the file is read.
+
+Where the full ramp at the switching gate is longer than 2·T0, the line acts as its total capacitance and
+has no plateaus. The slow bench takes such cases, with input slews up to the header's
+default_max_transition of 1.5 ns. Its cases record no margin and have no staircase row.
+``gate_tr_over_2t0`` is ngspice's 0-100 % ramp at the switching gate over 2·T0, least over the cases,
+which keeps the cases slow. E_sc grows with the input slew where the output stage's gate is the input
+pin, so inv_2's slow cases carry 0.8 to 1.6 fJ, above the 0.5 fJ floor of the E_sc bound. There a
+short-circuit model wrong by a factor of 2 fails the row, which the fault
+``tests/faults/solver-esc-doubled.patch`` shows: it adds the current through both devices once more to
+the solver's channel currents in ``line/solved.py`` and must fail ``slow_esc``. A patch in
+``line/figures.py`` would double ngspice's E_sc as well, and the bench would not see it.
+
+``tools/line_cases.py --bench low-lambda`` tries lambda 0.3, 0.36, 0.45, 0.52 and 0.6, each with five TD
+and slew pairs from 20 to 80 ps and 25 to 75 ps, and keeps up to three cases a cell and edge, one a
+lambda, whose ngspice plateaus keep 4 % of VDD. ``--bench slow`` tries seven points of lambda 0.25 to
+1.3, TD 10 to 50 ps and slews of 700 to 1500 ps and keeps the first two a cell and edge whose ngspice
+ramp at the gate is at least 1.5 times 2·T0. Both run ngspice alone.
+
+Count limits
+~~~~~~~~~~~~
+
+A run is refused before any simulation when it would take more than 1,000,000 time points of ngspice
+(its maximum step over the stop time) or steps of the solver. The count is taken at the first hold
+before any run, and again before each doubled hold. ``line`` names the flag's value and its unit in
+the message, since a bare ``--td 40`` is 40 s, and ``line-checks`` names the case. The hold grows with
+TD and with 1/lambda, so at a 20 ps input the largest TD that ``line`` accepts runs from 0.79 ns (inv_2
+at 50 ohm) to 12.6 ns (buf_8 at 2000 ohm), by the fits that ``fit-driver`` writes at commit 9d54020.
 
 The report
 ----------
@@ -699,5 +775,3 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
    * - the solver's speed: cases batched into one array program, and a step that grows where nothing
        moves, so that it beats ngspice on the same decks
      - ``usher_wave:solver:speed``
-   * - held-out line cases below lambda = 0.62
-     - ``usher_wave:line:cases-below-lambda-0.6``

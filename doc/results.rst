@@ -140,11 +140,11 @@ of 616 entries. buf_8 is furthest from the kit, at 8.01 %.
 The rebuilt item found ``lib/tt/usher_wave__tt.lib`` equal to ``build/lib/tt/usher_wave__tt.lib``,
 with 0 entries different.
 
-Since the own solver came in, the configuration also holds spec rows over three ``line-checks`` benches
-and four faults, 17 rows since the ladders and the playback. In CI on a clean clone at commit 1c797d0
-(``.ci/run`` on 2 cores, 574 s in all: tests 162 s, ``lib`` 167 s, signoff 116 s) the last line was
+Since the own solver came in, the configuration also holds spec rows over five ``line-checks`` benches
+and five faults, 29 rows since the slow and low-lambda benches. In CI on a clean clone at commit 9d54020
+(``.ci/run`` on 2 cores, 749 s in all: tests 142 s, ``lib`` 190 s, signoff 272 s) the last line was
 ``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock, goals``, with arcs 26 of 26,
-kit_median_error_tt_extracted_pct 7.2018, spec 17 of 17 and faults 4 of 4:
+kit_median_error_tt_extracted_pct 7.2018, spec 29 of 29 and faults 5 of 5:
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +164,15 @@ kit_median_error_tt_extracted_pct 7.2018, spec 17 of 17 and faults 4 of 4:
    * - ``z0-sqrt-c-over-l.patch``
      - ``ltra_line_far_end``
      - 0 (at least 1)
+   * - ``solver-esc-doubled.patch``
+     - ``slow_esc``
+     - 3.298 (at most 1)
 
 Without a fault the two one-case benches gave 0.145 and 0.048 of the staircase bound and 0.053 and 0.063
 of the delay bound (T and LTRA). The held-out rows gave the figures of section `The own solver against
-ngspice`_ to the printed digits (line_delay 0.0652, playback_delay 0.119, solver_playback_delay 0.0606).
+ngspice`_ to the printed digits (line_delay 0.0652, playback_delay 0.119, solver_playback_delay 0.0605),
+and the slow and low-lambda rows those of section `Slow inputs and low lambda`_ (slow_esc 0.0526,
+low_lambda_staircase 0.286, low_lambda_plateau_margin 4.31 % of VDD).
 
 Benchmark
 ---------
@@ -240,6 +245,39 @@ No temporary file and no library were left, and both workers had ended.
 
 A rerun of ``usher-wave lib`` on inv_2 alone, with every point in the cache, printed
 ``sky130_fd_sc_hd__inv_2: characterised, 334 points (334 from the cache), 16 s`` (8 cores).
+
+Test time
+---------
+
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 .venv/bin/pytest --durations=40 -q -p no:cacheprovider``, 2 cores,
+at commit 5e28236 and on the working tree that became commit 9d54020.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tree
+     - tests
+     - wall time
+     - slowest items
+   * - 5e28236
+     - 595 passed
+     - 194.3 s
+     - inv_2's fit in ``test_driver.py``'s set-up 26.2 s, ``fit-driver`` on inv_4 23.4 s, an overdriven
+       ``line`` run 22.4 s, inv_2's fit again for ``test_line_cli.py`` 20.0 s, the characterisation
+       set-up 16.5 s
+   * - 9d54020
+     - 627 passed
+     - 149.8 s
+     - the characterisation set-up 21.1 s, ``fit-driver`` on inv_4 20.0 s, the overdriven ``line`` run
+       18.5 s, ``line`` on inv_2 at lambda-n 1 15.0 s, the interrupted ``lib`` 12.9 s
+
+Three session fixtures of ``tests/conftest.py`` carry the saving. ``extracted`` runs Magic once for
+inv_2 and buf_8, where four tests each extracted before. ``inv2_fit`` runs ``fit-driver`` on inv_2 once,
+in a spawned process started with the session's first test, so it overlaps the tests that come before
+its first user, and ``inv2_fitted`` hands its folder to every test that reads a fit. A test that writes
+under an -o folder works on a copy. The pytest process itself now loads one sky130 circuit, because a
+second circuit in one libngspice loads in about 15 s against 5.5 s for the first (section `Model
+loads`_). Wall times on the machine vary by about 15 s from run to run.
 
 Alpha-power fit
 ---------------
@@ -1397,3 +1435,214 @@ test holds the first two within 0.1 ps.
 signoff runs ``line-checks tests/cases/line_checks.csv --playback`` as the bench ``line_checks``, and
 the two one-case benches ``line_fault_t`` and ``line_fault_ltra``, on which each line fault is caught on
 a value (section `Sign-off`_).
+
+Slow inputs and low lambda
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 4,5 usher-wave line-checks tests/cases/line_checks_slow.csv --rules slow --jobs 2`` and
+``taskset -c 4,5 usher-wave line-checks tests/cases/line_checks_low_lambda.csv --rules low-lambda --jobs 2``,
+on the working tree that became commit 9d54020, 2 cores. The cases were written by
+``tools/line_cases.py --bench slow`` and ``--bench low-lambda`` from ngspice runs alone, on the same tree
+before the solver's step was split (``solver/mna.py`` takes no part in them).
+
+The slow bench's eight cases, with ngspice's 0-100 % ramp at the switching gate over 2·T0. At inv_2 the
+gate is the input pin and its ramp is the slew over 0.6, so 1500 ps at TD 50 ps gives 2500 / 100 = 25.00,
+the figure printed. buf_8's inner node ramps 376 to 487 ps at a 1.2 to 1.5 ns input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - Z0 (ohm), TD (ps), slew (ps)
+     - ramp over 2·T0
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay, E_sc, E_dyn over bound
+   * - inv_2.rise.slow1500.0.3.td50
+     - 992.2, 50, 1500
+     - 25.00
+     - 824.56 / 823.95
+     - 1.596 / 1.623
+     - 0.015, 0.053, 0.007
+   * - inv_2.rise.slow1200.0.45.td35
+     - 1488, 35, 1200
+     - 28.57
+     - 546.90 / 546.35
+     - 1.55 / 1.574
+     - 0.020, 0.048, 0.003
+   * - inv_2.fall.slow1500.0.3.td50
+     - 450.7, 50, 1500
+     - 25.00
+     - 611.62 / 610.99
+     - 0.835 / 0.8399
+     - 0.021, 0.010, 0.004
+   * - inv_2.fall.slow1200.0.45.td35
+     - 676.1, 35, 1200
+     - 28.57
+     - 360.21 / 359.75
+     - 0.8907 / 0.8951
+     - 0.025, 0.009, 0.003
+   * - buf_8.rise.slow1500.0.3.td50
+     - 248.1, 50, 1500
+     - 3.75
+     - 397.14 / 396.54
+     - 0.1192 / 0.1227
+     - 0.030, 0.007, 0.011
+   * - buf_8.rise.slow1200.0.45.td35
+     - 372.1, 35, 1200
+     - 4.65
+     - 292.29 / 291.61
+     - 0.1075 / 0.1123
+     - 0.046, 0.010, 0.006
+   * - buf_8.fall.slow1500.0.3.td50
+     - 112.7, 50, 1500
+     - 4.71
+     - 758.41 / 757.50
+     - 0.1647 / 0.1669
+     - 0.024, 0.004, 0.000
+   * - buf_8.fall.slow1200.0.45.td35
+     - 169, 35, 1200
+     - 6.00
+     - 591.54 / 590.93
+     - 0.1664 / 0.1732
+     - 0.021, 0.014, 0.001
+
+
+Every figure lies far inside its bound: delay 0.046 (buf_8.rise.slow1200.0.45.td35), E_sc 0.053
+(inv_2.rise.slow1500.0.3.td50), E_dyn 0.011 (buf_8.rise.slow1500.0.3.td50) and ``gate_tr_over_2t0``
+3.75 (buf_8.rise.slow1500.0.3.td50). ``esc_relative_error_pct`` is 4.49, set by
+buf_8.rise.slow1200.0.45.td35. With ``tests/faults/solver-esc-doubled.patch`` applied to a copy, the
+same bench gave E_sc 3.245 fJ against 1.596 fJ on inv_2.rise.slow1500.0.3.td50, 3.30 of the bound, and
+E_dyn did not move (0.011).
+
+The low-lambda bench's twelve cases, with ngspice's margin and each error over its bound (staircase
+over 2 % of VDD):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - lambda
+     - Z0 (ohm), TD (ps), slew (ps)
+     - delay ngspice / solver (ps)
+     - margin (% of VDD)
+     - delay, E_dyn, staircase over bound
+   * - inv_2.rise.low0.36.td35
+     - 0.360
+     - 1191, 35, 45
+     - 145.97 / 145.95
+     - 4.3
+     - 0.003, 0.026, 0.100
+   * - inv_2.rise.low0.45.td50
+     - 0.450
+     - 1488, 50, 35
+     - 181.57 / 181.18
+     - 8.4
+     - 0.043, 0.007, 0.286
+   * - inv_2.rise.low0.52.td65
+     - 0.520
+     - 1720, 65, 75
+     - 229.69 / 229.25
+     - 5.2
+     - 0.038, 0.016, 0.072
+   * - inv_2.fall.low0.3.td50
+     - 0.300
+     - 450.7, 50, 35
+     - 179.30 / 179.28
+     - 5.8
+     - 0.002, 0.016, 0.093
+   * - inv_2.fall.low0.36.td35
+     - 0.360
+     - 540.8, 35, 45
+     - 130.21 / 130.18
+     - 6.6
+     - 0.004, 0.009, 0.072
+   * - inv_2.fall.low0.45.td50
+     - 0.450
+     - 676.1, 50, 35
+     - 164.33 / 163.85
+     - 7.4
+     - 0.059, 0.006, 0.086
+   * - buf_8.rise.low0.36.td35
+     - 0.360
+     - 297.7, 35, 45
+     - 174.97 / 174.70
+     - 4.9
+     - 0.032, 0.021, 0.071
+   * - buf_8.rise.low0.45.td50
+     - 0.450
+     - 372.1, 50, 35
+     - 210.89 / 210.44
+     - 6.2
+     - 0.042, 0.020, 0.047
+   * - buf_8.rise.low0.52.td35
+     - 0.520
+     - 430, 35, 45
+     - 166.91 / 166.58
+     - 5.0
+     - 0.040, 0.027, 0.103
+   * - buf_8.fall.low0.36.td50
+     - 0.360
+     - 135.2, 50, 35
+     - 260.42 / 260.09
+     - 4.8
+     - 0.025, 0.008, 0.038
+   * - buf_8.fall.low0.45.td80
+     - 0.450
+     - 169, 80, 55
+     - 339.95 / 339.47
+     - 6.7
+     - 0.028, 0.006, 0.016
+   * - buf_8.fall.low0.52.td65
+     - 0.520
+     - 195.3, 65, 75
+     - 293.51 / 293.14
+     - 10.3
+     - 0.025, 0.006, 0.029
+
+The worst figures are delay 0.059 (inv_2.fall.low0.45.td50), E_sc 0.006 (buf_8.fall.low0.45.td80), E_dyn
+0.027 (buf_8.rise.low0.52.td35) and staircase 0.286 (inv_2.rise.low0.45.td50). The least margin is 4.31 %
+of VDD (inv_2.rise.low0.36.td35) against the 4.31 recorded. No case reaches lambda 0.6, because three
+smaller lambdas filled each cell and edge first, and every E_sc is under 0.05 fJ. The solver took 23.95 s
+against ngspice's 2.33 s on these decks: at small lambda the hold is long and the solver steps through
+all of it at a fiftieth of the ramp.
+
+buf_8's E_sc at slow inputs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run: ``taskset -c 2,3 usher-wave line sky130_fd_sc_hd__buf_8 --z0 300 --td 50p --slew 1500p --playback``,
+on commit 5e28236 and on the working tree that became commit 9d54020, 2 cores. E_sc in fJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output edge
+     - ngspice
+     - playback
+     - solver at 5e28236
+     - solver at 9d54020
+   * - rise
+     - 0.1468
+     - 0.1538
+     - 0.2737 (+86 %)
+     - 0.1524 (+3.8 %)
+   * - fall
+     - 0.3956
+     - 0.3993
+     - 0.4424 (+12 %)
+     - 0.3985 (+0.7 %)
+
+The cause was the solver's step, not the driver model. At a 1.5 ns input the grid step is 50 ps, while
+buf_8's inner node ramps in 376 ps (rising output) and 487 ps (falling), and the output stage conducts
+through both devices for about 75 ps. The playback, on ngspice's own step control, follows the
+transistors' inner node within 2 to 4 mV from 250 ps before to 250 ps after its 50 % time, where the
+solver on the 50 ps grid was off by up to 28 mV. The tables evaluated at ngspice's own gate and output
+voltages give ngspice's channel currents within 0.5 to 2 % and an E_sc of 0.1476 fJ against 0.1468
+(rise) and 0.3977 against 0.3956 (fall), so neither side counts gate or overlap current as channel
+current. The solver at a 2.5 ps step gave 0.1544 and 0.3996 fJ, and the same solution sampled on the
+50 ps grid 0.2716 and 0.4032 fJ. These study runs were made outside the repository and are not
+committed. The solver now takes a grid step again in parts where a driver's node moves by more than
+50 mV (Method, section Transient): 435 steps, the least 1.92 ps, against 306 before. The main bench's
+figures did not move beyond the third digit (E_dyn 0.0882 to 0.0886 of its bound). The playback is still
++4.8 % (0.007 fJ) above the transistors on the rising output, the driver model's own error, inside the
+0.5 fJ floor.

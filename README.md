@@ -21,7 +21,7 @@ to both. With `--playback`, ngspice also runs the deck on the fitted driver's ta
 which tells the driver's error from the solver's. `usher-wave report` recomputes the paper's figures
 (Table I, the short-circuit to dynamic power ratio, K(lambda), the line against its total capacitance)
 with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on line and RC and
-RLC ladder cases that no calibration used.
+RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on slow inputs.
 
 The other four cells, the comparison of `report` with the shipped Liberty, STA on a mapped design and
 the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
@@ -69,7 +69,7 @@ Run the tests with:
 | `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
 | `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
-| `usher-wave line-checks CASES_FILE... --corner tt [--playback]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value`, which signoff reads, and the wall times of ngspice and the solver by topology |
+| `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice and the solver by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
@@ -78,7 +78,8 @@ when they are missing. Times take SPICE suffixes (`100p`, `1n`). `line` on inv_2
 most of it two model loads in parallel and the solver's run, and `report` about a minute on 2 cores
 (doc/results.rst). `line-checks --playback` on the 27 cases of `tests/cases/line_checks.csv` runs 16
 ngspice sessions, one per cell, topology and section count for the transistors and again for the
-playback.
+playback. A run that would take more than 1,000,000 steps of ngspice or the solver is refused before
+any simulation, with the value and its unit (a bare `--td 40` is 40 s).
 
 Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
 process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
@@ -101,9 +102,10 @@ builds.
 The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. It also runs `line-checks` as three benches (the held-out
-cases with the playback, and two one-case benches) whose rows hold the solver and the playback to ngspice, and plants the two line faults
-of `tests/faults/` in a copy of the project, each of which must fail one of those rows on a value. Only a last line `SIGNOFF PASS` is signed off. A last line
+committed library equal to a fresh build. It also runs `line-checks` as five benches (the held-out
+cases with the playback, the cases at lambda 0.3 to 0.6, the slow inputs, and two one-case benches) whose rows hold the solver
+and the playback to ngspice, and plants the three line faults of `tests/faults/` in a copy of the project, each of which must
+fail one of those rows on a value. Only a last line `SIGNOFF PASS` is signed off. A last line
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
 
 `.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts, fits the drivers,
