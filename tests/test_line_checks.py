@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from usher_wave.kit import UsherError
-from usher_wave.line import checks
+from usher_wave.line import bounds, checks
 
 # pytest.approx also allows 1e-12 absolute, more than a picosecond or femtojoule figure can spare
 approx = partial(pytest.approx, rel=1e-9, abs=0.0)
@@ -42,10 +42,10 @@ def test_over_bound_takes_the_share_or_the_floor_whichever_is_larger(kind, refer
 
 
 def test_bound_values():
-    assert checks.bound("delay", 100 * PS) == approx(5 * PS)
-    assert checks.bound("delay", 20 * PS) == approx(2 * PS)
-    assert checks.bound("energy", 100 * FJ) == approx(5 * FJ)
-    assert checks.bound("energy", 4 * FJ) == approx(0.5 * FJ)
+    assert bounds.bound("delay", 100 * PS) == approx(5 * PS)
+    assert bounds.bound("delay", 20 * PS) == approx(2 * PS)
+    assert bounds.bound("energy", 100 * FJ) == approx(5 * FJ)
+    assert bounds.bound("energy", 4 * FJ) == approx(0.5 * FJ)
 
 
 def test_staircase_over_bound_is_the_largest_difference_over_90_mv():

@@ -13,7 +13,7 @@ from ..driver.playback import write_playback_for
 from ..header import corner_header
 from ..kit import UsherError, get_corner, get_kit
 from . import command, figures, runs
-from .bounds import STAIRCASE_SHARE_OF_VDD, bound, finite, over_bound
+from .bounds import STAIRCASE_SHARE_OF_VDD, finite, over_bound
 from .decks import MAX_SECTIONS
 
 PLATEAU_MARGIN_SHARE_OF_VDD = figures.PLATEAU_MARGIN_SHARE_OF_VDD
@@ -232,7 +232,7 @@ def read_cases(path: Path, rules: Rules = RULES["main"]) -> list[Case]:
 def case_point(fit, case: Case) -> dict:
     if case.topology in ("rc", "rlc"):
         return command.ladder_point(fit, case.topology, case.r_ohm_per_mm, case.l_nh_per_mm, case.c_ff_per_mm,
-                            case.length_mm, case.slew_ps, case.c_rx_ff)
+                                    case.length_mm, case.slew_ps, case.c_rx_ff)
     extra = {"l_nh_per_mm": case.l_nh_per_mm, "c_ff_per_mm": case.c_ff_per_mm,
              "length_mm": case.length_mm} if case.topology == "ltra" else {}
     return command.line_point(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps, case.c_rx_ff, **extra)
@@ -251,11 +251,14 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
     for (cell, topology, sections), members in groups.items():
         prepared = command.prepare(kit_name, corner_name, cell, out_dir)
         kit, corner, fit, line, split = prepared[:5]
-        keys = list(dict.fromkeys(case.deck_key() for case in members))
-        points = [case_point(fit, next(case for case in members if case.deck_key() == key)) for key in keys]
+        # the first case of each deck stands for it
+        firsts: dict = {}
+        for case in members:
+            firsts.setdefault(case.deck_key(), case)
+        keys = list(firsts)
+        points = [case_point(fit, case) for case in firsts.values()]
         header = corner_header(kit, corner)
-        for key, point in zip(keys, points):
-            case = next(case for case in members if case.deck_key() == key)
+        for case, point in zip(firsts.values(), points):
             runs.check_step_counts(topology, header, dict(point, solve=with_solver),
                                    f"case {case.case} ({case_text(case)}, slew {case.slew_ps:g} ps)")
         solver = prepared.solver_inputs(out_dir, settled_only=False) if with_solver else None
