@@ -56,9 +56,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - ebufn_2, TE_B 0 to 1 with A = 1 at 0.5 fF: Z stays at 1.8 V, no crossing is found and the cell
        is dropped.
      - high
-     - Not built yet. ebufn_2 gets deck templates of its own, with enable starting Z at the opposite
-       rail and disable through a pull resistor (see S3).
-     - - ``usher_wave:cell:sky130_fd_sc_hd__ebufn_2``
+     - ebufn_2 has a deck template of its own (``spice/cell_three_state.sp``). three_state_enable starts
+       Z at the opposite rail by ``.ic`` (``z_start_v``), and three_state_disable drives Z against a
+       10 kohm pull resistor to the opposite rail (see S3).
+     - - signoff arcs items ``sky130_fd_sc_hd__ebufn_2/tt/delay/TE_B-Z~neg/*``
+       - ``test_three_state.py``
    * - R5, overdriven lines leave the driver's I-V tables
      - buf_8 rising at lambda-p near 1.6 takes the near end above 1.8 V, the table clamps, and the
        line parks near 2.6 V with the energy 44 to 60 % high.
@@ -186,10 +188,13 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - ebufn_2 at 100 fF: the rail threshold finds no crossing on 3 of 4 points, and a 20 kohm rerun
        moves correct delays by 1.40x and 1.70x.
      - high
-     - Not built yet. The delay will be measured from the level Z held before TE_B moved, and both
-       edges checked at one point and one r_pull_ohm in a separately written deck, within 10 %, where
-       the edges differ by well over 10 % (29 % at 10 kohm).
-     - - ``run_cases.py``, case 3
+     - The delay is measured from the level Z held before TE_B moved, an operating point of the enabled
+       cell against the resistor (1.03 V high, 0.25 V low at 10 kohm). ``usher-wave disable-check`` runs
+       both edges at one grid point of the written library in a deck and measurement of its own, within
+       10 %, where the edges differ by at least 20 %.
+     - - signoff rows ``three_state_disable`` and ``three_state_disable_edges``
+       - ``test_disable_check.py``
+       - ``run_cases.py``, case 3
        - ``usher_wave:lib:three-state-disable``
 
    * - T1, slow-slew line cases can never meet the main bench's plateau rule

@@ -680,10 +680,12 @@ the lumped T0/Z0 (``test_line_cli.py::test_edyn_per_cycle_of_an_overdriven_line_
 NLDM points
 -----------
 
-Each arc is run in the deck template ``spice/cell_1in.sp``: the cell at the header's conditions, its
-input driven by the library's ramp, and its output loaded by a capacitance that hangs behind VQ, a
-0 V source. The ramp takes the full swing in slew x slew_derate_from_library over the span of the slew
-thresholds (slew / 0.6 at tt).
+Each arc is run in the deck template ``spice/cell_inputs.sp``: the cell at the header's conditions,
+each input driven by a PULSE source of its own whose levels are the parameters ``<pin>_v0`` and
+``<pin>_v1``, and the output loaded by a capacitance that hangs behind VQ, a 0 V source. The switching
+input takes the library's ramp, which covers the full swing in slew x slew_derate_from_library over
+the span of the slew thresholds (slew / 0.6 at tt). Every other input is held at the level of the arc's
+side state, so one circuit serves every arc of a cell and each point only alters parameters.
 
 One input pulse, rise then fall, gives both output edges of an arc at one (input_net_transition,
 total_output_net_capacitance) point (``points.pulse_point``). For each edge the run yields:
@@ -731,12 +733,71 @@ the library, and ``usher-wave lib`` prints its worst check. A cell whose midpoin
 whole bound is written even when one is over half of it at 10 x 10. inv_2's A-Y arc is such a case,
 and it stands in ``signoff/pending``.
 
-The work is handed out to worker processes by (cell, arc), since one pulse gives both edges
-(``characterize.py``). Each worker owns one libngspice, loads one circuit per cell and corner, and
-sets each point by ``alterparam``, ``reset`` and ``tran``. The job of a cell's first arc also
-measures its leakage states. Every run's own time and every model load stand in ``runs`` of
-``build/characterization/CORNER/CELL.json``. Measured figures are cached under a key of everything
-that decides them (``spice/cache.py``).
+The work is handed out by (cell, arc), since one pulse gives both edges (``characterize.py``). Each job
+runs in a worker process of its own, which loads one circuit and sets each point by ``alterparam``,
+``reset`` and ``tran``. A second circuit loaded into one libngspice costs about 2.5 times the first, so
+no process is reused. The jobs are handed out longest first, taken from the wall time of the same job
+in the last record under the build folder, or from ``characterize.JOB_ESTIMATE_S`` when there is none.
+The job of a cell's first arc also measures its leakage states, and for a three-state cell the output's
+capacitance. Every run's own time and every model load stand in ``runs`` of
+``build/characterization/CORNER/CELL.json``, and each job's wall time in its ``jobs``. Measured figures
+are cached under a key of everything that decides them (``spice/cache.py``). The deck's own paths
+enter the key by file name only, with the contents of every file it reaches, so that a copy of the
+project in another folder finds its points.
+
+Side states
+-----------
+
+Each arc names the level of every other input (``cells.Arc.side``). nand2_4's A->Y holds B at 1 and
+its B->Y holds A at 1, which are the only states that let the output follow the pin. ebufn_2's A->Z
+holds TE_B at 0. ``cells.check_celldef`` refuses, before any run, a side state that names no other
+input, a level other than 0 or 1, an input left without a level, a combinational arc of a three-state
+cell without the level that enables it, and a three-state arc from any pin but the enable.
+
+An arc whose output never crosses its threshold within an edge's window fails at once with one line
+(``points.NoEdgeError``), which names the output, its level and the input edge, and is not run again
+with a longer window.
+
+Input toggles that leave the output still are listed per cell (``cells.StillToggle``): nand2_4's A
+with B at 0 and B with A at 0, and ebufn_2's A with TE_B at 1. Each is one pulse on the pin at every
+slew of the arc's index, at 0.5 fF. Each window is twice the ramp plus 600 ps, and the output may move by
+coupling, but not by half of VDD or more. ebufn_2's Z is held at 0 V through 1 ohm by a source during
+its toggle, as another driver of its bus would hold it, because a floating Z follows A by 0.3 V at
+0.5 fF.
+
+Three-state arcs
+----------------
+
+ebufn_2 has a deck template of its own, ``spice/cell_three_state.sp``. Z starts at the parameter
+``z_start_v`` by ``.ic``, and a resistor ``r_pull_ohm`` (1e15 ohm when not in use) ties Z's load node
+to a PULSE source with levels ``pull_v0`` and ``pull_v1``. The A->Z arc runs with TE_B at 0 and Z
+started at its driven level.
+
+three_state_enable (TE_B->Z, negative_unate) is run as two pulses on TE_B per point
+(``three_state.enable_point``), one with A at 1 and Z started at 0 V, one with A at 0 and Z started at
+VDD, as signoff runs it. TE_B falls, which enables Z and gives cell_rise and rise_transition (A at 1)
+or cell_fall and fall_transition (A at 0) by the same measurement as a combinational edge. TE_B then
+rises and Z floats at its level, which gives the energy of the disable that follows. The arc is placed
+and refined on its own grid like any other.
+
+three_state_disable (TE_B->Z, positive_unate) is measured with Z driven against r_pull_ohm =
+10 kohm to the opposite rail and the table load on Z (``three_state.disable_point``). Z's level before
+TE_B moves is an operating point of the enabled cell against the pull resistor, which also starts the
+transient (``three_state.held_level_v``): ebufn_2 holds Z at 0.25 V when driving low and at 1.03 V when
+driving high. The delay runs from TE_B at 50 % to Z moving 10 % of VDD from that level. cell_rise holds
+0->Z (Z low, pulled up) and cell_fall 1->Z (Z high, pulled down), as OpenSTA reads them. At slow inputs
+Z moves before TE_B reaches 50 %, so the delays go negative (down to -0.79 ns for 1->Z at 1.5 ns). The
+grid starts at 7 x 7 geometric points up to the max_capacitance of A->Z and grows by halving: while a
+midpoint is off by more than half the arc bound, the axis with the larger error at the worst cell gains
+that cell's midpoint, up to 10 points (``grid.characterize_disable``). The transitions are scalars: Z's
+drift from its held level to the pull rail, between the slew thresholds taken as shares of that swing,
+at the least slew and load. The Liberty file carries r_pull_ohm in a comment of the timing group.
+signoff does not simulate three_state_disable, so ``usher-wave disable-check`` runs both edges at one
+grid point in a deck and measurement of its own.
+
+Z's capacitance is measured with the driver off (TE_B at 1, A at 0): a source drives Z through 1 ohm
+by the library's ramp at the grid's middle slew, and the charge through VQ over the swing gives
+``rise_capacitance`` and ``fall_capacitance`` (``three_state.output_capacitance``).
 
 internal_power, pin capacitance and leakage
 -------------------------------------------
@@ -753,14 +814,26 @@ in the kit. The load's share is taken from the charge delivered to the load, not
 a window ending just before the output has fully settled cancels instead of leaving a residue. The
 unit is capacitive_load_unit x voltage_unit² (pJ for the sky130 headers), and voltage_unit must be 1V.
 
-The pin capacitance is the input source's charge over swing, rise and fall apart, at the grid's middle
-slew and its least load. ``rise_capacitance`` and ``fall_capacitance`` hold the two, and
-``capacitance`` their mean.
+ebufn_2's enable arc gets two internal_power groups with related_pin TE_B, one with ``when : "A"`` and
+one with ``when : "!A"``. With A at 1, rise_power is the enable (Z 0->1) and fall_power the disable
+(1->Z) that follows it; with A at 0, fall_power is the enable and rise_power the disable. Both take
+the entry above, with the leakage of the state each edge leaves (TE_B at 0 after an enable, at 1 after
+a disable).
 
-Leakage is an operating point at each input state, with the power from every source (VPWR, VPB and
-the input). It is written as ``leakage_power`` per state with ``when``, and ``cell_leakage_power`` is
-the mean over the states. Every deck includes the project's options line, so leakage is measured at
-gmin = 1e-15.
+An input toggle that leaves the output still is written as internal_power on the input pin, with its
+``when``, over input_transition_time alone (``power_lut_template usher_power_in_N``). Each entry is the
+supply energy of the toggle less the leakage of the state it leaves over its window
+(``liberty.toggle_energy``).
+
+The pin capacitance is the input source's charge over swing, rise and fall apart, at the grid's middle
+slew and its least load, from the first arc of the pin that has that input edge. TE_B's fall comes
+from the enables and its rise from the disables that follow them. ``rise_capacitance`` and
+``fall_capacitance`` hold the two, and ``capacitance`` their mean.
+
+Leakage is an operating point at every state of the inputs, with the power from every source (VPWR,
+VPB and the inputs). It is written as ``leakage_power`` per state with its ``when`` (``A&!B``), and
+``cell_leakage_power`` is the mean over the states. Every deck includes the project's options line, so
+leakage is measured at gmin = 1e-15.
 
 Parts not built yet
 -------------------

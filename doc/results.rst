@@ -174,8 +174,125 @@ ngspice`_ to the printed digits (line_delay 0.0652, playback_delay 0.119, solver
 and the slow and low-lambda rows those of section `Slow inputs and low lambda`_ (slow_esc 0.0526,
 low_lambda_staircase 0.286, low_lambda_plateau_margin 4.31 % of VDD).
 
+The buf_8 fault
+---------------
+
+Run: ``usher-wave extract``, ``fit-driver sky130_fd_sc_hd__buf_8 --corner tt --z0 50`` and ``lib`` on
+buf_8 alone, on 2 cores, in a copy of the working tree that became this release's code commit, with
+``tests/faults/buf8-double-nmos-length.patch`` applied (every NMOS of buf_8's extraction at twice its
+drawn length, l = 0.3 um). The same commands without the patch give the first column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - without the patch
+     - with the patch
+   * - I_final of the pull-down (fall)
+     - 2.396 mA
+     - 1.681 mA
+   * - lambda-n at Z0 = 50 ohm
+     - 0.1331
+     - 0.0934
+   * - lambda-p at Z0 = 50 ohm
+     - 0.0605
+     - 0.0605
+   * - cell_rise at 109.84 ps, 0.5 fF
+     - 91.33 ps
+     - 124.52 ps
+   * - cell_fall at 109.84 ps, 0.5 fF
+     - 130.10 ps
+     - 148.23 ps
+   * - rise_power at 109.84 ps, 0.5 fF
+     - 42.20 fJ
+     - 44.84 fJ
+   * - fall_power at 109.84 ps, 0.5 fF
+     - 64.05 fJ
+     - 79.90 fJ
+
+The patched characterisation ran 252 points in 138 s. cell_rise moves most, because the first stage's
+NMOS pulls the inner node down and so starts every rise of X. signoff's fault
+``buf8_double_nmos_length`` builds the same library in its copy of the project, where the other five
+cells come from the cache (the cache keys a deck's own paths by file name), and must fail signoff's
+own simulation of buf_8's rise delay.
+
 Benchmark
 ---------
+
+Six cells
+~~~~~~~~~
+
+Run: ``taskset -c 0,1 usher-wave bench cells.txt --corner tt -o /tmp/lead/bench2 --jobs 2`` on 2
+cores, and ``usher-wave bench cells.txt --corner tt -o /tmp/lead/bench8 --jobs 8`` on the 8 cores of
+the machine, each from an empty cache, on the working tree that became this release's code commit.
+Every job runs in a fresh worker process, and the jobs are handed out longest first by
+``characterize.JOB_ESTIMATE_S``, whose values are the job times of an earlier 2-worker run of the
+same command.
+
+The 2-worker run printed::
+
+    cells: sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__nand2_4, sky130_fd_sc_hd__ebufn_2 at tt; workers: 2
+    sky130_fd_sc_hd__clkinv_8: characterised, 336 points (0 from the cache), 119 s
+    sky130_fd_sc_hd__buf_8: characterised, 288 points (0 from the cache), 173 s
+    sky130_fd_sc_hd__clkbuf_4: characterised, 251 points (0 from the cache), 73 s
+    sky130_fd_sc_hd__nand2_4: characterised, 776 points (0 from the cache), 291 s
+    sky130_fd_sc_hd__ebufn_2: characterised, 1689 points (455 from the cache), 366 s
+    sky130_fd_sc_hd__inv_2: characterised, 336 points (0 from the cache), 50 s
+    runs: 3221 (cached: 455); model loads: 9 (51.0 s)
+    wall time: 544.1 s; runs' own simulation time: 784.1 s
+    wall time x workers / runs' simulation time: 1.39
+    slowest runs:
+      3.81 s  sky130_fd_sc_hd__buf_8  tran  slew 1500.0 ps  load 10.0 fF
+      2.69 s  sky130_fd_sc_hd__clkinv_8  tran  slew 1500.0 ps  load 10.0 fF
+      2.39 s  sky130_fd_sc_hd__nand2_4  tran  slew 1500.0 ps  load 10.0 fF
+      2.32 s  sky130_fd_sc_hd__buf_8  tran  slew 5.0 ps  load 1134.71 fF
+      2.14 s  sky130_fd_sc_hd__nand2_4  tran  slew 1500.0 ps  load 10.0 fF
+
+The nine jobs took 1071.9 s of wall time between them (``jobs`` in each record), so the run's 544.1 s
+is 1.5 % over their sum over 2. The jobs, longest first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - wall time, 2 workers
+   * - ebufn_2 TE_B-Z three_state_enable
+     - 204.7 s
+   * - nand2_4 B-Y
+     - 182.0 s
+   * - buf_8 A-X
+     - 172.9 s
+   * - clkinv_8 A-Y
+     - 119.1 s
+   * - nand2_4 A-Y
+     - 108.9 s
+   * - ebufn_2 A-Z
+     - 102.6 s
+   * - clkbuf_4 A-X
+     - 72.9 s
+   * - ebufn_2 TE_B-Z three_state_disable
+     - 58.4 s
+   * - inv_2 A-Y
+     - 50.4 s
+
+The 8-worker run printed::
+
+    runs: 3224 (cached: 452); model loads: 9 (50.3 s)
+    wall time: 208.3 s; runs' own simulation time: 760.5 s
+    wall time x workers / runs' simulation time: 2.19
+
+On 8 workers the wall time is that of the longest job, ebufn_2's three_state_enable (207.4 s), and the
+other seven workers are idle for most of it, which gives the ratio of 2.19. A library of these six
+cells cannot be built faster than its longest arc by handing out (cell, arc) jobs.
+
+The 455 points from the cache are ebufn_2's: its disable job searches the max_capacitance of A->Z
+again, and A->Z's scans share points with it. The ratio of 1.39 is not idle time. Each run also costs
+its ``alterparam``, ``reset``, the copy of its vectors and its measurement, about 0.1 s, which the
+runs' own simulation time leaves out. Of the 3221 runs, 93 could not be measured and were run again
+with a longer window, 81 of them nand2_4's, whose rise through B settles slowly.
+
+Two cells
+~~~~~~~~~
 
 Run: ``taskset -c 0,1 usher-wave bench cells.txt --corner tt --jobs 2``, on 2 cores with an empty
 cache. It printed::
@@ -227,8 +344,8 @@ Run: inv_2's characterisation deck loaded three times into one libngspice sessio
 ``remcirc`` between the loads. The loads took 12.1 s, 32.7 s and 58.8 s. The same deck sourced three
 times in one batch ngspice took 87 s in all, against 10 s for one load, so the growth is ngspice's
 own. A worker that moves on to a second cell therefore pays about 30 s for its model load, and a third
-about 55 s. Today each of the two workers loads one cell. The row ``usher_wave:budget:model-load`` of
-``signoff/pending`` keeps this open for the work order of six cells.
+about 55 s. Every job therefore runs in a worker process of its own, which loads one circuit. The nine loads of
+the six-cell benchmark on 2 workers took 4.6 to 6.9 s each, 51.0 s in all.
 
 Batch ngspice runs of the tests must set ``num_threads=1`` (a ``.spiceinit`` beside the deck). Without
 it, two batch decks started together on 2 cores took 139 s where each took 10 s alone.

@@ -1,9 +1,10 @@
 """Fixtures shared by the tests.
 
 Every Context made here renders the same inv_2 deck, so the one libngspice session loads the models once for
-the whole run."""
+the whole run. Tests of other cells run their points in a process of their own (start_apart)."""
 from __future__ import annotations
 
+import importlib
 import multiprocessing
 import os
 import re
@@ -26,6 +27,8 @@ from usher_wave.spice import session as _session
 CASES = Path(__file__).parent / "cases" / "core"
 INV2 = "sky130_fd_sc_hd__inv_2"
 BUF8 = "sky130_fd_sc_hd__buf_8"
+NAND2 = "sky130_fd_sc_hd__nand2_4"
+EBUFN2 = "sky130_fd_sc_hd__ebufn_2"
 
 
 @pytest.fixture(scope="session")
@@ -52,9 +55,9 @@ def ngspice(tmp_path_factory) -> _session.Session:
 
 @pytest.fixture(scope="session")
 def extracted(the_kit, tmp_path_factory) -> dict[str, Path]:
-    """A fresh Magic extraction (C only) of inv_2 and buf_8 in one session, as `usher-wave extract` writes it.
-    Tests only read these netlists."""
-    return extract_cells(the_kit, [INV2, BUF8], tmp_path_factory.mktemp("extracted"))
+    """A fresh Magic extraction (C only) of inv_2, buf_8, nand2_4 and ebufn_2 in one session, as
+    `usher-wave extract` writes it. Tests only read these netlists."""
+    return extract_cells(the_kit, [INV2, BUF8, NAND2, EBUFN2], tmp_path_factory.mktemp("extracted"))
 
 
 @pytest.fixture(scope="session")
@@ -76,29 +79,67 @@ def make_inv2_context(the_kit, tt, tt_header, inv2_extracted, ngspice):
     return make
 
 
-def fit_inv2(task: dict) -> dict:
+def call_apart(task: dict, sender) -> None:
+    """task's function of a test module in a spawned process that leads a process group of its own, so that
+    teardown can stop it together with the processes that it starts."""
+    os.setsid()
+    try:
+        function = getattr(importlib.import_module(task["module"]), task["function"])
+        sender.send(("done", function(**task["arguments"])))
+    except BaseException:
+        sender.send(("failed", traceback.format_exc()))
+
+
+def start_apart(what: str, function, **arguments) -> SimpleNamespace:
+    """function(**arguments) started in a spawned process; result_apart collects it and stop_apart ends it."""
+    context = multiprocessing.get_context("spawn")
+    receiver, sender = context.Pipe(duplex=False)
+    task = {"module": function.__module__, "function": function.__name__, "arguments": arguments}
+    process = context.Process(target=call_apart, args=(task, sender))
+    process.start()
+    sender.close()
+    return SimpleNamespace(what=what, process=process, receiver=receiver)
+
+
+def result_apart(started: SimpleNamespace):
+    """The return value of a start_apart process; one that fails or stops without a value fails the test."""
+    if hasattr(started, "result"):
+        return started.result
+    # blocks until the worker sends or its end of the pipe closes
+    started.receiver.poll(None)
+    try:
+        outcome, found = started.receiver.recv()
+    except EOFError:
+        started.process.join()
+        pytest.fail(f"{started.what} stopped (exit code {started.process.exitcode}) without a result")
+    if outcome != "done":
+        pytest.fail(f"{started.what} failed:\n{found}")
+    started.result = found
+    return found
+
+
+def stop_apart(started: SimpleNamespace) -> None:
+    if started.process.is_alive():
+        try:
+            os.killpg(started.process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            started.process.kill()
+    started.process.join()
+
+
+def fit_inv2(out_dir: str, z0_ohm: float) -> dict:
     """fit-driver on inv_2 at tt, then plain ops of the DC deck it left loaded, at full drive on either edge."""
     from usher_wave.driver import dc_sweep
     from usher_wave.driver.fit_driver import fit_driver_command
 
     loads_before = _session._INSTANCE.model_loads if _session._INSTANCE is not None else 0
     lines = []
-    result = fit_driver_command(kit.DEFAULT_KIT, INV2, "tt", task["z0_ohm"], Path(task["out_dir"]), lines.append)
+    result = fit_driver_command(kit.DEFAULT_KIT, INV2, "tt", z0_ohm, Path(out_dir), lines.append)
     session = _session.session()
     vdd_v = result["vdd_v"]
     ops = {"rise": dc_sweep.stage_op(session, 0.0, 0.0), "fall": dc_sweep.stage_op(session, vdd_v, vdd_v)}
     return {"result": result, "lines": lines, "loads_before": loads_before, "model_loads": session.model_loads,
             "ops": ops}
-
-
-def fit_inv2_worker(task: dict, sender) -> None:
-    """fit_inv2 in a spawned process that leads a process group of its own, so that teardown can stop it
-    together with the table build that it starts."""
-    os.setsid()
-    try:
-        sender.send(("done", fit_inv2(task)))
-    except BaseException:
-        sender.send(("failed", traceback.format_exc()))
 
 
 @pytest.fixture(scope="session")
@@ -109,19 +150,11 @@ def inv2_fit_started(extracted, tmp_path_factory):
     shutil.copy(extracted[INV2], folder / "extracted")
     # the fit runs in a process of its own because a second circuit loads into one libngspice in 15 s, against
     # 5.5 s for the first
-    context = multiprocessing.get_context("spawn")
-    receiver, sender = context.Pipe(duplex=False)
-    process = context.Process(target=fit_inv2_worker, args=({"out_dir": str(folder), "z0_ohm": 50.0}, sender))
-    process.start()
-    sender.close()
-    yield SimpleNamespace(folder=folder, process=process, receiver=receiver)
+    started = start_apart("the fit of inv_2", fit_inv2, out_dir=str(folder), z0_ohm=50.0)
+    started.folder = folder
+    yield started
 
-    if process.is_alive():
-        try:
-            os.killpg(process.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            process.kill()
-    process.join()
+    stop_apart(started)
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -136,17 +169,7 @@ def products_started_early(request):
 def inv2_fit(inv2_fit_started) -> SimpleNamespace:
     """`usher-wave fit-driver` on inv_2 at tt and 50 ohm into its -o folder (folder): the command's return value
     (result) and lines, and the worker's model loads (loads_before, model_loads) and full-drive ops (ops)."""
-    started = inv2_fit_started
-    # blocks until the worker sends or its end of the pipe closes
-    started.receiver.poll(None)
-    try:
-        outcome, found = started.receiver.recv()
-    except EOFError:
-        started.process.join()
-        pytest.fail(f"the fit of inv_2 stopped (exit code {started.process.exitcode}) without a result")
-    if outcome != "done":
-        pytest.fail(f"the fit of inv_2 failed:\n{found}")
-    return SimpleNamespace(folder=started.folder, **found)
+    return SimpleNamespace(folder=inv2_fit_started.folder, **result_apart(inv2_fit_started))
 
 
 @pytest.fixture(scope="session")
@@ -156,17 +179,22 @@ def inv2_fitted(inv2_fit) -> Path:
     return inv2_fit.folder
 
 
-def render_case(name: str, **values) -> str:
-    """A deck template of tests/cases/core filled as the product fills its own (session.render)."""
-    return _session.render(str((CASES / name).resolve()), **values)
+def render_case(name: str, folder: Path = CASES, **values) -> str:
+    """A deck template of tests/cases/core (or of folder) filled as the product fills its own (session.render)."""
+    return _session.render(str((folder / name).resolve()), **values)
 
 
-def inv2_deck_values(the_kit, tt, tt_header, netlist: Path) -> dict:
-    """The values that cell_1in.sp takes for inv_2 at tt, for the second-simulation decks."""
+def deck_values(the_kit, tt, tt_header, cell: str, netlist: Path) -> dict:
+    """The kit's, the corner's and the cell's values that the project's decks take, for the second-simulation
+    decks."""
     return dict(corner=tt.name, models=the_kit.models, section=tt.model_section,
                 options=_session.OPTIONS_FILE, netlist=Path(netlist).resolve(),
                 temp_c=f"{tt_header.temp_c:g}", vdd_v=f"{tt_header.vdd_v:g}",
-                ports=" ".join(kit.kit_ports(the_kit, INV2)), ramp_over_slew=repr(tt_header.ramp_s(1.0)))
+                ports=" ".join(kit.kit_ports(the_kit, cell)), ramp_over_slew=repr(tt_header.ramp_s(1.0)))
+
+
+def inv2_deck_values(the_kit, tt, tt_header, netlist: Path) -> dict:
+    return deck_values(the_kit, tt, tt_header, INV2, netlist)
 
 
 def start_ngspice_batch(deck_text: str, folder: Path, name: str) -> subprocess.Popen:

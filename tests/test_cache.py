@@ -72,8 +72,20 @@ def test_key_follows_the_measure_functions_of_points_py(deck, tmp_path, monkeypa
     monkeypatch.setattr(cache, "POINTS_PY", copy)
     before = key_of(text, base)
     source = copy.read_text()
-    assert source.count('vectors["i(vin)"]') >= 1
-    copy.write_text(source.replace('vectors["i(vin)"]', 'vectors["i(vgnd)"]'))
+    assert source.count('vectors["i(vq)"]') >= 1
+    copy.write_text(source.replace('vectors["i(vq)"]', 'vectors["i(vgnd)"]'))
+    assert key_of(text, base) != before
+
+
+def test_key_follows_the_measure_functions_of_three_state_py(deck, tmp_path, monkeypatch):
+    text, base = deck
+    copy = tmp_path / "three_state.py"
+    shutil.copy(cache.THREE_STATE_PY, copy)
+    monkeypatch.setattr(cache, "THREE_STATE_PY", copy)
+    before = key_of(text, base)
+    source = copy.read_text()
+    assert source.count("DISABLE_MOVE_SHARE = 0.1\n") == 1
+    copy.write_text(source.replace("DISABLE_MOVE_SHARE = 0.1\n", "DISABLE_MOVE_SHARE = 0.2\n"))
     assert key_of(text, base) != before
 
 
@@ -136,3 +148,15 @@ def test_binary_garbage_entry_is_discarded(tmp_path):
     store.path(key).write_bytes(b"\xff\xfe\x00garbage")
     assert store.get(key) is None
     assert store.discarded == 1
+
+
+def test_a_deck_in_another_folder_keys_as_the_original_and_a_changed_netlist_does_not(tmp_path):
+    keys = []
+    for folder, device in (("main", "X0 Y A VGND VNB nfet l=0.15"), ("copy", "X0 Y A VGND VNB nfet l=0.15"),
+                           ("patched", "X0 Y A VGND VNB nfet l=0.3")):
+        netlist = tmp_path / folder / "cell.spice"
+        netlist.parent.mkdir()
+        netlist.write_text(f".subckt cell A Y VGND VNB\n{device}\n.ends\n")
+        keys.append(cache.deck_digest(f"* deck\n.include {netlist}\nX1 A Y 0 0 cell\n.end\n", tmp_path))
+    assert keys[0] == keys[1]
+    assert keys[2] != keys[0]

@@ -1,6 +1,7 @@
 """Figures of inv_2 at tt against second simulations and hand calculations, and the grid's picks."""
 from __future__ import annotations
 
+import json
 import re
 import time
 from pathlib import Path
@@ -9,9 +10,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from conftest import (INV2, finish_ngspice_batch, inv2_deck_values, liberty_pin, render_case,
+from conftest import (BUF8, INV2, NAND2, finish_ngspice_batch, inv2_deck_values, liberty_pin, render_case,
                       start_ngspice_batch)
 from usher_wave import characterize, grid, liberty, measure, points
+from usher_wave.cells import CELL_DEFS, input_states, when_text
 from usher_wave.flow import point_counts
 from usher_wave.kit import UsherError
 from usher_wave.spice import session as _session
@@ -92,7 +94,9 @@ def arc(context):
 @pytest.fixture(scope="module")
 def leakage_w(context):
     """As run_arc names the states: 'A' for A = 1, '!A' for A = 0."""
-    return {"A": points.leakage_state(context, {"A": 1}), "!A": points.leakage_state(context, {"A": 0})}
+    found = {when_text(state): points.leakage_state(context, state) for state in input_states(context.celldef)}
+    assert sorted(found) == ["!A", "A"]
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -110,8 +114,8 @@ def inv2_grid(context, arc, leakage_w, the_kit, tt, tt_header, inv2_extracted):
             runs.grid_point(slew_ps, load_ff)
     record = grid.arc_record(arc, runs, GRID_SLEWS_PS, GRID_LOADS_FF,
                              {"max_capacitance_ff": MAX_CAP_FF, "searches": []}, [])
-    job = {"leakage_w": leakage_w, "arc": record, "runs": [], "wall_s": 0.0, "worker": "main",
-           "ngspice": context.session.version}
+    job = {"leakage_w": leakage_w, "arc": record, "arc_name": arc.name, "runs": [], "wall_s": 0.0,
+           "worker": "main", "ngspice": context.session.version}
     result = characterize.cell_result(the_kit, tt, INV2, inv2_extracted, [job])
     return SimpleNamespace(runs=runs, record=record, text=liberty.library_text([result], tt_header, "inv2", "tt"))
 
@@ -161,7 +165,8 @@ def one_slew_arc(pulses: list[dict], slew_ps: float, loads_ff: list[float]) -> d
     """The figures of pulse_point at one slew and several loads, laid out as arc_record lays out an arc."""
     return {
         "index_1_slew_ps": [slew_ps], "index_2_load_ff": list(loads_ff),
-        "input_edge_of_output_edge": {edge: pulses[0][edge]["in_edge"] for edge in ("rise", "fall")},
+        # inv_2 is left at A = 0 by Y's rise and at A = 1 by its fall
+        "state_after": {"rise": "!A", "fall": "A"},
         "supply_energy_j": {edge: [[p[edge]["supply_energy_j"] for p in pulses]] for edge in ("rise", "fall")},
         "load_charge_c": {edge: [[p[edge]["load_charge_c"] for p in pulses]] for edge in ("rise", "fall")},
         "window_s": {edge: [[p[edge]["window_s"] for p in pulses]] for edge in ("rise", "fall")},
@@ -197,9 +202,9 @@ def test_internal_power_convention(at_load, leakage_w, charges, op_reference, tt
 
 
 def test_pin_capacitance_in_the_liberty_text_against_ngspice_integ(inv2_grid, charges):
-    at = liberty.pin_capacitance_f(inv2_grid.record)
+    at = liberty.pin_capacitance_f("A", [inv2_grid.record])
     # the middle slew and least load of the grid are the deck's point
-    assert (at["slew_ps"], at["load_ff"]) == (SLEW_PS, LOAD_FF)
+    assert (at["rise_slew_ps"], at["fall_slew_ps"]) == (SLEW_PS, SLEW_PS) and GRID_LOADS_FF[0] == LOAD_FF
     pin = liberty_pin(inv2_grid.text, INV2, "A")
     # VIN delivers the charge on A's rise, so it reads negative there; over 1.8 V, in the header's pF
     rise_pf = -charges["q_in_a_rise"] / 1.8 / 1e-12
@@ -282,8 +287,8 @@ def test_each_run_records_its_own_time(make_inv2_context, arc, the_kit, tt, inv2
     again = context.runs[len(first_time):]
     assert again and all(run["cached"] is True and run["sim_s"] == 0.0 for run in again)
 
-    job = {"leakage_w": {"A": 0.0, "!A": 0.0}, "arc": {}, "wall_s": sum(walls_s), "worker": "main",
-           "ngspice": session.version, "runs": [dict(run, arc=arc.name) for run in context.runs]}
+    job = {"leakage_w": {"A": 0.0, "!A": 0.0}, "arc": {}, "arc_name": arc.name, "wall_s": sum(walls_s),
+           "worker": "main", "ngspice": session.version, "runs": [dict(run, arc=arc.name) for run in context.runs]}
     result = characterize.cell_result(the_kit, tt, INV2, inv2_extracted, [job])
     assert result["runs"] == job["runs"] and result["model_loads"] == 1
 
@@ -366,20 +371,20 @@ def test_max_capacitance_takes_the_least_over_slews_in_either_order(monkeypatch,
     made_up = SimpleNamespace(header=tt_header, cell="made-up")
     for lines in ({5.0: AT_284_FF, 1500.0: AT_281_52_FF}, {5.0: AT_281_52_FF, 1500.0: AT_284_FF}):
         monkeypatch.setattr(grid, "pulse_point", fake_pulse_point(lines))
-        max_cap = grid.max_capacitance(made_up, None, list(order))
+        max_cap = grid.max_capacitance(made_up, CELL_DEFS[INV2].arcs[0], list(order))
         assert max_cap["max_capacitance_ff"] == 281.5  # the least, to four digits, rounded down
         assert [search["slew_ps"] for search in max_cap["searches"]] == list(order)
     # a transition that does not move with load fails
     monkeypatch.setattr(grid, "pulse_point", fake_pulse_point({5.0: (1e-10, 0.0), 1500.0: (1e-10, 0.0)}))
     with pytest.raises(UsherError, match="does not move with load"):
-        grid.max_capacitance(made_up, None, list(order))
+        grid.max_capacitance(made_up, CELL_DEFS[INV2].arcs[0], list(order))
 
 
 @pytest.mark.parametrize("slower_edge", ["rise", "fall"])
 def test_max_capacitance_takes_the_slower_edge(monkeypatch, tt_header, slower_edge):
     made_up = SimpleNamespace(header=tt_header, cell="made-up")
     monkeypatch.setattr(grid, "pulse_point", fake_pulse_point({5.0: AT_281_52_FF}, slower_edge))
-    max_cap = grid.max_capacitance(made_up, None, [5.0])
+    max_cap = grid.max_capacitance(made_up, CELL_DEFS[INV2].arcs[0], [5.0])
     # The faster edge, at 0.8 times the slower, would reach 1.5 ns only at
     # (1.5 ns / 0.8 - 270 ps) / ((1.5 ns - 270 ps) / 281.52 fF) = 367.3 fF.
     assert max_cap["max_capacitance_ff"] == 281.5
@@ -481,11 +486,12 @@ def test_model_misses_reports_the_worst_check_in_either_order():
         return {"table": table, "slew_ps": 10.0, "load_ff": 5.0, "table_s": 1e-10, "ngspice_s": 1e-10,
                 "over_bound": over}
 
-    arc = {"arc": {"related_pin": "A", "pin": "Y"}}
+    arc = {"arc": {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate", "side": [],
+                   "timing_type": "combinational"}}
     for checks in ([check("cell_rise", 1.2), check("cell_fall", 3.4)],
                    [check("cell_fall", 3.4), check("cell_rise", 1.2)]):
         misses = model_misses({"arcs": [dict(arc, midpoint_checks=checks)]})
-        assert len(misses) == 1 and "cell_fall" in misses[0] and "3.40 x" in misses[0]
+        assert len(misses) == 1 and "cell_fall" in misses[0] and "3.4000 x" in misses[0]
     just_inside = [check("cell_rise", 1.0), check("cell_fall", 0.5)]
     assert model_misses({"arcs": [dict(arc, midpoint_checks=just_inside)]}) == []
     just_past = [check("cell_rise", 1.0 + 1e-9)]
@@ -498,3 +504,53 @@ def test_a_rerun_counts_its_points_from_the_cache(make_inv2_context, tmp_path):
     for _ in range(2):
         points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12)
     assert point_counts({"runs": context.runs}) == (2, 1)
+
+
+def write_jobs(out_dir: Path, cell: str, walls_s: dict):
+    """A cell's record holding only the wall time of each job (made up)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    jobs = [{"arc": arc_name, "wall_s": wall_s, "worker": "0"} for arc_name, wall_s in walls_s.items()]
+    (out_dir / f"{cell}.json").write_text(json.dumps({"cell": cell, "jobs": jobs}))
+
+
+@pytest.mark.parametrize("inv2_s, buf8_s, first", [(30.0, 40.0, BUF8), (40.0, 30.0, INV2)])
+def test_work_order_takes_the_longest_recorded_job_first(tmp_path, inv2_s, buf8_s, first):
+    write_jobs(tmp_path, INV2, {"A-Y": inv2_s})
+    write_jobs(tmp_path, BUF8, {"A-X": buf8_s})
+    assert characterize.work_order(tmp_path, [INV2, BUF8])[0] == (first, 0)
+    assert characterize.work_order(tmp_path, [BUF8, INV2])[0] == (first, 0)
+
+
+def test_work_order_estimates_a_job_without_a_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterize, "JOB_ESTIMATE_S", {})
+    default_s = characterize.JOB_ESTIMATE_DEFAULT_S
+    write_jobs(tmp_path, INV2, {"A-Y": default_s + 1})
+    write_jobs(tmp_path, BUF8, {"A-X": default_s - 1})
+    assert characterize.work_order(tmp_path, [BUF8, NAND2, INV2]) == [(INV2, 0), (NAND2, 0), (NAND2, 1), (BUF8, 0)]
+    monkeypatch.setitem(characterize.JOB_ESTIMATE_S, (NAND2, "B-Y"), default_s + 2)
+    assert characterize.work_order(tmp_path, [BUF8, NAND2, INV2]) == [(NAND2, 1), (INV2, 0), (NAND2, 0), (BUF8, 0)]
+    # a record of another arc name leaves the job to its estimate
+    write_jobs(tmp_path, NAND2, {"A-Y": 1.0, "B-Y.old": 500.0})
+    assert characterize.expected_job_s(tmp_path, NAND2, "A-Y") == 1.0
+    assert characterize.expected_job_s(tmp_path, NAND2, "B-Y") == default_s + 2
+
+
+def test_every_job_estimate_names_an_arc_of_its_cell():
+    for cell, arc_name in characterize.JOB_ESTIMATE_S:
+        assert arc_name in [arc.name for arc in CELL_DEFS[cell].arcs], (cell, arc_name)
+
+
+@pytest.mark.parametrize("text", [
+    "{not json",
+    "",
+    "[1, 2]",
+    '{"jobs": "A-Y 500"}',
+    '{"jobs": [{"arc": "A-Y"}]}',
+    '{"jobs": [{"arc": "A-Y", "wall_s": "500 s"}]}',
+    '{"jobs": [{"arc": "A-Y", "wall_s": 0}]}',
+    '{"jobs": [{"arc": "A-Y", "wall_s": -5}]}',
+], ids=["cut", "empty", "list", "string", "no-wall", "text-wall", "zero", "negative"])
+def test_a_garbled_record_falls_back_to_the_estimate(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(characterize, "JOB_ESTIMATE_S", {(INV2, "A-Y"): 77.0})
+    (tmp_path / f"{INV2}.json").write_text(text)
+    assert characterize.expected_job_s(tmp_path, INV2, "A-Y") == 77.0

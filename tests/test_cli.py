@@ -11,6 +11,7 @@ from click.testing import CliRunner
 
 from conftest import INV2
 from usher_wave import kit, points
+from usher_wave.cells import CELL_DEFS
 from usher_wave.cli import main
 from usher_wave.kit import Corner
 
@@ -105,7 +106,10 @@ def test_jobs_below_one(cells, out, command, jobs):
     run_fails([command, cells, "-o", out, "--jobs", jobs], out, f"--jobs must be .* at least 1, not {jobs}$")
 
 
-def test_only_cells_without_arcs(tmp_path, out):
+def test_only_cells_without_arcs(tmp_path, out, monkeypatch):
+    # every cell of the specification has its arcs now, so two are taken out of the table for this run
+    for cell in ("sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__ebufn_2"):
+        monkeypatch.delitem(CELL_DEFS, cell)
     cells = tmp_path / "cells.txt"
     cells.write_text("sky130_fd_sc_hd__clkinv_8\nsky130_fd_sc_hd__ebufn_2\n")
     run_fails(["lib", cells, "-o", out], out, "no cell of .*cells.txt has its characterisation built")

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import pytest
 
-from conftest import INV2
+from conftest import EBUFN2, INV2, NAND2
 from usher_wave import flow
 
 BUF8 = "sky130_fd_sc_hd__buf_8"
@@ -63,3 +63,53 @@ def test_bench_prints_as_it_goes(monkeypatch, tmp_path):
 @pytest.mark.parametrize("fresh, cached", [(0, 4), (4, 0)])
 def test_point_counts(fresh, cached):
     assert flow.point_counts(record(fresh, cached)) == (fresh + cached, cached)
+
+
+def checked_arc(related_pin: str, pin: str, timing_type: str, over_bound: float) -> dict:
+    """An arc record with one midpoint check at over_bound times the arc bound (made up)."""
+    check = {"table": "cell_rise", "slew_ps": 50.0, "load_ff": 20.0, "table_s": 1.05e-10, "ngspice_s": 1e-10,
+             "over_bound": over_bound}
+    return {"arc": {"related_pin": related_pin, "pin": pin, "timing_sense": "positive_unate", "side": [],
+                    "timing_type": timing_type}, "midpoint_checks": [check]}
+
+
+def ebufn2_record(disable_over_bound: float) -> dict:
+    return {"cell": EBUFN2, "arcs": [checked_arc("A", "Z", "combinational", 0.5),
+                                     checked_arc("TE_B", "Z", "three_state_enable", 0.9),
+                                     checked_arc("TE_B", "Z", "three_state_disable", disable_over_bound)]}
+
+
+@pytest.mark.parametrize("over_bound, kept", [(1.0001, 2), (0.9999, 3)])
+def test_a_disable_arc_past_its_bound_is_left_out_alone(over_bound, kept):
+    lines = []
+    result = flow.without_missed_disables(ebufn2_record(over_bound), lines.append)
+    assert [arc["arc"]["timing_type"] for arc in result["arcs"]][:2] == ["combinational", "three_state_enable"]
+    assert len(result["arcs"]) == kept
+    assert flow.model_misses(ebufn2_record(over_bound)) == []
+    if kept == 2:
+        (line,) = lines
+        assert line.startswith(f"left out {EBUFN2} TE_B-Z.three_state_disable: model misses the arc bound: "
+                               "TE_B-Z.three_state_disable cell_rise at 50 ps, 20 fF: table 105 ps, ngspice 100 ps")
+    else:
+        assert lines == []
+
+
+@pytest.mark.parametrize("timing_type", ["combinational", "three_state_enable"])
+def test_a_miss_of_any_other_arc_leaves_the_whole_cell_out(monkeypatch, tmp_path, timing_type):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"{NAND2}\n{EBUFN2}\n")
+    nand2 = {"cell": NAND2, "arcs": [checked_arc("A", "Y", "combinational", 0.2),
+                                     checked_arc("B", "Y", "combinational", 0.2)]}
+    ebufn2 = ebufn2_record(1.0001)
+    ebufn2["arcs"][0 if timing_type == "combinational" else 1]["midpoint_checks"][0]["over_bound"] = 1.0001
+    monkeypatch.setattr(flow, "run_characterization",
+                        lambda kit, corner, names, out_dir, jobs, echo: ({NAND2: nand2, EBUFN2: ebufn2}, 1.0))
+    written = []
+    monkeypatch.setattr(flow, "write_libraries",
+                        lambda good, header, corner, lib_dir: written.extend(good) or {})
+    lines = []
+    assert flow.build_library("sky130A", cells, "tt", tmp_path / "out", 1, lines.append) == 0
+    assert [result["cell"] for result in written] == [NAND2]
+    (left_out,) = [line for line in lines if line.startswith("left out")]
+    assert left_out.startswith(f"left out {EBUFN2}: model misses the arc bound: ")
+    assert "x the arc bound" in left_out and "three_state_disable" not in left_out

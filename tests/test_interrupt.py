@@ -36,7 +36,9 @@ def cache_entries(folder: Path) -> list[Path]:
     return sorted(folder.rglob("*.json")) if folder.is_dir() else []
 
 
-def test_ctrl_c_stops_lib_with_its_workers_and_leaves_no_partial_file(tmp_path):
+def stopped_lib(tmp_path, stop) -> tuple:
+    """A `lib` run of inv_2 and buf_8 stopped by stop(process) once both workers run points: its process,
+    output, seconds to exit, workers and output folder."""
     cells = tmp_path / "cells.txt"
     cells.write_text(f"{INV2}\n{BUF8}\n")
     out = tmp_path / "out"
@@ -52,20 +54,37 @@ def test_ctrl_c_stops_lib_with_its_workers_and_leaves_no_partial_file(tmp_path):
             time.sleep(0.2)
         workers = worker_pids(process.pid)
         assert len(workers) >= 2, workers
-
-        # a terminal's Ctrl-C goes to the whole process group; a second one follows during the clean-up
         start_s = time.monotonic()
-        os.killpg(process.pid, signal.SIGINT)
-        time.sleep(0.3)
-        if process.poll() is None:
-            os.killpg(process.pid, signal.SIGINT)
+        stop(process)
         stdout, stderr = process.communicate(timeout=30.0)
         elapsed_s = time.monotonic() - start_s
     finally:
         if process.poll() is None:
             os.killpg(process.pid, signal.SIGKILL)
             process.communicate()
+    return process, stdout, stderr, elapsed_s, workers, out
 
+
+def ctrl_c_twice(process):
+    # a terminal's Ctrl-C goes to the whole process group; a second one follows during the clean-up
+    os.killpg(process.pid, signal.SIGINT)
+    time.sleep(0.3)
+    if process.poll() is None:
+        os.killpg(process.pid, signal.SIGINT)
+
+
+def test_sigterm_to_lib_alone_stops_its_workers_too(tmp_path):
+    process, stdout, stderr, elapsed_s, workers, out = stopped_lib(
+        tmp_path, lambda process: os.kill(process.pid, signal.SIGTERM))
+    assert process.returncode == 130, (stdout, stderr)
+    assert elapsed_s < EXIT_WITHIN_S, elapsed_s
+    assert stderr.startswith("usher-wave: interrupted: stopped "), stderr
+    assert not any(alive(pid) for pid in workers)
+    assert not (out / "lib").exists()
+
+
+def test_ctrl_c_stops_lib_with_its_workers_and_leaves_no_partial_file(tmp_path):
+    process, stdout, stderr, elapsed_s, workers, out = stopped_lib(tmp_path, ctrl_c_twice)
     assert process.returncode == 130, (stdout, stderr)
     assert elapsed_s < EXIT_WITHIN_S, elapsed_s
     assert stderr.count("\n") == 1 and stderr.startswith("usher-wave: interrupted: stopped "), stderr

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import copy
+import re
 
 import pytest
 
@@ -22,14 +23,15 @@ def made_up_arc(related_pin: str = "A", max_capacitance_ff: float = 281.5) -> di
         return [[scale * (1 + i + 0.1 * j) + offset for j in range(len(loads))] for i in range(len(slews))]
 
     return {
-        "arc": {"related_pin": related_pin, "pin": "Y", "timing_sense": "negative_unate"},
+        "arc": {"related_pin": related_pin, "pin": "Y", "timing_sense": "negative_unate", "side": [],
+                "timing_type": "combinational"},
         "index_1_slew_ps": slews, "index_2_load_ff": loads,
         "max_capacitance": {"max_capacitance_ff": max_capacitance_ff},
         "tables_s": {name: table(10e-12) for name in liberty.DELAY_TABLES},
         "supply_energy_j": {"rise": table(30e-15), "fall": table(-3e-15)},
         "load_charge_c": {"rise": table(0.0, 18e-15), "fall": table(0.0, -18e-15)},
         "window_s": {"rise": table(1e-9), "fall": table(0.5e-9)},
-        "input_edge_of_output_edge": {"rise": "fall", "fall": "rise"},
+        "state_after": {"rise": f"!{related_pin}", "fall": related_pin},
         "input_charge_over_swing_f": {"rise": table(4.7e-15), "fall": table(4.6e-15)},
     }
 
@@ -104,7 +106,9 @@ def garble(edit):
     (lambda arc, leakage: arc.pop("window_s"), "rise_power: the arc has no window_s table"),
     (lambda arc, leakage: arc["supply_energy_j"]["rise"][0].__setitem__(0, float("inf")), "not finite"),
     (lambda arc, leakage: arc["supply_energy_j"]["rise"][0].__setitem__(0, "1e-15 J"), "not a table of numbers"),
-    (lambda arc, leakage: arc["input_edge_of_output_edge"].update(rise="up"), "is 'up', not rise or fall"),
+    (lambda arc, leakage: arc["state_after"].update(rise="up"), "rise_power: no leakage power for state 'up'"),
+    (lambda arc, leakage: arc["state_after"].pop("fall"), "fall_power: the arc gives no state_after for the fall edge"),
+    (lambda arc, leakage: arc.pop("state_after"), "rise_power: the arc gives no state_after for the rise edge"),
     (lambda arc, leakage: arc.pop("index_2_load_ff"), "no index_2_load_ff"),
 ])
 def test_garbled_internal_power_input_fails_with_one_clear_error(edit, why):
@@ -130,3 +134,162 @@ def test_a_garbled_record_fails_in_cell_lines_too(tt_header):
         liberty.library_text([garbled], tt_header, "made_up", "tt")
     with pytest.raises(UsherError, match="energy unit 0"):
         liberty.internal_energy_tables(cell["arcs"][0], cell["leakage_w"], VDD, "A", 0)
+
+
+# made-up records of a two-input cell and a three-state cell, test input for the writer only
+TWO_INPUT_LEAKAGE_W = {"!A&!B": 1e-9, "!A&B": 2e-9, "A&!B": 3e-9, "A&B": 40e-9}
+TOGGLE_SLEWS_PS = [5.0, 100.0, 1500.0]
+
+
+def made_up_toggle(pin: str, side: str, when_after: dict) -> dict:
+    return {"pin": pin, "when": side, "index_1_slew_ps": list(TOGGLE_SLEWS_PS), "load_ff": 0.5,
+            "supply_energy_j": {"rise": [2e-15, 3e-15, 5e-15], "fall": [-1e-15, -1.5e-15, -2e-15]},
+            "window_s": {"rise": [0.6e-9, 0.7e-9, 2e-9], "fall": [0.5e-9, 0.6e-9, 1.9e-9]},
+            "input_charge_over_swing_f": {"rise": [9e-15] * 3, "fall": [9e-15] * 3},
+            "output_moved_v": {"rise": [0.05] * 3, "fall": [0.04] * 3}, "state_after": when_after}
+
+
+def made_up_two_input_cell() -> dict:
+    a_arc, b_arc = made_up_arc("A"), made_up_arc("B")
+    a_arc["arc"]["side"], a_arc["state_after"] = [["B", 1]], {"rise": "!A&B", "fall": "A&B"}
+    b_arc["arc"]["side"], b_arc["state_after"] = [["A", 1]], {"rise": "A&!B", "fall": "A&B"}
+    return {"cell": "made_up_nand2", "area_um2": 10.0, "leakage_w": dict(TWO_INPUT_LEAKAGE_W),
+            "inputs": ["A", "B"], "output": "Y", "function": "(!(A&B))", "arcs": [a_arc, b_arc],
+            "three_state": "", "output_capacitance_f": None,
+            "still_toggles": [made_up_toggle("A", "!B", {"rise": "A&!B", "fall": "!A&!B"}),
+                              made_up_toggle("B", "!A", {"rise": "!A&B", "fall": "!A&!B"})]}
+
+
+def test_two_input_cell_leakage_of_every_state(tt_header):
+    text = liberty.library_text([made_up_two_input_cell()], tt_header, "made_up", "tt")
+    cell = liberty_cell(text, "made_up_nand2")
+    leakage = {str(group["when"]).strip('"'): group["value"] for group in cell.get_groups("leakage_power")}
+    # in the header's nW
+    assert leakage == {"!A&!B": pytest.approx(1.0), "!A&B": pytest.approx(2.0), "A&!B": pytest.approx(3.0),
+                       "A&B": pytest.approx(40.0)}
+    assert cell["cell_leakage_power"] == pytest.approx(11.5, rel=1e-9)
+
+
+def test_two_input_cell_toggle_that_leaves_y_still(tt_header):
+    text = liberty.library_text([made_up_two_input_cell()], tt_header, "made_up", "tt")
+    pin = liberty_pin(text, "made_up_nand2", "A")
+    (power,) = pin.get_groups("internal_power")
+    assert str(power["when"]).strip('"') == "!B"
+    rise = power.get_groups("rise_power")[0]
+    fall = power.get_groups("fall_power")[0]
+    assert list(rise.get_array("index_1")[0]) == pytest.approx([0.005, 0.1, 1.5])
+    # 100 ps: A's rise leaves A&!B (3 nW), its fall !A&!B (1 nW); in pJ
+    #   rise 3 fJ - 3 nW x 0.7 ns = 2.9979 fJ, fall -1.5 fJ - 1 nW x 0.6 ns = -1.5006 fJ
+    assert rise.get_array("values")[0][1] == pytest.approx(2.9979e-3, rel=1e-6)
+    assert fall.get_array("values")[0][1] == pytest.approx(-1.5006e-3, rel=1e-6)
+    # B's toggle is written on B alone
+    (power_b,) = liberty_pin(text, "made_up_nand2", "B").get_groups("internal_power")
+    assert str(power_b["when"]).strip('"') == "!A"
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda cell: cell["leakage_w"].pop("A&!B"),
+     r"internal_power of pin A when !B, rise_power: no leakage power for state 'A&!B'"),
+    (lambda cell: cell["still_toggles"][1]["supply_energy_j"]["fall"].pop(),
+     r"internal_power of pin B when !A, fall_power: 2 energies for 3 slews"),
+    (lambda cell: cell["still_toggles"][0]["window_s"].pop("rise"),
+     r"internal_power of pin A when !B, rise_power: no table of supply energies and windows"),
+    (lambda cell: cell["still_toggles"][0]["window_s"]["fall"].__setitem__(1, float("nan")),
+     r"internal_power of pin A when !B, fall_power: a value that is not finite"),
+])
+def test_two_input_cell_garbled_fails_with_one_line(tt_header, edit, why):
+    cell = made_up_two_input_cell()
+    edit(cell)
+    with pytest.raises(UsherError, match=why) as raised:
+        liberty.library_text([cell], tt_header, "made_up", "tt")
+    assert "\n" not in str(raised.value)
+
+
+def made_up_three_state_cell() -> dict:
+    data = made_up_arc("A")
+    data["arc"] = {"related_pin": "A", "pin": "Z", "timing_sense": "positive_unate", "side": [["TE_B", 0]],
+                   "timing_type": "combinational"}
+    data["state_after"] = {"rise": "A&!TE_B", "fall": "!A&!TE_B"}
+    enable = made_up_arc("TE_B", 200.0)
+    enable["arc"] = {"related_pin": "TE_B", "pin": "Z", "timing_sense": "negative_unate", "side": [],
+                     "timing_type": "three_state_enable"}
+    enable["state_after"] = {"rise": "A&!TE_B", "fall": "!A&!TE_B"}
+    enable["disable_state_after"] = {"rise": "A&TE_B", "fall": "!A&TE_B"}
+    enable["input_charge_over_swing_f"] = {"fall": enable["input_charge_over_swing_f"]["fall"],
+                                           "rise": enable["input_charge_over_swing_f"]["rise"]}
+    # the disables carry no load charge and unequal energies on the two edges
+    scale = [[1 + i + 0.1 * j for j in range(2)] for i in range(3)]
+    enable["disable_supply_energy_j"] = {"rise": [[-5e-15 * v for v in row] for row in scale],
+                                         "fall": [[-7e-15 * v for v in row] for row in scale]}
+    enable["disable_load_charge_c"] = {edge: [[0.0, 0.0]] * 3 for edge in ("rise", "fall")}
+    enable["disable_window_s"] = {edge: [[2e-9, 2e-9]] * 3 for edge in ("rise", "fall")}
+    disable = {"arc": {"related_pin": "TE_B", "pin": "Z", "timing_sense": "positive_unate", "side": [],
+                       "timing_type": "three_state_disable"},
+               "index_1_slew_ps": [5.0, 100.0], "index_2_load_ff": [0.5, 200.0],
+               "max_capacitance": {"max_capacitance_ff": 300.0}, "r_pull_ohm": 10000.0, "move_share_of_vdd": 0.1,
+               "tables_s": {"cell_rise": [[30e-12, 200e-12], [40e-12, 210e-12]],
+                            "cell_fall": [[35e-12, 260e-12], [45e-12, 270e-12]]},
+               "transition_s": {"rise": 25e-12, "fall": 31e-12, "slew_ps": 5.0, "load_ff": 0.5}}
+    return {"cell": "made_up_ebufn", "area_um2": 11.0, "leakage_w": {"!A&!TE_B": 5e-9, "!A&TE_B": 2e-9,
+                                                                   "A&!TE_B": 3e-9, "A&TE_B": 4e-9},
+            "inputs": ["A", "TE_B"], "output": "Z", "function": "(A)", "arcs": [data, enable, disable],
+            "three_state": "TE_B", "output_capacitance_f": {"rise": 4.3e-15, "fall": 4.5e-15},
+            "still_toggles": [made_up_toggle("A", "TE_B", {"rise": "A&TE_B", "fall": "!A&TE_B"})]}
+
+
+def timing_by_type(pin) -> dict:
+    return {str(group["timing_type"]): group for group in pin.get_groups("timing")}
+
+
+def test_three_state_output_pin(tt_header):
+    text = liberty.library_text([made_up_three_state_cell()], tt_header, "made_up", "tt")
+    pin = liberty_pin(text, "made_up_ebufn", "Z")
+    assert str(pin["three_state"]).strip('"') == "TE_B"
+    # 4.3 and 4.5 fF in pF
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.0043), pytest.approx(0.0045))
+    assert pin["capacitance"] == pytest.approx(0.0044, rel=1e-9)
+    # the least over the arcs: the enable's 200 fF
+    assert pin["max_capacitance"] == pytest.approx(0.2, rel=1e-9)
+
+    timings = timing_by_type(pin)
+    assert sorted(timings) == ["combinational", "three_state_disable", "three_state_enable"]
+    disable = timings["three_state_disable"]
+    assert str(disable["related_pin"]).strip('"') == "TE_B" and str(disable["timing_sense"]) == "positive_unate"
+    # cell_rise (0->Z) and cell_fall (1->Z) at 100 ps and 200 fF, in ns
+    assert disable.get_groups("cell_rise")[0].get_array("values")[1][1] == pytest.approx(0.21, rel=1e-9)
+    assert disable.get_groups("cell_fall")[0].get_array("values")[1][1] == pytest.approx(0.27, rel=1e-9)
+    assert disable.get_groups("rise_transition")[0].get_array("values")[0][0] == pytest.approx(0.025, rel=1e-9)
+    assert disable.get_groups("fall_transition")[0].get_array("values")[0][0] == pytest.approx(0.031, rel=1e-9)
+    assert str(disable.get_groups("rise_transition")[0].args[0]).strip('"') == "scalar"
+    assert not disable.get_groups("internal_power")
+    # the parser drops comments, so the pull resistor is read from the text
+    assert re.search(r"timing_type : three_state_disable;\n\s*/\* r_pull_ohm : 10000 \*/\n", text)
+
+
+def test_three_state_enable_power_with_the_disable_after_it(tt_header):
+    text = liberty.library_text([made_up_three_state_cell()], tt_header, "made_up", "tt")
+    pin = liberty_pin(text, "made_up_ebufn", "Z")
+    groups = {str(group["when"]).strip('"'): group for group in pin.get_groups("internal_power")
+              if str(group["related_pin"]).strip('"') == "TE_B"}
+    assert sorted(groups) == ["!A", "A"]
+
+    def value(when: str, name: str) -> float:
+        return groups[when].get_groups(name)[0].get_array("values")[1][1]
+
+    # 100 ps, 10 fF (2.1 times each scale), in pJ
+    # when A: Z rises on the enable, leaving A&!TE_B (3 nW): 63 fJ - 3 nW x 2.1 ns - 0.9 V x 18 fC = 46.7937 fJ
+    #   and falls to Z on the disable after it, leaving A&TE_B (4 nW): -10.5 fJ - 4 nW x 2 ns = -10.508 fJ
+    # when !A: Z falls on the enable, leaving !A&!TE_B (5 nW): -6.3 fJ - 5 nW x 1.05 ns - 16.2 fJ = -22.50525 fJ
+    #   and rises to Z on the disable after it, leaving !A&TE_B (2 nW): -14.7 fJ - 2 nW x 2 ns = -14.704 fJ
+    assert value("A", "rise_power") == pytest.approx(0.0467937, rel=1e-6)
+    assert value("A", "fall_power") == pytest.approx(-0.010508, rel=1e-6)
+    assert value("!A", "fall_power") == pytest.approx(-0.02250525, rel=1e-6)
+    assert value("!A", "rise_power") == pytest.approx(-0.014704, rel=1e-6)
+
+
+def test_three_state_record_without_its_capacitance_fails_with_one_line(tt_header):
+    cell = made_up_three_state_cell()
+    cell["output_capacitance_f"] = None
+    with pytest.raises(UsherError, match=r"^made_up_ebufn: the three-state output has no capacitance with the "
+                                         r"driver off$"):
+        liberty.library_text([cell], tt_header, "made_up", "tt")

@@ -10,15 +10,32 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-from .cells import CELL_DEFS
+from .cells import CELL_DEFS, check_celldef, input_states, when_text
 from .files import remove_temporaries, write_atomic
-from .grid import characterize_arc
+from .grid import MIN_LOAD_FF, characterize_arc
 from .header import corner_header
 from .kit import Corner, Kit, UsherError, get_corner, get_kit, kit_area_um2
-from .points import Context, leakage_state, open_context
+from .points import Context, leakage_state, open_context, still_toggle_point
+from .three_state import output_capacitance
 from .spice import cache as _cache
 from .spice import session as _session
 from .spice.session import interrupts_held
+
+
+# wall time of each job at tt in `usher-wave bench cells.txt --jobs 2`; a job that has a record under the
+# build folder takes its time from there
+JOB_ESTIMATE_S = {
+    ("sky130_fd_sc_hd__ebufn_2", "TE_B-Z.three_state_enable"): 222.4,
+    ("sky130_fd_sc_hd__nand2_4", "B-Y"): 208.1,
+    ("sky130_fd_sc_hd__buf_8", "A-X"): 168.4,
+    ("sky130_fd_sc_hd__clkinv_8", "A-Y"): 143.1,
+    ("sky130_fd_sc_hd__nand2_4", "A-Y"): 122.1,
+    ("sky130_fd_sc_hd__clkbuf_4", "A-X"): 83.5,
+    ("sky130_fd_sc_hd__ebufn_2", "A-Z"): 75.2,
+    ("sky130_fd_sc_hd__ebufn_2", "TE_B-Z.three_state_disable"): 56.6,
+    ("sky130_fd_sc_hd__inv_2", "A-Y"): 39.9,
+}
+JOB_ESTIMATE_DEFAULT_S = 100.0
 
 
 class Interrupted(UsherError):
@@ -56,15 +73,33 @@ def run_arc(kit_name: str, corner_name: str, cell: str, arc_index: int, netlist:
     open_context(context)
     out = {}
     if arc_index == 0:
-        input_pin = celldef.inputs[0]
-        out["leakage_w"] = {input_pin: leakage_state(context, {input_pin: 1}),
-                            f"!{input_pin}": leakage_state(context, {input_pin: 0})}
+        out["leakage_w"] = {when_text(state): leakage_state(context, state) for state in input_states(celldef)}
     out["arc"] = characterize_arc(context, arc)
+    out["arc_name"] = arc.name
+    slews = out["arc"]["index_1_slew_ps"]
+    if arc.timing_type == "combinational":
+        out["still_toggles"] = [still_toggle_table(context, toggle, slews) for toggle in celldef.still_toggles
+                                if toggle.pin == arc.related_pin]
+    if arc_index == 0 and celldef.three_state:
+        out["output_capacitance_f"] = output_capacitance(context, slews[len(slews) // 2], MIN_LOAD_FF)
     out["runs"] = [dict(run, arc=arc.name) for run in context.runs]
     out["wall_s"] = time.perf_counter() - start_s
     out["worker"] = os.environ.get("USHER_WORKER", "main")
     out["ngspice"] = context.session.version if context.session else None
     return out
+
+
+def still_toggle_table(context: Context, toggle, slews_ps: list[float]) -> dict:
+    """A toggle's supply energy and window per input edge over the arc's slews, and the state it leaves."""
+    points = [still_toggle_point(context, toggle, slew_ps, MIN_LOAD_FF) for slew_ps in slews_ps]
+    table = {"pin": toggle.pin, "when": when_text(toggle.side_levels), "index_1_slew_ps": list(slews_ps),
+             "load_ff": MIN_LOAD_FF}
+    for figure in ("supply_energy_j", "window_s", "input_charge_over_swing_f", "output_moved_v"):
+        table[figure] = {edge: [point[edge][figure] for point in points] for edge in ("rise", "fall")}
+    table["state_after"] = {edge: when_text({pin: (1 if edge == "rise" else 0) if pin == toggle.pin
+                                             else toggle.side_levels[pin] for pin in context.celldef.inputs})
+                            for edge in ("rise", "fall")}
+    return table
 
 
 def cell_result(kit: Kit, corner: Corner, cell: str, netlist: Path, arc_jobs: list[dict]) -> dict:
@@ -77,6 +112,10 @@ def cell_result(kit: Kit, corner: Corner, cell: str, netlist: Path, arc_jobs: li
         "area_um2": kit_area_um2(kit, cell),
         "function": celldef.function, "inputs": list(celldef.inputs), "output": celldef.output,
         "leakage_w": arc_jobs[0]["leakage_w"], "arcs": [job["arc"] for job in arc_jobs], "runs": runs,
+        "three_state": celldef.three_state,
+        "still_toggles": [table for job in arc_jobs for table in job.get("still_toggles", [])],
+        "output_capacitance_f": arc_jobs[0].get("output_capacitance_f"),
+        "jobs": [{"arc": job["arc_name"], "wall_s": job["wall_s"], "worker": job["worker"]} for job in arc_jobs],
         "model_loads": sum(1 for run in runs if run["kind"] == "model_load"),
         "wall_s": sum(job["wall_s"] for job in arc_jobs),
         "workers": sorted({job["worker"] for job in arc_jobs}),
@@ -128,19 +167,44 @@ def run_apart(work, tasks: list, jobs: int, build_dir: Path, on_done=None, what:
     return [results[index] for index in range(len(tasks))]
 
 
+def expected_job_s(out_dir: Path, cell: str, arc_name: str) -> float:
+    """The job's wall time in the cell's last record under out_dir, else JOB_ESTIMATE_S."""
+    path = out_dir / f"{cell}.json"
+    try:
+        jobs = json.loads(path.read_text()).get("jobs", [])
+        for job in jobs:
+            if job["arc"] == arc_name and job["wall_s"] > 0:
+                return float(job["wall_s"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
+        pass
+    return JOB_ESTIMATE_S.get((cell, arc_name), JOB_ESTIMATE_DEFAULT_S)
+
+
+def work_order(out_dir: Path, cells: list[str]) -> list[tuple[str, int]]:
+    """Every (cell, arc index) job, longest expected first."""
+    units = [(cell, index) for cell in cells for index in range(len(CELL_DEFS[cell].arcs))]
+    return sorted(units, key=lambda unit: -expected_job_s(out_dir, unit[0], CELL_DEFS[unit[0]].arcs[unit[1]].name))
+
+
 def characterize(kit: Kit, corner: Corner, cells: list[str], netlists: dict, build_dir: Path, jobs: int,
                  progress=None) -> dict:
-    """{cell: record or error} for the cells, on `jobs` workers."""
+    """{cell: record or error} for the cells, on `jobs` workers, each job in a fresh worker process."""
     build_dir = Path(build_dir)
     out_dir = build_dir / "characterization" / corner.name
-    units = [(cell, index) for cell in cells for index in range(len(CELL_DEFS[cell].arcs))]
+    for cell in cells:
+        check_celldef(cell, CELL_DEFS[cell])
+    units = work_order(out_dir, cells)
     done: dict = {cell: {} for cell in cells}
     results: dict = {}
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
     messages = context.Queue()
+    # a second circuit loaded into one libngspice costs about 2.5 times the first, so no worker keeps one
     pool = ProcessPoolExecutor(max_workers=max(1, min(jobs, len(units))), mp_context=context,
-                               initializer=worker_init, initargs=(counter, str(build_dir), messages))
+                               initializer=worker_init, initargs=(counter, str(build_dir), messages),
+                               max_tasks_per_child=1)
+    # a SIGTERM stops the run as Ctrl-C does, because spawned workers outlive a parent that is killed
+    previous_handler = signal.signal(signal.SIGTERM, raise_interrupt)
     try:
         # workers inherit SIGINT blocked, so that Ctrl-C stops the run from here alone
         with interrupts_held():
@@ -173,9 +237,15 @@ def characterize(kit: Kit, corner: Corner, cells: list[str], netlists: dict, bui
         stop_workers(build_dir)
         pool.shutdown(wait=True, cancel_futures=True)
         raise
+    finally:
+        signal.signal(signal.SIGTERM, previous_handler)
     pool.shutdown(wait=True)
     drain(messages, progress)
     return results
+
+
+def raise_interrupt(signum, frame):
+    raise KeyboardInterrupt
 
 
 def drain(messages, progress):

@@ -145,6 +145,20 @@ def line_checks(context, cases_files, corner, out_dir, playback, rules_name, job
     line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback, rules_name)
 
 
+@main.command("disable-check")
+@click.argument("liberty_file", type=click.Path(path_type=Path))
+@click.option("--cell", default="sky130_fd_sc_hd__ebufn_2", show_default=True)
+@click.option("--corner", default="tt", show_default=True)
+@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@click.pass_context
+def disable_check(context, liberty_file, cell, corner, out_dir):
+    """The three_state_disable arc of LIBERTY_FILE at one grid point against a deck of its own in ngspice, on
+    OUT/extracted/CELL.spice; prints `name = value` for signoff."""
+    from .disable_check import disable_check_command
+
+    disable_check_command(context.obj["kit"], corner, liberty_file, cell, out_dir, click.echo)
+
+
 @main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path), default="cells.txt")
 @click.option("--corner", default="tt", show_default=True)

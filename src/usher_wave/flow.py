@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import CELL_DEFS, NOT_BUILT
+from .cells import CELL_DEFS, Arc, check_celldef
 from .characterize import characterize
 from .extract import extract_cells
 from .header import corner_header
@@ -14,17 +14,36 @@ from .kit import UsherError, get_corner, get_kit, read_cells_file
 from .liberty import write_libraries
 
 
+def arc_name(arc: dict) -> str:
+    return Arc(**arc["arc"]).name
+
+
+def arc_miss(arc: dict) -> str | None:
+    """The worst midpoint check of an arc when it lies outside the arc bound."""
+    worst = max(arc["midpoint_checks"], key=lambda check: check["over_bound"])
+    if worst["over_bound"] <= 1.0:
+        return None
+    return (f"{arc_name(arc)} {worst['table']} at {worst['slew_ps']:.4g} ps, {worst['load_ff']:.4g} fF: table "
+            f"{worst['table_s'] * 1e12:.4g} ps, ngspice {worst['ngspice_s'] * 1e12:.4g} ps "
+            f"({worst['over_bound']:.4f} x the arc bound)")
+
+
 def model_misses(result: dict) -> list[str]:
-    """Arcs whose worst midpoint check lies outside the arc bound."""
-    out = []
+    """Arcs whose worst midpoint check lies outside the arc bound, three_state_disable apart."""
+    return [miss for arc in result["arcs"] if arc["arc"]["timing_type"] != "three_state_disable"
+            for miss in [arc_miss(arc)] if miss]
+
+
+def without_missed_disables(result: dict, echo) -> dict:
+    """The record less any three_state_disable arc that misses, which is left out alone."""
+    kept = []
     for arc in result["arcs"]:
-        worst = max(arc["midpoint_checks"], key=lambda check: check["over_bound"])
-        if worst["over_bound"] > 1.0:
-            out.append(f"{arc['arc']['related_pin']}-{arc['arc']['pin']} {worst['table']} at "
-                       f"{worst['slew_ps']:.4g} ps, {worst['load_ff']:.4g} fF: table "
-                       f"{worst['table_s'] * 1e12:.4g} ps, ngspice {worst['ngspice_s'] * 1e12:.4g} ps "
-                       f"({worst['over_bound']:.2f} x the arc bound)")
-    return out
+        miss = arc_miss(arc) if arc["arc"]["timing_type"] == "three_state_disable" else None
+        if miss:
+            echo(f"left out {result['cell']} {arc_name(arc)}: model misses the arc bound: {miss}")
+        else:
+            kept.append(arc)
+    return dict(result, arcs=kept)
 
 
 def point_counts(result: dict) -> tuple[int, int]:
@@ -94,7 +113,9 @@ def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Pa
     header = corner_header(kit, corner)
     cells = read_cells_file(cells_file)
     built = built_cells(cells, cells_file)
-    left_out = {cell: NOT_BUILT[cell] for cell in cells if cell not in CELL_DEFS}
+    left_out: dict = {}
+    for cell in built:
+        check_celldef(cell, CELL_DEFS[cell])
     out_dir = Path(out_dir)
     results, _ = run_characterization(kit, corner, built, out_dir, jobs, echo)
 
@@ -108,7 +129,7 @@ def build_library(kit_name: str, cells_file: Path, corner_name: str, out_dir: Pa
         if misses:
             left_out[cell] = "model misses the arc bound: " + "; ".join(misses)
             continue
-        good.append(results[cell])
+        good.append(without_missed_disables(results[cell], echo))
 
     lib_dir = out_dir / "lib" / corner.name
     for cell in left_out:

@@ -6,7 +6,8 @@ from dataclasses import asdict
 
 import numpy as np
 
-from .cells import Arc
+from . import three_state
+from .cells import Arc, state_after, when_text
 from .interp import bilinear
 from .kit import UsherError
 from .points import ARC_ERROR_PCT, ARC_ERROR_PS, Context, pulse_point
@@ -27,6 +28,17 @@ PLACE_TARGET = 0.5
 TABLES = (("cell_rise", "rise", "delay_s"), ("cell_fall", "fall", "delay_s"),
           ("rise_transition", "rise", "transition_s"), ("fall_transition", "fall", "transition_s"))
 EDGES = ("rise", "fall")
+ENERGY_FIGURES = ("supply_energy_j", "load_charge_c", "window_s")
+# the three_state_disable arc's grid, placed geometrically
+DISABLE_POINTS = 7
+
+
+def arc_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, fastest_guess_s: float,
+              slowest_guess_s: float) -> dict:
+    """Both output edges of an arc at one slew and load."""
+    if arc.timing_type == "three_state_enable":
+        return three_state.enable_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s)
+    return pulse_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s)
 
 
 def arc_bound_s(value_s: float, fraction: float = 1.0) -> float:
@@ -64,7 +76,7 @@ def max_capacitance_at(context: Context, arc: Arc, slew_ps: float) -> dict:
     runs = []
     fastest_s, slowest_s = 20e-12, 200e-12
     for load_ff in (10.0, 100.0):
-        figures = pulse_point(context, arc, slew_ps, load_ff, fastest_s, slowest_s)
+        figures = arc_point(context, arc, slew_ps, load_ff, fastest_s, slowest_s)
         fastest_s, slowest_s = faster_transition_s(figures), slower_transition_s(figures)
         runs.append((load_ff, slowest_s))
     for _ in range(MAXCAP_SECANT_STEPS):
@@ -78,7 +90,7 @@ def max_capacitance_at(context: Context, arc: Arc, slew_ps: float) -> dict:
         if load_next <= 0:
             load_next = load_1 / 2
         load_next = float(f"{load_next:.6g}")
-        figures = pulse_point(context, arc, slew_ps, load_next, fastest_s * load_next / load_1, target_s)
+        figures = arc_point(context, arc, slew_ps, load_next, fastest_s * load_next / load_1, target_s)
         runs.append((load_next, slower_transition_s(figures)))
     else:
         raise UsherError(f"{context.cell}: max_capacitance search at {slew_ps} ps did not reach "
@@ -104,11 +116,11 @@ def midpoint(slews, loads, i: int, j: int) -> tuple[float, float]:
     return (float(f"{(slews[i] + slews[i + 1]) / 2:.6g}"), float(f"{(loads[j] + loads[j + 1]) / 2:.6g}"))
 
 
-def midpoint_errors(runs: dict, slews, loads, i: int, j: int, check: dict) -> dict:
+def midpoint_errors(runs: dict, slews, loads, i: int, j: int, check: dict, tables=TABLES) -> dict:
     """Bilinear interpolation at a cell's midpoint against the midpoint's own run, per table."""
     slew, load = midpoint(slews, loads, i, j)
     out = {}
-    for name, edge, figure in TABLES:
+    for name, edge, figure in tables:
         corners = [[runs[(slews[a], loads[b])][edge][figure] for b in (j, j + 1)] for a in (i, i + 1)]
         table_s = bilinear([slews[i], slews[i + 1]], [loads[j], loads[j + 1]], corners, slew, load)
         ngspice_s = check[edge][figure]
@@ -164,12 +176,16 @@ def place_index(samples: list[float], curves: list, n_points: int) -> tuple[list
 
 
 class ArcRuns:
-    """Grid and midpoint runs of one arc; a point is run once, whichever store asks first."""
+    """Grid and midpoint runs of one arc; a point is run once, whichever store asks first.
 
-    def __init__(self, context: Context, arc: Arc, max_capacitance_ff: float):
+    point(slew_ps, load_ff), when given, runs a point in place of arc_point and its guesses."""
+
+    def __init__(self, context: Context, arc: Arc, max_capacitance_ff: float, point=None, tables=TABLES):
         self.context = context
         self.arc = arc
         self.max_capacitance_ff = max_capacitance_ff
+        self.point = point
+        self.tables = tables
         self.grid: dict = {}
         self.checks: dict = {}
 
@@ -189,8 +205,12 @@ class ArcRuns:
         key = (slew_ps, load_ff)
         if key not in store:
             other = self.checks if store is self.grid else self.grid
-            store[key] = other[key] if key in other else pulse_point(self.context, self.arc, slew_ps, load_ff,
-                                                                       *self.guess(slew_ps, load_ff))
+            if key in other:
+                store[key] = other[key]
+            elif self.point:
+                store[key] = self.point(slew_ps, load_ff)
+            else:
+                store[key] = arc_point(self.context, self.arc, slew_ps, load_ff, *self.guess(slew_ps, load_ff))
         return store[key]
 
     def grid_point(self, slew_ps: float, load_ff: float) -> dict:
@@ -244,7 +264,7 @@ def worst_midpoint(runs: ArcRuns, slews, loads):
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
             check = runs.check_point(*midpoint(slews, loads, i, j))
-            errors = midpoint_errors(runs.grid, slews, loads, i, j, check)
+            errors = midpoint_errors(runs.grid, slews, loads, i, j, check, runs.tables)
             over = max(error["over_half_bound"] for error in errors.values())
             if over > 1.0 and (worst is None or over > worst[0]):
                 worst = (over, i, j)
@@ -258,13 +278,13 @@ def axis_errors(runs: ArcRuns, slews, loads, i: int, j: int) -> tuple[float, flo
     slew_error = load_error = 0.0
     for load in (loads[j], loads[j + 1]):
         check = runs.check_point(slew_mid, load)
-        for _, edge, figure in TABLES:
+        for _, edge, figure in runs.tables:
             estimate = (grid[(slews[i], load)][edge][figure] + grid[(slews[i + 1], load)][edge][figure]) / 2
             value = check[edge][figure]
             slew_error = max(slew_error, abs(estimate - value) / arc_bound_s(value, REFINE_FRACTION))
     for slew in (slews[i], slews[i + 1]):
         check = runs.check_point(slew, load_mid)
-        for _, edge, figure in TABLES:
+        for _, edge, figure in runs.tables:
             estimate = (grid[(slew, loads[j])][edge][figure] + grid[(slew, loads[j + 1])][edge][figure]) / 2
             value = check[edge][figure]
             load_error = max(load_error, abs(estimate - value) / arc_bound_s(value, REFINE_FRACTION))
@@ -304,16 +324,17 @@ def refine(runs: ArcRuns, scans: DenseScans):
 
 def arc_record(arc: Arc, runs: ArcRuns, slews, loads, max_cap: dict, decisions: list) -> dict:
     """What liberty.py reads of one arc."""
+    celldef = runs.context.celldef
     checks = []
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
             slew, load = midpoint(slews, loads, i, j)
-            errors = midpoint_errors(runs.grid, slews, loads, i, j, runs.check_point(slew, load))
+            errors = midpoint_errors(runs.grid, slews, loads, i, j, runs.check_point(slew, load), runs.tables)
             for name, error in errors.items():
                 checks.append({"table": name, "slew_ps": slew, "load_ff": load, **error})
     grid = {(slew, load): runs.grid[(slew, load)] for slew in slews for load in loads}
     first = grid[(slews[0], loads[0])]
-    return {
+    record = {
         "arc": asdict(arc), "index_1_slew_ps": slews, "index_2_load_ff": loads,
         "max_capacitance": max_cap,
         "tables_s": {name: table_of(grid, slews, loads, edge, figure) for name, edge, figure in TABLES},
@@ -324,12 +345,80 @@ def arc_record(arc: Arc, runs: ArcRuns, slews, loads, max_cap: dict, decisions: 
         "input_charge_over_swing_f": {first[edge]["in_edge"]: table_of(grid, slews, loads, edge,
                                                                        "input_charge_over_swing_f")
                                       for edge in EDGES},
+        "state_after": {edge: when_text(state_after(celldef, arc, first[edge]["in_edge"], edge)) for edge in EDGES},
+        "midpoint_checks": checks, "refinement": decisions,
+        "scan_points": len(runs.grid), "midpoint_runs": len(runs.checks),
+    }
+    if arc.timing_type == "three_state_enable":
+        # each enable is followed by a disable with no pull, whose energies go with related_pin TE_B too
+        for figure in ENERGY_FIGURES:
+            record[f"disable_{figure}"] = {edge: [[grid[(slew, load)][edge]["disable"][figure] for load in loads]
+                                                  for slew in slews] for edge in EDGES}
+        record["disable_state_after"] = {edge: when_text(state_after(celldef, arc, "rise", edge)) for edge in EDGES}
+        record["input_charge_over_swing_f"]["rise"] = [
+            [grid[(slew, load)]["rise"]["disable"]["input_charge_over_swing_f"] for load in loads] for slew in slews]
+    return record
+
+
+def refine_by_halving(runs: ArcRuns, slews: list[float], loads: list[float]):
+    """Grow the indices, a midpoint at a time on the axis that misses more, while a midpoint is off by more
+    than half the arc bound, up to MAX_POINTS."""
+    decisions = []
+    while True:
+        for slew in slews:
+            for load in loads:
+                runs.grid_point(slew, load)
+        worst = worst_midpoint(runs, slews, loads)
+        if worst is None or (len(slews) >= MAX_POINTS and len(loads) >= MAX_POINTS):
+            return slews, loads, decisions
+        over, i, j = worst
+        slew_axis_error, load_axis_error = axis_errors(runs, slews, loads, i, j)
+        axis = pick_axis(slew_axis_error, load_axis_error, len(slews), len(loads))
+        slew_mid, load_mid = midpoint(slews, loads, i, j)
+        if axis == "slew":
+            slews = sorted(slews + [slew_mid])
+        else:
+            loads = sorted(loads + [load_mid])
+        decisions.append({"worst_cell": [i, j], "over_half_bound": over, "slew_axis_error": slew_axis_error,
+                          "load_axis_error": load_axis_error, "added": axis, "slew_points": len(slews),
+                          "load_points": len(loads)})
+
+
+def characterize_disable(context: Context, arc: Arc) -> dict:
+    """three_state_disable on a geometric grid up to the max_capacitance of the cell's first arc, grown by
+    halving where a midpoint misses; transitions as scalars at the least slew and load."""
+    max_slew_ps = float(f"{context.header.max_transition_s * 1e12:.6g}")
+    max_cap = max_capacitance(context, context.celldef.arcs[0], [MIN_SLEW_PS, max_slew_ps])
+    tables = (("cell_rise", "rise", "delay_s"), ("cell_fall", "fall", "delay_s"))
+    runs = ArcRuns(context, arc, max_cap["max_capacitance_ff"],
+                   point=lambda slew_ps, load_ff: three_state.disable_point(context, arc, slew_ps, load_ff),
+                   tables=tables)
+    slews, loads, decisions = refine_by_halving(
+        runs, geometric_index(MIN_SLEW_PS, max_slew_ps, DISABLE_POINTS),
+        geometric_index(MIN_LOAD_FF, max_cap["max_capacitance_ff"], DISABLE_POINTS))
+    checks = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            slew, load = midpoint(slews, loads, i, j)
+            errors = midpoint_errors(runs.grid, slews, loads, i, j, runs.check_point(slew, load), tables)
+            checks += [{"table": name, "slew_ps": slew, "load_ff": load, **error} for name, error in errors.items()]
+    grid = runs.grid
+    scalar = three_state.disable_point(context, arc, slews[0], loads[0], with_transition=True)
+    return {
+        "arc": asdict(arc), "index_1_slew_ps": slews, "index_2_load_ff": loads, "max_capacitance": max_cap,
+        "r_pull_ohm": three_state.R_PULL_OHM, "move_share_of_vdd": three_state.DISABLE_MOVE_SHARE,
+        "tables_s": {name: table_of(grid, slews, loads, edge, figure) for name, edge, figure in tables},
+        "level_before_v": {edge: table_of(grid, slews, loads, edge, "level_before_v") for edge in EDGES},
+        "transition_s": {"rise": scalar["rise"]["transition_s"], "fall": scalar["fall"]["transition_s"],
+                         "slew_ps": slews[0], "load_ff": loads[0]},
         "midpoint_checks": checks, "refinement": decisions,
         "scan_points": len(runs.grid), "midpoint_runs": len(runs.checks),
     }
 
 
 def characterize_arc(context: Context, arc: Arc) -> dict:
+    if arc.timing_type == "three_state_disable":
+        return characterize_disable(context, arc)
     max_slew_ps = float(f"{context.header.max_transition_s * 1e12:.6g}")
     max_cap = max_capacitance(context, arc, [MIN_SLEW_PS, max_slew_ps])
     runs = ArcRuns(context, arc, max_cap["max_capacitance_ff"])

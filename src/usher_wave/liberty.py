@@ -60,14 +60,9 @@ def figure_table(arc: dict, figure: str, edge: str, shape: tuple[int, int], wher
     return values
 
 
-def leakage_after(arc: dict, leakage_w: dict, input_pin: str, edge: str, where: str) -> float:
-    """Leakage power of the input state that an output edge leaves behind."""
-    input_edges = arc.get("input_edge_of_output_edge")
-    input_edge = input_edges.get(edge) if isinstance(input_edges, dict) else None
-    if input_edge not in EDGES:
-        raise UsherError(f"{where}: the input edge of the output {edge} is {input_edge!r}, not rise or fall")
-    state = input_pin if input_edge == "rise" else f"!{input_pin}"
-    if state not in leakage_w:
+def leakage_of(leakage_w: dict, state: str, where: str) -> float:
+    """Leakage power of an input state written as a `when`."""
+    if not isinstance(state, str) or state not in leakage_w:
         raise UsherError(f"{where}: no leakage power for state {state!r} (states given: "
                          f"{', '.join(sorted(leakage_w)) or 'none'})")
     leakage = leakage_w[state]
@@ -76,32 +71,73 @@ def leakage_after(arc: dict, leakage_w: dict, input_pin: str, edge: str, where: 
     return leakage
 
 
-def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: str, energy_unit_j: float):
+def leakage_after(arc: dict, leakage_w: dict, edge: str, where: str, key: str = "state_after") -> float:
+    """Leakage power of the input state that an output edge leaves behind."""
+    states = arc.get(key)
+    if not isinstance(states, dict) or edge not in states:
+        raise UsherError(f"{where}: the arc gives no {key} for the {edge} edge")
+    return leakage_of(leakage_w, states[edge], where)
+
+
+def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: str, energy_unit_j: float,
+                           prefix: str = "", state_key: str = "state_after"):
     """rise_power and fall_power in energy_unit_j per grid point.
 
     With switching_power_split_model "true", each edge's entry is its supply energy less leakage over its
     window less half of VDD times the charge delivered to the load, so fall_power goes negative at large
-    loads and rise_power + fall_power is the internal energy of one cycle."""
+    loads and rise_power + fall_power is the internal energy of one cycle. prefix "disable_" takes the
+    disables that follow an arc's enables."""
     if not (energy_unit_j > 0 and math.isfinite(energy_unit_j)):
         raise UsherError(f"the energy unit {energy_unit_j!r} J is not a positive number")
     tables = {}
     for edge in EDGES:
-        where = f"internal_power of related_pin {input_pin}, {edge}_power"
+        where = f"internal_power of related_pin {input_pin}, {prefix}{edge}_power"
         shape = table_shape(arc, where)
-        leakage = leakage_after(arc, leakage_w, input_pin, edge, where)
-        energy, charge, window = (figure_table(arc, figure, edge, shape, where) for figure in ENERGY_FIGURES)
+        leakage = leakage_after(arc, leakage_w, edge, where, state_key)
+        energy, charge, window = (figure_table(arc, prefix + figure, edge, shape, where) for figure in ENERGY_FIGURES)
         internal = (energy - leakage * window - 0.5 * vdd * np.abs(charge)) / energy_unit_j
         tables[f"{edge}_power"] = internal.tolist()
     return tables
 
 
-def pin_capacitance_f(arc: dict) -> dict:
-    """Input charge over swing at the grid's middle slew and least load, rise and fall apart."""
-    slews = arc["index_1_slew_ps"]
-    middle = len(slews) // 2
-    capacitance = arc["input_charge_over_swing_f"]
-    return {"rise": capacitance["rise"][middle][0], "fall": capacitance["fall"][middle][0],
-            "slew_ps": slews[middle], "load_ff": arc["index_2_load_ff"][0]}
+def toggle_energy(toggle: dict, leakage_w: dict, energy_unit_j: float) -> dict:
+    """rise_power and fall_power of an input toggle that leaves the output still: supply energy less
+    leakage over the window, per input edge."""
+    out = {}
+    for edge in EDGES:
+        where = f"internal_power of pin {toggle.get('pin')} when {toggle.get('when')}, {edge}_power"
+        leakage = leakage_after(toggle, leakage_w, edge, where)
+        try:
+            energy = np.array(toggle["supply_energy_j"][edge], dtype=float)
+            window = np.array(toggle["window_s"][edge], dtype=float)
+        except (KeyError, TypeError):
+            raise UsherError(f"{where}: no table of supply energies and windows") from None
+        except ValueError:
+            raise UsherError(f"{where}: the supply energies or windows are not one row of numbers") from None
+        if energy.shape != (len(toggle["index_1_slew_ps"]),) or window.shape != energy.shape:
+            raise UsherError(f"{where}: {energy.size} energies for {len(toggle['index_1_slew_ps'])} slews")
+        if not (np.all(np.isfinite(energy)) and np.all(np.isfinite(window))):
+            raise UsherError(f"{where}: a value that is not finite")
+        out[f"{edge}_power"] = ((energy - leakage * window) / energy_unit_j).tolist()
+    return out
+
+
+def pin_capacitance_f(pin: str, arcs: list[dict]) -> dict:
+    """Input charge over swing of each input edge at the grid's middle slew and least load, from the first
+    arc of the pin that has that edge."""
+    out = {}
+    for edge in EDGES:
+        for arc in arcs:
+            capacitance = arc.get("input_charge_over_swing_f", {})
+            if arc["arc"]["related_pin"] != pin or edge not in capacitance:
+                continue
+            middle = len(arc["index_1_slew_ps"]) // 2
+            out[edge] = capacitance[edge][middle][0]
+            out[f"{edge}_slew_ps"] = arc["index_1_slew_ps"][middle]
+            break
+        else:
+            raise UsherError(f"input pin {pin} has no timing arc with a {edge} edge to take its capacitance from")
+    return out
 
 
 def unit_lines(header: Header) -> list[str]:
@@ -157,7 +193,14 @@ def driver_waveform_lines(header: Header) -> list[str]:
 
 def template_lines(templates: list[tuple[int, int]]) -> list[str]:
     lines = []
-    for slews, loads in sorted(set(templates)):
+    for slews in sorted({slews for slews, loads in templates if loads == 0}):
+        lines += [
+            f"  power_lut_template ({quoted(f'usher_power_in_{slews}')}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{row_text(range(1, slews + 1))}");',
+            "  }",
+        ]
+    for slews, loads in sorted({(slews, loads) for slews, loads in templates if loads}):
         for group, name, variable in (
                 ("lu_table_template", f"usher_delay_{slews}x{loads}", "input_net_transition"),
                 ("power_lut_template", f"usher_power_{slews}x{loads}", "input_transition_time")):
@@ -220,33 +263,55 @@ def pg_pin_lines() -> list[str]:
     return lines
 
 
-def input_pin_lines(pin: str, arcs: list[dict], header: Header) -> list[str]:
-    arc = next((arc for arc in arcs if arc["arc"]["related_pin"] == pin), None)
-    if arc is None:
-        raise UsherError(f"input pin {pin} has no timing arc to take its capacitance from")
-    capacitance = pin_capacitance_f(arc)
+def input_pin_lines(pin: str, result: dict, header: Header) -> list[str]:
+    capacitance = pin_capacitance_f(pin, result["arcs"])
     cap_unit_f = header.cap_unit_f
-    return [f"    pin ({quoted(pin)}) {{",
-            "      direction : input;",
-            f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / cap_unit_f)};",
-            f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
-            f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};",
-            f"      max_transition : {number(header.default_max_transition)};",
-            '      related_power_pin : "VPWR";',
-            '      related_ground_pin : "VGND";',
-            "    }"]
+    lines = [f"    pin ({quoted(pin)}) {{",
+             "      direction : input;",
+             f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / cap_unit_f)};",
+             f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
+             f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};",
+             f"      max_transition : {number(header.default_max_transition)};",
+             '      related_power_pin : "VPWR";',
+             '      related_ground_pin : "VGND";']
+    for toggle in result.get("still_toggles", []):
+        if toggle["pin"] != pin:
+            continue
+        index_1 = [slew_ps * 1e-12 / header.time_unit_s for slew_ps in toggle["index_1_slew_ps"]]
+        # capacitive_load_unit x voltage_unit^2, voltage_unit being 1V
+        energy = toggle_energy(toggle, result["leakage_w"], header.cap_unit_f)
+        lines += ["      internal_power () {", f"        when : {quoted(toggle['when'])};"]
+        for name in ("rise_power", "fall_power"):
+            lines += vector_lines(name, f"usher_power_in_{len(index_1)}", index_1, energy[name], "        ")
+        lines.append("      }")
+    return lines + ["    }"]
 
 
-def arc_lines(arc: dict, leakage_w: dict, header: Header) -> list[str]:
-    """The timing and internal_power groups of one arc."""
-    related_pin = arc["arc"]["related_pin"]
+def vector_lines(kind: str, template: str, index_1, values, indent: str) -> list[str]:
+    return [f"{indent}{kind} ({quoted(template)}) {{",
+            f'{indent}  index_1 ("{row_text(index_1)}");',
+            f'{indent}  values ("{row_text(values)}");',
+            f"{indent}}}"]
+
+
+def timing_head(arc: dict) -> list[str]:
+    return ["      timing () {",
+            f"        related_pin : {quoted(arc['arc']['related_pin'])};",
+            f"        timing_sense : {arc['arc']['timing_sense']};",
+            f"        timing_type : {arc['arc']['timing_type']};"]
+
+
+def indices(arc: dict, header: Header) -> tuple[list[float], list[float], str]:
     index_1 = [slew_ps * 1e-12 / header.time_unit_s for slew_ps in arc["index_1_slew_ps"]]
     index_2 = [load_ff * 1e-15 / header.cap_unit_f for load_ff in arc["index_2_load_ff"]]
-    size = f"{len(index_1)}x{len(index_2)}"
-    lines = ["      timing () {",
-             f"        related_pin : {quoted(related_pin)};",
-             f"        timing_sense : {arc['arc']['timing_sense']};",
-             "        timing_type : combinational;"]
+    return index_1, index_2, f"{len(index_1)}x{len(index_2)}"
+
+
+def arc_lines(arc: dict, leakage_w: dict, header: Header, data_pin: str = "") -> list[str]:
+    """The timing and internal_power groups of one combinational or three_state_enable arc."""
+    related_pin = arc["arc"]["related_pin"]
+    index_1, index_2, size = indices(arc, header)
+    lines = timing_head(arc)
     for name in DELAY_TABLES:
         values = [[value / header.time_unit_s for value in row] for row in arc["tables_s"][name]]
         lines += table_lines(name, f"usher_delay_{size}", index_1, index_2, values, "        ")
@@ -254,42 +319,90 @@ def arc_lines(arc: dict, leakage_w: dict, header: Header) -> list[str]:
 
     # capacitive_load_unit x voltage_unit^2, voltage_unit being 1V
     energy = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f)
-    lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};"]
-    for name in ("rise_power", "fall_power"):
-        lines += table_lines(name, f"usher_power_{size}", index_1, index_2, energy[name], "        ")
-    lines.append("      }")
+    if arc["arc"]["timing_type"] != "three_state_enable":
+        lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};"]
+        for name in ("rise_power", "fall_power"):
+            lines += table_lines(name, f"usher_power_{size}", index_1, index_2, energy[name], "        ")
+        return lines + ["      }"]
+
+    # an enable leaves the output at the data pin's level, and the disable after it is 1->Z (fall) when the
+    # data pin is high and 0->Z (rise) when it is low
+    disable = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f, "disable_",
+                                     "disable_state_after")
+    for when, enable_edge, disable_edge in ((data_pin, "rise", "fall"), (f"!{data_pin}", "fall", "rise")):
+        tables = {f"{enable_edge}_power": energy[f"{enable_edge}_power"],
+                  f"{disable_edge}_power": disable[f"{enable_edge}_power"]}
+        lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};",
+                  f"        when : {quoted(when)};"]
+        for name in ("rise_power", "fall_power"):
+            lines += table_lines(name, f"usher_power_{size}", index_1, index_2, tables[name], "        ")
+        lines.append("      }")
     return lines
+
+
+def disable_lines(arc: dict, header: Header) -> list[str]:
+    """A three_state_disable timing group: cell_rise 0->Z and cell_fall 1->Z, scalar transitions."""
+    index_1, index_2, size = indices(arc, header)
+    lines = timing_head(arc)
+    lines.append(f"        /* r_pull_ohm : {number(arc['r_pull_ohm'])} */")
+    for name in ("cell_rise", "cell_fall"):
+        values = [[value / header.time_unit_s for value in row] for row in arc["tables_s"][name]]
+        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2, values, "        ")
+    for edge in EDGES:
+        lines += [f'        {edge}_transition ("scalar") {{',
+                  f'          values ("{number(arc["transition_s"][edge] / header.time_unit_s)}");',
+                  "        }"]
+    return lines + ["      }"]
+
+
+def output_pin_lines(result: dict, header: Header) -> list[str]:
+    arcs = result["arcs"]
+    max_capacitance_f = min(arc["max_capacitance"]["max_capacitance_ff"] for arc in arcs) * 1e-15
+    lines = [f"    pin ({quoted(result['output'])}) {{",
+             "      direction : output;",
+             f"      function : {quoted(result['function'])};"]
+    if result.get("three_state"):
+        capacitance = result.get("output_capacitance_f")
+        if not capacitance:
+            raise UsherError(f"{result['cell']}: the three-state output has no capacitance with the driver off")
+        cap_unit_f = header.cap_unit_f
+        lines += [f"      three_state : {quoted(result['three_state'])};",
+                  f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / cap_unit_f)};",
+                  f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
+                  f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};"]
+    lines += [f"      max_capacitance : {number(max_capacitance_f / header.cap_unit_f)};",
+              '      related_power_pin : "VPWR";',
+              '      related_ground_pin : "VGND";']
+    data_pin = next((pin for pin in result["inputs"] if pin != result.get("three_state")), "")
+    for arc in arcs:
+        if arc["arc"]["timing_type"] == "three_state_disable":
+            lines += disable_lines(arc, header)
+        else:
+            lines += arc_lines(arc, result["leakage_w"], header, data_pin)
+    return lines + ["    }"]
 
 
 def cell_lines(result: dict, header: Header) -> list[str]:
     """One characterised cell (the record of characterize.cell_result) as a Liberty cell group."""
     if header.voltage_unit.strip('"') != "1V":
         raise UsherError(f"voltage_unit {header.voltage_unit} is not 1V, which the energy unit assumes")
-    arcs = result["arcs"]
     lines = [f"  cell ({quoted(result['cell'])}) {{",
              f"    area : {number(result['area_um2'])};"]
     lines += leakage_lines(result["leakage_w"], header.leakage_unit_w)
     lines += ['    driver_waveform_rise : "ramp";', '    driver_waveform_fall : "ramp";']
     lines += pg_pin_lines()
     for pin in result["inputs"]:
-        lines += input_pin_lines(pin, arcs, header)
-
-    max_capacitance_f = min(arc["max_capacitance"]["max_capacitance_ff"] for arc in arcs) * 1e-15
-    lines += [f"    pin ({quoted(result['output'])}) {{",
-              "      direction : output;",
-              f"      function : {quoted(result['function'])};",
-              f"      max_capacitance : {number(max_capacitance_f / header.cap_unit_f)};",
-              '      related_power_pin : "VPWR";',
-              '      related_ground_pin : "VGND";']
-    for arc in arcs:
-        lines += arc_lines(arc, result["leakage_w"], header)
-    lines += ["    }", "  }"]
+        lines += input_pin_lines(pin, result, header)
+    lines += output_pin_lines(result, header)
+    lines.append("  }")
     return lines
 
 
 def templates_of(results: list[dict]) -> list[tuple[int, int]]:
-    return [(len(arc["index_1_slew_ps"]), len(arc["index_2_load_ff"])) for result in results
-            for arc in result["arcs"]]
+    """(slews, loads) of every table; loads 0 for the one-axis tables of input pins."""
+    return ([(len(arc["index_1_slew_ps"]), len(arc["index_2_load_ff"])) for result in results
+             for arc in result["arcs"]]
+            + [(len(toggle["index_1_slew_ps"]), 0) for result in results for toggle in result.get("still_toggles", [])])
 
 
 def library_text(results: list[dict], header: Header, library_name: str, corner: str) -> str:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import paper
-from .cells import CELL_DEFS
+from .cells import LINE_CELLS
 from .files import write_atomic
 from .line import closed_forms, runs
 from .line.command import calibration_z0, line_point, prepare
@@ -231,7 +231,7 @@ def save(figure, path: Path, plt) -> Path:
 
 def report_command(kit_name: str, corner_name: str, out_dir: Path, jobs: int, echo) -> dict:
     out_dir = Path(out_dir)
-    cells = sorted(CELL_DEFS)
+    cells = sorted(LINE_CELLS)
     prepared = {cell: prepare(kit_name, corner_name, cell, out_dir) for cell in cells}
     tasks, roles = [], {}
     for cell, (kit, corner, fit, line, split, _) in prepared.items():

@@ -14,6 +14,7 @@ log = logging.getLogger(__name__)
 MEASURE_PY = Path(__file__).resolve().parent.parent / "measure.py"
 # the measure functions of points.py pick the vectors and windows that measure.py works on
 POINTS_PY = Path(__file__).resolve().parent.parent / "points.py"
+THREE_STATE_PY = Path(__file__).resolve().parent.parent / "three_state.py"
 
 
 def canonical(value) -> str:
@@ -24,9 +25,22 @@ def checksum(figures) -> str:
     return hashlib.sha256(canonical(figures).encode()).hexdigest()
 
 
+def located_text(deck_text: str) -> str:
+    """The deck with each .lib and .include target cut to its file name, so that a copy of the project in
+    another folder (signoff's fault copies) keys its points as the original does."""
+    lines = []
+    for line in deck_text.splitlines():
+        match = _session._INCLUDE.match(line)
+        if match:
+            target = match.group(2)
+            line = line.replace(target, Path(target.strip("\"'")).name, 1)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def deck_digest(deck_text: str, base: Path) -> str:
-    """The deck and every file it reaches through .lib and .include."""
-    digest = hashlib.sha256(deck_text.encode())
+    """The deck and every file it reaches through .lib and .include, whose contents are hashed by name."""
+    digest = hashlib.sha256(located_text(deck_text).encode())
     for path in _session.included_files(deck_text, base):
         digest.update(str(path.name).encode())
         digest.update(_session.file_digest(path).encode())
@@ -37,6 +51,7 @@ def measurement_digest(definition: dict) -> str:
     digest = hashlib.sha256(canonical(definition).encode())
     digest.update(_session.file_digest(MEASURE_PY).encode())
     digest.update(_session.file_digest(POINTS_PY).encode())
+    digest.update(_session.file_digest(THREE_STATE_PY).encode())
     return digest.hexdigest()
 
 

@@ -7,14 +7,19 @@ comes from its own ngspice runs on netlists that it extracts itself, with Magic,
 at the conditions of the kit's shipped Liberty header of the corner (thresholds, units, operating
 conditions, driver waveform, `switching_power_split_model`). No table of the shipped Liberty is copied.
 
-Today it characterises `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__buf_8` at the tt corner. Each
-cell gets NLDM `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables on indices of
-its own (7 to 10 points per axis), `max_capacitance` measured at the header's `default_max_transition`,
+Today it characterises the six cells of `cells.txt` at the tt corner: `sky130_fd_sc_hd__inv_2`,
+`buf_8`, `clkinv_8`, `clkbuf_4`, `nand2_4` (A->Y with B at 1, B->Y with A at 1) and `ebufn_2` (A->Z
+enabled, and TE_B->Z as `three_state_enable` and `three_state_disable`). Each arc gets NLDM
+`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables on indices of its own (7 to 10
+points per axis), `max_capacitance` measured at the header's `default_max_transition`,
 `internal_power` in the header's split convention, pin capacitance as charge over swing, and
-`leakage_power` per input state. The method is described in doc/method.rst and the figures of the
-latest runs are in doc/results.rst.
+`leakage_power` for every input state. Input toggles that leave the output still (nand2_4's A with B
+at 0, ebufn_2's A while disabled) get `internal_power` with a `when` on the input pin. ebufn_2's Z has
+`three_state : "TE_B"`, its capacitance with the driver off, and a disable measured through a pull
+resistor whose value the Liberty names. The method is described in doc/method.rst and the figures of
+the latest runs are in doc/results.rst.
 
-For the same two cells, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
+For inv_2 and buf_8, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
 with LTRA and the lumped T0/Z0 beside it) and in the project's own solver, which reads the same deck and
 drives the line with the cell's fitted I-V and charge tables, and prints the paper's closed forms next
 to both. With `--playback`, ngspice also runs the deck on the fitted driver's tables (XSPICE `table2d`),
@@ -23,8 +28,8 @@ which tells the driver's error from the solver's. `usher-wave report` recomputes
 with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on line and RC and
 RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on slow inputs.
 
-The other four cells, the comparison of `report` with the shipped Liberty, STA on a mapped design and
-the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
+`line`, `report` and the line benches on the other four cells, the comparison of `report` with the
+shipped Liberty, STA on a mapped design and the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
 unmet figures.
 
 ## Requirements
@@ -71,6 +76,7 @@ Run the tests with:
 | `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
 | `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice and the solver by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
+| `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
 `line`, `line-checks` and `report` need the cell's driver fit and tables from `fit-driver` and say so
@@ -84,9 +90,10 @@ any simulation, with the value and its unit (a bare `--td 40` is 40 s).
 Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
 process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
 workers of `lib`, `bench`, `line`, `line-checks` and `report` and defaults to the machine's cores. `fit-driver` takes any cell whose
-output stage it can drive from one gate, and `lib` takes the cells of the specification that have
-their arcs built. A cell of `cells.txt` whose arcs are not built, whose ngspice run failed, or whose
-table its own midpoint runs find off is left out of the library, and `lib` prints the reason.
+output stage it can drive from one gate (inv_2, buf_8, clkinv_8 and clkbuf_4), and `lib` takes the six
+cells of the specification. A cell whose ngspice run failed, or whose table its own midpoint runs find
+off, is left out of the library, and `lib` prints the reason. A three_state_disable arc that its
+midpoint runs find off is left out alone.
 
 On a terminal, `lib` and `bench` show a bar counted in ngspice runs. Otherwise they print one line
 per finished cell. One Ctrl-C stops the whole run within a few seconds with exit status 130. The
@@ -102,13 +109,15 @@ builds.
 The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. It also runs `line-checks` as five benches (the held-out
+committed library equal to a fresh build. It also runs `disable-check` as a bench, `line-checks` as five benches (the held-out
 cases with the playback, the cases at lambda 0.3 to 0.6, the slow inputs, and two one-case benches) whose rows hold the solver
 and the playback to ngspice, and plants the three line faults of `tests/faults/` in a copy of the project, each of which must
-fail one of those rows on a value. Only a last line `SIGNOFF PASS` is signed off. A last line
+fail one of those rows on a value. The fourth fault doubles the NMOS length in buf_8's extraction and
+characterises buf_8 again, which must fail signoff's own simulation of buf_8's arcs. Only a last line `SIGNOFF PASS` is signed off. A last line
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
 
-`.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts, fits the drivers,
+`.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts the six cells, fits the
+drivers of the four whose output stage is one gate,
 runs `report` and one `line`, builds the library on 2 workers, runs signoff whole and prints `signoff/pending`. It fails unless
 signoff's last line is `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure on the pending list, and
 it fails if a pending row names an accuracy gate.
