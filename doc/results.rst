@@ -10,147 +10,250 @@ one machine of the project's kind with 8 cores. Runs marked "2 cores" were held 
 Characterisation
 ----------------
 
-Run: ``usher-wave lib cells.txt --corner tt -o build/ --jobs 2``.
+Run: ``usher-wave lib cells.txt --corner tt -o build/ --jobs 2`` in CI on a clean clone at commit
+5176e6c, 2 cores, 484 s.
 
 The indices are placed on dense scans of 25 slews from 5 ps to 1.5 ns and 25 loads from 0.5 fF to
 max_capacitance, each along 4 lines of the other axis. Each axis takes the fewest points, from 7 up to
 10, whose worst linear-interpolation error on the scans is at most half of half the arc bound. An axis
 then grows, up to 10 points, while a midpoint run of the cell is off by more than half the arc bound.
-Every midpoint is run in ngspice and kept as a check, and the figures below come from
-``midpoint_checks`` in ``build/characterization/tt/CELL.json``. The arc bound is the specification's:
-5 % or 2 ps, whichever is larger.
+ebufn_2's three_state_disable starts at 7 x 7 geometric points and grows by halving instead. Every
+midpoint is run in ngspice and kept as a check, and the figures below come from ``midpoint_checks`` in
+``build/characterization/tt/CELL.json``. The arc bound is the specification's: 5 % or 2 ps, whichever
+is larger.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell, arc
+   * - cell, arc (side state)
      - index
      - max_capacitance
-     - points run (grid and scans)
+     - grid and scan points
      - midpoint checks
      - over half the bound
      - worst midpoint (share of the whole bound)
    * - inv_2, A-Y
      - 10 x 10
      - 281.5 fF
-     - 334
-     - 324 (81 cells x 4 tables)
+     - 240
+     - 324
      - 22
      - cell_fall at 756.1 ps, 2.304 fF: table 27.44 ps, ngspice 28.92 ps (0.74)
    * - buf_8, A-X
      - 9 x 8
      - 1134 fF
-     - 287
-     - 224 (56 cells x 4 tables)
+     - 219
+     - 224
      - 0
-     - cell_rise at 959.0 ps, 15.19 fF: table 197.90 ps, ngspice 201.36 ps (0.34)
+     - cell_rise at 959 ps, 15.19 fF: table 197.90 ps, ngspice 201.36 ps (0.34)
+   * - clkinv_8, A-Y
+     - 10 x 10
+     - 1691 fF
+     - 240
+     - 324
+     - 5
+     - cell_fall at 959 ps, 2.925 fF: table 46.29 ps, ngspice 47.68 ps (0.58)
+   * - clkbuf_4, A-X
+     - 7 x 7
+     - 566.7 fF
+     - 204
+     - 144
+     - 0
+     - fall_transition at 1216 ps, 8.223 fF: table 66.98 ps, ngspice 68.14 ps (0.34)
+   * - nand2_4, A-Y (B=1)
+     - 10 x 10
+     - 561.2 fF
+     - 240
+     - 324
+     - 5
+     - cell_fall at 756.1 ps, 1.697 fF: table 39.12 ps, ngspice 40.38 ps (0.62)
+   * - nand2_4, B-Y (A=1)
+     - 10 x 10
+     - 557.5 fF
+     - 248
+     - 324
+     - 0
+     - rise_transition at 64.53 ps, 4.917 fF: table 39.01 ps, ngspice 38.18 ps (0.42)
+   * - ebufn_2, A-Z (TE_B=0)
+     - 7 x 7
+     - 136.6 fF
+     - 204
+     - 144
+     - 0
+     - cell_rise at 1216 ps, 1.534 fF: table 257.65 ps, ngspice 261.11 ps (0.26)
+   * - ebufn_2, TE_B-Z three_state_enable
+     - 8 x 7
+     - 135.4 fF
+     - 208
+     - 168
+     - 0
+     - cell_rise at 1216 ps, 1.867 fF: table 323.72 ps, ngspice 329.39 ps (0.34)
+   * - ebufn_2, TE_B-Z three_state_disable
+     - 10 x 10
+     - 136.6 fF
+     - 100
+     - 162
+     - 9
+     - cell_fall at 313 ps, 29.2 fF: table -35.07 ps, ngspice -33.20 ps (0.94)
 
-inv_2's 22 midpoints over half the bound stand in ``signoff/pending`` as
-``usher_wave:grid:sky130_fd_sc_hd__inv_2/tt/A-Y``. The scans alone give 1.04 of half the bound on the
-load axis at 10 points, so half the bound cannot be met within the cap of 10 points per axis. Every
-midpoint is within the whole bound, so the cell is written.
+The four arcs that reached 10 x 10 with midpoints over half the bound stand in ``signoff/pending`` under
+``usher_wave:grid:``. inv_2's scans alone give 1.04 of half the bound on the load axis at 10 points, so
+half the bound cannot be met within the cap of 10 points per axis. Every midpoint is within the whole
+bound, so each cell and arc is written.
+
+The jobs took 43.9 s (inv_2), 139.7 s (buf_8), 100.6 s (clkinv_8), 59.8 s (clkbuf_4), 97.5 s and
+177.7 s (nand2_4, A-Y and B-Y), and 85.8 s, 190.8 s and 45.3 s (ebufn_2, A-Z, enable and disable).
+
+Leakage, in pW, per state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states
+   * - inv_2
+     - ``!A`` 0.4147, ``A`` 5.42
+   * - buf_8
+     - ``!A`` 22.3, ``A`` 9.789
+   * - clkinv_8
+     - ``!A`` 0.4636, ``A`` 32.52
+   * - clkbuf_4
+     - ``!A`` 10.9, ``A`` 2.943
+   * - nand2_4
+     - ``!A&!B`` 0.08161, ``!A&B`` 0.8287, ``A&!B`` 0.66, ``A&B`` 21.68
+   * - ebufn_2
+     - ``!A&!TE_B`` 5.537, ``!A&TE_B`` 2.739, ``A&!TE_B`` 3.062, ``A&TE_B`` 5.203
+
+ebufn_2's Z has a capacitance of 4.356 fF on the rise and 4.355 fF on the fall with the driver off, at
+360.42 ps and 0.5 fF. Its disable holds Z at 1.0275 V (A high) and 0.2500 V (A low) against 10 kohm
+before TE_B moves, and its scalar transitions are 60.2 ps (0->Z) and 50.9 ps (1->Z) at 5 ps and
+0.5 fF.
 
 Sign-off
 --------
 
-Run: ``signoff run signoff/usher-wave.toml -v``, after the characterisation above.
+Run: ``.ci/run`` on a clean clone at commit 5176e6c, 2 cores, 1347 s in all (tests 181 s, ``lib``
+484 s, signoff 529 s). The last line was ``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock,
+goals``, with liberty 22 of 22, logic 6 of 6, arcs 112 of 112, reference 1 of 1, spec 31 of 31, rebuilt
+1 of 1 and faults 6 of 6.
 
-The last line was ``SIGNOFF PASS usher-wave: 5 passed; not applicable: lock, spec, goals, faults``.
-
-All 26 arcs items passed. The delay and slew items compare the table with signoff's own ngspice run:
+Each arcs item compares the table with signoff's own ngspice run on its own extraction, at a grid point,
+between points and at bends. The worst delay or slew item of each cell, as a share of the arc bound:
 
 .. list-table::
    :header-rows: 1
 
-   * - item
+   * - cell
+     - item
      - table
      - ngspice
-   * - inv_2 delay A-Y fall, 932.5 ps, 3.171 fF
-     - 32.78 ps
-     - 32.61 ps
-   * - inv_2 slew A-Y fall, same point
-     - 113.6 ps
-     - 114.1 ps
-   * - inv_2 delay A-Y fall between, 12.9 ps, 7.244 fF
-     - 23.81 ps
-     - 23.80 ps
-   * - inv_2 slew A-Y fall between
-     - 19.53 ps
-     - 19.54 ps
-   * - inv_2 delay A-Y rise, 932.5 ps, 9.112 fF
-     - 326.0 ps
-     - 325.9 ps
-   * - inv_2 slew A-Y rise
+     - share of the bound
+   * - inv_2
+     - slew A-Y rise, 932.5 ps, 9.112 fF
      - 198.7 ps
      - 199.7 ps
-   * - inv_2 delay A-Y rise between, 81.84 ps, 20.81 fF
-     - 128.6 ps
-     - 128.7 ps
-   * - inv_2 slew A-Y rise between
-     - 120.1 ps
-     - 120.1 ps
-   * - buf_8 delay A-X fall, 109.8 ps, 1134 fF
-     - 608.4 ps
-     - 609.2 ps
-   * - buf_8 slew A-X fall
-     - 607.6 ps
-     - 608.8 ps
-   * - buf_8 delay A-X fall between, 89.06 ps, 172.9 fF
-     - 211.4 ps
-     - 211.7 ps
-   * - buf_8 slew A-X fall between
-     - 104.7 ps
-     - 104.6 ps
-   * - buf_8 delay A-X rise, 735.3 ps, 6.569 fF
-     - 178.4 ps
-     - 178.3 ps
-   * - buf_8 slew A-X rise
-     - 40.76 ps
-     - 40.91 ps
-   * - buf_8 delay A-X rise between, 596.2 ps, 15.19 fF
+     - 0.10
+   * - buf_8
+     - delay A-X rise between, 596.2 ps, 15.19 fF
      - 178.9 ps
      - 181.5 ps
-   * - buf_8 slew A-X rise between
-     - 45.84 ps
-     - 45.99 ps
+     - 0.29
+   * - clkinv_8
+     - delay A-Y fall, 86.6 ps, 1691 fF
+     - 1128 ps
+     - 1134 ps
+     - 0.11
+   * - clkbuf_4
+     - delay A-X rise between, 181.7 ps, 2.194 fF
+     - 154.1 ps
+     - 155.4 ps
+     - 0.17
+   * - nand2_4
+     - delay B-Y rise between, 131.6 ps, 4.917 fF
+     - 95.0 ps
+     - 96.4 ps
+     - 0.29
+   * - ebufn_2
+     - delay TE_B-Z enable fall, 42.45 ps, 8.228 fF, Z from 1.8 V
+     - 130.5 ps
+     - 126.5 ps
+     - 0.63
 
-The energy, pin capacitance and leakage items, each as table against ngspice:
+ebufn_2's enable fall is the only item over half the bound. It is a grid point, so the table holds the
+project's own run there, and the 4.0 ps lie between the two setups. The project starts Z at VDD by
+``.ic`` from an operating point with TE_B high, and signoff holds Z at the rail through a conductance
+that it releases before TE_B falls.
+
+The energy and capacitance items, which signoff compares within a factor of 1.35:
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - inv_2
-     - buf_8
-   * - energy, rise_power + fall_power at 5 ps, 0.5 fF
-     - 9.842 fJ against 9.809 fJ
-     - 110.8 fJ against 110.8 fJ
-   * - pin capacitance of A
-     - 4.701 fF against 4.697 to 4.701 fF
-     - 7.339 fF against 7.34 to 7.341 fF
-   * - leakage, A = 0 (``!A``) and A = 1 (``A``)
-     - 0.4147 pW and 5.42 pW
-     - 22.3 pW and 9.789 pW
+     - Liberty
+     - ngspice (signoff)
+   * - inv_2, rise_power + fall_power from A, 5 ps, 0.5 fF
+     - 9.842 fJ
+     - 9.809 fJ
+   * - buf_8, the same
+     - 110.8 fJ
+     - 110.8 fJ
+   * - clkinv_8, the same
+     - 47.51 fJ
+     - 47.43 fJ
+   * - clkbuf_4, the same
+     - 46.42 fJ
+     - 46.42 fJ
+   * - nand2_4, the same (Y from A)
+     - 27.23 fJ
+     - 27.18 fJ
+   * - ebufn_2, the same (Z from A)
+     - 31.52 fJ
+     - 31.48 fJ
+   * - nand2_4, input pin A when ``!B``
+     - 4.965 fJ
+     - 5.139 fJ
+   * - nand2_4, input pin B when ``!A``
+     - 0.0616 fJ
+     - 0.1853 fJ
+   * - ebufn_2, input pin A when ``TE_B``
+     - 19.95 fJ
+     - 17.30 fJ
+   * - pin capacitance, inv_2 A, buf_8 A, clkinv_8 A, clkbuf_4 A
+     - 4.701, 7.339, 22.15, 2.309 fF
+     - 4.697 to 4.701, 7.34 to 7.341, 22.14 to 22.15, 2.309 to 2.31 fF
+   * - pin capacitance, nand2_4 A and B
+     - 9.403 and 9.446 fF
+     - 6.585 to 9.4 and 8.219 to 9.537 fF
+   * - pin capacitance, ebufn_2 A and TE_B
+     - 2.004 and 4.173 fF
+     - 2.003 to 2.005 and 4.17 to 4.181 fF
 
-Each leakage figure equals signoff's ngspice to its printed digits.
+Every leakage state equals signoff's ngspice to its printed digits. The toggle of nand2_4's B with A low
+is the sum of two supply energies of -14.49 fJ and 14.55 fJ (at 5 ps), so its sum of 0.06 fJ carries the
+error of either to the full, and it lies 0.12 fJ from signoff's. ebufn_2's A toggle is measured with Z
+held at 0 V through 1 ohm, and signoff lets Z float, which explains the 15 % between them. signoff
+does not simulate three_state_disable (it says so in a note); the bench below stands in for it.
 
-The reference item gave kit_median_error_tt_extracted_pct = 7.2018 against a limit of 10, the median
-of 616 entries. buf_8 is furthest from the kit, at 8.01 %.
+The reference item gave kit_median_error_tt_extracted_pct = 5.0971 against a limit of 10, the median
+of 1968 entries. ebufn_2 is furthest from the kit, at 8.37 %.
 
-The rebuilt item found ``lib/tt/usher_wave__tt.lib`` equal to ``build/lib/tt/usher_wave__tt.lib``,
-with 0 entries different.
+The rebuilt item found ``lib/tt/usher_wave__tt.lib`` equal to ``build/lib/tt/usher_wave__tt.lib``.
 
-Since the own solver came in, the configuration also holds spec rows over five ``line-checks`` benches
-and five faults, 29 rows since the slow and low-lambda benches. In CI on a clean clone at commit 9d54020
-(``.ci/run`` on 2 cores, 749 s in all: tests 142 s, ``lib`` 190 s, signoff 272 s) the last line was
-``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock, goals``, with arcs 26 of 26,
-kit_median_error_tt_extracted_pct 7.2018, spec 29 of 29 and faults 5 of 5:
+The bench ``disable_check`` (``usher-wave disable-check``) picked row 5 of index_1 and column 6 of
+index_2 (224.07 ps, 37.34 fF), where the library's two edges differ the most among the points whose
+delays are both at least 20 ps. Its own deck gave 128.08 ps for 0->Z and 20.10 ps for 1->Z, against
+128.07 ps and 20.26 ps in the library: errors of -0.011 % and +0.78 %, 0.078 of the 10 % bound
+(row ``three_state_disable``), with the edges 537 % apart (row ``three_state_disable_edges``, at least
+20 %).
+
+The faults, each planted in a copy of the project:
 
 .. list-table::
    :header-rows: 1
 
    * - fault
-     - row
+     - row or item
      - value with the fault (bound)
    * - ``open-end-no-reflection.patch``
      - ``t_line_staircase``
@@ -167,18 +270,22 @@ kit_median_error_tt_extracted_pct 7.2018, spec 29 of 29 and faults 5 of 5:
    * - ``solver-esc-doubled.patch``
      - ``slow_esc``
      - 3.298 (at most 1)
+   * - ``buf8-double-nmos-length.patch``
+     - arcs ``sky130_fd_sc_hd__buf_8/tt/delay/A-X/rise``
+     - 204 ps in the table against 147 ps in ngspice at 360.4 ps, 6.565 fF (+38.7 %, 7.35 ps allowed)
 
-Without a fault the two one-case benches gave 0.145 and 0.048 of the staircase bound and 0.053 and 0.063
-of the delay bound (T and LTRA). The held-out rows gave the figures of section `The own solver against
-ngspice`_ to the printed digits (line_delay 0.0652, playback_delay 0.119, solver_playback_delay 0.0605),
-and the slow and low-lambda rows those of section `Slow inputs and low lambda`_ (slow_esc 0.0526,
-low_lambda_staircase 0.286, low_lambda_plateau_margin 4.31 % of VDD).
+The faults took 358 s of signoff's 529 s. Without a fault the two one-case benches gave 0.145 and 0.048
+of the staircase bound and 0.053 and 0.063 of the delay bound (T and LTRA). The held-out rows gave the
+figures of section `The own solver against ngspice`_ to the printed digits (line_delay 0.0652,
+playback_delay 0.119, solver_playback_delay 0.0605), and the slow and low-lambda rows those of section
+`Slow inputs and low lambda`_ (slow_esc 0.0526, low_lambda_staircase 0.286, low_lambda_plateau_margin
+4.31 % of VDD).
 
 The buf_8 fault
 ---------------
 
 Run: ``usher-wave extract``, ``fit-driver sky130_fd_sc_hd__buf_8 --corner tt --z0 50`` and ``lib`` on
-buf_8 alone, on 2 cores, in a copy of the working tree that became this release's code commit, with
+buf_8 alone, on 2 cores, in a copy of the working tree that became commit 5176e6c, with
 ``tests/faults/buf8-double-nmos-length.patch`` applied (every NMOS of buf_8's extraction at twice its
 drawn length, l = 0.3 um). The same commands without the patch give the first column.
 
@@ -224,7 +331,7 @@ Six cells
 
 Run: ``taskset -c 0,1 usher-wave bench cells.txt --corner tt -o /tmp/lead/bench2 --jobs 2`` on 2
 cores, and ``usher-wave bench cells.txt --corner tt -o /tmp/lead/bench8 --jobs 8`` on the 8 cores of
-the machine, each from an empty cache, on the working tree that became this release's code commit.
+the machine, each from an empty cache, on the working tree that became commit 5176e6c.
 Every job runs in a fresh worker process, and the jobs are handed out longest first by
 ``characterize.JOB_ESTIMATE_S``, whose values are the job times of an earlier 2-worker run of the
 same command.
@@ -387,6 +494,10 @@ at commit 5e28236 and on the working tree that became commit 9d54020.
      - 149.8 s
      - the characterisation set-up 21.1 s, ``fit-driver`` on inv_4 20.0 s, the overdriven ``line`` run
        18.5 s, ``line`` on inv_2 at lambda-n 1 15.0 s, the interrupted ``lib`` 12.9 s
+
+In CI on a clean clone at commit 5176e6c, which adds the four cells, the tests gave 738 passed in
+179.9 s on 2 cores. The cells' ngspice tests (``test_nand2.py``, ``test_three_state.py``) each load
+their cell in a spawned process of their own, so that the pytest process keeps one sky130 circuit.
 
 Three session fixtures of ``tests/conftest.py`` carry the saving. ``extracted`` runs Magic once for
 inv_2 and buf_8, where four tests each extracted before. ``inv2_fit`` runs ``fit-driver`` on inv_2 once,
