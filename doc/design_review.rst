@@ -225,10 +225,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - The buf_8 fault re-extracts and re-characterises buf_8, about 330 s on one core, and six cells
        come to 45 to 50 minutes of the 60.
      - medium
-     - The solver's speed and test fixtures shared over a session keep the margin. The fixtures are
-       built (Results, section Test time); the solver's speed and the buf_8 fault are not.
-     - - ``usher_wave:solver:speed``
-       - ``usher_wave:fault:buf8-double-nmos-length``
+     - The solver's batches and growing step, and test fixtures shared over a session, keep the margin.
+       With the six cells and the buf_8 fault, CI on a clean clone took 1347 s and 1538 s (Results,
+       section Sign-off).
+     - - signoff fault ``buf8_double_nmos_length``
+       - Results, sections Sign-off and Batches and the growing step
 
 Rerunning the second review's cases
 -----------------------------------

@@ -340,6 +340,40 @@ each line as a through connection.
    * - ``.ic`` during the operating point
      - 1 S to the given voltage
 
+Batches
+~~~~~~~
+
+``mna.transient_batch`` runs several decks of one circuit structure (one cell and line topology, the
+values of Z0, TD, slew and ladder apart) as one array program. Each case keeps its own grid, parts and
+grown steps, and so its own time. A round gives every running case its next step or part, and Newton
+then iterates on the stack: one stacked ``np.linalg.solve`` an iteration, and one call of the driver's
+``evaluate_batch`` over every case's port voltages. A case that has converged is held while the others
+iterate. A case that fails (a Newton iterate outside its tables, no convergence, a singular matrix) gets
+its SolverError, which names its deck, in its place, and the others go on. The cases are not put on a
+common grid, because a case whose TD is not a whole number of the common step would take its line's
+history by interpolation and give other figures than it gives alone. The batch therefore gives each
+case what it gives alone (``test_solver_batch.py``, to 1e-9 relative). ``line`` and ``line-checks`` run
+every point of a session (one cell and topology) as one batch (``line.solved.solve_session``).
+
+Growing step
+~~~~~~~~~~~~
+
+In ``line`` and ``line-checks`` the step grows where nothing moves. The grid count over the shortest TD is
+then taken up to the next whole number whose only prime factors are 2 and 3 (34 becomes 36), so that TD
+has many divisors. After a full grid step, the next step spans the next whole divisor of that count in
+grid steps (decks without a line double up to 64). The step grows only when all of these hold:
+
+- the sources hold their level over the whole step;
+- every line brings no wave over it, that is, its incoming history moves by less than the quiet limit;
+- no node moved in the last step by more than 1e-4 of the largest source level for each grid step it
+  spanned.
+
+A grown step that moves a driver's node by more than 50 mV is taken again at the grid step. The grid
+points that a grown step passes over get each line's ports by linear interpolation between its two
+ends (``_Record.fill``), so that a later history lookup falls between points that were taken. The
+halving test holds at the largest grown step: on a diode into a 50 ps line, a grid of 1.39 ps and steps
+grown to 9 times that, halving the grid moves the far-end delay by less than 0.1 ps.
+
 The lossless line is Branin's method of characteristics (``solver/line.py``): each port is Z0 behind a
 source taken from the other port one T0 earlier, v_a − Z0·i_a = v_b(t − T0) + Z0·i_b(t − T0). The open
 far end reflects with no special code. An LTRA line gets Z0 = sqrt(L/C) and T0 = sqrt(L·C)·len from
@@ -845,6 +879,6 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
 
    * - part
      - row
-   * - the solver's speed: cases batched into one array program, and a step that grows where nothing
-       moves, so that it beats ngspice on the same decks
-     - ``usher_wave:solver:speed``
+   * - ``fit-driver`` on output stages of more than one gate (nand2_4, ebufn_2) with their side inputs
+       held, and ``line``, ``report`` and the held-out line cases on clkinv_8, clkbuf_4, nand2_4 and ebufn_2
+     - ``usher_wave:method:four-cells``

@@ -1587,9 +1587,91 @@ ngspice's own step control takes long steps once the line has settled.
      - 11243
      - 13.4
 
-The solver does not beat ngspice on any deck kind yet. The batching of cases into one array program
-and the step that grows where nothing moves, which the method gives for that, are not built
-(``usher_wave:solver:speed``).
+From loaded models the solver did not beat ngspice on any deck kind in that run. The batches and the
+growing step below came after it.
+
+Batches and the growing step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 0,1 usher-wave line-checks tests/cases/line_checks.csv --corner tt --jobs 2`` on 2
+cores, on the working tree that became the commit that brought the batches, each session's points as
+one batch of the solver, with the step that grows where nothing moves. Its figures equal those of the
+run before the change to the third digit (delay_error_over_bound 0.0661 against 0.0652, esc 0.00325
+against 0.00310, E_dyn 0.0886, staircase 0.256, plateau margin 10.05 % of VDD), because the step count
+over TD is now taken up to a number whose only prime factors are 2 and 3. The run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck kind
+     - decks
+     - ngspice (s)
+     - model loads
+     - solver (s)
+     - solver steps
+     - solver over ngspice with its loads
+   * - T line and LTRA
+     - 19
+     - 3.91
+     - 2 (15.94 s)
+     - 17.87
+     - 55658
+     - 0.90
+   * - RC ladder
+     - 4
+     - 0.32
+     - 4 (29.93 s)
+     - 2.92
+     - 3156
+     - 0.10
+   * - RLC ladder
+     - 4
+     - 1.04
+     - 2 (14.62 s)
+     - 4.80
+     - 5032
+     - 0.31
+   * - all
+     - 27
+     - 5.27
+     - 8 (60.49 s)
+     - 25.58
+     -
+     - 0.39
+
+Over all the held-out decks the solver takes 0.39 of ngspice's wall time with its model loads, against
+3.7 times before the batches. From loaded models alone it still takes 4.6 times ngspice's time on the T
+decks, and the 19 T decks share only two model loads, so on them it reaches 0.90. The steps fell from
+61196 to 55658 on the T decks, 7179 to 3156 on the RC ladders and 11268 to 5032 on the RLC ladders.
+
+Run: ``taskset -c 0,1 usher-wave line sky130_fd_sc_hd__buf_8 --z0 50 --td 40p --slew 20p --jobs 2``, the
+specification's example, on the same tree. The solver took 6828 steps on a grid of 0.625 ps (steps
+grown up to 40 ps), 17044 Newton iterations and 4.92 s, against ngspice's 1.20 s on the same deck and
+its model load of 7.98 s (before: 15337 steps of 0.667 ps, 33911 iterations and 6.85 s against 0.96 s
+that day). The far-end delays moved by less than 0.01 ps.
+
+The profile of the solver alone on that example (``cProfile``, by own time) before the driver's
+evaluation was batched, with the stacked Newton already in place::
+
+     15338  6.070 s  mna.py(_newton_batch)
+    166320  3.848 s  tables.py(SplineStack.__call__)
+     33911  2.059 s  drivers.py(evaluate)            cumulative 6.877 s
+    760552  0.846 s  numpy.array
+     33911  0.787 s  numpy.linalg.solve
+
+and after it (the joint spline set of all stages, one gather and one contraction a call, the currents
+and charges scattered by one fixed matrix)::
+
+     15338  6.213 s  mna.py(_newton_batch)
+     49249  1.067 s  tables.py(powers)
+     33911  1.007 s  drivers.py(stamp)
+     33911  0.809 s  numpy.linalg.solve
+     33911  0.740 s  tables.py(polynomial_terms)
+
+buf_8's ``evaluate`` fell from 42.7 to 25.0 us a call and its ``monitors`` from 15.9 to 11.5 us, and
+a batch of 60 cases costs 5.5 to 9 us a case. The monitors are now taken once a run over every point
+taken (``monitors_batch``). What remains is the Newton loop's own Python work on small arrays, about
+6 s of 15,000 steps at one case, which a batch shares among its cases.
 
 The line family
 ~~~~~~~~~~~~~~~

@@ -248,10 +248,17 @@ def test_rc_cases_leave_the_staircase_figures_to_the_cases_that_have_one():
 def test_benchmark_lines_count_each_deck_once_by_topology():
     records = [record(case("a"), REFERENCE, SOLVED), record(case("b", "fall"), mirrored(REFERENCE), mirrored(SOLVED)),
                record(case("r", topology="rc"), RC_REFERENCE, RC_SOLVED)]
+    # a and b share the t session's deck and its load of 6 s; the rc session loads in 4 s
+    for item, deck, load_s in zip(records, ("t.sp", "t.sp", "rc.sp"), (6.0, 6.0, 4.0)):
+        item.update(deck=deck, load_s=load_s)
     # a and b differ by edge only, so they share one deck: 0.5 s against 2.0 s, a ratio of 4
     assert checks.benchmark_lines(records) == [
-        "# benchmark t: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0",
-        "# benchmark rc: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0"]
+        "# benchmark t: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0; with 1 model "
+        "loads (6.00 s) ngspice 6.50 s, solver over that 0.31",
+        "# benchmark rc: 1 decks, ngspice 0.50 s, solver 2.00 s (1000 steps), solver over ngspice 4.0; with 1 model "
+        "loads (4.00 s) ngspice 4.50 s, solver over that 0.44",
+        "# benchmark all: ngspice 1.00 s and 2 model loads 10.00 s, solver 4.00 s, solver over ngspice with its "
+        "loads 0.36"]
 
 
 def test_a_far_end_that_never_crossed_drops_the_bench_delay():

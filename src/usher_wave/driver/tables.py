@@ -1,6 +1,7 @@
 """I-V surfaces and charges of every stage of a cell: the fitted driver that the own solver runs."""
 from __future__ import annotations
 
+import copy
 import dataclasses
 import hashlib
 import io
@@ -282,6 +283,45 @@ def check_stage(stage: StageTables, path) -> None:
 
 # bicubic Hermite basis: a cell's polynomial from the values and derivatives at its corners
 HERMITE = np.array([[1.0, 0.0, 0.0, 0.0], [0.0, 0.0, 1.0, 0.0], [-3.0, 3.0, -2.0, -1.0], [2.0, -2.0, 1.0, 1.0]])
+# rows [1, u, u, u] and [0, 1, 2u, 3u] as u * POWER_SCALE + POWER_SHIFT
+POWER_SCALE = np.array([[0.0, 1.0, 1.0, 1.0], [0.0, 0.0, 2.0, 3.0]])
+POWER_SHIFT = np.array([[1.0, 0.0, 0.0, 0.0], [0.0, 1.0, 0.0, 0.0]])
+
+
+def locate(offset: np.ndarray, step: np.ndarray, last_cell: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The cell that holds each point and the point's place in it, per axis, from the point less the grid's
+    first corner. A point off the grid takes the nearest cell."""
+    cell = np.minimum(np.maximum(offset // step, 0.0), last_cell)
+    return cell, offset / step - cell
+
+
+def powers(place: np.ndarray, step: np.ndarray, with_slopes: bool = True) -> np.ndarray:
+    """For each place u, the rows [1, u, u^2, u^3] and [0, 1, 2u, 3u^2] / step, as (..., 2, 4) after the axes
+    of place. Without with_slopes only the first row is finished."""
+    found = place[..., None, None] * POWER_SCALE + POWER_SHIFT
+
+    # the products are formed as u * u * u and 3 * u * u of one point, so that a batch gives the same bits
+    np.multiply.accumulate(found[..., 0, :], axis=-1, out=found[..., 0, :])
+    if with_slopes:
+        found[..., 1, 3] *= place
+        found[..., 1, :] /= step[..., None]
+    return found
+
+
+def polynomial_terms(block: np.ndarray, rows: np.ndarray) -> np.ndarray:
+    """Cell polynomials block (..., tables, 4, 4) at the rows of powers for x and y (..., 2, 2, 4), as
+    (..., 2, 2, tables): the values at [0, 0], d/dx at [0, 1], d/dy at [1, 0] and d2/dxdy at [1, 1]. Each
+    product is the matrix-vector product of one point, stacked."""
+    flat = block.reshape(block.shape[:-3] + (4 * block.shape[-3], 4))
+    by_y = np.matmul(flat[..., None, :, :], rows[..., 1, :, :, None])
+    by_y = by_y.reshape(block.shape[:-3] + (2,) + block.shape[-3:-1])
+    return np.matmul(by_y[..., :, None, :, :], rows[..., 0, None, :, :, None])[..., 0]
+
+
+def polynomial_values(block: np.ndarray, rows: np.ndarray) -> np.ndarray:
+    flat = block.reshape(block.shape[:-3] + (4 * block.shape[-3], 4))
+    along_y = np.matmul(flat, rows[..., 1, 0, :, None]).reshape(block.shape[:-1])
+    return np.matmul(along_y, rows[..., 0, 0, :, None])[..., 0]
 
 
 class SplineStack:
@@ -300,6 +340,11 @@ class SplineStack:
         self.cells = (x.size - 1, y.size - 1)
         self.x_range = (float(x[0]), float(x[-1]))
         self.y_range = (float(y[0]), float(y[-1]))
+        self.origin = np.array([self.x0, self.y0])
+        self.step = np.array([self.hx, self.hy])
+        self.last_cell = np.array(self.cells, dtype=float) - 1.0
+        self.low = np.array([self.x_range[0], self.y_range[0]])
+        self.high = np.array([self.x_range[1], self.y_range[1]])
         stacked = []
         for table in tables:
             spline = RectBivariateSpline(x, y, table, kx=3, ky=3, s=0)
@@ -320,26 +365,79 @@ class SplineStack:
             stacked.append(HERMITE @ corners @ HERMITE.T)
         self.coefficients = np.stack(stacked, axis=2)
 
-    def __call__(self, x: float, y: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-        """Values, d/dx and d/dy of every table at (x, y)."""
-        i, u = self.locate(x, self.x0, self.hx, self.cells[0])
-        j, v = self.locate(y, self.y0, self.hy, self.cells[1])
-        block = self.coefficients[i, j]
-        powers_u = np.array([1.0, u, u * u, u * u * u])
-        slopes_u = np.array([0.0, 1.0, 2.0 * u, 3.0 * u * u]) / self.hx
-        powers_v = np.array([1.0, v, v * v, v * v * v])
-        slopes_v = np.array([0.0, 1.0, 2.0 * v, 3.0 * v * v]) / self.hy
-        along_v = block @ powers_v
-        return along_v @ powers_u, along_v @ slopes_u, (block @ slopes_v) @ powers_u
+    def __call__(self, x, y) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """Values, d/dx and d/dy of every table at (x, y). With x and y arrays of B points, each result has a
+        leading axis of B. A point off the grid takes the polynomial of the nearest cell."""
+        points = np.stack(np.broadcast_arrays(np.asarray(x, dtype=float), np.asarray(y, dtype=float)), axis=-1)
+        cell, place = locate(points - self.origin, self.step, self.last_cell)
+        return self.at(cell.astype(np.intp), powers(place, self.step))
 
-    @staticmethod
-    def locate(value: float, start: float, step: float, cells: int) -> tuple[int, float]:
-        index = min(max(int((value - start) // step), 0), cells - 1)
-        return index, (value - start) / step - index
+    def at(self, index: np.ndarray, rows: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        found = polynomial_terms(self.coefficients[index[..., 0], index[..., 1]], rows)
+        return found[..., 0, 0, :], found[..., 0, 1, :], found[..., 1, 0, :]
+
+
+class SplineSet:
+    """Several stacks, each at a point of its own, found with one lookup. Their polynomials are copied into one
+    array, and a stack of fewer tables is padded with zero tables to the widest. A batch finds its cells with
+    array operations; one case finds them with Python floats, which cost less for a few points and give the
+    same bits."""
+
+    def __init__(self, stacks: list[SplineStack]):
+        width = max(stack.coefficients.shape[2] for stack in stacks)
+        blocks = []
+        for stack in stacks:
+            flat = stack.coefficients.reshape((-1,) + stack.coefficients.shape[2:])
+            blocks.append(np.pad(flat, ((0, 0), (0, width - flat.shape[1]), (0, 0), (0, 0))))
+        self.coefficients = np.concatenate(blocks)
+        self.start = np.cumsum([0] + [block.shape[0] for block in blocks[:-1]])
+        self.weights = np.array([(stack.cells[1], 1) for stack in stacks])
+        self.origin = np.array([stack.origin for stack in stacks])
+        self.step = np.array([stack.step for stack in stacks])
+        self.last_cell = np.array([stack.last_cell for stack in stacks])
+        self.grids = [(stack.x0, stack.y0, stack.hx, stack.hy, stack.cells[0] - 1.0, stack.cells[1] - 1.0,
+                       stack.cells[1], int(start)) for stack, start in zip(stacks, self.start)]
+
+    def cells(self, points: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """The index of each point's cell in the joint array and its place in the cell, from points
+        (..., stacks, 2)."""
+        cell, place = locate(points - self.origin, self.step, self.last_cell)
+        return np.add.reduce(cell * self.weights, axis=-1).astype(np.intp) + self.start, place
+
+    def cells_one(self, points: list) -> tuple[list, np.ndarray]:
+        """cells of one case, from an (x, y) pair of floats for each stack."""
+        index, places = [], []
+        for (x, y), (x0, y0, hx, hy, last_x, last_y, columns, start) in zip(points, self.grids):
+            cell_x = min(max((x - x0) // hx, 0.0), last_x)
+            cell_y = min(max((y - y0) // hy, 0.0), last_y)
+            index.append(int(cell_x) * columns + int(cell_y) + start)
+            places.append(((x - x0) / hx - cell_x, (y - y0) / hy - cell_y))
+        return index, np.array(places)
+
+    def terms(self, index, place: np.ndarray) -> np.ndarray:
+        """polynomial_terms of each stack at the cells found, (..., stacks, 2, 2, widest)."""
+        return polynomial_terms(self.coefficients[index], powers(place, self.step))
+
+    def values(self, index, place: np.ndarray) -> np.ndarray:
+        return polynomial_values(self.coefficients[index], powers(place, self.step, with_slopes=False))
+
+    def part(self, members: list[int]) -> "SplineSet":
+        """The same polynomials with only the given stacks taking points."""
+        found = copy.copy(self)
+        for name in ("start", "weights", "origin", "step", "last_cell"):
+            setattr(found, name, getattr(self, name)[members])
+        found.grids = [self.grids[member] for member in members]
+        return found
+
+
+def first_case(outside: np.ndarray):
+    """The first case of a batch with a point outside, or None for one case."""
+    return None if outside.ndim == 0 else int(np.argmax(outside))
 
 
 class StageModel:
-    """One stage's conduction and charge at its gate and output voltages; outside the tables it raises."""
+    """One stage's conduction and charge at its gate and output voltages; outside the tables it raises.
+    Voltages are floats, or arrays of B cases that give every result a leading axis of B."""
 
     def __init__(self, cell: str, tables: StageTables):
         self.cell = cell
@@ -349,19 +447,48 @@ class StageModel:
         self.currents = SplineStack(tables.iv_gate_v, tables.iv_out_v, [tables.currents[name] for name in CURRENTS])
         self.charges = SplineStack(tables.charge_gate_v, tables.charge_out_v,
                                    [tables.charges[terminal] for terminal in TERMINALS])
+        self.stacks = (self.currents, self.charges)
+        self.origin = np.array([stack.origin for stack in self.stacks])
+        self.step = np.array([stack.step for stack in self.stacks])
+        self.last_cell = np.array([stack.last_cell for stack in self.stacks])
+        self.low = np.max([stack.low for stack in self.stacks], axis=0)
+        self.high = np.min([stack.high for stack in self.stacks], axis=0)
 
-    def check_range(self, gate_v: float, out_v: float) -> None:
-        for stack in (self.currents, self.charges):
+    def range_error(self, gate_v: float, out_v: float, case=None) -> SolverError:
+        for stack in self.stacks:
             (gate_low, gate_high), (out_low, out_high) = stack.x_range, stack.y_range
             if not (gate_low <= gate_v <= gate_high and out_low <= out_v <= out_high):
-                raise SolverError(
-                    f"{self.cell} stage {self.index} left its tables: gate {self.gate_net} at {gate_v:.4f} V "
-                    f"(swept {gate_low:.3f}..{gate_high:.3f} V), output {self.output_net} at {out_v:.4f} V "
-                    f"(swept {out_low:.3f}..{out_high:.3f} V)")
+                break
+        where = "" if case is None else f" in case {case}"
+        return SolverError(
+            f"{self.cell} stage {self.index} left its tables{where}: gate {self.gate_net} at {gate_v:.4f} V "
+            f"(swept {gate_low:.3f}..{gate_high:.3f} V), output {self.output_net} at {out_v:.4f} V "
+            f"(swept {out_low:.3f}..{out_high:.3f} V)")
 
-    def __call__(self, gate_v: float, out_v: float):
-        self.check_range(gate_v, out_v)
-        return self.currents(gate_v, out_v), self.charges(gate_v, out_v)
+    def check_points(self, points: np.ndarray) -> None:
+        """Raises for the first case whose (gate, output) point, in the last axis, leaves either stack's grid;
+        NaN leaves it."""
+        inside = (self.low <= points) & (points <= self.high)
+        if not inside.all():
+            case = first_case(~inside.all(axis=-1))
+            raise self.range_error(*(points if case is None else points[case]), case)
+
+    def check_range(self, gate_v, out_v) -> None:
+        self.check_points(stage_points(gate_v, out_v))
+
+    def at(self, points: np.ndarray):
+        """The conduction and the charges at (gate, output) points in the last axis."""
+        self.check_points(points)
+        cell, place = locate(points[..., None, :] - self.origin, self.step, self.last_cell)
+        index, rows = cell.astype(np.intp), powers(place, self.step)
+        return tuple(stack.at(index[..., k, :], rows[..., k, :, :, :]) for k, stack in enumerate(self.stacks))
+
+    def __call__(self, gate_v, out_v):
+        return self.at(stage_points(gate_v, out_v))
+
+
+def stage_points(gate_v, out_v) -> np.ndarray:
+    return np.stack(np.broadcast_arrays(np.asarray(gate_v, dtype=float), np.asarray(out_v, dtype=float)), axis=-1)
 
 
 def tables_task(task: dict) -> str:

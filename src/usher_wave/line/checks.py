@@ -370,11 +370,17 @@ def case_text(case: Case) -> str:
 
 def benchmark_lines(records: list[dict]) -> list[str]:
     """Wall times of the decks' transient runs, each deck once, by topology: ngspice and the solver from
-    loaded models."""
+    loaded models, then ngspice with its model loads (one a session) against the solver, whose batches
+    need none."""
     decks_by_topology: dict = {}
+    loads_by_topology: dict = {}
     for record in records:
-        decks_by_topology.setdefault(record["case"].topology, {})[record["case"].deck_key()] = record["result"]
+        topology = record["case"].topology
+        decks_by_topology.setdefault(topology, {})[record["case"].deck_key()] = record["result"]
+        if "deck" in record:
+            loads_by_topology.setdefault(topology, {})[record["deck"]] = record["load_s"]
     lines = []
+    totals = [0.0, 0.0, 0.0, 0]
     for topology in TOPOLOGIES:
         results = list(decks_by_topology.get(topology, {}).values())
         if not results:
@@ -382,8 +388,17 @@ def benchmark_lines(records: list[dict]) -> list[str]:
         ngspice_s = sum(result["sim_s"] for result in results)
         solver_s = sum(result["solver"]["sim_s"] for result in results)
         steps = sum(result["solver"]["steps"] for result in results)
+        loads = loads_by_topology.get(topology, {})
+        load_s = sum(loads.values())
         lines.append(f"# benchmark {topology}: {len(results)} decks, ngspice {ngspice_s:.2f} s, solver {solver_s:.2f} s "
-                     f"({steps} steps), solver over ngspice {solver_s / ngspice_s:.1f}")
+                     f"({steps} steps), solver over ngspice {solver_s / ngspice_s:.1f}; with {len(loads)} model "
+                     f"loads ({load_s:.2f} s) ngspice {ngspice_s + load_s:.2f} s, solver over that "
+                     f"{solver_s / (ngspice_s + load_s):.2f}")
+        totals = [totals[0] + ngspice_s, totals[1] + load_s, totals[2] + solver_s, totals[3] + len(loads)]
+    if totals[0] > 0:
+        ngspice_s, load_s, solver_s, loads = totals
+        lines.append(f"# benchmark all: ngspice {ngspice_s:.2f} s and {loads} model loads {load_s:.2f} s, solver "
+                     f"{solver_s:.2f} s, solver over ngspice with its loads {solver_s / (ngspice_s + load_s):.2f}")
     return lines
 
 

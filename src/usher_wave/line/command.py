@@ -155,8 +155,10 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
               "c_rx_ff": receiver_ff, **closed_forms.matching(fit, z0), "kc": kc,
               "ngspice": measured["edges"], "solver": measured["solver"]["edges"],
               "solver_run": {key: measured["solver"][key]
-                             for key in ("sim_s", "step_s", "least_step_s", "steps", "newton_iterations")},
-              "ngspice_sim_s": measured["sim_s"], "closed_forms": columns, "lumped": lumped["edges"],
+                             for key in ("sim_s", "step_s", "least_step_s", "largest_step_s", "steps",
+                                         "newton_iterations")},
+              "ngspice_sim_s": measured["sim_s"], "ngspice_load_s": t_session["load_s"],
+              "closed_forms": columns, "lumped": lumped["edges"],
               "decks": {"t": t_session["deck"], "lumped": lumped_session["deck"]}, "driver_fit": fit.path}
     if played:
         result["playback"] = played[0]["results"][0]["edges"]
@@ -232,8 +234,10 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
              f"  decks {result['decks']['t']} and {result['decks']['lumped']}; driver fit {result['driver_fit']}"]
     run = result["solver_run"]
     lines.append(f"  own solver: {run['steps']} steps on a grid of {run['step_s'] * 1e12:.3f} ps (least "
-                 f"{run['least_step_s'] * 1e12:.3g} ps), {run['newton_iterations']} Newton "
-                 f"iterations, {run['sim_s']:.2f} s against ngspice's {result['ngspice_sim_s']:.2f} s on the same deck; "
+                 f"{run['least_step_s'] * 1e12:.3g} ps, largest {run['largest_step_s'] * 1e12:.3g} ps), "
+                 f"{run['newton_iterations']} Newton iterations, {run['sim_s']:.2f} s against ngspice's "
+                 f"{result['ngspice_sim_s']:.2f} s on the same deck and its model load of "
+                 f"{result['ngspice_load_s']:.2f} s; "
                  "in brackets each error over its bound (delay 5 % or 2 ps, energy 5 % or 0.5 fJ, staircase 5 % of VDD)")
     with_playback = "playback" in result
     if with_playback:

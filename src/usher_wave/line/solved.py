@@ -52,21 +52,25 @@ def solver_vectors(result: mna.Transient, line: decks.LineCell, topology: str) -
     return vectors
 
 
-def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str, header, measured: dict,
-                tables: DriverTables, netlist: _stages.Netlist, step_share: float = SOLVER_STEP_SHARE,
-                keep_waveforms: bool = False, settled_only: bool = True) -> dict:
-    """The solver on the deck and the parameter values of one ngspice point (its last hold), with the
-    figures of both edges measured as for ngspice. With settled_only False, an edge whose line does not
-    settle or whose far end does not cross gets the figures that exist (figures.unsettled_figures)."""
+def solver_case(deck_text: str, source: str, line: decks.LineCell, header, measured: dict,
+                step_share: float = SOLVER_STEP_SHARE) -> tuple:
+    """(deck, stop_s, max_step_s) of the solver on the deck and the parameter values of one ngspice point."""
     values = measured["deck_values"]
     deck = _deck.read_deck(deck_text, source, params=values, cells=(line.cell,))
     ramp_s = header.ramp_s(values["slew_ps"] * 1e-12)
-    hold_s = values["t_hold_ps"] * 1e-12
-    first_s, second_s, stop_s = decks.edge_times(ramp_s, hold_s)
+    _, _, stop_s = decks.edge_times(ramp_s, values["t_hold_ps"] * 1e-12)
+    return deck, stop_s, ramp_s * step_share
+
+
+def solver_figures(result: mna.Transient, wall_s: float, line: decks.LineCell, topology: str, header,
+                   measured: dict, keep_waveforms: bool = False, settled_only: bool = True) -> dict:
+    """The figures of both edges of a solver run, measured as for ngspice. With settled_only False, an edge
+    whose line does not settle or whose far end does not cross gets the figures that exist
+    (figures.unsettled_figures)."""
+    values = measured["deck_values"]
+    ramp_s = header.ramp_s(values["slew_ps"] * 1e-12)
+    first_s, second_s, stop_s = decks.edge_times(ramp_s, values["t_hold_ps"] * 1e-12)
     t0_s = None if measured["point"].get("t0_s") is None else float(measured["point"]["t0_s"])
-    start_s = time.perf_counter()
-    result = mna.transient(deck, stop_s, ramp_s * step_share, instances({line.cell: tables}, {line.cell: netlist}))
-    wall_s = time.perf_counter() - start_s
     vectors = solver_vectors(result, line, topology)
     edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
     found = {}
@@ -86,22 +90,47 @@ def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str
             edge[f"{end}_sample_times_s"] = list(reference[f"{end}_sample_times_s"])
             edge[f"{end}_samples_v"] = figures.samples_at(vectors["time"], vectors[end], times_s)
     solved = {"point": dict(measured["point"]), "deck_values": values, "sim_s": wall_s, "step_s": result.step_s,
-              "least_step_s": result.least_step_s,
+              "least_step_s": result.least_step_s, "largest_step_s": result.largest_step_s,
               "steps": result.steps, "newton_iterations": result.newton_iterations, "edges": found}
     if keep_waveforms:
         solved["waveforms"] = {role: np.asarray(vector) for role, vector in vectors.items()}
     return solved
 
 
+def solve_point(deck_text: str, source: str, line: decks.LineCell, topology: str, header, measured: dict,
+                tables: DriverTables, netlist: _stages.Netlist, step_share: float = SOLVER_STEP_SHARE,
+                keep_waveforms: bool = False, settled_only: bool = True) -> dict:
+    """The solver on the deck and the parameter values of one ngspice point (its last hold), alone."""
+    deck, stop_s, max_step_s = solver_case(deck_text, source, line, header, measured, step_share)
+    start_s = time.perf_counter()
+    result = mna.transient(deck, stop_s, max_step_s, instances({line.cell: tables}, {line.cell: netlist}), grow=True)
+    return solver_figures(result, time.perf_counter() - start_s, line, topology, header, measured, keep_waveforms,
+                          settled_only)
+
+
 def solve_session(session, line: decks.LineCell, topology: str, header, results: list[dict], solver: dict) -> None:
-    """The solver on every point that the session ran (but those marked solve False), each result given its
-    "solver" figures."""
+    """The solver on every point that the session ran (but those marked solve False) as one batch, each
+    result given its "solver" figures. A case that fails raises with its own point once the batch is over."""
     tables = read_tables(solver["tables"])
     netlist = solver["netlist"]
     deck_text = Path(session.deck_path).read_text()
-    for result in results:
-        if not result["point"].get("solve", True):
+    chosen = [result for result in results if result["point"].get("solve", True)]
+    if not chosen:
+        return
+    cases = [solver_case(deck_text, str(session.deck_path), line, header, result) for result in chosen]
+    start_s = time.perf_counter()
+    found = mna.transient_batch(cases, instances({line.cell: tables}, {line.cell: netlist}), grow=True)
+    wall_s = time.perf_counter() - start_s
+    failures = []
+    for result, solution in zip(chosen, found):
+        if isinstance(solution, SolverError):
+            failures.append(f"{result['deck_values']}: {solution}")
             continue
-        result["solver"] = solve_point(deck_text, str(session.deck_path), line, topology, header, result, tables,
-                                       netlist, keep_waveforms=bool(result["point"].get("keep_waveforms")),
-                                       settled_only=solver.get("settled_only", True))
+        # the batch's wall time is shared out by the cases' steps
+        share = solution.steps / sum(item.steps for item in found if not isinstance(item, SolverError))
+        result["solver"] = solver_figures(solution, wall_s * share, line, topology, header, result,
+                                          keep_waveforms=bool(result["point"].get("keep_waveforms")),
+                                          settled_only=solver.get("settled_only", True))
+    if failures:
+        raise SolverError(f"{line.cell} {topology}: the solver failed on {len(failures)} of {len(chosen)} cases: "
+                          + "; ".join(failures))

@@ -31,6 +31,11 @@ MAX_STEPS = 1_000_000
 MAX_DRIVER_CHANGE_V = 0.05
 # the shortest part as a share of the grid step, kept whatever its change, so that a jump cannot stall the run
 LEAST_PART = 1.0 / 1024
+# The step grows, by whole divisors of the shortest line's delay, where the sources are still, the lines bring
+# no wave and no node moved by more than this share of the largest source level in the last step. A deck
+# without a line grows its step up to MAX_STRIDE grid steps.
+QUIET_SHARE = 1e-4
+MAX_STRIDE = 64
 
 
 @dataclass
@@ -44,6 +49,7 @@ class Transient:
     newton_iterations: int
     wall_s: float
     least_step_s: float
+    largest_step_s: float = 0.0
 
     def names(self) -> list[str]:
         return ([f"v({node})" for node in self.voltages] + [f"i({source})" for source in self.currents]
@@ -241,43 +247,137 @@ class _Circuit:
     def newton(self, matrix, rhs, guess, charge_scale: float, time_s) -> tuple[np.ndarray, np.ndarray, int]:
         """Solves matrix @ x + device currents + charge_scale * device charges = rhs from guess; returns the
         solution, the devices' charges there, and the iterations used."""
-        x = guess
-        for iteration in range(1, MAX_NEWTON_ITERATIONS + 1):
-            residual = matrix @ x - rhs
-            jacobian = matrix.copy()
-            charge = np.zeros(self.size)
-            capacitances = []
-            for device in self.devices:
-                current, conductance, device_charge, capacitance = (
-                    np.asarray(part, dtype=float) for part in _call(device, "evaluate", x, time_s))
-                residual += device.scatter @ (current + charge_scale * device_charge)
-                jacobian += device.scatter @ (conductance + charge_scale * capacitance) @ device.scatter.T
-                charge += device.scatter @ device_charge
-                capacitances.append(capacitance)
-            try:
-                step = np.linalg.solve(jacobian, -residual)
-            except np.linalg.LinAlgError:
-                raise SolverError(f"{self.deck.source}: singular circuit matrix {_when(time_s)} (a loop of voltage "
-                                  f"sources and inductors?)") from None
-            if not np.isfinite(step).all():
-                raise SolverError(f"{self.deck.source}: the circuit equations are not finite {_when(time_s)}")
+        (found,) = _newton_batch([self], matrix[None], rhs[None], guess[None], [charge_scale], [time_s])
+        if isinstance(found, SolverError):
+            raise found
+        return found
 
-            # convergence
-            change = np.abs(step[:self.node_count])
-            kcl = np.abs(residual[:self.node_count])
-            largest = float(change.max())
-            if largest < VOLTAGE_TOL_V and float(kcl.max()) < CURRENT_TOL_A:
-                # the last step is taken too, the devices' charges following it to first order
-                for device, capacitance in zip(self.devices, capacitances):
-                    charge += device.scatter @ (capacitance @ (device.scatter.T @ step))
-                return x + step, charge, iteration
-            x = x + step * min(1.0, MAX_CHANGE_V / largest) if largest > 0 else x + step
+    def same_structure(self, other: "_Circuit") -> bool:
+        """True when other has the same unknowns and the same devices on the same rows, so that the two can
+        be stacked."""
+        return (self.size == other.size and self.names == other.names and len(self.devices) == len(other.devices)
+                and all(np.array_equal(mine.scatter, theirs.scatter)
+                        for mine, theirs in zip(self.devices, other.devices)))
 
-        worst = int(np.argmax(np.maximum(change / VOLTAGE_TOL_V, kcl / CURRENT_TOL_A)))
-        raise SolverError(f"{self.deck.source}: Newton did not converge {_when(time_s)} in {MAX_NEWTON_ITERATIONS} "
-                          f"iterations, worst node {self.names[worst]} (change {change[worst]:.3g} V, residual "
-                          f"{kcl[worst]:.3g} A)")
 
+def _device_terms(circuits: list, index: int, volts: np.ndarray, times: list):
+    """Device `index` of each case at its port voltages, stacked: (current, conductance, charge, capacitance,
+    failures), where failures maps a case's row to its SolverError. A device model with evaluate_batch takes
+    the whole stack in one call."""
+    devices = [circuit.devices[index] for circuit in circuits]
+    batch = getattr(devices[0].element, "evaluate_batch", None)
+    if batch is not None and len(devices) > 1:
+        try:
+            return (*batch(volts), {})
+        except SolverError:
+            pass
+    ports = volts.shape[1]
+    current = np.zeros((len(devices), ports))
+    conductance = np.zeros((len(devices), ports, ports))
+    charge = np.zeros((len(devices), ports))
+    capacitance = np.zeros((len(devices), ports, ports))
+    failures = {}
+    for row, device in enumerate(devices):
+        try:
+            current[row], conductance[row], charge[row], capacitance[row] = _evaluate(device, volts[row], times[row])
+        except SolverError as error:
+            failures[row] = error
+    return current, conductance, charge, capacitance, failures
+
+
+def _evaluate(device: _Device, port_volts, time_s):
+    try:
+        return device.element.evaluate(port_volts)
+    except SolverError as error:
+        raise SolverError(f"{device.name} {_when(time_s)}: {error}") from error
+    except Exception as error:
+        error.add_note(f"raised by {device.name} {_when(time_s)}")
+        raise
+
+
+def _newton_batch(circuits: list, matrices, rhs, guesses, scales, times) -> list:
+    """Newton on a stack of circuits of one structure, one stacked solve an iteration. A case that has
+    converged is held while the others iterate, and a case that fails gets its SolverError in its place."""
+    first = circuits[0]
+    nodes = first.node_count
+    results: list = [None] * len(circuits)
+    active = np.arange(len(circuits))
+    x = np.array(guesses, dtype=float)
+    matrices, rhs = np.asarray(matrices, dtype=float), np.asarray(rhs, dtype=float)
+    scales = np.asarray(scales, dtype=float)
+    times = list(times)
+    live = [circuits[case] for case in active]
+    change = kcl = None
+    for iteration in range(1, MAX_NEWTON_ITERATIONS + 1):
+        residual = np.matmul(matrices, x[:, :, None])[:, :, 0] - rhs
+        jacobian = matrices.copy()
+        charge = np.zeros_like(x)
+        capacitances = []
+        failures: dict = {}
+        for index, device in enumerate(first.devices):
+            current, conductance, device_charge, capacitance, failed = _device_terms(
+                live, index, x @ device.scatter, times)
+            failures.update(failed)
+            scale = scales[:, None]
+            residual += (current + scale * device_charge) @ device.scatter.T
+            jacobian += device.scatter @ (conductance + scale[:, :, None] * capacitance) @ device.scatter.T
+            charge += device_charge @ device.scatter.T
+            capacitances.append(capacitance)
+
+        singular = np.zeros(active.size, dtype=bool)
+        try:
+            step = np.linalg.solve(jacobian, -residual[:, :, None])[:, :, 0]
+        except np.linalg.LinAlgError:
+            step = np.full_like(residual, np.nan)
+            for row in range(active.size):
+                try:
+                    step[row] = np.linalg.solve(jacobian[row], -residual[row])
+                except np.linalg.LinAlgError:
+                    singular[row] = True
+        finite = np.isfinite(step).all(axis=1)
+        for row in failures:
+            finite[row] = False
+        for row in np.flatnonzero(~finite):
+            case = active[row]
+            if row in failures:
+                results[case] = failures[row]
+                continue
+            source = circuits[case].deck.source
+            results[case] = SolverError(
+                f"{source}: singular circuit matrix {_when(times[row])} (a loop of voltage sources and inductors?)"
+                if singular[row] else f"{source}: the circuit equations are not finite {_when(times[row])}")
+
+        # convergence
+        change = np.abs(step[:, :nodes])
+        kcl = np.abs(residual[:, :nodes])
+        largest = change.max(axis=1)
+        converged = finite & (largest < VOLTAGE_TOL_V) & (kcl.max(axis=1) < CURRENT_TOL_A)
+        for row in np.flatnonzero(converged):
+            # the last step is taken too, the devices' charges following it to first order
+            final_charge = charge[row]
+            for device, capacitance in zip(first.devices, capacitances):
+                final_charge += device.scatter @ (capacitance[row] @ (device.scatter.T @ step[row]))
+            results[active[row]] = (x[row] + step[row], final_charge, iteration)
+        going = finite & ~converged
+        damping = np.minimum(1.0, MAX_CHANGE_V / np.maximum(largest, 1e-300))
+        x = x + step * damping[:, None]
+        if not going.all():
+            if not going.any():
+                return results
+            x, matrices, rhs, scales = x[going], matrices[going], rhs[going], scales[going]
+            change, kcl = change[going], kcl[going]
+            times = [time_s for time_s, keep in zip(times, going) if keep]
+            live = [circuit for circuit, keep in zip(live, going) if keep]
+            active = active[going]
+
+    for row, case in enumerate(active):
+        circuit = circuits[case]
+        worst = int(np.argmax(np.maximum(change[row] / VOLTAGE_TOL_V, kcl[row] / CURRENT_TOL_A)))
+        results[case] = SolverError(
+            f"{circuit.deck.source}: Newton did not converge {_when(times[row])} in {MAX_NEWTON_ITERATIONS} "
+            f"iterations, worst node {circuit.names[worst]} (change {change[row][worst]:.3g} V, residual "
+            f"{kcl[row][worst]:.3g} A)")
+    return results
 
 
 def _call(device: _Device, method: str, x, time_s):
@@ -323,85 +423,296 @@ def _delay_in_steps(td_s: float, step_s: float) -> float:
     return float(whole) if abs(steps - whole) <= 1e-9 * steps else steps
 
 
-def transient(deck: Deck, stop_s: float, max_step_s: float, instances=None) -> Transient:
+def transient(deck: Deck, stop_s: float, max_step_s: float, instances=None, grow: bool = False) -> Transient:
     """The deck from its operating point to the first time point at or after stop_s. The grid step is no longer
     than max_step_s; a grid step that moves a driver's node by more than MAX_DRIVER_CHANGE_V is taken in parts.
-    `instances` gives the driver model (an elements.NonlinearElement) of each Instance."""
-    started = time.perf_counter()
-    _positive("stop_s", stop_s)
-    _positive("max_step_s", max_step_s)
-    circuit = _Circuit(deck, instances)
+    With grow, the step grows where nothing moves (QUIET_SHARE). `instances` gives the driver model (an
+    elements.NonlinearElement) of each Instance."""
+    (result,) = transient_batch([(deck, stop_s, max_step_s)], instances, grow)
+    if isinstance(result, SolverError):
+        raise result
+    return result
 
-    # the step divides the shortest line delay, so that line's history falls on the time grid
-    shortest_s = min((item.td_s for item in circuit.lines), default=max_step_s)
-    step_s = shortest_s / math.ceil(shortest_s / max_step_s)
-    if not stop_s / step_s <= MAX_STEPS:
-        raise SolverError(f"{deck.source}: {stop_s:.4g} s at a step of {step_s:.4g} s is more than {MAX_STEPS} steps")
-    steps = math.ceil(stop_s / step_s - 1e-9)
-    grid_s = np.arange(steps + 1) * step_s
-    waves = np.array([source.waveform.value(grid_s) for source, _ in circuit.sources]).reshape(-1, steps + 1)
-    source_rows = np.array([row for _, row in circuit.sources], dtype=int)
-    delays = [_delay_in_steps(item.td_s, step_s) for item in circuit.lines]
 
-    # operating point
-    rhs = np.zeros(circuit.size)
-    rhs[source_rows] = waves[:, 0]
-    rhs[circuit.ic_rows] += IC_CONDUCTANCE_S * circuit.ic_volts
-    x, device_charge, iterations = circuit.newton(circuit.dc_matrix, rhs, np.zeros(circuit.size), 0.0, None)
-    record = _Record(circuit, steps)
-    record.add(None, x, 0, 1.0)
+def transient_batch(cases: list, instances=None, grow: bool = False) -> list:
+    """transient() of several (deck, stop_s, max_step_s) cases of one circuit structure (one cell and line
+    topology, values apart) as one stacked Newton solve a round. Each case keeps its own grid and parts and
+    gives what it would give alone; a case that fails gets its SolverError in its place, the others go on.
+    The cases' instances must come from one driver model per cell, because a model with evaluate_batch
+    evaluates the whole stack."""
+    if not cases:
+        raise SolverError("a batch of no cases")
+    results: list = [None] * len(cases)
+    runs: dict = {}
+    for index, (deck, stop_s, max_step_s) in enumerate(cases):
+        try:
+            runs[index] = _Run(deck, stop_s, max_step_s, instances, grow)
+        except SolverError as error:
+            results[index] = error
+    if not runs:
+        return results
+    first = next(iter(runs.values())).circuit
+    for run in runs.values():
+        if not first.same_structure(run.circuit):
+            raise SolverError(f"{run.circuit.deck.source}: its circuit differs from {first.deck.source}'s, so the "
+                              "two cannot run in one batch")
 
-    # trapezoidal on every charge, the inductors' flux -L i among them
-    grid_matrix = circuit.transient_matrix + (2.0 / step_s) * circuit.storage
-    charge = circuit.storage @ x + device_charge
-    flow = np.zeros(circuit.size)
-    part = 1.0
-    taken = 0
-    least_s = step_s
-    for point in range(1, steps + 1):
-        done = 0.0
-        while done < 1.0:
-            size = min(part, 1.0 - done)
-            if 1.0 - done - size < 0.25 * size:
-                size = 1.0 - done
-            end = 1.0 if size == 1.0 - done else done + size
-            at_s = float(grid_s[point]) if end == 1.0 else float(grid_s[point - 1]) + end * step_s
-            scale = 2.0 / (size * step_s)
-            rhs = scale * charge + flow
-            if end == 1.0:
-                rhs[source_rows] = waves[:, point]
-            else:
-                rhs[source_rows] = [float(source.waveform.value(at_s)) for source, _ in circuit.sources]
-            for index, (item, delay) in enumerate(zip(circuit.lines, delays)):
-                rhs[item.rows[0]], rhs[item.rows[1]] = line.history(*record.history(index, point - 1 + end - delay),
-                                                                    item.z0_ohm)
-            matrix = grid_matrix if size == 1.0 else circuit.transient_matrix + scale * circuit.storage
-            new_x, device_charge, used = circuit.newton(matrix, rhs, x, scale, at_s)
-            iterations += used
-            taken += 1
-            if taken > MAX_STEPS:
-                raise SolverError(f"{deck.source}: more than {MAX_STEPS} steps, parts and retries included, by "
-                                  f"t = {at_s * 1e12:.4f} ps")
+    # operating points
+    waiting = list(runs)
+    found = _newton_batch([runs[index].circuit for index in waiting],
+                          np.array([runs[index].circuit.dc_matrix for index in waiting]),
+                          np.array([runs[index].dc_rhs() for index in waiting]),
+                          np.zeros((len(waiting), first.size)), [0.0] * len(waiting), [None] * len(waiting))
+    active = []
+    for index, solution in zip(waiting, found):
+        run = runs[index]
+        try:
+            if isinstance(solution, SolverError):
+                raise solution
+            run.start(*solution)
+        except SolverError as error:
+            results[index] = error
+            continue
+        if run.finished:
+            results[index] = run.result()
+        else:
+            active.append(index)
 
-            change = float(np.max(np.abs(new_x[circuit.driver_rows] - x[circuit.driver_rows]), initial=0.0))
-            if change > MAX_DRIVER_CHANGE_V and size > LEAST_PART:
-                part = max(size * max(0.8 * MAX_DRIVER_CHANGE_V / change, 0.1), LEAST_PART)
+    # rounds: each running case tries its next step or part
+    while active:
+        trials = [runs[index].trial() for index in active]
+        found = _newton_batch([runs[index].circuit for index in active], np.array([t[0] for t in trials]),
+                              np.array([t[1] for t in trials]), np.array([runs[index].x for index in active]),
+                              [t[2] for t in trials], [t[3] for t in trials])
+        still = []
+        for index, solution in zip(active, found):
+            run = runs[index]
+            try:
+                if isinstance(solution, SolverError):
+                    raise solution
+                run.settle(*solution)
+            except SolverError as error:
+                results[index] = error
                 continue
-            new_charge = circuit.storage @ new_x + device_charge
-            flow = scale * (new_charge - charge) - flow
-            charge = new_charge
-            x = new_x
-            record.add(at_s, x, point, end)
-            least_s = min(least_s, size * step_s)
-            done = end
-            part = min(1.0, size * min(2.0, 0.8 * MAX_DRIVER_CHANGE_V / change if change > 0 else 2.0))
+            if run.finished:
+                results[index] = run.result()
+            else:
+                still.append(index)
+        active = still
+    if len(cases) > 1:
+        # in a batch each failure names its case
+        for index, found in enumerate(results):
+            source = cases[index][0].source
+            if isinstance(found, SolverError) and not str(found).startswith(source):
+                results[index] = SolverError(f"{source}: {found}")
+    return results
 
-    rows = np.array(record.rows)
-    voltages = {node: rows[:, index].copy() for node, index in circuit.index.items()}
-    currents = {source.name: rows[:, row].copy() for source, row in circuit.sources}
-    monitors = {name: np.array(values) for name, values in record.monitors.items()}
-    return Transient(np.array(record.times), voltages, currents, monitors, step_s, rows.shape[0] - 1, iterations,
-                     time.perf_counter() - started, least_s)
+
+def _smooth(count: int) -> int:
+    """The least whole number of at least count whose only prime factors are 2 and 3."""
+    best = None
+    power_2 = 1
+    while power_2 < 2 * count:
+        value = power_2
+        while value < count:
+            value *= 3
+        best = value if best is None else min(best, value)
+        power_2 *= 2
+    return best
+
+
+def _strides(delays: list) -> list:
+    """The strides a step may grow to, in grid steps: the whole divisors of the shortest line's delay, or
+    powers of two up to MAX_STRIDE without a line."""
+    whole = [int(delay) for delay in delays if delay == int(delay) and delay >= 1]
+    if not delays:
+        return [2 ** k for k in range(1, int(math.log2(MAX_STRIDE)) + 1)]
+    if not whole:
+        return []
+    shortest = min(whole)
+    return [divisor for divisor in range(2, shortest + 1) if shortest % divisor == 0]
+
+
+class _Run:
+    """One case of a batch: its circuit, grid and the state of its step in parts."""
+
+    def __init__(self, deck: Deck, stop_s: float, max_step_s: float, instances, grow: bool = False):
+        self.started = time.perf_counter()
+        _positive("stop_s", stop_s)
+        _positive("max_step_s", max_step_s)
+        self.deck = deck
+        circuit = self.circuit = _Circuit(deck, instances)
+
+        # the step divides the shortest line delay, so that line's history falls on the time grid; a step that
+        # grows takes a count of steps a delay with many divisors
+        shortest_s = min((item.td_s for item in circuit.lines), default=max_step_s)
+        count = math.ceil(shortest_s / max_step_s)
+        step_s = self.step_s = shortest_s / (_smooth(count) if grow and circuit.lines else count)
+        if not stop_s / step_s <= MAX_STEPS:
+            raise SolverError(f"{deck.source}: {stop_s:.4g} s at a step of {step_s:.4g} s is more than {MAX_STEPS} "
+                              "steps")
+        self.steps = math.ceil(stop_s / step_s - 1e-9)
+        self.grid_s = np.arange(self.steps + 1) * step_s
+        self.waves = np.array([source.waveform.value(self.grid_s) for source, _ in circuit.sources]).reshape(
+            -1, self.steps + 1)
+        self.source_rows = np.array([row for _, row in circuit.sources], dtype=int)
+        self.delays = [_delay_in_steps(item.td_s, step_s) for item in circuit.lines]
+        self.grid_matrix = circuit.transient_matrix + (2.0 / step_s) * circuit.storage
+        self.strides = _strides(self.delays) if grow else []
+        self.stride_matrices: dict = {1: self.grid_matrix}
+        self.quiet_v = QUIET_SHARE * float(np.max(np.abs(self.waves), initial=0.0))
+        self.finished = False
+
+    def dc_rhs(self) -> np.ndarray:
+        circuit = self.circuit
+        rhs = np.zeros(circuit.size)
+        rhs[self.source_rows] = self.waves[:, 0]
+        rhs[circuit.ic_rows] += IC_CONDUCTANCE_S * circuit.ic_volts
+        return rhs
+
+    def start(self, x, device_charge, iterations: int):
+        """The operating point, from which the transient starts with trapezoidal integration on every charge,
+        the inductors' flux -L i among them."""
+        circuit = self.circuit
+        self.iterations = iterations
+        self.record = _Record(circuit, self.steps)
+        self.record.add(None, x, 0, 1.0)
+        self.x = x
+        self.charge = circuit.storage @ x + device_charge
+        self.flow = np.zeros(circuit.size)
+        self.part = 1.0
+        self.taken = 0
+        self.least_s = self.step_s
+        self.point = 1
+        self.done = 0.0
+        self.stride = 1
+        self.largest_stride = 1
+        self.finished = self.steps < 1
+
+    def trial(self) -> tuple:
+        """(matrix, rhs, charge scale, time) of the next step or part."""
+        circuit, point = self.circuit, self.point
+        if self.stride > 1:
+            return self.stride_trial()
+        size = min(self.part, 1.0 - self.done)
+        if 1.0 - self.done - size < 0.25 * size:
+            size = 1.0 - self.done
+        end = 1.0 if size == 1.0 - self.done else self.done + size
+        at_s = float(self.grid_s[point]) if end == 1.0 else float(self.grid_s[point - 1]) + end * self.step_s
+        scale = 2.0 / (size * self.step_s)
+        rhs = scale * self.charge + self.flow
+        if end == 1.0:
+            rhs[self.source_rows] = self.waves[:, point]
+        else:
+            rhs[self.source_rows] = [float(source.waveform.value(at_s)) for source, _ in circuit.sources]
+        for index, (item, delay) in enumerate(zip(circuit.lines, self.delays)):
+            rhs[item.rows[0]], rhs[item.rows[1]] = line.history(*self.record.history(index, point - 1 + end - delay),
+                                                                item.z0_ohm)
+        matrix = self.grid_matrix if size == 1.0 else circuit.transient_matrix + scale * circuit.storage
+        self.trying = (size, end, at_s, scale)
+        return matrix, rhs, scale, at_s
+
+    def stride_trial(self) -> tuple:
+        """A step of self.stride grid steps from grid point self.point - 1."""
+        circuit = self.circuit
+        target = self.point - 1 + self.stride
+        at_s = float(self.grid_s[target])
+        scale = 2.0 / (self.stride * self.step_s)
+        rhs = scale * self.charge + self.flow
+        rhs[self.source_rows] = self.waves[:, target]
+        for index, (item, delay) in enumerate(zip(circuit.lines, self.delays)):
+            rhs[item.rows[0]], rhs[item.rows[1]] = line.history(*self.record.history(index, target - delay),
+                                                                item.z0_ohm)
+        if self.stride not in self.stride_matrices:
+            self.stride_matrices[self.stride] = circuit.transient_matrix + scale * circuit.storage
+        self.trying = (float(self.stride), 1.0, at_s, scale)
+        return self.stride_matrices[self.stride], rhs, scale, at_s
+
+    def settle(self, new_x, device_charge, used: int):
+        """Takes the trial's solution, or sets a shorter part when a driver's node moved too far."""
+        circuit = self.circuit
+        size, end, at_s, scale = self.trying
+        self.iterations += used
+        self.taken += 1
+        if self.taken > MAX_STEPS:
+            raise SolverError(f"{self.deck.source}: more than {MAX_STEPS} steps, parts and retries included, by "
+                              f"t = {at_s * 1e12:.4f} ps")
+        change = float(np.max(np.abs(new_x[circuit.driver_rows] - self.x[circuit.driver_rows]), initial=0.0))
+        if self.stride > 1:
+            if change > MAX_DRIVER_CHANGE_V:
+                self.stride = 1
+                return
+            self.accept(new_x, device_charge, scale, at_s, self.point - 1 + self.stride, 1.0)
+            self.record.fill(self.point - 1, self.point - 1 + self.stride)
+            self.point += self.stride
+            self.grow(new_x)
+            return
+        if change > MAX_DRIVER_CHANGE_V and size > LEAST_PART:
+            self.part = max(size * max(0.8 * MAX_DRIVER_CHANGE_V / change, 0.1), LEAST_PART)
+            return
+        self.accept(new_x, device_charge, scale, at_s, self.point, end)
+        self.least_s = min(self.least_s, size * self.step_s)
+        self.done = end
+        self.part = min(1.0, size * min(2.0, 0.8 * MAX_DRIVER_CHANGE_V / change if change > 0 else 2.0))
+        if self.done >= 1.0:
+            self.point += 1
+            self.done = 0.0
+            if self.part == 1.0:
+                self.grow(new_x)
+        self.finished = self.point > self.steps
+
+    def accept(self, new_x, device_charge, scale: float, at_s: float, point: int, end: float):
+        new_charge = self.circuit.storage @ new_x + device_charge
+        self.flow = scale * (new_charge - self.charge) - self.flow
+        self.charge = new_charge
+        self.moved_v = float(np.max(np.abs(new_x[:self.circuit.node_count] - self.x[:self.circuit.node_count]),
+                                    initial=0.0))
+        self.x = new_x
+        self.record.add(at_s, new_x, point, end)
+
+    def grow(self, new_x):
+        """The stride of the next step: the next whole divisor where all is quiet, else one grid step."""
+        self.finished = self.point > self.steps
+        if self.finished:
+            return
+        start = self.point - 1
+        stride = 1
+        if self.moved_v < self.quiet_v * self.stride:
+            bigger = [candidate for candidate in self.strides
+                      if candidate > self.stride and start + candidate <= self.steps]
+            if bigger and self.still(start, bigger[0]):
+                stride = bigger[0]
+            elif self.stride > 1 and start + self.stride <= self.steps and self.still(start, self.stride):
+                stride = self.stride
+        self.stride = stride
+        self.largest_stride = max(self.largest_stride, stride)
+
+    def still(self, start: int, stride: int) -> bool:
+        """True when the sources hold their level and every line brings no wave from grid point start over
+        stride grid steps."""
+        waves = self.waves[:, start:start + stride + 1]
+        if waves.size and np.ptp(waves, axis=1).max() > 0.0:
+            return False
+        for index, (item, delay) in enumerate(zip(self.circuit.lines, self.delays)):
+            before = np.asarray(self.record.history(index, start - delay))
+            after = np.asarray(self.record.history(index, start + stride - delay))
+            ports = self.record.ports[index]
+            low, high = max(int(math.floor(start - delay)), 0), max(int(math.ceil(start + stride - delay)), 0)
+            span = ports[low:high + 1] if high >= low else ports[:1]
+            moved = np.max(np.abs(span - before), axis=0) if span.size else np.abs(after - before)
+            if max(moved[0], moved[2], item.z0_ohm * moved[1], item.z0_ohm * moved[3]) > self.quiet_v:
+                return False
+        return True
+
+    def result(self) -> Transient:
+        circuit, record = self.circuit, self.record
+        rows = np.array(record.rows)
+        voltages = {node: rows[:, index].copy() for node, index in circuit.index.items()}
+        currents = {source.name: rows[:, row].copy() for source, row in circuit.sources}
+        monitors = record.device_monitors(rows)
+        return Transient(np.array(record.times), voltages, currents, monitors, self.step_s, rows.shape[0] - 1,
+                         self.iterations, time.perf_counter() - self.started, self.least_s,
+                         self.largest_stride * self.step_s)
 
 
 class _Record:
@@ -412,7 +723,6 @@ class _Record:
         self.circuit = circuit
         self.times: list = []
         self.rows: list = []
-        self.monitors: dict = {}
         self.ports = [np.zeros((steps + 1, 4)) for _ in circuit.lines]
         self.parts = [{} for _ in circuit.lines]
 
@@ -431,9 +741,35 @@ class _Record:
                 shares, found = parts.setdefault(point - 1, ([], []))
                 shares.append(end)
                 found.append(values)
+
+    def device_monitors(self, rows: np.ndarray) -> dict:
+        """Each device's monitors at every point taken, in one call where the model has monitors_batch."""
+        found = {}
         for device in self.circuit.devices:
-            for key, value in _call(device, "monitors", x, time_s).items():
-                self.monitors.setdefault(f"{device.name}:{key}", []).append(value)
+            volts = rows[:, :-1] @ device.scatter
+            batch = getattr(device.element, "monitors_batch", None)
+            values = None
+            if batch is not None:
+                try:
+                    values = {key: np.asarray(vector, dtype=float) for key, vector in batch(volts).items()}
+                except SolverError:
+                    values = None
+            if values is None:
+                # one point at a time, so that an error names its time
+                per_point: dict = {}
+                for index, (time_s, x) in enumerate(zip(self.times, rows[:, :-1])):
+                    for key, value in _call(device, "monitors", x, None if index == 0 else time_s).items():
+                        per_point.setdefault(key, []).append(value)
+                values = {key: np.array(vector) for key, vector in per_point.items()}
+            found.update({f"{device.name}:{key}": vector for key, vector in values.items()})
+        return found
+
+    def fill(self, start: int, end: int):
+        """Each line's ports at the grid points that a long step from start to end passed over, linear between
+        the two."""
+        for ports in self.ports:
+            share = (np.arange(start + 1, end) - start)[:, None] / (end - start)
+            ports[start + 1:end] = (1.0 - share) * ports[start] + share * ports[end]
 
     def history(self, index: int, position: float):
         """Line index's ports at a fractional grid position, linear between the points taken."""

@@ -74,7 +74,7 @@ Run the tests with:
 | `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
 | `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
-| `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice and the solver by topology |
+| `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice (with its model loads) and the solver, whose cases of one cell and topology run as one batch, by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
 | `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
