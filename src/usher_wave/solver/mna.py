@@ -463,20 +463,8 @@ def transient_batch(cases: list, instances=None, grow: bool = False) -> list:
                           np.array([runs[index].circuit.dc_matrix for index in waiting]),
                           np.array([runs[index].dc_rhs() for index in waiting]),
                           np.zeros((len(waiting), first.size)), [0.0] * len(waiting), [None] * len(waiting))
-    active = []
-    for index, solution in zip(waiting, found):
-        run = runs[index]
-        try:
-            if isinstance(solution, SolverError):
-                raise solution
-            run.start(*solution)
-        except SolverError as error:
-            results[index] = error
-            continue
-        if run.finished:
-            results[index] = run.result()
-        else:
-            active.append(index)
+    active = [index for index, solution in zip(waiting, found)
+              if _advance(runs[index], solution, results, index, _Run.start)]
 
     # rounds: each running case tries its next step or part
     while active:
@@ -484,21 +472,8 @@ def transient_batch(cases: list, instances=None, grow: bool = False) -> list:
         found = _newton_batch([runs[index].circuit for index in active], np.array([t[0] for t in trials]),
                               np.array([t[1] for t in trials]), np.array([runs[index].x for index in active]),
                               [t[2] for t in trials], [t[3] for t in trials])
-        still = []
-        for index, solution in zip(active, found):
-            run = runs[index]
-            try:
-                if isinstance(solution, SolverError):
-                    raise solution
-                run.settle(*solution)
-            except SolverError as error:
-                results[index] = error
-                continue
-            if run.finished:
-                results[index] = run.result()
-            else:
-                still.append(index)
-        active = still
+        active = [index for index, solution in zip(active, found)
+                  if _advance(runs[index], solution, results, index, _Run.settle)]
     if len(cases) > 1:
         # in a batch each failure names its case
         for index, found in enumerate(results):
@@ -506,6 +481,20 @@ def transient_batch(cases: list, instances=None, grow: bool = False) -> list:
             if isinstance(found, SolverError) and not str(found).startswith(source):
                 results[index] = SolverError(f"{source}: {found}")
     return results
+
+
+def _advance(run: "_Run", solution, results: list, index: int, take) -> bool:
+    """take(run, *solution), then the case's result once it has finished or failed; True while it runs on."""
+    try:
+        if isinstance(solution, SolverError):
+            raise solution
+        take(run, *solution)
+        if not run.finished:
+            return True
+        results[index] = run.result()
+    except SolverError as error:
+        results[index] = error
+    return False
 
 
 def _smooth(count: int) -> int:
