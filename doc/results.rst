@@ -1594,7 +1594,7 @@ Batches and the growing step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run: ``taskset -c 0,1 usher-wave line-checks tests/cases/line_checks.csv --corner tt --jobs 2`` on 2
-cores, on the working tree that became the commit that brought the batches, each session's points as
+cores, on the working tree that became commit 29aab81, each session's points as
 one batch of the solver, with the step that grows where nothing moves. Its figures equal those of the
 run before the change to the third digit (delay_error_over_bound 0.0661 against 0.0652, esc 0.00325
 against 0.00310, E_dyn 0.0886, staircase 0.256, plateau margin 10.05 % of VDD), because the step count
@@ -1643,6 +1643,12 @@ Over all the held-out decks the solver takes 0.39 of ngspice's wall time with it
 3.7 times before the batches. From loaded models alone it still takes 4.6 times ngspice's time on the T
 decks, and the 19 T decks share only two model loads, so on them it reaches 0.90. The steps fell from
 61196 to 55658 on the T decks, 7179 to 3156 on the RC ladders and 11268 to 5032 on the RLC ladders.
+
+In CI on a clean clone at 29aab81 (1682 s, two CI runs sharing the machine) every line row passed, and
+each moved by at most 0.004 of its bound from CI at 98beb23: line_delay 0.0652 to 0.0661,
+solver_playback_delay 0.0605 to 0.0618, low_lambda_staircase 0.2857 to 0.2887, t_line_staircase 0.1450
+to 0.1489 and t_line_delay 0.0529 to 0.0556, with the slow rows unchanged. The faults were caught on the
+same values (solver_esc_doubled 3.298 on slow_esc).
 
 Run: ``taskset -c 0,1 usher-wave line sky130_fd_sc_hd__buf_8 --z0 50 --td 40p --slew 20p --jobs 2``, the
 specification's example, on the same tree. The solver took 6828 steps on a grid of 0.625 ps (steps
