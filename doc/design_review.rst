@@ -4,8 +4,12 @@ Design review
 Every finding of "Design review of the architecture" is listed here with the case that fails, its
 severity, the fix or the reason for none, and what covers it today. R1 to R12 are the findings of the
 first round. S1 to S3 are the three cases of its section "Second review", each of which was run in
-ngspice. T1 to T4 are the findings of its section "Third review". Tests are named as file::function under ``tests/``. A part that is not built yet is covered
-by its row of ``signoff/pending``, which states the rule that the part must follow.
+ngspice. T1 to T4 are the findings of its section "Third review", and U1 to U5 those of its section
+"Fourth review", whose parts come with the next release. The same reviewer also ran the project as a
+new user would and ran a second simulation apart from it, and two of the cases measured there, Z's
+capacitance in each state of A and the internal-power convention against the kit's, close the table.
+Tests are named as file::function under ``tests/``. A part that is not built yet is covered by its row
+of ``signoff/pending``, which states the rule that the part must follow.
 
 Severity is high when the case would write a wrong figure into the library or a report, or leave a
 gate or fault check that could never pass or never fail. It is medium when the case costs run time
@@ -230,6 +234,67 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        section Sign-off).
      - - signoff fault ``buf8_double_nmos_length``
        - Results, sections Sign-off and Batches and the growing step
+
+   * - U1, a drawn wire with ports at both ends cannot be extracted with resistance
+     - met1, 0.14 um by 1 mm: ``extresist`` reports the ports shorted and exits 139. Without ports Magic
+       writes one 84.8 fF capacitor and no resistor.
+     - high
+     - Not built yet. A wire will be built from the ``.ext`` node's own lumped figures (893 ohm and
+       84.8 fF for 1 mm of met1) as N equal RC sections, N doubled until the far end's delay moves by
+       under 0.1 ps, with a test that holds the 1 mm figures.
+     - - ``usher_wave:rc-line:reduced-pi`` (the first part of the RC lines)
+   * - U2, a Liberty ramp at Ceff into the pi misses the far end of a long wire
+     - inv_2 on 3 mm of met1: -17.6 % at the driver pin, -31.5 % in the far end's 50 % time and -42.2 %
+       in its transition. buf_8 on 3 mm: +21.4 %, -24.6 % and -33.9 %.
+     - high
+     - Not built yet. The gated model will drive the pi with the fitted driver in the own solver for the
+       driver pin, and the full ladder with that waveform for the far end (611.2 ps in ngspice, 612.9 ps
+       this way). Ceff and OpenSTA's own delay calculation will be reported beside it, never gated.
+     - - ``usher_wave:rc-line:reduced-pi`` (both parts of the RC lines)
+   * - U3, settle_ps jumps by a round trip when a ring peak crosses the 10 % band
+     - buf_8 rising, TD 40 ps: 78.9 ps at Z0 1330 ohm and 155.1 ps at 1340 ohm, while the voltages move by
+       7 to 11 mV.
+     - medium
+     - Not built yet. Every deciding ring extremum will keep at least twice the voltage bound from the
+       band edge, its margin recorded and checked against ngspice, and ``line`` will flag an
+       ill-conditioned settle_ps.
+     - - ``usher_wave:ringing:overshoot-undershoot`` (the ringing checks)
+   * - U4, three full corners overrun CI
+     - 1,347 s today plus ``lib`` 600 s, fits 204 + 34 s, signoff 340 s, faults at two more corners 716 s
+       and STA 180 s come to 3,630 s on 2 cores.
+     - medium
+     - Not built yet. The faults will run at tt only, CI will sign off tt whole and ss and ff on a fixed
+       sample of three cells, and a release configuration of all six cells at three corners will be run
+       whole by the changes that touch the models and named in the results.
+     - - ``usher_wave:corner:ss`` and ``usher_wave:corner:ff`` (the corners)
+   * - U5, the kit's ss tables disagree with the kit's own netlist
+     - inv_2's kit netlist at the kit's grid points against the kit's tables: median 14.1 % at ss
+       (cell_fall -23.4 %), 7.9 % at tt and 9.5 % at ff.
+     - medium
+     - Not built yet. The kit's own netlist will be run against its tables at each corner first and the
+       report kept. Where both it and the project miss 10 %, the corner will carry ``unlike_kit`` with
+       the measured figure and a row of the project's own at 20 % at most, with the direct-run gates
+       unchanged.
+     - - ``usher_wave:corner:ss`` and ``usher_wave:corner:ff`` (the corners)
+   * - Z's capacitance with the driver off was measured with A at 0 only
+     - A second simulation on the project's extraction, Z ramped directly with TE_B at 1.8 V and a
+       122.5 ps slew, gave 4.39 fF with A at 0, and 5.37 fF rising and 4.83 fF falling with A at 1. The
+       library held 4.356 fF.
+     - high
+     - ``three_state.output_capacitance`` measures every state of A with TE_B at 1. ``capacitance`` is
+       the largest mean of a state's two edges, and ``rise_capacitance`` and ``fall_capacitance`` the
+       largest of each edge over the states.
+     - - ``test_three_state.py::test_output_capacitance_in_each_state_of_a_against_ngspice_integ``
+       - ``test_liberty.py::test_three_state_output_pin``
+   * - The internal-power convention differs from the kit's on nand2_4 and ebufn_2
+     - The kit books the input stage's energy on pin A's own internal_power with no ``when``, and the
+       project books it in the arc. Arc against arc the project reads +41 % (nand2_4) and +139 %
+       (ebufn_2) over the kit, like against like about +10 % and +4 % (three kit grid points each).
+     - medium
+     - The project keeps its convention, which Method, section internal_power, pin capacitance and
+       leakage, maps onto the kit's. The kit comparison will count, in both libraries, the arc plus the
+       related pin's own internal_power whose ``when`` holds in the arc's side state.
+     - - ``usher_wave:compare:internal-power-kit``
 
 Rerunning the second review's cases
 -----------------------------------

@@ -829,9 +829,12 @@ at the least slew and load. The Liberty file carries r_pull_ohm in a comment of 
 signoff does not simulate three_state_disable, so ``usher-wave disable-check`` runs both edges at one
 grid point in a deck and measurement of its own.
 
-Z's capacitance is measured with the driver off (TE_B at 1, A at 0): a source drives Z through 1 ohm
-by the library's ramp at the grid's middle slew, and the charge through VQ over the swing gives
-``rise_capacitance`` and ``fall_capacitance`` (``three_state.output_capacitance``).
+Z's capacitance is measured with the driver off (TE_B at 1) in every state of A: a source drives Z
+through 1 ohm by the library's ramp at the grid's middle slew, and the charge through VQ over the swing
+gives each state's rise and fall (``three_state.output_capacitance``). A at 1 loads Z more than A at 0.
+``capacitance`` is the largest mean of a state's two edges, as an input pin's ``capacitance`` is the
+mean of its two, and ``rise_capacitance`` and ``fall_capacitance`` are each the largest over the states
+(``liberty.largest_capacitance``). The record keeps every state.
 
 internal_power, pin capacitance and leakage
 -------------------------------------------
@@ -858,6 +861,17 @@ An input toggle that leaves the output still is written as internal_power on the
 ``when``, over input_transition_time alone (``power_lut_template usher_power_in_N``). Each entry is the
 supply energy of the toggle less the leakage of the state it leaves over its window
 (``liberty.toggle_energy``).
+
+The kit books the same energy differently on nand2_4 and ebufn_2. Its pin A carries an internal_power
+with no ``when``, which holds the input stage's energy for every toggle of A, and its arcs leave that
+energy out. The project measures each arc's supply energy whole, input stage included, and writes pin
+A's internal_power only for the toggles that leave the output still, with their ``when`` (``!B`` on
+nand2_4, ``TE_B`` on ebufn_2). Arc against arc the project therefore reads higher than the kit: the
+fourth review found +41 % on nand2_4 and +139 % on ebufn_2, and about +10 % and +4 % like against like,
+at three kit grid points each. The comparison with the kit counts, in both libraries, an arc's
+rise_power + fall_power plus the related pin's own internal_power whose ``when`` holds in the arc's side
+state. The kit's pin A table has no ``when`` and is always counted. The project's ``!B`` does not hold
+in A->Y, whose side state is B at 1, and is not counted.
 
 The pin capacitance is the input source's charge over swing, rise and fall apart, at the grid's middle
 slew and its least load, from the first arc of the pin that has that input edge. TE_B's fall comes

@@ -100,6 +100,61 @@ def test_cells_file_that_is_not_text(tmp_path, out):
     run_fails(["lib", with_nul, "-o", out], out, "is not text")
 
 
+def test_a_cell_named_twice_is_refused_with_its_lines(tmp_path, out):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"# cells\n{INV2}\nsky130_fd_sc_hd__buf_8\n\n{INV2}  # again\n")
+    for command in ("lib", "bench"):
+        run_fails([command, cells, "-o", out], out, f"names {INV2} twice, on lines 2 and 5$")
+
+
+def test_a_cell_named_twice_to_extract_is_refused(out):
+    run_fails(["extract", INV2, "sky130_fd_sc_hd__buf_8", INV2, "-o", out], out,
+              f"{INV2} is named twice \\(cells 1 and 3 of the call\\)")
+
+
+def test_a_cells_file_that_is_a_directory(tmp_path, out):
+    (tmp_path / "cells.d").mkdir()
+    run_fails(["lib", tmp_path / "cells.d", "-o", out], out, "cell list .*cells.d is a directory")
+
+
+@pytest.mark.parametrize("args", [["lib", "CELLS"], ["extract", INV2], ["fit-driver", INV2], ["bench", "CELLS"],
+                                  ["line", INV2, "--z0", "50", "--td", "40p", "--slew", "20p"],
+                                  ["line-checks", "CELLS"], ["report"], ["disable-check", "CELLS"]])
+def test_an_output_folder_that_cannot_be_made_fails_before_any_run(tmp_path, cells, args):
+    # below a plain file, so no user (root included) can make it
+    blocker = tmp_path / "a_file"
+    blocker.write_text("not a folder\n")
+    before = files_under(tmp_path)
+    folder = blocker / "out"
+    args = [str(cells) if arg == "CELLS" else arg for arg in args]
+    result = CliRunner().invoke(main, [*args, "-o", str(folder)])
+    assert result.exit_code == 1 and isinstance(result.exception, SystemExit), result.output
+    assert result.stderr == f"usher-wave: output folder {folder} cannot be written: Not a directory\n"
+    assert result.stdout == ""
+    assert files_under(tmp_path) == before
+
+
+def test_a_missing_output_folder_is_checked_and_left_unmade(tmp_path):
+    from usher_wave.files import check_output_folder
+
+    folder = tmp_path / "new" / "out"
+    assert check_output_folder(folder) == folder
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_jobs_default_to_the_cores_this_process_may_use(monkeypatch):
+    from usher_wave import cli
+
+    monkeypatch.setattr(cli.os, "sched_getaffinity", lambda pid: {2, 3}, raising=False)
+    assert cli.usable_cores() == 2
+    pinned = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                             "from usher_wave.cli import usable_cores; print(usable_cores())"],
+                            capture_output=True, text=True, timeout=60)
+    assert pinned.returncode == 0 and pinned.stdout == "1\n", pinned.stderr
+    help_text = CliRunner().invoke(main, ["lib", "--help"]).output
+    assert "os.sched_getaffinity" in help_text
+
+
 @pytest.mark.parametrize("jobs", ["0", "-1"])
 @pytest.mark.parametrize("command", ["lib", "bench"])
 def test_jobs_below_one(cells, out, command, jobs):

@@ -45,6 +45,20 @@ def test_capacitor_order_does_not_change_the_netlist(raw):
     assert clean_netlist("\n".join(shuffled), BUF8, KIT_PORTS) == clean_netlist(raw, BUF8, KIT_PORTS)
 
 
+def test_capacitor_orientation_does_not_change_the_netlist(raw):
+    swapped = raw.replace("C1 a_27_47# VPB 0.27037f", "C1 VPB a_27_47# 0.27037f").replace(
+        "C0 X VGND 0.49192f", "C0 VGND X 0.49192f $ **FLOATING")
+    cleaned = clean_netlist(swapped, BUF8, KIT_PORTS)
+    assert [line for line in cleaned.splitlines() if line.endswith("VGND X 0.49192f $ **FLOATING")]
+    assert cleaned.replace(" $ **FLOATING", "") == clean_netlist(raw, BUF8, KIT_PORTS)
+
+
+@pytest.mark.parametrize("line", ["C3 A VPB", "C3 A VPB 0.09948f 2", "C3 A"])
+def test_capacitor_that_is_not_two_nodes_and_a_value_raises(raw, line):
+    with pytest.raises(UsherError, match="capacitor"):
+        clean_netlist(raw.replace("C3 A VPB 0.09948f", line), BUF8, KIT_PORTS)
+
+
 def test_missing_port_raises(raw):
     with pytest.raises(UsherError, match="gave ports"):
         clean_netlist(raw.replace("+ VPWR A X", "+ VPWR A"), BUF8, KIT_PORTS)
@@ -129,4 +143,21 @@ def test_magic_that_writes_nothing_raises(the_kit, tmp_path, monkeypatch):
                         lambda command, **options: subprocess.CompletedProcess(command, 1, "Magic crashed\n", ""))
     with pytest.raises(UsherError, match="extraction of sky130_fd_sc_hd__inv_2 failed .*Magic crashed"):
         extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], out)
+    _untouched(out)
+
+
+def test_a_cell_extracts_to_the_same_bytes_in_any_company(the_kit, inv2_extracted, tmp_path):
+    """inv_2 alone and after buf_8, against the shared extraction of inv_2 with buf_8, nand2_4 and ebufn_2."""
+    alone = extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2"], tmp_path / "alone")
+    after = extract.extract_cells(the_kit, [BUF8, "sky130_fd_sc_hd__inv_2"], tmp_path / "after")
+    expected = inv2_extracted.read_bytes()
+    assert alone["sky130_fd_sc_hd__inv_2"].read_bytes() == expected
+    assert after["sky130_fd_sc_hd__inv_2"].read_bytes() == expected
+
+
+def test_a_cell_named_twice_is_refused_before_magic(the_kit, tmp_path, monkeypatch):
+    out = _previous_netlist(tmp_path)
+    monkeypatch.setattr(extract.subprocess, "run", lambda *args, **options: pytest.fail("Magic ran"))
+    with pytest.raises(UsherError, match="sky130_fd_sc_hd__inv_2 is named twice"):
+        extract.extract_cells(the_kit, ["sky130_fd_sc_hd__inv_2", BUF8, "sky130_fd_sc_hd__inv_2"], out)
     _untouched(out)

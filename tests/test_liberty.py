@@ -233,7 +233,10 @@ def made_up_three_state_cell() -> dict:
     return {"cell": "made_up_ebufn", "area_um2": 11.0, "leakage_w": {"!A&!TE_B": 5e-9, "!A&TE_B": 2e-9,
                                                                    "A&!TE_B": 3e-9, "A&TE_B": 4e-9},
             "inputs": ["A", "TE_B"], "output": "Z", "function": "(A)", "arcs": [data, enable, disable],
-            "three_state": "TE_B", "output_capacitance_f": {"rise": 4.3e-15, "fall": 4.5e-15},
+            "three_state": "TE_B",
+            "output_capacitance_f": {"states": {"!A&TE_B": {"rise": 4.3e-15, "fall": 4.5e-15},
+                                                "A&TE_B": {"rise": 5.4e-15, "fall": 4.4e-15}},
+                                     "slew_ps": 100.0, "load_ff": 0.5},
             "still_toggles": [made_up_toggle("A", "TE_B", {"rise": "A&TE_B", "fall": "!A&TE_B"})]}
 
 
@@ -241,13 +244,19 @@ def timing_by_type(pin) -> dict:
     return {str(group["timing_type"]): group for group in pin.get_groups("timing")}
 
 
-def test_three_state_output_pin(tt_header):
-    text = liberty.library_text([made_up_three_state_cell()], tt_header, "made_up", "tt")
+@pytest.mark.parametrize("swapped", [False, True])
+def test_three_state_output_pin(tt_header, swapped):
+    cell = made_up_three_state_cell()
+    if swapped:
+        states = cell["output_capacitance_f"]["states"]
+        states["!A&TE_B"], states["A&TE_B"] = states["A&TE_B"], states["!A&TE_B"]
+    text = liberty.library_text([cell], tt_header, "made_up", "tt")
     pin = liberty_pin(text, "made_up_ebufn", "Z")
     assert str(pin["three_state"]).strip('"') == "TE_B"
-    # 4.3 and 4.5 fF in pF
-    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.0043), pytest.approx(0.0045))
-    assert pin["capacitance"] == pytest.approx(0.0044, rel=1e-9)
+    # in pF: the largest rise (5.4 fF) and fall (4.5 fF) come from different states, and the largest mean of
+    # a state's two edges is 4.9 fF
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.0054), pytest.approx(0.0045))
+    assert pin["capacitance"] == pytest.approx(0.0049, rel=1e-9)
     # the least over the arcs: the enable's 200 fF
     assert pin["max_capacitance"] == pytest.approx(0.2, rel=1e-9)
 
@@ -287,9 +296,10 @@ def test_three_state_enable_power_with_the_disable_after_it(tt_header):
     assert value("!A", "rise_power") == pytest.approx(-0.014704, rel=1e-6)
 
 
-def test_three_state_record_without_its_capacitance_fails_with_one_line(tt_header):
+@pytest.mark.parametrize("record", [None, {}, {"states": {}, "slew_ps": 100.0, "load_ff": 0.5}])
+def test_three_state_record_without_its_capacitance_fails_with_one_line(tt_header, record):
     cell = made_up_three_state_cell()
-    cell["output_capacitance_f"] = None
+    cell["output_capacitance_f"] = record
     with pytest.raises(UsherError, match=r"^made_up_ebufn: the three-state output has no capacitance with the "
                                          r"driver off$"):
         liberty.library_text([cell], tt_header, "made_up", "tt")

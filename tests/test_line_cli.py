@@ -1,19 +1,28 @@
 """`usher-wave line` and `report`: bad input, and one run of `line` on inv_2 checked by hand."""
 from __future__ import annotations
 
+import io
 import json
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 from click.testing import CliRunner
 
 from usher_wave.cli import main
+from usher_wave.driver import stages
+from usher_wave.kit import UsherError, get_kit
+from usher_wave.line import command, figures
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
+NAND = "sky130_fd_sc_hd__nand2_4"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+CASES_HEADER = ("case,cell,edge,topology,slew_ps,z0_ohm,td_ps,r_ohm_per_mm,l_nh_per_mm,c_ff_per_mm,length_mm,"
+                "sections,c_rx_ff,lambda,plateau_margin_pct_vdd")
 VDD = 1.8
 USHER_WAVE = [sys.executable, "-m", "usher_wave.cli"]
 
@@ -100,6 +109,15 @@ def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted, tmp_path):
     assert f"lambda-p {2 * i_final_p * z0 / VDD:.3f}  lambda-n 1.000" in text
     assert "regime 'line'" in text and "own solver:" in text
 
+    # the 0 V sources' rows: the turning-off device's gate returns more charge through its source than the
+    # short circuit (a few 1e-5 fJ on inv_2) draws, by a few fJ
+    for label in (command.SUPPLY_ROWS["fall"][0], command.SUPPLY_ROWS["rise"][0]):
+        measured_fj, solver_fj = supply_row(text, label)
+        assert -10.0 < measured_fj < -0.5 and -10.0 < solver_fj < -0.5
+    assert text.count("VPU row: VDD x the charge that VPWR gives the pull-up") == 1
+    assert text.count("VPD row: VDD x the charge that the pull-down gives VGND") == 1
+    assert "outside 0.3 < lambda < 1.6" not in text.split("rise at the output")[0]
+
     # E_dyn per cycle against (T0/Z0 + C_rx) VDD^2, which leaves out the cell's own output capacitance
     measured_fj, solver_fj, closed_fj, _ = edyn_row(text)
     assert closed_fj == pytest.approx((100e-12 / z0 + 2e-15) * VDD ** 2 * 1e15, rel=1e-3)
@@ -111,6 +129,12 @@ def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted, tmp_path):
     assert csv[0].startswith("time_ps,in_v,gate_v,near_v,far_v,pull_up_channel_ua")
     assert "closed_near_rise_v" in csv[0] and "solver_far_v" in csv[0] and len(csv) > 1000
     assert (out / "line" / f"{stem}.png").stat().st_size > 10_000
+
+
+def supply_row(text: str, label: str) -> tuple[float, float]:
+    row = next(line for line in text.splitlines() if label in line)
+    words = row.split("(fJ)")[1].split()
+    return float(words[0]), float(words[1])
 
 
 def edyn_row(text: str, playback: bool = False) -> tuple[float, ...]:
@@ -155,3 +179,96 @@ def test_line_without_solver_tables_names_fit_driver(inv2_fitted, tmp_path):
     assert code == 1 and stderr.count("\n") == 1
     assert "no driver tables" in stderr and "fit-driver" in stderr
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("out_edge, terminal", [("fall", "pull_up_terminal"), ("rise", "pull_down_terminal")])
+def test_the_supply_row_is_the_short_circuit_less_the_gate_s_return(out_edge, terminal):
+    """By hand: a 50 uA triangle over 100 ps through both devices (2.5 fC) and a 2 fF gate-to-source
+    capacitance whose gate swings a full VDD in 100 ps, which returns 3.6 fC through the rail's source."""
+    time_s = np.linspace(0.0, 2000e-12, 2001)
+    ramp = np.interp(time_s, [0.0, 500e-12, 600e-12], [0.0, 0.0, VDD])
+    settle = np.interp(time_s, [0.0, 550e-12, 650e-12], [0.0, 0.0, VDD])
+    short_a = np.interp(time_s, [0.0, 500e-12, 550e-12, 600e-12], [0.0, 0.0, 50e-6, 0.0])
+    gate_return_a = -2e-15 * np.gradient(ramp, time_s)
+    vectors = {"time": time_s, "in": ramp if out_edge == "fall" else VDD - ramp,
+               "gate": ramp if out_edge == "fall" else VDD - ramp,
+               "near": VDD - settle if out_edge == "fall" else settle, "pull_up": short_a, "pull_down": short_a}
+    vectors["far"] = vectors["near"]
+    vectors["pull_up_terminal"] = vectors["pull_down_terminal"] = np.zeros_like(time_s)
+    vectors[terminal] = short_a + gate_return_a
+    in_edge = "rise" if out_edge == "fall" else "fall"
+    edge = figures.edge_figures(vectors, VDD, in_edge, out_edge, 0.0, 2000e-12, 100e-12)
+    assert edge["esc_terminal_j"] == pytest.approx(VDD * (2.5e-15 - 2e-15 * VDD), rel=1e-3)
+    assert edge["esc_terminal_j"] < 0
+    assert command.SUPPLY_ROWS[out_edge][0] == ("pull-up's VDD x charge from VPWR (VPU)" if out_edge == "fall"
+                                                else "pull-down's VDD x charge into VGND (VPD)")
+
+
+@pytest.mark.parametrize("cell, gates", [(NAND, "A and B"), (EBUFN, "a_27_47#, a_214_47# and TE_B")])
+def test_a_cell_whose_output_stage_fit_driver_does_not_take_says_its_fit_is_not_built(tmp_path, cell, gates):
+    code, _, stderr = run_line(cell, "--z0", "400", "--td", "100p", "--slew", "20p", "-o", str(tmp_path / "out"))
+    assert code == 1 and stderr.count("\n") == 1
+    assert f"the driver fit of {cell} is not built: fit-driver does not take its output stage, whose gates are " \
+           f"{gates}" in stderr
+    assert "run `usher-wave fit-driver" not in stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_line_and_fit_driver_decide_alike_on_the_kit_and_the_extracted_netlists(extracted):
+    kit = get_kit()
+    for cell, netlist_file in extracted.items():
+        for netlist in (stages.kit_netlist(kit, cell), stages.read_netlist(netlist_file, cell)):
+            stage = stages.output_stage(stages.find_stages(netlist))
+            assert stages.drives_one_gate(stage) is (cell in (INV, BUF))
+            if stages.drives_one_gate(stage):
+                stages.instance_nodes(stage, "g", "o")
+            else:
+                with pytest.raises(UsherError, match="multi-input stage"):
+                    stages.instance_nodes(stage, "g", "o")
+    with pytest.raises(UsherError, match="nocell is not in the kit SPICE"):
+        stages.kit_netlist(kit, "sky130_fd_sc_hd__nocell")
+
+
+def garble_tables(inv2_fitted, out, how: str) -> None:
+    shutil.copytree(inv2_fitted / "extracted", out / "extracted")
+    shutil.copytree(inv2_fitted / "drivers", out / "drivers")
+    tables = out / "drivers" / "tt" / f"{INV}.tables.npz"
+    if how == "truncated":
+        tables.write_bytes(tables.read_bytes()[:100_000])
+    else:
+        # the same arrays, named for another cell
+        with np.load(io.BytesIO(tables.read_bytes())) as data:
+            arrays = {name: data[name] for name in data.files}
+        arrays["cell"] = np.array(BUF)
+        buffer = io.BytesIO()
+        np.savez(buffer, **arrays)
+        tables.write_bytes(buffer.getvalue())
+
+
+def files_under(folder: Path) -> set:
+    return {(path, path.stat().st_mtime_ns) for path in folder.rglob("*")}
+
+
+@pytest.mark.parametrize("how, why", [("truncated", "are garbled"),
+                                      ("other cell", f"are for {BUF} at tt, not {INV} at tt")])
+def test_bad_driver_tables_are_refused_before_any_run_of_line(inv2_fitted, tmp_path, how, why):
+    out = tmp_path / "out"
+    garble_tables(inv2_fitted, out, how)
+    before = files_under(out)
+    code, _, stderr = run_line(INV, "--z0", "1500", "--td", "100p", "--slew", "20p", "-o", str(out))
+    assert code == 1 and stderr.count("\n") == 1
+    assert f"driver tables {out / 'drivers' / 'tt' / (INV + '.tables.npz')} {why}" in stderr and "fit-driver" in stderr
+    assert files_under(out) == before
+
+
+@pytest.mark.parametrize("how, why", [("truncated", "are garbled"),
+                                      ("other cell", f"are for {BUF} at tt, not {INV} at tt")])
+def test_bad_driver_tables_are_refused_before_any_run_of_line_checks(inv2_fitted, tmp_path, how, why):
+    out = tmp_path / "out"
+    garble_tables(inv2_fitted, out, how)
+    cases = tmp_path / "cases.csv"
+    cases.write_text(f"{CASES_HEADER}\nfine,{INV},rise,t,35,2315,50,,,,,,2,0.7,11.24\n")
+    before = files_under(out)
+    result = CliRunner().invoke(main, ["line-checks", str(cases), "-o", str(out), "--jobs", "1"])
+    assert result.exit_code == 1 and result.stderr.count("\n") == 1 and why in result.stderr
+    assert files_under(out) == before

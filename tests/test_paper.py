@@ -137,6 +137,37 @@ def test_regime_changes_at_twice_the_line_delay():
     assert paper.regime(200e-12 * (1 + 1e-9), 100e-12) == "capacitance"
 
 
+def test_the_ranges_the_paper_states():
+    # section II: tr < 2 T0; section III-B: 0.3 < lambda < 1.6 of interest, Table I and Fig. 8 at 0.4 to 1.8
+    assert paper.RAMP_LIMIT_T0 == 2.0
+    assert paper.LAMBDA_OF_INTEREST == (0.3, 1.6)
+    assert paper.LAMBDA_SIMULATED == (0.4, 1.8)
+
+
+@pytest.mark.parametrize("lambda_, inside", [(0.3 * (1 + 1e-6), True), (0.3 * (1 - 1e-6), False), (0.3, False),
+                                             (1.6 * (1 - 1e-6), True), (1.6 * (1 + 1e-6), False), (1.6, False)])
+def test_lambda_of_interest_just_inside_and_just_past_either_end(lambda_, inside):
+    assert paper.of_interest(lambda_) is inside
+    remarks = closed_forms.range_remarks(lambda_, 100e-12, 100e-12)
+    assert len(remarks) == (0 if inside else 1)
+    if not inside:
+        assert f"lambda {lambda_:.3f} is outside 0.3 < lambda < 1.6" in remarks[0] and "section III-B" in remarks[0]
+
+
+@pytest.mark.parametrize("tr_over_t0, remarked", [(2 * (1 - 1e-6), False), (2 * (1 + 1e-6), True)])
+def test_a_ramp_just_inside_and_just_past_2_t0(tr_over_t0, remarked):
+    remarks = closed_forms.range_remarks(1.0, tr_over_t0 * 100e-12, 100e-12)
+    assert len(remarks) == (1 if remarked else 0)
+    if remarked:
+        assert "tr 200.0 ps is not below 2 T0 (200.0 ps)" in remarks[0] and "sections II and III" in remarks[0]
+
+
+def test_both_remarks_at_once_and_a_garbled_lambda_fails():
+    assert len(closed_forms.range_remarks(0.06, 300e-12, 100e-12)) == 2
+    one_line_error(paper.of_interest, float("nan"), match="lambda must be positive")
+    one_line_error(paper.of_interest, 0.0, match="lambda must be positive")
+
+
 def test_saturated_plateaus_stop_at_the_drivers_headroom():
     # VDD - V_dsat = 1.8 - 0.45 = 1.35 V; the plateau n = 4 is 9 x Z0 x 1 mA
     kept = paper.saturated_plateaus(1.349 / 9e-3, 1e-3, VDD, 0.45)

@@ -54,10 +54,12 @@ def started(the_kit, tt, tt_header, extracted, tmp_path_factory):
     edge_spacing_ps = tt_header.ramp_s(SLEW_PS * 1e-12) * 1e12 + T_HOLD_PS
     enable = render_case("ebufn2_enable_meas.sp", CASES, **values, load_ff=LOAD_FF,
                          t_stop_ps=f"{T_FIRST_PS + edge_spacing_ps:.6g}")
-    charge = render_case("ebufn2_z_charge.sp", CASES, **values, t_second_ps=f"{T_FIRST_PS + edge_spacing_ps:.6g}",
-                         t_stop_ps=f"{T_FIRST_PS + 2 * edge_spacing_ps:.6g}")
-    batch = {"enable": start_ngspice_batch(enable, folder / "enable", "ebufn2_enable_meas.sp"),
-             "charge": start_ngspice_batch(charge, folder / "charge", "ebufn2_z_charge.sp")}
+    batch = {"enable": start_ngspice_batch(enable, folder / "enable", "ebufn2_enable_meas.sp")}
+    for level in (0, 1):
+        charge = render_case("ebufn2_z_charge.sp", CASES, **values, a_v=f"{level * tt_header.vdd_v:g}",
+                             t_second_ps=f"{T_FIRST_PS + edge_spacing_ps:.6g}",
+                             t_stop_ps=f"{T_FIRST_PS + 2 * edge_spacing_ps:.6g}")
+        batch[f"charge_a{level}"] = start_ngspice_batch(charge, folder / f"charge_a{level}", "ebufn2_z_charge.sp")
     worker = start_apart("the ebufn_2 points", ebufn2_points, netlist=str(extracted[EBUFN2]),
                          cache_dir=str(folder / "cache"), run_dir=str(folder / "runs"))
     yield batch, worker
@@ -94,18 +96,24 @@ def test_enable_from_the_opposite_rail_against_ngspice_meas(started, ours):
                                                                                bounds["enable_fall"])
 
 
-def test_output_capacitance_against_ngspice_integ(started, ours, tt_header):
+def test_output_capacitance_in_each_state_of_a_against_ngspice_integ(started, ours, tt_header):
     # second simulation: tests/cases/three_state/ebufn2_z_charge.sp in ngspice -b, Z driven by a source alone
-    reference = meas_results(finish_ngspice_batch(started[0]["charge"]))
-    assert sorted(reference) == ["q_z_fall", "q_z_rise"], reference
     vdd = tt_header.vdd_v
-    # VZ delivers the charge on Z's rise, so it reads negative there
-    assert reference["q_z_rise"] < 0 < reference["q_z_fall"]
-    rise_f, fall_f = -reference["q_z_rise"] / vdd, reference["q_z_fall"] / vdd
-    assert 1e-15 < rise_f < 20e-15
-    capacitance = ours["capacitance"]
-    assert capacitance["rise"] == pytest.approx(rise_f, rel=0.01)
-    assert capacitance["fall"] == pytest.approx(fall_f, rel=0.01)
+    reference = {}
+    for level, state in ((0, "!A&TE_B"), (1, "A&TE_B")):
+        found = meas_results(finish_ngspice_batch(started[0][f"charge_a{level}"]))
+        assert sorted(found) == ["q_z_fall", "q_z_rise"], found
+        # VZ delivers the charge on Z's rise, so it reads negative there
+        assert found["q_z_rise"] < 0 < found["q_z_fall"]
+        reference[state] = {"rise": -found["q_z_rise"] / vdd, "fall": found["q_z_fall"] / vdd}
+        assert 1e-15 < reference[state]["rise"] < 20e-15
+    states = ours["capacitance"]["states"]
+    assert sorted(states) == sorted(reference)
+    for state, edges in reference.items():
+        for edge, value in edges.items():
+            assert states[state][edge] == pytest.approx(value, rel=0.01), (state, edge)
+    # the states lie over four bounds apart, so a swap of A's levels fails above
+    assert reference["A&TE_B"]["rise"] > 1.04 * reference["!A&TE_B"]["rise"]
 
 
 def test_enable_internal_power_at_one_point_by_hand(ours, tt_header):

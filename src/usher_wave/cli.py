@@ -8,6 +8,7 @@ from pathlib import Path
 
 import click
 
+from .files import check_output_folder
 from .kit import UsherError
 
 
@@ -26,21 +27,43 @@ class Commands(click.Group):
             fail(str(exc), 130)
         except UsherError as exc:
             fail(str(exc))
+        except OSError as exc:
+            # a folder that became unwritable after the check, or a full disk
+            if exc.filename is None:
+                raise
+            fail(f"cannot write or read {exc.filename}: {exc.strerror or exc}")
         except KeyboardInterrupt:
             signal.signal(signal.SIGINT, signal.SIG_IGN)
             fail("interrupted", 130)
 
 
+def usable_cores() -> int:
+    """The cores this process may run on, which taskset or a container can set below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def jobs_option(function):
     def check(context, parameter, value):
         if value is None:
-            return os.cpu_count() or 1
+            return usable_cores()
         if value < 1:
             raise UsherError(f"--jobs must be a count of workers of at least 1, not {value}")
         return value
 
     return click.option("--jobs", type=int, default=None, callback=check,
-                        help="ngspice workers  [default: the machine's cores]")(function)
+                        help="ngspice workers  [default: the cores this process may run on, as taskset "
+                             "or the container sets them (os.sched_getaffinity)]")(function)
+
+
+def out_option(default: str = "build"):
+    def check(context, parameter, value):
+        return check_output_folder(value)
+
+    return click.option("-o", "--out", "out_dir", default=default, show_default=True, callback=check,
+                        type=click.Path(path_type=Path), help="output folder, checked for writing before any run")
 
 
 @click.group(cls=Commands)
@@ -53,7 +76,7 @@ def main(context, kit_name):
 
 @main.command()
 @click.argument("cells", nargs=-1, required=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @click.pass_context
 def extract(context, cells, out_dir):
     """Magic extraction (C only) of kit cells to OUT/extracted/CELL.spice."""
@@ -68,7 +91,7 @@ def extract(context, cells, out_dir):
 @main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @jobs_option
 @click.pass_context
 def lib(context, cells_file, corner, out_dir, jobs):
@@ -82,7 +105,7 @@ def lib(context, cells_file, corner, out_dir, jobs):
 @click.argument("cell")
 @click.option("--corner", default="tt", show_default=True)
 @click.option("--z0", type=float, default=None, help="line impedance in ohm, for lambda and matched widths")
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @click.pass_context
 def fit_driver(context, cell, corner, z0, out_dir):
     """Alpha-power fit of the output stage per edge to OUT/drivers/CORNER/CELL.json."""
@@ -100,7 +123,7 @@ def fit_driver(context, cell, corner, z0, out_dir):
 @click.option("--c-rx", "receiver_ff", type=float, default=2.0, show_default=True,
               help="receiver capacitance at the far end in fF")
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @click.option("--csv", is_flag=True, help="write the waveforms to OUT/line/*.csv")
 @click.option("--plot", is_flag=True, help="plot the waveforms to OUT/line/*.png")
 @click.option("--playback", is_flag=True, help="run the T line's deck again with the fitted driver played back in ngspice")
@@ -116,7 +139,7 @@ def line(context, cell, z0, td, slew, edge, receiver_ff, corner, out_dir, csv, p
 
 @main.command()
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @jobs_option
 @click.pass_context
 def report(context, corner, out_dir, jobs):
@@ -130,7 +153,7 @@ def report(context, corner, out_dir, jobs):
 @main.command("line-checks")
 @click.argument("cases_files", nargs=-1, required=True, type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @click.option("--playback", is_flag=True, help="run each deck again in ngspice on the fitted driver's playback")
 @click.option("--rules", "rules_name", default="main", show_default=True,
               type=click.Choice(["main", "low-lambda", "slow"]),
@@ -149,7 +172,7 @@ def line_checks(context, cases_files, corner, out_dir, playback, rules_name, job
 @click.argument("liberty_file", type=click.Path(path_type=Path))
 @click.option("--cell", default="sky130_fd_sc_hd__ebufn_2", show_default=True)
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build", show_default=True, type=click.Path(path_type=Path))
+@out_option()
 @click.pass_context
 def disable_check(context, liberty_file, cell, corner, out_dir):
     """The three_state_disable arc of LIBERTY_FILE at one grid point against a deck of its own in ngspice, on
@@ -162,8 +185,7 @@ def disable_check(context, liberty_file, cell, corner, out_dir):
 @main.command()
 @click.argument("cells_file", type=click.Path(path_type=Path), default="cells.txt")
 @click.option("--corner", default="tt", show_default=True)
-@click.option("-o", "--out", "out_dir", default="build/bench", show_default=True,
-              type=click.Path(path_type=Path))
+@out_option("build/bench")
 @jobs_option
 @click.pass_context
 def bench(context, cells_file, corner, out_dir, jobs):

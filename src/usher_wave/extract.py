@@ -14,6 +14,22 @@ from .kit import Kit, UsherError, kit_ports
 TCL = Path(__file__).with_name("extract.tcl")
 
 
+def capacitor_text(line: str, cell: str) -> str:
+    """A capacitor's nodes in name order and its value, with Magic's trailing comment kept.
+
+    Magic orients and orders the coupling pairs differently from one session to the next, depending on
+    what else the session loaded, so both are put in a fixed order here."""
+    body, dollar, comment = line.partition("$")
+    fields = body.split()
+    if len(fields) < 3:
+        raise UsherError(f"extraction of {cell} holds a capacitor with no nodes: {line}")
+    if len(fields) != 4:
+        raise UsherError(f"extraction of {cell} holds a capacitor that is not two nodes and a value: {line}")
+    first, second = sorted(fields[1:3])
+    text = f"{first} {second} {fields[3]}"
+    return f"{text} {dollar}{comment.rstrip()}" if dollar else text
+
+
 def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
     """The netlist with its ports in the kit order and '#' in net names replaced by '_'."""
     # join continuation lines
@@ -31,11 +47,7 @@ def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
         if not stripped or stripped.startswith("*"):
             continue
         if found and stripped[0] in "Cc":
-            # sort and renumber the capacitors, because Magic writes them in a new order on every run
-            name_rest = stripped.split(None, 1)
-            if len(name_rest) < 2:
-                raise UsherError(f"extraction of {cell} holds a capacitor with no nodes: {stripped}")
-            capacitors.append(name_rest[1].replace("#", "_"))
+            capacitors.append(capacitor_text(stripped.replace("#", "_"), cell))
             continue
         if stripped.lower().startswith(".ends"):
             out += [f"C{k} {rest}" for k, rest in enumerate(sorted(capacitors))]
@@ -63,6 +75,10 @@ def clean_netlist(raw: str, cell: str, ports: list[str]) -> str:
 
 def extract_cells(kit: Kit, cells: list[str], out_dir: Path) -> dict[str, Path]:
     """One Magic session for every cell; writes out_dir/CELL.spice for each."""
+    for position, cell in enumerate(cells):
+        if cell in cells[:position]:
+            raise UsherError(f"{cell} is named twice (cells {cells.index(cell) + 1} and {position + 1} of the "
+                             "call); name each cell once")
     magic = shutil.which("magic")
     if magic is None:
         raise UsherError("magic is not on PATH")

@@ -2,7 +2,10 @@
 from __future__ import annotations
 
 import os
+import tempfile
 from pathlib import Path
+
+from .kit import UsherError
 
 
 def temporary_name(path: Path, pid: int | None = None) -> Path:
@@ -32,3 +35,27 @@ def remove_temporaries(folder: Path, pids) -> int:
             path.unlink(missing_ok=True)
             removed += 1
     return removed
+
+
+def check_output_folder(folder: Path) -> Path:
+    """Fails with one line unless a file can be written in the folder; folders made for the probe go again."""
+    folder = Path(folder)
+    made = []
+    try:
+        missing = folder
+        while not missing.exists() and missing != missing.parent:
+            made.append(missing)
+            missing = missing.parent
+        for path in reversed(made):
+            path.mkdir()
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".probe-"):
+            pass
+    except OSError as exc:
+        raise UsherError(f"output folder {folder} cannot be written: {exc.strerror or exc}") from None
+    finally:
+        for path in made:
+            try:
+                path.rmdir()
+            except OSError:
+                pass
+    return folder

@@ -115,6 +115,8 @@ def check_kit_cells(kit: Kit, cells) -> list[str]:
 
 def read_cells_file(path: Path) -> list[str]:
     path = Path(path)
+    if path.is_dir():
+        raise UsherError(f"cell list {path} is a directory, not a file of cell names")
     if not path.is_file():
         raise UsherError(f"cell list not found: {path}")
     try:
@@ -123,8 +125,16 @@ def read_cells_file(path: Path) -> list[str]:
         raise UsherError(f"cell list {path} is not text (byte {exc.start} is not UTF-8)") from None
     if "\0" in text:
         raise UsherError(f"cell list {path} is not text (it holds a NUL byte)")
-    names = [line.split("#", 1)[0].strip() for line in text.splitlines()]
-    names = [name for name in names if name]
+    first_line = {}
+    names = []
+    for number, line in enumerate(text.splitlines(), 1):
+        name = line.split("#", 1)[0].strip()
+        if not name:
+            continue
+        if name in first_line:
+            raise UsherError(f"cell list {path} names {name} twice, on lines {first_line[name]} and {number}")
+        first_line[name] = number
+        names.append(name)
     if not names:
         raise UsherError(f"cell list {path} names no cell")
     return check_cells(names)

@@ -355,6 +355,17 @@ def disable_lines(arc: dict, header: Header) -> list[str]:
     return lines + ["      }"]
 
 
+def largest_capacitance(record: dict) -> dict:
+    """The largest over the states: capacitance of the mean of rise and fall, as input pins take it, and
+    rise and fall each on their own."""
+    states = record.get("states") or {}
+    if not states:
+        raise UsherError("the three-state output has no capacitance with the driver off")
+    return {"capacitance": max((state["rise"] + state["fall"]) / 2 for state in states.values()),
+            "rise": max(state["rise"] for state in states.values()),
+            "fall": max(state["fall"] for state in states.values())}
+
+
 def output_pin_lines(result: dict, header: Header) -> list[str]:
     arcs = result["arcs"]
     max_capacitance_f = min(arc["max_capacitance"]["max_capacitance_ff"] for arc in arcs) * 1e-15
@@ -362,12 +373,13 @@ def output_pin_lines(result: dict, header: Header) -> list[str]:
              "      direction : output;",
              f"      function : {quoted(result['function'])};"]
     if result.get("three_state"):
-        capacitance = result.get("output_capacitance_f")
-        if not capacitance:
-            raise UsherError(f"{result['cell']}: the three-state output has no capacitance with the driver off")
+        try:
+            capacitance = largest_capacitance(result.get("output_capacitance_f") or {})
+        except UsherError as exc:
+            raise UsherError(f"{result['cell']}: {exc}") from None
         cap_unit_f = header.cap_unit_f
         lines += [f"      three_state : {quoted(result['three_state'])};",
-                  f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2 / cap_unit_f)};",
+                  f"      capacitance : {number(capacitance['capacitance'] / cap_unit_f)};",
                   f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
                   f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};"]
     lines += [f"      max_capacitance : {number(max_capacitance_f / header.cap_unit_f)};",

@@ -11,6 +11,14 @@ from scipy.optimize import brentq, minimize_scalar
 
 from .kit import UsherError
 
+# section II: the staircase, and every closed form of section III after it, take a full input ramp tr
+# shorter than this many T0
+RAMP_LIMIT_T0 = 2.0
+# section III-B chooses 0.3 < lambda < 1.6 as the range of interest of eq. 14, 16, 19 and 20 ...
+LAMBDA_OF_INTEREST = (0.3, 1.6)
+# ... and its Table I and Fig. 8 set them against simulation from lambda 0.4 to 1.8
+LAMBDA_SIMULATED = (0.4, 1.8)
+
 
 @dataclass(frozen=True)
 class Device:
@@ -159,7 +167,13 @@ def lumped_sample_eq7(n: int, i_final_a: float, t0_s: float, z0_ohm: float) -> f
 
 def regime(tr_s: float, t0_s: float) -> str:
     """'line' while the full input ramp is shorter than 2*T0, else 'capacitance' (section II)."""
-    return "line" if positive("tr", tr_s) < 2.0 * positive("T0", t0_s) else "capacitance"
+    return "line" if positive("tr", tr_s) < RAMP_LIMIT_T0 * positive("T0", t0_s) else "capacitance"
+
+
+def of_interest(lambda_: float) -> bool:
+    """Whether eq. 14, 16, 19 and 20 are used inside the range of lambda that section III-B states."""
+    low, high = LAMBDA_OF_INTEREST
+    return low < positive("lambda", lambda_) < high
 
 
 def saturated_plateaus(z0_ohm: float, i_final_a: float, vdd_v: float, vdsat_v: float) -> list[float]:

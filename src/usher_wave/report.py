@@ -12,7 +12,7 @@ from . import paper
 from .cells import LINE_CELLS
 from .files import write_atomic
 from .line import closed_forms, runs
-from .line.command import calibration_z0, line_point, prepare
+from .line.command import calibration_z0, line_point, read_cell
 
 LAMBDAS = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
 CALIBRATION_LAMBDA = 1.0
@@ -232,7 +232,9 @@ def save(figure, path: Path, plt) -> Path:
 def report_command(kit_name: str, corner_name: str, out_dir: Path, jobs: int, echo) -> dict:
     out_dir = Path(out_dir)
     cells = sorted(LINE_CELLS)
-    prepared = {cell: prepare(kit_name, corner_name, cell, out_dir) for cell in cells}
+    prepared = {cell: read_cell(kit_name, corner_name, cell, out_dir) for cell in cells}
+    for cell in cells:
+        prepared[cell].write_split()
     tasks, roles = [], {}
     for cell, (kit, corner, fit, line, split, _) in prepared.items():
         t_points, lumped_points, roles[cell] = plan(fit)

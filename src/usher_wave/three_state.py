@@ -5,7 +5,7 @@ from __future__ import annotations
 import numpy as np
 
 from . import measure
-from .cells import Arc
+from .cells import Arc, input_states, when_text
 from .points import (FIRST_EDGE_S, HOLD_OHM, MAX_WINDOW_TRIES, STILL_EDGE_S, Context, cached_run, edge_figures, max_step,
                      pin_levels, pulse_run, still_figures)
 
@@ -124,12 +124,10 @@ def disable_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, r_
 
 
 def output_capacitance(context: Context, slew_ps: float, load_ff: float) -> dict:
-    """Z's charge over swing with the driver off, Z driven up and down by a source through HOLD_OHM."""
+    """Z's charge over swing with the driver off in every state of the data inputs, Z driven up and down by a
+    source through HOLD_OHM."""
     celldef = context.celldef
     vdd = context.vdd
-    levels = {pin: 1 if pin == celldef.three_state else 0 for pin in celldef.inputs}
-    params = pin_levels(context, "", "rise", levels)
-    params.update({"z_start_v": 0.0, "r_pull_ohm": HOLD_OHM, "pull_v0": 0.0, "pull_v1": vdd})
 
     def charge_figures(vectors, start_s, end_s):
         end_s = min(end_s, float(vectors["time"][-1]))
@@ -141,8 +139,15 @@ def output_capacitance(context: Context, slew_ps: float, load_ff: float) -> dict
             raise measure.MeasureError(f"{celldef.output} moved {moved_v:.3f} V of {vdd:g} V in its window")
         return {"capacitance_f": abs(charge_c) / vdd, "moved_v": moved_v}
 
-    where = f"{context.cell} {celldef.output} with the driver off at {slew_ps} ps"
-    halves = [("rise", charge_figures), ("fall", charge_figures)]
-    figures = pulse_run(context, where, halves, slew_ps, load_ff, STILL_EDGE_S, STILL_EDGE_S, params)
-    return {"rise": figures["rise"]["capacitance_f"], "fall": figures["fall"]["capacitance_f"],
-            "slew_ps": slew_ps, "load_ff": load_ff}
+    states = {}
+    for levels in input_states(celldef):
+        if levels[celldef.three_state] != 1:
+            continue
+        params = pin_levels(context, "", "rise", levels)
+        params.update({"z_start_v": 0.0, "r_pull_ohm": HOLD_OHM, "pull_v0": 0.0, "pull_v1": vdd})
+        where = f"{context.cell} {celldef.output} with the driver off ({when_text(levels)}) at {slew_ps} ps"
+        halves = [("rise", charge_figures), ("fall", charge_figures)]
+        figures = pulse_run(context, where, halves, slew_ps, load_ff, STILL_EDGE_S, STILL_EDGE_S, params)
+        states[when_text(levels)] = {edge: figures[edge]["capacitance_f"] for edge in ("rise", "fall")}
+    return {"states": states, "slew_ps": slew_ps, "load_ff": load_ff}
+

@@ -234,6 +234,15 @@ def read_netlist(path: Path, cell: str) -> Netlist:
     return parse_netlist(path.read_text(errors="replace"), cell, str(path))
 
 
+def kit_netlist(kit, cell: str) -> Netlist:
+    """The cell's schematic in the kit SPICE. It has no capacitors, and its stages are those of the
+    extracted netlist, so it tells what a cell's stages are before any extraction."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", kit.spice.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise UsherError(f"cell {cell} is not in the kit SPICE {kit.spice}")
+    return parse_netlist(match.group(0), cell, str(kit.spice))
+
+
 def order_from_inputs(raw: list, inputs: list[str], source: str) -> list[int]:
     """Stages in order, each after every stage that drives one of its gates."""
     drivers = {stage[2]: k for k, stage in enumerate(raw)}
@@ -341,11 +350,16 @@ def stage_netlist(stage: Stage) -> str:
     return "\n".join(lines) + "\n"
 
 
+def drives_one_gate(stage: Stage) -> bool:
+    """Whether a deck can sweep the stage through its gate alone; fit-driver and the line decks need it."""
+    return len(stage.gate_nets) == 1
+
+
 def instance_nodes(stage: Stage, gate_node: str, out_node: str, outer_node: str = "VGND") -> str:
     """The node list of an instance of the stage netlist in a deck.
 
     The outer nets are tied to outer_node, a fixed level, because at DC they carry no current."""
-    if len(stage.gate_nets) != 1:
+    if not drives_one_gate(stage):
         raise UsherError(f"{stage.cell} stage {stage.index} has gate nets {', '.join(stage.gate_nets)}; "
                          "driving a multi-input stage needs its other inputs' sensitising levels, "
                          "which are not built")

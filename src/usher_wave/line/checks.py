@@ -247,21 +247,31 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
     groups: dict = {}
     for case in cases:
         groups.setdefault((case.cell, case.topology, case.sections), []).append(case)
-    tasks, owners, playbacks = [], [], {}
+    cells: dict = {}
+    planned = []
     for (cell, topology, sections), members in groups.items():
-        prepared = command.prepare(kit_name, corner_name, cell, out_dir)
-        kit, corner, fit, line, split = prepared[:5]
+        if cell not in cells:
+            cells[cell] = command.read_cell(kit_name, corner_name, cell, out_dir)
+        prepared = cells[cell]
+        kit, corner, fit = prepared[:3]
         # the first case of each deck stands for it
         firsts: dict = {}
         for case in members:
             firsts.setdefault(case.deck_key(), case)
-        keys = list(firsts)
         points = [case_point(fit, case) for case in firsts.values()]
         header = corner_header(kit, corner)
         for case, point in zip(firsts.values(), points):
             runs.check_step_counts(topology, header, dict(point, solve=with_solver),
                                    f"case {case.case} ({case_text(case)}, slew {case.slew_ps:g} ps)")
         solver = prepared.solver_inputs(out_dir, settled_only=False) if with_solver else None
+        planned.append((cell, topology, sections, members, list(firsts), points, solver))
+
+    # nothing is written until every case's inputs have passed
+    tasks, owners, playbacks = [], [], {}
+    for cell in cells:
+        cells[cell].write_split()
+    for cell, topology, sections, members, keys, points, solver in planned:
+        kit, corner, fit, line, split = cells[cell][:5]
         folder = f"{cell}.{topology}" + (f"{sections}" if sections else "")
         tasks.append(runs.task(kit.name, corner.name, line, topology, split,
                                out_dir / "runs" / "line_checks" / folder, points, solver, sections))

@@ -114,3 +114,19 @@ def calibrate_kc(fit: DriverFit, out_edge: str, z0_ohm: float, measured: dict) -
     driver, short = devices(fit, out_edge)
     i_peak, _ = paper.peak_short_circuit(driver, short, z0_ohm, fit.vdd_v, measured["tr_s"])
     return paper.correction_factor_eq19(measured["esc_j"], i_peak, fit.vdd_v, fit.vt_n, fit.vt_p, measured["tr_s"])
+
+
+def range_remarks(lambda_: float, tr_s: float, t0_s: float) -> list[str]:
+    """A line for each range that the paper states and the edge's closed forms leave: lambda of the edge's
+    driver for eq. 14 to 20, and the ramp against 2 T0 for all of them but eq. 10."""
+    remarks = []
+    if paper.regime(tr_s, t0_s) != "line":
+        remarks.append(f"closed forms but E_dyn: tr {tr_s * 1e12:.1f} ps is not below {paper.RAMP_LIMIT_T0:g} T0 "
+                       f"({paper.RAMP_LIMIT_T0 * t0_s * 1e12:.1f} ps), which sections II and III assume")
+    if not paper.of_interest(lambda_):
+        low, high = paper.LAMBDA_OF_INTEREST
+        lowest, highest = paper.LAMBDA_SIMULATED
+        remarks.append(f"closed I_peak, K and E_sc: lambda {lambda_:.3f} is outside {low:g} < lambda < {high:g}, the "
+                       f"range that section III-B states for eq. 14 to 20 (Table I and Fig. 8 reach {lowest:g} to "
+                       f"{highest:g})")
+    return remarks

@@ -12,9 +12,9 @@ from .. import paper
 from ..cells import CELL_DEFS
 from ..driver import stages as _stages
 from ..driver.fit_driver import netlist_path
-from ..driver.playback import write_playback_for
-from ..driver.record import DriverFit, read_driver
-from ..driver.tables import tables_path
+from ..driver.playback import check_match, write_playback_for
+from ..driver.record import DriverFit, driver_path, read_driver
+from ..driver.tables import read_tables, tables_path
 from ..files import write_atomic
 from ..header import corner_header
 from ..kit import UsherError, check_kit_cells, get_corner, get_kit
@@ -26,6 +26,10 @@ HOLD_STAIRCASE_T0 = 12
 # ... and this many time constants T0/lambda of the final approach
 HOLD_APPROACH_TAU = 6
 HOLD_EXTRA_PS = 100.0
+# Above matching the line rings down by (lambda - 1)/(lambda + 1) a round trip. In ngspice the ring settles
+# 1.9 to 4.2 times slower than that estimate (line_t.sp on buf_8 at tt, slew 60 ps, TD 20 to 400 ps, lambda
+# 2.3 to 300), so a ring that outlasts the staircase is held this many times its estimate.
+HOLD_RING_SHARE = 5
 
 
 def time_value(name: str, text: str) -> float:
@@ -37,16 +41,50 @@ def time_value(name: str, text: str) -> float:
     return paper.positive(name, value)
 
 
+def matching_factors(fit: DriverFit, z0_ohm: float) -> dict:
+    return {"lambda-p": z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_p),
+            "lambda-n": z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_n)}
+
+
+def ring_round_trips(lambda_: float) -> float:
+    """Round trips of 2 T0 in which the ring of a line overdriven at lambda decays into the settling band,
+    by the reflection (lambda - 1)/(lambda + 1) at the driver; none at or below matching."""
+    if lambda_ <= 1.0:
+        return 0.0
+    return math.log(figures.SETTLE_SHARE_OF_VDD) / math.log((lambda_ - 1.0) / (lambda_ + 1.0))
+
+
+def hold(fit: DriverFit, z0_ohm: float, t0_s: float, slew_ps: float) -> tuple[float, str | None]:
+    """The hold in ps, and what sets it where the line's time constant outlasts the staircase: the ring
+    of the largest lambda, or the approach of the least."""
+    factors = matching_factors(fit, z0_ohm)
+    ringing, slowest = max(factors, key=factors.get), min(factors, key=factors.get)
+    ring = ring_round_trips(factors[ringing])
+    approach_s = HOLD_APPROACH_TAU * t0_s / factors[slowest]
+    line_s = 2 * HOLD_STAIRCASE_T0 * t0_s
+    reason = None
+    if ring > HOLD_STAIRCASE_T0:
+        line_s = 2 * HOLD_RING_SHARE * ring * t0_s
+        reason = (f"{ringing} {factors[ringing]:.4g} rings on the line for about {line_s * 1e9:.4g} ns before it "
+                  f"settles within {figures.SETTLE_SHARE_OF_VDD * 100:g} % of VDD")
+    elif approach_s > line_s:
+        reason = (f"{slowest} {factors[slowest]:.4g} approaches its rail with a time constant T0/lambda of "
+                  f"{t0_s / factors[slowest] * 1e9:.4g} ns, {approach_s * 1e9:.4g} ns before it settles")
+    return (line_s + approach_s + 2 * slew_ps * 1e-12) * 1e12 + HOLD_EXTRA_PS, reason
+
+
 def hold_ps(fit: DriverFit, z0_ohm: float, t0_s: float, slew_ps: float) -> float:
-    lambda_least = min(z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_p),
-                       z0_ohm / paper.matched_z0_ohm(fit.vdd_v, fit.i_final_n))
-    hold_s = (2 * HOLD_STAIRCASE_T0 * t0_s + HOLD_APPROACH_TAU * t0_s / lambda_least) + 2 * slew_ps * 1e-12
-    return hold_s * 1e12 + HOLD_EXTRA_PS
+    return hold(fit, z0_ohm, t0_s, slew_ps)[0]
 
 
 def line_point(fit: DriverFit, z0_ohm: float, td_s: float, slew_ps: float, receiver_ff: float, **extra) -> dict:
-    return {"z0_ohm": z0_ohm, "td_ps": td_s * 1e12, "slew_ps": slew_ps, "c_rx_ff": receiver_ff, "t0_s": td_s,
-            "t_hold_ps": hold_ps(fit, z0_ohm, td_s, slew_ps), **extra}
+    """A T or LTRA line's point; settle_reason, where there is one, goes into a refusal of its step count."""
+    hold_value, reason = hold(fit, z0_ohm, td_s, slew_ps)
+    point = {"z0_ohm": z0_ohm, "td_ps": td_s * 1e12, "slew_ps": slew_ps, "c_rx_ff": receiver_ff, "t0_s": td_s,
+             "t_hold_ps": hold_value, **extra}
+    if reason:
+        point["settle_reason"] = reason
+    return point
 
 
 def ladder_point(fit: DriverFit, topology: str, r_ohm_per_mm: float, l_nh_per_mm: float | None,
@@ -57,23 +95,27 @@ def ladder_point(fit: DriverFit, topology: str, r_ohm_per_mm: float, l_nh_per_mm
     r_ohm = r_ohm_per_mm * length_mm
     c_f = c_ff_per_mm * 1e-15 * length_mm
     driver_ohm = max(calibration_z0(fit, "rise"), calibration_z0(fit, "fall"))
-    hold = (HOLD_APPROACH_TAU * (driver_ohm + r_ohm) * (c_f + receiver_ff * 1e-15) + 2 * slew_ps * 1e-12) * 1e12 \
-        + HOLD_EXTRA_PS
+    ladder_hold = (HOLD_APPROACH_TAU * (driver_ohm + r_ohm) * (c_f + receiver_ff * 1e-15) + 2 * slew_ps * 1e-12) \
+        * 1e12 + HOLD_EXTRA_PS
     point = {"r_ohm_per_mm": r_ohm_per_mm, "c_ff_per_mm": c_ff_per_mm, "length_mm": length_mm, "slew_ps": slew_ps,
              "c_rx_ff": receiver_ff, "t0_s": None, **extra}
     if topology == "rlc":
         l_h = l_nh_per_mm * 1e-9 * length_mm
         z0_ohm, t0_s = math.sqrt(l_h / c_f), math.sqrt(l_h * c_f)
-        hold = max(hold, hold_ps(fit, z0_ohm, t0_s, slew_ps))
+        line_hold, reason = hold(fit, z0_ohm, t0_s, slew_ps)
+        if line_hold > ladder_hold and reason:
+            point["settle_reason"] = reason
+        ladder_hold = max(ladder_hold, line_hold)
         point.update(l_nh_per_mm=l_nh_per_mm, z0_ohm=z0_ohm, td_ps=t0_s * 1e12, t0_s=t0_s)
     elif topology != "rc":
         raise UsherError(f"a ladder is rc or rlc, not {topology!r}")
-    point["t_hold_ps"] = hold
+    point["t_hold_ps"] = ladder_hold
     return point
 
 
 class Prepared(NamedTuple):
-    """One cell made ready for line decks: its extracted netlist is read once, here."""
+    """One cell made ready for line decks: its extracted netlist is read once, here, and split is where
+    write_split puts the copy that the decks include."""
 
     kit: object
     corner: object
@@ -83,26 +125,41 @@ class Prepared(NamedTuple):
     netlist: _stages.Netlist
 
     def solver_inputs(self, out_dir: Path, settled_only: bool = True) -> dict:
-        """What the own solver needs in a worker: the driver tables' file and the netlist."""
+        """What the own solver needs in a worker: the driver tables' file, read and checked here against
+        the cell, the corner and the netlist's stages, and the netlist."""
         path = tables_path(out_dir, self.corner.name, self.line.cell)
         if not path.is_file():
             raise UsherError(f"no driver tables for {self.line.cell} at {self.corner.name} ({path}); run "
                              f"`usher-wave fit-driver {self.line.cell} --corner {self.corner.name}` first")
+        tables = read_tables(path)
+        if tables.cell != self.line.cell or tables.corner != self.corner.name:
+            raise UsherError(f"driver tables {path} are for {tables.cell} at {tables.corner}, not {self.line.cell} "
+                             f"at {self.corner.name}; rerun fit-driver")
+        check_match(tables, self.netlist)
         return {"tables": str(path), "netlist": self.netlist, "settled_only": settled_only}
 
+    def write_split(self) -> Path:
+        return decks.write_split_netlist(self.netlist, self.split.parent)
 
-def prepare(kit_name: str, corner_name: str, cell: str, out_dir: Path) -> Prepared:
-    """Kit, corner, driver fit, line cell and the split netlist of one cell; every input checked first."""
+
+def read_cell(kit_name: str, corner_name: str, cell: str, out_dir: Path) -> Prepared:
+    """Kit, corner, driver fit, line cell and netlist of one cell, every input checked and nothing written."""
     kit = get_kit(kit_name)
     check_kit_cells(kit, [cell])
     corner = get_corner(corner_name)
     if cell not in CELL_DEFS:
         raise UsherError(f"{cell} has no arc in cells.py, so `line` cannot drive it; built: "
                          f"{', '.join(sorted(CELL_DEFS))}")
+    if not driver_path(out_dir, corner.name, cell).is_file():
+        stage = _stages.output_stage(_stages.find_stages(_stages.kit_netlist(kit, cell)))
+        if not _stages.drives_one_gate(stage):
+            gates = ", ".join(stage.gate_nets[:-1]) + f" and {stage.gate_nets[-1]}"
+            raise UsherError(f"the driver fit of {cell} is not built: fit-driver does not take its output stage, "
+                             f"whose gates are {gates} (it sweeps an output stage of one gate)")
     fit = read_driver(out_dir, corner.name, cell)
     netlist = _stages.read_netlist(netlist_path(kit, cell, out_dir), cell)
     line = decks.line_cell(cell, netlist)
-    split = decks.write_split_netlist(netlist, Path(out_dir) / "line" / "netlists")
+    split = Path(out_dir) / "line" / "netlists" / f"{cell}.spice"
     return Prepared(kit, corner, fit, line, split, netlist)
 
 
@@ -121,7 +178,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     if edge not in (None, "rise", "fall"):
         raise UsherError(f"--edge must be rise or fall, not {edge!r}")
     out_dir = Path(out_dir)
-    prepared = prepare(kit_name, corner_name, cell, out_dir)
+    prepared = read_cell(kit_name, corner_name, cell, out_dir)
     kit, corner, fit, line, split = prepared[:5]
 
     keep = csv or plot
@@ -134,6 +191,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
                                                    f"({slew_ps * 1e-12:g} s)")
     run_dir = out_dir / "runs" / "line"
     solver = prepared.solver_inputs(out_dir)
+    prepared.write_split()
     tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration], solver),
              runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main, solve=False)])]
     if playback:
@@ -173,6 +231,19 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
         path = write_plot(out_dir / "line" / f"{stem}.png", result, measured, lumped, fit)
         echo(f"  -> {path}")
     return result
+
+
+# the 0 V source in the rail of the edge's short-circuiting device: the row's label and what it carries
+SUPPLY_ROWS = {
+    "fall": ("pull-up's VDD x charge from VPWR (VPU)",
+             "VPU row: VDD x the charge that VPWR gives the pull-up from the input edge until the line settles, "
+             "negative where the turning-off gate pushes more back through the pull-up's source than the short "
+             "circuit draws"),
+    "rise": ("pull-down's VDD x charge into VGND (VPD)",
+             "VPD row: VDD x the charge that the pull-down gives VGND from the input edge until the line settles, "
+             "negative where the turning-off gate draws more back through the pull-down's source than the short "
+             "circuit gives"),
+}
 
 
 def number(value, scale: float, digits: int) -> str:
@@ -296,11 +367,12 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
              played_value=played["i_peak_a"] / width_um if with_playback else None)
         add(f"E_sc (eq. 19, Kc {closed['kc']:.4g} at lambda 1)", "fJ", 1e15, -4, "esc_j", closed["esc_j"],
             lumped["esc_j"], "energy")
-        add(f"{'pull-up' if out_edge == 'fall' else 'pull-down'} supply energy (0 V source)", "fJ", 1e15, -4,
-            "esc_terminal_j", None, lumped["esc_terminal_j"])
+        add(SUPPLY_ROWS[out_edge][0], "fJ", 1e15, -4, "esc_terminal_j", None, lumped["esc_terminal_j"])
         if out_edge == "rise":
             add("E_dyn per cycle (eq. 10)", "fJ", 1e15, 2, "edyn_per_cycle_j", closed["edyn_per_cycle_j"],
                 lumped["edyn_per_cycle_j"], "energy")
+        lines.append(f"  {SUPPLY_ROWS[out_edge][1]}")
+        lines += [f"  {remark}" for remark in closed_forms.range_remarks(factor, ngspice["tr_s"], td_s)]
         margin = ngspice["plateau_margin_v"]
         if margin is not None and margin < figures.PLATEAU_MARGIN_SHARE_OF_VDD * vdd:
             lines.append(f"  delay ill-conditioned: a far-end plateau lies {margin * 1e3:.0f} mV from 50 %, within "
@@ -319,6 +391,10 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
     lines.append("")
     emit("(E_sc,rise + E_sc,fall) / E_dyn per cycle", "%", 100, -4, ratio.get("ngspice"), ratio.get("solver"),
          ratio.get("closed"), ratio.get("lumped"), None, ratio.get("playback"))
+    outside = [name for name in ("lambda_p", "lambda_n") if not paper.of_interest(result[name])]
+    if "closed" in ratio and outside:
+        lines.append(f"  closed ratio: eq. 19 at {' and '.join(name.replace('_', '-') for name in outside)} outside "
+                     f"the range of interest of section III-B")
     return lines
 
 

@@ -81,7 +81,7 @@ def line_cell(cell: str, netlist: _stages.Netlist) -> LineCell:
         raise UsherError(f"{cell} has no arc defined, so `line` cannot drive it; known: {', '.join(sorted(CELL_DEFS))}")
     celldef = CELL_DEFS[cell]
     stage = _stages.output_stage(_stages.find_stages(netlist))
-    if len(stage.gate_nets) != 1:
+    if not _stages.drives_one_gate(stage):
         raise UsherError(f"{cell}'s output stage has gate nets {', '.join(stage.gate_nets)}; the paper's closed "
                          "forms need one switching gate")
     gate = stage.gate_nets[0]
@@ -137,6 +137,22 @@ def edge_times(ramp_s: float, hold_s: float) -> tuple[float, float, float]:
     first_s = FIRST_EDGE_PS * 1e-12
     second_s = first_s + ramp_s + hold_s
     return first_s, second_s, second_s + ramp_s + hold_s
+
+
+TOPOLOGY_NAMES = {"t": "T line", "lumped": "lumped T0/Z0", "ltra": "LTRA line", "rc": "RC ladder",
+                  "rlc": "RLC ladder"}
+
+
+def point_text(cell: str, topology: str, point: dict) -> str:
+    """A point in words: the cell, its line, the input slew and the receiver."""
+    if topology in ("t", "lumped"):
+        line = f"Z0 {point['z0_ohm']:g} ohm, TD {point['td_ps']:g} ps"
+    else:
+        per_mm = [f"{point[name]:g} {unit}" for name, unit in
+                  (("r_ohm_per_mm", "ohm"), ("l_nh_per_mm", "nH"), ("c_ff_per_mm", "fF")) if point.get(name) is not None]
+        line = f"{point['length_mm']:g} mm of {', '.join(per_mm)} a mm"
+    return (f"{cell} on the {TOPOLOGY_NAMES.get(topology, topology)} at {line}, slew {point['slew_ps']:g} ps, "
+            f"receiver {point['c_rx_ff']:g} fF")
 
 
 def ladder_sections(topology: str, sections) -> int:

@@ -58,11 +58,14 @@ def step_counts(topology: str, header, point: dict, hold_tries: int = 1) -> dict
 
 
 def check_step_counts(topology: str, header, point: dict, what: str, hold_tries: int = 1) -> None:
-    """Refuses a point whose run would pass ngspice's or the solver's count limit, before any run."""
+    """Refuses a point whose run would pass ngspice's or the solver's count limit, before any run. A point's
+    settle_reason says why its hold is as long as it is."""
     for who, (count, step_s, stop_s, limit) in step_counts(topology, header, point, hold_tries).items():
         if not count <= limit:
-            raise UsherError(f"{what}: the run would take {count:.3g} steps of {who} ({step_s * 1e12:.3g} ps each "
-                             f"over {stop_s * 1e9:.4g} ns), more than its limit of {limit:,}")
+            reason = point.get("settle_reason")
+            raise UsherError(f"{what}: {reason + ', so ' if reason else ''}the run would take {count:.3g} steps of "
+                             f"{who} ({step_s * 1e12:.3g} ps each over {stop_s * 1e9:.4g} ns), more than its limit "
+                             f"of {limit:,}")
 
 
 def point_deck_values(topology: str, point: dict) -> dict:
@@ -81,9 +84,10 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
     hold_s = float(point["t_hold_ps"]) * 1e-12
     edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
     names = line.vectors(topology)
+    what = decks.point_text(line.cell, topology, point)
     last_error = None
     for tries in range(1, MAX_HOLD_TRIES + 1):
-        check_step_counts(topology, header, point, f"{line.cell} {topology} line at {point}", tries)
+        check_step_counts(topology, header, point, f"{what}, hold {tries} of {MAX_HOLD_TRIES}", tries)
         first_s, second_s, stop_s = decks.edge_times(ramp_s, hold_s)
         step_s = max_step_s(ramp_s, t0_s)
         values = dict(point_deck_values(topology, point), t_first_ps=decks.FIRST_EDGE_PS, t_hold_ps=hold_s * 1e12)
@@ -102,8 +106,8 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
                             in zip(edges, [(first_s, second_s), (second_s, stop_s)])]
         except measure.MeasureError as exc:
             if "not settled" not in str(exc):
-                raise measure.MeasureError(f"{line.cell} {topology} line at {values}: {exc}; "
-                                           f"deck {session.deck_path}") from None
+                raise measure.MeasureError(f"{what}, hold {hold_s * 1e9:.4g} ns: {exc}; deck {session.deck_path}") \
+                    from None
             last_error = exc
             hold_s *= 2.0
             continue
@@ -112,8 +116,8 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
         if point.get("keep_waveforms"):
             result["waveforms"] = {role: np.asarray(vector) for role, vector in vectors.items()}
         return result
-    raise measure.MeasureError(f"{line.cell} {topology} line at {point}: {last_error} after {MAX_HOLD_TRIES} "
-                               f"holds; deck {session.deck_path}")
+    raise measure.MeasureError(f"{what}: {last_error} after {MAX_HOLD_TRIES} holds of up to "
+                               f"{hold_s / 2 * 1e9:.4g} ns; deck {session.deck_path}")
 
 
 def run_task(task: dict) -> dict:

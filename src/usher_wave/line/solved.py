@@ -124,7 +124,7 @@ def solve_session(session, line: decks.LineCell, topology: str, header, results:
     failures = []
     for result, solution in zip(chosen, found):
         if isinstance(solution, SolverError):
-            failures.append(f"{result['deck_values']}: {solution}")
+            failures.append(f"{decks.point_text(line.cell, topology, result['point'])}: {solution}")
             continue
         # the batch's wall time is shared out by the cases' steps
         share = solution.steps / sum(item.steps for item in found if not isinstance(item, SolverError))

@@ -15,18 +15,22 @@ points per axis), `max_capacitance` measured at the header's `default_max_transi
 `internal_power` in the header's split convention, pin capacitance as charge over swing, and
 `leakage_power` for every input state. Input toggles that leave the output still (nand2_4's A with B
 at 0, ebufn_2's A while disabled) get `internal_power` with a `when` on the input pin. ebufn_2's Z has
-`three_state : "TE_B"`, its capacitance with the driver off, and a disable measured through a pull
-resistor whose value the Liberty names. The method is described in doc/method.rst and the figures of
+`three_state : "TE_B"`, its capacitance with the driver off in each state of A (the largest is
+written), and a disable measured through a pull resistor whose value the Liberty names. The method is described in doc/method.rst and the figures of
 the latest runs are in doc/results.rst.
 
 For inv_2 and buf_8, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
-with LTRA and the lumped T0/Z0 beside it) and in the project's own solver, which reads the same deck and
+with the lumped T0/Z0 beside it) and in the project's own solver, which reads the same deck and
 drives the line with the cell's fitted I-V and charge tables, and prints the paper's closed forms next
 to both. With `--playback`, ngspice also runs the deck on the fitted driver's tables (XSPICE `table2d`),
 which tells the driver's error from the solver's. `usher-wave report` recomputes the paper's figures
 (Table I, the short-circuit to dynamic power ratio, K(lambda), the line against its total capacitance)
-with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on line and RC and
-RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on slow inputs.
+with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on T and LTRA line
+cases and RC and RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on slow inputs.
+These held-out cases are of inv_2 and buf_8 only, so `line` is validated on those two cells. It also
+runs on clkinv_8 and clkbuf_4, whose fits exist, with no held-out case behind it yet. On nand2_4 and
+ebufn_2 it says that the cell's driver fit is not built, because `fit-driver` does not yet take an
+output stage of more than one gate.
 
 `line`, `report` and the line benches on the other four cells, the comparison of `report` with the
 shipped Liberty, STA on a mapped design and the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
@@ -43,11 +47,11 @@ The tools come with the machine and are found on PATH or through `$PDK_ROOT`.
 | OpenSTA (`sta`) and Yosys | read the written Liberty, inside signoff |
 | sky130A in `$PDK_ROOT` | GDS, SPICE, LEF and shipped Liberty of sky130_fd_sc_hd, the combined models, Magic's set-up |
 | `signoff` | the project's sign-off (below) |
-| Python 3.11 or newer | numpy, scipy, matplotlib, liberty-parser, click and tqdm from PyPI, and pytest for the tests |
+| Python 3.11 or newer | numpy, scipy, matplotlib, liberty-parser, click and tqdm, and pytest for the tests, installed from PyPI by the set-up |
 
 ## Set-up
 
-From the project's root:
+From the project's root, on a machine that reaches PyPI:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
     source .venv/bin/activate
@@ -71,7 +75,7 @@ Run the tests with:
 | command | writes |
 |---|---|
 | `usher-wave extract CELL...` | `build/extracted/CELL.spice`, the Magic C-only netlist of any cell of the kit's library, ports in the kit's order |
-| `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge, its residual, lambda-p and lambda-n at Z0, the matched widths), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
+| `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge and its residual, and with `--z0` lambda-p and lambda-n at that Z0 and the matched widths, which it prints only then), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
 | `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
 | `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice (with its model loads) and the solver, whose cases of one cell and topology run as one batch, by topology |
@@ -85,20 +89,34 @@ most of it two model loads in parallel and the solver's run, and `report` about 
 (doc/results.rst). `line-checks --playback` on the 27 cases of `tests/cases/line_checks.csv` runs 16
 ngspice sessions, one per cell, topology and section count for the transistors and again for the
 playback. A run that would take more than 1,000,000 steps of ngspice or the solver is refused before
-any simulation, with the value and its unit (a bare `--td 40` is 40 s).
+any simulation, with the value and its unit (a bare `--td 40` is 40 s). The hold after each edge covers
+the line's settling. Far above matching the line rings down slowly, so there the hold is five times the
+ring's estimate from the reflection (lambda - 1)/(lambda + 1), and a Z0 such as 1e6 ohm is refused with
+the lambda and the settle time it implies. Where a closed form is used outside the range that the paper
+states for it (0.3 < lambda < 1.6 for eq. 14 to 20, a ramp tr below 2·T0 for all but eq. 10), `line`
+says so under the edge's table. The rows `pull-up's VDD x charge from VPWR (VPU)` and `pull-down's VDD x
+charge into VGND (VPD)` are VDD times the charge through the 0 V source at the short-circuiting
+device's rail. They read negative because the gate of the device that turns off returns more charge
+through its source than the short circuit draws, which is why E_sc is taken from the channel currents.
+`line` and `line-checks` read and check the fit's record and its tables before the first run, and
+`report`, which runs ngspice alone, the record.
 
-Every command takes `-o DIR` for its output folder. `--kit NAME` (before the command) names the
-process kit under `$PDK_ROOT`, and `sky130A` is the only one. `--jobs N` sets the number of ngspice
-workers of `lib`, `bench`, `line`, `line-checks` and `report` and defaults to the machine's cores. `fit-driver` takes any cell whose
-output stage it can drive from one gate (inv_2, buf_8, clkinv_8 and clkbuf_4), and `lib` takes the six
-cells of the specification. A cell whose ngspice run failed, or whose table its own midpoint runs find
+Every command takes `-o DIR` for its output folder, and a folder that cannot be made or written is
+refused before any run. `--kit NAME` (before the command) names the process kit under `$PDK_ROOT`, and
+`sky130A` is the only one. `--jobs N` sets the number of ngspice workers of `lib`, `bench`, `line`,
+`line-checks` and `report`. It defaults to the cores that the process may run on, so
+`taskset -c 2,3 usher-wave lib ...` runs 2 workers on an 8-core machine. `fit-driver` takes any cell
+whose output stage it can drive from one gate (inv_2, buf_8, clkinv_8 and clkbuf_4), and `lib` takes
+the six cells of the specification, each named once in the cells file. A cell whose ngspice run failed, or whose table its own midpoint runs find
 off, is left out of the library, and `lib` prints the reason. A three_state_disable arc that its
 midpoint runs find off is left out alone.
 
 On a terminal, `lib` and `bench` show a bar counted in ngspice runs. Otherwise they print one line
 per finished cell. One Ctrl-C stops the whole run within a few seconds with exit status 130. The
 workers are stopped, no file is left half written, and the cache keeps every point that finished.
-Bad input gives one line on stderr and exit status 1.
+Bad input gives one line on stderr and exit status 1. A value that click itself cannot read, such as
+`--z0 abc` or `--jobs two`, gives click's usage text and `Error: Invalid value ...` with exit status 2,
+as click does for every command.
 
 The merged library is committed as `lib/tt/usher_wave__tt.lib`. It is generated by
 `usher-wave lib cells.txt --corner tt -o build/`, and signoff holds it equal to the library that CI
