@@ -180,8 +180,15 @@ Measuring a line run
 
 The figures of one output edge come from ``line/figures.py``. The window of an edge starts at its
 input edge and ends when both line ends have stayed within 1 % of VDD of their final values for the
-rest of the run. A run whose line has not settled before the next edge is run again with the hold
-doubled, up to three holds.
+rest of the run. The hold after each edge is 12 round trips of 2·T0 for the staircase, six time
+constants T0/lambda of the least lambda for the final approach, twice the slew and 100 ps
+(``line.command.hold``). Above matching the line rings down by the reflection (lambda - 1)/(lambda + 1)
+a round trip, which needs ln(0.01)/ln((lambda - 1)/(lambda + 1)) round trips to come within 1 % of VDD.
+That estimate passes the staircase's 12 round trips above lambda 5.3, and there the hold takes five
+times the estimate in their place, because ngspice's rings on buf_8, inv_2 and clkinv_8 lasted 2.3 to
+4.2 times the estimate (Results, section Ring settling above matching). A run whose line has
+not settled before the next edge is run again with the hold doubled, up to three holds. A run that
+fails names its cell, line, slew and receiver in words.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +227,9 @@ the pull-up conducts from VPWR while the output is below VDD, and backwards abov
 currents are the terminal currents, which also carry the gate's coupling into the sources. At tt the
 coupling outweighs the rail-to-rail current by far: inv_2 at lambda-n 1 with a 20 ps input takes
 -3.4 fJ from VPWR through VPU over its falling edge, and 6e-5 fJ passes through both devices. The
-terminal energies are printed beside E_sc, and E_sc is taken from the channel currents.
+terminal energies are printed beside E_sc as ``pull-up's VDD x charge from VPWR (VPU)`` on a falling
+output and ``pull-down's VDD x charge into VGND (VPD)`` on a rising one, with a line under the table that
+says why they are negative, and E_sc is taken from the channel currents.
 
 Closed forms at a measured gate ramp
 ------------------------------------
@@ -252,6 +261,13 @@ Closed forms at a measured gate ramp
 * The ratio is (E_sc,rise + E_sc,fall) / E_dyn per cycle, eq. 21 over eq. 22 for a gate whose edges
   differ. Eq. 21 in the copy lacks tr and Kc; eq. 23 puts them back. ``paper.ratio_eq23`` is the
   paper's symmetric form.
+
+The paper states where its closed forms hold, and ``line`` prints a line under an edge's table where it
+uses one outside that range (``closed_forms.range_remarks``). Section II assumes a ramp tr below 2·T0,
+which every closed form but eq. 10 takes. Section III-B chooses 0.3 < lambda < 1.6 as the range of
+interest for eq. 14 to 20, and its Table I and Fig. 8 reach 0.4 to 1.8. The ratio carries the remark
+when either edge's lambda lies outside. The constants are ``paper.RAMP_LIMIT_T0``,
+``paper.LAMBDA_OF_INTEREST`` and ``paper.LAMBDA_SIMULATED``.
 
 ``usher-wave line`` prints both columns side by side, with the own solver's column beside ngspice's and
 the lumped T0/Z0 from ngspice last, and writes the waveforms with ``--csv`` and a plot with ``--plot``
@@ -571,7 +587,11 @@ Count limits
 A run is refused before any simulation when it would take more than 1,000,000 time points of ngspice
 (its maximum step over the stop time) or steps of the solver. The count is taken at the first hold
 before any run, and again before each doubled hold. ``line`` names the flag's value and its unit in
-the message, since a bare ``--td 40`` is 40 s, and ``line-checks`` names the case. The hold grows with
+the message, since a bare ``--td 40`` is 40 s, and ``line-checks`` names the case. Where the hold is
+set by a ring or by a slow approach, the message also names the lambda and the settle time, so a Z0 of
+1e6 ohm on buf_8 is refused in about 2 s, where it ran ngspice for 17 to 27 s and then failed.
+The fit's record and its tables are read and checked, cell, corner and stages against the netlist,
+before the first run, and nothing is written until every input has passed. The hold grows with
 TD and with 1/lambda, so at a 20 ps input the largest TD that ``line`` accepts runs from 0.79 ns (inv_2
 at 50 ohm) to 12.6 ns (buf_8 at 2000 ohm), by the fits that ``fit-driver`` writes at commit 9d54020.
 

@@ -124,10 +124,47 @@ Leakage, in pW, per state:
    * - ebufn_2
      - ``!A&!TE_B`` 5.537, ``!A&TE_B`` 2.739, ``A&!TE_B`` 3.062, ``A&TE_B`` 5.203
 
-ebufn_2's Z has a capacitance of 4.356 fF on the rise and 4.355 fF on the fall with the driver off, at
-360.42 ps and 0.5 fF. Its disable holds Z at 1.0275 V (A high) and 0.2500 V (A low) against 10 kohm
-before TE_B moves, and its scalar transitions are 60.2 ps (0->Z) and 50.9 ps (1->Z) at 5 ps and
-0.5 fF.
+ebufn_2's disable holds Z at 1.0275 V (A high) and 0.2500 V (A low) against 10 kohm before TE_B
+moves, and its scalar transitions are 60.2 ps (0->Z) and 50.9 ps (1->Z) at 5 ps and 0.5 fF.
+
+CI at commit 58865ab (2 cores, ``lib`` 971 s) wrote the same library byte for byte but for ebufn_2's Z,
+whose capacitance with the driver off is now measured in each state of A, at 360.42 ps and 0.5 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - rise (fF)
+     - fall (fF)
+     - mean (fF)
+   * - ``!A&TE_B``
+     - 4.3557
+     - 4.3546
+     - 4.3551
+   * - ``A&TE_B``
+     - 5.3702
+     - 4.7746
+     - 5.0724
+
+The library writes ``capacitance : 0.005072397``, ``rise_capacitance : 0.005370208`` and
+``fall_capacitance : 0.004774585`` (pF), where it held 4.355 fF from A at 0 alone. The cells took 88 s
+(inv_2), 290 s (buf_8), 206 s (clkinv_8), 104 s (clkbuf_4), 491 s (nand2_4) and 665 s (ebufn_2), 1844 s
+between them against 1072 s for the same jobs at 5176e6c (section Benchmark), so the machine ran 1.7
+times slower that day.
+
+Extraction
+----------
+
+Run: ``usher-wave extract sky130_fd_sc_hd__buf_8 -o /tmp/ex1``, ``usher-wave extract
+sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_8 -o /tmp/ex2`` and ``usher-wave extract
+sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_2 -o /tmp/ex3`` at commit d4fc96f. buf_8's netlist alone and
+beside inv_2 differed in 17 of its 21 capacitor lines, and inv_2's beside buf_8 and named twice in 11 of
+its 15, each time with the same values on pairs oriented and ordered differently. Since 58865ab each
+capacitor's two nodes stand in name order and the lines are sorted, and a cell named twice is refused.
+``test_extract.py::test_a_cell_extracts_to_the_same_bytes_in_any_company`` holds inv_2 extracted alone
+and after buf_8 byte-equal to its extraction with buf_8, nand2_4 and ebufn_2. The library built from
+the new netlists (``usher-wave lib cells.txt --corner tt -o build/ --jobs 4``, 8 cores) equalled the
+committed one byte for byte but for ebufn_2's Z capacitance, which now takes every state of A.
 
 Sign-off
 --------
@@ -136,6 +173,10 @@ Run: ``.ci/run`` on a clean clone at commit 5176e6c, 2 cores, 1347 s in all (tes
 484 s, signoff 529 s). The last line was ``SIGNOFF PASS usher-wave: 7 passed; not applicable: lock,
 goals``, with liberty 22 of 22, logic 6 of 6, arcs 112 of 112, reference 1 of 1, spec 31 of 31, rebuilt
 1 of 1 and faults 6 of 6.
+
+CI on a clean clone at commit 58865ab, on 2 cores, passed in 2306 s (tests 407 s, ``lib`` 971 s,
+signoff 632 s) with the same last line, arcs 112 of 112, kit_median_error_tt_extracted_pct 5.0971, spec
+31 of 31 with every figure equal to CI at 29aab81, and faults 6 of 6.
 
 Each arcs item compares the table with signoff's own ngspice run on its own extraction, at a grid point,
 between points and at bends. The worst delay or slew item of each cell, as a share of the arc bound:
@@ -496,7 +537,11 @@ at commit 5e28236 and on the working tree that became commit 9d54020.
        18.5 s, ``line`` on inv_2 at lambda-n 1 15.0 s, the interrupted ``lib`` 12.9 s
 
 In CI on a clean clone at commit 5176e6c, which adds the four cells, the tests gave 738 passed in
-179.9 s on 2 cores. The cells' ngspice tests (``test_nand2.py``, ``test_three_state.py``) each load
+179.9 s on 2 cores. In CI at commit 58865ab they gave 807 passed in 405.3 s. On that day the same command
+ran side by side on clean clones of d4fc96f (``taskset -c 2,3``) and 58865ab (``taskset -c 4,5``) and
+gave 760 passed in 341.4 s and 807 passed in 357.1 s, so the repairs' tests add about 16 s, most of it
+the extraction of inv_2 alone and after buf_8 (9.2 s), and the rest of the difference from 5176e6c is
+the machine's speed that day. The cells' ngspice tests (``test_nand2.py``, ``test_three_state.py``) each load
 their cell in a spawned process of their own, so that the pytest process keeps one sky130 circuit.
 
 Three session fixtures of ``tests/conftest.py`` carry the saving. ``extracted`` runs Magic once for
@@ -1962,3 +2007,114 @@ committed. The solver now takes a grid step again in parts where a driver's node
 figures did not move beyond the third digit (E_dyn 0.0882 to 0.0886 of its bound). The playback is still
 +4.8 % (0.007 fJ) above the transistors on the rising output, the driver model's own error, inside the
 0.5 fJ floor.
+
+Ring settling above matching
+----------------------------
+
+Run: ``taskset -c 4-7 .venv/bin/python tools/ring_study.py --jobs 4`` on the working tree that became the
+commit after 58865ab, 155 s. Each case runs on the T line at a 60 ps input and a 2 fF receiver, with a
+hold of eight reflection estimates so that the ring settles inside it. The falling edge's settle time,
+until both line ends stay within 1 % of VDD, is given in round trips of 2·T0 against the estimate
+ln(0.01)/ln((lambda-n - 1)/(lambda-n + 1)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - TD (ps)
+     - lambda-n
+     - Z0 (ohm)
+     - estimate
+     - ngspice
+     - ngspice / estimate
+   * - buf_8
+     - 100
+     - 5
+     - 1878
+     - 11.4
+     - 25.7
+     - 2.27
+   * - buf_8
+     - 100
+     - 10
+     - 3756
+     - 22.9
+     - 56.6
+     - 2.47
+   * - buf_8
+     - 100
+     - 30
+     - 11268
+     - 69.1
+     - 189.4
+     - 2.74
+   * - buf_8
+     - 100
+     - 100
+     - 37559
+     - 230.3
+     - 760.8
+     - 3.30
+   * - buf_8
+     - 100
+     - 200
+     - 75117
+     - 460.5
+     - 1683.6
+     - 3.66
+   * - buf_8
+     - 20
+     - 30
+     - 11268
+     - 69.1
+     - 244.7
+     - 3.54
+   * - buf_8
+     - 20
+     - 100
+     - 37559
+     - 230.3
+     - 924.2
+     - 4.01
+   * - buf_8
+     - 20
+     - 300
+     - 112676
+     - 690.8
+     - 2897.1
+     - 4.19
+   * - buf_8
+     - 400
+     - 30
+     - 11268
+     - 69.1
+     - 169.1
+     - 2.45
+   * - inv_2
+     - 100
+     - 30
+     - 45070
+     - 69.1
+     - 234.4
+     - 3.40
+   * - clkinv_8
+     - 100
+     - 30
+     - 18067
+     - 69.1
+     - 200.4
+     - 2.90
+
+The ring lasts 2.3 to 4.2 times the estimate, more at larger lambda and shorter TD, so the driver's
+resistance near its rail lies below the matched Z0 that the estimate assumes. ``line`` holds five
+estimates where the estimate passes the staircase's 12 round trips, and doubles the hold twice more when
+a run has not settled. The ratio still grows at lambda 300, so a case far beyond this table can need
+the doubled holds, whose count is checked again before each of them.
+
+With the rule in place, ``usher-wave line sky130_fd_sc_hd__buf_8 --z0 1e6 --td 100p --slew 60p`` is
+refused in 2.5 s with lambda-n 2663, a ring of about 6131 ns and 2.45e6 steps of ngspice against the
+limit of 1,000,000. ``line`` on buf_8 at 7512 ohm (lambda-n 20), TD 100 ps and a 60 ps input ran to the
+end in 61 s: a hold of 46.3 ns, the falling edge settled after 24.3 ns, and the own solver took 37,445
+steps. Its far-end staircase error reached 1.07 of its bound there (96 mV), so the solver is held to
+ngspice only up to the held-out cases' lambda of 1.6. These two runs were made on the same working tree
+with ``-o`` outside the repository.

@@ -134,6 +134,19 @@ def test_an_output_folder_that_cannot_be_made_fails_before_any_run(tmp_path, cel
     assert files_under(tmp_path) == before
 
 
+def test_a_write_that_fails_after_the_check_gives_one_line(tmp_path, monkeypatch):
+    from usher_wave import extract
+
+    def unwritable(*args, **options):
+        raise PermissionError(13, "Permission denied", str(tmp_path / "extracted" / f"{INV2}.spice"))
+
+    monkeypatch.setattr(extract, "extract_cells", unwritable)
+    result = CliRunner().invoke(main, ["extract", INV2, "-o", str(tmp_path)])
+    assert result.exit_code == 1 and isinstance(result.exception, SystemExit), result.output
+    assert result.stderr == (f"usher-wave: cannot write or read {tmp_path / 'extracted' / (INV2 + '.spice')}: "
+                             "Permission denied\n")
+
+
 def test_a_missing_output_folder_is_checked_and_left_unmade(tmp_path):
     from usher_wave.files import check_output_folder
 

@@ -59,10 +59,11 @@ def main() -> None:
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     out_dir = ROOT / "build"
-    prepared = command.prepare(_kit.DEFAULT_KIT, "tt", CELL, out_dir)
+    prepared = command.read_cell(_kit.DEFAULT_KIT, "tt", CELL, out_dir)
     kit, corner, fit, line, split = prepared[:5]
     z0_ohm, found = loads(fit)
     solver = prepared.solver_inputs(out_dir, settled_only=False)
+    prepared.write_split()
     topologies = list(dict.fromkeys(topology for _, topology, _ in found))
     tasks = []
     for topology in topologies:

@@ -26,9 +26,9 @@ HOLD_STAIRCASE_T0 = 12
 # ... and this many time constants T0/lambda of the final approach
 HOLD_APPROACH_TAU = 6
 HOLD_EXTRA_PS = 100.0
-# Above matching the line rings down by (lambda - 1)/(lambda + 1) a round trip. In ngspice the ring settles
-# 1.9 to 4.2 times slower than that estimate (line_t.sp on buf_8 at tt, slew 60 ps, TD 20 to 400 ps, lambda
-# 2.3 to 300), so a ring that outlasts the staircase is held this many times its estimate.
+# Above matching the line rings down by (lambda - 1)/(lambda + 1) a round trip. In ngspice the ring lasts
+# 2.3 to 4.2 times that estimate (tools/ring_study.py), so a ring that outlasts the staircase is held this
+# many times its estimate.
 HOLD_RING_SHARE = 5
 
 

@@ -62,13 +62,16 @@ The main job characterises the cells of `cells.txt` and writes the library:
 
     usher-wave lib cells.txt --corner tt -o build/
 
-On 2 cores it took between 2.5 and 5.5 minutes from an empty cache in the runs of doc/results.rst
-(section Benchmark), depending on the machine's speed that day. A rerun takes the points that are
-already in `build/cache` from the cache and says how many it took.
+For the six cells on 2 cores and from an empty cache it took 971 s in CI at commit 58865ab and 544 s in
+the 2-worker benchmark at 5176e6c (doc/results.rst, sections Characterisation and Benchmark). The jobs
+are the same, and the machine ran them 1.7 times slower on the day of the first. A rerun takes the
+points that are already in `build/cache` from the cache and says how many it took.
 
 Run the tests with:
 
     .venv/bin/pytest
+
+On 2 cores they took 405 s in that CI run (doc/results.rst, section Test time).
 
 ## Commands
 
@@ -90,9 +93,10 @@ most of it two model loads in parallel and the solver's run, and `report` about 
 ngspice sessions, one per cell, topology and section count for the transistors and again for the
 playback. A run that would take more than 1,000,000 steps of ngspice or the solver is refused before
 any simulation, with the value and its unit (a bare `--td 40` is 40 s). The hold after each edge covers
-the line's settling. Far above matching the line rings down slowly, so there the hold is five times the
-ring's estimate from the reflection (lambda - 1)/(lambda + 1), and a Z0 such as 1e6 ohm is refused with
-the lambda and the settle time it implies. Where a closed form is used outside the range that the paper
+the line's settling. Above lambda 5.3 the ring outlasts the 12 round trips of the staircase that the
+hold takes, so there the hold is five times the ring's estimate from the reflection
+(lambda - 1)/(lambda + 1), and a Z0 such as 1e6 ohm is refused with the lambda and the settle time it
+implies. Where a closed form is used outside the range that the paper
 states for it (0.3 < lambda < 1.6 for eq. 14 to 20, a ramp tr below 2·T0 for all but eq. 10), `line`
 says so under the edge's table. The rows `pull-up's VDD x charge from VPWR (VPU)` and `pull-down's VDD x
 charge into VGND (VPD)` are VDD times the charge through the 0 V source at the short-circuiting
