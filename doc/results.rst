@@ -2011,8 +2011,8 @@ figures did not move beyond the third digit (E_dyn 0.0882 to 0.0886 of its bound
 Ring settling above matching
 ----------------------------
 
-Run: ``taskset -c 4-7 .venv/bin/python tools/ring_study.py --jobs 4`` on the working tree that became the
-commit after 58865ab, 155 s. Each case runs on the T line at a 60 ps input and a 2 fF receiver, with a
+Run: ``taskset -c 4-7 .venv/bin/python tools/ring_study.py --jobs 4`` on the working tree that became
+commit fa4edce, 155 s. Each case runs on the T line at a 60 ps input and a 2 fF receiver, with a
 hold of eight reflection estimates so that the ring settles inside it. The falling edge's settle time,
 until both line ends stay within 1 % of VDD, is given in round trips of 2·T0 against the estimate
 ln(0.01)/ln((lambda-n - 1)/(lambda-n + 1)).
@@ -2116,5 +2116,5 @@ refused in 2.5 s with lambda-n 2663, a ring of about 6131 ns and 2.45e6 steps of
 limit of 1,000,000. ``line`` on buf_8 at 7512 ohm (lambda-n 20), TD 100 ps and a 60 ps input ran to the
 end in 61 s: a hold of 46.3 ns, the falling edge settled after 24.3 ns, and the own solver took 37,445
 steps. Its far-end staircase error reached 1.07 of its bound there (96 mV), so the solver is held to
-ngspice only up to the held-out cases' lambda of 1.6. These two runs were made on the same working tree
-with ``-o`` outside the repository.
+ngspice only up to the held-out cases' lambda of 1.6. These two runs were made on the working tree that
+became commit 58865ab, with ``-o`` outside the repository.
