@@ -260,7 +260,7 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        ill-conditioned settle_ps.
      - - ``usher_wave:ringing:overshoot-undershoot`` (the ringing checks)
    * - U4, three full corners overrun CI
-     - 1,347 s today plus ``lib`` 600 s, fits 204 + 34 s, signoff 340 s, faults at two more corners 716 s
+     - 1,347 s of CI at 5176e6c plus ``lib`` 600 s, fits 204 + 34 s, signoff 340 s, faults at two more corners 716 s
        and STA 180 s come to 3,630 s on 2 cores.
      - medium
      - Not built yet. The faults will run at tt only, CI will sign off tt whole and ss and ff on a fixed

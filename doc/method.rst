@@ -589,7 +589,8 @@ A run is refused before any simulation when it would take more than 1,000,000 ti
 before any run, and again before each doubled hold. ``line`` names the flag's value and its unit in
 the message, since a bare ``--td 40`` is 40 s, and ``line-checks`` names the case. Where the hold is
 set by a ring or by a slow approach, the message also names the lambda and the settle time, so a Z0 of
-1e6 ohm on buf_8 is refused in about 2 s, where it ran ngspice for 17 to 27 s and then failed.
+1e6 ohm on buf_8 is refused before any run (Results, section Ring settling above matching), where the
+fourth review saw ngspice run for 17 to 27 s and then fail.
 The fit's record and its tables are read and checked, cell, corner and stages against the netlist,
 before the first run, and nothing is written until every input has passed. The hold grows with
 TD and with 1/lambda, so at a 20 ps input the largest TD that ``line`` accepts runs from 0.79 ns (inv_2
