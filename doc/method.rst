@@ -29,9 +29,46 @@ stage. sky130_fd_sc_hd__buf_8 has two, and the gate of its output stage is the i
 A stage is cut out as a ``.subckt`` of its transistors and the capacitors that touch its nets. Its
 gate nets are ports, so a deck can drive an inner node such as buf_8's ``a_27_47_`` directly. A
 capacitor from a stage net to a net outside the stage (buf_8: X to A) keeps that outside net as a
-further port, which the deck ties to VGND because it carries no current at DC. A stage with more than
-one gate net, as in nand2_4, is refused, because driving it needs the sensitising levels of its other
-inputs, which are not built.
+further port, which the deck ties to VGND because it carries no current at DC.
+
+Held inputs
+-----------
+
+A stage with more than one gate net is swept through one gate, with each other gate held at its level
+(``driver/levels.py``). The levels come from the arc of the switching pin in ``cells.py``. Every other
+input of the cell takes the arc's side level, and the stages are evaluated in order as switches: a
+stage's output is 1 when its pfets join it to VPWR, 0 when its nfets join it to VGND, and an error when
+both or neither do. The pin is then set to 0 and to 1. The gate of each stage that follows the pin is
+its swept gate and every other gate is held at the level that both evaluations give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - side level
+     - output stage's swept gate
+     - held gates
+   * - nand2_4
+     - A
+     - B = 1
+     - A (top of the nfet stack)
+     - B at VDD
+   * - nand2_4
+     - B
+     - A = 1
+     - B (bottom of the nfet stack)
+     - A at VDD
+   * - ebufn_2
+     - A
+     - TE_B = 0
+     - ``a_27_47_`` (A inverted)
+     - TE_B at 0 V, ``a_214_47_`` at VDD
+
+Every input pin of a combinational arc is fitted, so nand2_4 has two fits. A level that ``cells.py``
+does not give, a stage whose gates move together, an output that does not follow the pin and a stage
+with its driver off fail with one line. ebufn_2 with TE_B = 1 is refused for this last reason,
+because its output stage then neither pulls up nor pulls down.
 
 DC sweep of the output stage
 ----------------------------
@@ -64,8 +101,17 @@ across its channel:
      - VDD (V_ds = VDD)
      - V_gs = V_gate
 
-The sweep is written to ``build/drivers/CORNER/CELL.dc_sweep.npz`` beside the fit's record,
-``build/drivers/CORNER/CELL.json`` (``driver/dc_sweep.py``, ``driver/fit_driver.py``).
+The held gates sit on sources of their own at their levels. The sweep of each pin is written to
+``build/drivers/CORNER/CELL.PIN.dc_sweep.npz``, and the fit's record ``build/drivers/CORNER/CELL.json``
+holds one entry a pin under ``pins`` (``driver/dc_sweep.py``, ``driver/fit_driver.py``). W is the
+drawn width of the fingers that the swept gate switches: 4 um of pfets and 2.6 um of nfets for either
+pin of nand2_4, 2 um and 1.3 um for ebufn_2.
+
+A stacked network follows the law less well where its swept device is at the bottom of the stack,
+because the upper device then leaves it a smaller V_ds. nand2_4's pull-down fits with a largest
+residual of 1.64 % from A and 10.09 % from B, and I_final of pin B lies 10.1 % above the current at full
+drive, which is the same operating point for both pins (the CI run of issue 18 gives the figures; see
+the results).
 
 Alpha-power fit
 ---------------
@@ -231,6 +277,22 @@ terminal energies are printed beside E_sc as ``pull-up's VDD x charge from VPWR 
 output and ``pull-down's VDD x charge into VGND (VPD)`` on a rising one, with a line under the table that
 says why they are negative, and E_sc is taken from the channel currents.
 
+A stacked pull-up or pull-down (nand2_4's nfets, both networks of ebufn_2) has fingers on its rail and
+fingers on the output, with a stack node between them. Each finger is signed by the ends of its own
+channel, the stack node against the rail or the output against the stack node. The held fingers carry
+the stack node's charge besides the current that passes through, so the current through a stacked
+network is the channel current of the fingers that the swept gate switches, as the channel current of
+an inverter's device is, and I_sc is the lesser of the two networks' through currents. I_p of E_dyn
+stays the current of the fingers on the rail. The own solver and the playback hold the stack node at
+rest inside the stage's tables, so their currents are the same at every finger.
+
+The choice was made on runs of ``usher-wave line`` during issue 18 (nand2_4, Z0 1200 ohm, TD 50 ps,
+slew 40 ps, and Z0 496.1 ohm, TD 50 ps, slew 1500 ps). On a fast input from A, the rail fingers alone
+give the rising output an E_sc of 1.3 fJ, nearly all of it the stack node's coupling to the output
+discharged through the B nfets, against 1e-7 fJ through the switched fingers. On a slow input from A
+(1500 ps), the lesser of the rail and output fingers gives 1.82 fJ, because A's gate coupling pulls
+charge out of the stack node, and the switched fingers give 2.91 fJ against the solver's 3.04 fJ.
+
 Closed forms at a measured gate ramp
 ------------------------------------
 
@@ -283,10 +345,12 @@ held-out case, in the same worker process as the ngspice session of that deck.
 Driver tables
 ~~~~~~~~~~~~~
 
-``usher-wave fit-driver`` also writes ``OUT/drivers/CORNER/CELL.tables.npz``, from one deck that holds
-every channel-connected stage of the cell without its extracted capacitors
-(``spice/tables_stages.sp``), each stage with its own sources on gate, output and rails. It runs in a
-fresh worker process, because a second circuit in one libngspice loads slower.
+``usher-wave fit-driver`` also writes ``OUT/drivers/CORNER/CELL.PIN.tables.npz`` for each fitted pin,
+from one deck that holds every channel-connected stage of the cell (``spice/tables_stages.sp``), each
+stage with its own sources on gate, output and rails, and its held gates on sources at their levels.
+A stage takes along the extracted capacitors at its stack nodes, which must end on the stage's own
+terminals. Every other extracted capacitor stays out of the tables and is added by the solver as it
+is. The deck runs in a fresh worker process, because a second circuit in one libngspice loads slower.
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +361,12 @@ fresh worker process, because a second circuit in one libngspice loads slower.
    * - output current and the currents of VPWR, VGND, VPB and VNB
      - gate -0.25·VDD to 1.25·VDD in 61 points, output -0.5·VDD to 1.5·VDD in 81 points
      - one nested ``dc`` of the stage
-   * - charge at gate, output and each rail
+   * - charge at gate, output, each rail and each held gate
      - gate 31 points and output 41 points over the same ranges
      - ``ac`` at 1 MHz at every bias, driven on the gate and then on the output
+   * - each held gate's own capacitance
+     - the four corners of gate and output at 0 and VDD, their mean
+     - ``ac`` at 1 MHz driven on the held gate
 
 The output runs past both rails because an overdriven line takes the near end there, and the gate
 because the output's swing couples back into an inner gate. A charge is the integral of its row of the
@@ -314,7 +381,12 @@ cell (``tables.SplineStack``) so that the five currents or six charges of a stag
 come from one lookup. A stage raises when its gate or output leaves the swept range, at any Newton
 iterate, and nothing clamps. ``solver/drivers.CellDriver`` puts the stages of an X line together with the
 extracted capacitors of the cell. Its inner nets are named INSTANCE.NET as in ngspice, and its monitors
-are the output stage's channel currents from VPWR and into VGND.
+are the output stage's channel currents from VPWR and into VGND. A stack node is not one of its nodes,
+because the stage's tables hold it at rest. A held gate takes its charge from the tables and its own
+capacitance as a fixed capacitor to ground. At every accepted time point a held gate must lie within
+10 % of VDD of its level, or the run fails with the node and its voltage, because the tables no longer
+describe the stage there. In the line decks the cell's held inputs are DC sources, and ebufn_2's
+``a_214_47_`` is driven by the TE_B inverter, whose gate is one of them.
 
 Deck reader
 ~~~~~~~~~~~
@@ -914,6 +986,7 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
 
    * - part
      - row
-   * - ``fit-driver`` on output stages of more than one gate (nand2_4, ebufn_2) with their side inputs
-       held, and ``line``, ``report`` and the held-out line cases on clkinv_8, clkbuf_4, nand2_4 and ebufn_2
-     - ``usher_wave:method:four-cells``
+   * - the own solver's model of a stacked output stage whose stack node moves during the edge: nand2_4
+       from B on both edges and ebufn_2's rising output, whose cases are run apart and never judged
+     - ``usher_wave:line:sky130_fd_sc_hd__nand2_4/B/rise``, ``usher_wave:line:sky130_fd_sc_hd__nand2_4/B/fall``,
+       ``usher_wave:line:sky130_fd_sc_hd__ebufn_2/A/rise``

@@ -5,6 +5,7 @@ the whole run. Tests of other cells run their points in a process of their own (
 from __future__ import annotations
 
 import importlib
+import json
 import multiprocessing
 import os
 import re
@@ -19,16 +20,19 @@ import pytest
 
 from usher_wave import kit, points
 from usher_wave.cells import CELL_DEFS
+from usher_wave.driver import stages as _stages
 from usher_wave.header import Header, corner_header
 from usher_wave.extract import extract_cells
 from usher_wave.spice import cache as _cache
 from usher_wave.spice import session as _session
 
 CASES = Path(__file__).parent / "cases" / "core"
+DRIVER_CASES = Path(__file__).parent / "cases" / "driver"
 INV2 = "sky130_fd_sc_hd__inv_2"
 BUF8 = "sky130_fd_sc_hd__buf_8"
 NAND2 = "sky130_fd_sc_hd__nand2_4"
 EBUFN2 = "sky130_fd_sc_hd__ebufn_2"
+CLKINV8 = "sky130_fd_sc_hd__clkinv_8"
 
 
 @pytest.fixture(scope="session")
@@ -55,9 +59,9 @@ def ngspice(tmp_path_factory) -> _session.Session:
 
 @pytest.fixture(scope="session")
 def extracted(the_kit, tmp_path_factory) -> dict[str, Path]:
-    """A fresh Magic extraction (C only) of inv_2, buf_8, nand2_4 and ebufn_2 in one session, as
+    """A fresh Magic extraction (C only) of inv_2, buf_8, nand2_4, ebufn_2 and clkinv_8 in one session, as
     `usher-wave extract` writes it. Tests only read these netlists."""
-    return extract_cells(the_kit, [INV2, BUF8, NAND2, EBUFN2], tmp_path_factory.mktemp("extracted"))
+    return extract_cells(the_kit, [INV2, BUF8, NAND2, EBUFN2, CLKINV8], tmp_path_factory.mktemp("extracted"))
 
 
 @pytest.fixture(scope="session")
@@ -157,12 +161,80 @@ def inv2_fit_started(extracted, tmp_path_factory):
     stop_apart(started)
 
 
+HELD_SWEPT = ((NAND2, "A"), (NAND2, "B"), (CLKINV8, "A"))
+OP_PORTS = {NAND2: ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), CLKINV8: ("A", "VGND", "VNB", "VPB", "VPWR", "Y")}
+
+
+def sweep_and_op(out_dir: str, deck: str) -> dict:
+    """In a process of its own: fit-driver's sweeps and fits (no solver tables) of nand2_4 from A and from B
+    and of clkinv_8, written as fit-driver writes its record, then the op of full_drive_op.sp, the current
+    into each cell's VGND."""
+    from usher_wave.driver import fit_driver
+    from usher_wave.driver.levels import pin_levels
+    from usher_wave.header import corner_header
+    from usher_wave.kit import DEFAULT_KIT, get_corner, get_kit
+
+    the_kit, corner = get_kit(DEFAULT_KIT), get_corner("tt")
+    header = corner_header(the_kit, corner)
+    folder = Path(out_dir)
+    records = {}
+    for cell, pin in HELD_SWEPT:
+        netlist = folder / "extracted" / f"{cell}.spice"
+        all_stages = _stages.find_stages(_stages.read_netlist(netlist, cell))
+        found = fit_driver.sweep_pin(the_kit, corner, header, cell, netlist, all_stages,
+                                     pin_levels(all_stages, cell, pin), 50.0, folder)
+        record = records.setdefault(cell, {"cell": cell, "corner": "tt", "vdd_v": header.vdd_v, "z0_ohm": 50.0,
+                                           "default_pin": pin, "pins": {}})
+        record["pins"][pin] = found
+    for cell, record in records.items():
+        (folder / "drivers" / "tt" / f"{cell}.json").write_text(json.dumps(record))
+
+    session = _session.session(folder / "runs")
+    session.load("full_drive_op", deck, "full_drive_op.sp")
+    session.analysis("run")
+    currents = session.vectors(("i(vgnd_nand2)", "i(vgnd_clkinv8)"))
+    return {NAND2: float(currents["i(vgnd_nand2)"][0]), CLKINV8: float(currents["i(vgnd_clkinv8)"][0])}
+
+
+@pytest.fixture(scope="session")
+def held_sweeps_started(the_kit, tt, tt_header, extracted, tmp_path_factory):
+    """The worker of held_sweeps, started on an -o folder with copies of the shared extraction."""
+    folder = tmp_path_factory.mktemp("built")
+    (folder / "extracted").mkdir()
+    (folder / "drivers" / "tt").mkdir(parents=True)
+    for cell in (NAND2, CLKINV8, EBUFN2):
+        shutil.copy(extracted[cell], folder / "extracted")
+    netlists = {cell: folder / "extracted" / f"{cell}.spice" for cell in OP_PORTS}
+    for cell, ports in OP_PORTS.items():
+        assert _stages.read_netlist(netlists[cell], cell).ports == ports, f"{cell}: full_drive_op.sp wires {ports}"
+    deck = render_case("full_drive_op.sp", DRIVER_CASES, corner=tt.name, models=the_kit.models, section=tt.model_section,
+                       options=_session.OPTIONS_FILE, nand2_netlist=netlists[NAND2].resolve(),
+                       clkinv8_netlist=netlists[CLKINV8].resolve(), temp_c=f"{tt_header.temp_c:g}",
+                       vdd_v=f"{tt_header.vdd_v:g}")
+    started = start_apart("the sweeps of nand2_4 and clkinv_8 and their full-drive op", sweep_and_op,
+                          out_dir=str(folder), deck=deck)
+    started.folder = folder
+    yield started
+
+    stop_apart(started)
+
+
+@pytest.fixture(scope="session")
+def held_sweeps(held_sweeps_started) -> SimpleNamespace:
+    """An -o folder (folder) with the extraction of nand2_4, clkinv_8 and ebufn_2 and the fits of the first
+    two without solver tables, and the full-drive currents of tests/cases/driver/full_drive_op.sp
+    (full_drive)."""
+    return SimpleNamespace(folder=held_sweeps_started.folder, full_drive=result_apart(held_sweeps_started))
+
+
 @pytest.fixture(scope="session", autouse=True)
 def products_started_early(request):
     """Starts the fit of inv_2 with the session's first test when a selected test needs it, so that the fit
     runs beside the tests that come before its first user."""
     if any("inv2_fit" in item.fixturenames for item in request.session.items):
         request.getfixturevalue("inv2_fit_started")
+    if any("held_sweeps" in item.fixturenames for item in request.session.items):
+        request.getfixturevalue("held_sweeps_started")
 
 
 @pytest.fixture(scope="session")

@@ -27,7 +27,8 @@ def test_every_cell_of_the_list_has_a_definition_that_passes():
     assert sorted(cells) == sorted(CELL_DEFS)
     for cell in cells:
         check_celldef(cell, CELL_DEFS[cell])
-    assert set(LINE_CELLS) < set(CELL_DEFS)
+    # `report` covers every cell of the list now, each with every input pin of a combinational arc
+    assert set(LINE_CELLS) == set(CELL_DEFS)
 
 
 @pytest.mark.parametrize("side, match", [

@@ -192,7 +192,8 @@ def test_extract_takes_a_kit_cell_outside_the_specification(tmp_path):
 
 
 @pytest.mark.parametrize("cell, why", [
-    ("sky130_fd_sc_hd__nand2_1", "stage 1 has gate nets A, B; driving a multi-input stage needs"),
+    ("sky130_fd_sc_hd__nand2_1", "no arc in cells.py and inputs A, B \\(stage 1 has gate nets A, B\\); holding "
+                                 "all inputs but one needs the side levels of an arc in cells.py"),
     ("sky130_fd_sc_hd__dfxtp_1", "drives 2 nets .*; a static CMOS stage drives one"),
     ("sky130_fd_sc_hd__tapvpwrvgnd_1", "holds no transistor"),
 ])
@@ -245,6 +246,7 @@ def test_fit_driver_takes_a_kit_cell_outside_the_specification(tmp_path):
     assert process.returncode == 0, process.stderr
     record = json.loads((tmp_path / "drivers" / "tt" / "sky130_fd_sc_hd__inv_4.json").read_text())
     assert record["cell"] == "sky130_fd_sc_hd__inv_4" and record["output_stage"] == 1
-    assert (record["edges"]["rise"]["w_um"], record["edges"]["fall"]["w_um"]) == (pytest.approx(4.0),
-                                                                                  pytest.approx(2.6))
+    assert record["default_pin"] == "A" and list(record["pins"]) == ["A"] and record["pins"]["A"]["held"] == {}
+    edges = record["pins"]["A"]["edges"]
+    assert (edges["rise"]["w_um"], edges["fall"]["w_um"]) == (pytest.approx(4.0), pytest.approx(2.6))
     assert "lambda-p" in process.stdout and process.stderr == ""

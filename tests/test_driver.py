@@ -11,8 +11,10 @@ from click.testing import CliRunner
 
 from usher_wave.cli import main
 from usher_wave import paper
+from usher_wave.cells import CELL_DEFS
 from usher_wave.driver import alpha_power as ap
 from usher_wave.driver import dc_sweep
+from usher_wave.driver import levels as lv
 from usher_wave.driver.fit_driver import edge_chord_conductance
 from usher_wave.driver import stages as st
 from usher_wave.kit import UsherError
@@ -223,11 +225,24 @@ def test_buf_8_is_two_stages_and_the_output_stage_is_gated_by_the_inner_net(extr
     assert st.instance_nodes(out, "g", "out") == "g out VPWR VGND VPB VNB VGND"
 
 
-def test_a_two_input_stage_has_its_stack_node_inside_and_cannot_be_driven_from_one_gate():
+def test_a_two_input_stage_has_its_stack_node_inside_and_is_driven_from_one_gate_with_the_other_held():
     (stage,) = st.find_stages(st.read_netlist(CASES / "nand2_stack.spice", "nand2_stack"))
     assert stage.gate_nets == ("A", "B") and stage.output_net == "Y" and stage.inner_nets == ("n1",)
-    with pytest.raises(UsherError, match="sensitising levels"):
+    # without the other gate's level the stage cannot be driven from one gate
+    with pytest.raises(UsherError, match="needs the other gates' levels"):
         st.instance_nodes(stage, "g", "out")
+    # nand2_4's arcs: each input switches with the other held at 1, on a node of its own
+    nand2 = CELL_DEFS["sky130_fd_sc_hd__nand2_4"]
+    nodes = {}
+    for pin in ("A", "B"):
+        hold = lv.pin_levels([stage], "nand2_stack", pin, celldef=nand2).stage(1)
+        other = "B" if pin == "A" else "A"
+        assert hold == lv.StageHold(1, pin, ((other, 1),))
+        nodes[pin] = st.instance_nodes(stage, "g", "out", hold)
+    assert nodes == {"A": "g h1 out VPWR VGND VPB VNB", "B": "h1 g out VPWR VGND VPB VNB"}
+    # a hold that leaves a gate without its level is refused
+    with pytest.raises(UsherError, match="are not those of its gates A, B"):
+        st.instance_nodes(stage, "g", "out", lv.StageHold(1, "A", ()))
 
 
 @pytest.mark.parametrize("edit, why", [
@@ -254,8 +269,11 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(inv2_fit):
     result, lines = inv2_fit.result, inv2_fit.lines
     target = inv2_fit.folder / "drivers" / "tt" / f"{INV}.json"
     assert json.loads(target.read_text()) == json.loads(json.dumps(result))
-    data = np.load(result["sweep"]["data"])
-    assert str(data["sweep_sha256"]) == result["sweep_sha256"]
+    assert result["default_pin"] == "A" and list(result["pins"]) == ["A"]
+    fitted = result["pins"]["A"]
+    assert (fitted["side"], fitted["gate_net"], fitted["held"]) == ({}, "A", {})
+    data = np.load(fitted["sweep"]["data"])
+    assert str(data["sweep_sha256"]) == fitted["sweep_sha256"]
     # the output runs past both rails: -0.5 VDD .. 1.5 VDD
     assert (data["out_v"][0], data["out_v"][-1], data["out_v"].size) == (pytest.approx(-0.9), pytest.approx(2.7),
                                                                          41)
@@ -269,7 +287,7 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(inv2_fit):
     assert full_drive_biases(inv2_fit.ops) == {"rise": (0.0, 0.0), "fall": (VDD, VDD)}
     ops = {"rise": inv2_fit.ops["rise"]["i_vpwr_a"], "fall": inv2_fit.ops["fall"]["i_vgnd_a"]}
     for edge in ("rise", "fall"):
-        figures = result["edges"][edge]
+        figures = fitted["edges"][edge]
         assert ops[edge] == pytest.approx(swept[edge], rel=1e-3)  # two simulations of one bias
         assert figures["i_final_a"] == pytest.approx(ops[edge], rel=0.03)
         assert figures["i_final_a"] == pytest.approx(swept[edge], rel=0.03)
@@ -280,14 +298,15 @@ def test_inv_2_dc_sweep_fit_against_a_plain_op(inv2_fit):
 
 def test_inv_2_linear_region_against_its_own_sweep(inv2_fit):
     result, lines = inv2_fit.result, inv2_fit.lines
-    data = np.load(result["sweep"]["data"])
+    fitted = result["pins"]["A"]
+    data = np.load(fitted["sweep"]["data"])
     step = 3.6 / 40
     # full drive: gate 0 V with out at VDD - step for the pull-up, gate VDD with out at step for the pull-down
     j_rise = int(np.argmin(np.abs(data["out_v"] - (VDD - step))))
     j_fall = int(np.argmin(np.abs(data["out_v"] - step)))
     device = {"rise": data["i_vpwr_a"][0, j_rise] / step, "fall": data["i_vgnd_a"][-1, j_fall] / step}
     for edge in ("rise", "fall"):
-        figures = result["edges"][edge]
+        figures = fitted["edges"][edge]
         linear = figures["linear_region"]
         assert figures["pv"] > 0 and figures["pv_unit"] == "V^(1-alpha/2)"
         assert 0.05 < figures["v_dsat_full_drive_v"] < VDD
@@ -325,7 +344,7 @@ def test_inv_2_lambda_and_matched_widths_by_hand_from_a_plain_op(inv2_fit):
     assert inv2_fit.ops["fall"]["i_vgnd_a"] == pytest.approx(0.59228e-3, rel=0.01)
 
     # The fit's I_final is within 3 % of the device's current (test above), so each figure is held to 3 %.
-    rise, fall = result["edges"]["rise"], result["edges"]["fall"]
+    rise, fall = result["pins"]["A"]["edges"]["rise"], result["pins"]["A"]["edges"]["fall"]
     assert (rise["w_um"], fall["w_um"]) == (pytest.approx(2.0), pytest.approx(1.3))
     # S = I / W: 0.26747 mA / 2.0 um = 0.13374 mA/um, 0.59228 mA / 1.3 um = 0.45560 mA/um
     assert rise["s_a_per_um"] == pytest.approx(0.13374e-3, rel=0.03)
@@ -333,7 +352,7 @@ def test_inv_2_lambda_and_matched_widths_by_hand_from_a_plain_op(inv2_fit):
     # matched Z0 = VDD / (2 I): 1.8 / (2 x 0.26747 mA) = 3364.9 ohm, 1.8 / (2 x 0.59228 mA) = 1519.6 ohm
     assert rise["matched_z0_ohm"] == pytest.approx(3364.9, rel=0.03)
     assert fall["matched_z0_ohm"] == pytest.approx(1519.6, rel=0.03)
-    matched = result["matching"]
+    matched = result["pins"]["A"]["matching"]
     # lambda = 2 I Z0 / VDD at 50 ohm: 2 x 0.26747 mA x 50 / 1.8 = 0.014859, 2 x 0.59228 mA x 50 / 1.8 = 0.032904
     assert matched["lambda_p"] == pytest.approx(0.014859, rel=0.03)
     assert matched["lambda_n"] == pytest.approx(0.032904, rel=0.03)

@@ -19,7 +19,7 @@ SEED = 20240611
 def driver(inv2_fitted) -> CellDriver:
     """inv_2's driver on the session's fit and extraction, its ports on nodes of their own names."""
     cell = INV2
-    fitted = tables.read_tables(tables.tables_path(inv2_fitted, "tt", cell))
+    fitted = tables.read_tables(tables.tables_path(inv2_fitted, "tt", cell, "A"))
     netlist = _stages.read_netlist(inv2_fitted / "extracted" / f"{cell}.spice", cell)
     return CellDriver(Instance("x1", tuple(port.lower() for port in netlist.ports), cell), fitted, netlist)
 

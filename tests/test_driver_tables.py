@@ -110,8 +110,8 @@ def test_charges_of_a_field_with_curl_report_the_path_difference():
 
 
 def write(tmp_path, stage):
-    driver = tables.DriverTables("cell", "tt", 1.8, 25.0, 1, (stage,), "key")
-    path = tmp_path / "cell.tables.npz"
+    driver = tables.DriverTables("cell", "tt", "A", 1.8, 25.0, 1, (stage,), "key")
+    path = tmp_path / "cell.A.tables.npz"
     path.write_bytes(tables.to_bytes(driver))
     return path
 

@@ -7,8 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from usher_wave.cells import LINE_CELLS
+from usher_wave.driver.levels import line_pins
 from usher_wave.kit import UsherError
 from usher_wave.line import bounds, checks
+from usher_wave.line.bounds import LEFT_OUT
 
 # pytest.approx also allows 1e-12 absolute, more than a picosecond or femtojoule figure can spare
 approx = partial(pytest.approx, rel=1e-9, abs=0.0)
@@ -18,10 +21,12 @@ PS = 1e-12
 FJ = 1e-15
 INV2 = "sky130_fd_sc_hd__inv_2"
 HEADER = ",".join(checks.COLUMNS)
-GOOD_T = f"t1,{INV2},rise,t,35,2315,50,,,,,,2,0.7,11.24"
-GOOD_LTRA = "l1,sky130_fd_sc_hd__buf_8,fall,ltra,55,845.2,354.96,,10,14,30,,2,0.8,12.5"
-GOOD_RC = f"r1,{INV2},rise,rc,45,,,2481,,7.559,2,10,2,,"
-GOOD_RLC = "m1,sky130_fd_sc_hd__buf_8,fall,rlc,35,255.394,50.0011,38.31,6.385,97.89,2,24,2,0.68,10.28"
+# every cell that `report` covers with each input pin of a combinational arc: the drivers of the benches
+DRIVERS = {(cell, pin) for cell in LINE_CELLS for pin in line_pins(cell)}
+GOOD_T = f"t1,{INV2},A,rise,t,35,2315,50,,,,,,2,0.7,11.24"
+GOOD_LTRA = "l1,sky130_fd_sc_hd__buf_8,A,fall,ltra,55,845.2,354.96,,10,14,30,,2,0.8,12.5"
+GOOD_RC = f"r1,{INV2},A,rise,rc,45,,,2481,,7.559,2,10,2,,"
+GOOD_RLC = "m1,sky130_fd_sc_hd__buf_8,A,fall,rlc,35,255.394,50.0011,38.31,6.385,97.89,2,24,2,0.68,10.28"
 
 
 @pytest.mark.parametrize("kind, reference, solver, ratio", [
@@ -103,11 +108,11 @@ def write_cases(folder: Path, *rows: str, header: str = HEADER) -> Path:
 def test_read_cases_reads_a_case_of_each_topology(tmp_path):
     path = write_cases(tmp_path, GOOD_T, "# the LTRA case", GOOD_LTRA, GOOD_RC, GOOD_RLC)
     assert checks.read_cases(path) == [
-        checks.Case("t1", INV2, "rise", "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 11.24),
-        checks.Case("l1", "sky130_fd_sc_hd__buf_8", "fall", "ltra", 55.0, 845.2, 354.96, None, 10.0, 14.0, 30.0,
+        checks.Case("t1", INV2, "A", "rise", "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 11.24),
+        checks.Case("l1", "sky130_fd_sc_hd__buf_8", "A", "fall", "ltra", 55.0, 845.2, 354.96, None, 10.0, 14.0, 30.0,
                     None, 2.0, 0.8, 12.5),
-        checks.Case("r1", INV2, "rise", "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None),
-        checks.Case("m1", "sky130_fd_sc_hd__buf_8", "fall", "rlc", 35.0, 255.394, 50.0011, 38.31, 6.385, 97.89, 2.0,
+        checks.Case("r1", INV2, "A", "rise", "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None),
+        checks.Case("m1", "sky130_fd_sc_hd__buf_8", "A", "fall", "rlc", 35.0, 255.394, 50.0011, 38.31, 6.385, 97.89, 2.0,
                     24, 2.0, 0.68, 10.28),
     ]
 
@@ -116,16 +121,22 @@ def test_the_project_cases_read():
     cases = checks.read_cases(Path(__file__).parent / "cases" / "line_checks.csv")
     assert len(cases) >= 26
     assert all(case.plateau_margin_pct_vdd >= 10 for case in cases if case.has_staircase)
+    # every driver and edge, the judged models here and the left-out ones in a file of their own
+    left_out = checks.read_cases(Path(__file__).parent / "cases" / "line_checks_left_out.csv", left_out=True)
+    models = {(cell, pin, edge) for cell, pin in DRIVERS for edge in ("rise", "fall")}
+    assert {(case.cell, case.pin, case.edge) for case in cases} == models - set(LEFT_OUT)
+    assert {(case.cell, case.pin, case.edge) for case in left_out} == set(LEFT_OUT)
     ladders = [case for case in cases if case.topology in ("rc", "rlc")]
     assert len(ladders) >= 6
-    assert {(case.topology, case.cell, case.edge) for case in ladders if case.topology == "rc"} == {
-        ("rc", cell, edge) for cell in (INV2, "sky130_fd_sc_hd__buf_8") for edge in ("rise", "fall")}
+    assert {(case.topology, case.cell, case.pin, case.edge) for case in ladders if case.topology == "rc"} == {
+        ("rc", cell, "A", edge) for cell in (INV2, "sky130_fd_sc_hd__buf_8") for edge in ("rise", "fall")}
     assert {case.topology for case in ladders} == {"rc", "rlc"}
 
 
 @pytest.mark.parametrize("row, message", [
-    (GOOD_T + ",1", "16 fields, not 15"),
-    (GOOD_T.rsplit(",", 1)[0], "14 fields, not 15"),
+    (GOOD_T + ",1", "17 fields, not 16"),
+    (GOOD_T.rsplit(",", 1)[0], "15 fields, not 16"),
+    (GOOD_T.replace("t1,", "t2,").replace(",A,", ",,"), "pin is empty"),
     (GOOD_T.replace(",35,", ",fast,"), "slew_ps is 'fast', not a number"),
     (GOOD_T.replace(",2315,", ",-2315,"), "z0_ohm is -2315, not a positive number"),
     (GOOD_T.replace(",2315,", ",0,"), "z0_ohm is 0, not a positive number"),
@@ -187,8 +198,8 @@ def test_a_figure_that_is_not_a_number_fails_rather_than_pass(call):
 
 def case(name: str, edge: str = "rise", topology: str = "t") -> checks.Case:
     if topology == "rc":
-        return checks.Case(name, INV2, edge, "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None)
-    return checks.Case(name, INV2, edge, "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 7.5)
+        return checks.Case(name, INV2, "A", edge, "rc", 45.0, None, None, 2481.0, None, 7.559, 2.0, 10, 2.0, None, None)
+    return checks.Case(name, INV2, "A", edge, "t", 35.0, 2315.0, 50.0, None, None, None, None, None, 2.0, 0.7, 7.5)
 
 
 def record(case_: checks.Case, reference: dict, solver: dict) -> dict:
@@ -371,21 +382,25 @@ def test_report_lines_carry_the_playback_figures_only_when_every_case_has_a_play
 
 SLOW = checks.RULES["slow"]
 LOW = checks.RULES["low-lambda"]
-GOOD_SLOW = f"s1,{INV2},rise,t,1500,992.2,50,,,,,,2,0.3,"
-GOOD_LOW = f"w1,{INV2},fall,t,35,450.7,50,,,,,,2,0.3,5.75"
+GOOD_SLOW = f"s1,{INV2},A,rise,t,1500,992.2,50,,,,,,2,0.3,"
+GOOD_LOW = f"w1,{INV2},A,fall,t,35,450.7,50,,,,,,2,0.3,5.75"
 
 
 def test_the_slow_and_low_lambda_project_cases_read():
     cases_dir = Path(__file__).parent / "cases"
     slow = checks.read_cases(cases_dir / "line_checks_slow.csv", SLOW)
     low = checks.read_cases(cases_dir / "line_checks_low_lambda.csv", LOW)
+    slow_out = checks.read_cases(cases_dir / "line_checks_slow_left_out.csv", SLOW, left_out=True)
+    low_out = checks.read_cases(cases_dir / "line_checks_low_lambda_left_out.csv", LOW, left_out=True)
     assert len(slow) >= 6 and len(low) >= 8
-    for cases in (slow, low):
-        assert {(case.cell, case.edge) for case in cases} == {
-            (cell, edge) for cell in (INV2, "sky130_fd_sc_hd__buf_8") for edge in ("rise", "fall")}
-    assert not any(case.has_staircase for case in slow)
+    # every driver and edge, the judged models in the judged files and the left-out ones beside them
+    models = {(cell, pin, edge) for cell, pin in DRIVERS for edge in ("rise", "fall")}
+    for judged, left_out in ((slow, slow_out), (low, low_out)):
+        assert {(case.cell, case.pin, case.edge) for case in judged} == models - set(LEFT_OUT)
+        assert {(case.cell, case.pin, case.edge) for case in left_out} == set(LEFT_OUT)
+    assert not any(case.has_staircase for case in slow + slow_out)
     assert max(case.slew_ps for case in slow) == 1500
-    assert all(0.3 <= case.lambda_ <= 0.6 and case.plateau_margin_pct_vdd >= 4 for case in low)
+    assert all(0.3 <= case.lambda_ <= 0.6 and case.plateau_margin_pct_vdd >= 4 for case in low + low_out)
 
 
 @pytest.mark.parametrize("rules, row, message", [
@@ -437,7 +452,7 @@ def test_the_low_lambda_staircase_bound_is_2_percent_of_vdd():
 
 
 def slow_case(name: str, edge: str = "rise") -> checks.Case:
-    return checks.Case(name, INV2, edge, "t", 1500.0, 992.2, 50.0, None, None, None, None, None, 2.0, 0.3, None,
+    return checks.Case(name, INV2, "A", edge, "t", 1500.0, 992.2, 50.0, None, None, None, None, None, 2.0, 0.3, None,
                        staircase=False)
 
 

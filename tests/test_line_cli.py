@@ -14,6 +14,7 @@ from click.testing import CliRunner
 
 from usher_wave.cli import main
 from usher_wave.driver import stages
+from usher_wave.driver.levels import line_pins, pin_levels
 from usher_wave.kit import UsherError, get_kit
 from usher_wave.line import command, figures
 
@@ -21,7 +22,7 @@ INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
 NAND = "sky130_fd_sc_hd__nand2_4"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
-CASES_HEADER = ("case,cell,edge,topology,slew_ps,z0_ohm,td_ps,r_ohm_per_mm,l_nh_per_mm,c_ff_per_mm,length_mm,"
+CASES_HEADER = ("case,cell,pin,edge,topology,slew_ps,z0_ohm,td_ps,r_ohm_per_mm,l_nh_per_mm,c_ff_per_mm,length_mm,"
                 "sections,c_rx_ff,lambda,plateau_margin_pct_vdd")
 VDD = 1.8
 USHER_WAVE = [sys.executable, "-m", "usher_wave.cli"]
@@ -58,9 +59,11 @@ def test_a_cell_with_no_fit_names_fit_driver(inv2_fitted, tmp_path):
 
 
 @pytest.mark.parametrize("edit, why", [
-    (lambda record: record["edges"]["fall"].update(pv=-0.5), "'pv' is -0.5"),
-    (lambda record: record["edges"]["rise"].pop("vt_v"), "'vt_v' is None"),
+    (lambda record: record["pins"]["A"]["edges"]["fall"].update(pv=-0.5), "'pv' is -0.5"),
+    (lambda record: record["pins"]["A"]["edges"]["rise"].pop("vt_v"), "'vt_v' is None"),
     (lambda record: record.update(cell="sky130_fd_sc_hd__inv_4"), "is for 'sky130_fd_sc_hd__inv_4'"),
+    (lambda record: record.pop("pins"), "has no 'pins'"),
+    (lambda record: record.update(pins={"B": record["pins"]["A"]}), "has no fit of pin 'A' (pins B)"),
 ])
 def test_a_garbled_fit_fails_with_one_line(inv2_fitted, tmp_path, edit, why):
     shutil.copytree(inv2_fitted / "extracted", tmp_path / "extracted")
@@ -97,7 +100,8 @@ def test_report_without_fits_names_fit_driver(tmp_path):
 def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted, tmp_path):
     out = shutil.copytree(inv2_fitted, tmp_path / "out")
     fit = json.loads((out / "drivers" / "tt" / f"{INV}.json").read_text())
-    i_final_p, i_final_n = fit["edges"]["rise"]["i_final_a"], fit["edges"]["fall"]["i_final_a"]
+    edges = fit["pins"]["A"]["edges"]
+    i_final_p, i_final_n = edges["rise"]["i_final_a"], edges["fall"]["i_final_a"]
     # lambda-n = 1 where Z0 = VDD / (2 I_final,n)
     z0 = round(VDD / (2 * i_final_n), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "100p", "--slew", "20p",
@@ -124,7 +128,7 @@ def test_line_on_inv_2_at_lambda_n_1_by_hand(inv2_fitted, tmp_path):
     assert 1.0 < measured_fj / closed_fj < 1.15
     assert abs(solver_fj - measured_fj) < max(0.05 * measured_fj, 0.5)
 
-    stem = f"{INV}.tt.z{z0:g}.td100p.slew20p"
+    stem = f"{INV}.A.tt.z{z0:g}.td100p.slew20p"
     csv = (out / "line" / f"{stem}.csv").read_text().splitlines()
     assert csv[0].startswith("time_ps,in_v,gate_v,near_v,far_v,pull_up_channel_ua")
     assert "closed_near_rise_v" in csv[0] and "solver_far_v" in csv[0] and len(csv) > 1000
@@ -156,7 +160,7 @@ def test_edyn_per_cycle_of_an_overdriven_line_against_c_vdd2(inv2_fitted, tmp_pa
     of it here, where a window that closes at the near end's first 0.99 VDD reads about 11 % high."""
     out = shutil.copytree(inv2_fitted, tmp_path / "out")
     fit = json.loads((out / "drivers" / "tt" / f"{INV}.json").read_text())
-    z0 = round(1.6 * VDD / (2 * fit["edges"]["rise"]["i_final_a"]), 1)
+    z0 = round(1.6 * VDD / (2 * fit["pins"]["A"]["edges"]["rise"]["i_final_a"]), 1)
     result = subprocess.run([*USHER_WAVE, "line", INV, "--z0", str(z0), "--td", "50p", "--slew", "20p", "--edge",
                              "rise", "--playback", "--jobs", "2", "-o", str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -192,7 +196,8 @@ def test_the_supply_row_is_the_short_circuit_less_the_gate_s_return(out_edge, te
     gate_return_a = -2e-15 * np.gradient(ramp, time_s)
     vectors = {"time": time_s, "in": ramp if out_edge == "fall" else VDD - ramp,
                "gate": ramp if out_edge == "fall" else VDD - ramp,
-               "near": VDD - settle if out_edge == "fall" else settle, "pull_up": short_a, "pull_down": short_a}
+               "near": VDD - settle if out_edge == "fall" else settle, "pull_up": short_a, "pull_down": short_a,
+               "pull_up_through": short_a, "pull_down_through": short_a}
     vectors["far"] = vectors["near"]
     vectors["pull_up_terminal"] = vectors["pull_down_terminal"] = np.zeros_like(time_s)
     vectors[terminal] = short_a + gate_return_a
@@ -204,35 +209,74 @@ def test_the_supply_row_is_the_short_circuit_less_the_gate_s_return(out_edge, te
                                                 else "pull-down's VDD x charge into VGND (VPD)")
 
 
-@pytest.mark.parametrize("cell, gates", [(NAND, "A and B"), (EBUFN, "a_27_47#, a_214_47# and TE_B")])
-def test_a_cell_whose_output_stage_fit_driver_does_not_take_says_its_fit_is_not_built(tmp_path, cell, gates):
-    code, _, stderr = run_line(cell, "--z0", "400", "--td", "100p", "--slew", "20p", "-o", str(tmp_path / "out"))
-    assert code == 1 and stderr.count("\n") == 1
-    assert f"the driver fit of {cell} is not built: fit-driver does not take its output stage, whose gates are " \
-           f"{gates}" in stderr
-    assert "run `usher-wave fit-driver" not in stderr
+@pytest.mark.parametrize("cell, pins", [(NAND, ["A", "B"]), (EBUFN, ["A"])])
+def test_a_cell_with_a_multi_input_output_stage_is_taken_and_without_a_fit_names_fit_driver(tmp_path, cell, pins):
+    """line no longer refuses nand2_4 and ebufn_2: each input pin of a combinational arc is taken (by default the
+    first), and a cell that has no fit yet names fit-driver, as any other does."""
+    for pin in [None, *pins]:
+        code, _, stderr = run_line(cell, "--z0", "400", "--td", "100p", "--slew", "20p",
+                                   *(["--pin", pin] if pin else []), "-o", str(tmp_path / "out"))
+        assert code == 1 and stderr.count("\n") == 1
+        assert f"no driver fit for {cell} at tt" in stderr and f"run `usher-wave fit-driver {cell}" in stderr
+        assert "not built" not in stderr
+    # a pin that switches no combinational arc (ebufn_2's enable) or no pin at all is refused
+    for pin in ("TE_B", "C"):
+        code, _, stderr = run_line(cell, "--z0", "400", "--td", "100p", "--slew", "20p", "--pin", pin,
+                                   "-o", str(tmp_path / "out"))
+        assert code == 1 and stderr.count("\n") == 1
+        assert f"--pin must be an input of a combinational arc of {cell} ({', '.join(pins)}), not '{pin}'" in stderr
     assert not (tmp_path / "out").exists()
 
 
+def held_by_output(all_stages: list, levels) -> dict:
+    """Each stage's swept gate and held levels by its output net, with the extraction's _ for the kit's #."""
+    def named(net: str) -> str:
+        return net.replace("#", "_")
+
+    return {named(stage.output_net): (named(levels.stage(stage.index).gate_net),
+                                      tuple((named(net), level) for net, level in levels.stage(stage.index).held))
+            for stage in all_stages}
+
+
 def test_line_and_fit_driver_decide_alike_on_the_kit_and_the_extracted_netlists(extracted):
+    """Every stage of every cell is driven through one gate with its other gates held, for each input pin of a
+    combinational arc, alike on the kit's netlist and on the extraction; without the held levels a stage of
+    more than one gate is refused."""
     kit = get_kit()
     for cell, netlist_file in extracted.items():
+        found = []
         for netlist in (stages.kit_netlist(kit, cell), stages.read_netlist(netlist_file, cell)):
-            stage = stages.output_stage(stages.find_stages(netlist))
-            assert stages.drives_one_gate(stage) is (cell in (INV, BUF))
-            if stages.drives_one_gate(stage):
-                stages.instance_nodes(stage, "g", "o")
-            else:
-                with pytest.raises(UsherError, match="multi-input stage"):
+            all_stages = stages.find_stages(netlist)
+            stage = stages.output_stage(all_stages)
+            assert stages.drives_one_gate(stage) is (cell not in (NAND, EBUFN))
+            if not stages.drives_one_gate(stage):
+                with pytest.raises(UsherError, match="needs the other gates' levels"):
                     stages.instance_nodes(stage, "g", "o")
+            holds = {}
+            for pin in line_pins(cell):
+                levels = pin_levels(all_stages, cell, pin)
+                for each in all_stages:
+                    stages.instance_nodes(each, "g", "o", levels.stage(each.index))
+                holds[pin] = held_by_output(all_stages, levels)
+            found.append(holds)
+        assert found[0] == found[1], cell
+    # by hand: nand2_4 switches one input with the other high; ebufn_2's A reaches Z through the inner net
+    # a_27_47 with the enabled driver's other gates, a_214_47 high and TE_B low
+    assert found_for(extracted, NAND) == {"A": {"Y": ("A", (("B", 1),))}, "B": {"Y": ("B", (("A", 1),))}}
+    assert found_for(extracted, EBUFN)["A"]["Z"] == ("a_27_47_", (("a_214_47_", 1), ("TE_B", 0)))
     with pytest.raises(UsherError, match="nocell is not in the kit SPICE"):
         stages.kit_netlist(kit, "sky130_fd_sc_hd__nocell")
+
+
+def found_for(extracted, cell: str) -> dict:
+    all_stages = stages.find_stages(stages.read_netlist(extracted[cell], cell))
+    return {pin: held_by_output(all_stages, pin_levels(all_stages, cell, pin)) for pin in line_pins(cell)}
 
 
 def garble_tables(inv2_fitted, out, how: str) -> None:
     shutil.copytree(inv2_fitted / "extracted", out / "extracted")
     shutil.copytree(inv2_fitted / "drivers", out / "drivers")
-    tables = out / "drivers" / "tt" / f"{INV}.tables.npz"
+    tables = out / "drivers" / "tt" / f"{INV}.A.tables.npz"
     if how == "truncated":
         tables.write_bytes(tables.read_bytes()[:100_000])
     else:
@@ -250,24 +294,24 @@ def files_under(folder: Path) -> set:
 
 
 @pytest.mark.parametrize("how, why", [("truncated", "are garbled"),
-                                      ("other cell", f"are for {BUF} at tt, not {INV} at tt")])
+                                      ("other cell", f"are for {BUF} pin A at tt, not {INV} pin A at tt")])
 def test_bad_driver_tables_are_refused_before_any_run_of_line(inv2_fitted, tmp_path, how, why):
     out = tmp_path / "out"
     garble_tables(inv2_fitted, out, how)
     before = files_under(out)
     code, _, stderr = run_line(INV, "--z0", "1500", "--td", "100p", "--slew", "20p", "-o", str(out))
     assert code == 1 and stderr.count("\n") == 1
-    assert f"driver tables {out / 'drivers' / 'tt' / (INV + '.tables.npz')} {why}" in stderr and "fit-driver" in stderr
+    assert f"driver tables {out / 'drivers' / 'tt' / (INV + '.A.tables.npz')} {why}" in stderr and "fit-driver" in stderr
     assert files_under(out) == before
 
 
 @pytest.mark.parametrize("how, why", [("truncated", "are garbled"),
-                                      ("other cell", f"are for {BUF} at tt, not {INV} at tt")])
+                                      ("other cell", f"are for {BUF} pin A at tt, not {INV} pin A at tt")])
 def test_bad_driver_tables_are_refused_before_any_run_of_line_checks(inv2_fitted, tmp_path, how, why):
     out = tmp_path / "out"
     garble_tables(inv2_fitted, out, how)
     cases = tmp_path / "cases.csv"
-    cases.write_text(f"{CASES_HEADER}\nfine,{INV},rise,t,35,2315,50,,,,,,2,0.7,11.24\n")
+    cases.write_text(f"{CASES_HEADER}\nfine,{INV},A,rise,t,35,2315,50,,,,,,2,0.7,11.24\n")
     before = files_under(out)
     result = CliRunner().invoke(main, ["line-checks", str(cases), "-o", str(out), "--jobs", "1"])
     assert result.exit_code == 1 and result.stderr.count("\n") == 1 and why in result.stderr

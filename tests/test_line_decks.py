@@ -19,6 +19,8 @@ approx = partial(pytest.approx, rel=1e-6, abs=0.0)
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
+NAND = "sky130_fd_sc_hd__nand2_4"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
 OUTPUT_PIN = {INV: "Y", BUF: "X"}
 
 
@@ -100,6 +102,42 @@ def test_line_decks_render_every_topology(extracted, tmp_path, the_kit, tt, tt_h
         decks.line_deck("t", the_kit, tt, tt_header, line, split, 4)
 
 
+# (cell, pin): the other input's source and level in the deck's title, and the stack nodes of the output
+# stage's pull-up and pull-down
+HELD_CASES = {
+    (NAND, "A"): ("VHB B 0 {vdd}", ", B held at VDD", "", "a_27_47_"),
+    (NAND, "B"): ("VHA A 0 {vdd}", ", A held at VDD", "", "a_27_47_"),
+    (EBUFN, "A"): ("VHTE_B TE_B 0 0", ", TE_B held at 0 V", "a_320_309_", "a_392_47_"),
+}
+
+
+@pytest.mark.parametrize("cell, pin", list(HELD_CASES))
+def test_line_decks_of_a_multi_input_output_stage_pulse_one_pin_and_hold_the_others(extracted, tmp_path, the_kit, tt,
+                                                                                   tt_header, cell, pin):
+    source, title, stack_up, stack_down = HELD_CASES[(cell, pin)]
+    netlist = stages.read_netlist(extracted[cell], cell)
+    stage = stages.output_stage(stages.find_stages(netlist))
+    on_rails = {f"@m.x1.{d.name.lower()}.m{d.model.lower()}[id]" for d in stage.devices
+                if {"VPWR", "VGND"} & {d.source, d.drain}}
+    line = decks.line_cell(cell, netlist, pin)
+    assert (line.in_pin, line.held_title, line.stack_up, line.stack_down) == (pin, title, stack_up, stack_down)
+    split = decks.write_split_netlist(netlist, tmp_path)
+    for topology in ("t", "ltra", "lumped", "rc", "rlc"):
+        sections = 3 if topology in ("rc", "rlc") else None
+        text = decks.line_deck(topology, the_kit, tt, tt_header, line, split, sections)
+        lines = text.splitlines()
+        assert "${" not in text and f"input {pin} pulsed{title}," in lines[0]
+        assert source in lines and sum(row.startswith("VH") for row in lines) == 1
+        assert any(row.startswith(f"VIN {pin} 0 PULSE(") for row in lines)
+        (saved,) = [row.split()[1:] for row in lines if row.startswith(".save")]
+        # every finger of the output stage on a rail, and the stack node of each stacked network
+        assert on_rails <= set(saved)
+        for node in (stack_up, stack_down):
+            assert (f"v(x1.{node.lower()})" in saved) is bool(node)
+    # the first input of the first arc by default
+    assert decks.line_cell(cell, netlist).in_pin == "A"
+
+
 RISE = {"pc_w_over_l_a_per_v_alpha": 3.0e-4, "vt_v": 0.87, "alpha": 1.41, "pv": 0.71, "w_um": 2.0,
         "i_final_a": 2.7e-4, "s_a_per_um": 1.35e-4}
 FALL = {"pc_w_over_l_a_per_v_alpha": 5.7e-4, "vt_v": 0.76, "alpha": 1.18, "pv": 0.51, "w_um": 1.3,
@@ -107,7 +145,12 @@ FALL = {"pc_w_over_l_a_per_v_alpha": 5.7e-4, "vt_v": 0.76, "alpha": 1.18, "pv": 
 
 
 def driver_record() -> dict:
-    return {"cell": INV, "corner": "tt", "vdd_v": 1.8, "edges": {"rise": dict(RISE), "fall": dict(FALL)}}
+    return {"cell": INV, "corner": "tt", "vdd_v": 1.8, "default_pin": "A",
+            "pins": {"A": {"edges": {"rise": dict(RISE), "fall": dict(FALL)}}}}
+
+
+def edges(record: dict, pin: str = "A") -> dict:
+    return record["pins"][pin]["edges"]
 
 
 def write_record(out_dir, content) -> None:
@@ -126,6 +169,17 @@ def test_a_driver_record_reads_back_with_the_pull_up_on_the_rise(tmp_path):
     assert fit.pull_down == Device(5.7e-4, 0.76, 1.18, 0.51, 1.3)
     assert (fit.s_p, fit.s_n, fit.i_final_p, fit.i_final_n) == (1.35e-4, 4.5e-4, 2.7e-4, 5.9e-4)
     assert (fit.vt_p, fit.vt_n, fit.vdd_v) == (0.87, 0.76, 1.8)
+    assert fit.pin == "A"
+
+
+def test_a_driver_record_of_two_pins_reads_the_default_pin_or_the_one_asked_for(tmp_path):
+    record = driver_record()
+    record["pins"]["B"] = {"edges": {"rise": dict(RISE, w_um=4.0), "fall": dict(FALL, w_um=2.6)}}
+    record["default_pin"] = "B"
+    write_record(tmp_path, record)
+    default, first = read_driver(tmp_path, "tt", INV), read_driver(tmp_path, "tt", INV, "A")
+    assert (default.pin, default.pull_up.w_um, default.pull_down.w_um) == ("B", 4.0, 2.6)
+    assert (first.pin, first.pull_up.w_um, first.pull_down.w_um) == ("A", 2.0, 1.3)
 
 
 def edited_record(edit):
@@ -141,15 +195,19 @@ def edited_record(edit):
     ("[1, 2]", "is not a JSON object"),
     (edited_record(lambda r: r.update(cell=BUF)), f"is for '{BUF}' at 'tt', not {INV} at tt"),
     (edited_record(lambda r: r.update(corner="ss")), "at 'ss', not"),
-    (edited_record(lambda r: r.pop("edges")), "has no 'edges' with 'rise' and 'fall'"),
-    (edited_record(lambda r: r["edges"].pop("fall")), "has no 'edges' with 'rise' and 'fall'"),
+    (edited_record(lambda r: r.pop("pins")), "has no 'pins'; rerun fit-driver"),
+    (edited_record(lambda r: r.update(pins={})), "has no 'pins'; rerun fit-driver"),
+    (edited_record(lambda r: r.update(default_pin="B")), "has no fit of pin 'B' (pins A)"),
+    (edited_record(lambda r: r["pins"].update(A=[1, 2])), "has no fit of pin 'A' (pins A)"),
+    (edited_record(lambda r: r["pins"]["A"].pop("edges")), "has no 'edges' with 'rise' and 'fall'"),
+    (edited_record(lambda r: edges(r).pop("fall")), "has no 'edges' with 'rise' and 'fall'"),
     (edited_record(lambda r: r.pop("vdd_v")), "'vdd_v' is None, not a positive number"),
-    (edited_record(lambda r: r["edges"]["rise"].pop("vt_v")), "rise: 'vt_v' is None, not a positive number"),
-    (edited_record(lambda r: r["edges"]["fall"].update(alpha=0)), "fall: 'alpha' is 0, not"),
-    (edited_record(lambda r: r["edges"]["rise"].update(pv=-0.7)), "rise: 'pv' is -0.7, not"),
-    (edited_record(lambda r: r["edges"]["fall"].update(w_um="1.3")), "fall: 'w_um' is '1.3', not"),
-    (edited_record(lambda r: r["edges"]["rise"].update(s_a_per_um=math.nan)), "rise: 's_a_per_um' is nan, not"),
-    (edited_record(lambda r: r["edges"]["fall"].update(i_final_a=True)), "fall: 'i_final_a' is True, not"),
+    (edited_record(lambda r: edges(r)["rise"].pop("vt_v")), "rise: 'vt_v' is None, not a positive number"),
+    (edited_record(lambda r: edges(r)["fall"].update(alpha=0)), "fall: 'alpha' is 0, not"),
+    (edited_record(lambda r: edges(r)["rise"].update(pv=-0.7)), "rise: 'pv' is -0.7, not"),
+    (edited_record(lambda r: edges(r)["fall"].update(w_um="1.3")), "fall: 'w_um' is '1.3', not"),
+    (edited_record(lambda r: edges(r)["rise"].update(s_a_per_um=math.nan)), "rise: 's_a_per_um' is nan, not"),
+    (edited_record(lambda r: edges(r)["fall"].update(i_final_a=True)), "fall: 'i_final_a' is True, not"),
 ])
 def test_a_missing_or_garbled_driver_record_fails_with_one_line(tmp_path, content, why):
     if content is not None:

@@ -111,6 +111,8 @@ def inverter_edge(out_edge: str, far_rings: bool) -> dict:
         vectors.update(out_rise, pull_up=large, pull_down=small)
     else:
         vectors.update({role: VDD - v for role, v in out_rise.items()}, pull_up=small, pull_down=large)
+    # one level of fingers a side: the current through the network is the one at its rail
+    vectors["pull_up_through"], vectors["pull_down_through"] = vectors["pull_up"], vectors["pull_down"]
     vectors["pull_up_terminal"] = vectors["pull_up"] * 1.1
     vectors["pull_down_terminal"] = vectors["pull_down"] * 1.1
     return vectors
@@ -164,6 +166,7 @@ def garbled(edit) -> dict:
 @pytest.mark.parametrize("edit, why", [
     (lambda v: v.pop("far"), "lacks the vectors far"),
     (lambda v: v.pop("pull_down_terminal"), "lacks the vectors pull_down_terminal"),
+    (lambda v: v.pop("pull_up_through"), "lacks the vectors pull_up_through"),
     (lambda v: v["near"].__setitem__(400, np.nan), "non-finite"),
     (lambda v: v.update(pull_up=v["pull_up"][:-1]), "1000 samples against 1001 times"),
 ])
@@ -171,6 +174,16 @@ def test_garbled_vectors_fail_with_one_measure_error(edit, why):
     with pytest.raises(MeasureError, match=why) as caught:
         figures.edge_figures(garbled(edit), VDD, "fall", "rise", 20 * PS, 1000 * PS, 100 * PS)
     assert "\n" not in str(caught.value)
+
+
+def test_the_short_circuit_comes_from_the_currents_through_the_networks_not_at_their_rails():
+    # a stacked pull-down whose rail fingers also carry its stack node's charge: twice the 50 uA triangle at
+    # the rail, the triangle itself through the whole network; E_sc takes the latter, E_dyn the pull-up's rail
+    vectors = inverter_edge("rise", False)
+    vectors["pull_down"] = 2 * vectors["pull_down_through"]
+    edge = figures.edge_figures(vectors, VDD, "fall", "rise", 20 * PS, 1000 * PS, 100 * PS)
+    assert edge["esc_j"] == approx(VDD * 0.5 * 50e-6 * 100 * PS)
+    assert edge["edyn_per_cycle_j"] == approx(VDD * (0.5 * 400e-6 * 400 * PS - 0.5 * 50e-6 * 100 * PS))
 
 
 def test_a_window_that_ends_before_the_line_settles_fails():

@@ -18,7 +18,7 @@ from usher_wave.line import checks, command, decks, figures, runs
 
 INV = "sky130_fd_sc_hd__inv_2"
 CASES = Path(__file__).parent / "cases"
-HEADER = ("case,cell,edge,topology,slew_ps,z0_ohm,td_ps,r_ohm_per_mm,l_nh_per_mm,c_ff_per_mm,length_mm,sections,"
+HEADER = ("case,cell,pin,edge,topology,slew_ps,z0_ohm,td_ps,r_ohm_per_mm,l_nh_per_mm,c_ff_per_mm,length_mm,sections,"
           "c_rx_ff,lambda,plateau_margin_pct_vdd")
 
 
@@ -41,8 +41,8 @@ def test_a_td_whose_run_passes_the_count_is_refused_before_any_run(inv2_fitted, 
 def test_a_line_checks_row_of_40_s_is_refused_before_any_run(inv2_fitted, tmp_path):
     out = copy_fit(inv2_fitted, tmp_path / "out")
     cases = tmp_path / "cases.csv"
-    cases.write_text(f"{HEADER}\nfine,{INV},rise,t,35,2315,50,,,,,,2,0.7,11.24\n"
-                     f"bare,{INV},rise,t,35,2315,4e13,,,,,,2,0.7,11.24\n")
+    cases.write_text(f"{HEADER}\nfine,{INV},A,rise,t,35,2315,50,,,,,,2,0.7,11.24\n"
+                     f"bare,{INV},A,rise,t,35,2315,4e13,,,,,,2,0.7,11.24\n")
     result = CliRunner().invoke(main, ["line-checks", str(cases), "-o", str(out), "--jobs", "1"])
     assert result.exit_code == 1
     assert result.stderr.count("\n") == 1 and "case bare (" in result.stderr and "TD 4e+13 ps" in result.stderr
@@ -115,7 +115,9 @@ def test_the_held_out_cases_keep_their_holds(inv2_fitted):
             point = checks.case_point(fit, case)
             assert point["t_hold_ps"] == old_hold_ps(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps), case.case
             count += 1
-    assert count == 20
+    # 10 on the main bench (inv_2.rise.1.6.td80 came with the benches of the other drivers), 6 low-lambda,
+    # 4 slow and the fault case
+    assert count == 21
 
 
 def staircase_edge_z0(fit) -> float:

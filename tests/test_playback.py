@@ -11,7 +11,9 @@ import numpy as np
 import pytest
 
 from conftest import INV2, finish_ngspice_batch, start_ngspice_batch
+from usher_wave import cells
 from usher_wave.driver import playback, stages, tables
+from usher_wave.driver.levels import pin_levels
 from usher_wave.kit import UsherError
 from usher_wave.spice import session as _session
 
@@ -50,7 +52,14 @@ def off_grid(value: float, axis: np.ndarray) -> bool:
 @pytest.fixture(scope="module")
 def inv2_playback(inv2_fitted, the_kit, tmp_path_factory) -> playback.Playback:
     folder = fitted_copy(inv2_fitted, tmp_path_factory.mktemp("playback"))
-    return playback.write_playback_for(folder, "tt", INV2, the_kit)
+    return playback.write_playback_for(folder, "tt", INV2, the_kit, "A")
+
+
+@pytest.fixture
+def two_stage_cell(monkeypatch):
+    """two_stage in cells.py as a buffer from A to X, so that its stages' levels can be checked."""
+    monkeypatch.setitem(cells.CELL_DEFS, TWO_STAGE, cells.CellDef("cell_inputs.sp", ("A",), "X", "(A)",
+                                                                  (cells.Arc("A", "X", "positive_unate"),)))
 
 
 @pytest.fixture(scope="module")
@@ -124,10 +133,10 @@ def test_the_resampling_error_is_recorded_in_the_file_and_is_below_the_fit_resid
         assert 0 < errors[name] < inv2_tables.stages[0].iv_residual_a[name]
 
 
-def transistor_and_playback(stage: stages.Stage, cell: str, gate_v: float, out_v: float, number: int):
+def transistor_and_playback(stage: stages.Stage, hold, cell: str, gate_v: float, out_v: float, number: int):
     """The stage's transistors and its playback at one bias: deck lines, alter commands and vectors."""
     copy = dataclasses.replace(stage, index=number)
-    lines = [tables.stage_block(copy)]
+    lines = [tables.stage_block(copy, dataclasses.replace(hold, index=number))]
     ports = [f"pg{number}", f"pout{number}", f"pvpwr{number}", f"pvgnd{number}", f"pvpb{number}", f"pvnb{number}"]
     lines.append(f"XP{number} {' '.join(ports)} pvpwr{number} pvgnd{number} "
                  f"{playback.stage_subckt(cell, stage.index)}")
@@ -146,12 +155,15 @@ def test_the_playback_dc_point_matches_the_transistors(inv2_fitted, inv2_playbac
                                                        tt_header, tmp_path):
     netlist = stages.read_netlist(inv2_fitted / "extracted" / f"{INV2}.spice", INV2)
     blocks, alters, cases = [], [], []
-    for stage in stages.find_stages(netlist):
+    all_stages = stages.find_stages(netlist)
+    levels = pin_levels(all_stages, INV2, "A")
+    for stage in all_stages:
         fitted = next(found for found in inv2_tables.stages if found.index == stage.index)
         for b, (bias, (gate_v, out_v)) in enumerate(DC_BIASES.items()):
             assert off_grid(gate_v, playback.refined(fitted.iv_gate_v, playback.REFINE))
             assert off_grid(out_v, playback.refined(fitted.iv_out_v, playback.REFINE))
-            block, commands, vectors = transistor_and_playback(stage, INV2, gate_v, out_v, 10 * stage.index + b)
+            block, commands, vectors = transistor_and_playback(stage, levels.stage(stage.index), INV2, gate_v, out_v,
+                                                               10 * stage.index + b)
             blocks.append(block)
             alters += commands
             cases.append((fitted, bias, vectors))
@@ -206,7 +218,7 @@ def two_stage_tables(inv2_tables: tables.DriverTables) -> tables.DriverTables:
 
 
 def test_a_two_stage_cell_keeps_its_inner_net_and_brings_the_output_stage_through_its_sources(
-        inv2_tables, tt_header, tmp_path):
+        inv2_tables, tt_header, tmp_path, two_stage_cell):
     netlist = stages.read_netlist(CASES / "two_stage.spice", TWO_STAGE)
     # a coarse resampling keeps the test short; the bounds below take its own resampling error
     written = playback.write_playback(two_stage_tables(inv2_tables), netlist, tmp_path / "playback", factor=2)
@@ -237,13 +249,13 @@ def test_a_two_stage_cell_keeps_its_inner_net_and_brings_the_output_stage_throug
         assert found[f"i(v.x{n}.vpd)"] == pytest.approx(found[f"i(v.x{n}.vpdc)"], rel=1e-6, abs=1e-12)
 
 
-def test_tables_of_another_netlist_fail(inv2_tables, tmp_path):
+def test_tables_of_another_netlist_fail(inv2_tables, tmp_path, two_stage_cell):
     netlist = stages.read_netlist(CASES / "two_stage.spice", TWO_STAGE)
     with pytest.raises(UsherError, match="do not match"):
         playback.write_playback(dataclasses.replace(inv2_tables, cell=TWO_STAGE), netlist, tmp_path)
 
 
-def test_a_capacitor_on_a_net_without_a_stage_fails(inv2_tables, tmp_path):
+def test_a_capacitor_on_a_net_without_a_stage_fails(inv2_tables, tmp_path, two_stage_cell):
     text = (CASES / "two_stage.spice").read_text().replace(".ends", "C3 stray VGND 0.1f\n.ends")
     netlist = stages.parse_netlist(text, TWO_STAGE)
     with pytest.raises(UsherError, match="C3 reaches stray"):
@@ -265,15 +277,15 @@ def fitted_copy(inv2_fitted: Path, folder: Path) -> Path:
 def test_missing_tables_fail_with_one_line(inv2_fitted, the_kit, tmp_path):
     shutil.copytree(inv2_fitted / "extracted", tmp_path / "extracted")
     with pytest.raises(UsherError) as exc:
-        playback.write_playback_for(tmp_path, "tt", INV2, the_kit)
+        playback.write_playback_for(tmp_path, "tt", INV2, the_kit, "A")
     assert "no driver tables" in one_line(exc)
 
 
 def test_garbled_tables_fail_with_one_line(inv2_fitted, the_kit, tmp_path):
     folder = fitted_copy(inv2_fitted, tmp_path)
-    tables.tables_path(folder, "tt", INV2).write_bytes(b"PK\x03\x04 cut short")
+    tables.tables_path(folder, "tt", INV2, "A").write_bytes(b"PK\x03\x04 cut short")
     with pytest.raises(UsherError) as exc:
-        playback.write_playback_for(folder, "tt", INV2, the_kit)
+        playback.write_playback_for(folder, "tt", INV2, the_kit, "A")
     assert "garbled" in one_line(exc)
 
 
@@ -281,13 +293,13 @@ def test_a_missing_netlist_fails_with_one_line(inv2_fitted, the_kit, tmp_path):
     folder = fitted_copy(inv2_fitted, tmp_path)
     (folder / "extracted" / f"{INV2}.spice").unlink()
     with pytest.raises(UsherError) as exc:
-        playback.write_playback_for(folder, "tt", INV2, the_kit)
+        playback.write_playback_for(folder, "tt", INV2, the_kit, "A")
     assert "extracted netlist not found" in one_line(exc)
 
 
 def test_an_unknown_cell_fails_with_one_line(inv2_fitted, the_kit):
     with pytest.raises(UsherError) as exc:
-        playback.write_playback_for(inv2_fitted, "tt", "sky130_fd_sc_hd__nocell_1", the_kit)
+        playback.write_playback_for(inv2_fitted, "tt", "sky130_fd_sc_hd__nocell_1", the_kit, "A")
     assert "unknown cell" in one_line(exc)
 
 

@@ -15,9 +15,11 @@ from usher_wave.spice import session
 approx = partial(pytest.approx, rel=1e-12, abs=0.0)
 
 INV = "sky130_fd_sc_hd__inv_2"
+NAND = "sky130_fd_sc_hd__nand2_4"
 FIELDS = dict(cell=INV, corner="tt", in_pin="A", out_pin="Y", models="/models/sky130.lib.spice", section="tt",
               options="/decks/options.sp", netlist="/decks/inv_2.spice", temp_c="25", vdd_v="1.8",
-              ramp_over_slew="1.5", ports="A VGND VNB VPB VPWR Y", vectors="v(a) v(Y) v(far)")
+              ramp_over_slew="1.5", ports="A VGND VNB VPB VPWR Y", vectors="v(a) v(Y) v(far)", held_title="",
+              held_inputs="")
 
 
 def template(topology: str, **params) -> elements.Deck:
@@ -40,17 +42,27 @@ def test_t_template_with_an_override_and_its_dependent():
                                                                          approx(60e-12), approx(2e-9))
     line = found["tline"]
     assert (line.a_plus, line.a_minus, line.b_plus, line.b_minus) == ("y", "0", "far", "0")
-    assert (line.z0_ohm, line.td_s, line.line) == (1000.0, approx(50e-12), 16)
+    assert (line.z0_ohm, line.td_s, line.line) == (1000.0, approx(50e-12), 17)
     assert found["crx"].farad == approx(2e-15)
     assert deck.temp_c == 25.0 and deck.libs == (("/models/sky130.lib.spice", "tt"),)
     assert deck.includes == ("/decks/options.sp", "/decks/inv_2.spice")
     assert deck.saves == ("v(a)", "v(y)", "v(far)")
 
 
+def test_a_held_input_is_a_dc_source_at_its_level():
+    # nand2_4's deck with A pulsed and B held at VDD, as decks.line_deck renders it
+    fields = dict(FIELDS, cell=NAND, ports="A B VGND VNB VPB VPWR Y", held_title=", B held at VDD",
+                  held_inputs="VHB B 0 {vdd}")
+    deck = read_deck(session.render(TOPOLOGIES["t"], **fields), "t", {}, cells=[NAND])
+    found = by_name(deck)
+    assert (found["vhb"].plus, found["vhb"].minus, found["vhb"].waveform) == ("b", "0", elements.Dc(1.8))
+    assert found["x1"].nodes == ("a", "b", "vgnd", "vnb", "vpb", "vpwr", "y")
+
+
 def test_ltra_template_gives_a_lossless_line_in_si():
     found = by_name(template("ltra", length_mm=2))
     assert found["oline"] == elements.LosslessLine("oline", "y", "0", "far", "0", approx(3e-6), approx(1e-12),
-                                                   approx(2e-3), 15)
+                                                   approx(2e-3), 16)
 
 
 def test_lumped_template_gives_the_line_capacitance():

@@ -12,6 +12,7 @@ from conftest import INV2, finish_ngspice_batch, start_ngspice_batch
 from usher_wave import measure
 from usher_wave.driver import stages as _stages
 from usher_wave.driver import tables as _tables
+from usher_wave.driver.levels import pin_levels
 from usher_wave.line import decks, figures
 from usher_wave.solver import deck as _deck
 from usher_wave.solver import mna
@@ -26,7 +27,7 @@ VDD = 1.8
 def inv2(inv2_fitted, the_kit, tt, tt_header, tmp_path_factory):
     netlist_file = inv2_fitted / "extracted" / f"{INV2}.spice"
     netlist = _stages.read_netlist(netlist_file, INV2)
-    tables = _tables.read_tables(_tables.tables_path(inv2_fitted, "tt", INV2))
+    tables = _tables.read_tables(_tables.tables_path(inv2_fitted, "tt", INV2, "A"))
     line = decks.line_cell(INV2, netlist)
     split = decks.write_split_netlist(netlist, tmp_path_factory.mktemp("line_netlists"))
     text = decks.line_deck("t", the_kit, tt, tt_header, line, split)
@@ -98,9 +99,11 @@ def test_an_instance_with_too_few_nodes_fails(inv2):
 def test_tables_between_grid_points_against_an_operating_point_and_an_ac_run_of_ngspice(inv2, the_kit, tt,
                                                                                          tt_header, tmp_path):
     """A second simulation: ngspice's op and a 1 MHz AC run at a bias off both grids, against the splines."""
-    stage = _stages.output_stage(_stages.find_stages(inv2["netlist"]))
+    all_stages = _stages.find_stages(inv2["netlist"])
+    stage = _stages.output_stage(all_stages)
     gate_v, out_v = 0.7132, 1.2871
-    deck = _tables.tables_deck(the_kit, tt, tt_header, INV2, [stage]).replace(".end", "\n".join([
+    levels = pin_levels(all_stages, INV2, "A")
+    deck = _tables.tables_deck(the_kit, tt, tt_header, INV2, [stage], levels).replace(".end", "\n".join([
         ".control", f"alter vg1 dc = {gate_v}", f"alter vo1 dc = {out_v}", "op",
         "print i(vo1) i(vpwr1) i(vgnd1)", "alter vo1 acmag = 1", "ac lin 1 1meg 1meg",
         "print imag(i(vo1))", ".endc", ".end"]))
@@ -123,6 +126,7 @@ def ramp_vectors(far_end_v: float) -> dict:
     rising = np.clip((time_s - 100e-12) / 50e-12, 0.0, 1.0) * VDD
     return {"time": time_s, "in": VDD - rising, "gate": VDD - rising, "near": rising * 0.3,
             "far": rising * far_end_v / VDD, "pull_up": np.full_like(time_s, 1e-4), "pull_down": np.zeros_like(time_s),
+            "pull_up_through": np.full_like(time_s, 1e-4), "pull_down_through": np.zeros_like(time_s),
             "pull_up_terminal": np.full_like(time_s, 1e-4), "pull_down_terminal": np.zeros_like(time_s)}
 
 

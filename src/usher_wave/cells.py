@@ -137,5 +137,5 @@ CELL_DEFS = {
         three_state="TE_B", still_toggles=(StillToggle("A", (("TE_B", 1),)),)),
 }
 
-# cells that `report` covers
-LINE_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8")
+# cells that `report` covers, each with every input pin of a combinational arc
+LINE_CELLS = tuple(CELL_DEFS)

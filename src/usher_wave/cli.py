@@ -108,7 +108,8 @@ def lib(context, cells_file, corner, out_dir, jobs):
 @out_option()
 @click.pass_context
 def fit_driver(context, cell, corner, z0, out_dir):
-    """Alpha-power fit of the output stage per edge to OUT/drivers/CORNER/CELL.json."""
+    """Alpha-power fit of the output stage per input pin and edge, the other inputs at their arcs' side levels,
+    to OUT/drivers/CORNER/CELL.json."""
     from .driver.fit_driver import fit_driver_command
 
     fit_driver_command(context.obj["kit"], cell, corner, z0, out_dir, click.echo)
@@ -120,6 +121,8 @@ def fit_driver(context, cell, corner, z0, out_dir):
 @click.option("--td", required=True, help="the line's delay T0, a time such as 100p")
 @click.option("--slew", required=True, help="input slew (20-80 %), a time such as 20p")
 @click.option("--edge", type=click.Choice(["rise", "fall"]), default=None, help="output edge to print  [default: both]")
+@click.option("--pin", default=None, help="input pin that switches, the others at their arc's side levels  "
+                                          "[default: the first input of the cell's first arc]")
 @click.option("--c-rx", "receiver_ff", type=float, default=2.0, show_default=True,
               help="receiver capacitance at the far end in fF")
 @click.option("--corner", default="tt", show_default=True)
@@ -129,12 +132,12 @@ def fit_driver(context, cell, corner, z0, out_dir):
 @click.option("--playback", is_flag=True, help="run the T line's deck again with the fitted driver played back in ngspice")
 @jobs_option
 @click.pass_context
-def line(context, cell, z0, td, slew, edge, receiver_ff, corner, out_dir, csv, plot, playback, jobs):
+def line(context, cell, z0, td, slew, edge, pin, receiver_ff, corner, out_dir, csv, plot, playback, jobs):
     """CELL on a lossless line with an open far end: ngspice beside the paper's closed forms."""
     from .line.command import line_command
 
     line_command(context.obj["kit"], cell, corner, z0, td, slew, edge, receiver_ff, out_dir, jobs, csv, plot,
-                 click.echo, playback)
+                 click.echo, playback, pin)
 
 
 @main.command()
@@ -158,14 +161,16 @@ def report(context, corner, out_dir, jobs):
 @click.option("--rules", "rules_name", default="main", show_default=True,
               type=click.Choice(["main", "low-lambda", "slow"]),
               help="the bench's rules: staircase bound and margin, or slow inputs with no staircase")
+@click.option("--left-out", is_flag=True, help="the cases are of models left out of the judged benches")
 @jobs_option
 @click.pass_context
-def line_checks(context, cases_files, corner, out_dir, playback, rules_name, jobs):
+def line_checks(context, cases_files, corner, out_dir, playback, rules_name, left_out, jobs):
     """The own solver against ngspice on the line cases of CASES_FILES: each figure's worst error over its
     bound as `name = value`, for signoff, and the wall times by topology."""
     from .line.checks import line_checks_command
 
-    line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback, rules_name)
+    line_checks_command(context.obj["kit"], corner, cases_files, out_dir, jobs, click.echo, playback, rules_name,
+                        left_out)
 
 
 @main.command("disable-check")

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import paper
 from .cells import LINE_CELLS
+from .driver.levels import line_pins
 from .files import write_atomic
 from .line import closed_forms, runs
 from .line.command import calibration_z0, line_point, read_cell
@@ -229,19 +230,25 @@ def save(figure, path: Path, plt) -> Path:
     return write_atomic(path, buffer.getvalue())
 
 
+def driver_name(cell: str, pin: str) -> str:
+    """A cell's name in the report, with its switching pin where it has more than one."""
+    return cell if len(line_pins(cell)) == 1 else f"{cell} pin {pin}"
+
+
 def report_command(kit_name: str, corner_name: str, out_dir: Path, jobs: int, echo) -> dict:
     out_dir = Path(out_dir)
-    cells = sorted(LINE_CELLS)
-    prepared = {cell: read_cell(kit_name, corner_name, cell, out_dir) for cell in cells}
-    for cell in cells:
-        prepared[cell].write_split()
+    drivers = {driver_name(cell, pin): (cell, pin) for cell in LINE_CELLS for pin in line_pins(cell)}
+    cells = list(drivers)
+    prepared = {name: read_cell(kit_name, corner_name, cell, out_dir, pin) for name, (cell, pin) in drivers.items()}
+    for name in cells:
+        prepared[name].write_split()
     tasks, roles = [], {}
     for cell, (kit, corner, fit, line, split, _) in prepared.items():
         t_points, lumped_points, roles[cell] = plan(fit)
-        run_dir = out_dir / "runs" / "report" / cell
+        run_dir = out_dir / "runs" / "report" / cell.replace(" pin ", ".")
         tasks += [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", t_points),
                   runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", lumped_points)]
-    echo(f"report at {corner_name}: {len(cells)} cells, {sum(len(task['points']) for task in tasks)} ngspice runs "
+    echo(f"report at {corner_name}: {len(cells)} drivers of {len(LINE_CELLS)} cells, {sum(len(task['points']) for task in tasks)} ngspice runs "
          f"in {len(tasks)} sessions; slew {SLEW_PS:g} ps, TD {TD_S * 1e12:g} ps, receiver {RECEIVER_FF:g} fF")
     sessions = runs.run_tasks(tasks, jobs, out_dir, echo)
     paper_rows = paper_table()

@@ -99,12 +99,20 @@ def volts(value: float) -> str:
     return f"{value:.10g}"
 
 
-def dc_deck(kit, corner, header, cell: str, stage: _stages.Stage) -> str:
+def held_title(hold) -> str:
+    if hold is None or not hold.held:
+        return ""
+    return ", " + ", ".join(f"{net} held at {'VDD' if level else '0 V'}" for net, level in hold.held)
+
+
+def dc_deck(kit, corner, header, cell: str, stage: _stages.Stage, hold=None) -> str:
     vdd = header.vdd_v
     gate, out = sweep_grid(vdd)
+    gate_net = stage.gate_nets[0] if hold is None else hold.gate_net
     return _session.render(
         "dc_stage.sp",
-        cell=cell, corner=corner.name, stage_index=stage.index, gate_net=stage.gate_nets[0],
+        cell=cell, corner=corner.name, stage_index=stage.index, gate_net=gate_net,
+        held_title=held_title(hold), held_sources=_stages.held_sources(hold),
         output_net=stage.output_net, points=SWEEP_POINTS,
         vout_start_v=volts(out[0]), vout_stop_v=volts(out[-1]),
         vout_step_v=volts((out[-1] - out[0]) / (SWEEP_POINTS - 1)),
@@ -113,7 +121,7 @@ def dc_deck(kit, corner, header, cell: str, stage: _stages.Stage) -> str:
         models=kit.models, section=corner.model_section, options=_session.OPTIONS_FILE,
         temp_c=f"{header.temp_c:g}", vdd_v=f"{vdd:g}",
         stage_netlist=_stages.stage_netlist(stage).rstrip("\n"),
-        stage_nodes=_stages.instance_nodes(stage, "g", "out"), stage_subckt=stage.subckt,
+        stage_nodes=_stages.instance_nodes(stage, "g", "out", hold), stage_subckt=stage.subckt,
     )
 
 

@@ -109,7 +109,7 @@ def write_stage_tables(cell: str, stage: StageTables, folder: Path, title: str, 
     models, errors, files = [], {}, []
     sources = [(name, stage.iv_gate_v, stage.iv_out_v, stage.currents[name], 1.0) for name in CURRENTS]
     sources += [(charge_table(terminal), stage.charge_gate_v, stage.charge_out_v, stage.charges[terminal],
-                 CHARGE_SCALE) for terminal in TERMINALS]
+                 CHARGE_SCALE) for terminal in stage.terminals]
     for name, gate_v, out_v, table, scale in sources:
         fine_gate, fine_out, values, error = resample(gate_v, out_v, table, factor)
         errors[name] = error
@@ -129,18 +129,19 @@ def stage_lines(cell: str, stage: StageTables) -> list[str]:
     """One stage: a table2d current from each terminal to ground, and at each terminal the charge's
     table2d on a node of its own, copied onto 1 fF and mirrored as dQ/dt into the terminal."""
     k = stage.index
-    lines = [f".subckt {stage_subckt(cell, k)} {' '.join(STAGE_PORTS)}"]
+    held = stage.terminals[len(TERMINALS):]
+    lines = [f".subckt {stage_subckt(cell, k)} {' '.join(STAGE_PORTS + held)}"]
     for name in CURRENTS:
         node = CONDUCTION_NODES[CURRENT_TERMINALS[name]]
         lines.append(f"A{name.upper()} %v(g) %v(out) %i({node}) {model_name(cell, k, name)}")
-    for terminal in TERMINALS:
+    for terminal in stage.terminals:
         table = charge_table(terminal)
         label = table.upper()
         lines += [f"A{label} %v(g) %v(out) %v({table}) {model_name(cell, k, table)}",
                   f"E{label} {table}_copy 0 {table} 0 1",
                   f"V{label} {table}_copy {table}_cap 0",
                   f"C{label} {table}_cap 0 1f",
-                  f"F{label} {CHARGE_NODES[terminal]} 0 V{label} 1"]
+                  f"F{label} {CHARGE_NODES.get(terminal, terminal)} 0 V{label} 1"]
     lines.append(f".ends {stage_subckt(cell, k)}")
     return lines
 
@@ -151,7 +152,9 @@ def cell_lines(tables: DriverTables, netlist: _stages.Netlist) -> list[str]:
     nets = set(netlist.ports) | {"0"}
     for stage in tables.stages:
         nets |= {stage.gate_net, stage.output_net}
-    for capacitor in netlist.capacitors:
+    inner = {net for stage in _stages.find_stages(netlist) for net in stage.inner_nets}
+    capacitors = [c for c in netlist.capacitors if c.a not in inner and c.b not in inner]
+    for capacitor in capacitors:
         for net in (capacitor.a, capacitor.b):
             if net not in nets:
                 raise UsherError(f"{netlist.cell}: capacitor {capacitor.name} reaches {net}, a net that no stage "
@@ -162,21 +165,34 @@ def cell_lines(tables: DriverTables, netlist: _stages.Netlist) -> list[str]:
             rails = [PULL_UP_NET, PULL_DOWN_NET, "VPB", "VNB", PULL_UP_CHANNEL_NET, PULL_DOWN_CHANNEL_NET]
         else:
             rails = ["VPWR", "VGND", "VPB", "VNB", "VPWR", "VGND"]
-        lines.append(f"XS{stage.index} {stage.gate_net} {stage.output_net} {' '.join(rails)} "
+        held = [net for net, _ in stage.held]
+        lines.append(f"XS{stage.index} {stage.gate_net} {stage.output_net} {' '.join(rails + held)} "
                      f"{stage_subckt(netlist.cell, stage.index)}")
+        lines += [f"CH{position + 1}_{stage.index} {net} 0 {capacitance_f:.6g}"
+                  for position, (net, capacitance_f) in enumerate(zip(held, stage.held_self_c))]
     lines += [f"{PULL_UP_SOURCE} VPWR {PULL_UP_NET} 0", f"{PULL_DOWN_SOURCE} {PULL_DOWN_NET} VGND 0",
               f"{PULL_UP_CHANNEL_SOURCE} {PULL_UP_NET} {PULL_UP_CHANNEL_NET} 0",
               f"{PULL_DOWN_CHANNEL_SOURCE} {PULL_DOWN_CHANNEL_NET} {PULL_DOWN_NET} 0"]
-    lines += [capacitor.line() for capacitor in netlist.capacitors]
+    lines += [capacitor.line() for capacitor in capacitors]
     lines.append(f".ends {netlist.cell}")
     return lines
 
 
 def check_match(tables: DriverTables, netlist: _stages.Netlist) -> None:
-    found = {(stage.index, stage.gate_nets[0], stage.output_net) for stage in _stages.find_stages(netlist)}
-    tabulated = {(stage.index, stage.gate_net, stage.output_net) for stage in tables.stages}
-    if tables.cell != netlist.cell or found != tabulated:
-        raise UsherError(f"driver tables {tables.path} do not match the stages of {netlist.path}; rerun fit-driver")
+    """The tables' stages, swept gates and held levels against the netlist and the pin's levels in cells.py."""
+    from .levels import pin_levels
+
+    all_stages = _stages.find_stages(netlist)
+    if tables.cell == netlist.cell:
+        levels = pin_levels(all_stages, tables.cell, tables.pin)
+        found = {(hold.index, hold.gate_net, stage.output_net, hold.held)
+                 for hold, stage in zip(levels.stages, all_stages)}
+    else:
+        found = None
+    tabulated = {(stage.index, stage.gate_net, stage.output_net, stage.held) for stage in tables.stages}
+    if found != tabulated:
+        raise UsherError(f"driver tables {tables.path} do not match the stages of {netlist.path} with pin "
+                         f"{tables.pin} switching; rerun fit-driver")
 
 
 def write_playback(tables: DriverTables, netlist: _stages.Netlist, folder: Path, factor: int = REFINE) -> Playback:
@@ -210,12 +226,12 @@ def playback_folder(out_dir: Path, corner: str) -> Path:
     return Path(out_dir) / "playback" / corner
 
 
-def write_playback_for(out_dir: Path, corner: str, cell: str, kit) -> Playback:
-    """The playback of a cell fitted under an -o folder, written to OUT/playback/CORNER/."""
+def write_playback_for(out_dir: Path, corner: str, cell: str, kit, pin: str) -> Playback:
+    """The playback of a cell fitted under an -o folder with pin switching, written to OUT/playback/CORNER/PIN/."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
     check_kit_cells(kit, [cell])
     corner = getattr(corner, "name", corner)
-    tables = read_tables(tables_path(out_dir, corner, cell))
+    tables = read_tables(tables_path(out_dir, corner, cell, pin))
     # fit_driver.netlist_path extracts a missing netlist, which need not be the one the tables came from
     netlist = _stages.read_netlist(Path(out_dir) / "extracted" / f"{cell}.spice", cell)
-    return write_playback(tables, netlist, playback_folder(out_dir, corner))
+    return write_playback(tables, netlist, playback_folder(out_dir, corner) / pin)

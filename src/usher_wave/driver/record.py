@@ -24,6 +24,7 @@ class DriverFit:
     i_final_p: float
     i_final_n: float
     path: str
+    pin: str = "A"
 
     @property
     def vt_p(self) -> float:
@@ -45,8 +46,9 @@ def number(record: dict, key: str, where: str) -> float:
     return float(value)
 
 
-def read_driver(out_dir: Path, corner: str, cell: str) -> DriverFit:
-    """The fit of OUT/drivers/CORNER/CELL.json; a missing or garbled file fails with one line."""
+def read_driver(out_dir: Path, corner: str, cell: str, pin: str | None = None) -> DriverFit:
+    """The fit of one input pin (by default the cell's first) in OUT/drivers/CORNER/CELL.json; a missing or
+    garbled file fails with one line."""
     path = driver_path(out_dir, corner, cell)
     if not path.is_file():
         raise UsherError(f"no driver fit for {cell} at {corner} ({path}); run `usher-wave fit-driver {cell} "
@@ -60,7 +62,13 @@ def read_driver(out_dir: Path, corner: str, cell: str) -> DriverFit:
     if record.get("cell") != cell or record.get("corner") != corner:
         raise UsherError(f"driver fit {path} is for {record.get('cell')!r} at {record.get('corner')!r}, "
                          f"not {cell} at {corner}")
-    edges = record.get("edges")
+    pins = record.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise UsherError(f"driver fit {path} has no 'pins'; rerun fit-driver")
+    pin = record.get("default_pin") if pin is None else pin
+    if pin not in pins or not isinstance(pins[pin], dict):
+        raise UsherError(f"driver fit {path} has no fit of pin {pin!r} (pins {', '.join(map(str, pins))})")
+    edges = pins[pin].get("edges")
     if not isinstance(edges, dict) or not all(edge in edges for edge in ("rise", "fall")):
         raise UsherError(f"driver fit {path} has no 'edges' with 'rise' and 'fall'; rerun fit-driver")
     values = {edge: {key: number(edges[edge], key, f"{path} {edge}") for key in EDGE_KEYS}
@@ -72,4 +80,4 @@ def read_driver(out_dir: Path, corner: str, cell: str) -> DriverFit:
 
     return DriverFit(cell, corner, number(record, "vdd_v", str(path)), device("rise"), device("fall"),
                      values["rise"]["s_a_per_um"], values["fall"]["s_a_per_um"], values["rise"]["i_final_a"],
-                     values["fall"]["i_final_a"], str(path))
+                     values["fall"]["i_final_a"], str(path), pin)

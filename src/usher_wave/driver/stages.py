@@ -351,16 +351,38 @@ def stage_netlist(stage: Stage) -> str:
 
 
 def drives_one_gate(stage: Stage) -> bool:
-    """Whether a deck can sweep the stage through its gate alone; fit-driver and the line decks need it."""
     return len(stage.gate_nets) == 1
 
 
-def instance_nodes(stage: Stage, gate_node: str, out_node: str, outer_node: str = "VGND") -> str:
-    """The node list of an instance of the stage netlist in a deck.
+def held_node(position: int, suffix: str = "") -> str:
+    return f"h{position + 1}{suffix}"
 
-    The outer nets are tied to outer_node, a fixed level, because at DC they carry no current."""
-    if not drives_one_gate(stage):
-        raise UsherError(f"{stage.cell} stage {stage.index} has gate nets {', '.join(stage.gate_nets)}; "
-                         "driving a multi-input stage needs its other inputs' sensitising levels, "
-                         "which are not built")
-    return " ".join([gate_node, out_node, *RAIL_PORTS, *([outer_node] * len(stage.outer_nets))])
+
+def instance_nodes(stage: Stage, gate_node: str, out_node: str, hold=None, outer_node: str = "VGND",
+                   suffix: str = "") -> str:
+    """The node list of an instance of the stage netlist in a deck: the swept gate on gate_node, each held
+    gate on a node of its own (held_node), and the outer nets tied to outer_node, a fixed level, because at
+    DC they carry no current."""
+    if hold is None:
+        if not drives_one_gate(stage):
+            raise UsherError(f"{stage.cell} stage {stage.index} has gate nets {', '.join(stage.gate_nets)}; "
+                             "driving it needs the other gates' levels for the pin that switches")
+        held = {}
+    else:
+        held_nets = [net for net, _ in hold.held]
+        if hold.gate_net not in stage.gate_nets or len(held_nets) != len(set(held_nets)) \
+                or set(held_nets) != set(stage.gate_nets) - {hold.gate_net}:
+            raise UsherError(f"{stage.cell} stage {stage.index}: the levels of {hold.gate_net} and "
+                             f"{', '.join(net for net, _ in hold.held) or 'no other gate'} are not those of its gates "
+                             f"{', '.join(stage.gate_nets)}")
+        held = {net: held_node(position, suffix) for position, (net, _) in enumerate(hold.held)}
+    gates = [gate_node if net not in held else held[net] for net in stage.gate_nets]
+    return " ".join([*gates, out_node, *RAIL_PORTS, *([outer_node] * len(stage.outer_nets))])
+
+
+def held_sources(hold, suffix: str = "") -> str:
+    """A DC source on each held gate's node at its level."""
+    if hold is None:
+        return ""
+    return "\n".join(f"VH{position + 1}{suffix} {held_node(position, suffix)} 0 {'{vdd}' if level else 0}"
+                     for position, (_, level) in enumerate(hold.held))

@@ -59,12 +59,25 @@ class StageTables:
     charges: dict
     charge_path_error_c: float
     iv_residual_a: dict
+    # the other gates at their levels, each a charge terminal h1, h2 ... with its own capacitance at the rail
+    # corners of the grid, which the solver and the playback add as a fixed capacitor
+    held: tuple = ()
+    held_self_c: tuple = ()
+
+    @property
+    def terminals(self) -> tuple:
+        return tuple(TERMINALS) + held_terminals(len(self.held))
+
+
+def held_terminals(count: int) -> tuple:
+    return tuple(_stages.held_node(position) for position in range(count))
 
 
 @dataclass(frozen=True)
 class DriverTables:
     cell: str
     corner: str
+    pin: str
     vdd_v: float
     temp_c: float
     output_stage: int
@@ -73,19 +86,45 @@ class DriverTables:
     path: str = ""
 
 
+def inner_capacitors(stage: _stages.Stage) -> tuple:
+    """The extracted capacitors at the stage's stack nodes, which its tables hold; each must end on a
+    terminal of the stage."""
+    inner = set(stage.inner_nets)
+    terminals = set(stage.gate_nets) | {stage.output_net} | set(RAILS) | inner
+    found = []
+    for capacitor in stage.capacitors:
+        if capacitor.a in inner or capacitor.b in inner:
+            if capacitor.a not in terminals or capacitor.b not in terminals:
+                raise UsherError(f"{stage.cell}: capacitor {capacitor.name} joins stack node of stage {stage.index} "
+                                 f"to {capacitor.b if capacitor.a in terminals else capacitor.a}, which is no "
+                                 "terminal of the stage")
+            found.append(capacitor)
+    return tuple(found)
+
+
 def stage_alone(stage: _stages.Stage) -> _stages.Stage:
-    """The stage's transistors without the extracted capacitors, which the solver adds as they are."""
-    return dataclasses.replace(stage, capacitors=(), outer_nets=())
+    """The stage's transistors and the capacitors at its stack nodes; the solver adds every other extracted
+    capacitor as it is."""
+    return dataclasses.replace(stage, capacitors=inner_capacitors(stage), outer_nets=())
 
 
-def stage_block(stage: _stages.Stage) -> str:
+def stage_block(stage: _stages.Stage, hold) -> str:
     alone = stage_alone(stage)
     k = stage.index
-    nodes = [f"g{k}", f"out{k}"] + [f"{rail.lower()}{k}" for rail in RAILS]
+    suffix = f"_{k}"
+    gates = _stages.instance_nodes(alone, f"g{k}", f"out{k}", hold, suffix=suffix).split()[:len(stage.gate_nets)]
+    nodes = gates + [f"out{k}"] + [f"{rail.lower()}{k}" for rail in RAILS]
     lines = [_stages.stage_netlist(alone).rstrip("\n"), f"XS{k} {' '.join(nodes)} {alone.subckt}",
              f"VG{k} g{k} 0 DC 0 AC 0", f"VO{k} out{k} 0 DC 0 AC 0"]
     lines += [f"{rail}{k} {rail.lower()}{k} 0 {'{vdd}' if rail in ('VPWR', 'VPB') else 0}" for rail in RAILS]
+    held = _stages.held_sources(hold, suffix)
+    if held:
+        lines += [f"{line} AC 0" for line in held.splitlines()]
     return "\n".join(lines)
+
+
+def held_source(k: int, position: int) -> str:
+    return f"vh{position + 1}_{k}"
 
 
 def stage_vectors(k: int) -> dict:
@@ -95,13 +134,16 @@ def stage_vectors(k: int) -> dict:
     return names
 
 
-def tables_deck(kit, corner, header, cell: str, stages: list) -> str:
+def tables_deck(kit, corner, header, cell: str, stages: list, levels) -> str:
     vectors = [name for stage in stages for name in stage_vectors(stage.index).values()]
     vectors += [f"i(vg{stage.index})" for stage in stages]
+    vectors += [f"i({held_source(stage.index, position)})" for stage in stages
+                for position in range(len(levels.stage(stage.index).held))]
     return _session.render(
-        "tables_stages.sp", cell=cell, corner=corner.name, models=kit.models, section=corner.model_section,
-        options=_session.OPTIONS_FILE, temp_c=f"{header.temp_c:g}", vdd_v=f"{header.vdd_v:g}",
-        stage_blocks="\n".join(stage_block(stage) for stage in stages), vectors=" ".join(vectors))
+        "tables_stages.sp", cell=cell, corner=corner.name, pin=levels.pin, models=kit.models,
+        section=corner.model_section, options=_session.OPTIONS_FILE, temp_c=f"{header.temp_c:g}",
+        vdd_v=f"{header.vdd_v:g}", stage_blocks="\n".join(stage_block(stage, levels.stage(stage.index))
+                                                         for stage in stages), vectors=" ".join(vectors))
 
 
 def iv_sweep(session, k: int, gate_v: np.ndarray, out_v: np.ndarray):
@@ -128,12 +170,13 @@ def iv_residual(session, k: int, gate_v: np.ndarray, out_v: np.ndarray, currents
     return residual
 
 
-def small_signal_capacitances(session, k: int, gate_v: np.ndarray, out_v: np.ndarray) -> dict:
+def small_signal_capacitances(session, k: int, gate_v: np.ndarray, out_v: np.ndarray, held_count: int = 0) -> dict:
     """C[terminal][driven] of stage k on the grid: the charge that each terminal takes per volt on the gate
     or the output, from the imaginary part of its source's AC current."""
     omega = 2.0 * math.pi * AC_FREQUENCY_HZ
     shape = (gate_v.size, out_v.size)
     sources = {"gate": f"vg{k}", "out": f"vo{k}", **{rail: f"{rail.lower()}{k}" for rail in RAILS}}
+    sources.update({terminal: held_source(k, position) for position, terminal in enumerate(held_terminals(held_count))})
     found = {terminal: {"gate": np.zeros(shape), "out": np.zeros(shape)} for terminal in sources}
     for i, gate in enumerate(gate_v):
         session.command(f"alter vg{k} dc = {volts(gate)}")
@@ -167,17 +210,39 @@ def integrate_charges(gate_v: np.ndarray, out_v: np.ndarray, capacitance: dict) 
     return charges, worst
 
 
-def stage_tables(session, stage: _stages.Stage, vdd_v: float) -> StageTables:
+def held_self_capacitance(session, k: int, held_count: int, vdd_v: float) -> tuple:
+    """Each held gate's own capacitance, the mean over the four rail corners of gate and output, with the
+    gate, the output and the other held gates still."""
+    omega = 2.0 * math.pi * AC_FREQUENCY_HZ
+    found = []
+    for position in range(held_count):
+        source = held_source(k, position)
+        values = []
+        for gate, out in ((0.0, 0.0), (0.0, vdd_v), (vdd_v, 0.0), (vdd_v, vdd_v)):
+            session.command(f"alter vg{k} dc = {volts(gate)}")
+            session.command(f"alter vo{k} dc = {volts(out)}")
+            for other in [f"vg{k}", f"vo{k}"] + [held_source(k, j) for j in range(held_count)]:
+                session.command(f"alter {other} acmag = {1 if other == source else 0}")
+            session.analysis(f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}")
+            values.append(-session.complex_vector(f"i({source})")[0].imag / omega)
+        session.command(f"alter {source} acmag = 0")
+        found.append(float(np.mean(values)))
+    return tuple(found)
+
+
+def stage_tables(session, stage: _stages.Stage, vdd_v: float, hold) -> StageTables:
     k = stage.index
+    held_count = len(hold.held)
     iv_gate, iv_out = grid(IV_GATE_GRID, vdd_v), grid(IV_OUT_GRID, vdd_v)
     sweep = iv_sweep(session, k, iv_gate, iv_out)
     currents = {name: getattr(sweep, name) for name in CURRENTS}
     residual = iv_residual(session, k, iv_gate, iv_out, currents)
     charge_gate, charge_out = grid(CHARGE_GATE_GRID, vdd_v), grid(CHARGE_OUT_GRID, vdd_v)
-    capacitance = small_signal_capacitances(session, k, charge_gate, charge_out)
+    capacitance = small_signal_capacitances(session, k, charge_gate, charge_out, held_count)
     charges, path_error = integrate_charges(charge_gate, charge_out, capacitance)
-    return StageTables(k, stage.gate_nets[0], stage.output_net, iv_gate, iv_out, currents, charge_gate,
-                       charge_out, charges, path_error, residual)
+    self_c = held_self_capacitance(session, k, held_count, vdd_v)
+    return StageTables(k, hold.gate_net, stage.output_net, iv_gate, iv_out, currents, charge_gate,
+                       charge_out, charges, path_error, residual, hold.held, self_c)
 
 
 def tables_key(deck_text: str, netlist_file: Path) -> str:
@@ -189,15 +254,19 @@ def tables_key(deck_text: str, netlist_file: Path) -> str:
     return digest.hexdigest()
 
 
-def tables_path(out_dir: Path, corner: str, cell: str) -> Path:
-    return Path(out_dir) / "drivers" / corner / f"{cell}.tables.npz"
+def tables_path(out_dir: Path, corner: str, cell: str, pin: str) -> Path:
+    return Path(out_dir) / "drivers" / corner / f"{cell}.{pin}.tables.npz"
 
 
 def to_bytes(tables: DriverTables) -> bytes:
-    arrays = {"cell": tables.cell, "corner": tables.corner, "vdd_v": tables.vdd_v, "temp_c": tables.temp_c,
-              "output_stage": tables.output_stage, "key": tables.key, "stage_count": len(tables.stages)}
+    arrays = {"cell": tables.cell, "corner": tables.corner, "pin": tables.pin, "vdd_v": tables.vdd_v,
+              "temp_c": tables.temp_c, "output_stage": tables.output_stage, "key": tables.key,
+              "stage_count": len(tables.stages)}
     for stage in tables.stages:
         prefix = f"stage{stage.index}_"
+        arrays.update({prefix + "held_nets": np.array([net for net, _ in stage.held], dtype=str),
+                       prefix + "held_levels": np.array([level for _, level in stage.held], dtype=int),
+                       prefix + "held_self_c": np.array(stage.held_self_c, dtype=float)})
         arrays.update({prefix + "gate_net": stage.gate_net, prefix + "output_net": stage.output_net,
                        prefix + "iv_gate_v": stage.iv_gate_v, prefix + "iv_out_v": stage.iv_out_v,
                        prefix + "charge_gate_v": stage.charge_gate_v, prefix + "charge_out_v": stage.charge_out_v,
@@ -210,13 +279,16 @@ def to_bytes(tables: DriverTables) -> bytes:
     return buffer.getvalue()
 
 
-def build_tables(session, kit, corner, header, cell: str, netlist_file: Path, out_dir: Path) -> DriverTables:
-    """The tables of every stage, written to OUT/drivers/CORNER/CELL.tables.npz; a file whose key matches
-    the deck, the netlist and this module is used as it is."""
+def build_tables(session, kit, corner, header, cell: str, pin: str, netlist_file: Path, out_dir: Path) -> DriverTables:
+    """The tables of every stage with pin switching, written to OUT/drivers/CORNER/CELL.PIN.tables.npz; a
+    file whose key matches the deck, the netlist and this module is used as it is."""
+    from .levels import pin_levels
+
     all_stages = _stages.find_stages(_stages.read_netlist(netlist_file, cell))
-    deck = tables_deck(kit, corner, header, cell, all_stages)
+    levels = pin_levels(all_stages, cell, pin)
+    deck = tables_deck(kit, corner, header, cell, all_stages, levels)
     key = tables_key(deck, netlist_file)
-    path = tables_path(out_dir, corner.name, cell)
+    path = tables_path(out_dir, corner.name, cell, pin)
     if path.is_file():
         try:
             found = read_tables(path)
@@ -224,10 +296,10 @@ def build_tables(session, kit, corner, header, cell: str, netlist_file: Path, ou
             found = None
         if found is not None and found.key == key:
             return found
-    session.load(_cache.deck_digest(deck, _session.HERE), deck, f"{cell}.{corner.name}.tables_stages.sp")
-    built = tuple(stage_tables(session, stage, header.vdd_v) for stage in all_stages)
+    session.load(_cache.deck_digest(deck, _session.HERE), deck, f"{cell}.{pin}.{corner.name}.tables_stages.sp")
+    built = tuple(stage_tables(session, stage, header.vdd_v, levels.stage(stage.index)) for stage in all_stages)
     output = _stages.output_stage(all_stages).index
-    tables = DriverTables(cell, corner.name, header.vdd_v, header.temp_c, output, built, key, str(path))
+    tables = DriverTables(cell, corner.name, pin, header.vdd_v, header.temp_c, output, built, key, str(path))
     write_atomic(path, to_bytes(tables))
     return tables
 
@@ -243,15 +315,18 @@ def read_tables(path: Path) -> DriverTables:
         stages = []
         for index in range(1, int(arrays["stage_count"]) + 1):
             prefix = f"stage{index}_"
+            held = tuple((str(net), int(level)) for net, level in zip(arrays[prefix + "held_nets"],
+                                                                      arrays[prefix + "held_levels"], strict=True))
             stages.append(StageTables(
                 index, str(arrays[prefix + "gate_net"]), str(arrays[prefix + "output_net"]),
                 arrays[prefix + "iv_gate_v"], arrays[prefix + "iv_out_v"],
                 {name: arrays[prefix + name] for name in CURRENTS},
                 arrays[prefix + "charge_gate_v"], arrays[prefix + "charge_out_v"],
-                {terminal: arrays[prefix + "q_" + terminal] for terminal in TERMINALS},
+                {terminal: arrays[prefix + "q_" + terminal] for terminal in tuple(TERMINALS) + held_terminals(len(held))},
                 float(arrays[prefix + "charge_path_error_c"]),
-                {name: float(arrays[prefix + "iv_residual_" + name]) for name in CURRENTS}))
-        tables = DriverTables(str(arrays["cell"]), str(arrays["corner"]), float(arrays["vdd_v"]),
+                {name: float(arrays[prefix + "iv_residual_" + name]) for name in CURRENTS},
+                held, tuple(float(value) for value in arrays[prefix + "held_self_c"])))
+        tables = DriverTables(str(arrays["cell"]), str(arrays["corner"]), str(arrays["pin"]), float(arrays["vdd_v"]),
                               float(arrays["temp_c"]), int(arrays["output_stage"]), tuple(stages),
                               str(arrays["key"]), str(path))
     except (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile) as exc:
@@ -262,6 +337,11 @@ def read_tables(path: Path) -> DriverTables:
 
 
 def check_stage(stage: StageTables, path) -> None:
+    if len(stage.held_self_c) != len(stage.held) or any(level not in (0, 1) for _, level in stage.held) \
+            or not all(math.isfinite(value) and value >= 0 for value in stage.held_self_c):
+        raise UsherError(f"driver tables {path}: stage {stage.index} has held gates {list(stage.held)} with own "
+                         f"capacitances {list(stage.held_self_c)}, not one finite capacitance of 0 or more a gate "
+                         "at level 0 or 1")
     iv_shape = (stage.iv_gate_v.size, stage.iv_out_v.size)
     charge_shape = (stage.charge_gate_v.size, stage.charge_out_v.size)
     for name, values in stage.currents.items():
@@ -446,7 +526,10 @@ class StageModel:
         self.output_net = tables.output_net
         self.currents = SplineStack(tables.iv_gate_v, tables.iv_out_v, [tables.currents[name] for name in CURRENTS])
         self.charges = SplineStack(tables.charge_gate_v, tables.charge_out_v,
-                                   [tables.charges[terminal] for terminal in TERMINALS])
+                                   [tables.charges[terminal] for terminal in tables.terminals])
+        self.held = tables.held
+        self.held_self_c = tables.held_self_c
+        self.terminals = tables.terminals
         self.stacks = (self.currents, self.charges)
         self.origin = np.array([stack.origin for stack in self.stacks])
         self.step = np.array([stack.step for stack in self.stacks])
@@ -499,17 +582,19 @@ def tables_task(task: dict) -> str:
     corner = get_corner(task["corner"])
     header = corner_header(kit, corner)
     session = _session.session(Path(task["run_dir"]))
-    tables = build_tables(session, kit, corner, header, task["cell"], Path(task["netlist"]), Path(task["out_dir"]))
+    tables = build_tables(session, kit, corner, header, task["cell"], task["pin"], Path(task["netlist"]),
+                          Path(task["out_dir"]))
     return tables.path
 
 
-def build_tables_apart(kit_name: str, corner_name: str, cell: str, netlist_file: Path, out_dir: Path) -> DriverTables:
+def build_tables_apart(kit_name: str, corner_name: str, cell: str, pin: str, netlist_file: Path,
+                       out_dir: Path) -> DriverTables:
     """build_tables in a fresh process, because a second circuit loads slower into one libngspice."""
     from ..characterize import run_apart
 
-    task = {"kit": kit_name, "corner": corner_name, "cell": cell, "netlist": str(netlist_file),
-            "out_dir": str(out_dir), "run_dir": str(Path(out_dir) / "runs" / "tables")}
-    (path,) = run_apart(tables_task, [task], 1, Path(out_dir), what=f"table builds of {cell}")
+    task = {"kit": kit_name, "corner": corner_name, "cell": cell, "pin": pin, "netlist": str(netlist_file),
+            "out_dir": str(out_dir), "run_dir": str(Path(out_dir) / "runs" / "tables" / cell)}
+    (path,) = run_apart(tables_task, [task], 1, Path(out_dir), what=f"table builds of {cell} pin {pin}")
     return read_tables(path)
 
 

@@ -13,14 +13,14 @@ from ..driver.playback import write_playback_for
 from ..header import corner_header
 from ..kit import UsherError, get_corner, get_kit
 from . import command, figures, runs
-from .bounds import STAIRCASE_SHARE_OF_VDD, finite, over_bound
+from .bounds import LEFT_OUT, STAIRCASE_SHARE_OF_VDD, finite, over_bound
 from .decks import MAX_SECTIONS
 
 PLATEAU_MARGIN_SHARE_OF_VDD = figures.PLATEAU_MARGIN_SHARE_OF_VDD
 # an LTRA or RLC case's recorded Z0 and TD against its L, C and length
 LTRA_RECORD_SHARE = 1e-3
 
-COLUMNS = ("case", "cell", "edge", "topology", "slew_ps", "z0_ohm", "td_ps", "r_ohm_per_mm", "l_nh_per_mm",
+COLUMNS = ("case", "cell", "pin", "edge", "topology", "slew_ps", "z0_ohm", "td_ps", "r_ohm_per_mm", "l_nh_per_mm",
            "c_ff_per_mm", "length_mm", "sections", "c_rx_ff", "lambda", "plateau_margin_pct_vdd")
 TOPOLOGIES = ("t", "ltra", "rc", "rlc")
 # the values each topology gives; every other value column stays empty. An RC ladder has no Z0 or T0, so
@@ -73,6 +73,7 @@ class Case:
 
     case: str
     cell: str
+    pin: str
     edge: str
     topology: str
     slew_ps: float
@@ -95,7 +96,7 @@ class Case:
 
     def deck_key(self) -> tuple:
         """Cases that share a deck point: both edges come from one input pulse."""
-        return (self.cell, self.topology, self.slew_ps, self.z0_ohm, self.td_ps, self.r_ohm_per_mm, self.l_nh_per_mm,
+        return (self.cell, self.pin, self.topology, self.slew_ps, self.z0_ohm, self.td_ps, self.r_ohm_per_mm, self.l_nh_per_mm,
                 self.c_ff_per_mm, self.length_mm, self.sections, self.c_rx_ff)
 
 
@@ -195,8 +196,9 @@ def read_row(row: dict, where: str, rules: Rules) -> dict:
     return found
 
 
-def read_cases(path: Path, rules: Rules = RULES["main"]) -> list[Case]:
-    """The cases of a CSV file; a missing file, column or value fails with its line."""
+def read_cases(path: Path, rules: Rules = RULES["main"], left_out: bool = False) -> list[Case]:
+    """The cases of a CSV file; a missing file, column or value fails with its line, and so does a case of a
+    left-out model in a judged file or the reverse."""
     path = Path(path)
     if not path.is_file():
         raise UsherError(f"no line cases at {path}")
@@ -222,7 +224,14 @@ def read_cases(path: Path, rules: Rules = RULES["main"]) -> list[Case]:
         found = read_row(row, where, rules)
         if not row["case"].strip() or any(case.case == row["case"] for case in cases):
             raise UsherError(f"{where}: case name {row['case']!r} is empty or repeated")
-        cases.append(Case(row["case"], row["cell"], row["edge"], row["topology"], found["slew_ps"],
+        if not row["pin"].strip():
+            raise UsherError(f"{where}: pin is empty")
+        model = (row["cell"], row["pin"].strip(), row["edge"])
+        if (model in LEFT_OUT) != left_out:
+            raise UsherError(f"{where}: {' '.join(model)} is " + (
+                f"left out ({LEFT_OUT[model]}), so its cases are read with --left-out" if not left_out else
+                "not left out, so its cases belong in a judged file"))
+        cases.append(Case(row["case"], row["cell"], row["pin"].strip(), row["edge"], row["topology"], found["slew_ps"],
                           found["z0_ohm"], found["td_ps"], found["r_ohm_per_mm"], found["l_nh_per_mm"],
                           found["c_ff_per_mm"], found["length_mm"], found["sections"], found["c_rx_ff"],
                           found["lambda"], found["plateau_margin_pct_vdd"], not rules.slow))
@@ -246,12 +255,12 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
     out_dir = Path(out_dir)
     groups: dict = {}
     for case in cases:
-        groups.setdefault((case.cell, case.topology, case.sections), []).append(case)
+        groups.setdefault(((case.cell, case.pin), case.topology, case.sections), []).append(case)
     cells: dict = {}
     planned = []
     for (cell, topology, sections), members in groups.items():
         if cell not in cells:
-            cells[cell] = command.read_cell(kit_name, corner_name, cell, out_dir)
+            cells[cell] = command.read_cell(kit_name, corner_name, cell[0], out_dir, cell[1])
         prepared = cells[cell]
         kit, corner, fit = prepared[:3]
         # the first case of each deck stands for it
@@ -272,13 +281,13 @@ def run_cases(kit_name: str, corner_name: str, cases: list[Case], out_dir: Path,
         cells[cell].write_split()
     for cell, topology, sections, members, keys, points, solver in planned:
         kit, corner, fit, line, split = cells[cell][:5]
-        folder = f"{cell}.{topology}" + (f"{sections}" if sections else "")
+        folder = f"{cell[0]}.{cell[1]}.{topology}" + (f"{sections}" if sections else "")
         tasks.append(runs.task(kit.name, corner.name, line, topology, split,
                                out_dir / "runs" / "line_checks" / folder, points, solver, sections))
         owners.append((members, keys, "result"))
         if with_playback:
             if cell not in playbacks:
-                playbacks[cell] = write_playback_for(out_dir, corner.name, cell, get_kit(kit_name))
+                playbacks[cell] = write_playback_for(out_dir, corner.name, cell[0], get_kit(kit_name), cell[1])
             tasks.append(runs.task(kit.name, corner.name, dataclasses.replace(line, playback=True), topology,
                                    Path(playbacks[cell].path), out_dir / "runs" / "line_checks" / f"{folder}.playback",
                                    points, None, sections))
@@ -492,7 +501,7 @@ def report_lines(records: list[dict], vdd_v: float, rules: Rules = RULES["main"]
             staircase = f"no staircase; ramp at the gate {found['gate_tr_over_2t0']:.2f} times 2 T0"
         else:
             staircase = "no staircase"
-        lines.append(f"# {case.case}: {case.cell} {case.edge} {case.topology} {case_text(case)}, slew {case.slew_ps:g} "
+        lines.append(f"# {case.case}: {case.cell} {case.pin} {case.edge} {case.topology} {case_text(case)}, slew {case.slew_ps:g} "
                      f"ps: {delay}; {esc}, Edyn {found['edyn']:.3f} of bound, {staircase}")
         if found["staircase"] is None:
             continue
@@ -520,12 +529,12 @@ def report_lines(records: list[dict], vdd_v: float, rules: Rules = RULES["main"]
 
 
 def line_checks_command(kit_name: str, corner_name: str, cases_files, out_dir: Path, jobs: int, echo,
-                        playback: bool = False, rules_name: str = "main") -> dict:
+                        playback: bool = False, rules_name: str = "main", left_out: bool = False) -> dict:
     rules = get_rules(rules_name)
     files = [cases_files] if isinstance(cases_files, (str, Path)) else list(cases_files)
     cases = []
     for path in files:
-        for case in read_cases(path, rules):
+        for case in read_cases(path, rules, left_out):
             if any(known.case == case.case for known in cases):
                 raise UsherError(f"{path}: case {case.case} is already in an earlier file")
             cases.append(case)
@@ -533,6 +542,9 @@ def line_checks_command(kit_name: str, corner_name: str, cases_files, out_dir: P
     echo(f"# {len(cases)} line cases from {', '.join(str(path) for path in files)} at {corner_name} by the "
          f"{rules.name} bench's rules: ngspice and the own solver on each deck"
          f"{', and the playback in ngspice' if playback else ''}")
+    if left_out:
+        rows = sorted({LEFT_OUT[(case.cell, case.pin, case.edge)] for case in cases})
+        echo(f"# left-out models, reported and never judged: {', '.join(rows)}")
     records = run_cases(kit_name, corner_name, cases, out_dir, jobs, lambda text: echo(f"# {text.strip()}"),
                         with_playback=playback)
     for text in report_lines(records, header.vdd_v, rules):

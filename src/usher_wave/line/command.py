@@ -13,13 +13,14 @@ from ..cells import CELL_DEFS
 from ..driver import stages as _stages
 from ..driver.fit_driver import netlist_path
 from ..driver.playback import check_match, write_playback_for
-from ..driver.record import DriverFit, driver_path, read_driver
+from ..driver.levels import line_pins
+from ..driver.record import DriverFit, read_driver
 from ..driver.tables import read_tables, tables_path
 from ..files import write_atomic
 from ..header import corner_header
 from ..kit import UsherError, check_kit_cells, get_corner, get_kit
 from . import closed_forms, decks, figures, runs
-from .bounds import STAIRCASE_SHARE_OF_VDD, over_bound
+from .bounds import LEFT_OUT, STAIRCASE_SHARE_OF_VDD, over_bound
 
 # the hold after each input edge, before the line settles: a staircase of this many T0 ...
 HOLD_STAIRCASE_T0 = 12
@@ -127,14 +128,14 @@ class Prepared(NamedTuple):
     def solver_inputs(self, out_dir: Path, settled_only: bool = True) -> dict:
         """What the own solver needs in a worker: the driver tables' file, read and checked here against
         the cell, the corner and the netlist's stages, and the netlist."""
-        path = tables_path(out_dir, self.corner.name, self.line.cell)
+        path = tables_path(out_dir, self.corner.name, self.line.cell, self.line.in_pin)
         if not path.is_file():
-            raise UsherError(f"no driver tables for {self.line.cell} at {self.corner.name} ({path}); run "
-                             f"`usher-wave fit-driver {self.line.cell} --corner {self.corner.name}` first")
+            raise UsherError(f"no driver tables for {self.line.cell} pin {self.line.in_pin} at {self.corner.name} "
+                             f"({path}); run `usher-wave fit-driver {self.line.cell} --corner {self.corner.name}` first")
         tables = read_tables(path)
-        if tables.cell != self.line.cell or tables.corner != self.corner.name:
-            raise UsherError(f"driver tables {path} are for {tables.cell} at {tables.corner}, not {self.line.cell} "
-                             f"at {self.corner.name}; rerun fit-driver")
+        if (tables.cell, tables.corner, tables.pin) != (self.line.cell, self.corner.name, self.line.in_pin):
+            raise UsherError(f"driver tables {path} are for {tables.cell} pin {tables.pin} at {tables.corner}, not "
+                             f"{self.line.cell} pin {self.line.in_pin} at {self.corner.name}; rerun fit-driver")
         check_match(tables, self.netlist)
         return {"tables": str(path), "netlist": self.netlist, "settled_only": settled_only}
 
@@ -142,23 +143,22 @@ class Prepared(NamedTuple):
         return decks.write_split_netlist(self.netlist, self.split.parent)
 
 
-def read_cell(kit_name: str, corner_name: str, cell: str, out_dir: Path) -> Prepared:
-    """Kit, corner, driver fit, line cell and netlist of one cell, every input checked and nothing written."""
+def read_cell(kit_name: str, corner_name: str, cell: str, out_dir: Path, pin: str | None = None) -> Prepared:
+    """Kit, corner, driver fit, line cell and netlist of one cell with one input pin switching (by default the
+    first input of its first arc), every input checked and nothing written."""
     kit = get_kit(kit_name)
     check_kit_cells(kit, [cell])
     corner = get_corner(corner_name)
     if cell not in CELL_DEFS:
         raise UsherError(f"{cell} has no arc in cells.py, so `line` cannot drive it; built: "
                          f"{', '.join(sorted(CELL_DEFS))}")
-    if not driver_path(out_dir, corner.name, cell).is_file():
-        stage = _stages.output_stage(_stages.find_stages(_stages.kit_netlist(kit, cell)))
-        if not _stages.drives_one_gate(stage):
-            gates = ", ".join(stage.gate_nets[:-1]) + f" and {stage.gate_nets[-1]}"
-            raise UsherError(f"the driver fit of {cell} is not built: fit-driver does not take its output stage, "
-                             f"whose gates are {gates} (it sweeps an output stage of one gate)")
-    fit = read_driver(out_dir, corner.name, cell)
+    pins = line_pins(cell)
+    pin = pins[0] if pin is None else pin
+    if pin not in pins:
+        raise UsherError(f"--pin must be an input of a combinational arc of {cell} ({', '.join(pins)}), not {pin!r}")
+    fit = read_driver(out_dir, corner.name, cell, pin)
     netlist = _stages.read_netlist(netlist_path(kit, cell, out_dir), cell)
-    line = decks.line_cell(cell, netlist)
+    line = decks.line_cell(cell, netlist, pin)
     split = Path(out_dir) / "line" / "netlists" / f"{cell}.spice"
     return Prepared(kit, corner, fit, line, split, netlist)
 
@@ -169,7 +169,8 @@ def calibration_z0(fit: DriverFit, out_edge: str) -> float:
 
 
 def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, slew_text, edge, receiver_ff,
-                 out_dir: Path, jobs: int, csv: bool, plot: bool, echo, playback: bool = False) -> dict:
+                 out_dir: Path, jobs: int, csv: bool, plot: bool, echo, playback: bool = False,
+                 pin: str | None = None) -> dict:
     z0 = paper.positive("--z0", z0_ohm)
     td_s = time_value("--td", td_text)
     slew_ps = time_value("--slew", slew_text) * 1e12
@@ -178,7 +179,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     if edge not in (None, "rise", "fall"):
         raise UsherError(f"--edge must be rise or fall, not {edge!r}")
     out_dir = Path(out_dir)
-    prepared = read_cell(kit_name, corner_name, cell, out_dir)
+    prepared = read_cell(kit_name, corner_name, cell, out_dir, pin)
     kit, corner, fit, line, split = prepared[:5]
 
     keep = csv or plot
@@ -195,7 +196,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     tasks = [runs.task(kit.name, corner.name, line, "t", split, run_dir / "t", [main, *calibration], solver),
              runs.task(kit.name, corner.name, line, "lumped", split, run_dir / "lumped", [dict(main, solve=False)])]
     if playback:
-        written = write_playback_for(out_dir, corner.name, cell, kit)
+        written = write_playback_for(out_dir, corner.name, cell, kit, line.in_pin)
         tasks.append(runs.task(kit.name, corner.name, dataclasses.replace(line, playback=True), "t",
                                Path(written.path), run_dir / "playback", [dict(main, solve=False)]))
     echo(f"{cell} at {corner.name}: ngspice on the T line and on the lumped T0/Z0"
@@ -209,7 +210,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
     columns = {e: closed_forms.edge_column(fit, e, z0, td_s, receiver_ff * 1e-15, measured["edges"][e], kc[e])
                for e in ("rise", "fall")}
     lumped = lumped_session["results"][0]
-    result = {"cell": cell, "corner": corner.name, "z0_ohm": z0, "td_s": td_s, "slew_ps": slew_ps,
+    result = {"cell": cell, "pin": line.in_pin, "corner": corner.name, "z0_ohm": z0, "td_s": td_s, "slew_ps": slew_ps,
               "c_rx_ff": receiver_ff, **closed_forms.matching(fit, z0), "kc": kc,
               "ngspice": measured["edges"], "solver": measured["solver"]["edges"],
               "solver_run": {key: measured["solver"][key]
@@ -223,7 +224,7 @@ def line_command(kit_name: str, cell: str, corner_name: str, z0_ohm, td_text, sl
         result["decks"]["playback"] = played[0]["deck"]
     for text in report_lines(result, line, fit, [edge] if edge else list(measured["edges"])):
         echo(text)
-    stem = f"{cell}.{corner.name}.z{z0:g}.td{td_s * 1e12:g}p.slew{slew_ps:g}p"
+    stem = f"{cell}.{line.in_pin}.{corner.name}.z{z0:g}.td{td_s * 1e12:g}p.slew{slew_ps:g}p"
     if csv:
         path = write_waveform_csv(out_dir / "line" / f"{stem}.csv", result, measured, lumped, fit)
         echo(f"  -> {path}")
@@ -296,7 +297,7 @@ def row(label: str, unit: str, scale: float, digits: int, ngspice, solver, close
 def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list[str]) -> list[str]:
     vdd = fit.vdd_v
     z0, td_s = result["z0_ohm"], result["td_s"]
-    lines = [f"{result['cell']} at {result['corner']}: T line Z0 {z0:g} ohm, TD {td_s * 1e12:g} ps "
+    lines = [f"{result['cell']}, input {result['pin']}{line.held_title}, at {result['corner']}: T line Z0 {z0:g} ohm, TD {td_s * 1e12:g} ps "
              f"(T0/Z0 {paper.capacitance_line(td_s, z0) * 1e15:.2f} fF), receiver {result['c_rx_ff']:g} fF, "
              f"input slew {result['slew_ps']:g} ps",
              f"  lambda-p {result['lambda_p']:.3f}  lambda-n {result['lambda_n']:.3f} (eq. 31, 32); matched widths "
@@ -332,6 +333,9 @@ def report_lines(result: dict, line: decks.LineCell, fit: DriverFit, edges: list
                   f"  gate {line.gate_net}: tr {ngspice['tr_s'] * 1e12:.1f} ps (0-100 %), 2 T0 {2 * td_s * 1e12:.1f} "
                   f"ps: regime '{closed['regime']}' (section II: the line acts as its total capacitance once "
                   f"tr > 2 T0)",
+                  *([f"  the solver's model of this edge is left out of the judged benches, because its tables hold "
+                     f"the stack node at rest ({LEFT_OUT[(result['cell'], line.in_pin, out_edge)]})"]
+                    if (result["cell"], line.in_pin, out_edge) in LEFT_OUT else []),
                   f"  {'':<46}{'ngspice T':>11}{'solver':>11}{'solver-ng':>21}"
                   + (f"{'playback':>11}{'solver-pb':>21}" if with_playback else "")
                   + f"{'closed':>11}{'closed-ng':>11}{'ng T0/Z0':>11}"]

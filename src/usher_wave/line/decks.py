@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..cells import CELL_DEFS
 from ..driver import stages as _stages
+from ..driver.levels import default_pin, pin_levels
 from ..driver.playback import PULL_DOWN_CHANNEL_SOURCE, PULL_UP_CHANNEL_SOURCE
 from ..files import write_atomic
 from ..header import Header
@@ -48,6 +49,22 @@ class LineCell:
     pull_down: tuple = ()
     # the fitted driver played back by ngspice in place of the transistors (driver/playback.py)
     playback: bool = False
+    # every other input at its arc's side level, as (pin, level)
+    held: tuple = ()
+    # a stacked pull-up or pull-down: the fingers that the swept gate switches, whether they sit on the rail,
+    # and the stack node
+    pull_up_switched: tuple = ()
+    pull_down_switched: tuple = ()
+    switched_on_rail: tuple = (False, False)
+    stack_up: str = ""
+    stack_down: str = ""
+
+    @property
+    def held_title(self) -> str:
+        return "".join(f", {pin} held at {'VDD' if level else '0 V'}" for pin, level in self.held)
+
+    def held_inputs(self) -> str:
+        return "\n".join(f"VH{pin} {pin} 0 {'{vdd}' if level else 0}" for pin, level in self.held)
 
     @property
     def gate_vector(self) -> str:
@@ -61,45 +78,77 @@ class LineCell:
                 "pull_up_terminal": f"i(v.{INSTANCE}.{PULL_UP_SOURCE.lower()})",
                 "pull_down_terminal": f"i(v.{INSTANCE}.{PULL_DOWN_SOURCE.lower()})"}
 
-    def channel_vectors(self, side: str) -> list[str]:
-        """The channel current of each finger of the pull-up or pull-down, which the model reports as a
-        magnitude whichever way it flows; the playback's one channel source, which carries its sign."""
+    def channel_vectors(self, side: str, switched: bool = False) -> list[str]:
+        """The channel current of each finger of the pull-up or pull-down on the rail (or, switched, the
+        fingers of a stacked one that the swept gate switches), which the model reports as a magnitude
+        whichever way it flows; the playback's one channel source, which carries its sign."""
         if self.playback:
+            if switched:
+                return []
             source = PULL_UP_CHANNEL_SOURCE if side == "pull_up" else PULL_DOWN_CHANNEL_SOURCE
             return [f"i(v.{INSTANCE}.{source.lower()})"]
-        fingers = self.pull_up if side == "pull_up" else self.pull_down
+        if switched:
+            fingers = self.pull_up_switched if side == "pull_up" else self.pull_down_switched
+        else:
+            fingers = self.pull_up if side == "pull_up" else self.pull_down
         return [f"@m.{INSTANCE}.{name.lower()}.m{model.lower()}[id]" for name, model in fingers]
+
+    def switched_sits_on_rail(self, side: str) -> bool:
+        return self.switched_on_rail[0 if side == "pull_up" else 1]
+
+    def stack_vector(self, side: str) -> str:
+        """The stack node of a stacked pull-up or pull-down in the transistor deck, or ''."""
+        net = self.stack_up if side == "pull_up" else self.stack_down
+        return f"v({INSTANCE}.{net.lower()})" if net and not self.playback else ""
 
     def saved(self, topology: str) -> list[str]:
         names = list(self.vectors(topology).values())
-        names += [name for side in ("pull_up", "pull_down") for name in self.channel_vectors(side)]
+        names += [name for side in ("pull_up", "pull_down") for switched in (False, True)
+                  for name in self.channel_vectors(side, switched)]
+        names += [self.stack_vector(side) for side in ("pull_up", "pull_down") if self.stack_vector(side)]
         return list(dict.fromkeys(names))
 
 
-def line_cell(cell: str, netlist: _stages.Netlist) -> LineCell:
+def line_cell(cell: str, netlist: _stages.Netlist, pin: str | None = None) -> LineCell:
+    """The cell with pin switching (by default its first arc's) and every other input at its side level."""
     if cell not in CELL_DEFS:
         raise UsherError(f"{cell} has no arc defined, so `line` cannot drive it; known: {', '.join(sorted(CELL_DEFS))}")
     celldef = CELL_DEFS[cell]
-    stage = _stages.output_stage(_stages.find_stages(netlist))
-    if not _stages.drives_one_gate(stage):
-        raise UsherError(f"{cell}'s output stage has gate nets {', '.join(stage.gate_nets)}; the paper's closed "
-                         "forms need one switching gate")
-    gate = stage.gate_nets[0]
+    all_stages = _stages.find_stages(netlist)
+    levels = pin_levels(all_stages, cell, default_pin(cell) if pin is None else pin)
+    stage = _stages.output_stage(all_stages)
+    gate = levels.stage(stage.index).gate_net
     if stage.output_net != celldef.output:
         raise UsherError(f"{cell}'s output stage drives {stage.output_net}, not the pin {celldef.output}")
-    return LineCell(cell, celldef.inputs[0], celldef.output, gate, gate in netlist.ports,
-                    len(_stages.find_stages(netlist)), stage.width_um("p"), stage.width_um("n"),
-                    fingers(stage.pull_up, "VPWR"), fingers(stage.pull_down, "VGND"))
+    switched = {kind: [d for d in stage.devices if d.kind == kind and d.gate == gate] for kind in ("p", "n")}
+    up, up_switched, up_on_rail, stack_up = fingers(stage.pull_up, "VPWR", stage.output_net, gate)
+    down, down_switched, down_on_rail, stack_down = fingers(stage.pull_down, "VGND", stage.output_net, gate)
+    return LineCell(cell, levels.pin, celldef.output, gate, gate in netlist.ports, len(all_stages),
+                    sum(d.w_um for d in switched["p"]), sum(d.w_um for d in switched["n"]), up, down,
+                    held=levels.side, pull_up_switched=up_switched, pull_down_switched=down_switched,
+                    switched_on_rail=(up_on_rail, down_on_rail), stack_up=stack_up, stack_down=stack_down)
 
 
-def fingers(devices, rail: str) -> tuple:
-    found = []
-    for device in devices:
-        if rail not in (device.source, device.drain):
-            raise UsherError(f"{device.name} of the output stage does not reach {rail}; a stacked output stage "
-                             "has no single short-circuit path")
-        found.append((device.name, device.model))
-    return tuple(found)
+def fingers(devices, rail: str, output: str, gate: str) -> tuple:
+    """The fingers on the rail and, where the network is a stack of two, the fingers that the swept gate
+    switches, whether those sit on the rail, and the stack node, as (rail fingers, switched fingers, on rail,
+    stack node)."""
+    def named(group):
+        return tuple((device.name, device.model) for device in group)
+
+    on_rail = [d for d in devices if rail in (d.source, d.drain)]
+    on_output = [d for d in devices if output in (d.source, d.drain)]
+    if not on_rail or not on_output:
+        raise UsherError(f"no device of the output stage reaches {rail if not on_rail else output}")
+    if all(d in on_output for d in on_rail) and all(d in on_rail for d in on_output) and len(on_rail) == len(devices):
+        return named(on_rail), (), False, ""
+    inner = {net for d in devices for net in (d.source, d.drain)} - {rail, output}
+    if len(inner) != 1 or len(on_rail) + len(on_output) != len(devices) or set(on_rail) & set(on_output):
+        raise UsherError(f"the output stage's devices on {rail} form neither one level nor a stack of two")
+    switched = [d for d in devices if d.gate == gate]
+    if not switched or not (set(switched) <= set(on_rail) or set(switched) <= set(on_output)):
+        raise UsherError(f"the swept gate {gate} switches no single level of the stack on {rail}")
+    return named(on_rail), named(switched), set(switched) <= set(on_rail), inner.pop()
 
 
 def split_supply_netlist(netlist: _stages.Netlist) -> str:
@@ -194,7 +243,8 @@ def line_deck(topology: str, kit: Kit, corner: Corner, header: Header, line: Lin
         raise UsherError(f"the {topology} line has no sections")
     return _session.render(
         TOPOLOGIES[topology], **ladder,
-        cell=line.cell, corner=corner.name, in_pin=line.in_pin, out_pin=line.out_pin,
+        cell=line.cell, corner=corner.name, in_pin=line.in_pin, out_pin=line.out_pin, held_title=line.held_title,
+        held_inputs=line.held_inputs(),
         models=kit.models, section=corner.model_section, options=_session.OPTIONS_FILE,
         netlist=Path(netlist).resolve(), temp_c=f"{header.temp_c:g}", vdd_v=f"{header.vdd_v:g}",
         ramp_over_slew=repr(header.ramp_s(1.0)), ports=" ".join(kit_ports(kit, line.cell)),

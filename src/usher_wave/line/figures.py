@@ -14,7 +14,8 @@ MAX_SAMPLES = 12
 # the library's ramp runs 0 to 100 % in slew / (0.8 - 0.2)
 RAMP_LOWER_PCT, RAMP_UPPER_PCT = 20.0, 80.0
 
-ROLES = ("time", "in", "gate", "near", "far", "pull_up", "pull_down", "pull_up_terminal", "pull_down_terminal")
+ROLES = ("time", "in", "gate", "near", "far", "pull_up", "pull_down", "pull_up_through", "pull_down_through",
+         "pull_up_terminal", "pull_down_terminal")
 
 
 def check_vectors(vectors: dict) -> dict:
@@ -107,7 +108,7 @@ def edge_figures(vectors: dict, vdd: float, in_edge: str, out_edge: str, start_s
     far_transition_s = measure.transition(time_s, v["far"], vdd, out_edge, 20.0, 80.0, 1.0, start_s, end_s)
     samples = staircase_samples(time_s, v["near"], v["far"], gate["gate_t50_s"], t0_s, settle_s)
 
-    short = short_circuit_current(v["pull_up"], v["pull_down"])
+    short = short_circuit_current(v["pull_up_through"], v["pull_down_through"])
     esc_j = vdd * measure.integral(time_s, short, start_s, settle_s)
     pull_up_j = vdd * measure.integral(time_s, v["pull_up"], start_s, settle_s)
     terminal = v["pull_up_terminal"] if out_edge == "fall" else v["pull_down_terminal"]
@@ -142,7 +143,7 @@ def unsettled_figures(vectors: dict, vdd: float, in_edge: str, out_edge: str, st
     in_t50_s = measure.crossing_time(time_s, v["in"], vdd / 2.0, in_edge, start_s, end_s)
     last_s = min(end_s, float(time_s[-1]))
     samples = staircase_samples(time_s, v["near"], v["far"], gate["gate_t50_s"], t0_s, last_s)
-    short = short_circuit_current(v["pull_up"], v["pull_down"])
+    short = short_circuit_current(v["pull_up_through"], v["pull_down_through"])
     esc_j = vdd * measure.integral(time_s, short, start_s, last_s)
     pull_up_j = vdd * measure.integral(time_s, v["pull_up"], start_s, last_s)
     found = {"in_edge": in_edge, "out_edge": out_edge, **gate, "in_t50_s": in_t50_s, "window_s": [start_s, last_s],

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import measure
-from ..cells import CELL_DEFS
+from ..driver.levels import pin_arc
 from ..characterize import run_apart
 from ..header import corner_header
 from ..kit import UsherError, get_corner, get_kit
@@ -76,13 +76,34 @@ def point_deck_values(topology: str, point: dict) -> dict:
     return {name: float(point[name]) for name in names}
 
 
+def channel_currents(session, line: decks.LineCell, side: str, near_v, vdd: float):
+    """The pull-up's current from VPWR (or the pull-down's into VGND) at its fingers on the rail, and the
+    current through the network: of a stack of two, the channel current of the fingers that the swept gate
+    switches, as in an inverter, because the held fingers also carry the stack node's charge."""
+    rail = sum(session.vector(name) for name in line.channel_vectors(side))
+    if line.playback:
+        return rail, rail
+
+    # the model reports a finger's current without its direction: the ends of its channel give it
+    stack = line.stack_vector(side)
+    inner_v = session.vector(stack) if stack else near_v
+    rail *= np.sign(vdd - inner_v) if side == "pull_up" else np.sign(inner_v)
+    if not stack:
+        return rail, rail
+    if line.switched_sits_on_rail(side):
+        return rail, rail
+    switched = sum(session.vector(name) for name in line.channel_vectors(side, switched=True))
+    switched *= np.sign(inner_v - near_v) if side == "pull_up" else np.sign(near_v - inner_v)
+    return rail, switched
+
+
 def run_point(session, line: decks.LineCell, topology: str, header, point: dict) -> dict:
     """Both output edges of one input pulse; the hold doubles while the line has not settled."""
     vdd = header.vdd_v
     ramp_s = header.ramp_s(point["slew_ps"] * 1e-12)
     t0_s = None if point.get("t0_s") is None else float(point["t0_s"])
     hold_s = float(point["t_hold_ps"]) * 1e-12
-    edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
+    edges = pin_arc(line.cell, line.in_pin).edges("rise")
     names = line.vectors(topology)
     what = decks.point_text(line.cell, topology, point)
     last_error = None
@@ -95,11 +116,8 @@ def run_point(session, line: decks.LineCell, topology: str, header, point: dict)
         sim_s = session.analysis(f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}")
         vectors = {"time": session.vector("time")}
         vectors.update({role: session.vector(name) for role, name in names.items()})
-        # the model reports a finger's current without its direction: the output against the rail gives it
-        direction = {"pull_up": np.sign(vdd - vectors["near"]), "pull_down": np.sign(vectors["near"])}
         for side in ("pull_up", "pull_down"):
-            channel = sum(session.vector(name) for name in line.channel_vectors(side))
-            vectors[side] = channel if line.playback else direction[side] * channel
+            vectors[side], vectors[f"{side}_through"] = channel_currents(session, line, side, vectors["near"], vdd)
         try:
             edge_results = [figures.edge_figures(vectors, vdd, in_edge, out_edge, start_s, end_s, t0_s)
                             for (in_edge, out_edge), (start_s, end_s)
@@ -131,7 +149,7 @@ def run_task(task: dict) -> dict:
                                 task.get("sections"))
     session = _session.session(Path(task["run_dir"]))
     session.load(_cache.deck_digest(deck_text, _session.HERE), deck_text,
-                 f"{line.cell}.{corner.name}.line_{task['topology']}.sp")
+                 f"{line.cell}.{line.in_pin}.{corner.name}.line_{task['topology']}.sp")
     results = [run_point(session, line, task["topology"], header, point) for point in task["points"]]
     if task.get("solver"):
         solved.solve_session(session, line, task["topology"], header, results, task["solver"])

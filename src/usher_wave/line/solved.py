@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import measure
-from ..cells import CELL_DEFS
+from ..driver.levels import pin_arc
 from ..driver import stages as _stages
 from ..driver.tables import DriverTables, read_tables
 from ..solver import deck as _deck
@@ -44,6 +44,8 @@ def solver_vectors(result: mna.Transient, line: decks.LineCell, topology: str) -
     instance = decks.INSTANCE
     vectors["pull_up"] = result.vector(f"{instance}:pull_up")
     vectors["pull_down"] = result.vector(f"{instance}:pull_down")
+    # the tables' currents are those of the stage at rest, the same at every finger of a stack
+    vectors["pull_up_through"], vectors["pull_down_through"] = vectors["pull_up"], vectors["pull_down"]
     # the terminal currents add the displacement current of the output stage's charge at each rail
     vectors["pull_up_terminal"] = vectors["pull_up"] + np.gradient(result.vector(f"{instance}:charge_vpwr"),
                                                                    result.time_s)
@@ -72,7 +74,7 @@ def solver_figures(result: mna.Transient, wall_s: float, line: decks.LineCell, t
     first_s, second_s, stop_s = decks.edge_times(ramp_s, values["t_hold_ps"] * 1e-12)
     t0_s = None if measured["point"].get("t0_s") is None else float(measured["point"]["t0_s"])
     vectors = solver_vectors(result, line, topology)
-    edges = CELL_DEFS[line.cell].arcs[0].edges("rise")
+    edges = pin_arc(line.cell, line.in_pin).edges("rise")
     found = {}
     for (in_edge, out_edge), (begin_s, end_s) in zip(edges, [(first_s, second_s), (second_s, stop_s)]):
         try:

@@ -11,6 +11,8 @@ from .elements import GROUND, Instance, SolverError
 CURRENT_SIGNS = {"i_out_a": -1.0, "i_vpwr_a": 1.0, "i_vgnd_a": -1.0, "i_vpb_a": 1.0, "i_vnb_a": -1.0}
 CURRENT_TERMINALS = {"i_out_a": "out", "i_vpwr_a": "VPWR", "i_vgnd_a": "VGND", "i_vpb_a": "VPB", "i_vnb_a": "VNB"}
 PULL_UP, PULL_DOWN = CURRENTS.index("i_vpwr_a"), CURRENTS.index("i_vgnd_a")
+# a held gate driven by another stage may move by this share of VDD before its tables no longer hold
+HELD_SHARE_OF_VDD = 0.1
 CHARGE_VPWR, CHARGE_VGND = list(TERMINALS).index("VPWR"), list(TERMINALS).index("VGND")
 
 
@@ -26,9 +28,12 @@ class CellDriver:
         self.cell = netlist.cell
         self.vdd_v = tables.vdd_v
         port_nodes = {port: node for port, node in zip(netlist.ports, instance.nodes)}
+        # stack nodes live inside their stage's tables
+        self.inner_nets = {net for stage in _stages.find_stages(netlist) for net in stage.inner_nets}
         nets = list(netlist.ports)
         for device in netlist.devices:
-            nets += [net for net in (device.drain, device.gate, device.source, device.body) if net not in nets]
+            nets += [net for net in (device.drain, device.gate, device.source, device.body)
+                     if net not in nets and net not in self.inner_nets]
         self.net_nodes = {net: port_nodes.get(net, f"{instance.name}.{net}".lower()) for net in nets}
         self.nodes = tuple(dict.fromkeys(self.net_nodes.values()))
         self.index = {node: i for i, node in enumerate(self.nodes)}
@@ -36,6 +41,10 @@ class CellDriver:
         self.output_stage = next(model for model in self.stages if model.index == tables.output_stage)
         self.rail_levels = {"VPWR": tables.vdd_v, "VPB": tables.vdd_v, "VGND": 0.0, "VNB": 0.0}
         self.terminals = [self.stage_terminals(model) for model in self.stages]
+        self.held = [(model, self.node_of(net), level * tables.vdd_v) for model in self.stages
+                     for net, level in model.held]
+        self.held_nodes = np.array([node for _, node, _ in self.held], dtype=int)
+        self.held_volts = np.array([level_v for _, _, level_v in self.held])
         self.linear = self.linear_capacitance(netlist)
 
         # one lookup for every stack of every stage, the currents of a stage before its charges
@@ -51,7 +60,7 @@ class CellDriver:
         self.output_splines = self.splines.part(self.output_stacks)
         self.output_pair = self.pin_pairs[2 * output]
         self.output_pins = self.pins[2 * output]
-        self.scatters = [self.scatter(terminals) for terminals in self.terminals]
+        self.scatters = [self.scatter(model, terminals) for model, terminals in zip(self.stages, self.terminals)]
         size = len(self.nodes)
         self.linear_terms = np.concatenate((np.zeros(2 * size + size * size), self.linear.ravel()))
         self.rails = [(rail, self.terminals[0][rail], level_v) for rail, level_v in self.rail_levels.items()]
@@ -66,14 +75,23 @@ class CellDriver:
     def stage_terminals(self, model: StageModel) -> dict:
         found = {"gate": self.node_of(model.gate_net), "out": self.node_of(model.output_net)}
         found.update({rail: self.node_of(rail) for rail in RAILS})
+        found.update({terminal: self.node_of(net) for terminal, (net, _) in zip(model.terminals[len(TERMINALS):],
+                                                                               model.held)})
         return found
 
     def linear_capacitance(self, netlist: _stages.Netlist) -> np.ndarray:
-        """The extracted capacitors as a capacitance matrix over the nodes; one to ground or between two
-        rails adds nothing that the solver needs, and one that reaches ground is stamped on one side."""
+        """The extracted capacitors as a capacitance matrix over the nodes, and each held gate's own
+        capacitance to ground; one to ground or between two rails adds nothing that the solver needs, one
+        that reaches ground is stamped on one side, and one at a stack node is in its stage's tables."""
         size = len(self.nodes)
         matrix = np.zeros((size, size))
+        for model in self.stages:
+            for (net, _), capacitance_f in zip(model.held, model.held_self_c, strict=True):
+                if self.net_nodes[net] != GROUND:
+                    matrix[self.node_of(net), self.node_of(net)] += capacitance_f
         for capacitor in netlist.capacitors:
+            if capacitor.a in self.inner_nets or capacitor.b in self.inner_nets:
+                continue
             a, b = self.net_nodes.get(capacitor.a), self.net_nodes.get(capacitor.b)
             if a is None or b is None:
                 raise SolverError(f"{self.name}: capacitor {capacitor.name} of {self.cell} reaches a net that no "
@@ -87,7 +105,7 @@ class CellDriver:
                     matrix[i, self.index[other]] -= capacitor.farads
         return matrix
 
-    def scatter(self, terminals: dict) -> np.ndarray:
+    def scatter(self, model: StageModel, terminals: dict) -> np.ndarray:
         """The matrix that takes a stage's terms of the lookup (its currents, then its charges, each as in
         polynomial_terms) to current, conductance, charge and capacitance over the nodes, one after the other
         and the matrices flattened."""
@@ -96,7 +114,8 @@ class CellDriver:
         matrix = np.zeros((8 * width, 2 * size + 2 * size * size))
         entries = [(0, [terminals[CURRENT_TERMINALS[name]] for name in CURRENTS],
                     [CURRENT_SIGNS[name] for name in CURRENTS]),
-                   (size + size * size, [terminals[terminal] for terminal in TERMINALS], [1.0] * len(TERMINALS))]
+                   (size + size * size, [terminals[terminal] for terminal in model.terminals],
+                    [1.0] * len(model.terminals))]
         for stack, (column, nodes, signs) in enumerate(entries):
             for k, (node, sign) in enumerate(zip(nodes, signs)):
                 row = 4 * width * stack + k
@@ -122,6 +141,12 @@ class CellDriver:
         where = "" if case is None else f" in case {case}"
         return SolverError(f"{self.name}: {rail} is at {found_v:.6g} V{where}, but the tables of {self.cell} were "
                            f"swept with it at {level_v:g} V")
+
+    def held_error(self, model: StageModel, node: int, found_v: float, level_v: float, case=None) -> SolverError:
+        where = "" if case is None else f" in case {case}"
+        return SolverError(f"{self.name}: {self.nodes[node]} is at {found_v:.4g} V{where}, but the tables of "
+                           f"{self.cell} stage {model.index} hold it at {level_v:g} V (within "
+                           f"{HELD_SHARE_OF_VDD * 100:g} % of VDD)")
 
     def stamp(self, volts: np.ndarray, terms: np.ndarray):
         """Current, conductance, charge and capacitance over the nodes from the lookup's terms."""
@@ -171,6 +196,9 @@ class CellDriver:
         for rail, node, level_v in self.rails:
             if not abs(values[node] - level_v) <= 1e-6:
                 raise self.rail_error(rail, values[node], level_v)
+        for model, node, level_v in self.held:
+            if not abs(values[node] - level_v) <= HELD_SHARE_OF_VDD * self.vdd_v:
+                raise self.held_error(model, node, values[node], level_v)
         point = (values[self.output_pair[0]], values[self.output_pair[1]])
         self.check_one([point, point], self.output_stacks)
         found = self.output_splines.values(*self.output_splines.cells_one([point, point]))
@@ -187,6 +215,14 @@ class CellDriver:
             case = int(np.argmax(~right.all(axis=-1)))
             rail = int(np.argmax(~right[case]))
             raise self.rail_error(self.rails[rail][0], rails[case, rail], self.rail_volts[rail], case)
+        if self.held:
+            held = volts[:, self.held_nodes]
+            near = np.abs(held - self.held_volts) <= HELD_SHARE_OF_VDD * self.vdd_v
+            if not near.all():
+                case = int(np.argmax(~near.all(axis=-1)))
+                which = int(np.argmax(~near[case]))
+                model, node, level_v = self.held[which]
+                raise self.held_error(model, node, held[case, which], level_v, case)
         points = volts[:, self.output_pins]
         self.output_stage.check_points(points)
         found = self.output_splines.values(*self.output_splines.cells(points[:, None, :]))

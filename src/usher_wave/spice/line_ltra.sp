@@ -1,4 +1,4 @@
-* ${cell} at ${corner}: input ${in_pin} pulsed, output ${out_pin} into a lossless LTRA line given by its inductance and capacitance per length, open far end with a receiver capacitance.
+* ${cell} at ${corner}: input ${in_pin} pulsed${held_title}, output ${out_pin} into a lossless LTRA line given by its inductance and capacitance per length, open far end with a receiver capacitance.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}
@@ -11,6 +11,7 @@ VPWR VPWR 0 {vdd}
 VPB VPB 0 {vdd}
 VGND VGND 0 0
 VNB VNB 0 0
+${held_inputs}
 VIN ${in_pin} 0 PULSE(0 {vdd} {t_first_ps*1e-12} {ramp_s} {ramp_s} {t_hold_ps*1e-12} 1)
 OLINE ${out_pin} 0 FAR 0 LOSSLESS
 * REL and ABS at 10 thin the line's breakpoints, as on the T line: at 1 the step collapsed at a stop time on a whole number of TD

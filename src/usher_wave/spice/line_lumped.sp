@@ -1,4 +1,4 @@
-* ${cell} at ${corner}: input ${in_pin} pulsed, output ${out_pin} into the line's total capacitance T0/Z0 and the receiver capacitance.
+* ${cell} at ${corner}: input ${in_pin} pulsed${held_title}, output ${out_pin} into the line's total capacitance T0/Z0 and the receiver capacitance.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}
@@ -11,6 +11,7 @@ VPWR VPWR 0 {vdd}
 VPB VPB 0 {vdd}
 VGND VGND 0 0
 VNB VNB 0 0
+${held_inputs}
 VIN ${in_pin} 0 PULSE(0 {vdd} {t_first_ps*1e-12} {ramp_s} {ramp_s} {t_hold_ps*1e-12} 1)
 CLINE ${out_pin} 0 {td_ps*1e-12/z0_ohm}
 CRX ${out_pin} 0 {c_rx_ff*1e-15}

@@ -1,4 +1,4 @@
-* ${cell} at ${corner}: input ${in_pin} pulsed, output ${out_pin} into a lossless T line with an open far end and a receiver capacitance.
+* ${cell} at ${corner}: input ${in_pin} pulsed${held_title}, output ${out_pin} into a lossless T line with an open far end and a receiver capacitance.
 .lib ${models} ${section}
 .include ${options}
 .include ${netlist}
@@ -11,6 +11,7 @@ VPWR VPWR 0 {vdd}
 VPB VPB 0 {vdd}
 VGND VGND 0 0
 VNB VNB 0 0
+${held_inputs}
 VIN ${in_pin} 0 PULSE(0 {vdd} {t_first_ps*1e-12} {ramp_s} {ramp_s} {t_hold_ps*1e-12} 1)
 * REL and ABS at 10 thin the line's slope breakpoints: at 1 the step collapsed (timestep too small) once the line settled
 TLINE ${out_pin} 0 FAR 0 Z0={z0_ohm} TD={td_ps*1e-12} REL=10 ABS=10

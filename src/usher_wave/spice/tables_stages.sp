@@ -1,4 +1,4 @@
-* ${cell} at ${corner}: every stage's transistors alone for the solver's I-V and charge tables, stage k with its gate on gk, its output on outk and rails of its own.
+* ${cell} at ${corner}, pin ${pin} switching: every stage's transistors alone for the solver's I-V and charge tables, stage k with its gate on gk, its output on outk and rails of its own, and each other gate held at its level on hj_k.
 .lib ${models} ${section}
 .include ${options}
 .temp ${temp_c}

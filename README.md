@@ -19,22 +19,24 @@ at 0, ebufn_2's A while disabled) get `internal_power` with a `when` on the inpu
 written), and a disable measured through a pull resistor whose value the Liberty names. The method is described in doc/method.rst and the figures of
 the latest runs are in doc/results.rst.
 
-For inv_2 and buf_8, `usher-wave line` runs a cell on a lossless line in ngspice (the T element,
-with the lumped T0/Z0 beside it) and in the project's own solver, which reads the same deck and
-drives the line with the cell's fitted I-V and charge tables, and prints the paper's closed forms next
-to both. With `--playback`, ngspice also runs the deck on the fitted driver's tables (XSPICE `table2d`),
-which tells the driver's error from the solver's. `usher-wave report` recomputes the paper's figures
-(Table I, the short-circuit to dynamic power ratio, K(lambda), the line against its total capacitance)
-with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on T and LTRA line
-cases and RC and RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on slow inputs.
-These held-out cases are of inv_2 and buf_8 only, so `line` is validated on those two cells. It also
-runs on clkinv_8 and clkbuf_4, whose fits exist, with no held-out case behind it yet. On nand2_4 and
-ebufn_2 it says that the cell's driver fit is not built, because `fit-driver` does not yet take an
-output stage of more than one gate.
+`usher-wave line` runs a cell on a lossless line in ngspice (the T element, with the lumped T0/Z0
+beside it) and in the project's own solver, which reads the same deck and drives the line with the
+cell's fitted I-V and charge tables, and prints the paper's closed forms next to both. With `--pin`,
+another input switches (nand2_4 from B), and every other input sits at its arc's side level. With
+`--playback`, ngspice also runs the deck on the fitted driver's tables (XSPICE `table2d`), which tells
+the driver's error from the solver's. `usher-wave report` recomputes the paper's figures (Table I, the
+short-circuit to dynamic power ratio, K(lambda), the line against its total capacitance) for every cell
+and input pin with ngspice beside each, and `usher-wave line-checks` holds the solver to ngspice on T
+and LTRA line cases and RC and RLC ladder cases that no calibration used, at lambda 0.3 to 1.6 and on
+slow inputs, on all six cells.
 
-`line`, `report` and the line benches on the other four cells, the comparison of `report` with the
-shipped Liberty, STA on a mapped design and the ss and ff corners are not built yet. Each stands as a row of `signoff/pending`, the one list of
-unmet figures.
+The solver's tables hold the stack node of a stacked output stage at rest. Where that node moves
+during the edge, the model misses its bounds: nand2_4 from B on both edges and ebufn_2's rising output.
+These three models are left out of the judged benches. Their cases are run by CI and printed, and each
+stands as a row of `signoff/pending` with its measured error.
+
+The comparison of `report` with the shipped Liberty, STA on a mapped design and the ss and ff corners
+are not built yet. Each stands as a row of `signoff/pending`, the one list of unmet figures.
 
 ## Requirements
 
@@ -78,20 +80,20 @@ On 2 cores they took 405 s in that CI run (doc/results.rst, section Test time).
 | command | writes |
 |---|---|
 | `usher-wave extract CELL...` | `build/extracted/CELL.spice`, the Magic C-only netlist of any cell of the kit's library, ports in the kit's order |
-| `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (the alpha-power fit of the output stage per edge and its residual, and with `--z0` lambda-p and lambda-n at that Z0 and the matched widths, which it prints only then), `build/drivers/tt/CELL.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.tables.npz` (every stage's I-V and charge tables for the own solver) |
+| `usher-wave fit-driver CELL --corner tt [--z0 OHM]` | `build/drivers/tt/CELL.json` (for each input pin of a combinational arc in cells.py, with the other inputs at the arc's side levels, or for the one input of a kit cell outside cells.py: the alpha-power fit of the output stage per edge and its residual, and with `--z0` lambda-p and lambda-n at that Z0 and the matched widths, which it prints only then), and per pin `build/drivers/tt/CELL.PIN.dc_sweep.npz` (the DC sweep) and `build/drivers/tt/CELL.PIN.tables.npz` (every stage's I-V and charge tables for the own solver) |
 | `usher-wave lib CELLS_FILE --corner tt -o build/` | `build/lib/tt/CELL.lib` for each written cell, the merged `build/lib/tt/usher_wave__tt.lib`, and `build/characterization/tt/CELL.json` with every run |
-| `usher-wave line CELL --z0 OHM --td T --slew T [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
-| `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice (with its model loads) and the solver, whose cases of one cell and topology run as one batch, by topology |
+| `usher-wave line CELL --z0 OHM --td T --slew T [--pin PIN] [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/PIN/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
+| `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow] [--left-out]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice (with its model loads) and the solver, whose cases of one cell and topology run as one batch, by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
 | `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
 `line`, `line-checks` and `report` need the cell's driver fit and tables from `fit-driver` and say so
 when they are missing. Times take SPICE suffixes (`100p`, `1n`). `line` on inv_2 or buf_8 takes 20 to 30 s,
-most of it two model loads in parallel and the solver's run, and `report` about a minute on 2 cores
-(doc/results.rst). `line-checks --playback` on the 27 cases of `tests/cases/line_checks.csv` runs 16
-ngspice sessions, one per cell, topology and section count for the transistors and again for the
-playback. A run that would take more than 1,000,000 steps of ngspice or the solver is refused before
+most of it two model loads in parallel and the solver's run (doc/results.rst). `line-checks --playback`
+runs one ngspice session per cell, input pin, topology and section count for the transistors and again
+for the playback. A case file holds either judged cases or, read with `--left-out`, only the cases of
+the models that `line/bounds.py` names as left out, and a case in the wrong kind of file is refused. A run that would take more than 1,000,000 steps of ngspice or the solver is refused before
 any simulation, with the value and its unit (a bare `--td 40` is 40 s). The hold after each edge covers
 the line's settling. Above lambda 5.3 the ring outlasts the 12 round trips of the staircase that the
 hold takes, so there the hold is five times the ring's estimate from the reflection
@@ -109,9 +111,9 @@ Every command takes `-o DIR` for its output folder, and a folder that cannot be 
 refused before any run. `--kit NAME` (before the command) names the process kit under `$PDK_ROOT`, and
 `sky130A` is the only one. `--jobs N` sets the number of ngspice workers of `lib`, `bench`, `line`,
 `line-checks` and `report`. It defaults to the cores that the process may run on, so
-`taskset -c 2,3 usher-wave lib ...` runs 2 workers on an 8-core machine. `fit-driver` takes any cell
-whose output stage it can drive from one gate (inv_2, buf_8, clkinv_8 and clkbuf_4), and `lib` takes
-the six cells of the specification, each named once in the cells file. A cell whose ngspice run failed, or whose table its own midpoint runs find
+`taskset -c 2,3 usher-wave lib ...` runs 2 workers on an 8-core machine. `fit-driver` takes any cell of
+`cells.py`, and refuses a stage whose driver would be off or whose gates would move together, and
+`lib` takes the six cells of the specification, each named once in the cells file. A cell whose ngspice run failed, or whose table its own midpoint runs find
 off, is left out of the library, and `lib` prints the reason. A three_state_disable arc that its
 midpoint runs find off is left out alone.
 
