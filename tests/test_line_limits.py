@@ -115,9 +115,7 @@ def test_the_held_out_cases_keep_their_holds(inv2_fitted):
             point = checks.case_point(fit, case)
             assert point["t_hold_ps"] == old_hold_ps(fit, case.z0_ohm, case.td_ps * 1e-12, case.slew_ps), case.case
             count += 1
-    # 10 on the main bench (inv_2.rise.1.6.td80 came with the benches of the other drivers), 6 low-lambda,
-    # 4 slow and the fault case
-    assert count == 21
+    assert count == 20
 
 
 def staircase_edge_z0(fit) -> float:

@@ -12,6 +12,7 @@ from ..files import write_atomic
 from ..kit import UsherError, check_kit_cells, get_kit
 from ..solver.drivers import CURRENT_SIGNS, CURRENT_TERMINALS
 from . import stages as _stages
+from .levels import pin_levels
 from .tables import CURRENTS, TERMINALS, DriverTables, StageTables, midpoints, read_tables, tables_path
 
 # table2d interpolates values bilinearly, so each spline is resampled this many points an interval of its
@@ -180,8 +181,6 @@ def cell_lines(tables: DriverTables, netlist: _stages.Netlist) -> list[str]:
 
 def check_match(tables: DriverTables, netlist: _stages.Netlist) -> None:
     """The tables' stages, swept gates and held levels against the netlist and the pin's levels in cells.py."""
-    from .levels import pin_levels
-
     all_stages = _stages.find_stages(netlist)
     if tables.cell == netlist.cell:
         levels = pin_levels(all_stages, tables.cell, tables.pin)

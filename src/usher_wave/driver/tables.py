@@ -21,6 +21,7 @@ from ..spice import cache as _cache
 from ..spice import session as _session
 from . import stages as _stages
 from .dc_sweep import sweep_from_vectors, volts
+from .levels import pin_levels
 
 # the output runs past both rails, where an overdriven line takes the near end; the gate a quarter of
 # VDD past them, because the output's swing couples back into an inner gate
@@ -282,8 +283,6 @@ def to_bytes(tables: DriverTables) -> bytes:
 def build_tables(session, kit, corner, header, cell: str, pin: str, netlist_file: Path, out_dir: Path) -> DriverTables:
     """The tables of every stage with pin switching, written to OUT/drivers/CORNER/CELL.PIN.tables.npz; a
     file whose key matches the deck, the netlist and this module is used as it is."""
-    from .levels import pin_levels
-
     all_stages = _stages.find_stages(_stages.read_netlist(netlist_file, cell))
     levels = pin_levels(all_stages, cell, pin)
     deck = tables_deck(kit, corner, header, cell, all_stages, levels)
