@@ -110,8 +110,8 @@ pin of nand2_4, 2 um and 1.3 um for ebufn_2.
 A stacked network follows the law less well where its swept device is at the bottom of the stack,
 because the upper device then leaves it a smaller V_ds. nand2_4's pull-down fits with a largest
 residual of 1.64 % from A and 10.09 % from B, and I_final of pin B lies 10.1 % above the current at full
-drive, which is the same operating point for both pins (the CI run of issue 18 gives the figures; see
-the results).
+drive, which is the same operating point for both pins (CI at commit c7a751b, "Results", section The
+method on every cell).
 
 Alpha-power fit
 ---------------
@@ -286,8 +286,9 @@ an inverter's device is, and I_sc is the lesser of the two networks' through cur
 stays the current of the fingers on the rail. The own solver and the playback hold the stack node at
 rest inside the stage's tables, so their currents are the same at every finger.
 
-The choice was made on runs of ``usher-wave line`` during issue 18 (nand2_4, Z0 1200 ohm, TD 50 ps,
-slew 40 ps, and Z0 496.1 ohm, TD 50 ps, slew 1500 ps). On a fast input from A, the rail fingers alone
+The choice was made on runs of ``usher-wave line`` on working trees before commit c7a751b, while the
+stacked networks were built (nand2_4, Z0 1200 ohm, TD 50 ps, slew 40 ps, and Z0 496.1 ohm, TD 50 ps,
+slew 1500 ps). The slow case is nand2_4.A.rise.slow1500.0.3.td50 of the slow bench. On a fast input from A, the rail fingers alone
 give the rising output an E_sc of 1.3 fJ, nearly all of it the stack node's coupling to the output
 discharged through the B nfets, against 1e-7 fJ through the switched fingers. On a slow input from A
 (1500 ps), the lesser of the rail and output fingers gives 1.82 fJ, because A's gate coupling pulls

@@ -2118,3 +2118,928 @@ end in 61 s: a hold of 46.3 ns, the falling edge settled after 24.3 ns, and the 
 steps. Its far-end staircase error reached 1.07 of its bound there (96 mV), so the solver is held to
 ngspice only up to the held-out cases' lambda of 1.6. These two runs were made on the working tree that
 became commit 58865ab, with ``-o`` outside the repository.
+
+The method on every cell
+------------------------
+
+The alpha-power fit, the paper's figures and the own solver's benches cover the six cells of
+``cells.txt``. Every input pin of a combinational arc is fitted with the other inputs of the cell at the
+arc's side levels (nand2_4's A with B = 1 and B with A = 1, ebufn_2's A with TE_B = 0), so nand2_4 counts
+as two drivers. "Method", section Held inputs, gives the levels and the widths.
+
+Fits
+~~~~
+
+Run: CI at commit c7a751b, step 3b (``usher-wave fit-driver CELL --corner tt --z0 50``, two cells at a
+time on 2 cores, 100 s for the six). inv_2 and buf_8 gave the figures of section `Alpha-power fit`_ to
+every digit. I_final is set against the own operating point, the stage's current at \|V_gs\| = \|V_ds\| =
+VDD in the same DC sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and pin
+     - held
+     - edge
+     - alpha
+     - Vt
+     - residual (rms, max)
+     - I_final / own operating point
+     - matched Z0
+     - lambda at 50 ohm
+     - matched width at 50 ohm
+   * - clkinv_8 A
+     - none
+     - rise (W 12.00 um)
+     - 1.411
+     - 0.875 V
+     - 0.92 %, 1.74 %
+     - 1.6327 / 1.6048 mA (+1.74 %)
+     - 551.2 ohm
+     - 0.0907
+     - 132.29 um
+   * - clkinv_8 A
+     - \
+     - fall (W 3.36 um)
+     - 1.120
+     - 0.777 V
+     - 0.48 %, 0.93 %
+     - 1.4945 / 1.4829 mA (+0.78 %)
+     - 602.2 ohm
+     - 0.0830
+     - 40.47 um
+   * - clkbuf_4 A
+     - none
+     - rise (W 4.00 um)
+     - 1.411
+     - 0.875 V
+     - 0.92 %, 1.74 %
+     - 0.5442 / 0.5349 mA (+1.74 %)
+     - 1653.7 ohm
+     - 0.0302
+     - 132.29 um
+   * - clkbuf_4 A
+     - \
+     - fall (W 1.68 um)
+     - 1.120
+     - 0.777 V
+     - 0.48 %, 0.93 %
+     - 0.7472 / 0.7415 mA (+0.78 %)
+     - 1204.5 ohm
+     - 0.0415
+     - 40.47 um
+   * - nand2_4 A
+     - B = 1
+     - rise (W 4.00 um)
+     - 1.411
+     - 0.875 V
+     - 0.92 %, 1.74 %
+     - 0.5442 / 0.5349 mA (+1.74 %)
+     - 1653.7 ohm
+     - 0.0302
+     - 132.29 um
+   * - nand2_4 A
+     - \
+     - fall (W 2.60 um)
+     - 1.076
+     - 0.753 V
+     - 0.90 %, 1.64 %
+     - 0.7154 / 0.7041 mA (+1.60 %)
+     - 1258.1 ohm
+     - 0.0397
+     - 65.42 um
+   * - nand2_4 B
+     - A = 1
+     - rise (W 4.00 um)
+     - 1.411
+     - 0.875 V
+     - 0.92 %, 1.74 %
+     - 0.5442 / 0.5349 mA (+1.74 %)
+     - 1653.7 ohm
+     - 0.0302
+     - 132.29 um
+   * - nand2_4 B
+     - \
+     - fall (W 2.60 um)
+     - 0.921
+     - 0.823 V
+     - 5.01 %, 10.09 %
+     - 0.7752 / 0.7041 mA (+10.09 %)
+     - 1161.0 ohm
+     - 0.0431
+     - 60.37 um
+   * - ebufn_2 A
+     - a_214_47_ = 1, TE_B = 0
+     - rise (W 2.00 um)
+     - 1.239
+     - 0.840 V
+     - 1.27 %, 2.34 %
+     - 0.1242 / 0.1213 mA (+2.34 %)
+     - 7247.8 ohm
+     - 0.0069
+     - 289.91 um
+   * - ebufn_2 A
+     - \
+     - fall (W 1.30 um)
+     - 1.076
+     - 0.753 V
+     - 0.90 %, 1.64 %
+     - 0.3577 / 0.3521 mA (+1.60 %)
+     - 2516.2 ohm
+     - 0.0199
+     - 65.42 um
+
+The pull-ups of clkinv_8, clkbuf_4 and nand2_4 are inv_2's pfet finger, so alpha, Vt and S repeat
+inv_2's. nand2_4's pull-down fits to 1.64 % from A and to 10.09 % from B, whose nfets sit at the bottom of
+the stack, and from B its I_final lies 10.09 % above the same full-drive current of 0.7041 mA.
+ebufn_2's pull-up is its data pfet in series with the enable pfet, which the law follows to 2.34 %.
+lambda at 50 ohm lies between 0.0069 (ebufn_2's pull-up) and 0.0907 (clkinv_8's pull-up), so none of
+the cells comes within a factor of ten of matching a 50 ohm line.
+
+The paper's figures on every cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: CI at commit c7a751b, step 3c (``usher-wave report --corner tt --jobs 2``, 2 cores, 143 s). The
+decks and sweeps are those of section `The paper's figures`_, and inv_2 and buf_8 gave its figures again.
+tr is the ramp at the output stage's switching gate: the input pin of clkinv_8 and nand2_4, and the inner
+net of clkbuf_4 and ebufn_2. The paper's own errors (11.00 % at lambda 0.4 down to 0.62 % at 1.8) are
+printed beside each row of ``report.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - tr (ps)
+     - Kc
+     - eq. 19 at lambda 0.4
+     - eq. 19 at lambda 1.8
+     - E_sc at lambda 1 (fJ)
+     - eq. 14 = 16 over I_peak at lambda 1
+     - V_initial at lambda 1 (mV)
+     - gap at tr about 2·T0 (% of VDD)
+   * - clkinv_8
+     - rise
+     - 100.0
+     - 0.06405
+     - -48.8 %
+     - +94.8 %
+     - 0.00793
+     - 26
+     - 756.6
+     - 22.2 at 2.00
+   * - clkinv_8
+     - fall
+     - 100.0
+     - 0.06649
+     - -60.0 %
+     - +224.0 %
+     - 0.00851
+     - 33
+     - 994.2
+     - 22.3 at 2.00
+   * - clkbuf_4
+     - rise
+     - 97.5
+     - 0.04693
+     - -50.3 %
+     - +44.8 %
+     - 0.00258
+     - 33
+     - 730.7
+     - 16.7 at 1.95
+   * - clkbuf_4
+     - fall
+     - 155.2
+     - 0.4162
+     - -41.8 %
+     - +67.7 %
+     - 0.0291
+     - 5
+     - 1087.1
+     - 21.5 at 1.55
+   * - nand2_4 pin A
+     - rise
+     - 100.0
+     - 0.0232
+     - -84.8 %
+     - +65.5 %
+     - 0.00197
+     - 53
+     - 756.7
+     - 21.8 at 2.00
+   * - nand2_4 pin A
+     - fall
+     - 100.0
+     - 0.0648
+     - -70.2 %
+     - +76.6 %
+     - 0.0047
+     - 23
+     - 987.4
+     - 20.9 at 2.00
+   * - nand2_4 pin B
+     - rise
+     - 100.0
+     - 0.004017
+     - -53.0 %
+     - +73.0 %
+     - 0.000103
+     - 538
+     - 736.3
+     - 16.8 at 2.00
+   * - nand2_4 pin B
+     - fall
+     - 100.0
+     - 0.001127
+     - -77.1 %
+     - +61.6 %
+     - 3.33e-05
+     - 1785
+     - 1044.1
+     - 25.9 at 2.00
+   * - ebufn_2
+     - rise
+     - 66.7
+     - 0.0001051
+     - -70.5 %
+     - +430.0 %
+     - 4.77e-06
+     - 16056
+     - 782.6
+     - 19.0 at 2.20
+   * - ebufn_2
+     - fall
+     - 158.7
+     - 0.7806
+     - -81.0 %
+     - +114.1 %
+     - 0.0502
+     - 2
+     - 1080.8
+     - 22.5 at 1.59
+
+eq. 19 misses the four cells as it misses inv_2 and buf_8, by -41.8 to -84.8 % at lambda 0.4 and by
++44.8 to +430.0 % at 1.8, because Kc holds only at its calibration point. The largest miss is on the
+smallest E_sc, ebufn_2's rising output at 4.8e-6 fJ at lambda 1, where eq. 14 = 16 puts I_peak 16 056
+times above ngspice's. The first near-end sample at lambda 1 lies 117 to
+169 mV below VDD/2 on a rising output and 87 to 187 mV above it on a falling one. Every cell's
+(E_sc,rise + E_sc,fall) / E_dyn per cycle at lambda-n = 1 stays under 0.04 %, in ngspice and in the
+closed forms:
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - lambda-p
+     - lambda-n
+     - ratio, ngspice
+     - ratio, eq. 19 and eq. 10
+     - E_dyn per cycle, ngspice (fJ)
+   * - clkinv_8
+     - 1.093
+     - 1.000
+     - 0.0027 %
+     - 0.0031 %
+     - 593.62
+   * - clkbuf_4
+     - 0.728
+     - 1.000
+     - 0.011 %
+     - 0.011 %
+     - 293.52
+   * - nand2_4 pin A
+     - 0.761
+     - 1.000
+     - 0.0026 %
+     - 0.0024 %
+     - 291.79
+   * - nand2_4 pin B
+     - 0.702
+     - 1.000
+     - 4.4e-05 %
+     - 3.9e-05 %
+     - 325.36
+   * - ebufn_2
+     - 0.347
+     - 1.000
+     - 0.034 %
+     - 0.037 %
+     - 148.26
+
+The gap between the T line and the lumped T0/Z0 near tr = 2·T0 is 16.7 to 25.9 % of VDD, so the lumped
+load is not yet a stand-in for the line there, on these cells as on the first two.
+
+The benches on every cell
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 4,5 usher-wave line-checks tests/cases/line_checks.csv --playback --jobs 2``, and
+``taskset -c 6,7 usher-wave line-checks tests/cases/line_checks_slow.csv --rules slow --jobs 2`` and the
+same of ``tests/cases/line_checks_low_lambda.csv --rules low-lambda``, on the working tree that became
+commit c701bae, 2 cores each. ``tools/line_cases.py`` wrote the cases of the four cells from ngspice
+runs alone, three or four a cell on each bench. Its run on the same tree left inv_2.rise.1.6.td80 out
+of the main bench again, as in section `The own solver against ngspice`_, because ngspice put its first
+near-end plateau 9.51 % of VDD from 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cases
+     - delay
+     - E_sc
+     - E_dyn
+     - staircase
+     - playback, delay and energy
+     - least margin (% of VDD)
+   * - main
+     - 41
+     - 0.317 (nand2_4.A.fall.1.25.td35)
+     - 0.092 (ebufn_2.fall.0.74.td50)
+     - 0.379 (ebufn_2.fall.1.25.td65)
+     - 0.463 (nand2_4.A.fall.1.25.td35)
+     - 0.341, 0.379
+     - 10.05
+   * - low-lambda
+     - 27
+     - 0.126 (nand2_4.A.fall.low0.36.td35)
+     - 0.199 (ebufn_2.fall.low0.36.td65)
+     - 0.348 (ebufn_2.fall.low0.3.td20)
+     - 0.426 (ebufn_2.fall.low0.3.td20)
+     - \
+     - 4.03
+   * - slow
+     - 23
+     - 0.131 (nand2_4.A.fall.slow1200.0.45.td35)
+     - 0.287 (nand2_4.A.rise.slow1200.0.45.td35)
+     - 0.611 (ebufn_2.fall.slow900.0.8.td20)
+     - \
+     - \
+     - \
+
+Each figure is the worst error over its bound, and every one of them is set by a case of the four new
+cells. The solver against the playback stays within 0.070 (delay) and 0.052 (energy) of its bound on
+the main bench. On the slow bench clkinv_8 and nand2_4 carry E_sc of 2.0 to 4.8 fJ, so their E_sc
+errors, up to 0.143 fJ, take up to 0.287 of the 0.5 fJ floor of the bound, and the solver's largest
+relative E_sc error there is 5.01 % (nand2_4.A.rise.slow1200.0.45.td35). ebufn_2's falling output is the
+solver's weak edge for E_sc. The solver gives 10 to 73 % of ngspice's E_sc on its cases (0.016 against
+0.115 fJ on ebufn_2.fall.low0.36.td65, 86 % low), which the 0.5 fJ floor covers on every case because
+the energy itself is below 0.12 fJ. The cases of the four cells on the main bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay
+     - E_sc
+     - E_dyn
+     - staircase
+     - margin (% of VDD)
+     - playback: delay, far 20-80 %, E_sc, E_dyn
+   * - clkinv_8.rise.0.7.td50
+     - 80.98 / 80.87
+     - 0.0002031 / 0.0003328
+     - 0.029
+     - 0.000
+     - 0.011
+     - 0.094
+     - 12.0
+     - 0.024, 0.016, 0.000, 0.020
+   * - clkinv_8.rise.1.25.td35
+     - 65.76 / 65.70
+     - 0.001033 / 0.001197
+     - 0.017
+     - 0.000
+     - 0.051
+     - 0.035
+     - 13.7
+     - 0.013, 0.022, 0.000, 0.040
+   * - clkinv_8.fall.0.66.td80
+     - 123.59 / 123.54
+     - 0.006303 / 0.007061
+     - 0.007
+     - 0.002
+     - 0.009
+     - 0.004
+     - 11.3
+     - 0.008, 0.002, 0.001, 0.007
+   * - clkinv_8.fall.1.25.td35
+     - 61.45 / 61.36
+     - 0.001624 / 0.001751
+     - 0.028
+     - 0.000
+     - 0.073
+     - 0.027
+     - 10.6
+     - 0.027, 0.065, 0.000, 0.043
+   * - clkbuf_4.rise.0.78.td80
+     - 202.60 / 202.21
+     - 0.002632 / 0.003028
+     - 0.038
+     - 0.001
+     - 0.014
+     - 0.009
+     - 11.6
+     - 0.034, 0.005, 0.000, 0.013
+   * - clkbuf_4.rise.1.25.td20
+     - 119.80 / 119.37
+     - 0.001151 / 0.001293
+     - 0.072
+     - 0.000
+     - 0.049
+     - 0.063
+     - 13.2
+     - 0.071, 0.020, 0.000, 0.049
+   * - clkbuf_4.fall.0.7.td50
+     - 222.59 / 222.07
+     - 0.03007 / 0.03156
+     - 0.047
+     - 0.003
+     - 0.014
+     - 0.045
+     - 10.9
+     - 0.056, 0.010, 0.004, 0.013
+   * - clkbuf_4.fall.1.25.td65
+     - 217.22 / 216.85
+     - 0.0305 / 0.03182
+     - 0.034
+     - 0.003
+     - 0.019
+     - 0.035
+     - 13.1
+     - 0.036, 0.044, 0.002, 0.018
+   * - nand2_4.A.rise.0.7.td50
+     - 85.86 / 85.56
+     - 0.0001037 / 8.886e-05
+     - 0.070
+     - 0.000
+     - 0.121
+     - 0.134
+     - 11.2
+     - 0.056, 0.016, 0.000, 0.128
+   * - nand2_4.A.fall.0.66.td80
+     - 124.08 / 123.32
+     - 0.004532 / 0.007454
+     - 0.122
+     - 0.006
+     - 0.031
+     - 0.029
+     - 11.6
+     - 0.121, 0.019, 0.005, 0.066
+   * - nand2_4.A.fall.1.25.td35
+     - 63.10 / 62.10
+     - 0.001135 / 0.002257
+     - 0.317
+     - 0.002
+     - 0.197
+     - 0.463
+     - 10.9
+     - 0.312, 0.341, 0.002, 0.199
+   * - ebufn_2.fall.0.74.td50
+     - 221.14 / 221.20
+     - 0.06785 / 0.02178
+     - 0.005
+     - 0.092
+     - 0.318
+     - 0.190
+     - 11.9
+     - 0.005, 0.007, 0.092, 0.319
+   * - ebufn_2.fall.0.78.td50
+     - 215.22 / 215.25
+     - 0.06534 / 0.02176
+     - 0.003
+     - 0.087
+     - 0.339
+     - 0.189
+     - 10.9
+     - 0.005, 0.007, 0.087, 0.337
+   * - ebufn_2.fall.1.25.td65
+     - 220.23 / 219.42
+     - 0.04821 / 0.01931
+     - 0.074
+     - 0.058
+     - 0.379
+     - 0.226
+     - 12.8
+     - 0.074, 0.080, 0.058, 0.379
+
+On the low-lambda bench (staircase bound 2 % of VDD):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay
+     - E_sc
+     - E_dyn
+     - staircase
+     - margin (% of VDD)
+   * - clkinv_8.rise.low0.3.td35
+     - 146.79 / 146.64
+     - 0.001896 / 0.002069
+     - 0.020
+     - 0.000
+     - 0.000
+     - 0.098
+     - 4.9
+   * - clkinv_8.rise.low0.36.td65
+     - 243.97 / 243.93
+     - 0.01613 / 0.01691
+     - 0.004
+     - 0.002
+     - 0.002
+     - 0.041
+     - 4.4
+   * - clkinv_8.fall.low0.3.td20
+     - 84.04 / 83.74
+     - 0.0001975 / 0.0002454
+     - 0.071
+     - 0.000
+     - 0.020
+     - 0.180
+     - 4.5
+   * - clkinv_8.fall.low0.36.td35
+     - 132.14 / 132.12
+     - 0.003395 / 0.00402
+     - 0.003
+     - 0.001
+     - 0.034
+     - 0.127
+     - 6.4
+   * - clkbuf_4.rise.low0.3.td20
+     - 183.09 / 182.62
+     - 0.0002128 / 0.0002402
+     - 0.051
+     - 0.000
+     - 0.021
+     - 0.076
+     - 4.4
+   * - clkbuf_4.rise.low0.36.td65
+     - 316.17 / 315.78
+     - 0.003342 / 0.003388
+     - 0.024
+     - 0.000
+     - 0.008
+     - 0.023
+     - 6.4
+   * - clkbuf_4.fall.low0.3.td20
+     - 214.43 / 213.85
+     - 0.002582 / 0.002886
+     - 0.053
+     - 0.001
+     - 0.018
+     - 0.136
+     - 4.3
+   * - clkbuf_4.fall.low0.36.td35
+     - 255.18 / 254.86
+     - 0.008385 / 0.009318
+     - 0.025
+     - 0.002
+     - 0.012
+     - 0.113
+     - 5.5
+   * - nand2_4.A.rise.low0.36.td35
+     - 145.56 / 145.47
+     - 0.001704 / 0.001043
+     - 0.014
+     - 0.001
+     - 0.105
+     - 0.324
+     - 4.9
+   * - nand2_4.A.rise.low0.45.td50
+     - 181.00 / 180.41
+     - 0.000212 / 0.0001442
+     - 0.066
+     - 0.000
+     - 0.090
+     - 0.413
+     - 8.0
+   * - nand2_4.A.fall.low0.3.td50
+     - 182.40 / 181.77
+     - 0.0009126 / 0.001928
+     - 0.069
+     - 0.002
+     - 0.024
+     - 0.214
+     - 6.2
+   * - nand2_4.A.fall.low0.36.td35
+     - 133.56 / 132.72
+     - 0.002382 / 0.004514
+     - 0.126
+     - 0.004
+     - 0.088
+     - 0.336
+     - 5.2
+   * - ebufn_2.fall.low0.3.td20
+     - 217.91 / 216.94
+     - 0.01467 / 0.00144
+     - 0.089
+     - 0.026
+     - 0.348
+     - 0.426
+     - 4.0
+   * - ebufn_2.fall.low0.36.td65
+     - 352.79 / 351.89
+     - 0.1154 / 0.0161
+     - 0.051
+     - 0.199
+     - 0.144
+     - 0.142
+     - 4.9
+   * - ebufn_2.fall.low0.45.td50
+     - 271.35 / 270.38
+     - 0.1116 / 0.02092
+     - 0.071
+     - 0.181
+     - 0.220
+     - 0.242
+     - 8.3
+
+On the slow bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay
+     - E_sc
+     - E_dyn
+     - ramp at the gate over 2·T0
+   * - clkinv_8.rise.slow1500.0.3.td50
+     - 806.97 / 806.45
+     - 4.58 / 4.636
+     - 0.013
+     - 0.112
+     - 0.012
+     - 25.00
+   * - clkinv_8.rise.slow1200.0.45.td35
+     - 524.04 / 523.64
+     - 4.765 / 4.809
+     - 0.015
+     - 0.088
+     - 0.009
+     - 28.57
+   * - clkinv_8.fall.slow1500.0.3.td50
+     - 615.70 / 614.99
+     - 4.109 / 4.139
+     - 0.023
+     - 0.060
+     - 0.008
+     - 25.00
+   * - clkinv_8.fall.slow1200.0.45.td35
+     - 367.47 / 366.83
+     - 4.227 / 4.256
+     - 0.035
+     - 0.059
+     - 0.009
+     - 28.57
+   * - clkbuf_4.rise.slow1500.0.3.td50
+     - 542.56 / 541.70
+     - 0.06946 / 0.07167
+     - 0.032
+     - 0.004
+     - 0.016
+     - 4.79
+   * - clkbuf_4.rise.slow1200.0.45.td35
+     - 419.50 / 418.67
+     - 0.07148 / 0.0752
+     - 0.039
+     - 0.007
+     - 0.011
+     - 6.01
+   * - clkbuf_4.fall.slow1500.0.3.td50
+     - 819.63 / 818.73
+     - 0.07171 / 0.07426
+     - 0.022
+     - 0.005
+     - 0.009
+     - 5.28
+   * - clkbuf_4.fall.slow1200.0.45.td35
+     - 646.67 / 645.91
+     - 0.07502 / 0.07641
+     - 0.023
+     - 0.003
+     - 0.005
+     - 6.69
+   * - nand2_4.A.rise.slow1500.0.3.td50
+     - 823.70 / 822.04
+     - 2.913 / 3.04
+     - 0.040
+     - 0.254
+     - 0.044
+     - 25.00
+   * - nand2_4.A.rise.slow1200.0.45.td35
+     - 545.61 / 543.94
+     - 2.865 / 3.008
+     - 0.061
+     - 0.287
+     - 0.071
+     - 28.57
+   * - nand2_4.A.fall.slow1500.0.3.td50
+     - 574.15 / 571.97
+     - 2.023 / 2.099
+     - 0.076
+     - 0.151
+     - 0.029
+     - 25.00
+   * - nand2_4.A.fall.slow1200.0.45.td35
+     - 336.55 / 334.35
+     - 2.083 / 2.176
+     - 0.131
+     - 0.187
+     - 0.062
+     - 28.57
+   * - ebufn_2.fall.slow1500.0.3.td50
+     - 814.42 / 812.91
+     - 0.0649 / 0.03451
+     - 0.037
+     - 0.061
+     - 0.149
+     - 5.19
+   * - ebufn_2.fall.slow1200.0.45.td35
+     - 643.55 / 642.14
+     - 0.0558 / 0.03668
+     - 0.044
+     - 0.038
+     - 0.282
+     - 6.64
+   * - ebufn_2.fall.slow900.0.8.td20
+     - 496.35 / 495.21
+     - 0.05891 / 0.0429
+     - 0.046
+     - 0.032
+     - 0.611
+     - 10.30
+
+Left-out models
+~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 4,5 usher-wave line-checks tests/cases/line_checks_left_out.csv --left-out --playback
+--jobs 2`` and ``taskset -c 6,7 usher-wave line-checks`` of ``line_checks_low_lambda_left_out.csv
+--rules low-lambda`` and ``line_checks_slow_left_out.csv --rules slow``, each with ``--left-out``, on the
+working tree that became commit c701bae. CI runs the same three as step 3e and never judges them.
+
+The solver's tables hold a stacked stage's stack node at rest, which misses where the node's charge
+moves during the edge. The three driver edges below miss a bound on at least one case, so their cases
+are kept apart and each stands in ``signoff/pending`` under ``usher_wave:line:`` with its worst figure.
+nand2_4's pin B switches the bottom of the nfet stack. With B falling the node charges from Y through
+the A nfets, and with B rising it discharges from the level the last rising output left. ebufn_2's
+rising output draws on the pull-up's stack node, which sits at VDD behind the enable pfets until the
+data pfets turn on. The first six rows are on the main bench's rules with the playback, and the next
+four on the low-lambda bench's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay
+     - E_sc
+     - E_dyn
+     - staircase
+     - margin (% of VDD)
+     - playback: delay, far 20-80 %, E_sc, E_dyn
+   * - nand2_4.B.rise.0.74.td80
+     - 137.37 / 137.78
+     - 5.277e-05 / 8.62e-05
+     - 0.060
+     - 0.000
+     - 0.243
+     - 0.413
+     - 12.1
+     - 0.072, 0.531, 0.000, 0.236
+   * - nand2_4.B.rise.1.25.td20
+     - 55.52 / 56.57
+     - 7.844e-08 / 1.286e-07
+     - 0.379
+     - 0.000
+     - 0.776
+     - 0.934
+     - 10.1
+     - 0.367, 0.857, 0.000, 0.758
+   * - nand2_4.B.fall.0.7.td50
+     - 83.91 / 82.27
+     - 4.652e-07 / 8.873e-06
+     - 0.391
+     - 0.000
+     - 0.336
+     - 0.135
+     - 10.2
+     - 0.374, 0.151, 0.000, 0.302
+   * - nand2_4.B.fall.1.45.td35
+     - 67.49 / 65.56
+     - 2.626e-06 / 2.413e-05
+     - 0.574
+     - 0.000
+     - 0.557
+     - 0.752
+     - 10.7
+     - 0.553, 1.193, 0.000, 0.553
+   * - ebufn_2.rise.0.7.td80
+     - 190.20 / 189.71
+     - 3.911e-06 / 2.322e-05
+     - 0.052
+     - 0.000
+     - 0.431
+     - 0.349
+     - 10.7
+     - 0.041, 0.107, 0.000, 0.466
+   * - ebufn_2.rise.1.25.td35
+     - 137.86 / 135.98
+     - 2.238e-06 / 1.412e-05
+     - 0.273
+     - 0.000
+     - 1.002
+     - 1.312
+     - 10.9
+     - 0.269, 1.004, 0.000, 1.003
+   * - nand2_4.B.rise.low0.36.td50
+     - 195.10 / 195.87
+     - 1.015e-06 / 3.899e-06
+     - 0.079
+     - 0.000
+     - 0.203
+     - 3.015
+     - 4.5
+     - \
+   * - nand2_4.B.fall.low0.36.td65
+     - 238.83 / 240.23
+     - 0.0002111 / 0.002144
+     - 0.117
+     - 0.004
+     - 0.120
+     - 0.160
+     - 5.3
+     - \
+   * - ebufn_2.rise.low0.3.td80
+     - 354.70 / 354.54
+     - 2.472e-05 / 6.06e-05
+     - 0.009
+     - 0.000
+     - 0.195
+     - 0.713
+     - 4.3
+     - \
+   * - ebufn_2.rise.low0.36.td35
+     - 208.67 / 206.80
+     - 1.962e-05 / 7.53e-05
+     - 0.180
+     - 0.000
+     - 0.478
+     - 1.879
+     - 8.3
+     - \
+
+The worst of these are nand2_4.B.rise.low0.36.td50 (staircase 3.015 times its bound),
+ebufn_2.rise.low0.36.td35 (staircase 1.879), ebufn_2.rise.1.25.td35 (staircase 1.312, E_dyn per cycle
+1.002, the playback's E_dyn 1.003 and far-end transition 1.004) and nand2_4.B.fall.1.45.td35, whose
+playback misses the far-end 20-80 % transition 1.193 times (14.06 ps in ngspice, 16.44 ps played back)
+while the solver's judged figures keep within their bounds. On the slow bench's rules all four left-out cases are within
+their bounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay ngspice / solver (ps)
+     - E_sc ngspice / solver (fJ)
+     - delay
+     - E_sc
+     - E_dyn
+     - ramp at the gate over 2·T0
+   * - nand2_4.B.rise.slow1500.0.3.td50
+     - 844.38 / 846.20
+     - 2.75 / 2.782
+     - 0.043
+     - 0.064
+     - 0.174
+     - 25.00
+   * - nand2_4.B.fall.slow1500.0.3.td50
+     - 559.46 / 560.21
+     - 0.9563 / 1.092
+     - 0.027
+     - 0.272
+     - 0.110
+     - 25.00
+   * - ebufn_2.rise.slow1500.0.3.td50
+     - 463.99 / 460.33
+     - 0.02632 / 0.04174
+     - 0.158
+     - 0.031
+     - 0.333
+     - 3.98
+   * - ebufn_2.rise.slow1200.0.45.td35
+     - 354.47 / 351.79
+     - 0.0218 / 0.04111
+     - 0.152
+     - 0.039
+     - 0.569
+     - 4.96
