@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import DRIVER_CASES, EBUFN2, NAND2
 from usher_wave import cells
 from usher_wave.driver import playback, stages, tables
 from usher_wave.driver.levels import StageHold, pin_levels
@@ -19,10 +20,7 @@ from usher_wave.solver.elements import GROUND, Instance, SolverError
 # pytest.approx also allows 1e-12 absolute, more than a femtofarad or femtocoulomb figure can spare
 approx = partial(pytest.approx, rel=1e-9, abs=0.0)
 
-DRIVER_CASES = Path(__file__).parent / "cases" / "driver"
 LINE_CASES = Path(__file__).parent / "cases" / "line"
-NAND2 = "sky130_fd_sc_hd__nand2_4"
-EBUFN2 = "sky130_fd_sc_hd__ebufn_2"
 WIDTHS = "nand2_widths"
 NAND3 = "nand3_stack"
 COUPLED = "stack_coupled"

@@ -80,11 +80,6 @@ def sweep_bytes(sweep: DcSweep, sweep_sha: str) -> bytes:
     return buffer.getvalue()
 
 
-def edge_width_um(stage: _stages.Stage, kind: str, gate_net: str) -> float:
-    """Drawn width of the fingers of one polarity that the swept gate switches."""
-    return float(sum(d.w_um for d in stage.devices if d.kind == kind and d.gate == gate_net))
-
-
 def fit_edges(sweep: DcSweep, stage: _stages.Stage, gate_net: str, vdd_v: float, cell: str, deck_path: Path) -> dict:
     edges = {}
     for edge, info in EDGES.items():
@@ -107,7 +102,7 @@ def fit_edges(sweep: DcSweep, stage: _stages.Stage, gate_net: str, vdd_v: float,
                          "max_rel": fit.residual_max_rel, "n_points": fit.n_points},
             "fitted_drive_range_v": [fit.drive_lo_v, fit.drive_hi_v],
             "fit_floor_fraction_of_full_drive": FIT_FLOOR_FRACTION,
-            **edge_figures(fit, vdd_v, edge_width_um(stage, info["kind"], gate_net), float(current_a[full])),
+            **edge_figures(fit, vdd_v, stage.width_um(info["kind"], gate_net), float(current_a[full])),
             **linear_region_figures(linear, fit, vdd_v, chord_vds_v),
         }
     return edges

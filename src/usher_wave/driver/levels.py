@@ -86,20 +86,17 @@ def net_levels(all_stages: list, inputs: dict, what: str) -> dict:
     return levels
 
 
-def arc_side(celldef: CellDef, cell: str, pin: str) -> tuple:
+def combinational_arc(celldef: CellDef, cell: str, pin: str):
+    """The arc of cells.py from pin to the output."""
     for arc in celldef.arcs:
         if arc.timing_type == "combinational" and arc.related_pin == pin:
-            return arc.side
+            return arc
     pins = sorted({arc.related_pin for arc in celldef.arcs if arc.timing_type == "combinational"})
     raise UsherError(f"{cell} has no combinational arc from {pin!r} in cells.py (its input pins: {', '.join(pins)})")
 
 
 def pin_arc(cell: str, pin: str):
-    celldef = cell_def(cell)
-    for arc in celldef.arcs:
-        if arc.timing_type == "combinational" and arc.related_pin == pin:
-            return arc
-    raise UsherError(f"{cell} has no combinational arc from {pin!r} in cells.py")
+    return combinational_arc(cell_def(cell), cell, pin)
 
 
 def line_pins(cell: str) -> tuple:
@@ -152,7 +149,7 @@ def pin_levels(all_stages: list, cell: str, pin: str, side: tuple | None = None,
         celldef = celldef or cell_def(cell)
         if pin not in celldef.inputs:
             raise UsherError(f"{cell} has no input pin {pin!r} (inputs {', '.join(celldef.inputs)})")
-        side = arc_side(celldef, cell, pin) if side is None else tuple(side)
+        side = combinational_arc(celldef, cell, pin).side if side is None else tuple(side)
         held_inputs = dict(side)
         missing = [other for other in celldef.inputs if other != pin and other not in held_inputs]
     if missing:

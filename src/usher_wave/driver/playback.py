@@ -153,7 +153,7 @@ def cell_lines(tables: DriverTables, netlist: _stages.Netlist) -> list[str]:
     nets = set(netlist.ports) | {"0"}
     for stage in tables.stages:
         nets |= {stage.gate_net, stage.output_net}
-    inner = {net for stage in _stages.find_stages(netlist) for net in stage.inner_nets}
+    inner = _stages.stack_nets(_stages.find_stages(netlist))
     capacitors = [c for c in netlist.capacitors if c.a not in inner and c.b not in inner]
     for capacitor in capacitors:
         for net in (capacitor.a, capacitor.b):

@@ -108,11 +108,11 @@ class Stage:
     def pull_down(self) -> tuple[Device, ...]:
         return tuple(d for d in self.devices if d.kind == "n")
 
-    def width_um(self, kind: str) -> float:
-        """Drawn width of one polarity, summed over its fingers."""
+    def width_um(self, kind: str, gate_net: str | None = None) -> float:
+        """Drawn width of one polarity, summed over its fingers, or over those that gate_net switches."""
         if kind not in ("p", "n"):
             raise UsherError(f"device kind must be 'p' or 'n', not {kind!r}")
-        return float(sum(d.w_um for d in self.devices if d.kind == kind))
+        return float(sum(d.w_um for d in self.devices if d.kind == kind and gate_net in (None, d.gate)))
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -380,9 +380,19 @@ def instance_nodes(stage: Stage, gate_node: str, out_node: str, hold=None, outer
     return " ".join([*gates, out_node, *RAIL_PORTS, *([outer_node] * len(stage.outer_nets))])
 
 
+def held_source(position: int, suffix: str = "") -> str:
+    """The DC source on the held gate's node held_node(position, suffix)."""
+    return f"vh{position + 1}{suffix}"
+
+
 def held_sources(hold, suffix: str = "") -> str:
     """A DC source on each held gate's node at its level."""
     if hold is None:
         return ""
-    return "\n".join(f"VH{position + 1}{suffix} {held_node(position, suffix)} 0 {'{vdd}' if level else 0}"
-                     for position, (_, level) in enumerate(hold.held))
+    return "\n".join(f"{held_source(position, suffix).upper()} {held_node(position, suffix)} 0 "
+                     f"{'{vdd}' if level else 0}" for position, (_, level) in enumerate(hold.held))
+
+
+def stack_nets(all_stages: list) -> set:
+    """The stack nodes of every stage, which live inside their stage's tables."""
+    return {net for stage in all_stages for net in stage.inner_nets}

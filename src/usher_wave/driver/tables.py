@@ -125,7 +125,7 @@ def stage_block(stage: _stages.Stage, hold) -> str:
 
 
 def held_source(k: int, position: int) -> str:
-    return f"vh{position + 1}_{k}"
+    return _stages.held_source(position, f"_{k}")
 
 
 def stage_vectors(k: int) -> dict:

@@ -120,11 +120,10 @@ def line_cell(cell: str, netlist: _stages.Netlist, pin: str | None = None) -> Li
     gate = levels.stage(stage.index).gate_net
     if stage.output_net != celldef.output:
         raise UsherError(f"{cell}'s output stage drives {stage.output_net}, not the pin {celldef.output}")
-    switched = {kind: [d for d in stage.devices if d.kind == kind and d.gate == gate] for kind in ("p", "n")}
     up, up_switched, up_on_rail, stack_up = fingers(stage.pull_up, "VPWR", stage.output_net, gate)
     down, down_switched, down_on_rail, stack_down = fingers(stage.pull_down, "VGND", stage.output_net, gate)
     return LineCell(cell, levels.pin, celldef.output, gate, gate in netlist.ports, len(all_stages),
-                    sum(d.w_um for d in switched["p"]), sum(d.w_um for d in switched["n"]), up, down,
+                    stage.width_um("p", gate), stage.width_um("n", gate), up, down,
                     held=levels.side, pull_up_switched=up_switched, pull_down_switched=down_switched,
                     switched_on_rail=(up_on_rail, down_on_rail), stack_up=stack_up, stack_down=stack_down)
 

@@ -28,8 +28,7 @@ class CellDriver:
         self.cell = netlist.cell
         self.vdd_v = tables.vdd_v
         port_nodes = {port: node for port, node in zip(netlist.ports, instance.nodes)}
-        # stack nodes live inside their stage's tables
-        self.inner_nets = {net for stage in _stages.find_stages(netlist) for net in stage.inner_nets}
+        self.inner_nets = _stages.stack_nets(_stages.find_stages(netlist))
         nets = list(netlist.ports)
         for device in netlist.devices:
             nets += [net for net in (device.drain, device.gate, device.source, device.body)
