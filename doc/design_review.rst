@@ -32,7 +32,9 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        load's share from the delivered charge (``liberty.internal_energy_tables``). The kit median is
        taken on rise_power + fall_power, which does not depend on the split.
      - - ``test_characterize.py::test_internal_power_convention``
-       - the kit median: ``usher_wave:compare:internal-power-kit``
+       - the kit median: signoff row ``internal_power_kit_median``
+       - ``test_compare.py::test_one_point_of_the_committed_library_by_hand``
+       - ``test_compare.py::test_median_just_past_and_just_under_30``
    * - R2, rise energy at a large load is a small difference of large numbers
      - clkinv_8 at 1.38 pF has C·VDD² = 4.48 pJ against about 36 fJ internal, and a window that
        ends at 99 % of VDD writes -9 fJ.
@@ -93,11 +95,13 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - ``synth`` folds ``en ? a : 1'bz`` to ``a`` and inserts no buffer. buf_8 on 50 ohm / 40 ps is
        811 ps in ngspice against roughly 100 to 150 ps from NLDM at the pin load.
      - high
-     - Not built yet. The design will hold structural line drivers with keep and a tribuf mapped to
-       ebufn_2, the SPEF will give an LC net T0/Z0, and the SDF INTERCONNECT will come from the
-       solver.
-     - - ``usher_wave:sta:report-power``
-       - ``usher_wave:sta:spef-writer``
+     - The design holds structural line drivers with keep and a tribuf mapped to ebufn_2, and the SPEF
+       gives an LC net T0/Z0 (Method, section STA and power). The SDF INTERCONNECT from the solver is
+       not built yet.
+     - - ``test_sta.py::test_every_written_cell_is_mapped``
+       - ``test_sta.py::test_lc_net_total_capacitance_by_hand``
+       - ``test_sta.py::test_rc_net_is_its_ladder``
+       - the SDF: ``usher_wave:sta:sdf-writer``
        - ``usher_wave:sta:sdf-writer``
        - ``usher_wave:sta:timed-paths``
    * - R8, Edyn was a formula in both columns
@@ -216,9 +220,10 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - inv_2 and buf_8 only: ``abc -liberty`` stops with "only 2 cell classes", and a dropped cell breaks
        ``hierarchy`` in the structural top.
      - high
-     - Not built yet. The design will follow the library as written: keep instances of written cells
-       only, abc only when a two-input cell is written, otherwise a techmap of ``$_NOT_`` and ``$_BUF_``.
-     - - ``usher_wave:sta:report-power``
+     - The design follows the library as written: keep instances of written cells only, abc only when
+       a two-input cell is written, otherwise a techmap of ``$_NOT_`` and ``$_BUF_`` onto the written
+       inverter and buffer.
+     - - ``test_sta.py::test_two_cell_library_maps_without_abc``
    * - T3, the E_sc fault as first placed doubles both columns
      - Doubled in ``line/figures.py``, inv_2 at 1.5 ns reads 2.44 fJ against 2.49 fJ, 0.1 of the bound.
      - high
@@ -292,9 +297,10 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        (ebufn_2) over the kit, like against like about +10 % and +4 % (three kit grid points each).
      - medium
      - The project keeps its convention, which Method, section internal_power, pin capacitance and
-       leakage, maps onto the kit's. The kit comparison will count, in both libraries, the arc plus the
+       leakage, maps onto the kit's. The kit comparison counts, in both libraries, the arc plus the
        related pin's own internal_power whose ``when`` holds in the arc's side state.
-     - - ``usher_wave:compare:internal-power-kit``
+     - - ``test_compare.py::test_pin_power_counted_where_its_when_holds``
+       - signoff row ``internal_power_kit_median``
 
 Rerunning the second review's cases
 -----------------------------------

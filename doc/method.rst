@@ -967,6 +967,17 @@ rise_power + fall_power plus the related pin's own internal_power whose ``when``
 state. The kit's pin A table has no ``when`` and is always counted. The project's ``!B`` does not hold
 in A->Y, whose side state is B at 1, and is not counted.
 
+``usher-wave kit-power`` makes this comparison with the kit's shipped Liberty of the corner
+(``compare.py``, which reads the internal_power groups through ``power_tables.py``, cell by cell, so
+that the kit's 12 MB file reads in about 2 s). It takes every point of the kit's index of an arc that
+lies inside the written tables on both axes, and counts and leaves out the others. Arcs are matched by
+related_pin, output pin and ``when``. The side state is the arc's side levels in ``cells.py`` together
+with the arc's own ``when``, so ebufn_2's TE_B arcs take A from their ``when``. The written value is
+read by bilinear interpolation (a pin's table linearly), and the kit's at its grid point. Each
+library's energy unit is capacitive_load_unit x voltage_unit², converted to fJ from its own header.
+The error of a point is (own - kit) / max(\|kit\|, 1 fJ), and the figure held to 30 % is the median of
+its magnitude over every compared point, so that a figure cannot meet its bound by being negative.
+
 The pin capacitance is the input source's charge over swing, rise and fall apart, at the grid's middle
 slew and its least load, from the first arc of the pin that has that input edge. TE_B's fall comes
 from the enables and its rise from the disables that follow them. ``rise_capacitance`` and
@@ -976,6 +987,83 @@ Leakage is an operating point at every state of the inputs, with the power from 
 VPB and the inputs). It is written as ``leakage_power`` per state with its ``when`` (``A&!B``), and
 ``cell_leakage_power`` is the mean over the states. Every deck includes the project's options line, so
 leakage is measured at gmin = 1e-15.
+
+STA and power
+-------------
+
+``usher-wave sta DESIGN`` maps a small design onto the written library with Yosys, writes the SPEF of
+its long nets, and runs OpenSTA's ``report_power`` on it (``sta/command.py``). The design of the
+project is ``tests/cases/designs/line_drivers``. Its logic core is a parity tree of eight bits and a
+3-to-8 decode (``core.v``). The structural top (``top.v``) holds a keep instance of each line driver
+(buf_8, clkbuf_4, clkinv_8), each driving a long net to an inverter, and two three-state outputs
+written as ``assign bus_0 = bus_enable[0] ? bus_data[0] : 1'bz``. Each three-state output has one
+driver, because Yosys's ``check`` warns of two drivers on one net. ``lines.csv`` gives each long net
+its driver instance and cell, its receivers and its line, and ``inputs.csv`` each input port's
+transition per edge, its activity and its duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - driver
+     - line
+     - total capacitance
+   * - ``line_buf8``
+     - buf_8
+     - T line, Z0 50 ohm, TD 40 ps
+     - 800 fF
+   * - ``line_clkbuf4``
+     - clkbuf_4
+     - LTRA line, 0.5 nH and 200 fF a mm, 2 mm (Z0 50 ohm, T0 20 ps)
+     - 400 fF
+   * - ``line_clkinv8``
+     - clkinv_8
+     - T line, Z0 30 ohm, TD 15 ps
+     - 500 fF
+   * - ``bus_0``
+     - ebufn_2
+     - RC ladder, 100 ohm and 200 fF a mm, 0.5 mm in 10 sections
+     - 100 fF
+
+The design follows the library as written, because a cell whose model misses is left out of it. The
+flow defines ``HAS_<cell>`` for each cell of the library, ``HAS_TWO_INPUT_CELL`` when the library holds
+a two-input cell other than a three-state one, and ``RECEIVER`` as the inverter of least input
+capacitance. A line driver whose cell is not written becomes a wire, and its row of ``lines.csv`` is
+left out with a message. With a two-input cell, ``abc -liberty`` maps the core. Without one, abc stops
+("Library with only 2 cell classes cannot be used"), so the core becomes an inverter and a wire and
+Yosys's inverter and buffer gates are techmapped onto the written inverter and buffer
+(``sta/gates_map.v``).
+
+The Yosys script (``sta/synth.ys``) reads the design with ``read_slang``, because ``read_verilog`` warns
+of limited three-state support at every ``1'bz``. ``tribuf`` runs before ``synth``, which would fold the
+three-state assign into a wire, and a techmap turns ``$_TBUF_`` into ebufn_2 with ``TE_B`` the inverted
+enable (``sta/tbuf_map.v``). abc runs its default script less ``scorr`` and ``dretime``
+(``sta/abc.script``), because the design has no flop and ``scorr`` warns of a combinational network.
+``autoname`` names each three-state driver after the net it drives, which is how ``lines.csv`` names it.
+``stat -liberty`` must count every cell of the library at least once and no other cell, and the mapped
+netlist must hold the same counts. The command fails on the first line of Yosys's log or of OpenSTA's
+output that speaks of a warning or an error, and names the log and the line.
+
+The SPEF (``sta/spef.py``) gives an LC net (T or LTRA) its total capacitance T0/Z0, the paper's rule
+of section II for the driver's NLDM lookup, as one capacitor at the driver pin. The receiver pins'
+``capacitance`` from the written Liberty is added to it, because OpenSTA adds no pin capacitance of a
+receiver that no resistor reaches. An RC net is its ladder of equal sections from the driver pin to
+the receiver pin, half a section's capacitance at either end, and OpenSTA adds the pins' own
+capacitance (the receiver's, and ebufn_2's Z). Every row is checked against the mapped netlist first
+(the driver's cell, and the driver and each receiver on the net).
+
+``sta/power.tcl`` reads the written library alone, the mapped netlist and the SPEF, sets a 10 ns clock
+with no port, the input transitions and activities of ``inputs.csv``, and runs ``report_power``,
+``report_power -instances`` over every instance and ``report_dcalc`` on each line driver's arc. An
+activity a of an input port toggles it a times a clock period, so a driver that it feeds switches
+a / 10 ns times a second. The enables of the three-state outputs have activity 0 and duty 1, so each
+ebufn_2 switches from A alone, as in its line deck.
+
+One instance's internal power is worked from its tables (``power.hand_internal_w``): the first line
+driver's rise_power at the slew and load that ``report_dcalc`` shows for its rising output, plus its
+fall_power at those of its falling output, once a cycle. It must agree with ``report_power`` within
+0.1 %, and the same sum with the two edges' points swapped must differ from it by more than twice
+that. buf_8's input rises in 20 ps and falls in 300 ps in ``inputs.csv``, so the swap shows.
 
 Parts not built yet
 -------------------

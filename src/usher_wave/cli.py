@@ -144,13 +144,20 @@ def line(context, cell, z0, td, slew, edge, pin, receiver_ff, corner, out_dir, c
 @click.option("--corner", default="tt", show_default=True)
 @out_option()
 @jobs_option
+@click.option("--histograms", is_flag=True,
+              help="only the error histograms against the kit: delays and slews from signoff's "
+                   "OUT/signoff/usher-wave/models/reference.CORNER.csv, internal_power of "
+                   "OUT/lib/CORNER/usher_wave__CORNER.lib; no ngspice run")
 @click.pass_context
-def report(context, corner, out_dir, jobs):
+def report(context, corner, out_dir, jobs, histograms):
     """The paper's figures for the built cells: E_sc, K and the power ratio over lambda, and the line against
     its lumped T0/Z0; text and PNG under OUT/report/CORNER."""
-    from .report import report_command
+    from .report import histogram_command, report_command
 
-    report_command(context.obj["kit"], corner, out_dir, jobs, click.echo)
+    if histograms:
+        histogram_command(context.obj["kit"], corner, out_dir, click.echo)
+    else:
+        report_command(context.obj["kit"], corner, out_dir, jobs, click.echo)
 
 
 @main.command("line-checks")
@@ -185,6 +192,38 @@ def disable_check(context, liberty_file, cell, corner, out_dir):
     from .disable_check import disable_check_command
 
     disable_check_command(context.obj["kit"], corner, liberty_file, cell, out_dir, click.echo)
+
+
+@main.command("kit-power")
+@click.argument("liberty_file", type=click.Path(path_type=Path))
+@click.option("--corner", default="tt", show_default=True)
+@out_option()
+@click.pass_context
+def kit_power(context, liberty_file, corner, out_dir):
+    """internal_power of LIBERTY_FILE against the kit's shipped Liberty of the corner, at the kit's grid points;
+    prints `name = value` for signoff and writes OUT/report/CORNER/internal_power_kit.csv."""
+    from .compare import kit_power_command
+
+    kit_power_command(context.obj["kit"], corner, liberty_file, out_dir, click.echo)
+
+
+@main.command()
+@click.argument("design", type=click.Path(path_type=Path))
+@click.option("--corner", default="tt", show_default=True)
+@out_option()
+@click.option("--liberty", type=click.Path(path_type=Path), default=None,
+              help="the library to map onto and time with  [default: OUT/lib/CORNER/usher_wave__CORNER.lib]")
+@click.option("--spef", "spef_path", type=click.Path(path_type=Path), default=None,
+              help="read this SPEF into OpenSTA in place of the one written for the design's long nets")
+@jobs_option
+@click.pass_context
+def sta(context, design, corner, out_dir, liberty, spef_path, jobs):
+    """Map DESIGN (a folder of Verilog, lines.csv and inputs.csv) onto the written library with Yosys, write
+    its long nets' SPEF, run OpenSTA's report_power on it, and set each line driver's power beside ngspice on
+    its own line, under OUT/sta/CORNER/DESIGN; needs OUT/extracted/CELL.spice of each line driver."""
+    from .sta.command import sta_command
+
+    sta_command(context.obj["kit"], design, corner, out_dir, click.echo, liberty, spef_path, jobs)
 
 
 @main.command()

@@ -150,10 +150,10 @@ def error_line(text: str, line: int, column: int, token: str | None) -> int:
     return text.count("\n", 0, offset) + 1
 
 
-def parse_header(path: Path):
+def parse_text(text: str, what: str):
+    """liberty-parser on the text; a syntax error is one error naming what was read and its line."""
     from liberty.parser import parse_liberty
 
-    text = header_text(path)
     try:
         return parse_liberty(text)
     except Exception as exc:
@@ -161,10 +161,13 @@ def parse_header(path: Path):
         if isinstance(line, int):
             token = getattr(getattr(exc, "e", None), "actual", None)
             why = f"unexpected '{token}'" if token else "unexpected end of text"
-            raise UsherError(f"garbled Liberty header {path}, line {error_line(text, line, column or 0, token)}: "
-                             f"{why}") from None
+            raise UsherError(f"garbled {what}, line {error_line(text, line, column or 0, token)}: {why}") from None
         first = (str(exc).strip().splitlines() or [type(exc).__name__])[0]
-        raise UsherError(f"garbled Liberty header {path}: {first}") from None
+        raise UsherError(f"garbled {what}: {first}") from None
+
+
+def parse_header(path: Path):
+    return parse_text(header_text(path), f"Liberty header {path}")
 
 
 class HeaderReader:

@@ -4,6 +4,7 @@ from __future__ import annotations
 import csv
 import io
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ from . import paper
 from .cells import LINE_CELLS
 from .driver.levels import line_pins
 from .files import write_atomic
+from .kit import UsherError, get_corner
 from .line import closed_forms, runs
 from .line.command import calibration_z0, line_point, read_cell
 
@@ -271,3 +273,102 @@ def report_command(kit_name: str, corner_name: str, out_dir: Path, jobs: int, ec
         echo(f"  -> {path}")
     echo(f"  -> {folder / 'report.txt'}")
     return results
+
+
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+HISTOGRAMS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
+HISTOGRAM_BINS = 40
+HISTOGRAM_SPAN_PERCENTILE = 99.0
+
+
+def reference_errors(path: Path) -> dict:
+    """(own - kit) / kit in % of signoff's reference CSV, as delay and slew errors."""
+    path = Path(path)
+    written_by = "it is written by `signoff run signoff/usher-wave.toml`"
+    if not path.is_file():
+        raise UsherError(f"reference CSV not found: {path}; {written_by}")
+
+    def garbled(line: int, why: str):
+        return UsherError(f"garbled reference CSV {path}, line {line}: {why}; {written_by}")
+
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as exc:
+        raise garbled(text_line(path, exc.start), "not text") from None
+    rows = csv.reader(io.StringIO(text))
+    header = next(rows, None)
+    if header is None or tuple(column.strip() for column in header) != REFERENCE_COLUMNS:
+        raise garbled(1, f"the columns are not {','.join(REFERENCE_COLUMNS)}")
+    table_group = {table: name for name, tables in HISTOGRAMS.items() for table in tables}
+    errors = {name: [] for name in HISTOGRAMS}
+    for row in rows:
+        line = rows.line_num
+        if not row:
+            continue
+        if len(row) != len(REFERENCE_COLUMNS):
+            raise garbled(line, f"{len(row)} fields, not {len(REFERENCE_COLUMNS)}")
+        entry = dict(zip(REFERENCE_COLUMNS, (field.strip() for field in row)))
+        if entry["table"] not in table_group:
+            raise garbled(line, f"table '{entry['table']}' is not one of {', '.join(table_group)}")
+        try:
+            own_ps, kit_ps = float(entry["own_ps"]), float(entry["kit_ps"])
+        except ValueError:
+            raise garbled(line, f"own_ps '{entry['own_ps']}' or kit_ps '{entry['kit_ps']}' is not a number") from None
+        if not (np.isfinite(own_ps) and np.isfinite(kit_ps)) or kit_ps == 0:
+            raise garbled(line, f"own_ps {own_ps:g} against kit_ps {kit_ps:g} gives no relative error")
+        errors[table_group[entry["table"]]].append((own_ps - kit_ps) / kit_ps * 100.0)
+    for name, found in errors.items():
+        if not found:
+            raise garbled(rows.line_num, f"no {' or '.join(HISTOGRAMS[name])} row")
+    return errors
+
+
+def text_line(path: Path, offset: int) -> int:
+    return path.read_bytes()[:offset].count(b"\n") + 1
+
+
+def write_histograms(folder: Path, errors: dict, echo) -> dict:
+    """One PNG of each group's errors in %; prints and returns each median, count and path."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    labels = {"delay": "cell_rise and cell_fall against the kit's tables",
+              "slew": "rise_transition and fall_transition against the kit's tables",
+              "internal_power": "internal_power per cycle against the kit at its grid points"}
+    written = {}
+    for name, values in errors.items():
+        values = np.array(values, dtype=float)
+        median = float(np.median(values))
+        median_abs = float(np.median(np.abs(values)))
+        # a few points at a near-zero kit entry would squeeze the rest into one bin, so they are drawn at the edges
+        span = max(10.0, math.ceil(float(np.percentile(np.abs(values), HISTOGRAM_SPAN_PERCENTILE)) / 10.0) * 10.0)
+        beyond = int(np.sum(np.abs(values) > span))
+        figure, axis = plt.subplots(figsize=(7, 4.5))
+        axis.hist(np.clip(values, -span, span), bins=HISTOGRAM_BINS, range=(-span, span), color="0.4",
+                  label=f"{beyond} beyond ±{span:g} % drawn at the edges" if beyond else None)
+        axis.axvline(median, color="C3", linestyle="--", label=f"median {median:+.1f} %")
+        axis.set_xlabel("(own - kit) / kit (%)")
+        axis.set_ylabel("points")
+        axis.set_title(f"{labels.get(name, name)}: {values.size} points, median |error| {median_abs:.1f} %",
+                       fontsize=9)
+        axis.legend(fontsize=8)
+        path = save(figure, folder / f"{name}_error_histogram.png", plt)
+        echo(f"{name} error: median {median:+.2f} %, median |error| {median_abs:.2f} %, {values.size} points "
+             f"-> {path}")
+        written[name] = {"median_pct": median, "median_abs_pct": median_abs, "count": int(values.size),
+                         "path": path}
+    return written
+
+
+def histogram_command(kit_name: str, corner_name: str, out_dir: Path, echo) -> dict:
+    from .compare import kit_liberty, run_comparison
+
+    corner = get_corner(corner_name)
+    out_dir = Path(out_dir)
+    errors = reference_errors(out_dir / "signoff" / "usher-wave" / "models" / f"reference.{corner.name}.csv")
+    library = out_dir / "lib" / corner.name / f"usher_wave__{corner.name}.lib"
+    comparison = run_comparison(library, kit_liberty(kit_name, corner.name), corner.name, out_dir, echo)
+    errors["internal_power"] = [point.error_pct for point in comparison.points]
+    return write_histograms(out_dir / "report" / corner.name, errors, echo)

@@ -35,8 +35,15 @@ during the edge, the model misses its bounds: nand2_4 from B on both edges and e
 These three models are left out of the judged benches. Their cases are run by CI and printed, and each
 stands as a row of `signoff/pending` with its measured error.
 
-The comparison of `report` with the shipped Liberty, STA on a mapped design and the ss and ff corners
-are not built yet. Each stands as a row of `signoff/pending`, the one list of unmet figures.
+`usher-wave sta` maps a small design onto the written library with Yosys, writes the SPEF of its long
+nets (an LC net as its total capacitance T0/Z0, an RC net as its ladder) and runs OpenSTA's
+`report_power` on it. It checks one line driver's internal power against its tables by hand and sets
+each line driver's power beside ngspice's energy per cycle on its own line. `usher-wave kit-power`
+compares the written internal power with the kit's shipped Liberty, and `report --histograms` draws the
+errors of delay, slew and internal power against the kit.
+
+The SDF of the long nets, whole timed paths and the ss and ff corners are not built yet. Each stands
+as a row of `signoff/pending`, the one list of unmet figures.
 
 ## Requirements
 
@@ -46,7 +53,7 @@ The tools come with the machine and are found on PATH or through `$PDK_ROOT`.
 |---|---|
 | ngspice 45 and libngspice | every simulation, through ctypes on `libngspice.so` (or the library named by `USHER_LIBNGSPICE`) |
 | Magic | the C-only extraction of the kit layout |
-| OpenSTA (`sta`) and Yosys | read the written Liberty, inside signoff |
+| OpenSTA (`sta`) and Yosys | read the written Liberty inside signoff, and map and time the design of `usher-wave sta` |
 | sky130A in `$PDK_ROOT` | GDS, SPICE, LEF and shipped Liberty of sky130_fd_sc_hd, the combined models, Magic's set-up |
 | `signoff` | the project's sign-off (below) |
 | Python 3.11 or newer | numpy, scipy, matplotlib, liberty-parser, click and tqdm, and pytest for the tests, installed from PyPI by the set-up |
@@ -85,6 +92,9 @@ On 2 cores they took 405 s in that CI run (doc/results.rst, section Test time).
 | `usher-wave line CELL --z0 OHM --td T --slew T [--pin PIN] [--edge rise\|fall] [--c-rx FF] [--csv] [--plot] [--playback]` | a printout of lambda-p and lambda-n, the regime, the near-end staircase, the far-end delay, transition and overshoot, I_peak, K, E_sc and E_dyn per cycle, from ngspice on the T line, from the own solver on the same deck with each error over its bound, from the closed forms and from ngspice on the lumped T0/Z0; `--playback` adds ngspice on the fitted driver's playback (`build/playback/tt/PIN/CELL.spice` and its tables) and the solver against it; `--csv` and `--plot` write the waveforms to `build/line/` |
 | `usher-wave line-checks CASES_FILE... --corner tt [--playback] [--rules main\|low-lambda\|slow] [--left-out]` | a printout of each line and ladder case (ngspice against the own solver, and with `--playback` the playback against both) and of each figure's worst error over its bound as `name = value` by the bench's rules, which signoff reads, the solver's largest relative E_sc error, and the wall times of ngspice (with its model loads) and the solver, whose cases of one cell and topology run as one batch, by topology |
 | `usher-wave report --corner tt` | `build/report/tt/report.txt` and `report.json` (the paper's figures for every built cell) and four PNG plots |
+| `usher-wave report --corner tt --histograms` | `build/report/tt/delay_error_histogram.png`, `slew_error_histogram.png` and `internal_power_error_histogram.png`, from signoff's `build/signoff/usher-wave/models/reference.tt.csv` (so after `signoff run`) and the kit comparison of `kit-power`, with no ngspice run |
+| `usher-wave kit-power LIB --corner tt` | the written internal_power of LIB against the kit's shipped Liberty of the corner at the kit's grid points inside the written tables, per arc and as `name = value` for signoff (the median error, the points compared and the points outside), and `build/report/tt/internal_power_kit.csv` |
+| `usher-wave sta DESIGN --corner tt [--liberty LIB] [--spef FILE]` | under `build/sta/tt/DESIGN/`: Yosys's script, log and mapped netlist, the long nets' SPEF, OpenSTA's run and log with `report_power`, `power.json` with every instance's power and the hand check, and the line drivers' power against ngspice on their own lines |
 | `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
@@ -133,7 +143,8 @@ builds.
 The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. It also runs `disable-check` as a bench, `line-checks` as five benches (the held-out
+committed library equal to a fresh build. It also runs `disable-check` and `kit-power` as benches (the
+second holds the median internal-power error against the kit to 30 %), `line-checks` as five benches (the held-out
 cases with the playback, the cases at lambda 0.3 to 0.6, the slow inputs, and two one-case benches) whose rows hold the solver
 and the playback to ngspice, and plants the three line faults of `tests/faults/` in a copy of the project, each of which must
 fail one of those rows on a value. The fourth fault doubles the NMOS length in buf_8's extraction and
@@ -142,7 +153,8 @@ characterises buf_8 again, which must fail signoff's own simulation of buf_8's a
 
 `.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts the six cells, fits the
 drivers of the four whose output stage is one gate,
-runs `report` and one `line`, builds the library on 2 workers, runs signoff whole and prints `signoff/pending`. It fails unless
+runs `report` and one `line`, builds the library on 2 workers, runs `sta` on the design of
+`tests/cases/designs/line_drivers`, runs signoff whole, draws the histograms and prints `signoff/pending`. It fails unless
 signoff's last line is `SIGNOFF PASS`, or `SIGNOFF OPEN` with every failure on the pending list, and
 it fails if a pending row names an accuracy gate.
 
