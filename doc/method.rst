@@ -1065,6 +1065,19 @@ fall_power at those of its falling output, once a cycle. It must agree with ``re
 0.1 %, and the same sum with the two edges' points swapped must differ from it by more than twice
 that. buf_8's input rises in 20 ps and falls in 300 ps in ``inputs.csv``, so the swap shows.
 
+Each line driver's internal plus switching power in ``report_power`` is then turned into an energy per
+cycle (divided by half its toggle rate) and put beside ngspice's energy per cycle on its own line
+(``sta/net_energy.py`` and the deck ``sta/net_energy.sp``). The deck holds the driver's extracted
+netlist with its other inputs at their arc's side levels (ebufn_2's TE_B at 0), the net's T element,
+LTRA line given by L and C per length, or RC ladder, an open far end with the receivers' capacitance
+from the written Liberty, and an input that rises and falls once at the slews of ``inputs.csv``. Each
+edge is held until both line ends are within 1 % of VDD of the rail in the first half of its window,
+doubling the hold up to eight times, because charge still arriving at 1 % of VDD would leave up to 1 %
+of C·VDD² out. The energy is VDD times the charge out of VPWR and VPB over the whole cycle, less the
+leakage of each input state (an operating point each) over its time. The regime of each edge is the
+paper's rule of section II on the full ramp at the output stage's gate: the line while it is shorter
+than 2·T0, the total capacitance above. The comparison is reported and never gated.
+
 Parts not built yet
 -------------------
 
@@ -1079,3 +1092,6 @@ The rest of the method is not built. Each part stands as a row of ``signoff/pend
        from B on both edges and ebufn_2's rising output, whose cases are run apart and never judged
      - ``usher_wave:line:sky130_fd_sc_hd__nand2_4/B/rise``, ``usher_wave:line:sky130_fd_sc_hd__nand2_4/B/fall``,
        ``usher_wave:line:sky130_fd_sc_hd__ebufn_2/A/rise``
+   * - the SDF of the long nets from the own solver, each LC receiver's far-end transition, and whole
+       timed paths against ngspice
+     - ``usher_wave:sta:sdf-writer``, ``usher_wave:sta:lc-receiver-transition``, ``usher_wave:sta:timed-paths``

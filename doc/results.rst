@@ -3,7 +3,7 @@ Results
 
 Every figure below was made by the run named in its section heading. All runs are at the tt corner
 (1.8 V, 25 C, from the shipped tt header), with ngspice 45 through libngspice, the sky130A combined
-models and the project's Magic C-only extractions of the kit layout. They were made between 2026-12-19 and 2026-12-20 on
+models and the project's Magic C-only extractions of the kit layout. They were made between 2026-12-19 and 2026-12-21 on
 one machine of the project's kind with 8 cores. Runs marked "2 cores" were held to two cores with
 ``taskset -c 0,1``.
 
@@ -3043,3 +3043,162 @@ their bounds:
      - 0.039
      - 0.569
      - 4.96
+
+Internal power against the kit
+------------------------------
+
+Run: ``.ci/run`` on a clean clone at commit 96de102, 2 cores, 1507 s in all. signoff's bench
+``kit_internal_power`` (``usher-wave kit-power``) gave 7.49 % against the row's 30 %, and step 4b
+(``usher-wave report --corner tt --histograms``) printed the same comparison and drew the histograms
+``build/report/tt/delay_error_histogram.png``, ``slew_error_histogram.png`` and
+``internal_power_error_histogram.png``.
+
+415 points of the kit's indices lie inside the written tables and are compared. 26 lie outside, all of
+them loads or slews of buf_8 and inv_2 beyond the written indices. The median of \|error\| is 7.49 %,
+and the signed median is +7.2 %, so the project reads higher than the kit on every arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - points (outside)
+     - median error
+     - worst error, at slew and load
+   * - buf_8
+     - A-X
+     - 30 (19)
+     - +7.4 %
+     - +35.3 %, 28.2 ps, 1077 fF
+   * - clkbuf_4
+     - A-X
+     - 49 (0)
+     - +6.8 %
+     - +40.3 %, 650.7 ps, 517 fF
+   * - clkinv_8
+     - A-Y
+     - 49 (0)
+     - +11.6 %
+     - +206.7 %, 23.1 ps, 1382 fF
+   * - ebufn_2
+     - A-Z
+     - 49 (0)
+     - +2.8 %
+     - +9.6 %, 53.1 ps, 125 fF
+   * - ebufn_2
+     - TE_B-Z when !A
+     - 49 (0)
+     - +2.8 %
+     - -21.3 %, 1500 ps, 7.9 fF
+   * - ebufn_2
+     - TE_B-Z when A
+     - 49 (0)
+     - +0.7 %
+     - +1.9 %, 122.5 ps, 0.5 fF
+   * - inv_2
+     - A-Y
+     - 42 (7)
+     - +10.8 %
+     - +46.5 %, 53.1 ps, 112 fF
+   * - nand2_4
+     - A-Y
+     - 49 (0)
+     - +9.9 %
+     - +114.6 %, 53.1 ps, 530 fF
+   * - nand2_4
+     - B-Y
+     - 49 (0)
+     - +8.9 %
+     - +53.0 %, 282.3 ps, 530 fF
+
+nand2_4 (+9.9 % and +8.9 %) and ebufn_2 from A (+2.8 %) read as the design review's like-against-like
+figures did. 35 points are over 30 %, and they lie at the kit's largest loads of each cell. There the
+energy of a cycle is a small difference of large numbers, and the project's exceeds the kit's by 0.6 to
+0.9 % of C·VDD² (clkinv_8 at 1382 fF: 57.3 fJ against 18.7 fJ). The cause was not looked into.
+
+The histograms of the same run read signoff's ``models/reference.tt.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - histogram
+     - points
+     - median error
+     - median \|error\|
+   * - delay (cell_rise, cell_fall)
+     - 984
+     - +0.10 %
+     - 4.71 %
+   * - slew (rise_transition, fall_transition)
+     - 984
+     - -2.22 %
+     - 5.62 %
+   * - internal power
+     - 415
+     - +7.19 %
+     - 7.49 %
+
+STA and power
+-------------
+
+Run: step 3g of the same CI run (``usher-wave sta tests/cases/designs/line_drivers --corner tt``, 16 s).
+Yosys mapped the design onto the written library as 51 nand2_4, 29 inv_2, 2 ebufn_2 and one each of
+buf_8, clkbuf_4 and clkinv_8, with no warning in either log, and OpenSTA read the SPEF with none.
+
+The hand check is buf_8's internal power, with its input rising in 20 ps and falling in 300 ps and the
+load 804.70 fF that ``report_dcalc`` shows (800 fF of the T line and 4.70 fF of inv_2's A).
+``report_power`` gave 1.2389 uW and the tables 1.2389 uW (within 1e-7), where the sum with the edges
+swapped is 1.2278 uW. The bilinear sum is worked by hand in
+``test_sta.py::test_buf8_internal_power_worked_by_hand``.
+
+Each line driver's internal plus switching power in ``report_power``, as energy per cycle, against
+ngspice's energy per cycle on its own line less leakage, at the same input slews (reported, never
+gated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - line
+     - total C
+     - tr rise / fall, regime
+     - report_power
+     - ngspice
+     - error
+   * - line_buf8 (buf_8)
+     - T, Z0 50 ohm, TD 40 ps
+     - 800 fF
+     - 45.6 / 179.9 ps, line / capacitance
+     - 2731.12 fJ
+     - 2729.78 fJ
+     - +0.05 %
+   * - line_clkbuf4 (clkbuf_4)
+     - LTRA, Z0 50 ohm, T0 20 ps
+     - 400 fF
+     - 91.8 / 145.3 ps, capacitance
+     - 1363.79 fJ
+     - 1363.93 fJ
+     - -0.01 %
+   * - line_clkinv8 (clkinv_8)
+     - T, Z0 30 ohm, TD 15 ps
+     - 500 fF
+     - 500.0 / 500.0 ps, capacitance
+     - 1685.07 fJ
+     - 1685.31 fJ
+     - -0.01 %
+   * - bus_0 (ebufn_2)
+     - RC, 10 sections
+     - 100 fF
+     - 60.6 / 147.8 ps
+     - 392.40 fJ
+     - 374.87 fJ
+     - +4.68 %
+
+tr is the full ramp at the output stage's gate in ngspice. The energy of a cycle on a lossless line is
+the line's C·VDD² and the driver's own part in both regimes, so the lumped T0/Z0 costs report_power
+almost nothing in energy, even where buf_8's rising edge is in the line regime. Where the lumped load
+misleads STA is the delay and the transition at the far end, which the SDF of the next part carries.
+The ebufn_2 net reads 4.7 % high because OpenSTA adds Z's own capacitance from the Liberty to the
+switching power (its switching power of 3.5663 uW is 110.07 fF: 100 fF of the ladder, 4.70 fF of inv_2's
+A and Z's rise_capacitance of 5.37 fF, which is 17.4 fJ a cycle), while the cell's internal power
+already holds the energy of its own output node.
