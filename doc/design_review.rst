@@ -7,7 +7,7 @@ first round. S1 to S3 are the three cases of its section "Second review", each o
 ngspice. T1 to T4 are the findings of its section "Third review", and U1 to U5 those of its section
 "Fourth review", whose parts come with the next release. The same reviewer also ran the project as a
 new user would and ran a second simulation apart from it, and two of the cases measured there, Z's
-capacitance in each state of A and the internal-power convention against the kit's, close the table.
+capacitance in each state of A and the internal-power convention against the kit's, follow U5.
 Tests are named as file::function under ``tests/``. A part that is not built yet is covered by its row
 of ``signoff/pending``, which states the rule that the part must follow.
 
@@ -301,6 +301,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
        related pin's own internal_power whose ``when`` holds in the arc's side state.
      - - ``test_compare.py::test_pin_power_counted_where_its_when_holds``
        - signoff row ``internal_power_kit_median``
+   * - ebufn_2's tables indexed by the external load alone
+     - OpenSTA adds Z's 5.37 fF to index_2, so A->Z rise at 1 fF read 142.0 ps against 95.9 ps.
+     - high
+     - Tables written on the whole net.
+     - - signoff rows ``three_state_dcalc`` and ``three_state_dcalc_energy``
 
 Rerunning the second review's cases
 -----------------------------------

@@ -930,6 +930,18 @@ gives each state's rise and fall (``three_state.output_capacitance``). A at 1 lo
 mean of its two, and ``rise_capacitance`` and ``fall_capacitance`` are each the largest over the states
 (``liberty.largest_capacitance``). The record keeps every state.
 
+index_2 of a Liberty table is ``total_output_net_capacitance``, and OpenSTA adds the capacitance of every
+pin on the net to it, Z's own included. ebufn_2's tables are therefore written on the whole net: each
+entry of index_2 is the load that the point was run with plus Z's written capacitance, so the first
+entry is 0.5 fF plus Z's capacitance, as in the kit's three-state timing tables (``liberty.indices``).
+OpenSTA 3.1.0 times each edge at its own net load, so cell_rise and rise_transition add
+``rise_capacitance`` and the fall tables ``fall_capacitance``. It looks both power edges up at the larger
+of the two net loads and books the larger capacitance in its switching power, so rise_power and
+fall_power add the larger of ``rise_capacitance`` and ``fall_capacitance``. This holds for A->Z,
+three_state_enable and three_state_disable alike. max_capacitance is the run's limit plus the smaller of
+the two, so that no table's index runs out below it. ``usher-wave dcalc-check`` holds both to OpenSTA
+(below).
+
 internal_power, pin capacitance and leakage
 -------------------------------------------
 
@@ -941,7 +953,9 @@ internal_power follows the shipped header's convention, ``switching_power_split_
 where E_supply is the energy from VPWR and VPB over the edge's window, P_leak is the leakage of the
 input state after the edge, t_window is the window, and Q_load is the charge through VQ. rise_power +
 fall_power is therefore the internal energy of a cycle, and fall_power is negative at large loads, as
-in the kit. The load's share is taken from the charge delivered to the load, not from C·VDD², so that
+in the kit. ebufn_2's A->Z and enable entries also give up ½·C_Z·VDD², with C_Z the larger of Z's written
+rise and fall capacitance, because OpenSTA books that capacitance as switching power. Its disable
+entries keep it, since Z does not switch there. The load's share is taken from the charge delivered to the load, not from C·VDD², so that
 a window ending just before the output has fully settled cancels instead of leaving a residue. The
 unit is capacitive_load_unit x voltage_unit² (pJ for the sky130 headers), and voltage_unit must be 1V.
 
@@ -965,7 +979,10 @@ fourth review found +41 % on nand2_4 and +139 % on ebufn_2, and about +10 % and 
 at three kit grid points each. The comparison with the kit counts, in both libraries, an arc's
 rise_power + fall_power plus the related pin's own internal_power whose ``when`` holds in the arc's side
 state. The kit's pin A table has no ``when`` and is always counted. The project's ``!B`` does not hold
-in A->Y, whose side state is B at 1, and is not counted.
+in A->Y, whose side state is B at 1, and is not counted. ebufn_2's A->Z and enable entries give up Z's
+own share of C·VDD², so they read below the kit, whose entries lay within 3 % of the project's while the
+project's still held that share. The kit indexes ebufn_2's internal_power from 0.5 fF and its timing from
+Z's capacitance plus 0.5 fF, so the kit's power points under the project's first index are left out.
 
 ``usher-wave kit-power`` makes this comparison with the kit's shipped Liberty of the corner
 (``compare.py``, which reads the internal_power groups through ``power_tables.py``, cell by cell, so

@@ -119,7 +119,8 @@ def test_a_cells_file_that_is_a_directory(tmp_path, out):
 
 @pytest.mark.parametrize("args", [["lib", "CELLS"], ["extract", INV2], ["fit-driver", INV2], ["bench", "CELLS"],
                                   ["line", INV2, "--z0", "50", "--td", "40p", "--slew", "20p"],
-                                  ["line-checks", "CELLS"], ["report"], ["disable-check", "CELLS"]])
+                                  ["line-checks", "CELLS"], ["report"], ["disable-check", "CELLS"],
+                                  ["dcalc-check", "CELLS"], ["kit-power", "CELLS"]])
 def test_an_output_folder_that_cannot_be_made_fails_before_any_run(tmp_path, cells, args):
     # below a plain file, so no user (root included) can make it
     blocker = tmp_path / "a_file"

@@ -61,6 +61,37 @@ def test_reader_scales_other_units(tmp_path):
     assert arc.loads_f == approx((0.1e-15, 1e-15))
 
 
+def disable_part(text: str) -> tuple[str, str]:
+    head, tail = text.split("timing_type : three_state_disable;")
+    return head, "timing_type : three_state_disable;" + tail
+
+
+def test_reader_takes_each_edge_own_capacitance_off_its_index(tmp_path):
+    # fall's index read with rise's own capacitance would give 0.1 pF less 1 fF
+    head, tail = disable_part(SAMPLE.read_text())
+    text = head + tail.replace('index_2 ("0.104, 1.004")', 'index_2 ("0.105, 1.005")')
+    fails_with_one_line(text, tmp_path, "different indices once Z's own capacitance of each edge is taken off")
+
+
+def test_reader_takes_capacitance_when_the_pin_has_no_edge_of_its_own(tmp_path):
+    text = SAMPLE.read_text().replace("      rise_capacitance : 0.005;\n      fall_capacitance : 0.004;\n", "")
+    head, tail = disable_part(text)
+    tail = tail.replace('"0.105, 1.005"', '"0.1045, 1.0045"').replace('"0.104, 1.004"', '"0.1045, 1.0045"')
+    assert arc_of(head + tail, tmp_path).loads_f == approx((0.1e-12, 1e-12))
+
+
+def test_reader_refuses_a_pin_without_capacitance(tmp_path):
+    text = SAMPLE.read_text().replace("      capacitance : 0.0045;\n      rise_capacitance : 0.005;\n"
+                                      "      fall_capacitance : 0.004;\n", "")
+    fails_with_one_line(text, tmp_path, "pin Z has no capacitance")
+
+
+def test_reader_refuses_an_index_at_the_pin_own_capacitance(tmp_path):
+    head, tail = disable_part(SAMPLE.read_text())
+    tail = tail.replace('"0.105, 1.005"', '"0.005, 1.005"').replace('"0.104, 1.004"', '"0.004, 1.004"')
+    fails_with_one_line(head + tail, tmp_path, "starts at 0.005, not above Z's own capacitance")
+
+
 def test_sample_point_is_the_largest_edge_difference():
     arc = disable_check.disable_arc(disable_check.read_liberty(SAMPLE), EBUFN2, str(SAMPLE))
     assert disable_check.pick_point(arc.rise_s, arc.fall_s) == (0, 1)

@@ -257,11 +257,18 @@ def test_three_state_output_pin(tt_header, swapped):
     # a state's two edges is 4.9 fF
     assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (pytest.approx(0.0054), pytest.approx(0.0045))
     assert pin["capacitance"] == pytest.approx(0.0049, rel=1e-9)
-    # the least over the arcs: the enable's 200 fF
-    assert pin["max_capacitance"] == pytest.approx(0.2, rel=1e-9)
+    # the least over the arcs (the enable's 200 fF) on the index of the whole net, with Z's smaller edge
+    assert pin["max_capacitance"] == pytest.approx(0.2045, rel=1e-9)
 
     timings = timing_by_type(pin)
     assert sorted(timings) == ["combinational", "three_state_disable", "three_state_enable"]
+    # each edge's index_2 is the run's load (0.5 and 10 fF, 200 fF for the disable) plus Z's written
+    # capacitance of that edge
+    for kind, last_ff in (("combinational", 10.0), ("three_state_enable", 10.0), ("three_state_disable", 200.0)):
+        for name, own_ff in (("cell_rise", 5.4), ("cell_fall", 4.5)):
+            index = timings[kind].get_groups(name)[0].get_array("index_2")[0]
+            assert list(index) == [pytest.approx((0.5 + own_ff) * 1e-3, rel=1e-9),
+                                   pytest.approx((last_ff + own_ff) * 1e-3, rel=1e-9)]
     disable = timings["three_state_disable"]
     assert str(disable["related_pin"]).strip('"') == "TE_B" and str(disable["timing_sense"]) == "positive_unate"
     # cell_rise (0->Z) and cell_fall (1->Z) at 100 ps and 200 fF, in ns
@@ -285,15 +292,30 @@ def test_three_state_enable_power_with_the_disable_after_it(tt_header):
     def value(when: str, name: str) -> float:
         return groups[when].get_groups(name)[0].get_array("values")[1][1]
 
-    # 100 ps, 10 fF (2.1 times each scale), in pJ
-    # when A: Z rises on the enable, leaving A&!TE_B (3 nW): 63 fJ - 3 nW x 2.1 ns - 0.9 V x 18 fC = 46.7937 fJ
+    # 100 ps, 10 fF (2.1 times each scale), in pJ; Z switches on an enable and gives up 0.5 x C x VDD^2 of the
+    # larger of its rise (5.4 fF) and fall (4.5 fF) capacitance, 8.748 fJ, and stays where it is on a disable
+    # when A: Z rises on the enable, leaving A&!TE_B (3 nW):
+    #   63 fJ - 3 nW x 2.1 ns - 0.9 V x 18 fC - 8.748 fJ = 38.0457 fJ
     #   and falls to Z on the disable after it, leaving A&TE_B (4 nW): -10.5 fJ - 4 nW x 2 ns = -10.508 fJ
-    # when !A: Z falls on the enable, leaving !A&!TE_B (5 nW): -6.3 fJ - 5 nW x 1.05 ns - 16.2 fJ = -22.50525 fJ
+    # when !A: Z falls on the enable, leaving !A&!TE_B (5 nW):
+    #   -6.3 fJ - 5 nW x 1.05 ns - 16.2 fJ - 8.748 fJ = -31.25325 fJ
     #   and rises to Z on the disable after it, leaving !A&TE_B (2 nW): -14.7 fJ - 2 nW x 2 ns = -14.704 fJ
-    assert value("A", "rise_power") == pytest.approx(0.0467937, rel=1e-6)
+    assert value("A", "rise_power") == pytest.approx(0.0380457, rel=1e-6)
     assert value("A", "fall_power") == pytest.approx(-0.010508, rel=1e-6)
-    assert value("!A", "fall_power") == pytest.approx(-0.02250525, rel=1e-6)
+    assert value("!A", "fall_power") == pytest.approx(-0.03125325, rel=1e-6)
     assert value("!A", "rise_power") == pytest.approx(-0.014704, rel=1e-6)
+    # every power table on the index of the larger capacitance, a disable's too
+    for when in ("A", "!A"):
+        for name in ("rise_power", "fall_power"):
+            index = groups[when].get_groups(name)[0].get_array("index_2")[0]
+            assert list(index) == [pytest.approx(5.9e-3, rel=1e-9), pytest.approx(15.4e-3, rel=1e-9)]
+
+    # A->Z, the same energies as the enables with A's own states
+    data = next(group for group in pin.get_groups("internal_power") if str(group["related_pin"]).strip('"') == "A")
+    assert data.get_groups("rise_power")[0].get_array("values")[1][1] == pytest.approx(0.0380457, rel=1e-6)
+    assert data.get_groups("fall_power")[0].get_array("values")[1][1] == pytest.approx(-0.03125325, rel=1e-6)
+    assert list(data.get_groups("fall_power")[0].get_array("index_2")[0]) == [pytest.approx(5.9e-3, rel=1e-9),
+                                                                            pytest.approx(15.4e-3, rel=1e-9)]
 
 
 @pytest.mark.parametrize("record", [None, {}, {"states": {}, "slew_ps": 100.0, "load_ff": 0.5}])
@@ -303,3 +325,20 @@ def test_three_state_record_without_its_capacitance_fails_with_one_line(tt_heade
     with pytest.raises(UsherError, match=r"^made_up_ebufn: the three-state output has no capacitance with the "
                                          r"driver off$"):
         liberty.library_text([cell], tt_header, "made_up", "tt")
+
+
+@pytest.mark.parametrize("rise_ff, fall_ff", [(5.4, 4.5), (4.5, 5.4)])
+def test_three_state_power_tables_take_the_larger_capacitance_in_either_order(tt_header, rise_ff, fall_ff):
+    cell = made_up_three_state_cell()
+    cell["output_capacitance_f"]["states"] = {"A&TE_B": {"rise": rise_ff * 1e-15, "fall": fall_ff * 1e-15}}
+    pin = liberty_pin(liberty.library_text([cell], tt_header, "made_up", "tt"), "made_up_ebufn", "Z")
+    data = timing_by_type(pin)["combinational"]
+    assert data.get_groups("cell_rise")[0].get_array("index_2")[0][0] == pytest.approx((0.5 + rise_ff) * 1e-3)
+    assert data.get_groups("cell_fall")[0].get_array("index_2")[0][0] == pytest.approx((0.5 + fall_ff) * 1e-3)
+    power = next(group for group in pin.get_groups("internal_power") if str(group["related_pin"]).strip('"') == "A")
+    for name in ("rise_power", "fall_power"):
+        assert power.get_groups(name)[0].get_array("index_2")[0][0] == pytest.approx(5.9e-3)
+    # A->Z's rise at 100 ps and 10 fF: 46.7937 fJ less 0.5 x 5.4 fF x 1.8 V^2
+    assert power.get_groups("rise_power")[0].get_array("values")[1][1] == pytest.approx(0.0380457, rel=1e-6)
+    # the limit takes the smaller: 200 fF and 4.5 fF
+    assert pin["max_capacitance"] == pytest.approx(0.2045, rel=1e-9)

@@ -194,6 +194,21 @@ def disable_check(context, liberty_file, cell, corner, out_dir):
     disable_check_command(context.obj["kit"], corner, liberty_file, cell, out_dir, click.echo)
 
 
+@main.command("dcalc-check")
+@click.argument("liberty_file", type=click.Path(path_type=Path))
+@click.option("--cell", default="sky130_fd_sc_hd__ebufn_2", show_default=True)
+@click.option("--corner", default="tt", show_default=True)
+@out_option()
+@click.pass_context
+def dcalc_check(context, liberty_file, cell, corner, out_dir):
+    """OpenSTA's report_dcalc of CELL in LIBERTY_FILE against ngspice on OUT/extracted/CELL.spice, at 30 ps
+    and external loads of 1 and 30 fF on Z, for A -> Z and the three_state_enable arcs, and report_power of
+    A toggling against ngspice's energy per cycle; prints `name = value` for signoff."""
+    from .sta.dcalc_command import dcalc_check_command
+
+    dcalc_check_command(context.obj["kit"], corner, liberty_file, cell, out_dir, click.echo)
+
+
 @main.command("kit-power")
 @click.argument("liberty_file", type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)

@@ -259,6 +259,16 @@ def table(timing: Group, name: str, where: str) -> tuple[list, list, list]:
     return index_1, index_2, values
 
 
+def own_capacitance(pin: Group, edge: str, where: str) -> float:
+    """A three-state pin's capacitance of one edge, as OpenSTA adds it to the net: {edge}_capacitance, else
+    capacitance."""
+    for name in (f"{edge}_capacitance", "capacitance"):
+        if any(key == name for key, _ in pin.attributes):
+            return number(pin.attribute(name, where), name, where, positive=True)
+    raise UsherError(f"{where}: pin {pin.names[0]} has no capacitance, which a three-state output's tables are "
+                     "indexed beside")
+
+
 def pull_resistance_ohm(timing: Group, where: str) -> float:
     found = [match.group(1) for comment in timing.comments
              if (match := re.fullmatch(r"r_pull_ohm\s*:\s*(\S+)", comment))]
@@ -288,11 +298,18 @@ def disable_arc(library: Group, cell: str, where: str) -> DisableArc:
     scale_s, scale_f = time_unit_s(library, where), cap_unit_f(library, where)
     rise = table(timing, "cell_rise", place)
     fall = table(timing, "cell_fall", place)
-    if rise[:2] != fall[:2]:
-        raise UsherError(f"{place}: cell_rise and cell_fall of the three_state_disable arc have different indices")
+    # index_2 is the whole net, so each edge's own capacitance comes off to give the load on Z
+    rise_loads = [value - own_capacitance(pin, "rise", place) for value in rise[1]]
+    fall_loads = [value - own_capacitance(pin, "fall", place) for value in fall[1]]
+    if rise[0] != fall[0] or not all(math.isclose(a, b, rel_tol=1e-5) for a, b in zip(rise_loads, fall_loads)):
+        raise UsherError(f"{place}: cell_rise and cell_fall of the three_state_disable arc have different indices "
+                         f"once {pin.names[0]}'s own capacitance of each edge is taken off index_2")
+    if rise_loads[0] <= 0:
+        raise UsherError(f"{place}: index_2 of cell_rise starts at {rise[1][0]:g}, not above "
+                         f"{pin.names[0]}'s own capacitance")
     return DisableArc(
         cell=cell, pin=pin.names[0], related_pin=related_pin, r_pull_ohm=pull_resistance_ohm(timing, place),
-        slews_s=tuple(value * scale_s for value in rise[0]), loads_f=tuple(value * scale_f for value in rise[1]),
+        slews_s=tuple(value * scale_s for value in rise[0]), loads_f=tuple(value * scale_f for value in rise_loads),
         rise_s=tuple(tuple(value * scale_s for value in row) for row in rise[2]),
         fall_s=tuple(tuple(value * scale_s for value in row) for row in fall[2]),
         vdd_v=number(library.attribute("nom_voltage", where), "nom_voltage", where, positive=True),
@@ -356,13 +373,17 @@ def deck_values(arc: DisableArc, slew_s: float, load_f: float, netlist: Path, mo
                 t_max_step_ps=f"{min(1.0, max(0.1, min(ramp_ps / 20.0, rc_ps / 50.0))):.6g}")
 
 
-def deck_results(output: str, deck: Path, log: Path) -> dict:
-    """The printed levels and delays of a batch run's output; any error line or a missing value fails."""
+def deck_results(output: str, deck: Path, log: Path, names: tuple = FIGURE_NAMES) -> dict:
+    """The printed measures of a batch run's output; any error line or a missing value fails."""
     bad = [line.strip() for line in output.splitlines() if FAILURE.search(line) and not BENIGN.search(line)]
     if bad:
+        measure = re.match(r"meas tran (\w+) .*failed!$", bad[0])
+        if measure:
+            raise UsherError(f"ngspice's measure {measure.group(1)} found no crossing before the stop time of "
+                             f"{deck} (log {log})")
         raise UsherError(f"ngspice failed on {deck}: {bad[0]} (log {log})")
     found = {}
-    for name in FIGURE_NAMES:
+    for name in names:
         values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
         if len(values) != 1:
             raise UsherError(f"ngspice printed {len(values) or 'no'} {name} for {deck}, not one (log {log})")
@@ -412,15 +433,21 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise UsherError(f"{netlist} holds no .subckt {cell}")
 
 
-def disable_check_command(kit_name: str, corner_name: str, liberty_path: Path, cell: str, out_dir: Path,
-                          echo) -> dict:
-    kit, corner = get_kit(kit_name), get_corner(corner_name)
+def extracted_netlist(out_dir: Path, cell: str, deck: str) -> Path:
+    """OUT/extracted/CELL.spice, whose ports must be the ones that the deck wires."""
     netlist = Path(out_dir) / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise UsherError(f"no extraction of {cell} at {netlist}; `usher-wave extract {cell} -o {out_dir}` writes it")
     ports = subckt_ports(netlist, cell)
     if tuple(ports) != PORTS:
-        raise UsherError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(PORTS)}, which the disable deck wires")
+        raise UsherError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(PORTS)}, which the {deck} deck wires")
+    return netlist
+
+
+def disable_check_command(kit_name: str, corner_name: str, liberty_path: Path, cell: str, out_dir: Path,
+                          echo) -> dict:
+    kit, corner = get_kit(kit_name), get_corner(corner_name)
+    netlist = extracted_netlist(out_dir, cell, "disable")
 
     where = str(liberty_path)
     arc = disable_arc(read_liberty(liberty_path), cell, where)

@@ -16,6 +16,7 @@ ENERGY_FIGURES = ("supply_energy_j", "load_charge_c", "window_s")
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
            ("VPWR", "primary_power", "VPB"))
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+NO_OWN = {"rise": 0.0, "fall": 0.0}
 
 
 def quoted(text: str) -> str:
@@ -80,13 +81,14 @@ def leakage_after(arc: dict, leakage_w: dict, edge: str, where: str, key: str = 
 
 
 def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: str, energy_unit_j: float,
-                           prefix: str = "", state_key: str = "state_after"):
+                           prefix: str = "", state_key: str = "state_after", own_capacitance_f: dict = NO_OWN):
     """rise_power and fall_power in energy_unit_j per grid point.
 
     With switching_power_split_model "true", each edge's entry is its supply energy less leakage over its
-    window less half of VDD times the charge delivered to the load, so fall_power goes negative at large
-    loads and rise_power + fall_power is the internal energy of one cycle. prefix "disable_" takes the
-    disables that follow an arc's enables."""
+    window less half of VDD times the charge delivered to the load, and less half of C·VDD² of the output's
+    own written capacitance where it is part of the net, so fall_power goes negative at large loads and
+    rise_power + fall_power is the internal energy of one cycle. prefix "disable_" takes the disables that
+    follow an arc's enables."""
     if not (energy_unit_j > 0 and math.isfinite(energy_unit_j)):
         raise UsherError(f"the energy unit {energy_unit_j!r} J is not a positive number")
     tables = {}
@@ -95,7 +97,8 @@ def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: st
         shape = table_shape(arc, where)
         leakage = leakage_after(arc, leakage_w, edge, where, state_key)
         energy, charge, window = (figure_table(arc, prefix + figure, edge, shape, where) for figure in ENERGY_FIGURES)
-        internal = (energy - leakage * window - 0.5 * vdd * np.abs(charge)) / energy_unit_j
+        own_j = 0.5 * own_capacitance_f[edge] * vdd ** 2
+        internal = (energy - leakage * window - 0.5 * vdd * np.abs(charge) - own_j) / energy_unit_j
         tables[f"{edge}_power"] = internal.tolist()
     return tables
 
@@ -301,32 +304,49 @@ def timing_head(arc: dict) -> list[str]:
             f"        timing_type : {arc['arc']['timing_type']};"]
 
 
-def indices(arc: dict, header: Header) -> tuple[list[float], list[float], str]:
+def table_edge(name: str) -> str:
+    return "rise" if "rise" in name else "fall"
+
+
+def indices(arc: dict, header: Header, own_capacitance_f: dict) -> tuple[list[float], dict, str]:
+    """index_1, and index_2 of each output edge: the load that the points were run with plus the output's own
+    capacitance given for that edge, which OpenSTA adds to total_output_net_capacitance."""
     index_1 = [slew_ps * 1e-12 / header.time_unit_s for slew_ps in arc["index_1_slew_ps"]]
-    index_2 = [load_ff * 1e-15 / header.cap_unit_f for load_ff in arc["index_2_load_ff"]]
-    return index_1, index_2, f"{len(index_1)}x{len(index_2)}"
+    index_2 = {edge: [(load_ff * 1e-15 + own_capacitance_f[edge]) / header.cap_unit_f
+                      for load_ff in arc["index_2_load_ff"]] for edge in EDGES}
+    return index_1, index_2, f"{len(index_1)}x{len(arc['index_2_load_ff'])}"
 
 
-def arc_lines(arc: dict, leakage_w: dict, header: Header, data_pin: str = "") -> list[str]:
+def arc_lines(arc: dict, leakage_w: dict, header: Header, data_pin: str = "",
+              own_capacitance_f: dict = NO_OWN) -> list[str]:
     """The timing and internal_power groups of one combinational or three_state_enable arc."""
     related_pin = arc["arc"]["related_pin"]
-    index_1, index_2, size = indices(arc, header)
+    index_1, index_2, size = indices(arc, header, own_capacitance_f)
     lines = timing_head(arc)
     for name in DELAY_TABLES:
         values = [[value / header.time_unit_s for value in row] for row in arc["tables_s"][name]]
-        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2, values, "        ")
+        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2[table_edge(name)], values, "        ")
     lines.append("      }")
 
+    # OpenSTA looks both power edges up at the net's larger load and books its switching on the larger of the
+    # output's two capacitances, so the power tables take that one on either edge
+    larger_f = max(own_capacitance_f.values())
+    power_own_f = {edge: larger_f for edge in EDGES}
+    _, power_index_2, _ = indices(arc, header, power_own_f)
+
     # capacitive_load_unit x voltage_unit^2, voltage_unit being 1V
-    energy = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f)
+    energy = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f,
+                                    own_capacitance_f=power_own_f)
     if arc["arc"]["timing_type"] != "three_state_enable":
         lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};"]
         for name in ("rise_power", "fall_power"):
-            lines += table_lines(name, f"usher_power_{size}", index_1, index_2, energy[name], "        ")
+            lines += table_lines(name, f"usher_power_{size}", index_1, power_index_2[table_edge(name)],
+                                 energy[name], "        ")
         return lines + ["      }"]
 
     # an enable leaves the output at the data pin's level, and the disable after it is 1->Z (fall) when the
-    # data pin is high and 0->Z (rise) when it is low
+    # data pin is high and 0->Z (rise) when it is low; Z does not switch on a disable, so its own capacitance
+    # keeps its share there
     disable = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f, "disable_",
                                      "disable_state_after")
     for when, enable_edge, disable_edge in ((data_pin, "rise", "fall"), (f"!{data_pin}", "fall", "rise")):
@@ -335,19 +355,20 @@ def arc_lines(arc: dict, leakage_w: dict, header: Header, data_pin: str = "") ->
         lines += ["      internal_power () {", f"        related_pin : {quoted(related_pin)};",
                   f"        when : {quoted(when)};"]
         for name in ("rise_power", "fall_power"):
-            lines += table_lines(name, f"usher_power_{size}", index_1, index_2, tables[name], "        ")
+            lines += table_lines(name, f"usher_power_{size}", index_1, power_index_2[table_edge(name)],
+                                 tables[name], "        ")
         lines.append("      }")
     return lines
 
 
-def disable_lines(arc: dict, header: Header) -> list[str]:
+def disable_lines(arc: dict, header: Header, own_capacitance_f: dict) -> list[str]:
     """A three_state_disable timing group: cell_rise 0->Z and cell_fall 1->Z, scalar transitions."""
-    index_1, index_2, size = indices(arc, header)
+    index_1, index_2, size = indices(arc, header, own_capacitance_f)
     lines = timing_head(arc)
     lines.append(f"        /* r_pull_ohm : {number(arc['r_pull_ohm'])} */")
     for name in ("cell_rise", "cell_fall"):
         values = [[value / header.time_unit_s for value in row] for row in arc["tables_s"][name]]
-        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2, values, "        ")
+        lines += table_lines(name, f"usher_delay_{size}", index_1, index_2[table_edge(name)], values, "        ")
     for edge in EDGES:
         lines += [f'        {edge}_transition ("scalar") {{',
                   f'          values ("{number(arc["transition_s"][edge] / header.time_unit_s)}");',
@@ -366,9 +387,15 @@ def largest_capacitance(record: dict) -> dict:
             "fall": max(state["fall"] for state in states.values())}
 
 
+def written_capacitance_f(value_f: float, header: Header) -> float:
+    """A capacitance as the Liberty file gives it back, rounded to its written digits."""
+    return float(number(value_f / header.cap_unit_f)) * header.cap_unit_f
+
+
 def output_pin_lines(result: dict, header: Header) -> list[str]:
     arcs = result["arcs"]
     max_capacitance_f = min(arc["max_capacitance"]["max_capacitance_ff"] for arc in arcs) * 1e-15
+    own_capacitance_f = NO_OWN
     lines = [f"    pin ({quoted(result['output'])}) {{",
              "      direction : output;",
              f"      function : {quoted(result['function'])};"]
@@ -382,15 +409,19 @@ def output_pin_lines(result: dict, header: Header) -> list[str]:
                   f"      capacitance : {number(capacitance['capacitance'] / cap_unit_f)};",
                   f"      rise_capacitance : {number(capacitance['rise'] / cap_unit_f)};",
                   f"      fall_capacitance : {number(capacitance['fall'] / cap_unit_f)};"]
+        # the tables are indexed by the whole net, which holds Z's own capacitance beside the load they were
+        # run with; the limit takes the smaller edge, so that neither edge's index runs out below it
+        own_capacitance_f = {edge: written_capacitance_f(capacitance[edge], header) for edge in EDGES}
+        max_capacitance_f += min(own_capacitance_f.values())
     lines += [f"      max_capacitance : {number(max_capacitance_f / header.cap_unit_f)};",
               '      related_power_pin : "VPWR";',
               '      related_ground_pin : "VGND";']
     data_pin = next((pin for pin in result["inputs"] if pin != result.get("three_state")), "")
     for arc in arcs:
         if arc["arc"]["timing_type"] == "three_state_disable":
-            lines += disable_lines(arc, header)
+            lines += disable_lines(arc, header, own_capacitance_f)
         else:
-            lines += arc_lines(arc, result["leakage_w"], header, data_pin)
+            lines += arc_lines(arc, result["leakage_w"], header, data_pin, own_capacitance_f)
     return lines + ["    }"]
 
 

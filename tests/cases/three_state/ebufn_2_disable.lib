@@ -1,6 +1,7 @@
 /* Test input for the reader of tests/test_disable_check.py, in the layout of usher-wave's Liberty writer.
-   Its numbers are made up for the tests, except the three_state_disable arc at 0.02 ns and 1 pF, where its
-   edges differ the most, whose two values are one run of spice/disable_check.sp at 10 kohm, rounded. */
+   Its numbers are made up for the tests, except the three_state_disable arc at 0.02 ns and 1 pF on Z, where its
+   edges differ the most, whose two values are one run of spice/disable_check.sp at 10 kohm, rounded. Each
+   index_2 is the whole net, the load on Z plus Z's rise_capacitance or fall_capacitance. */
 library ("usher_wave__tt") {
   define(switching_power_split_model,library,string);
   technology (cmos);
@@ -46,21 +47,24 @@ library ("usher_wave__tt") {
       direction : output;
       function : "(A)";
       three_state : "TE_B";
-      max_capacitance : 1.2;
+      capacitance : 0.0045;
+      rise_capacitance : 0.005;
+      fall_capacitance : 0.004;
+      max_capacitance : 1.204;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.105, 1.005");
           values ( \
             "0.11, 0.61", \
             "0.17, 0.66");
         }
         cell_fall ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.104, 1.004");
           values ( \
             "0.09, 0.41", \
             "0.15, 0.47");
@@ -72,14 +76,14 @@ library ("usher_wave__tt") {
         timing_type : three_state_enable;
         cell_rise ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.105, 1.005");
           values ( \
             "0.13, 0.64", \
             "0.19, 0.7");
         }
         cell_fall ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.104, 1.004");
           values ( \
             "0.1, 0.43", \
             "0.16, 0.49");
@@ -92,14 +96,14 @@ library ("usher_wave__tt") {
         /* r_pull_ohm : 10000 */
         cell_rise ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.105, 1.005");
           values ( \
             "0.17, 1.28", \
             "0.2, 1.29");
         }
         cell_fall ("usher_delay_2x2") {
           index_1 ("0.02, 0.5");
-          index_2 ("0.1, 1");
+          index_2 ("0.104, 1.004");
           values ( \
             "0.22, 1.96", \
             "0.16, 1.6");

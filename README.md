@@ -16,7 +16,9 @@ points per axis), `max_capacitance` measured at the header's `default_max_transi
 `leakage_power` for every input state. Input toggles that leave the output still (nand2_4's A with B
 at 0, ebufn_2's A while disabled) get `internal_power` with a `when` on the input pin. ebufn_2's Z has
 `three_state : "TE_B"`, its capacitance with the driver off in each state of A (the largest is
-written), and a disable measured through a pull resistor whose value the Liberty names. The method is described in doc/method.rst and the figures of
+written), and a disable measured through a pull resistor whose value the Liberty names. Its tables are
+indexed by the whole net, the load plus Z's own capacitance, because OpenSTA adds that capacitance to
+`total_output_net_capacitance`. The method is described in doc/method.rst and the figures of
 the latest runs are in doc/results.rst.
 
 `usher-wave line` runs a cell on a lossless line in ngspice (the T element, with the lumped T0/Z0
@@ -96,6 +98,7 @@ On 2 cores they took 405 s in that CI run (doc/results.rst, section Test time).
 | `usher-wave kit-power LIB --corner tt` | the written internal_power of LIB against the kit's shipped Liberty of the corner at the kit's grid points inside the written tables, per arc and as `name = value` for signoff (the median error, the points compared and the points outside), and `build/report/tt/internal_power_kit.csv` |
 | `usher-wave sta DESIGN --corner tt [--liberty LIB] [--spef FILE]` | under `build/sta/tt/DESIGN/`: Yosys's script, log and mapped netlist, the long nets' SPEF, OpenSTA's run and log with `report_power`, `power.json` with every instance's power and the hand check, and the line drivers' power against ngspice on their own lines |
 | `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
+| `usher-wave dcalc-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2 of the written library in OpenSTA at 30 ps and at 1 fF and 30 fF on its output port (report_dcalc of A->Z and both three_state_enable edges, and report_power with A toggling) against the extracted cell in ngspice with the same capacitor on Z; prints each figure and, as `name = value` for signoff, the worst delay or slew over 5 % or 2 ps and the worse energy per cycle over 5 % or 0.5 fJ |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
 `line`, `line-checks` and `report` need the cell's driver fit and tables from `fit-driver` and say so
@@ -143,13 +146,17 @@ builds.
 The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. It also runs `disable-check` and `kit-power` as benches (the
-second holds the median internal-power error against the kit to 30 %), `line-checks` as five benches (the held-out
+committed library equal to a fresh build. It also runs `disable-check`, `dcalc-check` and `kit-power` as
+benches (the last holds the median internal-power error against the kit to 30 %), `line-checks` as five benches (the held-out
 cases with the playback, the cases at lambda 0.3 to 0.6, the slow inputs, and two one-case benches) whose rows hold the solver
 and the playback to ngspice, and plants the three line faults of `tests/faults/` in a copy of the project, each of which must
 fail one of those rows on a value. The fourth fault doubles the NMOS length in buf_8's extraction and
 characterises buf_8 again, which must fail signoff's own simulation of buf_8's arcs. Only a last line `SIGNOFF PASS` is signed off. A last line
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it is not signed off.
+signoff's arcs check runs each table with index_2 as the capacitor on the output, so it runs ebufn_2 with
+Z's own capacitance counted twice. Its ebufn_2 delay, slew and energy items stand under rows of
+`signoff/pending` whose reason starts with `tool:`, the bench of `dcalc-check` stands in for them, and the
+last line is `SIGNOFF OPEN`.
 
 `.ci/run` is CI. It checks the tools, makes the venv, runs the tests, extracts the six cells, fits the
 drivers of the four whose output stage is one gate,
