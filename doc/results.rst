@@ -223,7 +223,9 @@ between points and at bends. The worst delay or slew item of each cell, as a sha
 ebufn_2's enable fall is the only item over half the bound. It is a grid point, so the table holds the
 project's own run there, and the 4.0 ps lie between the two setups. The project starts Z at VDD by
 ``.ic`` from an operating point with TE_B high, and signoff holds Z at the rail through a conductance
-that it releases before TE_B falls.
+that it releases before TE_B falls. The ebufn_2 items here are those of the library of that run, whose
+tables were indexed by the external load. On the library indexed by the whole net, signoff runs them
+with Z's own capacitance counted twice (section `Three-state tables on the whole net`_).
 
 The energy and capacitance items, which signoff compares within a factor of 1.35:
 
@@ -3047,15 +3049,16 @@ their bounds:
 Internal power against the kit
 ------------------------------
 
-Run: ``.ci/run`` on a clean clone at commit 96de102, 2 cores, 1507 s in all. signoff's bench
-``kit_internal_power`` (``usher-wave kit-power``) gave 7.49 % against the row's 30 %, and step 4b
-(``usher-wave report --corner tt --histograms``) printed the same comparison and drew the histograms
-``build/report/tt/delay_error_histogram.png``, ``slew_error_histogram.png`` and
-``internal_power_error_histogram.png``.
+Run: ``usher-wave kit-power build/lib/tt/usher_wave__tt.lib --corner tt`` on the library that
+``usher-wave lib`` wrote at commit 2cbdba7, then ``usher-wave report --corner tt --histograms`` after
+signoff's reference check on the same library, 8 cores. The comparison is signoff's bench
+``kit_internal_power``, which gave 10.18 % against the row's 30 %.
 
-415 points of the kit's indices lie inside the written tables and are compared. 26 lie outside, all of
-them loads or slews of buf_8 and inv_2 beyond the written indices. The median of \|error\| is 7.49 %,
-and the signed median is +7.2 %, so the project reads higher than the kit on every arc.
+352 points of the kit's indices lie inside the written tables and are compared. 89 lie outside: the
+loads or slews of buf_8 and inv_2 beyond the written indices (19 and 7), and on each of ebufn_2's three
+arcs the kit's first three loads (0.5, 1.26 and 3.15 fF), which lie under the project's first index of
+5.87 fF because the kit indexes ebufn_2's internal_power by the load alone. The median of \|error\| is
+10.18 %, and the signed median is +7.5 %.
 
 .. list-table::
    :header-rows: 1
@@ -3082,19 +3085,19 @@ and the signed median is +7.2 %, so the project reads higher than the kit on eve
      - +206.7 %, 23.1 ps, 1382 fF
    * - ebufn_2
      - A-Z
-     - 49 (0)
-     - +2.8 %
-     - +9.6 %, 53.1 ps, 125 fF
+     - 28 (21)
+     - -50.7 %
+     - -57.2 %, 282.3 ps, 7.9 fF
    * - ebufn_2
      - TE_B-Z when !A
-     - 49 (0)
-     - +2.8 %
-     - -21.3 %, 1500 ps, 7.9 fF
+     - 28 (21)
+     - +0.1 %
+     - -19.4 %, 1500 ps, 7.9 fF
    * - ebufn_2
      - TE_B-Z when A
-     - 49 (0)
-     - +0.7 %
-     - +1.9 %, 122.5 ps, 0.5 fF
+     - 28 (21)
+     - -24.4 %
+     - -51.8 %, 282.3 ps, 7.9 fF
    * - inv_2
      - A-Y
      - 42 (7)
@@ -3111,12 +3114,15 @@ and the signed median is +7.2 %, so the project reads higher than the kit on eve
      - +8.9 %
      - +53.0 %, 282.3 ps, 530 fF
 
-nand2_4 (+9.9 % and +8.9 %) and ebufn_2 from A (+2.8 %) read as the design review's like-against-like
-figures did. 35 points are over 30 %, and they lie at the kit's largest loads of each cell. There the
-energy of a cycle is a small difference of large numbers, and the project's exceeds the kit's by 0.6 to
-0.9 % of C·VDD² (clkinv_8 at 1382 fF: 57.3 fJ against 18.7 fJ). The cause was not looked into.
+nand2_4 (+9.9 % and +8.9 %) reads as the design review's like-against-like figures did. ebufn_2's A-Z
+and its enables give up ½·C·VDD² of Z's own 5.37 fF on each edge, 17.4 fJ a cycle, which the kit's
+entries keep. Before that share came off them, at commit b508dd1, the three arcs read +2.8 %, +2.8 % and
++0.7 % against the kit. 77 points are over 30 %: the 42 of ebufn_2's A-Z and of its enable with A at 1,
+and 35 at the kit's largest loads of the other cells. There the energy of a cycle is a small difference
+of large numbers, and the project's exceeds the kit's by 0.6 to 0.9 % of C·VDD² (clkinv_8 at 1382 fF:
+57.3 fJ against 18.7 fJ). The cause was not looked into.
 
-The histograms of the same run read signoff's ``models/reference.tt.csv``:
+The histograms read signoff's ``models/reference.tt.csv``:
 
 .. list-table::
    :header-rows: 1
@@ -3126,22 +3132,23 @@ The histograms of the same run read signoff's ``models/reference.tt.csv``:
      - median error
      - median \|error\|
    * - delay (cell_rise, cell_fall)
-     - 984
-     - +0.10 %
-     - 4.71 %
+     - 1022
+     - -0.60 %
+     - 4.98 %
    * - slew (rise_transition, fall_transition)
-     - 984
-     - -2.22 %
-     - 5.62 %
+     - 1022
+     - -4.92 %
+     - 6.92 %
    * - internal power
-     - 415
-     - +7.19 %
-     - 7.49 %
+     - 352
+     - +7.48 %
+     - 10.18 %
 
 STA and power
 -------------
 
-Run: step 3g of the same CI run (``usher-wave sta tests/cases/designs/line_drivers --corner tt``, 16 s).
+Run: ``usher-wave sta tests/cases/designs/line_drivers --corner tt --jobs 3`` on the library of commit
+2cbdba7, 8 cores, 16 s.
 Yosys mapped the design onto the written library as 51 nand2_4, 29 inv_2, 2 ebufn_2 and one each of
 buf_8, clkbuf_4 and clkinv_8, with no warning in either log, and OpenSTA read the SPEF with none.
 
@@ -3190,15 +3197,96 @@ gated):
      - RC, 10 sections
      - 100 fF
      - 60.6 / 147.8 ps
-     - 392.40 fJ
+     - 374.98 fJ
      - 374.87 fJ
-     - +4.68 %
+     - +0.03 %
 
 tr is the full ramp at the output stage's gate in ngspice. The energy of a cycle on a lossless line is
 the line's C·VDD² and the driver's own part in both regimes, so the lumped T0/Z0 costs report_power
 almost nothing in energy, even where buf_8's rising edge is in the line regime. Where the lumped load
-misleads STA is the delay and the transition at the far end, which the SDF of the next part carries.
-The ebufn_2 net reads 4.7 % high because OpenSTA adds Z's own capacitance from the Liberty to the
-switching power (its switching power of 3.5663 uW is 110.07 fF: 100 fF of the ladder, 4.70 fF of inv_2's
-A and Z's rise_capacitance of 5.37 fF, which is 17.4 fJ a cycle), while the cell's internal power
-already holds the energy of its own output node.
+misleads STA is the delay and the transition at the far end. OpenSTA's switching power of the ebufn_2
+net is 110.07 fF x VDD² a cycle: 100 fF of the ladder, 4.70 fF of inv_2's A and Z's rise_capacitance
+of 5.37 fF. ebufn_2's internal entries give up Z's own share (section `Three-state tables on the whole
+net`_), so the sum meets ngspice. With the library of commit b508dd1, whose entries kept it, the net
+read 392.40 fJ, 4.68 % high.
+
+Three-state tables on the whole net
+-----------------------------------
+
+Run: ``usher-wave dcalc-check`` on ``build/lib/tt/usher_wave__tt.lib`` as ``usher-wave lib`` wrote it at
+commit 2cbdba7, and on ``tests/cases/dcalc_check/ebufn_2_tt.lib`` (ebufn_2 of the library of commit
+b508dd1, whose tables were indexed by the external load alone), 8 cores, 15 to 19 s of ngspice each.
+``signoff run signoff/usher-wave.toml`` on the same tree gave the arcs, reference and spec items below
+(its line benches had no driver fits in that tree, and its faults were not run).
+
+OpenSTA's figures at a load set on the output port against the extracted cell in ngspice with the same
+capacitor on Z, input transition 30 ps. The bound is 5 % or 2 ps for a delay or slew, and 5 % or 0.5 fJ
+for an energy per cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, load on Z
+     - ngspice
+     - OpenSTA, tables on the whole net
+     - OpenSTA, tables on the external load (b508dd1)
+   * - A->Z rise delay, 1 fF
+     - 95.90 ps
+     - 95.58 ps (0.066)
+     - 142.01 ps (9.62)
+   * - A->Z rise slew, 1 fF
+     - 41.72 ps
+     - 41.83 ps (0.050)
+     - 99.87 ps (27.87)
+   * - A->Z fall delay, 1 fF
+     - 127.11 ps
+     - 127.88 ps (0.120)
+     - 150.48 ps (3.68)
+   * - enable, Z rising (A at 1), delay, 1 fF
+     - 64.96 ps
+     - 64.72 ps (0.073)
+     - 107.13 ps (12.98)
+   * - enable, Z falling (A at 0), delay, 1 fF
+     - 98.95 ps
+     - 99.28 ps (0.066)
+     - 117.18 ps (3.68)
+   * - A->Z rise delay, 30 fF
+     - 332.99 ps
+     - 332.09 ps (0.054)
+     - 374.72 ps (2.51)
+   * - enable, Z rising (A at 1), slew, 30 fF
+     - 354.29 ps
+     - 354.24 ps (0.003)
+     - 412.01 ps (3.26)
+   * - energy per cycle of A, 1 fF
+     - 34.582 fJ
+     - 34.732 fJ (0.087)
+     - 53.781 fJ (11.10)
+   * - energy per cycle of A, 30 fF
+     - 132.274 fJ
+     - 132.230 fJ (0.007)
+     - 149.837 fJ (2.66)
+
+The share of the bound is in parentheses. The worst of the 16 delays and slews is 0.120 of the bound
+(A->Z fall delay at 1 fF) on the whole net against 27.87 (A->Z rise slew at 1 fF) on the external load,
+and the worse energy 0.087 against 11.10. OpenSTA looked the tables up at 6.37 fF for Z rising and
+5.775 fF for Z falling with 1 fF on the port, which is the port's load plus Z's rise_capacitance of
+5.370 fF or fall_capacitance of 4.775 fF. Its switching power of a cycle at 1 fF is 20.639 fJ, which is
+(1 + 5.370) fF x VDD², so OpenSTA books the larger of the two capacitances there. Its internal power at
+1 fF, 14.093 fJ a cycle, is the sum of rise_power and fall_power both at 6.37 fF. The internal entries
+of the library on the external load held Z's own charge, which OpenSTA booked again as switching power,
+and put the energy 19.2 fJ (55.5 %) high at 1 fF.
+
+signoff's arcs check places index_2 on Z as the external capacitor, so on the whole-net library it ran
+each of ebufn_2's 16 delay and slew items with Z's own capacitance counted twice and found them all
+slow against the tables (A-Z rise between points at 181.7 ps and 15.24 fF: table 219.5 ps, ngspice
+263.9 ps; the enable's rise slew between points at 131.6 ps and 7.238 fF: table 54.98 ps, ngspice
+109.8 ps). Its energy item of Z gave 14.12 fJ in the tables against 33.3 fJ in its ngspice at 5 ps and
+5.87 fF, because it takes off only the capacitor's C·VDD². These 17 items stand under the three rows of
+``signoff/pending`` whose reason starts with ``tool:``, and the rows ``three_state_dcalc`` and
+``three_state_dcalc_energy`` stand in for them. Every other arcs item of ebufn_2 (pin capacitance,
+leakage, the energy of A's toggle) passed as before. signoff's reference item gave
+kit_median_error_tt_extracted_pct = 5.8419 (5.0971 before), over 2044 entries (1968 before), because
+the kit also indexes ebufn_2's timing by the whole net and the two libraries are now compared like against
+like. There the project's ebufn_2 is faster than the kit: cell_rise -13.0 % and cell_fall +6.2 % for
+A-Z at the median, and rise_transition -22.4 %.
