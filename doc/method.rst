@@ -939,8 +939,26 @@ OpenSTA 3.1.0 times each edge at its own net load, so cell_rise and rise_transit
 of the two net loads and books the larger capacitance in its switching power, so rise_power and
 fall_power add the larger of ``rise_capacitance`` and ``fall_capacitance``. This holds for A->Z,
 three_state_enable and three_state_disable alike. max_capacitance is the run's limit plus the smaller of
-the two, so that no table's index runs out below it. ``usher-wave dcalc-check`` holds both to OpenSTA
-(below).
+the two, so that no table's index runs out below it.
+
+``usher-wave dcalc-check`` holds the written ebufn_2 to ngspice through OpenSTA (``sta/dcalc_command.py``).
+It writes a top-level netlist of one instance with A, TE_B and Z on ports, sets an input transition of
+30 ps, and sets 1 fF and then 30 fF on the port Z. At each load ``report_dcalc`` gives the delay and slew
+of A->Z on both edges and of the enable with Z rising and falling (``sta/dcalc_check.tcl``), and
+``report_power -instances`` gives the internal and switching power with A at activity 0.2 and duty 0.5 on
+a 10 ns clock and TE_B at activity 0 and duty 0 (``sta/dcalc_energy.tcl``). ``set_power_activity`` of A
+is set again after each ``set_load``, because report_power keeps its last result until an activity
+changes. TE_B is not held by ``set_case_analysis``, which leaves its duty at 0.5 in report_power, so
+that A's toggle energy "when TE_B" would be booked in part. ngspice runs the extracted cell with the same capacitor on
+Z and the library's ramp, in decks and measurements of their own. ``spice/dcalc_check.sp`` holds the four
+edges as four instances, each enabled output started at the opposite rail by ``.ic``, and measures with
+the library's thresholds. ``spice/dcalc_energy.sp`` drives A up and down once with TE_B at 0 and
+integrates the currents of VPWR and VPB over the cycle, and the run fails unless Z stands within 1 % of
+VDD of its rail before A falls and at the end. The leakage before the first edge over the same time
+comes off. A delay or slew must be within 5 % or 2 ps
+of ngspice and an energy per cycle within 5 % or 0.5 fJ, whichever is larger. The worst of the 16 delays
+and slews and the worse of the two energies are signoff's rows ``three_state_dcalc`` and
+``three_state_dcalc_energy``.
 
 internal_power, pin capacitance and leakage
 -------------------------------------------
