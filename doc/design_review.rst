@@ -302,7 +302,8 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - - ``test_compare.py::test_pin_power_counted_where_its_when_holds``
        - signoff row ``internal_power_kit_median``
    * - ebufn_2's tables indexed by the external load alone
-     - OpenSTA adds Z's 5.37 fF to index_2, so A->Z rise at 1 fF read 142.0 ps against 95.9 ps.
+     - OpenSTA adds Z's own capacitance to index_2, so ebufn_2 timed slow (Results, section Three-state
+       tables on the whole net).
      - high
      - Tables written on the whole net.
      - - signoff rows ``three_state_dcalc`` and ``three_state_dcalc_energy``

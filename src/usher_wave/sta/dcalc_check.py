@@ -102,9 +102,9 @@ def read_conditions(library: Group, where: str) -> Conditions:
     for name, value in pct.items():
         if not 0 < value < 100:
             raise UsherError(f"{where}: {name} is {value:g}, not within 0 to 100 %")
-    for bound in ("lower", "upper"):
-        if pct[f"slew_{bound}_threshold_pct_rise"] != pct[f"slew_{bound}_threshold_pct_fall"]:
-            raise UsherError(f"{where}: slew_{bound}_threshold_pct_rise and _fall differ, and the dcalc deck ramps "
+    for side in ("lower", "upper"):
+        if pct[f"slew_{side}_threshold_pct_rise"] != pct[f"slew_{side}_threshold_pct_fall"]:
+            raise UsherError(f"{where}: slew_{side}_threshold_pct_rise and _fall differ, and the dcalc deck ramps "
                              "both input edges alike")
     return Conditions(
         time_unit_s=time_unit_s(library, where), cap_unit_f=cap_unit_f(library, where),
