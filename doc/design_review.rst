@@ -307,6 +307,11 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - high
      - Tables written on the whole net.
      - - signoff rows ``three_state_dcalc`` and ``three_state_dcalc_energy``
+   * - Short edge windows, disables' load share
+     - buf_8's fall_power at 1.5 ns, 43.18 fF: -1.886 fJ against +1.070 fJ over the whole edge.
+     - high
+     - Windows wait for the input and supply current. Disables take no load share.
+     - - signoff rows ``internal_power_edge``, ``internal_power_disable``
 
 Rerunning the second review's cases
 -----------------------------------

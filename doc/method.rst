@@ -824,11 +824,22 @@ total_output_net_capacitance) point (``points.pulse_point``). For each edge the 
 - the charge through VQ, which is the charge delivered to the load;
 - the charge over swing of the input source.
 
-An edge's window starts at its input edge and ends when the output is within 1e-4·VDD of its rail. The
-hold between the two edges is the ramp plus 10 times the slowest expected output transition plus
-100 ps. If an edge has not settled within its hold, the point is run again with the expected
-transition tripled, up to 4 tries. The transient's maximum step is the smaller of half the input ramp
-and 1/40 of the faster expected output transition, with a floor of 0.2 ps. If the run's faster edge
+An edge's window starts at its input edge and ends when three things have settled: the input, within
+1e-4·VDD of its rail, the output, within 1e-4·VDD of its rail, and the current from VPWR and VPB, within
+1e-4 of its largest excursion from the current of the input state that the edge leaves, which an
+operating point of that state gives (``points.edge_figures``). Behind an inner stage, as in buf_8,
+clkbuf_4 and ebufn_2, the output settles before a slow input ramp ends, while the first stage still
+conducts and the input still couples into VPWR, so a window that ended with the output would leave that
+energy out of one edge and book the charge it returns on the next.
+
+The hold between the two edges is the ramp, plus 10 times the slowest expected output transition or,
+where longer, 1.5 times what the nearest point already run took to settle after its ramp (scaled up
+with the load), plus 100 ps (``grid.ArcRuns.guess``). nand2_4's B->Y needs the second. At 5 ps and
+0.5 fF, after Y rises, its supply current falls slowly, from 2.0 uA 0.17 ns into the edge to 0.095 uA
+at 1.64 ns, under 1e-4 of its 1.2 mA excursion. If an edge has not settled within its hold, the
+point is run again with both allowances tripled, up to 4 tries. The transient's maximum step is the
+smaller of half the input ramp and 1/40 of the faster expected output transition, with a floor of
+0.2 ps. If the run's faster edge
 calls for a step below 0.8 of the one used, the point is run again at the shorter step
 (``points.max_step``).
 
@@ -972,16 +983,17 @@ where E_supply is the energy from VPWR and VPB over the edge's window, P_leak is
 input state after the edge, t_window is the window, and Q_load is the charge through VQ. rise_power +
 fall_power is therefore the internal energy of a cycle, and fall_power is negative at large loads, as
 in the kit. ebufn_2's A->Z and enable entries also give up ½·C_Z·VDD², with C_Z the larger of Z's written
-rise and fall capacitance, because OpenSTA books that capacitance as switching power. Its disable
-entries keep it, since Z does not switch there. The load's share is taken from the charge delivered to the load, not from C·VDD², so that
+rise and fall capacitance, because OpenSTA books that capacitance as switching power. The load's share is taken from the charge delivered to the load, not from C·VDD², so that
 a window ending just before the output has fully settled cancels instead of leaving a residue. The
 unit is capacitive_load_unit x voltage_unit² (pJ for the sky130 headers), and voltage_unit must be 1V.
 
 ebufn_2's enable arc gets two internal_power groups with related_pin TE_B, one with ``when : "A"`` and
 one with ``when : "!A"``. With A at 1, rise_power is the enable (Z 0->1) and fall_power the disable
-(1->Z) that follows it; with A at 0, fall_power is the enable and rise_power the disable. Both take
-the entry above, with the leakage of the state each edge leaves (TE_B at 0 after an enable, at 1 after
-a disable).
+(1->Z) that follows it; with A at 0, fall_power is the enable and rise_power the disable. The enable
+takes the entry above. Z does not switch on a disable, and OpenSTA books no switching energy for it, so
+a disable's entry is E_supply - P_leak·t_window alone, over a window that runs to the next edge. The
+enable pin couples Z by 7 to 10 mV there, about 1 fC at 135 fF, which no share is taken of. Each edge
+takes the leakage of the state it leaves (TE_B at 0 after an enable, at 1 after a disable).
 
 An input toggle that leaves the output still is written as internal_power on the input pin, with its
 ``when``, over input_transition_time alone (``power_lut_template usher_power_in_N``). Each entry is the
@@ -1012,6 +1024,21 @@ read by bilinear interpolation (a pin's table linearly), and the kit's at its gr
 library's energy unit is capacitive_load_unit x voltage_unit², converted to fJ from its own header.
 The error of a point is (own - kit) / max(\|kit\|, 1 fJ), and the figure held to 30 % is the median of
 its magnitude over every compared point, so that a figure cannot meet its bound by being negative.
+
+``usher-wave energy-check`` holds rise_power and fall_power to a deck and measurement of their own
+(``energy_check.py``, ``spice/energy_check.sp``) at the cases of ``tests/cases/energy_check.csv``. They
+are where an inner stage or a disable sets the energy: the slowest slew of buf_8, clkbuf_4 and ebufn_2
+(A and both enables), and ebufn_2's disables at 5 ps and its largest enable load. Each case pulses one pin
+once with the library's ramp, holds the other inputs, and puts its load behind VQ. Each half runs from
+one input edge to the next, which is the ramp plus 1 ns plus 8 times 10 kohm into the load and 10 fF.
+Its reference is the energy from VPWR and VPB over the half, less VDD times the supply current at its
+end over the half, less ½·C·VDD² of the net on a driven edge. The net is the load, and on ebufn_2 the
+load plus Z's larger written capacitance, as in the written index. The entry is read at the case's slew
+and net by bilinear interpolation. A run fails unless a driven output ends each half within 1 % of VDD
+of its rail, a disabled one stays within 10 % of VDD of its level, and the supply current's change over
+the last tenth of each hold, times VDD and the half, is below 0.05 fJ. Each entry must be within 5 % or
+0.5 fJ of its reference, whichever is larger. The worst driven edge and the worse disable are signoff's
+rows ``internal_power_edge`` and ``internal_power_disable``.
 
 The pin capacitance is the input source's charge over swing, rise and fall apart, at the grid's middle
 slew and its least load, from the first arc of the pin that has that input edge. TE_B's fall comes

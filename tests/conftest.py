@@ -33,6 +33,7 @@ BUF8 = "sky130_fd_sc_hd__buf_8"
 NAND2 = "sky130_fd_sc_hd__nand2_4"
 EBUFN2 = "sky130_fd_sc_hd__ebufn_2"
 CLKINV8 = "sky130_fd_sc_hd__clkinv_8"
+CLKBUF4 = "sky130_fd_sc_hd__clkbuf_4"
 
 
 @pytest.fixture(scope="session")
@@ -59,9 +60,9 @@ def ngspice(tmp_path_factory) -> _session.Session:
 
 @pytest.fixture(scope="session")
 def extracted(the_kit, tmp_path_factory) -> dict[str, Path]:
-    """A fresh Magic extraction (C only) of inv_2, buf_8, nand2_4, ebufn_2 and clkinv_8 in one session, as
+    """A fresh Magic extraction (C only) of inv_2, buf_8, nand2_4, ebufn_2, clkinv_8 and clkbuf_4 in one session, as
     `usher-wave extract` writes it. Tests only read these netlists."""
-    return extract_cells(the_kit, [INV2, BUF8, NAND2, EBUFN2, CLKINV8], tmp_path_factory.mktemp("extracted"))
+    return extract_cells(the_kit, [INV2, BUF8, NAND2, EBUFN2, CLKINV8, CLKBUF4], tmp_path_factory.mktemp("extracted"))
 
 
 @pytest.fixture(scope="session")

@@ -270,11 +270,14 @@ def test_each_run_records_its_own_time(make_inv2_context, arc, the_kit, tt, inv2
 
     first_time = list(context.runs)
     assert first_time[0] == {"kind": "model_load", "cell": INV2, "sim_s": loads_s[0]}
-    simulated = first_time[1:]
-    assert [run["kind"] for run in simulated][:2] == ["op", "tran"]
-    assert {run["kind"] for run in simulated[2:]} <= {"tran"}
+    # the pulse takes the supply current of the state each edge leaves from an operating point, A at 1 from
+    # the leakage run's cache entry and A at 0 anew
+    simulated = [run for run in first_time[1:] if not run["cached"]]
+    assert [(run["kind"], run["cached"]) for run in first_time[1:4]] == [("op", False), ("op", True), ("op", False)]
+    assert [run["kind"] for run in simulated][:3] == ["op", "op", "tran"]
+    assert {run["kind"] for run in simulated[3:]} <= {"tran"}
     for run in simulated:
-        assert run["cached"] is False and run["sim_s"] > 0
+        assert run["sim_s"] > 0
         assert Path(run["deck"]).read_text() == context.deck_text
     # each run's own time: together they are what the session counted, and the op took no longer than its call
     assert sum(run["sim_s"] for run in simulated) == pytest.approx(session.sim_seconds - simulated_before_s,
@@ -354,7 +357,7 @@ def fake_pulse_point(lines: dict, slower_edge: str = "rise"):
     edge; the other edge is 0.8 times it."""
     faster_edge = {"rise": "fall", "fall": "rise"}[slower_edge]
 
-    def point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s):
+    def point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s, settle_guess_s=0.0):
         t0_s, s_per_ff = lines[slew_ps]
         slow_s = t0_s + s_per_ff * load_ff
         return {slower_edge: {"transition_s": slow_s}, faster_edge: {"transition_s": 0.8 * slow_s}}

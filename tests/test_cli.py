@@ -234,10 +234,11 @@ def test_corrupt_cache_entry_reruns_to_the_clean_figures(make_inv2_context, tmp_
     assert again == clean
     assert context.cache.discarded >= 1
     assert sum(1 for run in context.runs if run["kind"] == "tran" and not run["cached"]) > fresh_runs
-    # the rerun's figures were put back: now they come from the cache
+    # the rerun's figures were put back: now they come from the cache, the transient and the operating points
+    # of the two states it leaves
     hits = context.cache.hits
     assert points.pulse_point(context, arc, 100.0, 10.0, 20e-12, 200e-12) == clean
-    assert context.cache.hits == hits + 1
+    assert context.cache.hits == hits + 3
 
 
 def test_fit_driver_takes_a_kit_cell_outside_the_specification(tmp_path):

@@ -65,6 +65,12 @@ def test_point_counts(fresh, cached):
     assert flow.point_counts(record(fresh, cached)) == (fresh + cached, cached)
 
 
+def test_point_counts_leave_out_operating_points():
+    found = record(2, 1)
+    found["runs"] += [{"kind": "op", "sim_s": 0.01, "cached": False}, {"kind": "op", "sim_s": 0.0, "cached": True}]
+    assert flow.point_counts(found) == (3, 1)
+
+
 def checked_arc(related_pin: str, pin: str, timing_type: str, over_bound: float) -> dict:
     """An arc record with one midpoint check at over_bound times the arc bound (made up)."""
     check = {"table": "cell_rise", "slew_ps": 50.0, "load_ff": 20.0, "table_s": 1.05e-10, "ngspice_s": 1e-10,

@@ -217,11 +217,12 @@ def made_up_three_state_cell() -> dict:
     enable["disable_state_after"] = {"rise": "A&TE_B", "fall": "!A&TE_B"}
     enable["input_charge_over_swing_f"] = {"fall": enable["input_charge_over_swing_f"]["fall"],
                                            "rise": enable["input_charge_over_swing_f"]["rise"]}
-    # the disables carry no load charge and unequal energies on the two edges
+    # the disables carry unequal energies on the two edges, and the little charge that the enable pin couples
+    # onto the floating Z
     scale = [[1 + i + 0.1 * j for j in range(2)] for i in range(3)]
     enable["disable_supply_energy_j"] = {"rise": [[-5e-15 * v for v in row] for row in scale],
                                          "fall": [[-7e-15 * v for v in row] for row in scale]}
-    enable["disable_load_charge_c"] = {edge: [[0.0, 0.0]] * 3 for edge in ("rise", "fall")}
+    enable["disable_load_charge_c"] = {"rise": [[1.0e-15, 1.1e-15]] * 3, "fall": [[-1.2e-15, -1.3e-15]] * 3}
     enable["disable_window_s"] = {edge: [[2e-9, 2e-9]] * 3 for edge in ("rise", "fall")}
     disable = {"arc": {"related_pin": "TE_B", "pin": "Z", "timing_sense": "positive_unate", "side": [],
                        "timing_type": "three_state_disable"},
@@ -293,7 +294,8 @@ def test_three_state_enable_power_with_the_disable_after_it(tt_header):
         return groups[when].get_groups(name)[0].get_array("values")[1][1]
 
     # 100 ps, 10 fF (2.1 times each scale), in pJ; Z switches on an enable and gives up 0.5 x C x VDD^2 of the
-    # larger of its rise (5.4 fF) and fall (4.5 fF) capacitance, 8.748 fJ, and stays where it is on a disable
+    # larger of its rise (5.4 fF) and fall (4.5 fF) capacitance, 8.748 fJ, and stays where it is on a disable,
+    # which gives up no share of the charge coupled onto Z
     # when A: Z rises on the enable, leaving A&!TE_B (3 nW):
     #   63 fJ - 3 nW x 2.1 ns - 0.9 V x 18 fC - 8.748 fJ = 38.0457 fJ
     #   and falls to Z on the disable after it, leaving A&TE_B (4 nW): -10.5 fJ - 4 nW x 2 ns = -10.508 fJ

@@ -104,7 +104,8 @@ def test_a_side_state_that_leaves_y_still_fails_at_the_first_run(ours):
     assert re.search(r"B-Y \(A=0\) at 100\.0 ps, 20\.0 fF: no output edge: Y stays at 1\.8\d* V while B rises, "
                      r"where the arc needs a fall", error), error
     assert "tries" not in error
-    assert ours["wrong_runs"] == 1
+    # the operating points of the two states the pulse leaves, and one transient
+    assert ours["wrong_runs"] == 3
 
 
 def test_deck_has_a_pulse_source_and_two_levels_for_each_input(the_kit, tt, tt_header, extracted):

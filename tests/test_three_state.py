@@ -131,17 +131,18 @@ def test_enable_internal_power_at_one_point_by_hand(ours, tt_header):
     assert tt_header.cap_unit_f == 1e-12
     enable = liberty.internal_energy_tables(record, leakage_w, vdd, "TE_B", tt_header.cap_unit_f)
     disable = liberty.internal_energy_tables(record, leakage_w, vdd, "TE_B", tt_header.cap_unit_f, "disable_",
-                                             "disable_state_after")
+                                             "disable_state_after", load_share=False)
 
-    def by_hand_pj(edge_figures: dict, state: str) -> float:
+    def by_hand_pj(edge_figures: dict, state: str, load_share: float = 1.0) -> float:
         return (edge_figures["supply_energy_j"] - leakage_w[state] * edge_figures["window_s"]
-                - 0.5 * vdd * abs(edge_figures["load_charge_c"])) / 1e-12
+                - load_share * 0.5 * vdd * abs(edge_figures["load_charge_c"])) / 1e-12
 
+    # a disable leaves Z floating and takes no share of the charge that couples onto it
     expected = {
         ("enable", "rise"): by_hand_pj(figures["rise"], "A&!TE_B"),
         ("enable", "fall"): by_hand_pj(figures["fall"], "!A&!TE_B"),
-        ("disable", "rise"): by_hand_pj(figures["rise"]["disable"], "A&TE_B"),
-        ("disable", "fall"): by_hand_pj(figures["fall"]["disable"], "!A&TE_B"),
+        ("disable", "rise"): by_hand_pj(figures["rise"]["disable"], "A&TE_B", 0.0),
+        ("disable", "fall"): by_hand_pj(figures["fall"]["disable"], "!A&TE_B", 0.0),
     }
     written = {("enable", edge): enable[f"{edge}_power"][0][0] for edge in ("rise", "fall")}
     written.update({("disable", edge): disable[f"{edge}_power"][0][0] for edge in ("rise", "fall")})

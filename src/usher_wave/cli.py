@@ -209,6 +209,20 @@ def dcalc_check(context, liberty_file, cell, corner, out_dir):
     dcalc_check_command(context.obj["kit"], corner, liberty_file, cell, out_dir, click.echo)
 
 
+@main.command("energy-check")
+@click.argument("liberty_file", type=click.Path(path_type=Path))
+@click.argument("cases_file", type=click.Path(path_type=Path))
+@click.option("--corner", default="tt", show_default=True)
+@out_option()
+@click.pass_context
+def energy_check(context, liberty_file, cases_file, corner, out_dir):
+    """rise_power and fall_power of LIBERTY_FILE at the cases of CASES_FILE against the supply energy of each
+    whole edge in ngspice, on OUT/extracted/CELL.spice; prints `name = value` for signoff."""
+    from .energy_check import energy_check_command
+
+    energy_check_command(context.obj["kit"], corner, liberty_file, cases_file, out_dir, click.echo)
+
+
 @main.command("kit-power")
 @click.argument("liberty_file", type=click.Path(path_type=Path))
 @click.option("--corner", default="tt", show_default=True)

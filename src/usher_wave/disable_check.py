@@ -433,14 +433,14 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise UsherError(f"{netlist} holds no .subckt {cell}")
 
 
-def extracted_netlist(out_dir: Path, cell: str, deck: str) -> Path:
+def extracted_netlist(out_dir: Path, cell: str, deck: str, wired: tuple = PORTS) -> Path:
     """OUT/extracted/CELL.spice, whose ports must be the ones that the deck wires."""
     netlist = Path(out_dir) / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise UsherError(f"no extraction of {cell} at {netlist}; `usher-wave extract {cell} -o {out_dir}` writes it")
     ports = subckt_ports(netlist, cell)
-    if tuple(ports) != PORTS:
-        raise UsherError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(PORTS)}, which the {deck} deck wires")
+    if tuple(ports) != tuple(wired):
+        raise UsherError(f"{netlist}: ports {' '.join(ports)} are not {' '.join(wired)}, which the {deck} deck wires")
     return netlist
 
 

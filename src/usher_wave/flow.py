@@ -47,8 +47,9 @@ def without_missed_disables(result: dict, echo) -> dict:
 
 
 def point_counts(result: dict) -> tuple[int, int]:
-    """(points, points from the cache) of a cell's record."""
-    points = [run for run in result["runs"] if run["kind"] != "model_load"]
+    """(points, points from the cache) of a cell's record, each a transient; the operating points of its states
+    are not counted."""
+    points = [run for run in result["runs"] if run["kind"] == "tran"]
     return len(points), sum(1 for run in points if run.get("cached"))
 
 

@@ -31,14 +31,16 @@ EDGES = ("rise", "fall")
 ENERGY_FIGURES = ("supply_energy_j", "load_charge_c", "window_s")
 # the three_state_disable arc's grid, placed geometrically
 DISABLE_POINTS = 7
+SETTLE_GUESS_MARGIN = 1.5
 
 
 def arc_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, fastest_guess_s: float,
-              slowest_guess_s: float) -> dict:
+              slowest_guess_s: float, settle_guess_s: float = 0.0) -> dict:
     """Both output edges of an arc at one slew and load."""
     if arc.timing_type == "three_state_enable":
-        return three_state.enable_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s)
-    return pulse_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s)
+        return three_state.enable_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s,
+                                        settle_guess_s)
+    return pulse_point(context, arc, slew_ps, load_ff, fastest_guess_s, slowest_guess_s, settle_guess_s)
 
 
 def arc_bound_s(value_s: float, fraction: float = 1.0) -> float:
@@ -62,6 +64,11 @@ def slower_transition_s(figures: dict) -> float:
 
 def faster_transition_s(figures: dict) -> float:
     return min(figures["rise"]["transition_s"], figures["fall"]["transition_s"])
+
+
+def settle_after_ramp_s(figures: dict, ramp_s: float) -> float:
+    """How long the slower edge took to settle once its input ramp had ended."""
+    return max(figures[edge]["window_s"] for edge in EDGES) - ramp_s
 
 
 def secant_load_ff(first: tuple, second: tuple, target_s: float) -> float:
@@ -189,17 +196,20 @@ class ArcRuns:
         self.grid: dict = {}
         self.checks: dict = {}
 
-    def guess(self, slew_ps: float, load_ff: float) -> tuple[float, float]:
-        """Fastest and slowest output transition, scaled from the nearest point run so far."""
+    def guess(self, slew_ps: float, load_ff: float) -> tuple[float, float, float]:
+        """Fastest and slowest output transition, scaled from the nearest point run so far, and half as long
+        again as that point took to settle after its input ramp."""
         best = None
         for (slew_run, load_run), figures in list(self.grid.items()) + list(self.checks.items()):
             distance = abs(math.log(slew_run / slew_ps)) + abs(math.log(load_run / load_ff))
             if best is None or distance < best[0]:
+                settle_s = settle_after_ramp_s(figures, self.context.header.ramp_s(slew_run * 1e-12))
                 best = (distance, faster_transition_s(figures) * min(1.0, load_ff / load_run),
-                        slower_transition_s(figures) * max(1.0, load_ff / load_run))
+                        slower_transition_s(figures) * max(1.0, load_ff / load_run),
+                        SETTLE_GUESS_MARGIN * settle_s * max(1.0, load_ff / load_run))
         if best is None:
-            return 20e-12, self.context.header.max_transition_s * load_ff / self.max_capacitance_ff + 50e-12
-        return best[1], best[2]
+            return 20e-12, self.context.header.max_transition_s * load_ff / self.max_capacitance_ff + 50e-12, 0.0
+        return best[1], best[2], best[3]
 
     def run(self, slew_ps: float, load_ff: float, store: dict) -> dict:
         key = (slew_ps, load_ff)

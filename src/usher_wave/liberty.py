@@ -81,14 +81,15 @@ def leakage_after(arc: dict, leakage_w: dict, edge: str, where: str, key: str = 
 
 
 def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: str, energy_unit_j: float,
-                           prefix: str = "", state_key: str = "state_after", own_capacitance_f: dict = NO_OWN):
+                           prefix: str = "", state_key: str = "state_after", own_capacitance_f: dict = NO_OWN,
+                           load_share: bool = True):
     """rise_power and fall_power in energy_unit_j per grid point.
 
     With switching_power_split_model "true", each edge's entry is its supply energy less leakage over its
     window less half of VDD times the charge delivered to the load, and less half of C·VDD² of the output's
     own written capacitance where it is part of the net, so fall_power goes negative at large loads and
     rise_power + fall_power is the internal energy of one cycle. prefix "disable_" takes the disables that
-    follow an arc's enables."""
+    follow an arc's enables, which leave the output floating and so take no load share."""
     if not (energy_unit_j > 0 and math.isfinite(energy_unit_j)):
         raise UsherError(f"the energy unit {energy_unit_j!r} J is not a positive number")
     tables = {}
@@ -98,7 +99,8 @@ def internal_energy_tables(arc: dict, leakage_w: dict, vdd: float, input_pin: st
         leakage = leakage_after(arc, leakage_w, edge, where, state_key)
         energy, charge, window = (figure_table(arc, prefix + figure, edge, shape, where) for figure in ENERGY_FIGURES)
         own_j = 0.5 * own_capacitance_f[edge] * vdd ** 2
-        internal = (energy - leakage * window - 0.5 * vdd * np.abs(charge) - own_j) / energy_unit_j
+        load_j = 0.5 * vdd * np.abs(charge) if load_share else 0.0
+        internal = (energy - leakage * window - load_j - own_j) / energy_unit_j
         tables[f"{edge}_power"] = internal.tolist()
     return tables
 
@@ -345,10 +347,10 @@ def arc_lines(arc: dict, leakage_w: dict, header: Header, data_pin: str = "",
         return lines + ["      }"]
 
     # an enable leaves the output at the data pin's level, and the disable after it is 1->Z (fall) when the
-    # data pin is high and 0->Z (rise) when it is low; Z does not switch on a disable, so its own capacitance
-    # keeps its share there
+    # data pin is high and 0->Z (rise) when it is low; Z does not switch on a disable, so neither the load nor
+    # Z's own capacitance gives up a share there
     disable = internal_energy_tables(arc, leakage_w, header.vdd_v, related_pin, header.cap_unit_f, "disable_",
-                                     "disable_state_after")
+                                     "disable_state_after", load_share=False)
     for when, enable_edge, disable_edge in ((data_pin, "rise", "fall"), (f"!{data_pin}", "fall", "rise")):
         tables = {f"{enable_edge}_power": energy[f"{enable_edge}_power"],
                   f"{disable_edge}_power": disable[f"{enable_edge}_power"]}

@@ -80,7 +80,8 @@ def transition(t, v, vdd: float, edge: str, lower_pct: float, upper_pct: float, 
     return (t_end - t_start) / derate
 
 
-def settle_time(t, v, target: float, tol: float, after: float = -np.inf, before: float = np.inf) -> float:
+def settle_time(t, v, target: float, tol: float, after: float = -np.inf, before: float = np.inf,
+                unit: str = "V") -> float:
     """The time from which v stays within tol of target; raises if the last sample is outside."""
     t, v = _check(t, v)
     if tol <= 0:
@@ -91,8 +92,8 @@ def settle_time(t, v, target: float, tol: float, after: float = -np.inf, before:
     times, values = t[window], v[window]
     outside = np.abs(values - target) > tol
     if outside[-1]:
-        raise MeasureError(f"not settled within {tol:.3g} V of {target:.4g} V by {times[-1]:.4g} s "
-                           f"(last value {values[-1]:.6g} V)")
+        raise MeasureError(f"not settled within {tol:.3g} {unit} of {target:.4g} {unit} by {times[-1]:.4g} s "
+                           f"(last value {values[-1]:.6g} {unit})")
     if not outside.any():
         return float(times[0])
     k = int(np.nonzero(outside)[0][-1])

@@ -1,6 +1,7 @@
 """ngspice runs at single points of an arc, through the cache."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,7 +88,8 @@ def open_context(context: Context):
                                  context.netlist)
     context.deck_hash = _cache.deck_digest(context.deck_text, _session.HERE)
     definition = dict(context.header.measurement_definition(), settle_fraction=SETTLE_FRACTION,
-                      window_rule="input edge start to output settled", arc_bound=[ARC_ERROR_PCT, ARC_ERROR_PS])
+                      window_rule="input edge start until the input, the output and the supply current settle",
+                      arc_bound=[ARC_ERROR_PCT, ARC_ERROR_PS])
     context.measure_hash = _cache.measurement_digest(definition)
 
 
@@ -169,17 +171,40 @@ def check_output_edge(vectors: dict, header: Header, input_pin: str, output_pin:
                           f"{'rises' if input_edge == 'rise' else 'falls'}, where the arc needs a {output_edge}")
 
 
+def supply_settle_time(vectors: dict, rest_supply_a: float, start_s: float, end_s: float) -> float:
+    """When the current from VPWR and VPB comes to stay within SETTLE_FRACTION of its largest excursion from
+    rest_supply_a."""
+    time_s = vectors["time"]
+    supply_a = -(vectors["i(vpwr)"] + vectors["i(vpb)"])
+    window = (time_s >= start_s) & (time_s <= end_s)
+    if not np.any(window) or not math.isfinite(rest_supply_a):
+        raise measure.MeasureError(f"no supply current to settle between {start_s:.4g} and {end_s:.4g} s "
+                                   f"against a rest of {rest_supply_a!r} A")
+    excursion_a = float(np.max(np.abs(supply_a[window] - rest_supply_a)))
+    return measure.settle_time(time_s, supply_a, rest_supply_a, SETTLE_FRACTION * excursion_a, after=start_s,
+                               before=end_s, unit="A")
+
+
 def edge_figures(vectors: dict, header: Header, input_pin: str, output_pin: str, input_edge: str,
-                 output_edge: str, start_s: float, end_s: float) -> dict:
-    """Delay, transition, window and energies of one output edge within [start_s, end_s)."""
+                 output_edge: str, start_s: float, end_s: float, rest_supply_a: float) -> dict:
+    """Delay, transition, window and energies of one output edge within [start_s, end_s).
+
+    The window ends once the input, the output and the supply current have settled, the last to rest_supply_a,
+    the supply current of the state that the edge leaves."""
     vdd = header.vdd_v
     time_s = vectors["time"]
     v_in, v_out = vectors[f"v({input_pin})"], vectors[f"v({output_pin})"]
     input_pct, output_pct, lower_pct, upper_pct = thresholds(header, input_edge, output_edge)
     rail_v = vdd if output_edge == "rise" else 0.0
+    input_rail_v = vdd if input_edge == "rise" else 0.0
+    band_v = SETTLE_FRACTION * vdd
 
     check_output_edge(vectors, header, input_pin, output_pin, input_edge, output_edge, start_s, end_s)
-    settle_s = measure.settle_time(time_s, v_out, rail_v, SETTLE_FRACTION * vdd, after=start_s, before=end_s)
+    # behind an inner stage the output settles before a slow input ramp ends, while the first stage still
+    # draws current, so the window waits for all three
+    settle_s = max(measure.settle_time(time_s, v_out, rail_v, band_v, after=start_s, before=end_s),
+                   measure.settle_time(time_s, v_in, input_rail_v, band_v, after=start_s, before=end_s),
+                   supply_settle_time(vectors, rest_supply_a, start_s, end_s))
     delay_s = measure.delay(time_s, v_in, v_out, vdd, input_edge, output_edge, input_pct, output_pct,
                             after=start_s, before=end_s)
     transition_s = measure.transition(time_s, v_out, vdd, output_edge, lower_pct, upper_pct,
@@ -226,18 +251,20 @@ def pin_levels(context: Context, switching: str, first_edge: str, side: dict) ->
 
 
 def pulse_run(context: Context, where: str, halves, slew_ps: float, load_ff: float,
-              fastest_guess_s: float, slowest_guess_s: float, params: dict) -> dict:
+              fastest_guess_s: float, slowest_guess_s: float, params: dict, settle_guess_s: float = 0.0) -> dict:
     """One input pulse whose two halves are measured by halves = [(key, measure(vectors, start, end))].
 
-    A window too short for the output to settle is run again with a longer hold, and a step too long for
-    the edge it gave is run again at the step that edge calls for."""
+    Each hold allows the ramp and the longer of 10 slowest transitions and settle_guess_s. A window too short
+    for the edge to settle is run again with a longer hold, and a step too long for the edge it gave is run
+    again at the step that edge calls for."""
     header = context.header
     ramp_s = header.ramp_s(slew_ps * 1e-12)
     fastest_s = max(fastest_guess_s, 1e-12)
     slowest_s = max(slowest_guess_s, fastest_s)
+    settle_s = max(settle_guess_s, 0.0)
     last_error = None
     for _ in range(MAX_WINDOW_TRIES):
-        hold_s = ramp_s + 10.0 * slowest_s + 100e-12
+        hold_s = ramp_s + max(10.0 * slowest_s, settle_s) + 100e-12
         second_edge_s = FIRST_EDGE_S + ramp_s + hold_s
         stop_s = second_edge_s + ramp_s + hold_s
         step_s = max_step(ramp_s, fastest_s)
@@ -261,6 +288,7 @@ def pulse_run(context: Context, where: str, halves, slew_ps: float, load_ff: flo
                 raise type(exc)(f"{where}: {exc}; deck {deck}") from None
             last_error = exc
             slowest_s *= 3.0
+            settle_s *= 3.0
             continue
         transitions = [half["transition_s"] for half in figures.values() if "transition_s" in half]
         if transitions and max_step(ramp_s, min(transitions)) < 0.8 * step_s:
@@ -275,20 +303,23 @@ def pulse_run(context: Context, where: str, halves, slew_ps: float, load_ff: flo
 
 
 def pulse_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, fastest_guess_s: float,
-                slowest_guess_s: float) -> dict:
+                slowest_guess_s: float, settle_guess_s: float = 0.0) -> dict:
     """Both output edges of one input pulse (rise, then fall) at a slew and a load, side inputs held."""
     header = context.header
     output_pin = context.celldef.output
     held = ", ".join(f"{pin}={level}" for pin, level in arc.side)
     where = f"{context.cell} {arc.name}{f' ({held})' if held else ''} at {slew_ps} ps, {load_ff} fF"
+    rest_a = {input_edge: rest_supply_a(context, {**arc.side_levels, arc.related_pin: int(input_edge == "rise")})
+              for input_edge in ("rise", "fall")}
     halves = [(output_edge, lambda vectors, start_s, end_s, input_edge=input_edge, output_edge=output_edge:
-               edge_figures(vectors, header, arc.related_pin, output_pin, input_edge, output_edge, start_s, end_s))
+               edge_figures(vectors, header, arc.related_pin, output_pin, input_edge, output_edge, start_s, end_s,
+                            rest_a[input_edge]))
               for input_edge, output_edge in arc.edges("rise")]
     params = pin_levels(context, arc.related_pin, "rise", arc.side_levels)
     if context.celldef.three_state:
         params["z_start_v"] = 0.0 if arc.timing_sense == "positive_unate" else context.vdd
     return pulse_run(context, where, halves, slew_ps, load_ff, fastest_guess_s,
-                     slowest_guess_s, params)
+                     slowest_guess_s, params, settle_guess_s)
 
 
 def still_toggle_point(context: Context, toggle: StillToggle, slew_ps: float, load_ff: float) -> dict:
@@ -307,8 +338,8 @@ def still_toggle_point(context: Context, toggle: StillToggle, slew_ps: float, lo
                      params)
 
 
-def leakage_state(context: Context, levels: dict) -> float:
-    """Power from every source at a static input state, in watts."""
+def static_state(context: Context, levels: dict) -> dict:
+    """Power from every source, and current from VPWR and VPB, at a static input state, in watts and amperes."""
     vdd = context.vdd
     point = {}
     for pin in context.celldef.inputs:
@@ -319,9 +350,17 @@ def leakage_state(context: Context, levels: dict) -> float:
     def measure_figures(session):
         names = ["i(vpwr)", "i(vpb)", *(f"i({source_name(pin).lower()})" for pin in context.celldef.inputs)]
         vectors = session.vectors(names)
-        power_w = -(vdd * vectors["i(vpwr)"][0] + vdd * vectors["i(vpb)"][0]
-                    + sum(vdd * levels[pin] * vectors[f"i({source_name(pin).lower()})"][0]
-                          for pin in context.celldef.inputs))
-        return {"power_w": float(power_w)}
+        supply_a = -(vectors["i(vpwr)"][0] + vectors["i(vpb)"][0])
+        power_w = vdd * supply_a - sum(vdd * levels[pin] * vectors[f"i({source_name(pin).lower()})"][0]
+                                       for pin in context.celldef.inputs)
+        return {"power_w": float(power_w), "supply_a": float(supply_a)}
 
-    return cached_run(context, point, "op", measure_figures)["power_w"]
+    return cached_run(context, point, "op", measure_figures)
+
+
+def leakage_state(context: Context, levels: dict) -> float:
+    return static_state(context, levels)["power_w"]
+
+
+def rest_supply_a(context: Context, levels: dict) -> float:
+    return static_state(context, levels)["supply_a"]

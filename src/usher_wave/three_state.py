@@ -7,7 +7,7 @@ import numpy as np
 from . import measure
 from .cells import Arc, input_states, when_text
 from .points import (FIRST_EDGE_S, HOLD_OHM, MAX_WINDOW_TRIES, STILL_EDGE_S, Context, cached_run, edge_figures, max_step,
-                     pin_levels, pulse_run, still_figures)
+                     pin_levels, pulse_run, rest_supply_a, still_figures)
 
 R_PULL_OHM = 10e3
 # Z moves this share of VDD from the level it held before the enable pin moved
@@ -17,7 +17,7 @@ OWN_CAPACITANCE_F = 5e-15
 
 
 def enable_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, fastest_guess_s: float,
-                 slowest_guess_s: float) -> dict:
+                 slowest_guess_s: float, settle_guess_s: float = 0.0) -> dict:
     """Z enabled from the opposite rail (rise with A high, fall with A low), then disabled with no pull.
 
     Each output edge carries, under "disable", the energies of the disable that follows it."""
@@ -27,14 +27,16 @@ def enable_point(context: Context, arc: Arc, slew_ps: float, load_ff: float, fas
     out = {}
     for level, output_edge in ((1, "rise"), (0, "fall")):
         where = f"{context.cell} {arc.name} ({data_pin}={level}) at {slew_ps} ps, {load_ff} fF"
-        halves = [(output_edge, lambda vectors, start_s, end_s, output_edge=output_edge:
+        rest_a = rest_supply_a(context, {arc.related_pin: 0, data_pin: level})
+        halves = [(output_edge, lambda vectors, start_s, end_s, output_edge=output_edge, rest_a=rest_a:
                    edge_figures(vectors, header, arc.related_pin, celldef.output, "fall", output_edge, start_s,
-                                end_s)),
+                                end_s, rest_a)),
                   ("disable", lambda vectors, start_s, end_s:
                    still_figures(vectors, header, arc.related_pin, celldef.output, "rise", start_s, end_s))]
         params = pin_levels(context, arc.related_pin, "fall", {data_pin: level})
         params["z_start_v"] = context.vdd * (1 - level)
-        figures = pulse_run(context, where, halves, slew_ps, load_ff, fastest_guess_s, slowest_guess_s, params)
+        figures = pulse_run(context, where, halves, slew_ps, load_ff, fastest_guess_s, slowest_guess_s, params,
+                            settle_guess_s)
         out[output_edge] = dict(figures[output_edge], disable=figures["disable"])
     return out
 

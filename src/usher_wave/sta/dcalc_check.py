@@ -269,32 +269,36 @@ def check_levels(found: dict, vdd_v: float, deck: Path) -> None:
                              f"{start_v:g} V")
 
 
-def run_decks(decks: dict, folder: Path, template: str, read_results) -> dict:
-    """One `ngspice -b` a load, all started at once; read_results(output, deck, log, values) of each by load in
-    fF."""
+def load_label(load_ff: float) -> str:
+    return f"{load_ff:g}ff"
+
+
+def run_decks(decks: dict, folder: Path, template: str, read_results, label=load_label) -> dict:
+    """One `ngspice -b` a deck, all started at once; read_results(output, deck, log, values) of each by its key,
+    a load in fF unless label names the decks otherwise."""
     stem = Path(template).stem
     started = {}
     try:
-        for load_ff, values in decks.items():
-            name = f"{stem}_{load_ff:g}ff"
+        for key, values in decks.items():
+            name = f"{stem}_{label(key)}"
             deck = write_atomic(folder / f"{name}.sp", render(template, **values))
             try:
                 process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
                                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
             except FileNotFoundError:
                 raise UsherError("ngspice is not on the PATH") from None
-            started[load_ff] = (deck, folder / f"{name}.log", process)
+            started[key] = (deck, folder / f"{name}.log", process)
 
         deadline = time.monotonic() + NGSPICE_LIMIT_S
         found = {}
-        for load_ff, (deck, log, process) in started.items():
+        for key, (deck, log, process) in started.items():
             try:
                 stdout, stderr = process.communicate(timeout=max(deadline - time.monotonic(), 1.0))
             except subprocess.TimeoutExpired:
                 raise UsherError(f"ngspice ran over {NGSPICE_LIMIT_S:g} s on {deck}") from None
             output = stdout + stderr
             log.write_text(output)
-            found[load_ff] = read_results(output, deck, log, decks[load_ff])
+            found[key] = read_results(output, deck, log, decks[key])
             if process.returncode != 0:
                 raise UsherError(f"ngspice exited {process.returncode} on {deck} (log {log})")
         return found

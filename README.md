@@ -98,6 +98,7 @@ On 2 cores they took 405 s in that CI run (doc/results.rst, section Test time).
 | `usher-wave kit-power LIB --corner tt` | the written internal_power of LIB against the kit's shipped Liberty of the corner at the kit's grid points inside the written tables, per arc and as `name = value` for signoff (the median error, the points compared and the points outside), and `build/report/tt/internal_power_kit.csv` |
 | `usher-wave sta DESIGN --corner tt [--liberty LIB] [--spef FILE]` | under `build/sta/tt/DESIGN/`: Yosys's script, log and mapped netlist, the long nets' SPEF, OpenSTA's run and log with `report_power`, `power.json` with every instance's power and the hand check, and the line drivers' power against ngspice on their own lines |
 | `usher-wave disable-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2's three_state_disable of the written library at one grid point (both delays at least 20 ps, the edges furthest apart) against a deck and measurement of its own in ngspice, with the r_pull_ohm that the library names; prints each edge's error, the worse over 10 % and how far apart the edges are as `name = value`, which signoff reads |
+| `usher-wave energy-check LIB CASES --corner tt` | the rise_power and fall_power of LIB at the cases of CASES (`tests/cases/energy_check.csv`: a pin pulsed once at a slew and a load) against a deck and measurement of their own in ngspice, the supplies' energy over each whole edge less leakage and the net's share; prints each entry's error and, as `name = value` for signoff, the worst driven edge and the worse disable over 5 % or 0.5 fJ |
 | `usher-wave dcalc-check LIB --cell sky130_fd_sc_hd__ebufn_2 --corner tt` | ebufn_2 of the written library in OpenSTA at 30 ps and at 1 fF and 30 fF on its output port (report_dcalc of A->Z and both three_state_enable edges, and report_power with A toggling) against the extracted cell in ngspice with the same capacitor on Z; prints each figure and, as `name = value` for signoff, the worst delay or slew over 5 % or 2 ps and the worse energy per cycle over 5 % or 0.5 fJ |
 | `usher-wave bench [CELLS_FILE]` | a characterisation from an empty cache under `build/bench`, and a printout of runs, model loads, wall time, the slowest runs and wall time x workers over the runs' own simulation time |
 
@@ -146,8 +147,8 @@ builds.
 The project needs the machine's `signoff` command for its sign-off.
 `signoff run signoff/usher-wave.toml` re-simulates the written Liberty in ngspice on its own extraction
 of the kit layout, has OpenSTA and Yosys read it, compares it with the kit's tables, and holds the
-committed library equal to a fresh build. It also runs `disable-check`, `dcalc-check` and `kit-power` as
-benches (the last holds the median internal-power error against the kit to 30 %), `line-checks` as five benches (the held-out
+committed library equal to a fresh build. It also runs `disable-check`, `dcalc-check`, `energy-check` and
+`kit-power` as benches (the last holds the median internal-power error against the kit to 30 %), `line-checks` as five benches (the held-out
 cases with the playback, the cases at lambda 0.3 to 0.6, the slow inputs, and two one-case benches) whose rows hold the solver
 and the playback to ngspice, and plants the three line faults of `tests/faults/` in a copy of the project, each of which must
 fail one of those rows on a value. The fourth fault doubles the NMOS length in buf_8's extraction and
