@@ -2,6 +2,7 @@
 figures and runs of the command."""
 from __future__ import annotations
 
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from usher_wave.cli import main
 from usher_wave.energy_check import Case, Comparison
 from usher_wave.header import read_header
 from usher_wave.kit import DEFAULT_KIT, UsherError, get_corner, get_kit
+from usher_wave.power_tables import read_library
 
 CASES = Path(__file__).parent / "cases"
 BENCH_CASES = CASES / "energy_check.csv"
@@ -307,3 +309,23 @@ def test_inverter_into_a_large_load_by_hand(extracted, tmp_path):
     assert ngspice["inv_2_fast_300ff"]["second"]["supply_j"] / FJ == pytest.approx(972.0, rel=0.05)
     assert rises == pytest.approx(486.0, rel=0.1)
     assert falls == pytest.approx(-486.0, rel=0.1)
+
+
+def cut_cells_tool():
+    spec = importlib.util.spec_from_file_location("cut_cells", Path(__file__).parents[1] / "tools" / "cut_cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cut_cells_keeps_the_header_and_the_named_cell(tmp_path):
+    path = tmp_path / "one.lib"
+    path.write_text(cut_cells_tool().cut(LIBRARY, ["sky130_fd_sc_hd__clkbuf_4"], "one cell"))
+    assert path.read_text().startswith('/* one cell */\nlibrary ("usher_wave__tt") {')
+    assert list(read_library(path).cells) == ["sky130_fd_sc_hd__clkbuf_4"]
+    assert read_header(path).vdd_v == 1.8
+
+
+def test_cut_cells_refuses_a_missing_cell():
+    with pytest.raises(UsherError, match="holds no cell sky130_fd_sc_hd__inv_2"):
+        cut_cells_tool().cut(LIBRARY, ["sky130_fd_sc_hd__inv_2"], "none")
