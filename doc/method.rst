@@ -834,10 +834,10 @@ energy out of one edge and book the charge it returns on the next.
 
 The hold between the two edges is the ramp, plus 10 times the slowest expected output transition or,
 where longer, 1.5 times what the nearest point already run took to settle after its ramp (scaled up
-with the load), plus 100 ps (``grid.ArcRuns.guess``). nand2_4's B->Y needs the second. At 5 ps and
-0.5 fF, after Y rises, its supply current falls slowly, from 2.0 uA 0.17 ns into the edge to 0.095 uA
-at 1.64 ns, under 1e-4 of its 1.2 mA excursion. If an edge has not settled within its hold, the
-point is run again with both allowances tripled, up to 4 tries. The transient's maximum step is the
+with the load), plus 100 ps (``grid.ArcRuns.guess``). nand2_4's B->Y needs the second, because its
+supply current falls slowly once Y has risen (Results, section Whole edges of internal power). If an
+edge has not settled within its hold, the point is run again with both allowances tripled, up to 4
+tries. The transient's maximum step is the
 smaller of half the input ramp and 1/40 of the faster expected output transition, with a floor of
 0.2 ps. If the run's faster edge
 calls for a step below 0.8 of the one used, the point is run again at the shorter step

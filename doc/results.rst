@@ -178,6 +178,12 @@ CI on a clean clone at commit 58865ab, on 2 cores, passed in 2306 s (tests 407 s
 signoff 632 s) with the same last line, arcs 112 of 112, kit_median_error_tt_extracted_pct 5.0971, spec
 31 of 31 with every figure equal to CI at 29aab81, and faults 6 of 6.
 
+CI on a clean clone at commit 0e3b6e7, on 2 cores, passed in 3291 s of its 60 minutes (tests 613 s,
+``lib`` 1152 s, signoff 965 s). Its last line was ``SIGNOFF OPEN usher-wave (not signed off): 6 passed;
+open: arcs; not applicable: lock, goals``, with arcs 95 of 112 (ebufn_2's other 17 items stand under the
+three ``tool:`` rows of ``signoff/pending``), kit_median_error_tt_extracted_pct 5.8435, spec 36 of 36
+and faults 6 of 6.
+
 Each arcs item compares the table with signoff's own ngspice run on its own extraction, at a grid point,
 between points and at bends. The worst delay or slew item of each cell, as a share of the arc bound:
 
@@ -3364,3 +3370,9 @@ on the library of commit 170ad7e. The ngspice figures are those of the runs on b
 they do not depend on the tables. The disables at 5 ps now read 0.133 fJ (1->Z) and 0.061 fJ (0->Z)
 below the bench, although the characterisation's window of a disable there (15.1 ns) is longer than the
 bench's (12.7 ns). The cause was not looked into.
+
+The window rule lengthens nand2_4's B->Y windows where Y rises, because the supply current falls slowly
+once Y has risen. In the record that CI at commit 0e3b6e7 wrote (``build/characterization/tt/
+sky130_fd_sc_hd__nand2_4.json``, 2 cores), they end 1.32 ns after the input ramp at 5 ps and 21.35 ns after
+it at 1.5 ns, both at 0.5 fF, and the B->Y job took 650 s against 295 s in CI at commit 170ad7e.
+energy-check has no nand2_4 case.
