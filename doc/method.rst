@@ -826,18 +826,19 @@ total_output_net_capacitance) point (``points.pulse_point``). For each edge the 
 
 An edge's window starts at its input edge and ends when three things have settled: the input, within
 1e-4·VDD of its rail, the output, within 1e-4·VDD of its rail, and the current from VPWR and VPB, within
-1e-4 of its largest excursion from the current of the input state that the edge leaves, which an
-operating point of that state gives (``points.edge_figures``). Behind an inner stage, as in buf_8,
+1e-3 of its largest excursion from the current of the input state that the edge leaves, which an
+operating point of that state gives (``points.edge_figures``). The supply current's band is a share of
+its own excursion, which a slow edge makes small. At 1e-4, nand2_4's B->Y at 1.5 ns and 0.5 fF reached
+it 21 ns after the ramp, on the slow tail of the current that follows Y's rise, and booked 0.51 fJ more
+than at 1e-3 (Results, section Whole edges of internal power). Behind an inner stage, as in buf_8,
 clkbuf_4 and ebufn_2, the output settles before a slow input ramp ends, while the first stage still
 conducts and the input still couples into VPWR, so a window that ended with the output would leave that
 energy out of one edge and book the charge it returns on the next.
 
 The hold between the two edges is the ramp, plus 10 times the slowest expected output transition or,
 where longer, 1.5 times what the nearest point already run took to settle after its ramp (scaled up
-with the load), plus 100 ps (``grid.ArcRuns.guess``). nand2_4's B->Y needs the second, because its
-supply current falls slowly once Y has risen (Results, section Whole edges of internal power). If an
-edge has not settled within its hold, the point is run again with both allowances tripled, up to 4
-tries. The transient's maximum step is the
+with the load), plus 100 ps (``grid.ArcRuns.guess``). If an edge has not settled within its hold, the
+point is run again with both allowances tripled, up to 4 tries. The transient's maximum step is the
 smaller of half the input ramp and 1/40 of the faster expected output transition, with a floor of
 0.2 ps. If the run's faster edge
 calls for a step below 0.8 of the one used, the point is run again at the shorter step
@@ -1027,10 +1028,12 @@ its magnitude over every compared point, so that a figure cannot meet its bound 
 
 ``usher-wave energy-check`` holds rise_power and fall_power to a deck and measurement of their own
 (``energy_check.py``, ``spice/energy_check.sp``) at the cases of ``tests/cases/energy_check.csv``. They
-are where an inner stage or a disable sets the energy: the slowest slew of buf_8, clkbuf_4 and ebufn_2
-(A and both enables), and ebufn_2's disables at 5 ps and its largest enable load. Each case pulses one pin
+are where an inner stage, a slow tail of the supply current or a disable sets the energy: the slowest
+slew of buf_8, clkbuf_4 and ebufn_2 (A and both enables), nand2_4's B with A at 1 at 0.5 and 22.4 fF,
+and ebufn_2's disables at 5 ps and its largest enable load. Each case pulses one pin
 once with the library's ramp, holds the other inputs, and puts its load behind VQ. Each half runs from
-one input edge to the next, which is the ramp plus 1 ns plus 8 times 10 kohm into the load and 10 fF.
+one input edge to the next, which is twice the ramp plus 1 ns plus 8 times 10 kohm into the load and
+10 fF.
 Its reference is the energy from VPWR and VPB over the half, less VDD times the supply current at its
 end over the half, less ½·C·VDD² of the net on a driven edge. The net is the load, and on ebufn_2 the
 load plus Z's larger written capacitance, as in the written index. The entry is read at the case's slew

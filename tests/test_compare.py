@@ -276,20 +276,20 @@ def test_one_point_of_the_committed_library_by_hand(real):
     # The written index_1 brackets it by 0.020809 and 0.05384, index_2 by 0.003171 and 0.0053754:
     # u = (0.05313293 - 0.020809) / (0.05384 - 0.020809) = 0.97859375, w = (0.004359577 - 0.003171) /
     # (0.0053754 - 0.003171) = 0.53918390.
-    # rise_power 0.01703257, 0.01663848 (index_1 0.05384), 0.02084155, 0.02036321 (index_2 0.0053754) pJ:
-    # 0.0186562 pJ; fall_power -0.007697304, -0.008261655, -0.01105548, -0.01158924 pJ: -0.01004411 pJ;
-    # own 0.008612095 pJ = 8.612095 fJ. The kit's rise_power 0.0190767 and fall_power -0.0113878 pJ at that
-    # point, and no internal_power on pin A: 0.0076889 pJ = 7.6889 fJ. Error +12.01 %.
+    # rise_power 0.0170319, 0.01663766 (index_1 0.05384), 0.02084066, 0.02036216 (index_2 0.0053754) pJ:
+    # 0.01865526 pJ; fall_power -0.007697124, -0.008261412, -0.01105516, -0.01158874 pJ: -0.01004373 pJ;
+    # own 0.00861153 pJ = 8.61153 fJ. The kit's rise_power 0.0190767 and fall_power -0.0113878 pJ at that
+    # point, and no internal_power on pin A: 0.0076889 pJ = 7.6889 fJ. Error +12.00 %.
     u = (0.05313293 - 0.020809) / (0.05384 - 0.020809)
     w = (0.004359577 - 0.003171) / (0.0053754 - 0.003171)
-    rise = (1 - u) * (1 - w) * 0.01703257 + u * (1 - w) * 0.01663848 + (1 - u) * w * 0.02084155 + u * w * 0.02036321
-    fall = ((1 - u) * (1 - w) * -0.007697304 + u * (1 - w) * -0.008261655 + (1 - u) * w * -0.01105548
-            + u * w * -0.01158924)
+    rise = (1 - u) * (1 - w) * 0.0170319 + u * (1 - w) * 0.01663766 + (1 - u) * w * 0.02084066 + u * w * 0.02036216
+    fall = ((1 - u) * (1 - w) * -0.007697124 + u * (1 - w) * -0.008261412 + (1 - u) * w * -0.01105516
+            + u * w * -0.01158874)
     point = next(point for point in real.points if point.cell == INV2 and point.arc == "A-Y"
                  and abs(point.slew_ps - 53.13293) < 1e-6 and abs(point.load_ff - 4.359577) < 1e-6)
     assert point.own_fj == approx((rise + fall) * 1000, rel=1e-9)
     assert point.kit_fj == approx((0.0190767 - 0.0113878) * 1000, rel=1e-9)
-    assert point.error_pct == approx(12.01, abs=0.01)
+    assert point.error_pct == approx(12.0, abs=0.01)
 
 
 def test_kit_power_command_on_the_committed_library(tmp_path):

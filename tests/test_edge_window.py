@@ -54,12 +54,13 @@ def test_window_covers_a_slow_input_ramp(tt_header):
 
 
 def test_window_waits_for_the_supply_current(tt_header):
-    # a 1 mA tail of 0.3 ns comes within 1e-4 of its start after 0.3 ns x ln(1e4) = 2.763 ns
+    # a 1 mA tail of 0.3 ns comes within 1e-3 of its start after 0.3 ns x ln(1e3) = 2.072 ns, long after the
+    # output's 1e-4 of VDD (0.46 ns)
     found = window(tt_header, vectors(ramp(0.1 * NS, 0.15 * NS), falling_output(0.15 * NS, 0.05 * NS),
                                       tail_a(0.15 * NS, 0.3 * NS, 1e-3)))
-    assert found["window_s"] == pytest.approx(0.05 * NS + 0.3 * NS * np.log(1e4), rel=1e-3)
-    # 1.8 V x 1 mA x 0.3 ns, less the 1e-4 left outside
-    assert found["supply_energy_j"] == pytest.approx(0.54e-12 * (1 - 1e-4), rel=1e-4)
+    assert found["window_s"] == pytest.approx(0.05 * NS + 0.3 * NS * np.log(1e3), rel=1e-3)
+    # 1.8 V x 1 mA x 0.3 ns, less the 1e-3 left outside
+    assert found["supply_energy_j"] == pytest.approx(0.54e-12 * (1 - 1e-3), rel=1e-4)
 
 
 def test_window_waits_for_the_output(tt_header):
@@ -69,9 +70,9 @@ def test_window_waits_for_the_output(tt_header):
     assert found["window_s"] == pytest.approx(0.05 * NS + 0.5 * NS * np.log(1e4), rel=1e-3)
 
 
-@pytest.mark.parametrize("plateau_a, ends_late", [(1.01e-7, True), (0.99e-7, False)])
+@pytest.mark.parametrize("plateau_a, ends_late", [(1.01e-6, True), (0.99e-6, False)])
 def test_supply_current_just_either_side_of_the_band(tt_header, plateau_a, ends_late):
-    # a 1 mA pulse over 0.1-0.5 ns, then a plateau until 4 ns: the band is 1e-4 of the 1 mA excursion
+    # a 1 mA pulse over 0.1-0.5 ns, then a plateau until 4 ns: the band is 1e-3 of the 1 mA excursion
     plateau = (TIME_S > 0.6 * NS) & (TIME_S < 4 * NS)
     supply_a = triangle_a(0.1 * NS, 0.5 * NS, 1e-3) + np.where(plateau, plateau_a, 0.0)
     found = window(tt_header, vectors(ramp(0.1 * NS, 0.15 * NS), falling_output(0.15 * NS, 0.05 * NS), supply_a))
@@ -82,11 +83,11 @@ def test_supply_current_just_either_side_of_the_band(tt_header, plateau_a, ends_
 
 
 def test_supply_current_settles_to_the_state_it_leaves(tt_header):
-    # 2 uA flows once the edge is over, 20 times the band
+    # 2 uA flows once the edge is over, twice the band
     supply_a = tail_a(0.15 * NS, 0.05 * NS, 1e-3) + np.where(TIME_S > 0.15 * NS, 2e-6, 0.0)
     found = vectors(ramp(0.1 * NS, 0.15 * NS), falling_output(0.15 * NS, 0.05 * NS), supply_a)
     assert window(tt_header, found, rest_a=2e-6)["window_s"] < 0.7 * NS
-    with pytest.raises(MeasureError, match=r"not settled within 1e-07 A of 0 A by 1e-08 s"):
+    with pytest.raises(MeasureError, match=r"not settled within 1e-06 A of 0 A by 1e-08 s"):
         window(tt_header, found, rest_a=0.0)
 
 

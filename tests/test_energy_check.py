@@ -42,7 +42,7 @@ def read_text(text: str, tmp_path: Path) -> list[Case]:
 
 def test_bench_cases_read():
     cases = energy_check.read_cases(BENCH_CASES)
-    assert len(cases) == 8
+    assert len(cases) == 11
     disable = cases[-1]
     assert (disable.cell, disable.pin, disable.first_edge, disable.side) == (EBUFN2, "TE_B", "fall", (("A", 0),))
     assert (disable.slew_ps, disable.load_ff, disable.output_edges) == (5.0, 135.4, ("fall", "0Z"))
@@ -192,7 +192,7 @@ def library_header():
 
 
 def test_entries_of_the_cut_library(library_header):
-    cases = energy_check.read_cases(BENCH_CASES)
+    cases = [case for case in energy_check.read_cases(BENCH_CASES) if case.cell != "sky130_fd_sc_hd__nand2_4"]
     nets, written = energy_check.library_entries(LIBRARY, library_header, cases)
     # ebufn_2's tables are read at the load plus Z's larger capacitance, 5.370208 fF
     assert nets["buf_8_slow_62ff"] == 62.553
@@ -240,7 +240,7 @@ def test_a_library_with_two_groups_of_one_state_fails(tmp_path):
 
 
 def test_command_names_a_missing_extraction(tmp_path):
-    result = CliRunner().invoke(main, ["energy-check", str(LIBRARY), str(BENCH_CASES), "-o", str(tmp_path)])
+    result = CliRunner().invoke(main, ["energy-check", str(LIBRARY), str(RUN_CASES), "-o", str(tmp_path)])
     assert result.exit_code == 1 and result.stdout == ""
     assert result.stderr.count("\n") == 1
     assert f"no extraction of {BUF8}" in result.stderr

@@ -94,18 +94,18 @@ def test_buf8_internal_power_worked_by_hand(flow):
     # buf_8's A->X internal_power in lib/tt/usher_wave__tt.lib, load 0.804701 pF between 0.43168 and 1.134
     # (w = 0.373021 / 0.70232 = 0.531127)
     # rise_power at 0.02 ns, between 0.005 and 0.068284 (u = 0.015 / 0.063284 = 0.237027), entries
-    # 0.7508732, 1.888921 (0.005 ns) and 0.7492175, 1.887129 (0.068284 ns): 1.354911 pJ
+    # 0.7508226, 1.888792 (0.005 ns) and 0.7491669, 1.887 (0.068284 ns): 1.354819 pJ
     # fall_power at 0.3 ns, between 0.28418 and 0.45711 (u = 0.01582 / 0.17293 = 0.091482), entries
-    # -0.6273614, -1.763738 (0.28418 ns) and -0.627409, -1.763949 (0.45711 ns): -1.230934 pJ
-    # a cycle: 0.123978 pJ, at 1e7 cycles a second 1.23978 uW
-    assert result["hand_check"]["hand_w"] == pytest.approx(1.23978e-6, rel=1e-5)
-    assert result["instances"]["u_drive_buf8"]["internal_w"] == pytest.approx(1.23978e-6, rel=1e-5)
+    # -0.6273509, -1.763738 (0.28418 ns) and -0.6273848, -1.763949 (0.45711 ns): -1.230928 pJ
+    # a cycle: 0.123891 pJ, at 1e7 cycles a second 1.23891 uW
+    assert result["hand_check"]["hand_w"] == pytest.approx(1.23891e-6, rel=1e-5)
+    assert result["instances"]["u_drive_buf8"]["internal_w"] == pytest.approx(1.23891e-6, rel=1e-5)
 
 
 def test_switching_power_is_half_c_v_squared(flow):
     out, result, messages = flow
-    # line_buf8: (800 fF + 4.700883 fF of inv_2's A) x 1.8 V^2 / 2 x 2e7 toggles a second = 26.072 uW
-    assert result["instances"]["u_drive_buf8"]["switching_w"] == pytest.approx(804.700883e-15 * 1.8 ** 2 / 2 * 2e7,
+    # line_buf8: (800 fF + 4.700811 fF of inv_2's A) x 1.8 V^2 / 2 x 2e7 toggles a second = 26.072 uW
+    assert result["instances"]["u_drive_buf8"]["switching_w"] == pytest.approx(804.700811e-15 * 1.8 ** 2 / 2 * 2e7,
                                                                                 rel=1e-5)
     # a factor of 2 or a missing receiver would show
     assert result["instances"]["u_drive_buf8"]["switching_w"] != pytest.approx(800e-15 * 1.8 ** 2 / 2 * 2e7, rel=1e-5)
@@ -139,13 +139,13 @@ def test_line_drivers_beside_ngspice(flow):
     rows = {row["net"]: row for row in result["line_drivers"]}
     assert set(rows) == {"line_buf8", "line_clkbuf4", "line_clkinv8", "bus_0"}
     buf8 = rows["line_buf8"]
-    # 1e7 cycles a second: switching 26.07231 uW is 2607.23 fJ a cycle, (800 + 4.700883) fF x 1.8 V^2
-    assert buf8["sta_switching_fj"] == pytest.approx(804.700883 * 1.8 ** 2, rel=1e-5)
+    # 1e7 cycles a second: switching 26.07231 uW is 2607.23 fJ a cycle, (800 + 4.700811) fF x 1.8 V^2
+    assert buf8["sta_switching_fj"] == pytest.approx(804.700811 * 1.8 ** 2, rel=1e-5)
     assert buf8["sta_fj"] == pytest.approx(buf8["sta_internal_fj"] + buf8["sta_switching_fj"], rel=1e-12)
     # ngspice draws at least the line's and the receiver's C x VDD^2 a cycle, and its driver's own part is
     # under 15 % of it (ebufn_2's 36 fJ on 339 fJ is the largest share)
     for row in rows.values():
-        load_fj = (row["wire_ff"] + 4.700883) * 1.8 ** 2
+        load_fj = (row["wire_ff"] + 4.700811) * 1.8 ** 2
         assert load_fj < row["ngspice_fj"] < 1.15 * load_fj
         assert row["error"] == pytest.approx(row["sta_fj"] / row["ngspice_fj"] - 1, rel=1e-12)
     # clkinv_8's gate is its input pin, ramped 0-100 % in 300 ps / 0.6 = 500 ps, far above 2 T0 = 30 ps
@@ -331,7 +331,7 @@ def test_lumped_lines_of_another_t_net(flow):
     netlist = read_netlist(out / "sta" / "tt" / "line_drivers" / "line_drivers.v")
     net = _design.LongNet("line_buf8", "u_drive_buf8", "X", "sky130_fd_sc_hd__buf_8", (("u_receive_buf8", "A"),), "t",
                           z0_ohm=25.0, td_ps=10.0)
-    # 10 ps / 25 ohm = 400 fF, and 4.700883 fF of inv_2's A
+    # 10 ps / 25 ohm = 400 fF, and 4.700811 fF of inv_2's A
     total_ff, lines = spef.lumped_lines(net, netlist, read_library(COMMITTED))
-    assert total_ff == pytest.approx(404.700883, rel=1e-9)
+    assert total_ff == pytest.approx(404.700811, rel=1e-9)
     assert lines[-2] == "1 u_drive_buf8:X 404.701"

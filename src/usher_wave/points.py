@@ -19,6 +19,10 @@ ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
 
 SETTLE_FRACTION = 1e-4
+# the supply current's band is a share of its own excursion, which a slow edge makes small, so it is wider than
+# the input's and output's: at 1e-4, nand2_4's B->Y at 1.5 ns and 0.5 fF reached it only 21 ns after the ramp,
+# on the slow tail of the current that follows Y's rise
+SUPPLY_SETTLE_FRACTION = 1e-3
 MAX_WINDOW_TRIES = 4
 FIRST_EDGE_S = 20e-12
 
@@ -88,6 +92,7 @@ def open_context(context: Context):
                                  context.netlist)
     context.deck_hash = _cache.deck_digest(context.deck_text, _session.HERE)
     definition = dict(context.header.measurement_definition(), settle_fraction=SETTLE_FRACTION,
+                      supply_settle_fraction=SUPPLY_SETTLE_FRACTION,
                       window_rule="input edge start until the input, the output and the supply current settle",
                       arc_bound=[ARC_ERROR_PCT, ARC_ERROR_PS])
     context.measure_hash = _cache.measurement_digest(definition)
@@ -172,8 +177,8 @@ def check_output_edge(vectors: dict, header: Header, input_pin: str, output_pin:
 
 
 def supply_settle_time(vectors: dict, rest_supply_a: float, start_s: float, end_s: float) -> float:
-    """When the current from VPWR and VPB comes to stay within SETTLE_FRACTION of its largest excursion from
-    rest_supply_a."""
+    """When the current from VPWR and VPB comes to stay within SUPPLY_SETTLE_FRACTION of its largest excursion
+    from rest_supply_a."""
     time_s = vectors["time"]
     supply_a = -(vectors["i(vpwr)"] + vectors["i(vpb)"])
     window = (time_s >= start_s) & (time_s <= end_s)
@@ -181,7 +186,7 @@ def supply_settle_time(vectors: dict, rest_supply_a: float, start_s: float, end_
         raise measure.MeasureError(f"no supply current to settle between {start_s:.4g} and {end_s:.4g} s "
                                    f"against a rest of {rest_supply_a!r} A")
     excursion_a = float(np.max(np.abs(supply_a[window] - rest_supply_a)))
-    return measure.settle_time(time_s, supply_a, rest_supply_a, SETTLE_FRACTION * excursion_a, after=start_s,
+    return measure.settle_time(time_s, supply_a, rest_supply_a, SUPPLY_SETTLE_FRACTION * excursion_a, after=start_s,
                                before=end_s, unit="A")
 
 

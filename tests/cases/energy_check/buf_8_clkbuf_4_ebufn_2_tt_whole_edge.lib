@@ -151,9 +151,9 @@ library ("usher_wave__tt") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.007343099;
-      rise_capacitance : 0.007343221;
-      fall_capacitance : 0.007342977;
+      capacitance : 0.007342428;
+      rise_capacitance : 0.007342983;
+      fall_capacitance : 0.007341874;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("usher_wave__tt") {
             "0.07722586, 0.08465365, 0.1025606, 0.1396533, 0.192526, 0.2922187, 0.4811568, 1.126944", \
             "0.09132902, 0.09888156, 0.1167609, 0.153759, 0.2066295, 0.3063984, 0.4953979, 1.1413", \
             "0.1082728, 0.1162367, 0.1345398, 0.1716274, 0.2244142, 0.3242044, 0.5133571, 1.159525", \
-            "0.1275484, 0.1362904, 0.1552527, 0.1924504, 0.2453574, 0.3450653, 0.5342187, 1.180719", \
+            "0.1275484, 0.1362904, 0.1552528, 0.1924504, 0.2453574, 0.3450653, 0.5342187, 1.180719", \
             "0.1478068, 0.1579116, 0.1782168, 0.2157292, 0.2684291, 0.3682908, 0.5574112, 1.204305", \
             "0.1663414, 0.1783577, 0.2012251, 0.2397122, 0.2922402, 0.3918001, 0.5810788, 1.228102", \
             "0.1781574, 0.1925635, 0.2194653, 0.2604557, 0.3130491, 0.4121925, 0.6011293, 1.248211", \
@@ -190,8 +190,8 @@ library ("usher_wave__tt") {
             "0.01565536, 0.02314192, 0.04460061, 0.09455361, 0.1684984, 0.3096154, 0.5783064, 1.499128", \
             "0.01669403, 0.02387642, 0.04488556, 0.09460669, 0.1685041, 0.3096201, 0.5783237, 1.499126", \
             "0.01880165, 0.02572167, 0.04617802, 0.09508627, 0.1686043, 0.3096241, 0.5783126, 1.499115", \
-            "0.02220729, 0.02872494, 0.04807458, 0.09611201, 0.1691613, 0.3098525, 0.5783236, 1.499119", \
-            "0.02717512, 0.03357678, 0.05149981, 0.09755673, 0.1699436, 0.3103713, 0.5786332, 1.499121", \
+            "0.02220729, 0.02872494, 0.04807466, 0.09611201, 0.1691613, 0.3098525, 0.5783236, 1.499119", \
+            "0.02717512, 0.03357678, 0.0514998, 0.09755673, 0.1699436, 0.3103713, 0.5786332, 1.499121", \
             "0.03383825, 0.04076032, 0.05750914, 0.1004982, 0.1711203, 0.3110011, 0.579176, 1.499236", \
             "0.04251967, 0.0505071, 0.06733529, 0.106408, 0.1737536, 0.3118402, 0.5798241, 1.499745", \
             "0.04775801, 0.05647635, 0.07395756, 0.111142, 0.176103, 0.3126151, 0.5801104, 1.500028");
@@ -217,9 +217,9 @@ library ("usher_wave__tt") {
             "0.01740889, 0.02152612, 0.03102211, 0.05026354, 0.07778581, 0.131566, 0.2375039, 0.6074359", \
             "0.01741133, 0.02154137, 0.0310642, 0.05029595, 0.07779841, 0.1315586, 0.2374869, 0.6075786", \
             "0.01742847, 0.02158022, 0.03112743, 0.05034276, 0.07782011, 0.1315964, 0.2375318, 0.6075711", \
-            "0.01788662, 0.02197011, 0.03142445, 0.05052704, 0.07793263, 0.13162, 0.2375313, 0.6075916", \
-            "0.02180879, 0.02583427, 0.03466679, 0.05259631, 0.07912167, 0.1321242, 0.2376534, 0.6076077", \
-            "0.02741228, 0.03189639, 0.04097075, 0.05812715, 0.0835674, 0.1348975, 0.2387101, 0.6076216", \
+            "0.01788662, 0.02197011, 0.03142447, 0.05052704, 0.07793263, 0.13162, 0.2375313, 0.6075916", \
+            "0.02180879, 0.02583427, 0.03466672, 0.05259631, 0.07912167, 0.1321242, 0.2376534, 0.6076077", \
+            "0.02741228, 0.03189639, 0.04097076, 0.05812715, 0.0835674, 0.1348975, 0.2387101, 0.6076216", \
             "0.0349502, 0.04005874, 0.05007286, 0.06683385, 0.09062823, 0.1397853, 0.2415919, 0.6081878", \
             "0.04482487, 0.0506367, 0.06212464, 0.07975642, 0.1021701, 0.1479014, 0.245877, 0.6097805", \
             "0.05077244, 0.05693541, 0.06928102, 0.08781791, 0.1099889, 0.1538894, 0.2490782, 0.6108184");
@@ -231,29 +231,29 @@ library ("usher_wave__tt") {
           index_1 ("0.005, 0.068284, 0.10984, 0.17667, 0.28418, 0.45711, 0.73528, 1.1827, 1.5");
           index_2 ("0.0005, 0.0065693, 0.023812, 0.062553, 0.11909, 0.22674, 0.43168, 1.134");
           values ( \
-            "0.04436747, 0.05529724, 0.08537754, 0.1504077, 0.2431373, 0.4182811, 0.7508732, 1.888921", \
-            "0.04281309, 0.05353182, 0.08314329, 0.1479451, 0.2409755, 0.4165041, 0.7492175, 1.887129", \
-            "0.04221294, 0.05277021, 0.08215414, 0.1468055, 0.2398634, 0.4155507, 0.7484157, 1.886531", \
-            "0.04175765, 0.05215694, 0.08130589, 0.1457668, 0.2387887, 0.4145846, 0.747693, 1.886166", \
-            "0.04159388, 0.05183661, 0.08074159, 0.1449807, 0.2379133, 0.4137427, 0.7469949, 1.885878", \
-            "0.04189964, 0.05198666, 0.08063656, 0.1446254, 0.2374246, 0.4132229, 0.7465752, 1.885951", \
-            "0.04294676, 0.05287197, 0.0812537, 0.1449617, 0.237588, 0.4132912, 0.746679, 1.88638", \
-            "0.04523821, 0.05496982, 0.08306131, 0.1464519, 0.238865, 0.4144101, 0.7477598, 1.887515", \
-            "0.04711543, 0.0567211, 0.0846499, 0.1478641, 0.2401553, 0.4155967, 0.7488955, 1.888539");
+            "0.04435978, 0.05529073, 0.08537149, 0.1503981, 0.2431215, 0.4182534, 0.7508226, 1.888792", \
+            "0.04280509, 0.05352529, 0.08313723, 0.1479355, 0.2409598, 0.4164764, 0.7491669, 1.887", \
+            "0.0422048, 0.05276363, 0.08214805, 0.1467959, 0.2398476, 0.415523, 0.7483651, 1.886402", \
+            "0.04174938, 0.05215022, 0.08129969, 0.145757, 0.2387728, 0.4145567, 0.7476422, 1.886036", \
+            "0.04158593, 0.05182944, 0.0807353, 0.1449709, 0.2378973, 0.4137147, 0.7469438, 1.885748", \
+            "0.04189323, 0.05197818, 0.08062801, 0.1446154, 0.2374085, 0.4131948, 0.7465242, 1.885821", \
+            "0.04294178, 0.05286349, 0.0812366, 0.1449481, 0.2375718, 0.413263, 0.7466278, 1.88625", \
+            "0.0452344, 0.05496301, 0.08304578, 0.1464324, 0.2388344, 0.4143817, 0.7477084, 1.887385", \
+            "0.04711209, 0.05671502, 0.08463568, 0.1478492, 0.2401419, 0.4155682, 0.748844, 1.888409");
         }
         fall_power ("usher_power_9x8") {
           index_1 ("0.005, 0.068284, 0.10984, 0.17667, 0.28418, 0.45711, 0.73528, 1.1827, 1.5");
           index_2 ("0.0005, 0.0065693, 0.023812, 0.062553, 0.11909, 0.22674, 0.43168, 1.134");
           values ( \
-            "0.06659478, 0.0577967, 0.03207507, -0.02851964, -0.1190412, -0.2927834, -0.6242489, -1.761734", \
-            "0.06457366, 0.05571023, 0.02981332, -0.03078676, -0.1212061, -0.2948231, -0.6263459, -1.76462", \
-            "0.064178, 0.05521286, 0.02912586, -0.03152625, -0.1218595, -0.2953765, -0.6268923, -1.76559", \
-            "0.06382216, 0.0546864, 0.02835241, -0.03235428, -0.1225716, -0.2959084, -0.6272556, -1.765522", \
-            "0.06386108, 0.05450233, 0.02786669, -0.03299962, -0.1231517, -0.2963039, -0.6273614, -1.763738", \
-            "0.06447493, 0.05484303, 0.02784723, -0.03326584, -0.1234318, -0.2964734, -0.627409, -1.763949", \
-            "0.06600388, 0.05601805, 0.02858255, -0.03286393, -0.1231333, -0.2961285, -0.6269276, -1.763437", \
-            "0.06899098, 0.05854101, 0.03053867, -0.03134159, -0.1218031, -0.2948375, -0.6255532, -1.761838", \
-            "0.07127821, 0.06055196, 0.03219776, -0.02994684, -0.1205392, -0.2936322, -0.6243248, -1.760527");
+            "0.06655089, 0.05775288, 0.03203292, -0.02855671, -0.1190397, -0.2927834, -0.6242489, -1.761734", \
+            "0.06455425, 0.05569308, 0.02980026, -0.0307969, -0.1212057, -0.2948057, -0.6263459, -1.76462", \
+            "0.06415761, 0.05519572, 0.02911287, -0.03153635, -0.1218594, -0.2953577, -0.6268923, -1.76559", \
+            "0.06380236, 0.05466938, 0.0283391, -0.03236448, -0.1225714, -0.2958889, -0.6272556, -1.765522", \
+            "0.0638437, 0.05448652, 0.02785405, -0.03300867, -0.1231519, -0.2962819, -0.6273509, -1.763738", \
+            "0.0644614, 0.05483049, 0.02783667, -0.03327341, -0.1234322, -0.296449, -0.6273848, -1.763949", \
+            "0.06599343, 0.05600835, 0.02857405, -0.03287025, -0.1231359, -0.2961026, -0.6268931, -1.763437", \
+            "0.06898282, 0.05853352, 0.03053203, -0.03134679, -0.1218064, -0.2948336, -0.6255115, -1.761838", \
+            "0.07127093, 0.06054534, 0.03219192, -0.02995153, -0.1205424, -0.2936334, -0.6242803, -1.760511");
         }
       }
     }
@@ -293,9 +293,9 @@ library ("usher_wave__tt") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002310049;
-      rise_capacitance : 0.002310102;
-      fall_capacitance : 0.002309996;
+      capacitance : 0.002309782;
+      rise_capacitance : 0.002309995;
+      fall_capacitance : 0.002309569;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -339,7 +339,7 @@ library ("usher_wave__tt") {
           index_2 ("0.0005, 0.0038889, 0.012557, 0.040547, 0.07286, 0.1755, 0.5667");
           values ( \
             "0.1082952, 0.1188826, 0.1380717, 0.1823589, 0.2261707, 0.3591055, 0.8612023", \
-            "0.1688614, 0.1794194, 0.1985444, 0.2429606, 0.2869403, 0.4198384, 0.9220934", \
+            "0.1688612, 0.1794194, 0.1985444, 0.2429606, 0.2869403, 0.4198384, 0.9220934", \
             "0.2082124, 0.2187437, 0.237834, 0.2822649, 0.3262931, 0.4593211, 0.9614606", \
             "0.2654625, 0.2771084, 0.2973586, 0.3425422, 0.3866906, 0.5197543, 1.021318", \
             "0.3408187, 0.3543384, 0.3773045, 0.4254301, 0.4706002, 0.6039785, 1.10624", \
@@ -351,7 +351,7 @@ library ("usher_wave__tt") {
           index_2 ("0.0005, 0.0038889, 0.012557, 0.040547, 0.07286, 0.1755, 0.5667");
           values ( \
             "0.02300945, 0.02980875, 0.04422325, 0.08774829, 0.1390494, 0.3088005, 0.9695273", \
-            "0.02302322, 0.02984937, 0.04433236, 0.08782673, 0.1390735, 0.3088413, 0.969811", \
+            "0.02302279, 0.02984937, 0.04433236, 0.08782673, 0.1390735, 0.3088413, 0.969811", \
             "0.02340707, 0.03020012, 0.04460739, 0.08795514, 0.1391318, 0.3088223, 0.9696471", \
             "0.027949, 0.03452018, 0.04794965, 0.08950117, 0.1398661, 0.3089781, 0.9698241", \
             "0.03485014, 0.04210053, 0.05551301, 0.09513101, 0.1437113, 0.3100381, 0.9698272", \
@@ -365,25 +365,25 @@ library ("usher_wave__tt") {
           index_1 ("0.005, 0.1393, 0.22407, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.0005, 0.0038889, 0.012557, 0.040547, 0.07286, 0.1755, 0.5667");
           values ( \
-            "0.02131803, 0.02716273, 0.04189231, 0.0882325, 0.1409429, 0.3076672, 0.9415996", \
-            "0.02063584, 0.02639174, 0.04094732, 0.08718316, 0.1400116, 0.30683, 0.9407523", \
-            "0.02051607, 0.0261987, 0.04065753, 0.08680938, 0.1396445, 0.3065346, 0.94068", \
-            "0.02051142, 0.02611812, 0.04047336, 0.08651657, 0.1393362, 0.3062894, 0.9406238", \
-            "0.02068974, 0.02621294, 0.04045497, 0.08636591, 0.1391462, 0.3061201, 0.9406537", \
-            "0.02116048, 0.02657982, 0.04069396, 0.08644591, 0.1391649, 0.30612, 0.9408297", \
-            "0.02212284, 0.02739233, 0.04135214, 0.08691188, 0.1395459, 0.3064372, 0.9409768");
+            "0.02130837, 0.02715382, 0.04188648, 0.08822627, 0.1409333, 0.3076461, 0.9415348", \
+            "0.02062931, 0.02638282, 0.04094148, 0.08717693, 0.140002, 0.306809, 0.9406877", \
+            "0.02051038, 0.02619006, 0.04065166, 0.08680312, 0.1396349, 0.3065136, 0.9406153", \
+            "0.0205067, 0.02611044, 0.04046739, 0.08651025, 0.1393265, 0.3062683, 0.940559", \
+            "0.02068599, 0.02620634, 0.0404466, 0.08635952, 0.1391364, 0.3060989, 0.9405887", \
+            "0.02115756, 0.02657438, 0.04068027, 0.08643884, 0.139155, 0.3060987, 0.9407646", \
+            "0.02212057, 0.02738793, 0.04134106, 0.08690233, 0.1395287, 0.3064158, 0.9409115");
         }
         fall_power ("usher_power_7x7") {
           index_1 ("0.005, 0.1393, 0.22407, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.0005, 0.0038889, 0.012557, 0.040547, 0.07286, 0.1755, 0.5667");
           values ( \
-            "0.02516076, 0.02011303, 0.006980088, -0.03707901, -0.08894329, -0.2547821, -0.8882207", \
-            "0.02452938, 0.01942908, 0.006163882, -0.03795502, -0.08974806, -0.255502, -0.8900174", \
-            "0.02439236, 0.01921287, 0.005838467, -0.03833507, -0.09008001, -0.2556975, -0.8894246", \
-            "0.02439932, 0.01911367, 0.005598712, -0.03867246, -0.09038912, -0.2558537, -0.8885781", \
-            "0.0246232, 0.01920653, 0.005532954, -0.03888926, -0.09061497, -0.2560204, -0.888857", \
-            "0.0251963, 0.01960495, 0.005740036, -0.03887972, -0.09065346, -0.2560225, -0.8888863", \
-            "0.02633451, 0.02050049, 0.00638699, -0.03848582, -0.09034658, -0.2557343, -0.8884748");
+            "0.02514307, 0.02009549, 0.006963566, -0.03707955, -0.08894329, -0.2547821, -0.8882207", \
+            "0.02452095, 0.01942273, 0.006159139, -0.03795584, -0.08974114, -0.255502, -0.8900174", \
+            "0.02438443, 0.01920632, 0.005833751, -0.0383359, -0.09007315, -0.2556975, -0.8894246", \
+            "0.02439213, 0.01910746, 0.005594064, -0.03867325, -0.09038175, -0.2558513, -0.8885781", \
+            "0.02461754, 0.01920149, 0.005528996, -0.03889005, -0.09060705, -0.2560122, -0.888857", \
+            "0.0251919, 0.019601, 0.005736768, -0.03888122, -0.0906452, -0.2560096, -0.8888863", \
+            "0.02633107, 0.02049743, 0.006384393, -0.03848736, -0.09034723, -0.2557181, -0.8884748");
         }
       }
     }
@@ -431,9 +431,9 @@ library ("usher_wave__tt") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002004668;
-      rise_capacitance : 0.002004699;
-      fall_capacitance : 0.002004637;
+      capacitance : 0.002004531;
+      rise_capacitance : 0.002004686;
+      fall_capacitance : 0.002004375;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -451,9 +451,9 @@ library ("usher_wave__tt") {
     }
     pin ("TE_B") {
       direction : input;
-      capacitance : 0.004173227;
+      capacitance : 0.004173182;
       rise_capacitance : 0.004184902;
-      fall_capacitance : 0.004161552;
+      fall_capacitance : 0.004161462;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -527,25 +527,25 @@ library ("usher_wave__tt") {
           index_1 ("0.005, 0.1393, 0.22407, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.005870208, 0.007938308, 0.01191191, 0.01856021, 0.03896921, 0.07311721, 0.1419702");
           values ( \
-            "0.004469526, 0.008244551, 0.01526241, 0.02655379, 0.06014611, 0.1157197, 0.2273907", \
-            "0.003914673, 0.00754107, 0.01438787, 0.02562823, 0.05939249, 0.1151153, 0.2268509", \
-            "0.003788147, 0.007356393, 0.01413498, 0.02532556, 0.05909326, 0.1148807, 0.2267379", \
-            "0.003742415, 0.007255303, 0.01396577, 0.02509625, 0.05883165, 0.1146624, 0.2265851", \
-            "0.003829774, 0.007289878, 0.01393256, 0.02499699, 0.05867047, 0.114519, 0.2265035", \
-            "0.004128413, 0.007537842, 0.01411313, 0.02510737, 0.05869442, 0.1145312, 0.2265612", \
-            "0.004776565, 0.008134654, 0.01464199, 0.0255623, 0.05904292, 0.114837, 0.2268864");
+            "0.004468827, 0.008243653, 0.01526116, 0.02655192, 0.06014227, 0.1157126, 0.2273769", \
+            "0.003913491, 0.007539766, 0.01438622, 0.02562588, 0.05938789, 0.1151068, 0.2268346", \
+            "0.003786929, 0.007355046, 0.01413328, 0.02532316, 0.05908857, 0.1148721, 0.2267214", \
+            "0.00374115, 0.007253929, 0.01396405, 0.02509384, 0.05882695, 0.1146538, 0.2265685", \
+            "0.003828382, 0.007288467, 0.01393082, 0.02499456, 0.05866575, 0.1145103, 0.2264869", \
+            "0.00412684, 0.007536155, 0.01411128, 0.02510491, 0.05868968, 0.1145226, 0.2265446", \
+            "0.004774646, 0.008131522, 0.01463762, 0.02555739, 0.05903815, 0.1148283, 0.2268698");
         }
         fall_power ("usher_power_7x7") {
           index_1 ("0.005, 0.1393, 0.22407, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.005870208, 0.007938308, 0.01191191, 0.01856021, 0.03896921, 0.07311721, 0.1419702");
           values ( \
-            "0.009667913, 0.006732626, 0.00083895, -0.009458296, -0.0420679, -0.09717672, -0.2085796", \
-            "0.009020304, 0.006031008, 9.693878e-05, -0.01019406, -0.04272123, -0.09780645, -0.2092999", \
-            "0.00889167, 0.005844786, -0.0001354216, -0.01042151, -0.04288528, -0.09790223, -0.2092945", \
-            "0.00886259, 0.005742011, -0.0003050568, -0.01061718, -0.04302469, -0.09796723, -0.2092239", \
-            "0.00898319, 0.005780396, -0.0003517782, -0.01071364, -0.04310285, -0.09799223, -0.2092262", \
-            "0.009341691, 0.006042194, -0.0001896323, -0.01062532, -0.04303933, -0.09788453, -0.2090718", \
-            "0.01008133, 0.006660449, 0.0003100572, -0.0102211, -0.04270638, -0.09753238, -0.2086719");
+            "0.009654008, 0.006720058, 0.0008292557, -0.009462988, -0.0420679, -0.09717672, -0.2085796", \
+            "0.009015036, 0.006026823, 9.376981e-05, -0.0101964, -0.04271872, -0.09780456, -0.2092999", \
+            "0.008886428, 0.005840473, -0.0001386955, -0.01042384, -0.04288266, -0.09789893, -0.2092945", \
+            "0.008857664, 0.005737877, -0.000308156, -0.01061924, -0.04302189, -0.09796245, -0.2092239", \
+            "0.008979218, 0.005776916, -0.0003544865, -0.01071541, -0.0430999, -0.09798628, -0.2092227", \
+            "0.009338578, 0.006039399, -0.0001919563, -0.0106269, -0.04303631, -0.09787769, -0.2090639", \
+            "0.01007889, 0.006658254, 0.0003081589, -0.01022253, -0.04270642, -0.09752494, -0.2086608");
         }
       }
       timing () {
@@ -613,22 +613,22 @@ library ("usher_wave__tt") {
           index_2 ("0.005870208, 0.008605008, 0.01359821, 0.02194221, 0.03874821, 0.07259621, 0.1407702");
           values ( \
             "0.01970446, 0.02412821, 0.03220116, 0.04570659, 0.07293555, 0.1277126, 0.2381435", \
-            "0.01923991, 0.02367086, 0.03175798, 0.04527109, 0.07247966, 0.1272542, 0.2375041", \
-            "0.01912079, 0.02355242, 0.03163883, 0.04515647, 0.07237962, 0.1272063, 0.237475", \
-            "0.0190813, 0.02351297, 0.03160288, 0.04511868, 0.07234149, 0.1271641, 0.2375533", \
-            "0.01916346, 0.02359474, 0.03168429, 0.04520088, 0.07242581, 0.1272581, 0.2377", \
-            "0.01933865, 0.02376917, 0.03185804, 0.04537495, 0.07259987, 0.1274317, 0.2378689", \
-            "0.01968687, 0.02411582, 0.03220394, 0.04572062, 0.0729453, 0.1277771, 0.2382149", \
-            "0.02033043, 0.02475562, 0.03284175, 0.04635748, 0.0735814, 0.1284133, 0.2388515");
+            "0.01923808, 0.02367005, 0.03175679, 0.04526922, 0.0724764, 0.1272482, 0.2374925", \
+            "0.01911879, 0.02355155, 0.03163762, 0.04515462, 0.07237643, 0.1272003, 0.2374635", \
+            "0.01907868, 0.02351187, 0.03160144, 0.04511652, 0.07233783, 0.1271574, 0.2375404", \
+            "0.01915985, 0.02359337, 0.03168253, 0.04519829, 0.07242145, 0.1272501, 0.2376847", \
+            "0.01933582, 0.02376753, 0.03185611, 0.04537211, 0.07259513, 0.1274232, 0.2378528", \
+            "0.01968484, 0.02411366, 0.03220185, 0.04571756, 0.07294035, 0.1277684, 0.2381985", \
+            "0.02032895, 0.02475336, 0.03283943, 0.04635423, 0.0735762, 0.1284043, 0.2388348");
         }
         fall_power ("usher_power_8x7") {
           index_1 ("0.005, 0.042451, 0.086603, 0.17667, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.005870208, 0.008605008, 0.01359821, 0.02194221, 0.03874821, 0.07259621, 0.1407702");
           values ( \
             "-0.00521485, -0.004984065, -0.004774312, -0.00462772, -0.004601422, -0.004406657, -0.004441476", \
-            "-0.005767388, -0.00556294, -0.005355376, -0.005190744, -0.005056226, -0.004960316, -0.00494338", \
-            "-0.006080189, -0.005890353, -0.005674986, -0.005492125, -0.005338805, -0.005224731, -0.005166288", \
-            "-0.006373644, -0.006218163, -0.006016634, -0.005814902, -0.00561888, -0.005468766, -0.005367007", \
+            "-0.005767555, -0.00556294, -0.005355376, -0.005190744, -0.005056226, -0.004960316, -0.00494338", \
+            "-0.006080283, -0.005890353, -0.005674986, -0.005492125, -0.005338805, -0.005224731, -0.005166288", \
+            "-0.006373691, -0.006218163, -0.006016634, -0.005814902, -0.00561888, -0.005468766, -0.005367007", \
             "-0.006522879, -0.006412571, -0.006253038, -0.006063802, -0.005841193, -0.005639769, -0.005493978", \
             "-0.006469862, -0.006385866, -0.0062609, -0.006100782, -0.005885259, -0.00565792, -0.005472962", \
             "-0.006211701, -0.00614845, -0.006054681, -0.005930416, -0.005745467, -0.005515335, -0.005295799", \
@@ -644,8 +644,8 @@ library ("usher_wave__tt") {
           values ( \
             "-0.005064531, -0.00524348, -0.005448109, -0.005618399, -0.005810032, -0.005763582, -0.005881194", \
             "-0.005469528, -0.005637983, -0.005811884, -0.005955646, -0.006077489, -0.006168378, -0.00630067", \
-            "-0.005748757, -0.005901509, -0.006052509, -0.006179223, -0.006290426, -0.006361384, -0.006444073", \
-            "-0.005992895, -0.006132048, -0.006267771, -0.006377052, -0.00647116, -0.006538905, -0.006574616", \
+            "-0.005748758, -0.005901509, -0.006052509, -0.006179223, -0.006290426, -0.006361384, -0.006444073", \
+            "-0.005992896, -0.006132048, -0.006267771, -0.006377052, -0.00647116, -0.006538905, -0.006574616", \
             "-0.006104387, -0.00623319, -0.006356421, -0.006453585, -0.00653622, -0.006596916, -0.006634646", \
             "-0.006041787, -0.006164935, -0.006281613, -0.006372467, -0.006448834, -0.00650474, -0.006540111", \
             "-0.005789444, -0.005907674, -0.006018833, -0.006104512, -0.006175631, -0.006227281, -0.00626042", \
@@ -655,14 +655,14 @@ library ("usher_wave__tt") {
           index_1 ("0.005, 0.042451, 0.086603, 0.17667, 0.36042, 0.57975, 0.93253, 1.5");
           index_2 ("0.005870208, 0.008605008, 0.01359821, 0.02194221, 0.03874821, 0.07259621, 0.1407702");
           values ( \
-            "0.01927263, 0.01483494, 0.006730454, -0.006797929, -0.03402155, -0.08891805, -0.1993487", \
-            "0.0188084, 0.01437912, 0.006288984, -0.007231141, -0.03446714, -0.08933952, -0.1998869", \
-            "0.01868947, 0.01426115, 0.006170281, -0.007345454, -0.03456989, -0.08939865, -0.1998744", \
-            "0.01864871, 0.01422059, 0.006133494, -0.007383271, -0.03460992, -0.08948218, -0.2001221", \
-            "0.01872639, 0.01429805, 0.006210328, -0.007306248, -0.03453065, -0.08935369, -0.1997551", \
-            "0.01889474, 0.01446611, 0.00637802, -0.007138764, -0.03436349, -0.08919142, -0.1996173", \
-            "0.01923014, 0.01480118, 0.006712936, -0.006803921, -0.03402868, -0.08885957, -0.1992833", \
-            "0.01984917, 0.01541998, 0.007331671, -0.00618518, -0.03341077, -0.0882408, -0.1986706");
+            "0.01926102, 0.01482565, 0.006724966, -0.006798239, -0.03402155, -0.08891805, -0.1993487", \
+            "0.01879929, 0.01437012, 0.006280581, -0.007233667, -0.0344663, -0.08933952, -0.1998869", \
+            "0.01868148, 0.01425519, 0.006164719, -0.007348191, -0.03456818, -0.08939865, -0.1998744", \
+            "0.01864077, 0.0142142, 0.006128033, -0.007386031, -0.03460811, -0.08948218, -0.2001221", \
+            "0.01871925, 0.01429241, 0.006206087, -0.007308591, -0.03452828, -0.08935233, -0.1997551", \
+            "0.01888964, 0.01446175, 0.006374619, -0.007140672, -0.03436087, -0.08918792, -0.1996173", \
+            "0.01922653, 0.01479805, 0.006710506, -0.006805566, -0.03402592, -0.08885449, -0.1992833", \
+            "0.01984633, 0.01541743, 0.007329581, -0.006186621, -0.03341164, -0.08823464, -0.1986664");
         }
       }
       timing () {
