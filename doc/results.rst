@@ -3056,15 +3056,15 @@ Internal power against the kit
 ------------------------------
 
 Run: ``usher-wave kit-power build/lib/tt/usher_wave__tt.lib --corner tt`` on the library that
-``usher-wave lib`` wrote at commit d838126, then ``usher-wave report --corner tt --histograms`` after
+``usher-wave lib`` wrote at commit 9b163fe, then ``usher-wave report --corner tt --histograms`` after
 signoff's reference check on the same library, 8 cores. The comparison is signoff's bench
-``kit_internal_power``, which gave 10.61 % against the row's 30 %.
+``kit_internal_power``, which gave 10.28 % against the row's 30 %.
 
 352 points of the kit's indices lie inside the written tables and are compared. 89 lie outside: the
 loads or slews of buf_8 and inv_2 beyond the written indices (19 and 7), and on each of ebufn_2's three
 arcs the kit's first three loads (0.5, 1.26 and 3.15 fF), which lie under the project's first index of
 5.87 fF because the kit indexes ebufn_2's internal_power by the load alone. The median of \|error\| is
-10.61 %, and the signed median is +8.1 %.
+10.28 %, and the signed median is +7.9 %.
 
 .. list-table::
    :header-rows: 1
@@ -3078,27 +3078,27 @@ arcs the kit's first three loads (0.5, 1.26 and 3.15 fF), which lie under the pr
      - A-X
      - 30 (19)
      - +7.4 %
-     - +35.4 %, 28.2 ps, 1077 fF
+     - +35.3 %, 28.2 ps, 1077 fF
    * - clkbuf_4
      - A-X
      - 49 (0)
-     - +6.9 %
-     - +40.5 %, 650.7 ps, 517 fF
+     - +6.8 %
+     - +40.3 %, 650.7 ps, 517 fF
    * - clkinv_8
      - A-Y
      - 49 (0)
      - +11.6 %
-     - +207.4 %, 23.1 ps, 1382 fF
+     - +206.7 %, 23.1 ps, 1382 fF
    * - ebufn_2
      - A-Z
      - 28 (21)
      - -50.7 %
-     - -57.1 %, 282.3 ps, 7.9 fF
+     - -57.2 %, 282.3 ps, 7.9 fF
    * - ebufn_2
      - TE_B-Z when !A
      - 28 (21)
      - +3.7 %
-     - +20.4 %, 650.7 ps, 7.9 fF
+     - +20.3 %, 650.7 ps, 7.9 fF
    * - ebufn_2
      - TE_B-Z when A
      - 28 (21)
@@ -3108,28 +3108,28 @@ arcs the kit's first three loads (0.5, 1.26 and 3.15 fF), which lie under the pr
      - A-Y
      - 42 (7)
      - +10.8 %
-     - +46.7 %, 53.1 ps, 112 fF
+     - +46.5 %, 53.1 ps, 112 fF
    * - nand2_4
      - A-Y
      - 49 (0)
      - +9.9 %
-     - +115.0 %, 53.1 ps, 530 fF
+     - +114.6 %, 53.1 ps, 530 fF
    * - nand2_4
      - B-Y
      - 49 (0)
-     - +9.4 %
-     - +53.4 %, 282.3 ps, 530 fF
+     - +8.9 %
+     - +53.0 %, 282.3 ps, 530 fF
 
-nand2_4 (+9.9 % and +9.4 %) reads as the design review's like-against-like figures did. ebufn_2's A-Z
+nand2_4 (+9.9 % and +8.9 %) reads as the design review's like-against-like figures did. ebufn_2's A-Z
 and its enables give up ½·C·VDD² of Z's own 5.37 fF on each edge, 17.4 fJ a cycle, which the kit's
 entries keep. Before that share came off them, at commit b508dd1, the three arcs read +2.8 %, +2.8 % and
 +0.7 % against the kit. Its enables read 3.6 points (A at 0) and 0.6 points (A at 1) higher at the
 median than on the library of commit 2cbdba7, whose windows ended when Z settled and whose disables
-took a load share (section `Whole edges of internal power`_). The other arcs moved by 0.5 points or
-less. 77 points are over 30 %: the 42 of ebufn_2's A-Z and of its enable
+took a load share (section `Whole edges of internal power`_). The other arcs read as they did there.
+77 points are over 30 %: the 42 of ebufn_2's A-Z and of its enable
 with A at 1, and 35 at the kit's largest loads of the other cells. There the energy of a cycle is a small
 difference of large numbers, and the project's exceeds the kit's by 0.6 to 0.9 % of C·VDD² (clkinv_8 at
-1382 fF: 57.41 fJ against 18.67 fJ). The cause was not looked into.
+1382 fF: 57.27 fJ against 18.67 fJ). The cause was not looked into.
 
 The histograms read signoff's ``models/reference.tt.csv``:
 
@@ -3150,21 +3150,21 @@ The histograms read signoff's ``models/reference.tt.csv``:
      - 6.92 %
    * - internal power
      - 352
-     - +8.09 %
-     - 10.61 %
+     - +7.86 %
+     - 10.28 %
 
 STA and power
 -------------
 
 Run: ``usher-wave sta tests/cases/designs/line_drivers --corner tt --jobs 3`` on the library of commit
-d838126, 8 cores, 41 s.
+9b163fe, 8 cores, 47 s.
 Yosys mapped the design onto the written library as 51 nand2_4, 29 inv_2, 2 ebufn_2 and one each of
 buf_8, clkbuf_4 and clkinv_8, with no warning in either log, and OpenSTA read the SPEF with none.
 
 The hand check is buf_8's internal power, with its input rising in 20 ps and falling in 300 ps and the
 load 804.70 fF that ``report_dcalc`` shows (800 fF of the T line and 4.70 fF of inv_2's A).
-``report_power`` gave 1.2398 uW and the tables 1.2398 uW (within 1e-7), where the sum with the edges
-swapped is 1.2288 uW. The bilinear sum is worked by hand in
+``report_power`` gave 1.2389 uW and the tables 1.2389 uW (within 1e-7), where the sum with the edges
+swapped is 1.2278 uW. The bilinear sum is worked by hand in
 ``test_sta.py::test_buf8_internal_power_worked_by_hand``.
 
 Each line driver's internal plus switching power in ``report_power``, as energy per cycle, against
@@ -3185,28 +3185,28 @@ gated):
      - T, Z0 50 ohm, TD 40 ps
      - 800 fF
      - 45.6 / 179.9 ps, line / capacitance
-     - 2731.21 fJ
-     - 2729.79 fJ
+     - 2731.12 fJ
+     - 2729.78 fJ
      - +0.05 %
    * - line_clkbuf4 (clkbuf_4)
      - LTRA, Z0 50 ohm, T0 20 ps
      - 400 fF
      - 91.8 / 145.3 ps, capacitance
-     - 1363.83 fJ
+     - 1363.79 fJ
      - 1363.93 fJ
      - -0.01 %
    * - line_clkinv8 (clkinv_8)
      - T, Z0 30 ohm, TD 15 ps
      - 500 fF
      - 500.0 / 500.0 ps, capacitance
-     - 1685.12 fJ
+     - 1685.07 fJ
      - 1685.31 fJ
      - -0.01 %
    * - bus_0 (ebufn_2)
      - RC, 10 sections
      - 100 fF
      - 60.6 / 147.8 ps
-     - 374.99 fJ
+     - 374.98 fJ
      - 374.87 fJ
      - +0.03 %
 
@@ -3223,7 +3223,7 @@ Three-state tables on the whole net
 -----------------------------------
 
 Run: ``usher-wave dcalc-check`` on ``build/lib/tt/usher_wave__tt.lib`` as ``usher-wave lib`` wrote it at
-commit d838126, and on ``tests/cases/dcalc_check/ebufn_2_tt.lib`` (ebufn_2 of the library of commit
+commit 9b163fe, and on ``tests/cases/dcalc_check/ebufn_2_tt.lib`` (ebufn_2 of the library of commit
 b508dd1, whose tables were indexed by the external load alone), 8 cores, 15 to 19 s of ngspice each.
 ``signoff run signoff/usher-wave.toml`` on the same tree gave the arcs, reference and spec items below.
 
@@ -3268,20 +3268,20 @@ for an energy per cycle.
      - 412.01 ps (3.26)
    * - energy per cycle of A, 1 fF
      - 34.582 fJ
-     - 34.747 fJ (0.096)
+     - 34.734 fJ (0.088)
      - 53.781 fJ (11.10)
    * - energy per cycle of A, 30 fF
      - 132.274 fJ
-     - 132.234 fJ (0.006)
+     - 132.230 fJ (0.007)
      - 149.837 fJ (2.66)
 
 The share of the bound is in parentheses. The worst of the 16 delays and slews is 0.120 of the bound
 (A->Z fall delay at 1 fF) on the whole net against 27.87 (A->Z rise slew at 1 fF) on the external load,
-and the worse energy 0.096 against 11.10. OpenSTA looked the tables up at 6.37 fF for Z rising and
+and the worse energy 0.088 against 11.10. OpenSTA looked the tables up at 6.37 fF for Z rising and
 5.775 fF for Z falling with 1 fF on the port, which is the port's load plus Z's rise_capacitance of
 5.370 fF or fall_capacitance of 4.775 fF. Its switching power of a cycle at 1 fF is 20.639 fJ, which is
 (1 + 5.370) fF x VDD², so OpenSTA books the larger of the two capacitances there. Its internal power at
-1 fF, 14.108 fJ a cycle, is the sum of rise_power and fall_power both at 6.37 fF. The internal entries
+1 fF, 14.095 fJ a cycle, is the sum of rise_power and fall_power both at 6.37 fF. The internal entries
 of the library on the external load held Z's own charge, which OpenSTA booked again as switching power,
 and put the energy 19.2 fJ (55.5 %) high at 1 fF.
 
@@ -3289,12 +3289,12 @@ signoff's arcs check places index_2 on Z as the external capacitor, so on the wh
 each of ebufn_2's 16 delay and slew items with Z's own capacitance counted twice and found them all
 slow against the tables (A-Z rise between points at 181.7 ps and 15.24 fF: table 219.5 ps, ngspice
 263.9 ps; the enable's rise slew between points at 131.6 ps and 7.238 fF: table 54.98 ps, ngspice
-109.8 ps). Its energy item of Z gave 14.14 fJ in the tables against 33.3 fJ in its ngspice at 5 ps and
+109.8 ps). Its energy item of Z gave 14.12 fJ in the tables against 33.3 fJ in its ngspice at 5 ps and
 5.87 fF, because it takes off only the capacitor's C·VDD². These 17 items stand under the three rows of
 ``signoff/pending`` whose reason starts with ``tool:``, and the rows ``three_state_dcalc`` and
 ``three_state_dcalc_energy`` stand in for them. Every other arcs item of ebufn_2 (pin capacitance,
 leakage, the energy of A's toggle) passed as before. signoff's reference item gave
-kit_median_error_tt_extracted_pct = 5.8435 (5.0971 at commit b508dd1), over 2044 entries (1968 before), because
+kit_median_error_tt_extracted_pct = 5.8419 (5.0971 at commit b508dd1), over 2044 entries (1968 before), because
 the kit also indexes ebufn_2's timing by the whole net and the two libraries are now compared like against
 like. There the project's ebufn_2 is faster than the kit: cell_rise -13.0 % and cell_fall +6.2 % for
 A-Z at the median, and rise_transition -22.4 %.
@@ -3303,9 +3303,9 @@ Whole edges of internal power
 -----------------------------
 
 Run: ``usher-wave energy-check build/lib/tt/usher_wave__tt.lib tests/cases/energy_check.csv --corner tt``
-on the library that ``usher-wave lib`` wrote at commit d838126, and the same on the committed library
+on the library that ``usher-wave lib`` wrote at commit 9b163fe, and the same on the committed library
 of commit 170ad7e, whose windows ended when the output settled and whose disables took a load share,
-8 cores, 19 s of ngspice each.
+8 cores, 32 s of ngspice each.
 
 Each entry against ngspice's supply energy over the whole edge, less leakage and, on a driven edge, half
 of C·VDD² of the net. The share of the bound (5 % or 0.5 fJ, whichever is larger) is in parentheses.
@@ -3321,32 +3321,37 @@ of C·VDD² of the net. The share of the bound (5 % or 0.5 fJ, whichever is larg
    * - buf_8, fall_power
      - 1.5 ns, 43.18 fF
      - +1.070 fJ
-     - +1.125 fJ (0.111)
+     - +1.120 fJ (0.101)
      - -1.886 fJ (5.912)
    * - buf_8, fall_power
      - 1.5 ns, 62.55 fF
      - -29.947 fJ
-     - -29.947 fJ (0.000)
+     - -29.952 fJ (0.003)
      - -32.892 fJ (1.967)
    * - buf_8, rise_power
      - 1.5 ns, 43.18 fF
      - 116.238 fJ
-     - 116.257 fJ (0.003)
+     - 116.242 fJ (0.001)
      - 117.715 fJ (0.254)
    * - clkbuf_4, fall_power
      - 1.5 ns, 12.56 fF
      - 6.386 fJ
-     - 6.387 fJ (0.002)
+     - 6.384 fJ (0.004)
      - 5.546 fJ (1.680)
+   * - nand2_4 B->Y (A at 1), rise_power
+     - 1.5 ns, 0.5 fF
+     - 46.173 fJ
+     - 46.383 fJ (0.091)
+     - 46.114 fJ (0.026)
    * - ebufn_2 A->Z, fall_power
      - 1.5 ns, 18.56 fF
      - -10.221 fJ
-     - -10.221 fJ (0.001)
+     - -10.223 fJ (0.002)
      - -10.646 fJ (0.832)
    * - ebufn_2 enable, Z falling (when !A), fall_power
      - 1.5 ns, 21.94 fF
      - -6.185 fJ
-     - -6.185 fJ (0.000)
+     - -6.187 fJ (0.003)
      - -8.161 fJ (3.952)
    * - ebufn_2 0->Z after it (when !A), rise_power
      - 1.5 ns, 21.94 fF
@@ -3364,15 +3369,16 @@ of C·VDD² of the net. The share of the bound (5 % or 0.5 fJ, whichever is larg
      - -5.881 fJ (0.123)
      - -7.018 fJ (2.397)
 
-The other 7 of the 16 entries lay within 0.3 of the bound on both libraries. The rows
-``internal_power_edge`` and ``internal_power_disable`` read 0.111 and 0.267 now, against 5.912 and 2.397
+The other 12 of the 22 entries lay within 0.3 of the bound on both libraries. The rows
+``internal_power_edge`` and ``internal_power_disable`` read 0.101 and 0.267 now, against 5.912 and 2.397
 on the library of commit 170ad7e. The ngspice figures are those of the runs on both libraries, since
 they do not depend on the tables. The disables at 5 ps now read 0.133 fJ (1->Z) and 0.061 fJ (0->Z)
 below the bench, although the characterisation's window of a disable there (15.1 ns) is longer than the
 bench's (12.7 ns). The cause was not looked into.
 
-The window rule lengthens nand2_4's B->Y windows where Y rises, because the supply current falls slowly
-once Y has risen. In the record that CI at commit 0e3b6e7 wrote (``build/characterization/tt/
-sky130_fd_sc_hd__nand2_4.json``, 2 cores), they end 1.32 ns after the input ramp at 5 ps and 21.35 ns after
-it at 1.5 ns, both at 0.5 fF, and the B->Y job took 650 s against 295 s in CI at commit 170ad7e.
-energy-check has no nand2_4 case.
+The supply current's band is 1e-3 of its excursion, not the 1e-4 of the input and output. With 1e-4,
+CI at commit 0e3b6e7 (2 cores, 3291 s in all) ran nand2_4's B->Y windows where Y rises to 21.35 ns after
+the input ramp at 1.5 ns and 0.5 fF, on the slow tail of the current that follows Y's rise, and the
+B->Y job took 650 s against 295 s in CI at commit 170ad7e. That library's entry there read 46.896 fJ,
+0.72 fJ above the bench, whose half lasts 4.34 ns after the ramp. At 1e-3 the window there ends 2.24 ns
+after the ramp and the entry reads 46.383 fJ.
