@@ -312,6 +312,12 @@ against the budget, or leaves a reported figure wrong that no gate reads.
      - high
      - Windows wait for the input and supply current. Disables take no load share.
      - - signoff rows ``internal_power_edge``, ``internal_power_disable``
+   * - Short paths miss the bound of whole timed paths
+     - Two-stage paths read slow on falling edges into large input pins, fast where ebufn_2 rises
+       into pins driving almost nothing.
+     - medium
+     - Not built. Listed as failing.
+     - - ``usher_wave:sta:timed-paths``
 
 Rerunning the second review's cases
 -----------------------------------

@@ -44,8 +44,11 @@ each line driver's power beside ngspice's energy per cycle on its own line. `ush
 compares the written internal power with the kit's shipped Liberty, and `report --histograms` draws the
 errors of delay, slew and internal power against the kit.
 
-The SDF of the long nets, whole timed paths and the ss and ff corners are not built yet. Each stands
-as a row of `signoff/pending`, the one list of unmet figures.
+The SDF of the long nets, whole timed paths and the ss and ff corners are not built yet. Short paths
+through the written library already fail the 10 % bound of whole timed paths: slow where a driver's
+falling edge feeds large input pins (inv_2 driving four clkinv_8 inputs), and fast where ebufn_2's
+rising edge feeds large input pins whose cells drive almost nothing. Each stands as a row of
+`signoff/pending`, the one list of unmet figures.
 
 ## Requirements
 
